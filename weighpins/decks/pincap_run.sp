@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* pincap_run.sp : one pin and side state, both edges
+* ----------------------------------------------------------------------------
+* {{tag}}: {{pin}} with {{state}}
+{{setup}}
+alter @{{source}}[pwl] = {{high}}
+op
+write {{tag}}_high.raw {{currents}}
+alter @{{source}}[pwl] = {{low}}
+op
+write {{tag}}_low.raw {{currents}}
+alter @{{source}}[pwl] = {{edges}}
+tran {{step}} {{stop}}
+write {{tag}}_tran.raw time v({{node}}) {{currents}}
+echo WP_TRAN {{tag}}

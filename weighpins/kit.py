@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# kit.py : process kit files, Liberty header and shipped pin values
+# ----------------------------------------------------------------------------
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import LibertyParser
+
+
+class KitError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kits and corners
+# ----------------------------------------------------------------------------
+
+KITS = {
+    "sky130_fd_sc_hd": {
+        "pdk": "sky130A",
+        "liberty": "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+        "spice": "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "lef": "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+        "models": "libs.tech/combined/sky130.lib.spice",
+        "spiceinit": "libs.tech/combined/spinit",
+    },
+}
+
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d+)C_(\d)v(\d+)$")
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def parse_corner(name):
+    match = CORNER_NAME.match(name)
+    if not match:
+        raise KitError(f"corner {name!r} is not named as the kit's Liberty files end (for example tt_025C_1v80)")
+    process, temp, whole, fraction = match.groups()
+    temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
+    return Corner(name, process, temp, float(f"{whole}.{fraction}"))
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path
+    paths: dict
+
+    def path(self, key, corner=None):
+        text = self.paths[key].format(corner=corner.name if corner else "")
+        return self.root / text
+
+    def liberty_path(self, corner):
+        path = self.path("liberty", corner)
+        if not path.is_file():
+            raise KitError(f"corner {corner.name} is not on this machine for kit {self.name}: no file {path}")
+        return path
+
+
+def open_kit(name):
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is not known here; known kits: {', '.join(sorted(KITS))}")
+    spec = KITS[name]
+    root = pdk_root() / spec["pdk"]
+    kit = Kit(name, root, {key: value for key, value in spec.items() if key != "pdk"})
+    for key in ("spice", "lef", "models"):
+        if not kit.path(key).is_file():
+            raise KitError(f"kit {name} is not on this machine: no file {kit.path(key)}")
+    return kit
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+_PARSED = {}
+
+
+def read_liberty(path, cells):
+    """The kit Liberty, reduced to the named cells. Parsed once a run for each file and cell set."""
+    key = (str(path), tuple(sorted(cells)))
+    if key not in _PARSED:
+        wanted = set(cells)
+        parser = LibertyParser()
+        parser.set_cell_name_filter(lambda name: name in wanted)
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise KitError(f"cannot read kit Liberty {path}: {error.strerror}") from None
+        try:
+            library = parser.parse_liberty(text)
+        except Exception as error:
+            raise KitError(f"cannot parse kit Liberty {path}: {error}") from None
+        found = {text_of(group.args[0]) for group in library.get_groups("cell")}
+        if missing := sorted(wanted - found):
+            raise KitError(f"kit Liberty {path} has no cell {', '.join(missing)}")
+        _PARSED[key] = library
+    return _PARSED[key]
+
+
+def text_of(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def number(group, key, what):
+    value = group.get(key)
+    if value is None:
+        raise KitError(f"{what} has no {key}")
+    try:
+        return float(text_of(value))
+    except ValueError:
+        raise KitError(f"{what}: {key} is {value}, not a number") from None
+
+
+UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def scaled_unit(text, what):
+    match = re.fullmatch(r"\s*([\d.]+)\s*([fpnumk]?)\w*\s*", text_of(text))
+    if not match:
+        raise KitError(f"cannot read the unit {text!r} of {what}")
+    return float(match[1]) * UNIT[match[2]]
+
+
+@dataclass
+class Header:
+    source: Path
+    library: object
+    thresholds: dict
+    time_unit: float
+    capacitance_unit: float
+    voltage: float
+    temperature: float
+    operating_conditions: str
+    voltage_map: dict = field(default_factory=dict)
+
+    @property
+    def slew_span(self):
+        # share of the swing between the slew thresholds
+        rise = (self.thresholds["slew_upper_threshold_pct_rise"] - self.thresholds["slew_lower_threshold_pct_rise"]) / 100
+        fall = (self.thresholds["slew_upper_threshold_pct_fall"] - self.thresholds["slew_lower_threshold_pct_fall"]) / 100
+        if abs(rise - fall) > 1e-9:
+            raise KitError(f"{self.source}: rise and fall slew thresholds differ ({rise:g}, {fall:g}), which the ramp does not model")
+        return rise
+
+
+THRESHOLDS = [f"{kind}_{side}" for kind in ("input_threshold_pct", "output_threshold_pct",
+                                            "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+              for side in ("rise", "fall")]
+
+
+def read_header(library, source):
+    what = f"kit Liberty {source}"
+    thresholds = {key: number(library, key, what) for key in THRESHOLDS}
+    cap = library.get("capacitive_load_unit")
+    if not cap or len(cap) != 2:
+        raise KitError(f"{what} has no capacitive_load_unit")
+    capacitance_unit = float(text_of(cap[0])) * UNIT[text_of(cap[1]).lower()[0]]
+    time_unit = scaled_unit(library.get("time_unit", ""), f"time_unit of {what}")
+    default = text_of(library.get("default_operating_conditions", ""))
+    groups = library.get_groups("operating_conditions")
+    chosen = [group for group in groups if text_of(group.args[0]) == default] or groups
+    if not chosen:
+        raise KitError(f"{what} has no operating_conditions")
+    conditions = chosen[0]
+    voltage_map = {}
+    for attribute in library.attributes:
+        if attribute.name == "voltage_map":
+            voltage_map[text_of(attribute.value[0])] = float(text_of(attribute.value[1]))
+    return Header(Path(source), library, thresholds, time_unit, capacitance_unit,
+                  number(conditions, "voltage", what), number(conditions, "temperature", what),
+                  text_of(conditions.args[0]), voltage_map)
+
+
+def cell_group(library, name):
+    for group in library.get_groups("cell"):
+        if text_of(group.args[0]) == name:
+            return group
+    raise KitError(f"Liberty has no cell {name}")
+
+
+def shipped_pins(library, cell, unit):
+    """{pin: {attribute: farads}} of the kit's shipped pin capacitances, for comparison only."""
+    found = {}
+    for pin in cell_group(library, cell).get_groups("pin"):
+        values = {}
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pin.get(key) is not None:
+                values[key] = float(text_of(pin.get(key))) * unit
+        found[text_of(pin.args[0])] = values
+    return found
+
+
+# ----------------------------------------------------------------------------
+# SPICE and LEF
+# ----------------------------------------------------------------------------
+
+def subcircuit(path, name):
+    """(port list, text) of one .subckt of a SPICE file."""
+    text = Path(path).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise KitError(f"{path} has no subcircuit {name}")
+    head = match[1].split("\n")[0]
+    ports = [word for word in head.split() if "=" not in word]
+    return ports, match[0].strip() + "\n"
+
+
+def lef_size(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"(?ms)^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\b", text)
+    if not match:
+        raise KitError(f"{path} has no MACRO {name}")
+    size = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match[1])
+    if not size:
+        raise KitError(f"{path}: MACRO {name} has no SIZE")
+    return float(size[1]), float(size[2])

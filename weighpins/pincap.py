@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------
+# pincap.py : input pin capacitance by charge integration
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import logic, spice
+from .pool import Failure, Job
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Schedule of one run
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Entry:
+    pin: str
+    state: logic.SideState
+    hold: float
+
+    def tag(self, number):
+        return f"r{number:03d}"
+
+
+@dataclass(frozen=True)
+class Schedule:
+    lead: float
+    ramp: float
+    hold: float
+
+    @property
+    def rise(self):
+        return self.lead, self.lead + self.ramp
+
+    @property
+    def rise_hold_end(self):
+        return self.lead + self.ramp + self.hold
+
+    @property
+    def fall(self):
+        start = self.rise_hold_end
+        return start, start + self.ramp
+
+    @property
+    def stop(self):
+        return self.lead + 2 * self.ramp + 2 * self.hold
+
+    def edges(self, vdd):
+        return [(0, 0), (self.rise[0], 0), (self.rise[1], vdd), (self.fall[0], vdd), (self.fall[1], 0), (self.stop, 0)]
+
+
+def ramp_time(settings, header):
+    return settings.capacitance_slew / header.slew_span
+
+
+def entries(cell, settings):
+    found = []
+    for pin in cell.measured_pins():
+        if pin in cell.inputs:
+            states = logic.side_states(cell.logic, pin)
+        else:
+            states = logic.output_side_states(cell.logic, pin)
+        found += [Entry(pin, state, settings.hold) for state in states]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+SUPPLY_CURRENTS = ("VPWR", "VGND")
+
+
+def source_name(pin):
+    return f"V{pin}"
+
+
+def supply_source(port):
+    return port if port.upper().startswith("V") else f"V{port}"
+
+
+def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
+    if cell.logic.storage is not None:
+        raise MeasureError(f"{cell.name}: pin capacitance of cells with storage is not built yet")
+    vdd = header.voltage
+    ramp = ramp_time(settings, header)
+    tristate = [pin for pin in cell.outputs if pin in cell.logic.three_state]
+    sources, loads = [], []
+    for pin in cell.inputs:
+        sources.append(f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)")
+    for pin in tristate:
+        sources.append(f"{source_name(pin)} {pin}_drive 0 pwl(0 0 1 0)")
+        sources.append(f"R{pin} {pin}_drive {pin} 1e12")
+    for pin in cell.outputs:
+        loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
+    # each supply source takes its port's name, so that i(VPWR) reads as in the design
+    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}" for port, level in cell.supplies.items()]
+    runs, outputs, transients = [], [], 0
+    for number, entry in enumerate(chosen):
+        tag = entry.tag(number)
+        schedule = Schedule(settings.lead, ramp, entry.hold)
+        levels = entry.state.level_map()
+        setup = []
+        for pin in cell.inputs:
+            if pin != entry.pin:
+                level = vdd * levels[pin]
+                setup.append(f"alter @{source_name(pin)}[pwl] = {spice.pwl([(0, level), (1, level)])}")
+        for pin in cell.outputs:
+            load = 0 if pin == entry.pin else settings.output_load
+            setup.append(f"alter CL{pin} {spice.number(load)}")
+        for pin in tristate:
+            setup.append(f"alter R{pin} {'1e-3' if pin == entry.pin else '1e12'}")
+        currents = " ".join([f"i({source_name(entry.pin)})"] + [f"i({supply_source(port)})" for port in SUPPLY_CURRENTS if port in cell.supplies])
+        runs.append(spice.render(
+            "pincap_run.sp", tag=tag, pin=entry.pin, state=entry.state.label(), setup="\n".join(setup),
+            source=source_name(entry.pin), high=spice.pwl([(0, vdd), (1, vdd)]), low=spice.pwl([(0, 0), (1, 0)]),
+            edges=spice.pwl(schedule.edges(vdd)), step=spice.number(settings.step), stop=spice.number(schedule.stop),
+            node=entry.pin, currents=currents))
+        outputs += [f"{tag}_high.raw", f"{tag}_low.raw", f"{tag}_tran.raw"]
+        transients += 1
+    text = spice.render(
+        "pincap_tran.sp", cell=cell.name, corner=corner.name,
+        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
+        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
+        loads="\n".join(loads), ports=" ".join(cell.ports), runs="\n".join(runs))
+    return Job(f"{cell.name} {label}", text, outputs, transients)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def charge(time, current, settled, start, end):
+    """Charge into the pin over [start, end], with the settled current taken off: Q = -integral (i - i_DC) dt."""
+    slack = 1e-6 * (time[-1] - time[0])
+    if end <= start or start < time[0] - slack or end > time[-1] + slack:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s lies outside the run (0 to {time[-1]:.4g} s)")
+    start, end = max(start, time[0]), min(end, time[-1])
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, current) - settled
+    return -float(np.trapezoid(values, points))
+
+
+def residual_share(time, current, settled, edge, hold_end):
+    """|i - i_DC| at the end of the hold, as a share of the edge's peak |i - i_DC|."""
+    inside = (time >= edge[0]) & (time <= edge[1])
+    if not inside.any():
+        raise MeasureError("no time point inside the edge")
+    peak = float(np.max(np.abs(current[inside] - settled)))
+    if peak <= 0:
+        raise MeasureError("no current flowed during the edge")
+    end = float(np.interp(hold_end, time, current))
+    return abs(end - settled) / peak
+
+
+@dataclass
+class StateValue:
+    pin: str
+    state: logic.SideState
+    hold: float
+    rise_settled: float
+    fall_settled: float
+    rise_edge: float
+    fall_edge: float
+    residual: float                 # worse of the two holds, share of the peak
+
+    @property
+    def settled(self):
+        return max(self.rise_settled, self.fall_settled)
+
+
+def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
+    current_name = current_name or f"i({source_name(entry.pin).lower()})"
+    what = f"{entry.pin} with {entry.state.label()}"
+    try:
+        tran = vectors[f"{tag}_tran.raw"]
+        high = float(vectors[f"{tag}_high.raw"][current_name][0])
+        low = float(vectors[f"{tag}_low.raw"][current_name][0])
+        time, current = tran["time"], tran[current_name]
+    except KeyError as error:
+        raise MeasureError(f"{what}: no vector {error} in the results") from None
+    if len(time) < 10 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
+        raise MeasureError(f"{what}: the transient vectors are garbled")
+    schedule = Schedule(lead, ramp, entry.hold)
+    rise_settled = charge(time, current, high, schedule.rise[0], schedule.rise_hold_end) / vdd
+    fall_settled = -charge(time, current, low, schedule.fall[0], schedule.stop) / vdd
+    rise_edge = charge(time, current, high, *schedule.rise) / vdd
+    fall_edge = -charge(time, current, low, *schedule.fall) / vdd
+    residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
+                   residual_share(time, current, low, schedule.fall, schedule.stop))
+    return StateValue(entry.pin, entry.state, entry.hold, rise_settled, fall_settled, rise_edge, fall_edge, residual)
+
+
+@dataclass
+class PinValue:
+    cell: str
+    pin: str
+    pin_class: str
+    states: list
+    capacitance: float
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    capacitance_state: logic.SideState = None
+    miller: float = None
+    miller_note: str = ""
+
+
+def largest(values, key):
+    """The item with the largest key; the first of equals."""
+    best = None
+    for value in values:
+        if best is None or key(value) > key(best):
+            best = value
+    if best is None:
+        raise MeasureError("no value to choose from")
+    return best
+
+
+def pin_value(cell, pin, states):
+    if not states:
+        raise MeasureError(f"{cell.name} {pin}: no side state was measured")
+    top = largest(states, lambda value: value.settled)
+    result = PinValue(cell.name, pin, cell.classes[pin], states, top.settled, capacitance_state=top.state)
+    if pin in cell.inputs:
+        result.rise_capacitance = largest(states, lambda value: value.rise_edge).rise_edge
+        result.fall_capacitance = largest(states, lambda value: value.fall_edge).fall_edge
+    switching = [value for value in states if value.state.kind == "switching"]
+    held = [value for value in states if value.state.kind == "held"]
+    if switching and held:
+        result.miller = largest(switching, lambda value: value.settled).settled - largest(held, lambda value: value.settled).settled
+    elif not switching:
+        result.miller_note = "no switching side state, so no Miller part"
+    else:
+        result.miller_note = "not separable by side state: every side state switches an output"
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Whole cells
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CellOutcome:
+    cell: object
+    pins: dict = field(default_factory=dict)
+    failure: str = ""
+
+
+def characterise(cells, corner, header, kit, settings, pool):
+    """Pin capacitance of every cell, doubling the hold of unsettled states at most settings.hold_doublings times."""
+    vdd, ramp = header.voltage, ramp_time(settings, header)
+    outcomes = {cell.name: CellOutcome(cell) for cell in cells}
+    pending = {}
+    for cell in cells:
+        try:
+            pending[cell.name] = entries(cell, settings)
+        except (logic.LogicError, MeasureError) as error:
+            outcomes[cell.name].failure = str(error)
+    values = {name: [] for name in pending}
+    for doubling in range(settings.hold_doublings + 1):
+        jobs, chosen = [], []
+        for cell in cells:
+            if pending.get(cell.name) and not outcomes[cell.name].failure:
+                label = "pincap" if doubling == 0 else f"pincap hold x{2 ** doubling}"
+                try:
+                    jobs.append(deck(cell, corner, header, kit, settings, pending[cell.name], label))
+                except MeasureError as error:
+                    outcomes[cell.name].failure = str(error)
+                    continue
+                chosen.append(cell)
+        if not jobs:
+            break
+        for cell, outcome in zip(chosen, pool.run(jobs)):
+            if isinstance(outcome, Failure):
+                outcomes[cell.name].failure = outcome.reason
+                continue
+            unsettled = []
+            for number, entry in enumerate(pending[cell.name]):
+                try:
+                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, ramp, settings.lead)
+                except MeasureError as error:
+                    outcomes[cell.name].failure = f"{cell.name} {error} (deck {outcome.job.key()[:12]})"
+                    break
+                if value.residual >= settings.settle_share:
+                    unsettled.append((entry, value))
+                else:
+                    values[cell.name].append(value)
+            if outcomes[cell.name].failure:
+                continue
+            if unsettled and doubling == settings.hold_doublings:
+                entry, value = unsettled[0]
+                outcomes[cell.name].failure = (
+                    f"{cell.name} {entry.pin} with {entry.state.label()} had not settled after a hold of "
+                    f"{entry.hold * 1e9:.3g} ns ({value.residual:.2%} of the edge's peak, bound {settings.settle_share:.2%})")
+            pending[cell.name] = [Entry(entry.pin, entry.state, entry.hold * 2) for entry, _ in unsettled]
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure:
+            continue
+        for pin in cell.measured_pins():
+            outcome.pins[pin] = pin_value(cell, pin, [value for value in values[cell.name] if value.pin == pin])
+    return outcomes

@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+# report.py : medians, tables and histograms of pin capacitance
+# ----------------------------------------------------------------------------
+
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+FIGURES = {key: f"{key}_median_error_pct" for key in ATTRIBUTES}
+BINS = [-100, -50, -40, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 40, 50, 100]
+
+
+class ReportError(ValueError):
+    pass
+
+
+@dataclass
+class Comparison:
+    cell: str
+    pin: str
+    pin_class: str
+    attribute: str
+    measured: float
+    shipped: float
+
+    @property
+    def error(self):
+        return (self.measured - self.shipped) / self.shipped
+
+
+def expected(cell, pin, attribute):
+    """Whether a pin takes part in the median of an attribute: rise and fall over inputs only."""
+    if pin in cell.inputs:
+        return True
+    return attribute == "capacitance" and pin in cell.logic.three_state
+
+
+def comparisons(outcomes, shipped):
+    """Every (pin, attribute) pair that the medians need. A missing value fails, naming the pin."""
+    found = []
+    for name, outcome in outcomes.items():
+        cell = outcome.cell
+        for pin in cell.measured_pins():
+            value = outcome.pins.get(pin)
+            for attribute in ATTRIBUTES:
+                if not expected(cell, pin, attribute):
+                    continue
+                measured = getattr(value, attribute, None) if value is not None else None
+                if measured is None:
+                    raise ReportError(f"{name} {pin}: no measured {attribute}")
+                reference = shipped.get(name, {}).get(pin, {}).get(attribute)
+                if reference is None or reference <= 0:
+                    raise ReportError(f"{name} {pin}: the kit ships no {attribute} to compare with")
+                found.append(Comparison(name, pin, cell.classes[pin], attribute, measured, reference))
+    return found
+
+
+def medians(found):
+    figures = {}
+    for attribute, figure in FIGURES.items():
+        errors = [abs(item.error) for item in found if item.attribute == attribute]
+        if not errors:
+            raise ReportError(f"no pin gives a {attribute} to compare")
+        figures[figure] = 100 * float(np.median(errors))
+    return figures
+
+
+def figure_lines(figures):
+    return [f"{name} = {value:.4g}" for name, value in figures.items()]
+
+
+# ----------------------------------------------------------------------------
+# Histograms
+# ----------------------------------------------------------------------------
+
+def text_histogram(found, attribute="capacitance"):
+    rows = []
+    classes = sorted({item.pin_class for item in found if item.attribute == attribute})
+    for pin_class in classes:
+        errors = [100 * item.error for item in found if item.attribute == attribute and item.pin_class == pin_class]
+        counts, _ = np.histogram(np.clip(errors, BINS[0], BINS[-1]), bins=BINS)
+        rows.append(f"{pin_class} ({len(errors)} pins, {attribute})")
+        for low, high, count in zip(BINS, BINS[1:], counts):
+            if count:
+                rows.append(f"  {low:+4d} % to {high:+4d} %  {'#' * int(count)} {count}")
+    return rows
+
+
+def png_histograms(found, folder, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for pin_class in sorted({item.pin_class for item in found}):
+        figure, axes = pyplot.subplots(figsize=(6, 3.5))
+        for attribute in ATTRIBUTES:
+            errors = [100 * item.error for item in found if item.attribute == attribute and item.pin_class == pin_class]
+            if errors:
+                axes.hist(np.clip(errors, BINS[0], BINS[-1]), bins=BINS, histtype="step", label=attribute)
+        axes.set_xlabel("(measured - shipped) / shipped (%)")
+        axes.set_ylabel("pins")
+        axes.set_title(f"{pin_class} pins at {corner}")
+        axes.legend(fontsize="small")
+        figure.tight_layout()
+        path = folder / f"pincap_error_{pin_class.replace(' ', '_')}_{corner}.png"
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+# ----------------------------------------------------------------------------
+# Markdown
+# ----------------------------------------------------------------------------
+
+def commit_of(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        return "no git"
+    if head.returncode != 0:
+        return "no commit"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def femto(value):
+    return "-" if value is None else f"{value * 1e15:.3f}"
+
+
+def percent(value):
+    return "-" if value is None else f"{100 * value:+.1f}"
+
+
+def markdown(outcomes, shipped, figures, found, corner, command, commit, failures):
+    lines = [f"# Pin capacitance at {corner}", "",
+             f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
+             "plain SPICE netlists. Errors are (measured - shipped) / shipped, in %.", "",
+             "The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
+    if failures:
+        lines += ["The cells below were left out, because a run failed.", ""]
+        lines += [f"- {text}" for text in failures] + [""]
+    lines += ["## Pins", "", "The written values and the kit's shipped ones are listed in the table below.", "",
+              "| cell | pin | class | capacitance | rise | fall | Miller | shipped C | shipped rise | shipped fall | error C | error rise | error fall |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    errors = {(item.cell, item.pin, item.attribute): item.error for item in found}
+    notes = []
+    for name, outcome in outcomes.items():
+        for pin, value in outcome.pins.items():
+            ship = shipped.get(name, {}).get(pin, {})
+            miller = femto(value.miller) if value.miller is not None else "n/a"
+            if value.miller_note:
+                notes.append(f"- {name} {pin}: {value.miller_note}.")
+            lines.append(f"| {name} | {pin} | {value.pin_class} | {femto(value.capacitance)} | {femto(value.rise_capacitance)} | "
+                         f"{femto(value.fall_capacitance)} | {miller} | {femto(ship.get('capacitance'))} | "
+                         f"{femto(ship.get('rise_capacitance'))} | {femto(ship.get('fall_capacitance'))} | "
+                         + " | ".join(percent(errors.get((name, pin, attribute))) for attribute in ATTRIBUTES) + " |")
+    lines.append("")
+    if notes:
+        lines += ["The Miller part is missing for the pins below.", "", *notes, ""]
+    lines += ["## Side states", "",
+              "Each side state's settled values (ramp start to end of hold) and edge values (over the ramp) are listed in the "
+              "table below. The residual is the larger of the two holds' |i - i_DC| at their end, as a share of the edge's peak.", "",
+              "| cell | pin | side state | class | settled rise | settled fall | edge rise | edge fall | hold (ns) | residual |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, outcome in outcomes.items():
+        for pin, value in outcome.pins.items():
+            for state in value.states:
+                lines.append(f"| {name} | {pin} | {state.state.label()} | {state.state.kind} | {femto(state.rise_settled)} | "
+                             f"{femto(state.fall_settled)} | {femto(state.rise_edge)} | {femto(state.fall_edge)} | "
+                             f"{state.hold * 1e9:.3g} | {state.residual:.1e} |")
+    lines += ["", "## Error histograms", "",
+              "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and `fall_capacitance`.", "", "```"]
+    for attribute in ATTRIBUTES:
+        lines += text_histogram(found, attribute)
+    lines += ["```", ""]
+    return "\n".join(lines)

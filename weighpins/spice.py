@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# spice.py : deck templates, model digests and ngspice raw files
+# ----------------------------------------------------------------------------
+
+import hashlib
+import re
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Templates
+# ----------------------------------------------------------------------------
+
+RULE = "* " + "-" * 76
+_FIELD = re.compile(r"\{\{\s*(\w+)\s*\}\}")
+
+
+def render(name, **values):
+    """Fill a template of weighpins/decks. Every field must be given, and every value used."""
+    text = (DECKS / name).read_text()
+    if text.startswith(RULE):
+        # a fragment's banner stays in the template, not in every copy of it
+        text = text.split("\n", 3)[3]
+    wanted = set(_FIELD.findall(text))
+    if missing := sorted(wanted - set(values)):
+        raise SpiceError(f"template {name}: no value for {', '.join(missing)}")
+    if extra := sorted(set(values) - wanted):
+        raise SpiceError(f"template {name}: no field {', '.join(extra)}")
+    return _FIELD.sub(lambda match: str(values[match[1]]), text)
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{number(time)} {number(level)}" for time, level in points) + " ]"
+
+
+# ----------------------------------------------------------------------------
+# Model files
+# ----------------------------------------------------------------------------
+
+_INCLUDE = re.compile(r"""^[ \t]*\.(include|inc|lib)[ \t]+["']?([^"'\s]+)["']?[ \t]*(\S*)""", re.I | re.M)
+
+
+def _section(text, name):
+    match = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl\b", text)
+    if not match:
+        return None
+    return match[1]
+
+
+def opened_files(path, section=None, seen=None):
+    """Every file that ngspice opens through .lib and .include from path, followed recursively."""
+    path = Path(path).resolve()
+    seen = [] if seen is None else seen
+    key = (path, section)
+    if key in [(item, part) for item, part in seen]:
+        return seen
+    if not path.is_file():
+        raise SpiceError(f"model file {path} is missing")
+    seen.append(key)
+    text = path.read_text(errors="replace")
+    if section:
+        text = _section(text, section)
+        if text is None:
+            raise SpiceError(f"{path} has no section {section}")
+    for match in _INCLUDE.finditer(text):
+        kind, name, part = match[1].lower(), match[2], match[3]
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        opened_files(target, part if kind == "lib" and part else None, seen)
+    return seen
+
+
+@lru_cache(maxsize=None)
+def models_digest(path, section):
+    digest = hashlib.sha256()
+    for file, part in opened_files(path, section):
+        digest.update(f"{file} {part or ''}\n".encode())
+        digest.update(hashlib.sha256(file.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        run = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    match = re.search(r"ngspice-\S+", run.stdout)
+    if run.returncode != 0 or not match:
+        raise SpiceError(f"ngspice --version printed no version: {run.stdout.strip()[:200]}")
+    return match[0]
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """{vector name: array} of one plot of an ngspice binary raw file."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError:
+        raise SpiceError(f"raw file {path.name} was not written") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"raw file {path.name} is not a binary raw file")
+    head = data[:marker].decode("latin-1").splitlines()
+    count = points = None
+    names = []
+    complex_data = False
+    for at, line in enumerate(head):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:"):
+            complex_data = "complex" in line
+        elif line.startswith("Variables:"):
+            names = [row.split()[1].lower() for row in head[at + 1:at + 1 + (count or 0)]]
+    if not count or points is None or len(names) != count:
+        raise SpiceError(f"raw file {path.name} has a garbled header")
+    width = 16 if complex_data else 8
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < width * count * points:
+        raise SpiceError(f"raw file {path.name} is cut short ({len(body)} of {width * count * points} bytes)")
+    values = np.frombuffer(body[:width * count * points], dtype="<c16" if complex_data else "<f8")
+    values = values.reshape(points, count)
+    return {name: values[:, at].copy() for at, name in enumerate(names)}
