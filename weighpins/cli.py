@@ -17,6 +17,11 @@ from .spice import SpiceError
 
 KIT = "sky130_fd_sc_hd"
 KIT_CELLS = [
+    "sky130_fd_sc_hd__fa_1",
+    "sky130_fd_sc_hd__ebufn_4",
+    "sky130_fd_sc_hd__sdfxtp_1",
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__buf_1",
     "sky130_fd_sc_hd__a21oi_2",
     "sky130_fd_sc_hd__mux2i_1",
     "sky130_fd_sc_hd__nor3_4",
@@ -69,7 +74,10 @@ class Run:
         return corner, header, outcomes, shipped
 
     def finish(self):
-        say(self.pool.counts.line())
+        line = self.pool.counts.line()
+        say(line)
+        self.build.mkdir(parents=True, exist_ok=True)
+        (self.build / f"counts_{self.args.command}.txt").write_text(line + "\n")
 
 
 def failures_of(outcomes):

@@ -52,7 +52,7 @@ class Expr:
 
 
 class _Parser:
-    # Liberty precedence, loosest first: | +, ^, & * and juxtaposition, ! and postfix '
+    # Liberty precedence, loosest first: | +, & * and juxtaposition, ^, ! and postfix '
 
     def __init__(self, text):
         self.text = text
@@ -88,29 +88,29 @@ class _Parser:
         return expr
 
     def parse_or(self):
-        terms = [self.parse_xor()]
+        terms = [self.parse_and()]
         while self.peek() in (("op", "|"), ("op", "+")):
             self.take()
-            terms.append(self.parse_xor())
+            terms.append(self.parse_and())
         return terms[0] if len(terms) == 1 else Expr("or", tuple(terms))
 
-    def parse_xor(self):
-        expr = self.parse_and()
-        while self.peek() == ("op", "^"):
-            self.take()
-            expr = Expr("xor", (expr, self.parse_and()))
-        return expr
-
     def parse_and(self):
-        terms = [self.parse_unary()]
+        terms = [self.parse_xor()]
         while True:
             kind, text = self.peek()
             if (kind, text) in (("op", "&"), ("op", "*")):
                 self.take()
             elif not (kind in ("name", "const") or (kind, text) in (("op", "!"), ("op", "("))):
                 break
-            terms.append(self.parse_unary())
+            terms.append(self.parse_xor())
         return terms[0] if len(terms) == 1 else Expr("and", tuple(terms))
+
+    def parse_xor(self):
+        expr = self.parse_unary()
+        while self.peek() == ("op", "^"):
+            self.take()
+            expr = Expr("xor", (expr, self.parse_unary()))
+        return expr
 
     def parse_unary(self):
         kind, text = self.take()

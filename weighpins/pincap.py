@@ -2,6 +2,7 @@
 # pincap.py : input pin capacitance by charge integration
 # ----------------------------------------------------------------------------
 
+import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -85,11 +86,66 @@ def supply_source(port):
     return port if port.upper().startswith("V") else f"V{port}"
 
 
+def lead_of(cell, settings, ramp):
+    """Time of the first measured edge. A cell with storage first loads its state through a clock edge."""
+    if cell.logic.storage is None:
+        return settings.lead
+    return settings.lead + 3 * ramp + LOAD_HIGH + LOAD_SETTLE + settings.hold
+
+
+LOAD_HIGH = 1e-9                    # clock high after the loading edge
+LOAD_SETTLE = 0.5e-9                # clock low before the side levels move
+
+
+def load_levels(cell, state):
+    """Input levels that make next_state equal the stored state, nearest to the side state's own levels."""
+    storage = cell.logic.storage
+    wanted = state[storage.state]
+    data = [pin for pin in cell.inputs if pin not in cell.logic.clocks]
+    best = None
+    for combo in itertools.product((0, 1), repeat=len(data)):
+        levels = dict(zip(data, combo))
+        if storage.next_state.value({**levels, storage.state: wanted, storage.inverse: 1 - wanted}) != wanted:
+            continue
+        distance = sum(levels[pin] != state.get(pin, 0) for pin in data)
+        if best is None or distance < best[0]:
+            best = (distance, levels)
+    if best is None:
+        raise MeasureError(f"{cell.name}: no input levels load the state {storage.state}={wanted}")
+    return best[1]
+
+
+def waveforms(cell, entry, settings, ramp, vdd):
+    """{input: pwl points} of every input but the pin under test, and the lead-in of the pin under test."""
+    levels = entry.state.level_map()
+    if cell.logic.storage is None:
+        points = {pin: [(0, vdd * levels[pin]), (1, vdd * levels[pin])] for pin in cell.inputs if pin != entry.pin}
+        return points, []
+    loads = load_levels(cell, levels)
+    clock_up = settings.lead
+    clock_down = clock_up + ramp + LOAD_HIGH
+    side = clock_down + ramp + LOAD_SETTLE
+    points, lead_in = {}, []
+    for pin in cell.inputs:
+        if pin in cell.logic.clocks:
+            final = 0 if pin == entry.pin else levels[pin]
+            shape = [(0, 0), (clock_up, 0), (clock_up + ramp, vdd)]
+            if final == 0:
+                shape += [(clock_down, vdd), (clock_down + ramp, 0)]
+        else:
+            final = 0 if pin == entry.pin else levels[pin]
+            shape = [(0, vdd * loads[pin]), (side, vdd * loads[pin]), (side + ramp, vdd * final)]
+        if pin == entry.pin:
+            lead_in = shape
+        else:
+            points[pin] = shape + [(1, vdd * final)]
+    return points, lead_in
+
+
 def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
-    if cell.logic.storage is not None:
-        raise MeasureError(f"{cell.name}: pin capacitance of cells with storage is not built yet")
     vdd = header.voltage
     ramp = ramp_time(settings, header)
+    lead = lead_of(cell, settings, ramp)
     tristate = [pin for pin in cell.outputs if pin in cell.logic.three_state]
     sources, loads = [], []
     for pin in cell.inputs:
@@ -101,12 +157,13 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
         loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
     # each supply source takes its port's name, so that i(VPWR) reads as in the design
     supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}" for port, level in cell.supplies.items()]
+    watched = " ".join(f"v({pin})" for pin in cell.outputs) if cell.logic.storage is not None else ""
     runs, outputs, transients = [], [], 0
     for number, entry in enumerate(chosen):
         tag = entry.tag(number)
-        schedule = Schedule(settings.lead, ramp, entry.hold)
+        schedule = Schedule(lead, ramp, entry.hold)
         levels = entry.state.level_map()
-        setup = []
+        setup, sequence = [], []
         for pin in cell.inputs:
             if pin != entry.pin:
                 level = vdd * levels[pin]
@@ -116,12 +173,18 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
             setup.append(f"alter CL{pin} {spice.number(load)}")
         for pin in tristate:
             setup.append(f"alter R{pin} {'1e-3' if pin == entry.pin else '1e12'}")
+            if pin != entry.pin:
+                setup.append(f"alter @{source_name(pin)}[pwl] = {spice.pwl([(0, 0), (1, 0)])}")
+        others, lead_in = waveforms(cell, entry, settings, ramp, vdd)
+        if cell.logic.storage is not None:
+            sequence = [f"alter @{source_name(pin)}[pwl] = {spice.pwl(points)}" for pin, points in others.items()]
+        edges = lead_in + schedule.edges(vdd)[1:] if lead_in else schedule.edges(vdd)
         currents = " ".join([f"i({source_name(entry.pin)})"] + [f"i({supply_source(port)})" for port in SUPPLY_CURRENTS if port in cell.supplies])
         runs.append(spice.render(
             "pincap_run.sp", tag=tag, pin=entry.pin, state=entry.state.label(), setup="\n".join(setup),
-            source=source_name(entry.pin), high=spice.pwl([(0, vdd), (1, vdd)]), low=spice.pwl([(0, 0), (1, 0)]),
-            edges=spice.pwl(schedule.edges(vdd)), step=spice.number(settings.step), stop=spice.number(schedule.stop),
-            node=entry.pin, currents=currents))
+            sequence="\n".join(sequence), source=source_name(entry.pin), high=spice.pwl([(0, vdd), (1, vdd)]),
+            low=spice.pwl([(0, 0), (1, 0)]), edges=spice.pwl(edges), step=spice.number(settings.step),
+            stop=spice.number(schedule.stop), node=entry.pin, watched=watched, currents=currents))
         outputs += [f"{tag}_high.raw", f"{tag}_low.raw", f"{tag}_tran.raw"]
         transients += 1
     text = spice.render(
@@ -161,6 +224,24 @@ def residual_share(time, current, settled, edge, hold_end):
     return abs(end - settled) / peak
 
 
+def check_loaded(cell, entry, vectors, tag, vdd, lead):
+    """The outputs show the stored state of the side state when the measured edges begin."""
+    levels = entry.state.level_map()
+    storage = cell.logic.storage
+    expected = cell.logic.output_levels({**levels, storage.inverse: 1 - levels[storage.state]})
+    try:
+        tran = vectors[f"{tag}_tran.raw"]
+        for pin, level in expected.items():
+            if level == "z":
+                continue
+            volts = float(np.interp(lead, tran["time"], tran[f"v({pin.lower()})"]))
+            if abs(volts - vdd * level) > 0.1 * vdd:
+                raise MeasureError(f"{entry.pin} with {entry.state.label()}: {pin} is {volts:.3f} V when the edges begin, "
+                                   f"and the stored state gives {level}")
+    except KeyError as error:
+        raise MeasureError(f"{entry.pin} with {entry.state.label()}: no vector {error} in the results") from None
+
+
 @dataclass
 class StateValue:
     pin: str
@@ -187,8 +268,10 @@ def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
         time, current = tran["time"], tran[current_name]
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
-    if len(time) < 10 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
+    if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
         raise MeasureError(f"{what}: the transient vectors are garbled")
+    if not (np.isfinite(high) and np.isfinite(low)):
+        raise MeasureError(f"{what}: the operating-point current is not a number")
     schedule = Schedule(lead, ramp, entry.hold)
     rise_settled = charge(time, current, high, schedule.rise[0], schedule.rise_hold_end) / vdd
     fall_settled = -charge(time, current, low, schedule.fall[0], schedule.stop) / vdd
@@ -285,7 +368,10 @@ def characterise(cells, corner, header, kit, settings, pool):
             unsettled = []
             for number, entry in enumerate(pending[cell.name]):
                 try:
-                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, ramp, settings.lead)
+                    lead = lead_of(cell, settings, ramp)
+                    if cell.logic.storage is not None:
+                        check_loaded(cell, entry, outcome.vectors, entry.tag(number), vdd, lead)
+                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, ramp, lead)
                 except MeasureError as error:
                     outcomes[cell.name].failure = f"{cell.name} {error} (deck {outcome.job.key()[:12]})"
                     break

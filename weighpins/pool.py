@@ -11,6 +11,7 @@ import subprocess
 import sys
 import tempfile
 import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,8 +24,8 @@ HANG_SECONDS = 20 * 60
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # ngspice often goes on after these, so they are read from its output
-FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|no convergence|simulation\(s\) aborted|"
-                     r"singular matrix|measure.*failed|failed to converge|gmin stepping failed).*$")
+FAILURE = re.compile(r"(?im)^(?:stderr\s+)?(?:error\b.*|.*\berror:.*|.*(?:timestep too small|no convergence|"
+                     r"simulation\(s\) aborted|singular matrix|measure.*failed|failed to converge|gmin stepping failed).*)$")
 
 
 class JobFailed(RuntimeError):
@@ -99,7 +100,7 @@ class Cache:
                     raw, vector = name.split("|", 1)
                     vectors.setdefault(raw, {})[vector] = stored[name]
             return vectors, log
-        except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError) as error:
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError, zlib.error) as error:
             path.unlink(missing_ok=True)
             raise CacheDamaged(f"cache entry {path.name} could not be read ({error}); discarded, and run again") from None
 
@@ -143,6 +144,7 @@ class Pool:
         for number in range(self.workers):
             free.put(number)
         total = len(jobs)
+        self.done = 0
 
         def one(job):
             worker = free.get()

@@ -122,15 +122,18 @@ def read_raw(path):
     count = points = None
     names = []
     complex_data = False
-    for at, line in enumerate(head):
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Flags:"):
-            complex_data = "complex" in line
-        elif line.startswith("Variables:"):
-            names = [row.split()[1].lower() for row in head[at + 1:at + 1 + (count or 0)]]
+    try:
+        for at, line in enumerate(head):
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                points = int(line.split(":")[1])
+            elif line.startswith("Flags:"):
+                complex_data = "complex" in line
+            elif line.startswith("Variables:"):
+                names = [row.split()[1].lower() for row in head[at + 1:at + 1 + (count or 0)]]
+    except (ValueError, IndexError):
+        raise SpiceError(f"raw file {path.name} has a garbled header") from None
     if not count or points is None or len(names) != count:
         raise SpiceError(f"raw file {path.name} has a garbled header")
     width = 16 if complex_data else 8

@@ -9,7 +9,8 @@ write {{tag}}_high.raw {{currents}}
 alter @{{source}}[pwl] = {{low}}
 op
 write {{tag}}_low.raw {{currents}}
+{{sequence}}
 alter @{{source}}[pwl] = {{edges}}
 tran {{step}} {{stop}}
-write {{tag}}_tran.raw time v({{node}}) {{currents}}
+write {{tag}}_tran.raw time v({{node}}) {{watched}} {{currents}}
 echo WP_TRAN {{tag}}

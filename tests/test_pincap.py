@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------------
+# test_pincap.py : charge integration against hand calculations
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from weighpins import pincap
+from weighpins.logic import SideState
+from weighpins.pincap import Entry, MeasureError, StateValue
+from weighpins.pool import Pool
+from weighpins.settings import DEFAULT
+
+VDD     = 1.8
+LEAD    = 0.1e-9
+RAMP    = 0.1e-9 / 0.6
+HOLD    = 2e-9
+TAIL    = 0.5e-9                    # length of the settling tail after an edge
+SLOPE   = 0.2e-9                    # length of the end-of-hold residual slope
+NUDGE   = 1e-18                     # width of a current step
+TAG     = "r000"
+CURRENT = "i(va1)"
+FEMTO   = 1e-15
+
+
+# ----------------------------------------------------------------------------
+# Synthetic runs
+# ----------------------------------------------------------------------------
+
+def entry(pin="A1", kind="switching"):
+    return Entry(pin, SideState(pin, (("A2", 1), ("B1", 0)), kind), HOLD)
+
+
+def run_current(rise=2 * FEMTO, fall=3 * FEMTO, rise_tail=0.0, fall_tail=0.0, low=0.0, high=0.0,
+                rise_left=0.0, fall_left=0.0, points=2001):
+    """(time, i(Vpin)) of one run in ngspice's sign: negative while the pin charges.
+
+    Each edge draws C V / T for its capacitance. A triangular tail after the edge carries
+    the charge of rise_tail or fall_tail (in farads at VDD). The DC current moves linearly
+    from one level's value to the other's over each ramp, as a resistor's would.
+    """
+    rise_start, rise_end = LEAD, LEAD + RAMP
+    fall_start, fall_end = rise_end + HOLD, rise_end + HOLD + RAMP
+    stop = fall_end + HOLD
+    rise_peak, fall_peak = rise * VDD / RAMP, fall * VDD / RAMP
+    corners = [
+        (0.0, low), (rise_start, low),
+        (rise_start + NUDGE, low - rise_peak), (rise_end, high - rise_peak),
+        (rise_end + NUDGE, high - 2 * rise_tail * VDD / TAIL), (rise_end + TAIL, high),
+        (fall_start - SLOPE, high), (fall_start, high - rise_left * rise_peak),
+        (fall_start + NUDGE, high + fall_peak), (fall_end, low + fall_peak),
+        (fall_end + NUDGE, low + 2 * fall_tail * VDD / TAIL), (fall_end + TAIL, low),
+        (stop - SLOPE, low), (stop, low + fall_left * fall_peak),
+    ]
+    times, values = zip(*corners)
+    time = np.unique(np.concatenate((np.linspace(0.0, stop, points), times)))
+    return time, np.interp(time, times, values)
+
+
+def run_vectors(low=0.0, high=0.0, **shape):
+    time, current = run_current(low=low, high=high, **shape)
+    return {f"{TAG}_tran.raw": {"time": time, CURRENT: current},
+            f"{TAG}_high.raw": {CURRENT: np.array([high])},
+            f"{TAG}_low.raw": {CURRENT: np.array([low])}}
+
+
+def measure(vectors, pin="A1"):
+    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, RAMP, LEAD)
+
+
+def near(value, rel=1e-12):
+    # pytest.approx alone allows 1e-12 absolute, which is a thousand femtofarads
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def femto(value):
+    return near(value * FEMTO, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Charge
+# ----------------------------------------------------------------------------
+
+def test_ramp_into_capacitor():
+    capacitance, ramp = 1 * FEMTO, 0.2e-9
+    time = np.linspace(0.0, ramp, 101)
+    current = np.full(time.shape, -capacitance * VDD / ramp)
+    assert pincap.charge(time, current, 0.0, 0.0, ramp) == near(capacitance * VDD)
+
+
+def test_settled_current_taken_off():
+    capacitance, ramp, leak = 1 * FEMTO, 0.2e-9, 40e-9
+    time = np.linspace(0.0, ramp, 101)
+    current = np.full(time.shape, leak - capacitance * VDD / ramp)
+    assert pincap.charge(time, current, leak, 0.0, ramp) == near(capacitance * VDD)
+
+
+def test_window_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([0.0, -2.0, -2.0, 0.0])
+    assert pincap.charge(time, current, 0.0, 0.5, 2.5) == near(3.5)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 1e-9), (1e-9, 5e-9), (2e-9, 1e-9), (1e-9, 1e-9)])
+def test_window_outside_run(start, end):
+    time = np.linspace(0.0, 4e-9, 41)
+    with pytest.raises(MeasureError, match="outside the run"):
+        pincap.charge(time, np.zeros(time.shape), 0.0, start, end)
+
+
+# ----------------------------------------------------------------------------
+# One side state
+# ----------------------------------------------------------------------------
+
+def test_ideal_capacitor_edges():
+    value = measure(run_vectors(rise=2 * FEMTO, fall=3 * FEMTO))
+    assert value.rise_edge == femto(2.0)
+    assert value.fall_edge == femto(3.0)
+    assert value.rise_settled == femto(2.0)
+    assert value.fall_settled == femto(3.0)
+
+
+def test_tails_only_in_settled_window():
+    value = measure(run_vectors(rise_tail=0.5 * FEMTO, fall_tail=0.25 * FEMTO))
+    assert (value.rise_edge, value.fall_edge) == (femto(2.0), femto(3.0))
+    assert (value.rise_settled, value.fall_settled) == (femto(2.5), femto(3.25))
+    assert value.settled == femto(3.25)
+
+
+def test_settled_is_larger_edge_either_way():
+    assert measure(run_vectors(rise=4 * FEMTO, fall=3 * FEMTO)).settled == femto(4.0)
+    assert measure(run_vectors(rise=3 * FEMTO, fall=4 * FEMTO)).settled == femto(4.0)
+
+
+@pytest.mark.parametrize("leak", [60e-9, -60e-9])
+def test_leaky_capacitor_constant_current(leak):
+    value = measure(run_vectors(low=leak, high=leak, rise_tail=0.5 * FEMTO))
+    assert (value.rise_edge, value.fall_edge) == (femto(2.0), femto(3.0))
+    assert (value.rise_settled, value.fall_settled) == (femto(2.5), femto(3.0))
+
+
+def test_resistor_to_supply_hand_calculation():
+    # A resistor to VPWR conducts during the ramp too, and only the end level's current
+    # is taken off, so every window reads C - T / (2 R).
+    resistance = 1e6
+    value = measure(run_vectors(low=VDD / resistance, high=0.0))
+    shortfall = RAMP / (2 * resistance) / FEMTO
+    assert (value.rise_edge, value.rise_settled) == (femto(2.0 - shortfall), femto(2.0 - shortfall))
+    assert (value.fall_edge, value.fall_settled) == (femto(3.0 - shortfall), femto(3.0 - shortfall))
+
+
+# ----------------------------------------------------------------------------
+# Settle bound
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("left, settled", [(0.00101, False), (0.00099, True)])
+def test_settle_bound(left, settled):
+    # The DC current is five times the bound, so a residual that kept it would never settle.
+    peak = 2 * FEMTO * VDD / RAMP
+    leak = 0.005 * peak
+    time, current = run_current(low=leak, high=leak, rise_left=left)
+    share = pincap.residual_share(time, current, leak, (LEAD, LEAD + RAMP), LEAD + RAMP + HOLD)
+    assert share == near(left, rel=1e-6)
+    assert (share < DEFAULT.settle_share) is settled
+
+
+@pytest.mark.parametrize("rise_left, fall_left", [(0.002, 0.0005), (0.0005, 0.002)])
+def test_residual_is_worse_hold(rise_left, fall_left):
+    value = measure(run_vectors(rise_left=rise_left, fall_left=fall_left))
+    assert value.residual == near(0.002, rel=1e-6)
+
+
+def test_residual_without_edge_current():
+    time = np.linspace(0.0, 4e-9, 401)
+    with pytest.raises(MeasureError, match="no current"):
+        pincap.residual_share(time, np.zeros(time.shape), 0.0, (1e-9, 2e-9), 3e-9)
+
+
+# ----------------------------------------------------------------------------
+# Garbled and short runs
+# ----------------------------------------------------------------------------
+
+def test_run_cut_short():
+    vectors = run_vectors()
+    tran = vectors[f"{TAG}_tran.raw"]
+    kept = tran["time"] < 3e-9
+    tran["time"], tran[CURRENT] = tran["time"][kept], tran[CURRENT][kept]
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure(vectors)
+
+
+def garble(vectors, how):
+    tran = vectors[f"{TAG}_tran.raw"]
+    if how == "time backwards":
+        tran["time"][[500, 501]] = tran["time"][[501, 500]]
+    elif how == "NaN current":
+        tran[CURRENT][700] = np.nan
+    elif how == "NaN time":
+        tran["time"][700] = np.nan
+    elif how == "NaN operating point":
+        vectors[f"{TAG}_high.raw"][CURRENT][0] = np.nan
+    elif how == "infinite current":
+        tran[CURRENT][700] = np.inf
+    elif how == "no transient":
+        del vectors[f"{TAG}_tran.raw"]
+    elif how == "no low point":
+        del vectors[f"{TAG}_low.raw"]
+    elif how == "no pin current":
+        del tran[CURRENT]
+    elif how == "no time":
+        del tran["time"]
+    elif how == "few points":
+        tran["time"], tran[CURRENT] = tran["time"][:5], tran[CURRENT][:5]
+    return vectors
+
+
+@pytest.mark.parametrize("how", ["time backwards", "NaN current", "NaN time", "NaN operating point",
+                                 "infinite current", "no transient", "no low point", "no pin current",
+                                 "no time", "few points"])
+def test_garbled_vectors_name_pin(how):
+    with pytest.raises(MeasureError, match="A1"):
+        measure(garble(run_vectors(), how))
+
+
+# ----------------------------------------------------------------------------
+# Values over side states
+# ----------------------------------------------------------------------------
+
+def state_value(label, kind, rise_settled, fall_settled, rise_edge, fall_edge, pin="A1"):
+    state = SideState(pin, (("B1", label),), kind)
+    return StateValue(pin, state, HOLD, *(value * FEMTO for value in (rise_settled, fall_settled, rise_edge, fall_edge)), 0.0)
+
+
+@pytest.fixture
+def a21oi(hand_cell):
+    return hand_cell("a21oi", ["A1", "A2", "B1"], {"Y": "(!A1&!B1) | (!A2&!B1)"})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_of_each_attribute(a21oi, order):
+    rise_top = state_value(1, "switching", 5.0, 4.0, 4.2, 3.0)
+    fall_top = state_value(2, "held", 4.5, 4.4, 3.8, 3.9)
+    settled_top = state_value(3, "switching", 5.5, 5.2, 4.0, 3.5)
+    states = [rise_top, fall_top, settled_top][::order]
+    value = pincap.pin_value(a21oi, "A1", states)
+    assert value.rise_capacitance == femto(4.2)
+    assert value.fall_capacitance == femto(3.9)
+    assert value.capacitance == femto(5.5)
+    assert value.capacitance_state == settled_top.state
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_miller_part_hand_calculation(a21oi, order):
+    states = [state_value(1, "switching", 5.0, 4.0, 4.0, 3.0),
+              state_value(2, "switching", 3.0, 6.0, 2.0, 3.0),
+              state_value(3, "held", 4.0, 3.5, 3.0, 3.0),
+              state_value(4, "held", 3.0, 4.5, 3.0, 3.0)][::order]
+    value = pincap.pin_value(a21oi, "A1", states)
+    assert value.miller == femto(6.0 - 4.5)
+    assert value.miller_note == ""
+
+
+def test_miller_not_separable(a21oi):
+    states = [state_value(1, "switching", 5.0, 4.0, 4.0, 3.0), state_value(2, "switching", 3.0, 6.0, 2.0, 3.0)]
+    value = pincap.pin_value(a21oi, "A1", states)
+    assert value.miller is None
+    assert "not separable" in value.miller_note
+
+
+def test_miller_without_switching_state(a21oi):
+    states = [state_value(1, "held", 5.0, 4.0, 4.0, 3.0), state_value(2, "held", 3.0, 6.0, 2.0, 3.0)]
+    value = pincap.pin_value(a21oi, "A1", states)
+    assert value.miller is None
+    assert "no switching" in value.miller_note
+
+
+def test_three_state_output_carries_capacitance_only(hand_cell):
+    cell = hand_cell("ebufn", ["A", "TE_B"], {"Z": "A"}, {"Z": "TE_B"})
+    value = pincap.pin_value(cell, "Z", [state_value(1, "held", 2.0, 2.5, 1.0, 1.0, pin="Z")])
+    assert value.capacitance == femto(2.5)
+    assert (value.rise_capacitance, value.fall_capacitance) == (None, None)
+    assert value.pin_class == "three-state output"
+
+
+def test_largest_first_of_equals():
+    first, second = (1, "first"), (1, "second")
+    assert pincap.largest([first, second], lambda item: item[0]) is first
+
+
+def test_largest_of_nothing():
+    with pytest.raises(MeasureError):
+        pincap.largest([], lambda item: item)
+
+
+def test_pin_without_states(a21oi):
+    with pytest.raises(MeasureError, match="a21oi A1"):
+        pincap.pin_value(a21oi, "A1", [])
+
+
+# ----------------------------------------------------------------------------
+# Second simulation in ngspice
+# ----------------------------------------------------------------------------
+
+CAPACITOR = """\
+.subckt {name} A Y VPWR VGND VPB VNB
+C1 A VGND 1f
+{leak}R1 Y VGND 1k
+.ends {name}
+"""
+LEAKS = {"capcell": "", "leak20meg": "R2 A VPWR 20meg\n", "leak1meg": "R2 A VPWR 1meg\n"}
+
+
+@pytest.fixture(scope="module")
+def simulated(kit_view, hand_cell, tmp_path_factory):
+    cells = [hand_cell(name, ["A"], {"Y": "A"}, subckt=CAPACITOR.format(name=name, leak=leak))
+             for name, leak in LEAKS.items()]
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=len(cells), say=lambda text: None)
+    outcomes = pincap.characterise(cells, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)
+    assert pool.counts.starts == len(cells)
+    failures = [outcome.failure for outcome in outcomes.values() if outcome.failure]
+    assert not failures, failures
+    return outcomes
+
+
+def test_ideal_capacitor_second_simulation(simulated):
+    value = simulated["capcell"].pins["A"]
+    for found in (value.capacitance, value.rise_capacitance, value.fall_capacitance):
+        assert found == near(1 * FEMTO, rel=0.01)
+    assert "not separable" in value.miller_note
+
+
+def test_leaky_capacitor_settles_on_dc_current(simulated):
+    # 90 nA flows at the low level, 0.8 % of the 10.8 uA edge peak, so the first hold
+    # settles only when i_DC is taken off.
+    value = simulated["leak20meg"].pins["A"]
+    assert value.capacitance == near(1 * FEMTO, rel=0.01)
+    assert all(state.hold == DEFAULT.hold and state.residual < DEFAULT.settle_share for state in value.states)
+
+
+def test_leak_during_ramp_second_simulation(kit_view, simulated):
+    # A linear leak conducts during the ramp as well, and only the end level's i_DC is
+    # taken off, so 1 Mohm reads C - T / (2 R), 8 % low.
+    ramp = pincap.ramp_time(DEFAULT, kit_view.header)
+    value = simulated["leak1meg"].pins["A"]
+    assert value.capacitance == near(1 * FEMTO - ramp / (2 * 1e6), rel=0.001)

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# test_report.py : medians and histograms against hand counts
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from weighpins import report
+from weighpins.pincap import CellOutcome, PinValue
+from weighpins.report import Comparison, ReportError
+
+FEMTO = 1e-15
+
+
+def near(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def pin(cell, name, capacitance, rise=None, fall=None):
+    femto = lambda value: None if value is None else value * FEMTO
+    return PinValue(cell.name, name, cell.classes[name], [], femto(capacitance), femto(rise), femto(fall))
+
+
+def shipped_pin(capacitance, rise=None, fall=None):
+    values = {"capacitance": capacitance, "rise_capacitance": rise, "fall_capacitance": fall}
+    return {key: value * FEMTO for key, value in values.items() if value is not None}
+
+
+@pytest.fixture
+def ebufn(hand_cell):
+    return hand_cell("ebufn", ["A", "TE_B"], {"Z": "A"}, {"Z": "TE_B"})
+
+
+@pytest.fixture
+def a21oi(hand_cell):
+    return hand_cell("a21oi", ["A1", "A2", "B1"], {"Y": "(!A1&!B1) | (!A2&!B1)"})
+
+
+def ebufn_run(ebufn, **changes):
+    pins = {"A": pin(ebufn, "A", 1.1, 1.1, 1.1),
+            "TE_B": pin(ebufn, "TE_B", 1.2, 1.3, 1.3),
+            "Z": pin(ebufn, "Z", 1.6)}
+    pins.update(changes)
+    shipped = {"A": shipped_pin(1.0, 1.0, 1.0), "TE_B": shipped_pin(1.0, 1.0, 1.0), "Z": shipped_pin(1.0)}
+    return {ebufn.name: CellOutcome(ebufn, pins)}, {ebufn.name: shipped}
+
+
+# ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+
+def test_three_state_output_in_capacitance_only(ebufn):
+    found = report.comparisons(*ebufn_run(ebufn))
+    assert sorted((item.pin, item.attribute) for item in found) == [
+        ("A", "capacitance"), ("A", "fall_capacitance"), ("A", "rise_capacitance"),
+        ("TE_B", "capacitance"), ("TE_B", "fall_capacitance"), ("TE_B", "rise_capacitance"),
+        ("Z", "capacitance")]
+
+
+def test_three_state_output_moves_capacitance_median_only(ebufn):
+    # Errors of 10, 20 and 60 % give 20 % with Z and 15 % without it.
+    figures = report.medians(report.comparisons(*ebufn_run(ebufn)))
+    assert figures == {"capacitance_median_error_pct": near(20.0),
+                       "rise_capacitance_median_error_pct": near(20.0),
+                       "fall_capacitance_median_error_pct": near(20.0)}
+
+
+def test_plain_output_not_compared(a21oi):
+    outcomes = {a21oi.name: CellOutcome(a21oi, {name: pin(a21oi, name, 1.0, 1.0, 1.0) for name in a21oi.inputs})}
+    shipped = {a21oi.name: {name: shipped_pin(1.0, 1.0, 1.0) for name in a21oi.inputs}}
+    assert {item.pin for item in report.comparisons(outcomes, shipped)} == {"A1", "A2", "B1"}
+
+
+@pytest.mark.parametrize("attribute", ["rise", "fall"])
+def test_input_without_edge_value_fails(ebufn, attribute):
+    values = {"rise": 1.3, "fall": 1.3, attribute: None}
+    outcomes, shipped = ebufn_run(ebufn, TE_B=pin(ebufn, "TE_B", 1.2, values["rise"], values["fall"]))
+    with pytest.raises(ReportError, match=f"ebufn TE_B: no measured {attribute}_capacitance"):
+        report.comparisons(outcomes, shipped)
+
+
+def test_pin_not_measured_fails(ebufn):
+    outcomes, shipped = ebufn_run(ebufn)
+    del outcomes["ebufn"].pins["Z"]
+    with pytest.raises(ReportError, match="ebufn Z"):
+        report.comparisons(outcomes, shipped)
+
+
+def test_three_state_output_without_capacitance_fails(ebufn):
+    outcomes, shipped = ebufn_run(ebufn, Z=pin(ebufn, "Z", None))
+    with pytest.raises(ReportError, match="ebufn Z: no measured capacitance"):
+        report.comparisons(outcomes, shipped)
+
+
+@pytest.mark.parametrize("missing", ["cell", "pin", "attribute", "zero"])
+def test_no_shipped_value_fails(ebufn, missing):
+    outcomes, shipped = ebufn_run(ebufn)
+    if missing == "cell":
+        shipped = {}
+    elif missing == "pin":
+        del shipped["ebufn"]["A"]
+    elif missing == "attribute":
+        del shipped["ebufn"]["A"]["fall_capacitance"]
+    else:
+        shipped["ebufn"]["A"]["rise_capacitance"] = 0.0
+    with pytest.raises(ReportError, match="ebufn A: the kit ships no"):
+        report.comparisons(outcomes, shipped)
+
+
+# ----------------------------------------------------------------------------
+# Medians
+# ----------------------------------------------------------------------------
+
+def test_median_of_three_pins(a21oi):
+    measured = {"A1": (1.5, 4.48, 1.0), "A2": (0.7, 3.0, 2.1), "B1": (2.2, 4.2, 2.4)}
+    kit = {"A1": (1.2, 4.0, 2.0), "A2": (1.0, 4.0, 2.0), "B1": (2.0, 4.0, 2.0)}
+    outcomes = {a21oi.name: CellOutcome(a21oi, {name: pin(a21oi, name, *values) for name, values in measured.items()})}
+    shipped = {a21oi.name: {name: shipped_pin(*values) for name, values in kit.items()}}
+    figures = report.medians(report.comparisons(outcomes, shipped))
+
+    # capacitance  +25 -30 +10  -> 25
+    # rise         +12 -25  +5  -> 12
+    # fall         -50  +5 +20  -> 20
+    assert figures == {"capacitance_median_error_pct": near(25.0),
+                       "rise_capacitance_median_error_pct": near(12.0),
+                       "fall_capacitance_median_error_pct": near(20.0)}
+
+
+def test_median_of_even_count():
+    found = [Comparison("c", name, "data", attribute, measured, 1.0)
+             for attribute in report.ATTRIBUTES
+             for name, measured in (("A", 1.1), ("B", 0.7), ("C", 1.2), ("D", 1.5))]
+    assert report.medians(found)["capacitance_median_error_pct"] == near(25.0)
+
+
+def test_median_without_pins_fails():
+    found = [Comparison("c", "A", "data", "capacitance", 1.1, 1.0)]
+    with pytest.raises(ReportError, match="rise_capacitance"):
+        report.medians(found)
+
+
+def test_figure_lines():
+    figures = {"capacitance_median_error_pct": 12.345678}
+    assert report.figure_lines(figures) == ["capacitance_median_error_pct = 12.35"]
+
+
+# ----------------------------------------------------------------------------
+# Histograms
+# ----------------------------------------------------------------------------
+
+ROW = re.compile(r"^\s+([+-]\d+) % to\s+([+-]\d+) %\s+(#+) (\d+)$")
+
+
+def bins(rows):
+    found = {}
+    for row in rows:
+        match = ROW.match(row)
+        if match:
+            low, high, bar, count = match.groups()
+            assert len(bar) == int(count)
+            found[(int(low), int(high))] = int(count)
+    return found
+
+
+def test_histogram_bins():
+    measured = [1.03, 0.88, 1.5, 0.5, 3.5, 0.93, 0.1]
+    found = [Comparison("c", f"P{number}", "data", "capacitance", value, 1.0) for number, value in enumerate(measured)]
+    rows = report.text_histogram(found)
+    assert rows[0] == "data (7 pins, capacitance)"
+    assert bins(rows) == {(0, 5): 1, (-15, -10): 1, (50, 100): 2, (-50, -40): 1, (-10, -5): 1, (-100, -50): 1}
+
+
+def test_histogram_by_class_and_attribute():
+    found = [Comparison("c", "A", "data", "capacitance", 1.07, 1.0),
+             Comparison("c", "S", "select", "capacitance", 1.22, 1.0),
+             Comparison("c", "T", "select", "capacitance", 1.24, 1.0),
+             Comparison("c", "A", "data", "rise_capacitance", 0.6, 1.0)]
+    rows = report.text_histogram(found, "capacitance")
+    assert [row for row in rows if not ROW.match(row)] == ["data (1 pins, capacitance)", "select (2 pins, capacitance)"]
+    split = rows.index("select (2 pins, capacitance)")
+    assert bins(rows[:split]) == {(5, 10): 1}
+    assert bins(rows[split:]) == {(20, 25): 2}
+    assert bins(report.text_histogram(found, "rise_capacitance")) == {(-40, -30): 1}
