@@ -7,7 +7,7 @@ import types
 import pytest
 
 import weighpins
-from weighpins import cli, pincap
+from weighpins import admittance, cli, pincap
 from weighpins.settings import DEFAULT
 
 STARTS     = 100
@@ -16,7 +16,7 @@ TRANSIENTS = 12_000
 
 def sample_builders():
     """{method: (entries, deck)} of every method the CI sample runs."""
-    return {"pincap": (pincap.entries, pincap.deck)}
+    return {"pincap": (pincap.entries, pincap.deck), "admittance": (pincap.entries, admittance.deck)}
 
 
 def command_methods():

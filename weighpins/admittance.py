@@ -286,3 +286,47 @@ def characterise(cells, corner, header, kit, settings, pool):
 def ratio(ac_value, capacitance):
     """|C_ac - capacitance| / max(0.05 x capacitance, 0.1 fF)."""
     return abs(ac_value - capacitance) / max(0.05 * abs(capacitance), 0.1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the transient method
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Agreement:
+    cell: str
+    pin: str
+    state: logic.SideState
+    settled: float
+    ac_value: float
+    written: bool                   # the side state that gives the written capacitance
+
+    @property
+    def ratio(self):
+        return ratio(self.ac_value, self.settled)
+
+
+def agreements(transient, alternating):
+    """Every side state of every pin, with the AC value beside the settled one. A missing AC state fails."""
+    found = []
+    for name, outcome in transient.items():
+        for pin, value in outcome.pins.items():
+            for state in value.states:
+                sweep = alternating.of(pin, state.state)
+                if sweep is None:
+                    raise AdmittanceError(f"{name} {pin} with {state.state.label()}: no AC sweep")
+                found.append(Agreement(name, pin, state.state, state.settled, sweep.capacitance,
+                                       state.state == value.capacitance_state))
+    return found
+
+
+def worst(found):
+    """The written state with the largest ratio; the first of equals."""
+    written = [item for item in found if item.written]
+    if not written:
+        raise AdmittanceError("no written pin to compare")
+    best = written[0]
+    for item in written[1:]:
+        if item.ratio > best.ratio:
+            best = item
+    return best

@@ -260,23 +260,33 @@ class StateValue:
 
 def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
     current_name = current_name or f"i({source_name(entry.pin).lower()})"
+    integrated = current_name
     what = f"{entry.pin} with {entry.state.label()}"
-    try:
+
+    def vector(name):
         tran = vectors[f"{tag}_tran.raw"]
-        high = float(vectors[f"{tag}_high.raw"][current_name][0])
-        low = float(vectors[f"{tag}_low.raw"][current_name][0])
-        time, current = tran["time"], tran[current_name]
+        high = float(vectors[f"{tag}_high.raw"][name][0])
+        low = float(vectors[f"{tag}_low.raw"][name][0])
+        if not (np.isfinite(high) and np.isfinite(low)):
+            raise MeasureError(f"{what}: the operating-point current {name} is not a number")
+        if not np.all(np.isfinite(tran[name])):
+            raise MeasureError(f"{what}: the transient vectors are garbled")
+        return tran[name], high, low
+
+    try:
+        time = vectors[f"{tag}_tran.raw"]["time"]
+        if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+            raise MeasureError(f"{what}: the transient vectors are garbled")
+        current, high, low = vector(current_name)
+        charged, charged_high, charged_low = vector(integrated)
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
-    if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0) or not np.all(np.isfinite(current)):
-        raise MeasureError(f"{what}: the transient vectors are garbled")
-    if not (np.isfinite(high) and np.isfinite(low)):
-        raise MeasureError(f"{what}: the operating-point current is not a number")
     schedule = Schedule(lead, ramp, entry.hold)
-    rise_settled = charge(time, current, high, schedule.rise[0], schedule.rise_hold_end) / vdd
-    fall_settled = -charge(time, current, low, schedule.fall[0], schedule.stop) / vdd
-    rise_edge = charge(time, current, high, *schedule.rise) / vdd
-    fall_edge = -charge(time, current, low, *schedule.fall) / vdd
+    rise_settled = charge(time, charged, charged_high, schedule.rise[0], schedule.rise_hold_end) / vdd
+    fall_settled = -charge(time, charged, charged_low, schedule.fall[0], schedule.stop) / vdd
+    rise_edge = charge(time, charged, charged_high, *schedule.rise) / vdd
+    fall_edge = -charge(time, charged, charged_low, *schedule.fall) / vdd
+    # the pin's own current must settle, whatever is integrated
     residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
                    residual_share(time, current, low, schedule.fall, schedule.stop))
     return StateValue(entry.pin, entry.state, entry.hold, rise_settled, fall_settled, rise_edge, fall_edge, residual)

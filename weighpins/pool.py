@@ -68,11 +68,12 @@ class Counts:
     cached: int = 0
     failed: int = 0
     transients: int = 0
+    ac_points: int = 0
     messages: list = field(default_factory=list)
 
     def line(self):
         return (f"counts: {self.decks} decks, {self.starts} ngspice starts, {self.cached} cached, "
-                f"{self.failed} failed, {self.transients} transient points simulated")
+                f"{self.failed} failed, {self.transients} transient points and {self.ac_points} AC points simulated")
 
 
 # ----------------------------------------------------------------------------
@@ -160,8 +161,11 @@ class Pool:
                 self.say(f"  {outcome.reason}")
             return outcome
 
+        # longest decks first, so that a long one does not start last
+        order = sorted(range(total), key=lambda at: -len(jobs[at].deck))
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            return list(executor.map(one, jobs))
+            done = dict(zip(order, executor.map(one, [jobs[at] for at in order])))
+        return [done[at] for at in range(total)]
 
     def _one(self, job, worker):
         self.counts.decks += 1
@@ -182,6 +186,7 @@ class Pool:
             self.counts.failed += 1
             return Failure(job, f"{job.label} (deck {key[:12]}): {error}")
         self.counts.transients += log.count("WP_TRAN ")
+        self.counts.ac_points += log.count("WP_AC ")
         self.cache.store(key, vectors, log)
         return Result(job, vectors, log, False)
 

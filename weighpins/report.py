@@ -138,45 +138,54 @@ def percent(value):
     return "-" if value is None else f"{100 * value:+.1f}"
 
 
-def markdown(outcomes, shipped, figures, found, corner, command, commit, failures):
+def markdown(result, figures, found, corner, command, commit):
+    written = result.written()
     lines = [f"# Pin capacitance at {corner}", "",
              f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
-             "plain SPICE netlists. Errors are (measured - shipped) / shipped, in %.", "",
+             "plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is "
+             "|C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.", "",
              "The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
-    if failures:
-        lines += ["The cells below were left out, because a run failed.", ""]
-        lines += [f"- {text}" for text in failures] + [""]
+    if result.failures:
+        lines += ["The cells below were left out of the library.", ""]
+        lines += [f"- {name}: {why}" for name, why in result.failures.items()] + [""]
+    agreement = {(item.cell, item.pin, item.state): item for item in result.agreements}
     lines += ["## Pins", "", "The written values and the kit's shipped ones are listed in the table below.", "",
-              "| cell | pin | class | capacitance | rise | fall | Miller | shipped C | shipped rise | shipped fall | error C | error rise | error fall |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| cell | pin | class | capacitance | rise | fall | Miller | AC | AC ratio | shipped C | shipped rise | shipped fall | error C | error rise | error fall |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     errors = {(item.cell, item.pin, item.attribute): item.error for item in found}
     notes = []
-    for name, outcome in outcomes.items():
+    for name, outcome in written.items():
         for pin, value in outcome.pins.items():
-            ship = shipped.get(name, {}).get(pin, {})
+            ship = result.shipped.get(name, {}).get(pin, {})
             miller = femto(value.miller) if value.miller is not None else "n/a"
             if value.miller_note:
                 notes.append(f"- {name} {pin}: {value.miller_note}.")
+            item = agreement.get((name, pin, value.capacitance_state))
             lines.append(f"| {name} | {pin} | {value.pin_class} | {femto(value.capacitance)} | {femto(value.rise_capacitance)} | "
-                         f"{femto(value.fall_capacitance)} | {miller} | {femto(ship.get('capacitance'))} | "
+                         f"{femto(value.fall_capacitance)} | {miller} | {femto(item.ac_value if item else None)} | "
+                         f"{f'{item.ratio:.2f}' if item else '-'} | {femto(ship.get('capacitance'))} | "
                          f"{femto(ship.get('rise_capacitance'))} | {femto(ship.get('fall_capacitance'))} | "
                          + " | ".join(percent(errors.get((name, pin, attribute))) for attribute in ATTRIBUTES) + " |")
     lines.append("")
     if notes:
         lines += ["The Miller part is missing for the pins below.", "", *notes, ""]
     lines += ["## Side states", "",
-              "Each side state's settled values (ramp start to end of hold) and edge values (over the ramp) are listed in the "
-              "table below. The residual is the larger of the two holds' |i - i_DC| at their end, as a share of the edge's peak.", "",
-              "| cell | pin | side state | class | settled rise | settled fall | edge rise | edge fall | hold (ns) | residual |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for name, outcome in outcomes.items():
+              "Each side state's settled values (ramp start to end of hold), edge values (over the ramp) and AC value are "
+              "listed in the table below. The residual is the larger of the two holds' |i - i_DC| at their end, as a share "
+              "of the edge's peak.", "",
+              "| cell | pin | side state | class | settled rise | settled fall | edge rise | edge fall | AC | AC ratio | hold (ns) | residual |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, outcome in written.items():
         for pin, value in outcome.pins.items():
             for state in value.states:
+                item = agreement.get((name, pin, state.state))
                 lines.append(f"| {name} | {pin} | {state.state.label()} | {state.state.kind} | {femto(state.rise_settled)} | "
                              f"{femto(state.fall_settled)} | {femto(state.rise_edge)} | {femto(state.fall_edge)} | "
+                             f"{femto(item.ac_value if item else None)} | {f'{item.ratio:.2f}' if item else '-'} | "
                              f"{state.hold * 1e9:.3g} | {state.residual:.1e} |")
     lines += ["", "## Error histograms", "",
-              "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and `fall_capacitance`.", "", "```"]
+              "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and "
+              f"`fall_capacitance`. PNG histograms are written to build/reports/.", "", "```"]
     for attribute in ATTRIBUTES:
         lines += text_histogram(found, attribute)
     lines += ["```", ""]
