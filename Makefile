@@ -4,7 +4,7 @@
 
 PYTHON  ?= .venv/bin/python
 SIGNOFF ?= signoff
-CONFIGS := signoff/kit_cells.toml
+CONFIGS := signoff/kit_cells.toml signoff/own_cells.toml
 
 .PHONY: setup lib test unit sample signoff figures clean
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import kit as kits
 from . import logic
@@ -102,3 +103,22 @@ def kit_cell(kit, header, name):
     classes = {pin: logic.pin_class(cell_logic_model, pin, attributes[pin]) for pin in signal}
     return Cell(name, kit.name, ports, text, cell_logic_model, classes, supplies,
                 round(width * height, 6), pg_pins, attributes)
+
+
+def own_cell(definition, folder):
+    """A Cell of an own cell, from its committed netlist."""
+    path = Path(folder) / f"{definition.name}.spice"
+    if not path.is_file():
+        raise KitError(f"own cell {definition.name}: no netlist {path} (python -m weighpins.sizing writes it)")
+    ports, text = kits.subcircuit(path, definition.name)
+    outputs = {definition.output: logic.parse(definition.function)}
+    cell_logic_model = logic.CellLogic(definition.name, list(definition.inputs), outputs)
+    pins = list(definition.inputs) + [definition.output]
+    if sorted(ports) != sorted(pins + ["VPWR", "VGND"]):
+        raise KitError(f"{path}: ports {' '.join(ports)} differ from {' '.join(pins)} VPWR VGND")
+    attributes = {pin: {"direction": "input"} for pin in definition.inputs}
+    attributes[definition.output] = {"direction": "output", "function": definition.function}
+    classes = {pin: logic.pin_class(cell_logic_model, pin, attributes[pin]) for pin in pins}
+    pg_pins = [("VGND", "VGND", "primary_ground"), ("VPWR", "VPWR", "primary_power")]
+    return Cell(definition.name, "own", ports, text, cell_logic_model, classes, {"VPWR": "vdd", "VGND": "0"},
+                definition.area, pg_pins, attributes)

@@ -190,3 +190,37 @@ def markdown(result, figures, found, corner, command, commit):
         lines += text_histogram(found, attribute)
     lines += ["```", ""]
     return "\n".join(lines)
+
+
+def own_markdown(result, figures, counterparts, corner, command, commit):
+    """The own cells' pins, with their held, switching and Miller values beside the kit cell of the same function."""
+    lines = [f"# Own cells at {corner}", "",
+             f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
+             "netlists in cells/. Held and switching are the largest settled values of the held and switching side states. "
+             "The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.", "",
+             "The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
+    if result.failures:
+        lines += ["The cells below were left out of the library.", ""]
+        lines += [f"- {name}: {why}" for name, why in result.failures.items()] + [""]
+    agreement = {(item.cell, item.pin, item.state): item for item in result.agreements}
+    lines += ["The own cells' pins are listed in the table below.", "",
+              "| cell | pin | capacitance | rise | fall | held | switching | Miller | AC | AC ratio | kit cell | kit capacitance | own / kit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, outcome in result.written().items():
+        for pin, value in outcome.pins.items():
+            held = [state.settled for state in value.states if state.state.kind == "held"]
+            switching = [state.settled for state in value.states if state.state.kind == "switching"]
+            item = agreement.get((name, pin, value.capacitance_state))
+            other = counterparts.get(name, "")
+            kit_value = result.shipped.get(other, {}).get(pin, {}).get("capacitance")
+            share = f"{value.capacitance / kit_value:.2f}" if kit_value else "-"
+            lines.append(f"| {name} | {pin} | {femto(value.capacitance)} | {femto(value.rise_capacitance)} | "
+                         f"{femto(value.fall_capacitance)} | {femto(max(held) if held else None)} | "
+                         f"{femto(max(switching) if switching else None)} | "
+                         f"{femto(value.miller) if value.miller is not None else 'n/a'} | {femto(item.ac_value if item else None)} | "
+                         f"{f'{item.ratio:.2f}' if item else '-'} | {other or '-'} | {femto(kit_value)} | {share} |")
+    notes = [f"- {name} {pin}: {value.miller_note}." for name, outcome in result.written().items()
+             for pin, value in outcome.pins.items() if value.miller_note]
+    if notes:
+        lines += ["", "The Miller part is missing for the pins below.", "", *notes]
+    return "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --corner tt_025C_1v80` at commit 4dff6f2919dd with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run` at commit 1bbd2cdda664 with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -16,8 +16,8 @@ The count of each kind is given below.
 
 | finding | pins |
 |---|---|
-| rise/fall asymmetry | 10 |
-| Miller share | 4 |
+| rise/fall asymmetry | 12 |
+| Miller share | 8 |
 | shipped disagreement | 20 |
 
 ## Rise/fall asymmetry
@@ -34,6 +34,8 @@ The count of each kind is given below.
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.320 fF, fall_capacitance 1.171 fF: the rise is 12.7 % larger (limit 10 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.322 fF, fall_capacitance 1.135 fF: the rise is 16.5 % larger (limit 10 %) |
 | sky130_fd_sc_hd__inv_1 | A | rise | rise_capacitance 2.021 fF, fall_capacitance 1.791 fF: the rise is 12.8 % larger (limit 10 %) |
+| wp_nor2_1 | B | rise | rise_capacitance 2.410 fF, fall_capacitance 2.044 fF: the rise is 17.9 % larger (limit 10 %) |
+| wp_aoi21_1 | B1 | rise | rise_capacitance 2.406 fF, fall_capacitance 2.153 fF: the rise is 11.8 % larger (limit 10 %) |
 
 ## Miller share
 
@@ -43,6 +45,10 @@ The count of each kind is given below.
 | sky130_fd_sc_hd__mux2i_1 | A0 | settled | Miller part 0.618 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
 | sky130_fd_sc_hd__mux2i_1 | A1 | settled | Miller part 0.618 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
 | sky130_fd_sc_hd__nor3_4 | C | settled | Miller part 3.053 fF of a switching value 8.226 fF, 37.1 % (limit 30 %) |
+| wp_nand2_1 | A | settled | Miller part 0.694 fF of a switching value 2.242 fF, 31.0 % (limit 30 %) |
+| wp_nand3_1 | A | settled | Miller part 0.985 fF of a switching value 2.878 fF, 34.2 % (limit 30 %) |
+| wp_nor2_1 | B | settled | Miller part 1.067 fF of a switching value 2.553 fF, 41.8 % (limit 30 %) |
+| wp_aoi21_1 | B1 | settled | Miller part 1.063 fF of a switching value 2.553 fF, 41.6 % (limit 30 %) |
 
 ## Shipped disagreement
 
@@ -80,3 +86,5 @@ The Miller part is not given for the pins below.
 - sky130_fd_sc_hd__ebufn_4 Z: no switching side state, so no Miller part.
 - sky130_fd_sc_hd__inv_1 A: not separable by side state: every side state switches an output.
 - sky130_fd_sc_hd__buf_1 A: not separable by side state: every side state switches an output.
+- wp_inv_1 A: not separable by side state: every side state switches an output.
+- wp_buf_1 A: not separable by side state: every side state switches an output.
