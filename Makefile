@@ -29,8 +29,10 @@ sample: setup
 signoff: sample
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
+# the sample runs first, so that the unit tests that read the written libraries find them cached
 test: setup
 	@status=0; \
+	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \

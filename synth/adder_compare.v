@@ -1,11 +1,10 @@
 // ----------------------------------------------------------------------------
-// adder_compare.v : 4-bit adder and magnitude comparator
+// adder_compare.v : 4-bit adder and unsigned comparator
 // ----------------------------------------------------------------------------
 
 module adder_compare (
     input  wire [3:0] a,
     input  wire [3:0] b,
-    input  wire       carry_in,
     output wire [3:0] sum,
     output wire       carry_out,
     output wire       equal,
@@ -13,9 +12,9 @@ module adder_compare (
 );
 
     // adder
-    assign {carry_out, sum} = a + b + {3'b000, carry_in};
+    assign {carry_out, sum} = a + b;
 
-    // comparator, a against b, unsigned
+    // comparator
     assign equal   = (a == b);
     assign greater = (a > b);
 

@@ -7,7 +7,7 @@ import types
 import pytest
 
 import weighpins
-from weighpins import admittance, cli, pincap
+from weighpins import admittance, cells, cli, pincap, sizing
 from weighpins.settings import DEFAULT
 
 STARTS     = 100
@@ -29,11 +29,17 @@ def command_methods():
     return found
 
 
+def sample_cells(kit_view):
+    """Every cell of the CI sample, kit and own."""
+    found = [kit_view.cell(name) for name in cli.SAMPLE_CELLS["kit"]]
+    found += [cells.own_cell(sizing.own_cell(name), sizing.CELLS_FOLDER) for name in cli.SAMPLE_CELLS["own"]]
+    return found
+
+
 @pytest.fixture(scope="module")
 def sample_jobs(kit_view):
     jobs = []
-    for name in cli.SAMPLE_CELLS:
-        cell = kit_view.cell(name)
+    for cell in sample_cells(kit_view):
         for entries, deck in sample_builders().values():
             jobs.append(deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, entries(cell, DEFAULT)))
     return jobs
@@ -45,7 +51,8 @@ def test_every_method_is_counted():
 
 
 def test_one_deck_a_cell_and_method(sample_jobs):
-    assert len(sample_jobs) == len(cli.SAMPLE_CELLS) * len(sample_builders())
+    count = sum(len(names) for names in cli.SAMPLE_CELLS.values())
+    assert len(sample_jobs) == count * len(sample_builders())
 
 
 def test_sample_starts(sample_jobs):

@@ -26,6 +26,7 @@ KIT_CELLS = [
     "sky130_fd_sc_hd__sdfxtp_1",
     "sky130_fd_sc_hd__inv_1",
     "sky130_fd_sc_hd__buf_1",
+    "sky130_fd_sc_hd__nand2_1",
 ]
 OWN_CELLS = [cell.name for cell in sizing.OWN_CELLS]
 # kit cells of the same function as each own cell, for the comparison of the own cells' report
@@ -94,7 +95,8 @@ class Run:
             corner = kits.parse_corner(corner_name)
             path = kit.liberty_path(corner)
             counterparts = [COUNTERPARTS[name] for name in names if name in COUNTERPARTS] if library == "own" else []
-            kit_library = kits.read_liberty(path, sorted(set(names if library == "kit" else counterparts)))
+            # one parse of the kit Liberty serves both libraries
+            kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())))
             header = kits.read_header(kit_library, path)
             if library == "kit":
                 views = [cell_views.kit_cell(kit, header, name) for name in names]

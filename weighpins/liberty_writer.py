@@ -84,8 +84,10 @@ def cell_group(cell, pins, unit):
         pg.attributes.append(Attribute("pg_type", quoted(pg_type)))
         pg.attributes.append(Attribute("voltage_name", quoted(voltage_name)))
         group.groups.append(pg)
-    power = next(name for name, _, kind in cell.pg_pins if kind == "primary_power")
-    ground = next(name for name, _, kind in cell.pg_pins if kind == "primary_ground")
+    power = next((name for name, _, kind in cell.pg_pins if kind == "primary_power"), None)
+    ground = next((name for name, _, kind in cell.pg_pins if kind == "primary_ground"), None)
+    if power is None or ground is None:
+        raise LibertyWriteError(f"{cell.name}: no primary_power and primary_ground pg_pin")
     for port in cell.ports:
         if port in cell.inputs:
             value = pins.get(port)

@@ -1,0 +1,99 @@
+..
+   ----------------------------------------------------------------------------
+   method.rst : datasheet of the pin capacitance method
+   ----------------------------------------------------------------------------
+
+=====================================
+Weigh-Pins pin capacitance datasheet
+=====================================
+
+1 Design
+========
+
+Weigh-Pins drives each input pin of a cell with an ideal ramp in ngspice, through every side state, and integrates the charge that flows into the pin. The charge over a full swing, divided by VDD, is the pin's capacitance. A second, independent method sweeps the pin's DC bias and takes the capacitance from the AC admittance at each bias. Both methods run on the kit's plain SPICE netlists (or the own netlists in ``cells/``) with the models of ``libs.tech/combined``. Every value that is written comes from the project's own runs.
+
+The stages run in the order given in the table below.
+
+====================  =================================================  ==========================================
+stage                 module                                             writes
+====================  =================================================  ==========================================
+kit                   ``weighpins/kit.py``                               header, thresholds, shipped pin values
+cells                 ``weighpins/cells.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
+decks                 ``weighpins/decks/``                               one deck a cell and method
+pool                  ``weighpins/pool.py``                              vectors and logs, cached by digest
+measure               ``weighpins/pincap.py``, ``admittance.py``         charge, capacitance, AC sweeps
+liberty               ``weighpins/liberty_writer.py``                    ``build/lib/CORNER/*_cells.lib``
+report                ``weighpins/report.py``, ``findings.py``           ``reports/*.md``, ``build/reports/*.png``
+====================  =================================================  ==========================================
+
+2 Side states
+=============
+
+Every assignment of a pin's other inputs is a side state. For the flip-flop the stored state is one more input, so each of its pins has 16 side states. A state is switching when a full edge on the pin toggles an output, and held otherwise. The flip-flop's output is taken after the clock edge (``next_state``), and a three-state output counts only while it is enabled. A three-state output is measured in every state that turns it off, with no load on it.
+
+3 Charge integration
+====================
+
+3.1 Stimulus
+------------
+
+One deck serves one cell. For each pin and side state its ``.control`` block sets the side levels with ``alter``, finds the pin's DC current at both levels by an operating point, and runs one transient of a rising ramp, a hold, a falling ramp and a hold. The ramp lasts the capacitance slew (0.1 ns) over the share of the swing between the library's slew thresholds, so 0.1667 ns at 20 % and 80 %. Every output that is not under test carries 5 fF. A flip-flop first loads its stored state through a clock edge, with its data inputs at levels that give ``next_state`` equal to that state. The outputs are checked to show the stored state when the measured edges begin.
+
+3.2 Windows
+-----------
+
+The charge into the pin is Q = -integral of (i(Vpin) - i_DC) dt, where i_DC is the operating-point current at the level that the edge ends at. The two windows are listed in the table below.
+
+=========  ==================  ==================  ============================================
+window     from                to                  written as
+=========  ==================  ==================  ============================================
+edge       ramp start          ramp end            ``rise_capacitance``, ``fall_capacitance``
+settled    ramp start          end of the hold     ``capacitance``, the Miller part
+=========  ==================  ==================  ============================================
+
+At the end of each hold, |i - i_DC| must be below 0.1 % of the edge's peak |i - i_DC|. A state that misses is run again in a new deck with its hold doubled, at most three times (2 ns, 4 ns, 8 ns, 16 ns), after which the cell fails with the pin and state named. Note that i_DC is taken at the level after the edge, so a resistive leak beside the pin is counted in full during the hold but only in part over the ramp. A 1 MOhm leak beside 1 fF therefore reads C - T / (2R), 0.917 fF for the 0.1667 ns ramp, and ``tests/test_pincap.py`` holds the simulated value to that hand value.
+
+3.3 Written values
+------------------
+
+``rise_capacitance`` is the largest edge value of the rising edges over the side states, and ``fall_capacitance`` the same for the falling edges. ``capacitance`` is the largest settled value. The Miller part is the largest settled value of a switching state less the largest of a held state. A pin without a held state (fa_1, inv_1, buf_1) has no Miller part, and the report says that it is not separable by side state.
+
+4 AC admittance
+===============
+
+For each pin and side state, the pin's DC bias is stepped from 0 to VDD in 73 points. At each bias an AC source of 1 V at 1 MHz on the pin gives C(V) = -Im(i(Vpin)) / (2 pi f). Where two neighbouring values differ by more than 10 % of the smaller, the interval is halved, at most four times, inside the deck's ``.control`` loop. The AC value is C_ac = (1 / VDD) x integral of C(V) dV by the trapezoid rule.
+
+A cell with storage needs its stored state at every bias, and an ngspice operating point does not continue from the previous one. Each bias point is therefore seeded by ``.nodeset`` values of every internal node, held in parameters and set with ``alterparam`` and ``reset``. The first point takes them from a transient that loads the state. Every later point takes them from the operating point of its lower neighbour. Where an output moves by more than half the swing from that neighbour, the point is reached again by a transient step from the neighbour, because Newton's jump across a steep stage can flip the stored state. The operating point must show the loaded state at 0 V and the state after the edge at VDD, with at most one change between. The change lies where the cell's own threshold puts it, which for sdfxtp_1's clock is below half the supply.
+
+The agreement of a pin is |C_ac - capacitance| / max(0.05 x capacitance, 0.1 fF), for the side state that gives the written ``capacitance``. The bench figure ``ac_worst_ratio`` is the largest over every pin of every listed cell, taken before any cell is left out, and must be at most 1. A cell with a pin that misses is left out of the written library and listed with its error.
+
+5 Own cells
+===========
+
+The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and pfet_01v8 with L = 0.15 um. The unit NMOS is 0.42 um, a PMOS is twice the NMOS, and every device in a series stack is widened by the stack depth. Every diffusion is taken as contacted (Delay Definitions and RC Delay Models, section RC Delay Models), so AD = AS = W x 0.29 um and PD = PS = 2 (W + 0.29 um). The area estimate is 0.46 um a gate column plus one, times the 2.72 um row height.
+
+6 Liberty
+=========
+
+The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. Timing tables are not written yet, and each arc stands on ``signoff/pending``.
+
+7 Figures and findings
+======================
+
+The bench ``pincap`` prints the figures listed in the table below, by ``weighpins figures``.
+
+=========================================  ====================================================  =======
+figure                                     definition                                            bound
+=========================================  ====================================================  =======
+``capacitance_median_error_pct``           median of \|measured - shipped\| / shipped            25 %
+``rise_capacitance_median_error_pct``      the same for ``rise_capacitance``, inputs only        25 %
+``fall_capacitance_median_error_pct``      the same for ``fall_capacitance``, inputs only        25 %
+``ac_worst_ratio``                         section 4                                             1
+=========================================  ====================================================  =======
+
+The medians run over every input pin and three-state output of the kit cells whose runs ended, and a missing value where one is expected fails. The figures of the latest run are in ``reports/pincap_tt_025C_1v80.md``, which names the command and commit that made it. Findings of rise and fall asymmetry above 10 %, a Miller part above 30 % of the switching value, and shipped disagreement above 25 % are written to ``reports/findings_tt_025C_1v80.md``.
+
+8 Verification
+==============
+
+``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. It fails when an accuracy gate stands on the pending list. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# test_findings.py : finding limits, edges and the findings report
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from weighpins import findings
+from weighpins.logic import SideState
+from weighpins.pincap import CellOutcome, PinValue, StateValue
+
+FEMTO  = 1e-15
+MILLER = 0.30
+
+
+def near(value, rel=1e-9):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Rise/fall asymmetry
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall, edge", [(2.206, 2.000, "rise"), (2.000, 2.206, "fall")])
+def test_asymmetry_past_limit_names_edge(rise, fall, edge):
+    found = findings.asymmetry("a21oi", "A1", rise * FEMTO, fall * FEMTO)
+    assert (found.kind, found.cell, found.pin, found.edge) == ("rise/fall asymmetry", "a21oi", "A1", edge)
+    assert found.value == near(0.103)
+    assert f"rise_capacitance {rise:.3f} fF, fall_capacitance {fall:.3f} fF" in found.text
+    assert f"the {edge} is 10.3 % larger (limit 10 %)" in found.text
+
+
+@pytest.mark.parametrize("rise, fall", [(2.198, 2.000), (2.000, 2.198)])
+def test_asymmetry_inside_limit(rise, fall):
+    assert findings.asymmetry("a21oi", "A1", rise * FEMTO, fall * FEMTO) is None
+
+
+def test_asymmetry_without_edges():
+    assert findings.asymmetry("ebufn", "Z", None, 2 * FEMTO) is None
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0, 0.0), (0.0, 2.0), (2.0, -1.0)])
+def test_asymmetry_zero_or_negative_raises(rise, fall):
+    with pytest.raises(ValueError, match="a21oi A1"):
+        findings.asymmetry("a21oi", "A1", rise * FEMTO, fall * FEMTO)
+
+
+# ----------------------------------------------------------------------------
+# Miller share
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("limit, miller, expected", [(0.30, 1.22, 0.305), (0.50, 2.02, 0.505)])
+def test_miller_past_given_limit(limit, miller, expected):
+    found = findings.miller_share("a21oi", "B1", miller * FEMTO, 4.0 * FEMTO, limit)
+    assert (found.kind, found.edge) == ("Miller share", "settled")
+    assert found.value == near(expected)
+    assert f"Miller part {miller:.3f} fF of a switching value 4.000 fF, {100 * expected:.1f} %" in found.text
+    assert f"(limit {100 * limit:.0f} %)" in found.text
+
+
+@pytest.mark.parametrize("limit, miller", [(0.30, 1.18), (0.50, 1.98)])
+def test_miller_inside_given_limit(limit, miller):
+    assert findings.miller_share("a21oi", "B1", miller * FEMTO, 4.0 * FEMTO, limit) is None
+
+
+@pytest.mark.parametrize("switching", [0.0, -4.0])
+def test_miller_zero_or_negative_switching_raises(switching):
+    with pytest.raises(ValueError, match="a21oi B1"):
+        findings.miller_share("a21oi", "B1", 1.0 * FEMTO, switching * FEMTO, MILLER)
+
+
+# ----------------------------------------------------------------------------
+# Shipped disagreement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured, sign", [(5.02, "+"), (2.98, "-")])
+@pytest.mark.parametrize("attribute, edge", [("capacitance", "settled"), ("rise_capacitance", "rise"),
+                                             ("fall_capacitance", "fall")])
+def test_shipped_past_limit(measured, sign, attribute, edge):
+    found = findings.shipped("a21oi", "A2", attribute, measured * FEMTO, 4.0 * FEMTO)
+    assert (found.kind, found.edge) == ("shipped disagreement", edge)
+    assert found.value == near(0.255)
+    assert f"{attribute} {measured:.3f} fF measured, 4.000 fF shipped, {sign}25.5 % (limit 25 %)" in found.text
+
+
+@pytest.mark.parametrize("measured", [4.98, 3.02])
+def test_shipped_inside_limit(measured):
+    assert findings.shipped("a21oi", "A2", "capacitance", measured * FEMTO, 4.0 * FEMTO) is None
+
+
+@pytest.mark.parametrize("reference", [0.0, -4.0])
+def test_shipped_zero_or_negative_reference_raises(reference):
+    with pytest.raises(ValueError, match="a21oi A2: the shipped capacitance"):
+        findings.shipped("a21oi", "A2", "capacitance", 4.0 * FEMTO, reference * FEMTO)
+
+
+def test_shipped_without_reference():
+    assert findings.shipped("a21oi", "A2", "rise_capacitance", 4.0 * FEMTO, None) is None
+
+
+# ----------------------------------------------------------------------------
+# Whole outcome set and report
+# ----------------------------------------------------------------------------
+
+def state(pin, label, kind, settled):
+    side = SideState(pin, (("B1", label),), kind)
+    return StateValue(pin, side, 2e-9, settled * FEMTO, settled * FEMTO, settled * FEMTO, settled * FEMTO, 0.0)
+
+
+def femto(value):
+    return None if value is None else value * FEMTO
+
+
+def pin_value(cell, pin, capacitance, rise, fall, miller, states, note=""):
+    return PinValue(cell.name, pin, cell.classes[pin], states, femto(capacitance), femto(rise), femto(fall),
+                    states[0].state if states else None, femto(miller), note)
+
+
+@pytest.fixture
+def outcome_set(hand_cell):
+    ebufn = hand_cell("ebufn", ["A", "TE_B"], {"Z": "A"}, {"Z": "TE_B"})
+    a21oi = hand_cell("a21oi", ["A1", "A2", "B1"], {"Y": "(!A1&!B1) | (!A2&!B1)"})
+    mixed = [state("A1", 0, "switching", 4.0), state("A1", 1, "held", 2.5)]
+    quiet = [state("A2", 0, "switching", 4.0), state("A2", 1, "held", 3.8)]
+    outcomes = {
+        "a21oi": CellOutcome(a21oi, {
+            "A1": pin_value(a21oi, "A1", 4.0, 2.3, 2.0, 1.5, mixed),
+            "A2": pin_value(a21oi, "A2", 4.0, 2.0, 2.0, 0.2, quiet),
+        }),
+        "ebufn": CellOutcome(ebufn, {
+            "Z": pin_value(ebufn, "Z", 6.4, None, None, None, [state("Z", 1, "held", 6.4)],
+                           "no switching side state, so no Miller part"),
+        }),
+    }
+    shipped = {"a21oi": {"A1": {"capacitance": 3.0 * FEMTO}, "A2": {"capacitance": 4.0 * FEMTO, "rise_capacitance": 2.1 * FEMTO}},
+               "ebufn": {"Z": {"capacitance": 5.0 * FEMTO}}}
+    return outcomes, shipped
+
+
+def test_all_findings_over_outcome_set(outcome_set):
+    found = findings.all_findings(*outcome_set, MILLER)
+    assert sorted((item.kind, item.cell, item.pin, item.edge) for item in found) == [
+        ("Miller share", "a21oi", "A1", "settled"),
+        ("rise/fall asymmetry", "a21oi", "A1", "rise"),
+        ("shipped disagreement", "a21oi", "A1", "settled"),
+        ("shipped disagreement", "ebufn", "Z", "settled"),
+    ]
+
+
+def test_markdown_counts_each_kind(outcome_set):
+    outcomes, shipped = outcome_set
+    found = findings.all_findings(outcomes, shipped, MILLER)
+    text = findings.markdown(found, outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
+    assert text.startswith("# Findings at tt_025C_1v80\n")
+    assert "| rise/fall asymmetry | 1 |" in text
+    assert "| Miller share | 1 |" in text
+    assert "| shipped disagreement | 2 |" in text
+    assert "| a21oi | A1 | rise | rise_capacitance 2.300 fF, fall_capacitance 2.000 fF" in text
+    assert "- ebufn Z: no switching side state, so no Miller part." in text
+
+
+def test_markdown_without_findings(outcome_set):
+    outcomes, _ = outcome_set
+    text = findings.markdown([], outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
+    for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement"):
+        assert f"| {kind} | 0 |" in text
+    assert text.count("No pin crosses this limit.") == 3

@@ -1,13 +1,13 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run` at commit 1bbd2cdda664 with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run` at commit 7bf355c1bc5c with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
 ```
-capacitance_median_error_pct = 17.31
-rise_capacitance_median_error_pct = 22.87
-fall_capacitance_median_error_pct = 22.95
+capacitance_median_error_pct = 15.27
+rise_capacitance_median_error_pct = 22.68
+fall_capacitance_median_error_pct = 22.35
 ac_worst_ratio = 0.4093
 ```
 
@@ -38,6 +38,8 @@ The written values and the kit's shipped ones are listed in the table below.
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | scan | 2.643 | 2.618 | 2.477 | 0.146 | 2.647 | 0.03 | 3.387 | 3.583 | 3.192 | -22.0 | -26.9 | -22.4 |
 | sky130_fd_sc_hd__inv_1 | A | data | 2.056 | 2.021 | 1.791 | n/a | 2.056 | 0.00 | 2.302 | 2.390 | 2.214 | -10.7 | -15.5 | -19.1 |
 | sky130_fd_sc_hd__buf_1 | A | data | 1.641 | 1.636 | 1.521 | n/a | 1.640 | 0.01 | 2.103 | 2.191 | 2.015 | -22.0 | -25.3 | -24.5 |
+| sky130_fd_sc_hd__nand2_1 | A | data | 2.056 | 1.827 | 1.786 | 0.593 | 2.055 | 0.01 | 2.315 | 2.375 | 2.254 | -11.2 | -23.1 | -20.7 |
+| sky130_fd_sc_hd__nand2_1 | B | data | 2.022 | 1.933 | 1.787 | 0.198 | 2.005 | 0.16 | 2.324 | 2.428 | 2.220 | -13.0 | -20.4 | -19.5 |
 
 The Miller part is missing for the pins below.
 
@@ -175,6 +177,10 @@ Each side state's settled values (ramp start to end of hold), edge values (over 
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=1 IQ=1 | held | 2.497 | 2.497 | 2.484 | 2.428 | 2.507 | 0.09 | 2 | 6.9e-05 |
 | sky130_fd_sc_hd__inv_1 | A | - | switching | 2.056 | 2.056 | 2.021 | 1.791 | 2.056 | 0.00 | 2 | 1.5e-05 |
 | sky130_fd_sc_hd__buf_1 | A | - | switching | 1.641 | 1.641 | 1.636 | 1.521 | 1.640 | 0.01 | 2 | 4.2e-05 |
+| sky130_fd_sc_hd__nand2_1 | A | B=0 | held | 1.413 | 1.464 | 1.455 | 1.452 | 1.464 | 0.00 | 2 | 1.8e-04 |
+| sky130_fd_sc_hd__nand2_1 | A | B=1 | switching | 2.056 | 2.056 | 1.827 | 1.786 | 2.055 | 0.01 | 2 | 2.6e-06 |
+| sky130_fd_sc_hd__nand2_1 | B | A=0 | held | 1.823 | 1.795 | 1.820 | 1.787 | 1.812 | 0.12 | 2 | 2.5e-05 |
+| sky130_fd_sc_hd__nand2_1 | B | A=1 | switching | 2.022 | 2.000 | 1.933 | 1.769 | 2.005 | 0.16 | 2 | 1.3e-04 |
 
 ## Error histograms
 
@@ -183,12 +189,12 @@ The signed error of each pin class is counted below, for `capacitance`, `rise_ca
 ```
 clock (1 pins, capacitance)
    -30 % to  -25 %  # 1
-data (15 pins, capacitance)
+data (17 pins, capacitance)
    -50 % to  -40 %  # 1
    -40 % to  -30 %  ## 2
    -25 % to  -20 %  ## 2
    -20 % to  -15 %  ## 2
-   -15 % to  -10 %  ## 2
+   -15 % to  -10 %  #### 4
    -10 % to   -5 %  ##### 5
     -5 % to   +0 %  # 1
 enable (1 pins, capacitance)
@@ -202,11 +208,11 @@ three-state output (1 pins, capacitance)
    +20 % to  +25 %  # 1
 clock (1 pins, rise_capacitance)
    -30 % to  -25 %  # 1
-data (15 pins, rise_capacitance)
+data (17 pins, rise_capacitance)
    -50 % to  -40 %  ## 2
    -40 % to  -30 %  # 1
    -30 % to  -25 %  ## 2
-   -25 % to  -20 %  #### 4
+   -25 % to  -20 %  ###### 6
    -20 % to  -15 %  ### 3
    -15 % to  -10 %  ## 2
    -10 % to   -5 %  # 1
@@ -219,11 +225,11 @@ select (1 pins, rise_capacitance)
    -20 % to  -15 %  # 1
 clock (1 pins, fall_capacitance)
    -40 % to  -30 %  # 1
-data (15 pins, fall_capacitance)
+data (17 pins, fall_capacitance)
    -50 % to  -40 %  ### 3
    -30 % to  -25 %  ## 2
-   -25 % to  -20 %  #### 4
-   -20 % to  -15 %  ##### 5
+   -25 % to  -20 %  ##### 5
+   -20 % to  -15 %  ###### 6
    -15 % to  -10 %  # 1
 enable (1 pins, fall_capacitance)
    -15 % to  -10 %  # 1
