@@ -14,17 +14,17 @@ Weigh-Pins drives each input pin of a cell with an ideal ramp in ngspice, throug
 
 The stages run in the order given in the table below.
 
-====================  =================================================  ==========================================
-stage                 module                                             writes
-====================  =================================================  ==========================================
-kit                   ``weighpins/kit.py``                               header, thresholds, shipped pin values
-cells                 ``weighpins/cells.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
-decks                 ``weighpins/decks/``                               one deck a cell and method
-pool                  ``weighpins/pool.py``                              vectors and logs, cached by digest
-measure               ``weighpins/pincap.py``, ``admittance.py``         charge, capacitance, AC sweeps
-liberty               ``weighpins/liberty_writer.py``                    ``build/lib/CORNER/*_cells.lib``
-report                ``weighpins/report.py``, ``findings.py``           ``reports/*.md``, ``build/reports/*.png``
-====================  =================================================  ==========================================
+=======  ===================================================  =========================================
+stage    module                                               writes
+=======  ===================================================  =========================================
+kit      ``weighpins/kit.py``                                 header, thresholds, shipped pin values
+cells    ``weighpins/cells.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
+decks    ``weighpins/decks/``                                 one deck a cell and method
+pool     ``weighpins/pool.py``                                vectors and logs, cached by digest
+measure  ``weighpins/pincap.py``, ``admittance.py``           charge, capacitance, AC sweeps
+liberty  ``weighpins/liberty_writer.py``                      ``build/lib/CORNER/*_cells.lib``
+report   ``weighpins/report.py``, ``findings.py``             ``reports/*.md``, ``build/reports/*.png``
+=======  ===================================================  =========================================
 
 2 Side states
 =============
@@ -51,7 +51,7 @@ edge       ramp start          ramp end            ``rise_capacitance``, ``fall_
 settled    ramp start          end of the hold     ``capacitance``, the Miller part
 =========  ==================  ==================  ============================================
 
-At the end of each hold, |i - i_DC| must be below 0.1 % of the edge's peak |i - i_DC|. A state that misses is run again in a new deck with its hold doubled, at most three times (2 ns, 4 ns, 8 ns, 16 ns), after which the cell fails with the pin and state named. Note that i_DC is taken at the level after the edge, so a resistive leak beside the pin is counted in full during the hold but only in part over the ramp. A 1 MOhm leak beside 1 fF therefore reads C - T / (2R), 0.917 fF for the 0.1667 ns ramp, and ``tests/test_pincap.py`` holds the simulated value to that hand value.
+At the end of each hold, \|i - i_DC\| must be below 0.1 % of the edge's peak \|i - i_DC\|. A state that misses is run again in a new deck with its hold doubled, at most three times (2 ns, 4 ns, 8 ns, 16 ns), after which the cell fails with the pin and state named. Note that i_DC is taken at the level after the edge, so a resistive leak beside the pin is counted in full during the hold but only in part over the ramp. A 1 MOhm leak beside 1 fF therefore reads C - T / (2R), 0.917 fF for the 0.1667 ns ramp, and ``tests/test_pincap.py`` holds the simulated value to that hand value.
 
 3.3 Written values
 ------------------
@@ -65,7 +65,7 @@ For each pin and side state, the pin's DC bias is stepped from 0 to VDD in 73 po
 
 A cell with storage needs its stored state at every bias, and an ngspice operating point does not continue from the previous one. Each bias point is therefore seeded by ``.nodeset`` values of every internal node, held in parameters and set with ``alterparam`` and ``reset``. The first point takes them from a transient that loads the state. Every later point takes them from the operating point of its lower neighbour. Where an output moves by more than half the swing from that neighbour, the point is reached again by a transient step from the neighbour, because Newton's jump across a steep stage can flip the stored state. The operating point must show the loaded state at 0 V and the state after the edge at VDD, with at most one change between. The change lies where the cell's own threshold puts it, which for sdfxtp_1's clock is below half the supply.
 
-The agreement of a pin is |C_ac - capacitance| / max(0.05 x capacitance, 0.1 fF), for the side state that gives the written ``capacitance``. The bench figure ``ac_worst_ratio`` is the largest over every pin of every listed cell, taken before any cell is left out, and must be at most 1. A cell with a pin that misses is left out of the written library and listed with its error.
+The agreement of a pin is \|C_ac - capacitance\| / max(0.05 x capacitance, 0.1 fF), for the side state that gives the written ``capacitance``. The bench figure ``ac_worst_ratio`` is the largest over every pin of every listed cell, taken before any cell is left out, and must be at most 1. A cell with a pin that misses is left out of the written library and listed with its error.
 
 5 Own cells
 ===========

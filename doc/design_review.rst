@@ -1,0 +1,153 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst : review findings and what covers them
+   ----------------------------------------------------------------------------
+
+===================
+Design review table
+===================
+
+1 Findings of the design review
+===============================
+
+Each finding of the design review (DR-1 to DR-14) is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose part is not built yet names the part that it waits for, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - one ngspice start for each pin, state and table point would spend 20 minutes on model loading alone
+     - serious
+     - one deck a cell and method, whose ``.control`` loop visits every pin and side state; the pool prints decks, starts, transient and AC points
+     - ``tests/test_sample.py`` (starts under 100, transients under 12,000, every method that the command line runs counted); the counts printed by ``make test``. The timing decks and their refinement rounds wait for the timing tables
+   * - DR-2
+     - ABC cannot map without an inverter and a buffer
+     - serious
+     - ``sky130_fd_sc_hd__inv_1``, ``__buf_1`` and ``wp_buf_1`` in the libraries; the mapping step refuses a library that lacks them
+     - ``tests/test_mapping.py``: ``test_kit_library_maps``, ``test_own_library_maps`` (mapped and proved equal to the RTL), ``test_library_is_refused``
+   * - DR-3
+     - the flip-flop's AC storage guard failed 8 of 16 CLK states
+     - serious
+     - continuation with the expected state from the function; see DR-15 for how the continuation is made in ngspice
+     - ``tests/test_admittance.py``: ``test_clock_sweeps_measure_without_failure``, ``test_clock_state_checked_at_both_ends``, ``test_clock_ac_near_settled``; the CI sample runs all 64 states of sdfxtp_1
+   * - DR-4
+     - the AC gate compared a value that was never written
+     - serious
+     - ``capacitance`` is the settled value, and ``ac_worst_ratio`` compares C_ac of the state that gives it
+     - ``weighpins/admittance.py`` ``agreements`` and ``worst``; ``tests/test_admittance.py``; the ``ac_agreement`` rows of both configurations
+   * - DR-5
+     - ebufn_4 Z was measured with its 5 fF load
+     - serious
+     - no load on the pin under test
+     - ``tests/test_admittance.py`` ``test_three_state_output_ignores_load`` (Z moves by less than 0.1 fF from 5 fF to none) and ``test_decks_load_other_pins_only``
+   * - DR-6
+     - a driver-off output carries leakage that never decays
+     - serious
+     - settle against the DC current of an operating point, and subtract it over the window
+     - ``tests/test_pincap.py`` ``test_leaky_capacitor_settles_on_dc_current`` and ``test_settle_bound``
+   * - DR-7
+     - Im(I) / (2 pi f) has the wrong sign on ngspice's source current
+     - minor
+     - C = -Im(i(Vpin)) / (2 pi f)
+     - ``tests/test_admittance.py`` ``test_ideal_capacitor_is_positive`` (+1 fF within 1 %)
+   * - DR-8
+     - the rise and fall medians took in Z, which has no rise or fall value
+     - minor
+     - rise and fall over inputs; ``capacitance`` over inputs and three-state outputs; a missing value fails
+     - ``tests/test_report.py`` ``test_three_state_output_moves_capacitance_median_only`` and the missing-value cases
+   * - DR-9
+     - the cache key missed ``.spiceinit`` and files reached through the corner files
+     - minor
+     - the key holds the deck (with one digest of every file opened through ``.lib`` and ``.include``, followed recursively), ``.spiceinit`` and the ngspice version
+     - ``tests/test_pool.py`` ``test_key_changes_with_spiceinit``, ``test_key_changes_with_a_model_file``, ``test_opened_files_follow_lib_and_include``
+   * - DR-10
+     - a fault inside the deck re-simulates every deck
+     - minor
+     - decks write vectors and Python integrates, so ``tests/faults/supply_current.patch`` changes Python only
+     - the ``faults`` check of ``signoff run``: both fault entries run on the cached vectors and fail ``capacitance_median_error`` and ``ac_agreement``
+   * - DR-11
+     - clamping fa_1's outputs holds nothing
+     - minor
+     - no clamp; a pin without a held state has its Miller part reported as not separable
+     - ``tests/test_pincap.py`` ``test_miller_not_separable``; the fa_1 rows of ``reports/pincap_tt_025C_1v80.md``
+   * - DR-12
+     - R_eq of a stack taken from one device
+     - minor
+     - sum R_eq over the series devices
+     - waits for the hand model (``unbuilt:method/hand_model``)
+   * - DR-13
+     - C_DB contains C_GDO
+     - minor
+     - subtract C_GDO W found in the same sweep
+     - waits for the device sweeps (``unbuilt:method/device_sweeps``)
+   * - DR-14
+     - a Dask scheduler is a server
+     - minor
+     - connect only to an existing cluster; the local pool stays the default
+     - waits for the ``--scheduler`` option (``unbuilt:pool/scheduler``)
+
+2 Findings of the project
+=========================
+
+The findings below were found while the design was built. Each is covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-15
+     - an ngspice operating point starts afresh, so a plain sweep of sdfxtp_1 lost its stored state at some biases, and even an operating point seeded from its neighbour flipped the slave where SCD crossed the master's steep stage (SCD at 0.806 V, CLK = 0, D = 1, SCE = 1, stored 1)
+     - serious
+     - ``.nodeset`` of every internal node through parameters, ``alterparam`` and ``reset``, seeded from the lower neighbour's operating point, and a transient step from that neighbour where an output jumps; the expected state is checked at both ends with one change between, since the clock's threshold is not at half the supply
+     - ``tests/test_admittance.py`` (section DR-3 above); the 64 states of sdfxtp_1 in the CI sample
+   * - DR-16
+     - the kit library of the architecture has no two-input gate once ABC drops fa_1, ebufn_4 and sdfxtp_1, and ABC stops on an assertion
+     - serious
+     - ``sky130_fd_sc_hd__nand2_1`` is characterised and written with the kit cells; the mapping step refuses a library without a two-input gate
+     - ``tests/test_mapping.py`` ``test_kit_library_maps`` and ``test_library_is_refused`` (``tests/cases/no_two_input.lib``)
+   * - DR-17
+     - the supply-current fault made the hold check fail, so the bench gave no figure, and a crash is no catch
+     - minor
+     - the pin's own current is held to the settle bound whatever is integrated; the medians run over every cell whose runs ended
+     - the ``faults`` check of both configurations
+   * - DR-18
+     - i_DC is taken at the level after the edge, so a leak beside a pin is counted only in part over the ramp (1 fF with 1 MOhm reads C - T / (2R), 0.917 fF)
+     - minor
+     - none; the design takes the settled current of the hold's level, and the shortfall of i_DC x T / (2 VDD) stays below 0.01 fF for any DC current under 0.2 uA
+     - ``tests/test_pincap.py`` ``test_leak_during_ramp_second_simulation`` holds the value to the hand formula
+
+3 Cases from the second review of the plan
+==========================================
+
+The four cases of the second review are listed below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - what held for the plan
+     - state
+   * - 1
+     - three accuracy gates had no locked row, so they could not fail sign-off
+     - fixed for the AC agreement: each configuration carries its own ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
+   * - 2
+     - with one path for the sample and the complete library, ``[[rebuilt]]`` fails on the complete library, and only the sample is signed off
+     - not built yet, as both hold the same pin capacitance today; the rule (separate paths, ``[[rebuilt]]`` on the sample, SIGNOFF PASS on the complete library before a release) stands with ``unbuilt:liberty/sample_apart``
+   * - 3
+     - the AC figure was taken only over the pins written, so a miss removed its own evidence
+     - fixed: ``ac_worst_ratio`` and the medians run over every pin of every listed cell before a cell is left out for the AC agreement, and a failed run gives no figure
+   * - 4
+     - sdfxtp_1's whole timing deck would run past the hang ceiling
+     - not built yet; the rule (split at a fixed count of transients, each part cached) stands with ``unbuilt:deck/split_by_count``
