@@ -33,10 +33,11 @@ signoff: sample
 test: setup
 	@status=0; \
 	$(MAKE) --no-print-directory sample || status=1; \
+	cp build/counts_run.txt build/counts_sample.txt || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
-	echo "---- counts of the CI sample"; cat build/counts_run.txt || status=1; \
+	echo "---- counts of the CI sample"; cat build/counts_sample.txt || status=1; \
 	$(PYTHON) -m weighpins.gates signoff/pending $(CONFIGS) || status=1; \
 	exit $$status
 

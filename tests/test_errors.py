@@ -12,24 +12,10 @@ from weighpins import kit as kits
 from weighpins import spice
 from weighpins.pool import Job, JobFailed, simulate
 
+from decks import rc_deck
+
 KIT      = "sky130_fd_sc_hd"
 ONE_CELL = Path(__file__).parent / "cases" / "one_cell.lib"
-
-
-def rc_deck(control):
-    """A 1 kohm, 1 pF low-pass driven by a 1 V step, with the given .control lines."""
-    return "\n".join(["* weighpins output testbench: RC low-pass",
-                      "V1 in 0 pwl(0 0 1n 1)",
-                      "R1 in out 1k",
-                      "C1 out 0 1p",
-                      ".control",
-                      "set filetype=binary",
-                      "set noaskquit",
-                      *control,
-                      "quit",
-                      ".endc",
-                      ".end",
-                      ""])
 
 
 def run_deck(folder, control, outputs=("x.raw",)):

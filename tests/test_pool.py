@@ -12,29 +12,14 @@ from weighpins import pincap, pool, spice
 from weighpins.pool import Cache, Failure, Job, Pool, Result
 from weighpins.settings import DEFAULT
 
+from decks import rc_deck
+
 CELL = "sky130_fd_sc_hd__a21oi_2"
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def rc_deck(control):
-    """A 1 kohm, 1 pF low-pass driven by a 1 V step, with the given .control lines."""
-    lines = ["* weighpins pool testbench: RC low-pass",
-             "V1 in 0 pwl(0 0 1n 1)",
-             "R1 in out 1k",
-             "C1 out 0 1p",
-             ".control",
-             "set filetype=binary",
-             "set noaskquit",
-             *control,
-             "quit",
-             ".endc",
-             ".end",
-             ""]
-    return "\n".join(lines)
-
 
 GOOD = ["tran 10p 8n", "write x.raw v(out)", "echo WP_DONE"]
 

@@ -5,6 +5,7 @@
 import argparse
 import os
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,6 +89,7 @@ class Run:
         self.args = args
         self.build = Path(args.build)
         self.pool = Pool(self.build, args.workers, say)
+        self.started = time.monotonic()
 
     def characterise(self, library, corner_name, names):
         try:
@@ -134,7 +136,7 @@ class Run:
         return result
 
     def finish(self):
-        line = self.pool.counts.line()
+        line = f"{self.pool.counts.line()}, {time.monotonic() - self.started:.0f} s wall"
         say(line)
         self.build.mkdir(parents=True, exist_ok=True)
         (self.build / f"counts_{self.args.command}.txt").write_text(line + "\n")
