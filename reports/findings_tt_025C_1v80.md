@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run` at commit 365ae3df5885 with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run` at commit 25fd49cbd1bd with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
