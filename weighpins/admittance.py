@@ -69,11 +69,10 @@ def indent(lines, depth):
 def state_block(cell, entry, tag, vdd, settings, header, nodes):
     levels = entry.state.level_map()
     setup = setup_lines(cell, entry, levels, vdd, settings)
-    load, seed, check = [], [], []
+    load, check = [], []
     if cell.logic.storage is not None:
         ramp = pincap.ramp_time(settings, header)
         lead = pincap.lead_of(cell, settings, ramp)
-        schedule = pincap.Schedule(lead, ramp, entry.hold)
         others, lead_in = pincap.waveforms(cell, entry, settings, ramp, vdd)
         # the loaded state seeds the point at 0 V
         shapes = {**others, entry.pin: lead_in}
@@ -117,7 +116,7 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
     return spice.render(
         "pincap_ac_state.sp", tag=tag, pin=entry.pin, state=entry.state.label(), load="\n".join(load),
         setup="\n".join(setup), slots=SLOTS, stride=STRIDE, rounds=HALVINGS, vdd=spice.number(vdd),
-        seed=indent(seed, 6), source=pincap.source_name(entry.pin), check=indent(check, 6),
+        source=pincap.source_name(entry.pin), check=indent(check, 6),
         frequency=spice.number(FREQUENCY), bend=spice.number(BEND))
 
 

@@ -70,18 +70,18 @@ class Characterised:
     alternating: dict               # cell -> admittance.AcOutcome
     shipped: dict
     agreements: list = field(default_factory=list)
-    failures: dict = field(default_factory=dict)    # cell -> why it is left out
+    failures: dict = field(default_factory=dict)    # cell -> why a run of it failed
+    misses: dict = field(default_factory=dict)      # cell -> pins that missed the AC agreement
+
+    def left_out(self):
+        return {**self.failures, **self.misses}
 
     def written(self):
-        return {name: outcome for name, outcome in self.transient.items() if name not in self.failures}
+        return {name: outcome for name, outcome in self.transient.items() if name not in self.left_out()}
 
     def measured(self):
         """Cells whose runs all ended, whether or not they met the AC agreement."""
-        failed = self.run_failures()
-        return {name: outcome for name, outcome in self.transient.items() if name not in failed}
-
-    def run_failures(self):
-        return {name: text for name, text in self.failures.items() if not text.startswith("AC agreement")}
+        return {name: outcome for name, outcome in self.transient.items() if name not in self.failures}
 
 
 class Run:
@@ -130,7 +130,7 @@ class Run:
             result.agreements += found
             misses = [item for item in found if item.written and item.ratio > 1]
             if misses:
-                result.failures[name] = "AC agreement missed: " + "; ".join(
+                result.misses[name] = "AC agreement missed: " + "; ".join(
                     f"{item.pin} with {item.state.label()} ratio {item.ratio:.2f} (AC {item.ac_value * 1e15:.3f} fF, "
                     f"capacitance {item.settled * 1e15:.3f} fF)" for item in misses)
         return result
@@ -191,8 +191,8 @@ def each(args, run, default):
 
 def bench_figures(result):
     """The medians and the AC ratio over every pin of every listed cell, before any is left out for the AC agreement."""
-    if failed := result.run_failures():
-        raise Stop("no figure can be formed, as runs failed: " + "; ".join(failed.values()))
+    if result.failures:
+        raise Stop("no figure can be formed, as runs failed: " + "; ".join(result.failures.values()))
     figures = {}
     try:
         if result.library == "kit":
@@ -221,7 +221,7 @@ def command_pincap(args, run):
                       f" (kit {report.femto(ship.get('rise_capacitance'))}), fall {report.femto(value.fall_capacitance)}"
                       f" (kit {report.femto(ship.get('fall_capacitance'))}), Miller "
                       + (report.femto(value.miller) if value.miller is not None else value.miller_note))
-        left += [f"{name}: {why}" for name, why in result.failures.items()]
+        left += [f"{name}: {why}" for name, why in result.left_out().items()]
     for text in left:
         say(f"LEFT OUT {text}")
     if left:
@@ -233,7 +233,7 @@ def command_liberty(args, run):
     for result in each(args, run, list(LIBRARIES)):
         path = write_library(run.build, result)
         say(f"wrote {path} ({len(result.written())} cells)")
-        left += [f"{name}: {why}" for name, why in result.failures.items()]
+        left += [f"{name}: {why}" for name, why in result.left_out().items()]
     if left:
         raise Stop("left out of the library: " + "; ".join(left))
 
@@ -271,7 +271,7 @@ def command_run(args, run):
         corner = result.corner.name
         path = write_library(run.build, result)
         say(f"wrote {path} ({len(result.written())} cells)")
-        left += [f"{name}: {why}" for name, why in result.failures.items()]
+        left += [f"{name}: {why}" for name, why in result.left_out().items()]
         figures = bench_figures(result)
         if result.library == "kit":
             found = report.comparisons(result.measured(), result.shipped)

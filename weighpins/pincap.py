@@ -116,11 +116,11 @@ def load_levels(cell, state):
 
 
 def waveforms(cell, entry, settings, ramp, vdd):
-    """{input: pwl points} of every input but the pin under test, and the lead-in of the pin under test."""
+    """For a cell with storage, {input: pwl points} of every input but the pin under test, and the pin's own
+    points up to its first measured edge. A cell without storage holds its side levels from the start."""
     levels = entry.state.level_map()
     if cell.logic.storage is None:
-        points = {pin: [(0, vdd * levels[pin]), (1, vdd * levels[pin])] for pin in cell.inputs if pin != entry.pin}
-        return points, []
+        return {}, []
     loads = load_levels(cell, levels)
     clock_up = settings.lead
     clock_down = clock_up + ramp + LOAD_HIGH
@@ -163,7 +163,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
         tag = entry.tag(number)
         schedule = Schedule(lead, ramp, entry.hold)
         levels = entry.state.level_map()
-        setup, sequence = [], []
+        setup = []
         for pin in cell.inputs:
             if pin != entry.pin:
                 level = vdd * levels[pin]
@@ -176,8 +176,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
             if pin != entry.pin:
                 setup.append(f"alter @{source_name(pin)}[pwl] = {spice.pwl([(0, 0), (1, 0)])}")
         others, lead_in = waveforms(cell, entry, settings, ramp, vdd)
-        if cell.logic.storage is not None:
-            sequence = [f"alter @{source_name(pin)}[pwl] = {spice.pwl(points)}" for pin, points in others.items()]
+        sequence = [f"alter @{source_name(pin)}[pwl] = {spice.pwl(points)}" for pin, points in others.items()]
         edges = lead_in + schedule.edges(vdd)[1:] if lead_in else schedule.edges(vdd)
         currents = " ".join([f"i({source_name(entry.pin)})"] + [f"i({supply_source(port)})" for port in SUPPLY_CURRENTS if port in cell.supplies])
         runs.append(spice.render(
@@ -278,7 +277,7 @@ def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
         if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
             raise MeasureError(f"{what}: the transient vectors are garbled")
         current, high, low = vector(current_name)
-        charged, charged_high, charged_low = vector(integrated)
+        charged, charged_high, charged_low = (current, high, low) if integrated == current_name else vector(integrated)
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
     schedule = Schedule(lead, ramp, entry.hold)
@@ -376,9 +375,9 @@ def characterise(cells, corner, header, kit, settings, pool):
                 outcomes[cell.name].failure = outcome.reason
                 continue
             unsettled = []
+            lead = lead_of(cell, settings, ramp)
             for number, entry in enumerate(pending[cell.name]):
                 try:
-                    lead = lead_of(cell, settings, ramp)
                     if cell.logic.storage is not None:
                         check_loaded(cell, entry, outcome.vectors, entry.tag(number), vdd, lead)
                     value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, ramp, lead)

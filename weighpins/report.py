@@ -138,16 +138,22 @@ def percent(value):
     return "-" if value is None else f"{100 * value:+.1f}"
 
 
+def heading(title, made_by, figures, left_out):
+    lines = [f"# {title}", "", made_by, "", "The bench figures are given below in the bench's own form.", "",
+             "```", *figure_lines(figures), "```", ""]
+    if left_out:
+        lines += ["The cells below were left out of the library.", ""]
+        lines += [f"- {name}: {why}" for name, why in left_out.items()] + [""]
+    return lines
+
+
 def markdown(result, figures, found, corner, command, commit):
     written = result.written()
-    lines = [f"# Pin capacitance at {corner}", "",
-             f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
-             "plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is "
-             "|C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.", "",
-             "The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
-    if result.failures:
-        lines += ["The cells below were left out of the library.", ""]
-        lines += [f"- {name}: {why}" for name, why in result.failures.items()] + [""]
+    lines = heading(f"Pin capacitance at {corner}",
+                    f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
+                    "plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is "
+                    "|C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.",
+                    figures, result.left_out())
     agreement = {(item.cell, item.pin, item.state): item for item in result.agreements}
     lines += ["## Pins", "", "The written values and the kit's shipped ones are listed in the table below.", "",
               "| cell | pin | class | capacitance | rise | fall | Miller | AC | AC ratio | shipped C | shipped rise | shipped fall | error C | error rise | error fall |",
@@ -194,14 +200,11 @@ def markdown(result, figures, found, corner, command, commit):
 
 def own_markdown(result, figures, counterparts, corner, command, commit):
     """The own cells' pins, with their held, switching and Miller values beside the kit cell of the same function."""
-    lines = [f"# Own cells at {corner}", "",
-             f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
-             "netlists in cells/. Held and switching are the largest settled values of the held and switching side states. "
-             "The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.", "",
-             "The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
-    if result.failures:
-        lines += ["The cells below were left out of the library.", ""]
-        lines += [f"- {name}: {why}" for name, why in result.failures.items()] + [""]
+    lines = heading(f"Own cells at {corner}",
+                    f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
+                    "netlists in cells/. Held and switching are the largest settled values of the held and switching side "
+                    "states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.",
+                    figures, result.left_out())
     agreement = {(item.cell, item.pin, item.state): item for item in result.agreements}
     lines += ["The own cells' pins are listed in the table below.", "",
               "| cell | pin | capacitance | rise | fall | held | switching | Miller | AC | AC ratio | kit cell | kit capacitance | own / kit |",

@@ -20,7 +20,6 @@ while round <= {{rounds}}
   while slot <= {{slots}}
     if wanted[slot] > 0.5
       let bias = slot * {{vdd}} / {{slots}}
-{{seed}}
       alter @{{source}}[dc] = $&bias
 {{check}}
       ac lin 1 {{frequency}} {{frequency}}
