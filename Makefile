@@ -24,7 +24,7 @@ unit: setup
 	$(PYTHON) -m pytest -q
 
 sample: setup
-	$(PYTHON) -m weighpins run --sample
+	$(PYTHON) -m weighpins run --sample --deadline 40
 
 signoff: sample
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -10,7 +10,7 @@ Design review table
 1 Findings of the design review
 ===============================
 
-Each finding of the design review (DR-1 to DR-14) is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose part is not built yet names the part that it waits for, and that part stands on ``signoff/pending``.
+Each finding of the first design review (DR-1 to DR-14) is listed below with its failing case, its severity, the fix and the test or run that covers it. A finding whose part is not built yet names the part that it waits for, and that part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The four cases of the second review are listed below with their state.
      - state
    * - 1
      - three accuracy gates had no locked row, so they could not fail sign-off
-     - fixed for the AC agreement: each configuration carries its own ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
+     - fixed for the AC agreement: the locked limits of both configurations now hold the ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
    * - 2
      - with one path for the sample and the complete library, ``[[rebuilt]]`` fails on the complete library, and only the sample is signed off
      - not built yet, as both hold the same pin capacitance today; the rule (separate paths, ``[[rebuilt]]`` on the sample, SIGNOFF PASS on the complete library before a release) stands with ``unbuilt:liberty/sample_apart``
@@ -151,3 +151,79 @@ The four cases of the second review are listed below with their state.
    * - 4
      - sdfxtp_1's whole timing deck would run past the hang ceiling
      - not built yet; the rule (split at a fixed count of transients, each part cached) stands with ``unbuilt:deck/split_by_count``
+
+4 Findings of the review of the timing step
+===========================================
+
+The findings DR-19 to DR-24 of the review of the timing step are listed below. DR-22 and DR-24 are repairs to what was built, and the others wait for the parts named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - dividing the 20 % to 80 % time by 0.6 writes transitions 1.67 times too large
+     - serious
+     - the transition is the 20 % to 80 % time divided by ``slew_derate_from_library``
+     - waits for the timing tables (``unbuilt:arc/combinational``)
+   * - DR-20
+     - the edge-window capacitance misses fo4 at the fastest slew on the rising output
+     - serious
+     - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written
+     - waits for the fo4 bench (``unbuilt:bench/fo4``)
+   * - DR-21
+     - refinement costs about four times its planned transients
+     - serious
+     - budgets set from the replay; the maximum step follows the slew
+     - waits for the timing tables (``unbuilt:arc/combinational``)
+   * - DR-22
+     - an AC point priced like a transient gave sdfxtp_1's AC deck a ceiling near four hours, and a hang would end only at CI's own time-out
+     - serious
+     - ceilings priced by kind (3 s a transient point, 0.5 s an AC point, plus 60 s); AC decks cut at 1,500 planned points and transient decks at 16 side states, each part cached on its own; longest jobs first by their ceiling; one pool deadline of 40 minutes in ``make test`` that names every deck still running; progress lines from each deck's ``WP_STATE`` echo once it has run a minute; the CI sample sweeps AC only for the side state of each written value
+     - ``tests/test_pool.py``: ``test_ceiling_is_priced_from_the_counts``, ``test_run_past_its_ceiling_is_killed``, ``test_larger_ceiling_starts_first``, ``test_deadline_kills_and_stops``, ``test_progress_lines``; ``tests/test_outputs.py`` ``test_sample_target_has_deadline``. The cold CI sample went from 867 s to 305 s wall on two workers (30 decks to 33, 13,459 AC points to 3,175), both runs in one session on one machine
+   * - DR-23
+     - three corners do not fit the CI sample's starts
+     - serious
+     - a smaller sample for ss and ff with its own counts
+     - waits for the corners (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
+   * - DR-24
+     - floating internal nodes keep the history of the operating point: nor3_4 B with A and C high reads 7.094 fF settled on the first rise and 6.053 fF on the first fall, and ebufn_4 Z with A = 1 was written from its first edge (6.351 fF)
+     - serious
+     - every side state is preconditioned by one full pulse on the pin (a clock pin of a cell with storage by its loading pulse), the first-edge values are kept in the report's side-state table, and the seed transient of a cell with storage runs through the same pulse. In a cell without storage the side state's class must also hold in the simulation
+     - ``tests/test_pincap.py``: ``test_first_edge_charges_the_floating_node`` (``tests/cases/floating_node.spice``, first rise 3 fF and written 2 fF), ``test_missing_nmos_fails_the_switching_state`` (``tests/cases/nand2_without_nmos``), ``test_class_check_at_half_supply``; ``tests/test_report.py`` ``test_first_edge_values_beside_the_written_ones``. After the pulse, nor3_4 B with A = C = 1 reads 6.073 and 6.027 fF and ebufn_4 Z with A = 1 reads 6.021 fF (``weighpins run --sample``). An operating point of a cell without storage is the DC solution, so its AC sweep measures the floating nodes where leakage leaves them, not where the pulse does; ebufn_4 Z reads 6.221 fF by AC, ratio 0.66
+
+
+5 Cases of the repairs after the review
+=======================================
+
+Each case that the probes of the review showed is listed below with the test that covers it. Each test failed on the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - a narrowed run (``--cell``, ``--library``) replaced the outputs of a full run
+     - ``tests/test_outputs.py`` ``test_narrowed_run_keeps_full_outputs`` and ``test_cell_scope_holds_reports_and_histograms``; a narrowed run writes under ``build/scoped/SCOPE/``
+   * - a readable cache entry of another deck was taken as the result
+     - ``tests/test_pool.py`` ``test_entry_of_another_deck_is_run_again`` and ``test_entry_without_key_is_run_again``
+   * - a read-only, full or not-a-folder ``build/`` gave chained tracebacks
+     - ``tests/test_outputs.py`` ``test_build_that_is_a_file`` and ``test_cache_that_is_a_file``; ``tests/test_pool.py`` ``test_full_store_keeps_older_entries``
+   * - an unknown model name was hidden behind the log's last lines
+     - ``tests/test_pool.py`` ``test_unknown_subcircuit_is_quoted`` and ``test_first_error``
+   * - two runs on one build folder both failed late
+     - ``tests/test_outputs.py`` ``test_second_run_on_one_build_is_refused``; ``tests/test_pool.py`` ``test_pool_of_another_process_is_refused``
+   * - ngspice went on after ``kill -9`` of the run
+     - ``tests/test_pool.py`` ``test_ngspice_ends_with_its_python`` and ``test_follow_parent_ends_with_the_shell``; ``tests/test_outputs.py`` ``test_follow_make_only_under_make``
+   * - a corner not built yet and the kit root were not named
+     - ``tests/test_outputs.py`` ``test_unbuilt_corner_noted_after_first_line`` and ``test_first_line_names_default_kit_root``
+   * - reports of a clean tree said "with uncommitted changes"
+     - ``tests/test_outputs.py`` ``test_clean_tree_stays_clean_in_reports``
+   * - an interrupted write could leave a partial output
+     - ``tests/test_outputs.py`` ``test_write_text_failing_half_way_keeps_old_file``, ``test_liberty_write_failing_keeps_old_library`` and ``test_failed_run_keeps_old_reports_and_counts``

@@ -37,7 +37,7 @@ Every assignment of a pin's other inputs is a side state. For the flip-flop the 
 3.1 Stimulus
 ------------
 
-One deck serves one cell. For each pin and side state its ``.control`` block sets the side levels with ``alter``, finds the pin's DC current at both levels by an operating point, and runs one transient of a rising ramp, a hold, a falling ramp and a hold. The ramp lasts the capacitance slew (0.1 ns) over the share of the swing between the library's slew thresholds, so 0.1667 ns at 20 % and 80 %. Every output that is not under test carries 5 fF. A flip-flop first loads its stored state through a clock edge, with its data inputs at levels that give ``next_state`` equal to that state. The outputs are checked to show the stored state when the measured edges begin.
+One deck serves one cell, cut into parts of at most 16 pin and side-state runs (only sdfxtp_1 has more). For each pin and side state its ``.control`` block sets the side levels with ``alter``, finds the pin's DC current at both levels by an operating point, and runs one transient of a preconditioning pulse (a rising ramp, a hold, a falling ramp and a hold) followed by the measured rising ramp, hold, falling ramp and hold. The pulse brings nodes that float in the side state to the voltages that they hold in operation. Without it, nor3_4's series PMOS nodes (B with A and C high) start from the operating point, and the first rise of B reads 7.094 fF against 6.073 fF after the pulse. The values of the pulse's own edges are kept in the side-state table of the report. A clock pin of a cell with storage takes no extra pulse, because the pulse that loads the stored state already precedes its measured edges. The ramp lasts the capacitance slew (0.1 ns) over the share of the swing between the library's slew thresholds, so 0.1667 ns at 20 % and 80 %. Every output that is not under test carries 5 fF. A flip-flop first loads its stored state through a clock edge, with its data inputs at levels that give ``next_state`` equal to that state. The outputs are checked to show the stored state when the measured edges begin. In a cell without storage the side state's class must hold in the simulation: each output that the function toggles must lie on the function's side of 50 % of VDD before the rise, after the rise's hold and after the fall's hold, and an output that the function holds must not cross 50 % at any time of the measured edges. A miss fails the cell with the pin and state named, so a netlist that disagrees with its function (wp_nand2_1 without the NMOS on A, ``tests/cases/nand2_without_nmos``) is never written.
 
 3.2 Windows
 -----------
@@ -61,7 +61,9 @@ At the end of each hold, \|i - i_DC\| must be below 0.1 % of the edge's peak \|i
 4 AC admittance
 ===============
 
-For each pin and side state, the pin's DC bias is stepped from 0 to VDD in 73 points. At each bias an AC source of 1 V at 1 MHz on the pin gives C(V) = -Im(i(Vpin)) / (2 pi f). Where two neighbouring values differ by more than 10 % of the smaller, the interval is halved, at most four times, inside the deck's ``.control`` loop. The AC value is C_ac = (1 / VDD) x integral of C(V) dV by the trapezoid rule.
+For each pin and side state, the pin's DC bias is stepped from 0 to VDD in 73 points. At each bias an AC source of 1 V at 1 MHz on the pin gives C(V) = -Im(i(Vpin)) / (2 pi f). Where two neighbouring values differ by more than 10 % of the smaller, the interval is halved, at most four times, inside the deck's ``.control`` loop. The AC value is C_ac = (1 / VDD) x integral of C(V) dV by the trapezoid rule. A deck holds at most 1,500 planned AC points (20 side states of 73 points), and a cell with more side states is cut into parts, each cached on its own. The main job sweeps every side state. The CI sample sweeps only the side state that gives each written ``capacitance``, which is the one that ``ac_agreement`` compares.
+
+Note that an operating point of a cell without storage is the DC solution, in which leakage sets every floating node, so the AC sweep cannot hold the history that the preconditioning pulse gives the transient. It measures the state that the floating nodes reach after about a millisecond. On the cases of DR-24 the two stay within the agreement bound (ebufn_4 Z with A = 1: 6.021 fF after the pulse, 6.221 fF by AC). For a cell with storage, the transient that seeds the first bias point runs through the same preconditioning pulse as the transient method.
 
 A cell with storage needs its stored state at every bias, and an ngspice operating point does not continue from the previous one. Each bias point is therefore seeded by ``.nodeset`` values of every internal node, held in parameters and set with ``alterparam`` and ``reset``. The first point takes them from a transient that loads the state. Every later point takes them from the operating point of its lower neighbour. Where an output moves by more than half the swing from that neighbour, the point is reached again by a transient step from the neighbour, because Newton's jump across a steep stage can flip the stored state. The operating point must show the loaded state at 0 V and the state after the edge at VDD, with at most one change between. The change lies where the cell's own threshold puts it, which for sdfxtp_1's clock is below half the supply.
 
@@ -75,7 +77,12 @@ The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and p
 6 Liberty
 =========
 
-The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. Timing tables are not written yet, and each arc stands on ``signoff/pending``.
+The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. Timing tables are not written yet, and each arc stands on ``signoff/pending``. The header comment of each library says how every attribute was measured.
+
+6.1 Runs
+--------
+
+Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s, and ``make test`` gives the pool one deadline of 40 minutes, after which it names every deck still running. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
 
 7 Figures and findings
 ======================
@@ -96,4 +103,4 @@ The medians run over every input pin and three-state output of the kit cells who
 8 Verification
 ==============
 
-``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. It fails when an accuracy gate stands on the pending list. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. It fails when an accuracy gate stands on the pending list. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

@@ -327,10 +327,10 @@ def test_clock_ac_near_settled(kit_view, clock_runs):
     cell, chosen, alternating, transient = clock_runs
     header = kit_view.header
     ramp = pincap.ramp_time(DEFAULT, header)
-    lead = pincap.lead_of(cell, DEFAULT, ramp)
     sweeps = admittance.measure(cell, chosen, alternating.log, header.voltage)
     for number, (entry, sweep) in enumerate(zip(chosen, sweeps)):
-        value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, ramp, lead)
+        schedule = pincap.schedule_of(cell, entry, DEFAULT, ramp)
+        value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, schedule)
         assert sweep.capacitance == near(value.settled, rel=0.05), entry.state.label()
 
 

@@ -11,8 +11,13 @@ from weighpins import cli
 CELL = "sky130_fd_sc_hd__inv_1"
 
 
+@pytest.fixture(autouse=True)
+def started_from_shell(monkeypatch):
+    monkeypatch.delenv("MAKELEVEL", raising=False)
+
+
 def counts(build):
-    line = (build / "counts_pincap.txt").read_text()
+    line = (build / "scoped" / f"kit+{CELL}" / "counts_pincap.txt").read_text()
     return {name: int(value) for value, name in re.findall(r"(\d+) (decks|ngspice starts|cached)", line)}
 
 
@@ -39,3 +44,13 @@ def test_miller_share_out_of_range(tmp_path, capsys):
         cli.main(["findings", "--miller-share", "1.5", "--build", str(tmp_path)])
     assert stop.value.code == 2
     assert "1.5" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", list(cli.COMMANDS))
+def test_help_of_cell_and_deadline(command, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([command, "--help"])
+    assert stop.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert "may be given more than once" in text
+    assert "--deadline MINUTES" in text

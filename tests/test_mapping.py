@@ -32,7 +32,7 @@ def written_library(file_name, options=()):
         pytest.fail(f"weighpins {' '.join(argv)} was refused by the command line (exit {stop.code}), "
                     f"so {file_name} cannot be built")
     assert code == 0, f"weighpins {' '.join(argv)} exited with {code}"
-    path = BUILD / "lib" / CORNER / file_name
+    path = BUILD / "scoped" / file_name.split("_")[0] / "lib" / CORNER / file_name
     assert path.is_file(), f"weighpins {' '.join(argv)} wrote no {path}"
     return path
 
@@ -46,12 +46,12 @@ def assert_mapped(result, cells):
 
 
 def test_kit_library_maps(tmp_path):
-    path = written_library("kit_cells.lib", ["--library", "kit"])
+    path = written_library("kit_cells.lib", ["--sample", "--library", "kit"])
     assert_mapped(map_design(path, tmp_path), set(cli.KIT_CELLS))
 
 
 def test_own_library_maps(tmp_path):
-    path = written_library("own_cells.lib", ["--library", "own"])
+    path = written_library("own_cells.lib", ["--sample", "--library", "own"])
     assert_mapped(map_design(path, tmp_path), OWN_CELLS)
 
 

@@ -2,10 +2,13 @@
 # test_pincap.py : charge integration against hand calculations
 # ----------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from weighpins import pincap
+from weighpins import cells, pincap, sizing
 from weighpins.logic import SideState
 from weighpins.pincap import Entry, MeasureError, StateValue
 from weighpins.pool import Pool
@@ -65,7 +68,7 @@ def run_vectors(low=0.0, high=0.0, **shape):
 
 
 def measure(vectors, pin="A1"):
-    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, RAMP, LEAD)
+    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, pincap.Schedule(LEAD, RAMP, HOLD, pulse=False))
 
 
 def near(value, rel=1e-12):
@@ -304,7 +307,7 @@ def test_pin_without_states(a21oi):
 CAPACITOR = """\
 .subckt {name} A Y VPWR VGND VPB VNB
 C1 A VGND 1f
-{leak}R1 Y VGND 1k
+{leak}EY Y VGND A VGND 1
 .ends {name}
 """
 LEAKS = {"capcell": "", "leak20meg": "R2 A VPWR 20meg\n", "leak1meg": "R2 A VPWR 1meg\n"}
@@ -343,3 +346,103 @@ def test_leak_during_ramp_second_simulation(kit_view, simulated):
     ramp = pincap.ramp_time(DEFAULT, kit_view.header)
     value = simulated["leak1meg"].pins["A"]
     assert value.capacitance == near(1 * FEMTO - ramp / (2 * 1e6), rel=0.001)
+
+
+# ----------------------------------------------------------------------------
+# Floating nodes and the preconditioning pulse (DR-24)
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def floating(kit_view, hand_cell, tmp_path_factory):
+    cell = hand_cell("floating_node", ["A"], {"Y": "A"}, subckt=(CASES / "floating_node.spice").read_text())
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None)
+    outcome = pincap.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)["floating_node"]
+    assert not outcome.failure, outcome.failure
+    return outcome.pins["A"]
+
+
+def test_first_edge_charges_the_floating_node(floating):
+    # the first rise also charges C2 to VDD, where it stays
+    state = floating.states[0]
+    assert state.first["rise_settled"] == near(3 * FEMTO, rel=0.01)
+    assert state.first["fall_settled"] == near(2 * FEMTO, rel=0.01)
+    assert state.first["rise_settled"] - state.rise_settled == near(1 * FEMTO, rel=0.02)
+
+
+def test_written_value_follows_the_pulse(floating):
+    for found in (floating.capacitance, floating.rise_capacitance, floating.fall_capacitance):
+        assert found == near(2 * FEMTO, rel=0.01)
+
+
+def test_schedule_places_the_pulse_first():
+    schedule = pincap.Schedule(LEAD, RAMP, HOLD)
+    assert schedule.start == near(LEAD + 2 * RAMP + 2 * HOLD)
+    assert schedule.first().rise == (LEAD, LEAD + RAMP)
+    assert schedule.first().stop == near(schedule.start)
+    points = schedule.edges(VDD)
+    assert [level for _, level in points] == [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0]
+    assert points[-1][0] == near(schedule.stop)
+    assert pincap.Schedule(LEAD, RAMP, HOLD, pulse=False).start == LEAD
+    with pytest.raises(MeasureError, match="no preconditioning pulse"):
+        pincap.Schedule(LEAD, RAMP, HOLD, pulse=False).first()
+
+
+def test_clock_of_a_storage_cell_has_no_pulse(kit_view):
+    cell = kit_view.cell("sky130_fd_sc_hd__sdfxtp_1")
+    assert not pincap.preconditioned(cell, "CLK")
+    assert pincap.preconditioned(cell, "D")
+
+
+# ----------------------------------------------------------------------------
+# Side-state class held in the simulation
+# ----------------------------------------------------------------------------
+
+def test_missing_nmos_fails_the_switching_state(kit_view, tmp_path):
+    cell = cells.own_cell(sizing.own_cell("wp_nand2_1"), CASES / "nand2_without_nmos")
+    pool = Pool(tmp_path, workers=1, say=lambda text: None)
+    outcome = pincap.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)["wp_nand2_1"]
+    assert re.search(r"wp_nand2_1 A with B=1 \(switching\): Y is 1\.\d+ V after the rise, but the function gives 0",
+                     outcome.failure), outcome.failure
+
+
+def class_vectors(levels, pin="Y"):
+    """A run whose output sits at the given levels before the rise, after the rise and after the fall."""
+    schedule = pincap.Schedule(LEAD, RAMP, HOLD)
+    moments = [0, schedule.start, schedule.rise[1], schedule.rise_hold_end, schedule.fall[1], schedule.stop]
+    volts = [levels[0], levels[0], levels[1], levels[1], levels[2], levels[2]]
+    time = np.unique(np.concatenate((np.linspace(0, schedule.stop, 4001), moments)))
+    return schedule, {f"{TAG}_tran.raw": {"time": time, f"v({pin.lower()})": np.interp(time, moments, volts)}}
+
+
+@pytest.mark.parametrize("kind, levels, message", [
+    ("switching", (1.8, 0.0, 1.8), None),
+    ("switching", (1.8, 0.85, 1.8), None),
+    ("switching", (1.8, 0.95, 1.8), "Y is 0.950 V after the rise"),
+    ("switching", (1.8, 0.0, 0.85), "Y is 0.850 V after the fall"),
+    ("held", (1.8, 1.8, 1.8), None),
+    ("held", (1.8, 0.95, 1.8), None),
+    ("held", (1.8, 0.85, 1.8), "crosses 50 %"),
+])
+def test_class_check_at_half_supply(hand_cell, kind, levels, message):
+    # an inverter's only state switches Y; a NAND with B low holds Y high
+    if kind == "switching":
+        cell, state = hand_cell("inverter", ["A"], {"Y": "!A"}), SideState("A", (), kind)
+    else:
+        cell, state = hand_cell("nand", ["A", "B"], {"Y": "!(A&B)"}), SideState("A", (("B", 0),), kind)
+    schedule, vectors = class_vectors(levels)
+    entry = Entry("A", state, HOLD)
+    if message is None:
+        pincap.check_class(cell, entry, vectors, TAG, VDD, schedule)
+    else:
+        with pytest.raises(MeasureError, match=message):
+            pincap.check_class(cell, entry, vectors, TAG, VDD, schedule)
+
+
+def test_class_check_needs_the_output(hand_cell):
+    cell = hand_cell("inverter", ["A"], {"Y": "!A"})
+    schedule, vectors = class_vectors((1.8, 0.0, 1.8), pin="Z")
+    with pytest.raises(MeasureError, match=r"A with - \(switching\): no vector"):
+        pincap.check_class(cell, Entry("A", SideState("A", (), "switching"), HOLD), vectors, TAG, VDD, schedule)

@@ -2,14 +2,23 @@
 # test_pool.py : cache key, cache entries and ngspice workers
 # ----------------------------------------------------------------------------
 
+import errno
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
 import zipfile
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from weighpins import kit as kits
 from weighpins import pincap, pool, spice
-from weighpins.pool import Cache, Failure, Job, Pool, Result
+from weighpins.pool import BuildBusy, BuildError, Cache, DeadlineMissed, Failure, Job, Pool, Result
 from weighpins.settings import DEFAULT
 
 from decks import rc_deck
@@ -21,15 +30,61 @@ CELL = "sky130_fd_sc_hd__a21oi_2"
 # Decks
 # ----------------------------------------------------------------------------
 
-GOOD = ["tran 10p 8n", "write x.raw v(out)", "echo WP_DONE"]
+GOOD    = ["tran 10p 8n", "write x.raw v(out)", "echo WP_DONE"]
+ENDLESS = ["let i = 0", "while i >= 0", "let i = i + 1", "end", "echo WP_DONE"]
 
 
-def rc_job(control=GOOD, label="rc good"):
-    return Job(label, rc_deck(control), ["x.raw"])
+def rc_job(control=GOOD, label="rc good", **counts):
+    return Job(label, rc_deck(control), ["x.raw"], **counts)
 
 
-def quiet_pool(build):
-    return Pool(build, workers=1, say=lambda text: None)
+def endless_job(label="rc endless", **counts):
+    return Job(label, rc_deck(ENDLESS), [], **counts)
+
+
+def quiet_pool(build, **options):
+    return Pool(build, workers=1, say=lambda text: None, **options)
+
+
+def process_state(pid):
+    """The state letter of /proc/PID/stat, or None once the process is gone."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return None
+    return stat[stat.rindex(")") + 2]
+
+
+def alive(pid):
+    return process_state(pid) not in (None, "Z")
+
+
+def deck_runs(parent):
+    """Live ngspice processes of a deck.sp whose parent is the given process."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+            command = (entry / "cmdline").read_bytes().split(b"\0")
+        except OSError:
+            continue
+        # setpriv and stdbuf also name deck.sp, so argv[0] must be ngspice itself
+        fields = stat[stat.rindex(")") + 2:].split()
+        started = Path(command[0].decode()).name == "ngspice" and b"deck.sp" in command
+        if fields[0] != "Z" and int(fields[1]) == parent and started:
+            found.append(int(entry.name))
+    return found
+
+
+def wait_for(test, seconds):
+    ends = time.monotonic() + seconds
+    while time.monotonic() < ends:
+        if value := test():
+            return value
+        time.sleep(0.1)
+    return test()
 
 
 # ----------------------------------------------------------------------------
@@ -188,11 +243,276 @@ def test_interrupted_store_keeps_the_old_entry(tmp_path, monkeypatch):
 
     def cut_short(stream, **arrays):
         stream.write(b"PK\x03\x04 partial")
-        raise OSError("no space left on device")
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
 
     monkeypatch.setattr(pool.np, "savez_compressed", cut_short)
-    with pytest.raises(OSError):
+    with pytest.raises(BuildError) as raised:
         cache.store(key, {"x.raw": {"v(out)": np.arange(8.0)}}, "second")
+    assert str(raised.value) == f"{cache.path(key)}: No space left on device"
     vectors, log = cache.load(key)
     assert log == "first" and len(vectors["x.raw"]["v(out)"]) == 4
     assert not list(tmp_path.rglob("*.tmp"))
+
+
+def test_full_store_keeps_older_entries(tmp_path, monkeypatch):
+    workers = quiet_pool(tmp_path)
+    older = rc_job()
+    workers.run([older])
+
+    def full(source, target):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(pool.os, "replace", full)
+    with pytest.raises(BuildError, match=r"\.npz: No space left on device$"):
+        workers.run([rc_job(["tran 10p 6n", "write x.raw v(out)", "echo WP_DONE"], "rc newer")])
+    monkeypatch.undo()
+    assert workers.cache.load(older.key()) is not None
+    assert not list((tmp_path / "cache").rglob("*.tmp"))
+
+
+# ----------------------------------------------------------------------------
+# Cache entries of another deck
+# ----------------------------------------------------------------------------
+
+def test_entry_of_another_deck_is_run_again(tmp_path):
+    messages = []
+    workers = Pool(tmp_path, workers=1, say=messages.append)
+    first, second = rc_job(), rc_job(["tran 10p 6n", "write x.raw v(out)", "echo WP_DONE"], "rc other")
+    workers.run([first])
+    entry = workers.cache.path(second.key())
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(workers.cache.path(first.key()), entry)
+
+    outcome, = workers.run([second])
+    assert isinstance(outcome, Result) and not outcome.cached
+    assert workers.counts.starts == 2
+    assert any(entry.name in line and "another deck's result" in line for line in messages)
+    assert workers.cache.load(second.key()) is not None
+
+
+def test_entry_without_key_is_run_again(tmp_path):
+    workers = quiet_pool(tmp_path)
+    job = rc_job()
+    entry = workers.cache.path(job.key())
+    entry.parent.mkdir(parents=True)
+    np.savez_compressed(entry, **{"x.raw|v(out)": np.arange(4.0), "__log__": np.array("old")})
+
+    outcome, = workers.run([job])
+    assert isinstance(outcome, Result) and not outcome.cached
+    assert any(entry.name in message and "holds no key" in message for message in workers.counts.messages)
+    assert len(workers.cache.load(job.key())[0]["x.raw"]["v(out)"]) > 4
+
+
+# ----------------------------------------------------------------------------
+# Failure messages
+# ----------------------------------------------------------------------------
+
+def test_unknown_subcircuit_is_quoted(tmp_path):
+    job = Job("rc misspelt", rc_deck(GOOD, netlist=["X1 in out nosuchcell"]), ["x.raw"])
+    outcome, = quiet_pool(tmp_path).run([job])
+    assert isinstance(outcome, Failure)
+    assert "rc misspelt" in outcome.reason
+    assert "unknown subckt: x1 in out nosuchcell" in outcome.reason
+
+
+@pytest.mark.parametrize("log, quoted", [
+    ("Circuit: rc\nError: first\nwarning\nError: second\n", "Error: first"),
+    ("Circuit: rc\nan ERROR of another kind\nend\n", "an ERROR of another kind"),
+    ("one\ntwo\nthree\nfour\n", "two | three | four"),
+    ("", "no output"),
+], ids=["failure line", "any error", "last lines", "empty"])
+def test_first_error(log, quoted):
+    assert pool.first_error(log) == quoted
+
+
+# ----------------------------------------------------------------------------
+# Ceilings and order
+# ----------------------------------------------------------------------------
+
+def test_ceiling_is_priced_from_the_counts():
+    assert Job("x", "", [], transients=2, ac_points=3).ceiling() == pytest.approx(3 * 2 + 0.5 * 3 + 60)
+    assert Job("x", "", []).ceiling() == 60
+
+
+def test_run_past_its_ceiling_is_killed(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "BASE_SECONDS", 2)
+    started = time.monotonic()
+    endless, good = Pool(tmp_path, workers=2, say=lambda text: None).run([endless_job(), rc_job()])
+    assert time.monotonic() - started < 20
+    assert isinstance(good, Result)
+    assert isinstance(endless, Failure)
+    for words in ("rc endless", "ceiling of 2 s", "0 transients", "0 AC points"):
+        assert words in endless.reason
+    assert not deck_runs(os.getpid())
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["larger given first", "larger given last"])
+def test_larger_ceiling_starts_first(tmp_path, reverse):
+    # The smaller job has the longer deck text, which ordered the pool before
+    smaller = Job("rc smaller", rc_deck(GOOD, netlist=["* " + "padding " * 100]), ["x.raw"], transients=1)
+    larger = Job("rc larger", rc_deck(GOOD), ["x.raw"], transients=2)
+    lines = []
+    jobs = [smaller, larger][::-1] if reverse else [smaller, larger]
+    outcomes = Pool(tmp_path, workers=1, say=lines.append).run(jobs)
+    assert [outcome.job.label for outcome in outcomes] == [job.label for job in jobs]
+    assert lines == ["[1/2] rc larger: simulated", "[2/2] rc smaller: simulated"]
+
+
+# ----------------------------------------------------------------------------
+# Deadline
+# ----------------------------------------------------------------------------
+
+def test_deadline_kills_and_stops(tmp_path):
+    workers = quiet_pool(tmp_path, deadline=3)
+    started = time.monotonic()
+    with pytest.raises(DeadlineMissed) as raised:
+        workers.run([rc_job(), endless_job(transients=5)])
+    assert time.monotonic() - started < 15
+    message = str(raised.value)
+    assert "rc endless" in message and "rc good" not in message
+    assert "1 of 2 decks not started" in message
+    assert workers.counts.starts == 1
+    assert not deck_runs(os.getpid())
+
+
+def test_deadline_not_reached(tmp_path):
+    outcome, = quiet_pool(tmp_path, deadline=60).run([rc_job()])
+    assert isinstance(outcome, Result)
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+STATES = ["echo WP_STATE a", "echo WP_STATE b", "echo WP_STATE c", *GOOD]
+
+
+@pytest.mark.parametrize("states, counted", [(3, "of 3 "), (0, "")])
+def test_progress_lines(tmp_path, monkeypatch, states, counted):
+    monkeypatch.setattr(pool, "PROGRESS_AFTER", 0)
+    lines = []
+    Pool(tmp_path, workers=1, say=lines.append).run([rc_job(STATES, "rc states", states=states)])
+    progress = [line for line in lines if line.startswith("  rc states:")]
+    assert len(progress) == 3
+    for number, line in enumerate(progress, 1):
+        assert re.fullmatch(rf"  rc states: {number} {counted}states, \d+ s", line)
+
+
+def test_no_progress_before_its_time(tmp_path):
+    lines = []
+    Pool(tmp_path, workers=1, say=lines.append).run([rc_job(STATES, "rc states", states=3)])
+    assert lines == ["[1/1] rc states: simulated"]
+
+
+# ----------------------------------------------------------------------------
+# Build folder
+# ----------------------------------------------------------------------------
+
+def test_second_pool_on_a_folder_is_refused(tmp_path):
+    first = Pool(tmp_path, say=lambda text: None)
+    with pytest.raises(BuildBusy) as raised:
+        Pool(tmp_path, say=lambda text: None)
+    assert str(tmp_path) in str(raised.value) and f"process {os.getpid()}" in str(raised.value)
+
+    first.close()
+    with Pool(tmp_path, say=lambda text: None):
+        assert (tmp_path / "weighpins.lock").read_text() == f"{os.getpid()}\n"
+    Pool(tmp_path, say=lambda text: None).close()
+
+
+def test_pool_of_another_process_is_refused(tmp_path):
+    script = ("import sys\n"
+              "from weighpins.pool import BuildBusy, Pool\n"
+              "try:\n"
+              "    Pool(sys.argv[1]).close()\n"
+              "except BuildBusy as error:\n"
+              "    print(error)\n"
+              "    sys.exit(3)\n")
+
+    def other():
+        return subprocess.run([sys.executable, "-c", script, str(tmp_path)], capture_output=True, text=True, timeout=60)
+
+    with Pool(tmp_path, say=lambda text: None):
+        refused = other()
+    assert refused.returncode == 3, refused.stderr
+    assert str(tmp_path) in refused.stdout and f"process {os.getpid()}" in refused.stdout
+
+    claimed = other()
+    assert claimed.returncode == 0, claimed.stderr
+    Pool(tmp_path, say=lambda text: None).close()
+
+
+def test_build_path_that_is_a_file(tmp_path):
+    build = tmp_path / "build"
+    build.write_text("not a folder\n")
+    with pytest.raises(BuildError) as raised:
+        Pool(build)
+    assert str(raised.value) == f"{build}: Not a directory"
+
+
+def test_cache_folder_that_is_a_file(tmp_path):
+    (tmp_path / "cache").write_text("not a folder\n")
+    with pytest.raises(BuildError) as raised:
+        Pool(tmp_path)
+    assert str(raised.value) == f"{tmp_path / 'cache'}: Not a directory"
+
+
+def test_cache_part_that_is_a_file(tmp_path):
+    workers = quiet_pool(tmp_path)
+    job = rc_job()
+    part = workers.cache.path(job.key()).parent
+    part.write_text("not a folder\n")
+    with pytest.raises(BuildError) as raised:
+        workers.run([job])
+    assert str(raised.value) == f"{part}: Not a directory"
+    assert part.read_text() == "not a folder\n"
+
+
+# ----------------------------------------------------------------------------
+# Orphans
+# ----------------------------------------------------------------------------
+
+def test_ngspice_ends_with_its_python(tmp_path):
+    deck = tmp_path / "endless.sp"
+    deck.write_text(endless_job().deck)
+    script = ("import sys\n"
+              "from weighpins.pool import Job, Pool\n"
+              "Pool(sys.argv[1], workers=1).run([Job('rc endless', open(sys.argv[2]).read(), [])])\n")
+    python = subprocess.Popen([sys.executable, "-c", script, str(tmp_path / "build"), str(deck)],
+                              stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    runs = []
+    try:
+        runs = wait_for(lambda: deck_runs(python.pid), 30)
+        assert len(runs) == 1, "ngspice did not start"
+        python.send_signal(signal.SIGKILL)
+        python.wait(timeout=10)
+        assert wait_for(lambda: not alive(runs[0]), 10)
+    finally:
+        python.kill()
+        python.wait()
+        for pid in runs:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_follow_parent_ends_with_the_shell():
+    script = ("import time\n"
+              "from weighpins.pool import follow_parent\n"
+              "follow_parent()\n"
+              "print('ready', flush=True)\n"
+              "time.sleep(120)\n")
+    shell = subprocess.Popen(["sh", "-c", '"$0" -c "$1" & echo $!; wait', sys.executable, script],
+                             stdout=subprocess.PIPE, text=True)
+    child = None
+    try:
+        child = int(shell.stdout.readline())
+        assert shell.stdout.readline() == "ready\n"
+        shell.send_signal(signal.SIGKILL)
+        shell.wait(timeout=10)
+        assert wait_for(lambda: not alive(child), 10)
+    finally:
+        shell.kill()
+        shell.wait()
+        shell.stdout.close()
+        if child and alive(child):
+            os.kill(child, signal.SIGKILL)

@@ -182,3 +182,24 @@ def test_histogram_by_class_and_attribute():
     assert bins(rows[:split]) == {(5, 10): 1}
     assert bins(rows[split:]) == {(20, 25): 2}
     assert bins(report.text_histogram(found, "rise_capacitance")) == {(-40, -30): 1}
+
+
+# ----------------------------------------------------------------------------
+# Side-state table
+# ----------------------------------------------------------------------------
+
+def test_first_edge_values_beside_the_written_ones(a21oi):
+    from types import SimpleNamespace
+    from weighpins.logic import SideState
+    from weighpins.pincap import StateValue
+
+    state = SideState("A1", (("A2", 1), ("B1", 0)), "switching")
+    first = {"rise_settled": 7.094 * FEMTO, "fall_settled": 6.053 * FEMTO, "rise_edge": 0.0, "fall_edge": 0.0}
+    preconditioned = StateValue("A1", state, 2e-9, 6.044 * FEMTO, 6.004 * FEMTO, 5.0 * FEMTO, 4.9 * FEMTO, 1e-4, first)
+    unpulsed = StateValue("A1", SideState("A1", (("A2", 0), ("B1", 0)), "held"), 2e-9,
+                          5.5 * FEMTO, 5.4 * FEMTO, 4.0 * FEMTO, 4.1 * FEMTO, 1e-4)
+    value = PinValue(a21oi.name, "A1", "data", [preconditioned, unpulsed], 6.044 * FEMTO, capacitance_state=state)
+    result = SimpleNamespace(written=lambda: {a21oi.name: CellOutcome(a21oi, {"A1": value})})
+    rows = [line for line in report.state_table(result, {}) if line.startswith(f"| {a21oi.name} ")]
+    assert rows[0].split(" | ")[4:8] == ["6.044", "6.004", "7.094", "6.053"]
+    assert rows[1].split(" | ")[4:8] == ["5.500", "5.400", "-", "-"]

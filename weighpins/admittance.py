@@ -18,6 +18,7 @@ STRIDE = 2 ** HALVINGS
 SLOTS = (BASE_POINTS - 1) * STRIDE
 STEP_EDGE = 1e-10                   # transient step between neighbouring points of a cell with storage
 STEP_SETTLE = 5e-9
+PART_POINTS = 1500                  # planned AC points a deck, so that no deck nears its kill ceiling
 
 
 class AdmittanceError(RuntimeError):
@@ -72,10 +73,11 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
     load, check = [], []
     if cell.logic.storage is not None:
         ramp = pincap.ramp_time(settings, header)
-        lead = pincap.lead_of(cell, settings, ramp)
+        schedule = pincap.schedule_of(cell, entry, settings, ramp)
+        lead = schedule.start
         others, lead_in = pincap.waveforms(cell, entry, settings, ramp, vdd)
-        # the loaded state seeds the point at 0 V
-        shapes = {**others, entry.pin: lead_in}
+        # the loaded state, after the pin's preconditioning pulse, seeds the point at 0 V
+        shapes = {**others, entry.pin: lead_in + schedule.pulse_points(vdd)}
         for pin, points in shapes.items():
             load.append(f"alter @{pincap.source_name(pin)}[pwl] = {spice.pwl(points)}")
             load.append(f"alter @{pincap.source_name(pin)}[dc] = {spice.number(points[0][1])}")
@@ -144,7 +146,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap ac"):
         subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
         loads="\n".join(loads), ports=" ".join(cell.ports), nodesets="\n".join(nodesets), states="\n".join(states))
     transients = len(chosen) if cell.logic.storage is not None else 0
-    return Job(f"{cell.name} {label}", text, [], transients)
+    return Job(f"{cell.name} {label}", text, [], transients, ac_points=BASE_POINTS * len(chosen), states=len(chosen))
 
 
 # ----------------------------------------------------------------------------
@@ -253,6 +255,7 @@ class AcOutcome:
     cell: object
     sweeps: list = field(default_factory=list)
     failure: str = ""
+    partial: bool = False           # only the side states that give the written values were swept
 
     def of(self, pin, state):
         for sweep in self.sweeps:
@@ -261,24 +264,40 @@ class AcOutcome:
         return None
 
 
-def characterise(cells, corner, header, kit, settings, pool):
-    outcomes, jobs, chosen_cells, chosen = {}, [], [], {}
+def parts(chosen, limit=None):
+    """The entries cut into runs of at most `limit` planned AC points, in order."""
+    size = max(1, (limit or PART_POINTS) // BASE_POINTS)
+    return [chosen[at:at + size] for at in range(0, len(chosen), size)]
+
+
+def characterise(cells, corner, header, kit, settings, pool, only=None):
+    """C_ac of every side state, or, where `only` maps a cell to its (pin, side state) pairs, of those alone."""
+    outcomes, jobs, owners = {}, [], []
     for cell in cells:
-        outcomes[cell.name] = AcOutcome(cell)
+        outcomes[cell.name] = AcOutcome(cell, partial=only is not None)
         try:
-            chosen[cell.name] = pincap.entries(cell, settings)
-            jobs.append(deck(cell, corner, header, kit, settings, chosen[cell.name]))
-            chosen_cells.append(cell)
+            chosen = pincap.entries(cell, settings)
+            if only is not None:
+                wanted = set(only.get(cell.name, ()))
+                chosen = [entry for entry in chosen if (entry.pin, entry.state) in wanted]
+            cut = parts(chosen)
+            for number, part in enumerate(cut):
+                label = "pincap ac" + (f" part {number + 1} of {len(cut)}" if len(cut) > 1 else "")
+                jobs.append(deck(cell, corner, header, kit, settings, part, label))
+                owners.append((cell, part))
         except (logic.LogicError, pincap.MeasureError) as error:
             outcomes[cell.name].failure = str(error)
-    for cell, result in zip(chosen_cells, pool.run(jobs)):
+    for (cell, part), result in zip(owners, pool.run(jobs)):
+        outcome = outcomes[cell.name]
+        if outcome.failure:
+            continue
         if isinstance(result, Failure):
-            outcomes[cell.name].failure = result.reason
+            outcome.failure = result.reason
             continue
         try:
-            outcomes[cell.name].sweeps = measure(cell, chosen[cell.name], result.log, header.voltage)
+            outcome.sweeps += measure(cell, part, result.log, header.voltage)
         except AdmittanceError as error:
-            outcomes[cell.name].failure = f"{error} (deck {result.job.key()[:12]})"
+            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
     return outcomes
 
 
@@ -312,10 +331,12 @@ def agreements(transient, alternating):
         for pin, value in outcome.pins.items():
             for state in value.states:
                 sweep = alternating.of(pin, state.state)
+                written = state.state == value.capacitance_state
+                if sweep is None and alternating.partial and not written:
+                    continue
                 if sweep is None:
                     raise AdmittanceError(f"{name} {pin} with {state.state.label()}: no AC sweep")
-                found.append(Agreement(name, pin, state.state, state.settled, sweep.capacitance,
-                                       state.state == value.capacitance_state))
+                found.append(Agreement(name, pin, state.state, state.settled, sweep.capacitance, written))
     return found
 
 

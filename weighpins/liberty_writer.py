@@ -6,6 +6,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
+from .files import write_text
 from .kit import text_of
 
 HEADER_ATTRIBUTES = [
@@ -118,15 +119,30 @@ def cell_group(cell, pins, unit):
     return group
 
 
+def method_comment(settings, corner):
+    slew = f"{settings.capacitance_slew * 1e9:g} ns"
+    return " ".join([
+        f"Written by Weigh-Pins from its own ngspice runs at {corner}.",
+        "capacitance is the charge into the pin over a full swing, from the start of the ramp to the end of the hold "
+        "with the output settled, divided by VDD and taken as the largest over the side states.",
+        "It includes the Miller and internal-node charge, so it mostly lies above rise_capacitance and "
+        "fall_capacitance, and below them only where charge flows back out of the pin during the hold.",
+        f"rise_capacitance and fall_capacitance are the charge over the ramp alone ({slew} slew), divided by VDD and "
+        "taken as the largest over the side states.",
+        "Every side state is preconditioned by one full pulse on the pin.",
+        "A three-state output's capacitance is taken with its driver off and no load.",
+        "The AC admittance method cross-checks capacitance.",
+    ])
+
+
 def write(path, name, header, cells, comment):
     """cells: [(Cell, {pin: PinValue})]. Returns the text written."""
+    # liberty-parser writes the string as it is, so a quote would end it early
+    if '"' in comment:
+        raise LibertyWriteError(f"{path}: the library comment holds a double quote")
     library = header_group(name, header, comment)
     for cell, pins in cells:
         library.groups.append(cell_group(cell, pins, header.capacitance_unit))
     text = str(library) + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    write_text(Path(path), text)
     return text

@@ -31,29 +31,58 @@ class Entry:
 
 @dataclass(frozen=True)
 class Schedule:
+    """A preconditioning pulse (rise, hold, fall, hold) when `pulse`, then the measured rise, hold, fall and hold."""
     lead: float
     ramp: float
     hold: float
+    pulse: bool = True
+
+    @property
+    def start(self):
+        return self.lead + (2 * self.ramp + 2 * self.hold if self.pulse else 0)
 
     @property
     def rise(self):
-        return self.lead, self.lead + self.ramp
+        return self.start, self.start + self.ramp
 
     @property
     def rise_hold_end(self):
-        return self.lead + self.ramp + self.hold
+        return self.start + self.ramp + self.hold
 
     @property
     def fall(self):
-        start = self.rise_hold_end
-        return start, start + self.ramp
+        begin = self.rise_hold_end
+        return begin, begin + self.ramp
 
     @property
     def stop(self):
-        return self.lead + 2 * self.ramp + 2 * self.hold
+        return self.start + 2 * self.ramp + 2 * self.hold
+
+    def first(self):
+        """The preconditioning pulse as a Schedule of its own."""
+        if not self.pulse:
+            raise MeasureError("this schedule has no preconditioning pulse")
+        return Schedule(self.lead, self.ramp, self.hold, False)
+
+    def pulse_points(self, vdd):
+        if not self.pulse:
+            return [(self.lead, 0)]
+        return self.first().edges(vdd)[1:-1] + [(self.start, 0)]
 
     def edges(self, vdd):
-        return [(0, 0), (self.rise[0], 0), (self.rise[1], vdd), (self.fall[0], vdd), (self.fall[1], 0), (self.stop, 0)]
+        """PWL points from time 0 to the stop, low before the lead."""
+        points = [(0, 0)] + self.pulse_points(vdd)
+        start = self.start
+        return points + [(start + self.ramp, vdd), (self.fall[0], vdd), (self.fall[1], 0), (self.stop, 0)]
+
+
+def preconditioned(cell, pin):
+    """Every pin gets the pulse, but the clock of a cell with storage, whose loading pulse serves instead."""
+    return not (cell.logic.storage is not None and pin in cell.logic.clocks)
+
+
+def schedule_of(cell, entry, settings, ramp):
+    return Schedule(lead_of(cell, settings, ramp), ramp, entry.hold, preconditioned(cell, entry.pin))
 
 
 def ramp_time(settings, header):
@@ -76,6 +105,7 @@ def entries(cell, settings):
 # ----------------------------------------------------------------------------
 
 SUPPLY_CURRENTS = ("VPWR", "VGND")
+PART_TRANSIENTS = 16                # side states a deck, so that no deck nears its kill ceiling
 
 
 def source_name(pin):
@@ -145,7 +175,6 @@ def waveforms(cell, entry, settings, ramp, vdd):
 def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
     vdd = header.voltage
     ramp = ramp_time(settings, header)
-    lead = lead_of(cell, settings, ramp)
     tristate = [pin for pin in cell.outputs if pin in cell.logic.three_state]
     sources, loads = [], []
     for pin in cell.inputs:
@@ -157,11 +186,10 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
         loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
     # each supply source takes its port's name, so that i(VPWR) reads as in the design
     supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}" for port, level in cell.supplies.items()]
-    watched = " ".join(f"v({pin})" for pin in cell.outputs) if cell.logic.storage is not None else ""
     runs, outputs, transients = [], [], 0
     for number, entry in enumerate(chosen):
         tag = entry.tag(number)
-        schedule = Schedule(lead, ramp, entry.hold)
+        schedule = schedule_of(cell, entry, settings, ramp)
         levels = entry.state.level_map()
         setup = []
         for pin in cell.inputs:
@@ -183,7 +211,8 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
             "pincap_run.sp", tag=tag, pin=entry.pin, state=entry.state.label(), setup="\n".join(setup),
             sequence="\n".join(sequence), source=source_name(entry.pin), high=spice.pwl([(0, vdd), (1, vdd)]),
             low=spice.pwl([(0, 0), (1, 0)]), edges=spice.pwl(edges), step=spice.number(settings.step),
-            stop=spice.number(schedule.stop), node=entry.pin, watched=watched, currents=currents))
+            stop=spice.number(schedule.stop), node=entry.pin,
+            watched=" ".join(f"v({pin})" for pin in cell.outputs if pin != entry.pin), currents=currents))
         outputs += [f"{tag}_high.raw", f"{tag}_low.raw", f"{tag}_tran.raw"]
         transients += 1
     text = spice.render(
@@ -192,7 +221,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
         models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
         loads="\n".join(loads), ports=" ".join(cell.ports), runs="\n".join(runs))
-    return Job(f"{cell.name} {label}", text, outputs, transients)
+    return Job(f"{cell.name} {label}", text, outputs, transients, states=len(chosen))
 
 
 # ----------------------------------------------------------------------------
@@ -223,7 +252,7 @@ def residual_share(time, current, settled, edge, hold_end):
     return abs(end - settled) / peak
 
 
-def check_loaded(cell, entry, vectors, tag, vdd, lead):
+def check_loaded(cell, entry, vectors, tag, vdd, start):
     """The outputs show the stored state of the side state when the measured edges begin."""
     levels = entry.state.level_map()
     storage = cell.logic.storage
@@ -233,12 +262,42 @@ def check_loaded(cell, entry, vectors, tag, vdd, lead):
         for pin, level in expected.items():
             if level == "z":
                 continue
-            volts = float(np.interp(lead, tran["time"], tran[f"v({pin.lower()})"]))
+            volts = float(np.interp(start, tran["time"], tran[f"v({pin.lower()})"]))
             if abs(volts - vdd * level) > 0.1 * vdd:
                 raise MeasureError(f"{entry.pin} with {entry.state.label()}: {pin} is {volts:.3f} V when the edges begin, "
                                    f"and the stored state gives {level}")
     except KeyError as error:
         raise MeasureError(f"{entry.pin} with {entry.state.label()}: no vector {error} in the results") from None
+
+
+def check_class(cell, entry, vectors, tag, vdd, schedule):
+    """A switching state's toggling outputs cross 50 % on both measured edges, and no other output crosses it."""
+    if entry.pin not in cell.inputs:
+        return
+    levels = entry.state.level_map()
+    low = cell.logic.output_levels({**levels, entry.pin: 0})
+    high = cell.logic.output_levels({**levels, entry.pin: 1})
+    what = f"{entry.pin} with {entry.state.label()} ({entry.state.kind})"
+    try:
+        tran = vectors[f"{tag}_tran.raw"]
+        time = tran["time"]
+        inside = (time >= schedule.start) & (time <= schedule.stop)
+        for pin in cell.outputs:
+            before, after = low[pin], high[pin]
+            if "z" in (before, after):
+                continue
+            volts = tran[f"v({pin.lower()})"]
+            ends = [float(np.interp(moment, time, volts)) for moment in (schedule.start, schedule.rise_hold_end, schedule.stop)]
+            wanted = [before, after, before]
+            if before == after:
+                side = volts[inside] > vdd / 2
+                if side.any() != side.all():
+                    raise MeasureError(f"{what}: {pin} crosses 50 % of VDD, but the function holds it at {before}")
+            for moment, volt, level in zip(("before the rise", "after the rise", "after the fall"), ends, wanted):
+                if (volt > vdd / 2) != bool(level):
+                    raise MeasureError(f"{what}: {pin} is {volt:.3f} V {moment}, but the function gives {level}")
+    except KeyError as error:
+        raise MeasureError(f"{what}: no vector {error} in the results") from None
 
 
 @dataclass
@@ -251,13 +310,14 @@ class StateValue:
     rise_edge: float
     fall_edge: float
     residual: float                 # worse of the two holds, share of the peak
+    first: dict = None              # the same four values on the preconditioning pulse, when there is one
 
     @property
     def settled(self):
         return max(self.rise_settled, self.fall_settled)
 
 
-def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
+def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None):
     current_name = current_name or f"i({source_name(entry.pin).lower()})"
     integrated = current_name
     what = f"{entry.pin} with {entry.state.label()}"
@@ -280,15 +340,18 @@ def measure_entry(entry, vectors, tag, vdd, ramp, lead, current_name=None):
         charged, charged_high, charged_low = (current, high, low) if integrated == current_name else vector(integrated)
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
-    schedule = Schedule(lead, ramp, entry.hold)
-    rise_settled = charge(time, charged, charged_high, schedule.rise[0], schedule.rise_hold_end) / vdd
-    fall_settled = -charge(time, charged, charged_low, schedule.fall[0], schedule.stop) / vdd
-    rise_edge = charge(time, charged, charged_high, *schedule.rise) / vdd
-    fall_edge = -charge(time, charged, charged_low, *schedule.fall) / vdd
+
+    def values(edges):
+        return {"rise_settled": charge(time, charged, charged_high, edges.rise[0], edges.rise_hold_end) / vdd,
+                "fall_settled": -charge(time, charged, charged_low, edges.fall[0], edges.stop) / vdd,
+                "rise_edge": charge(time, charged, charged_high, *edges.rise) / vdd,
+                "fall_edge": -charge(time, charged, charged_low, *edges.fall) / vdd}
+
     # the pin's own current must settle, whatever is integrated
     residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
                    residual_share(time, current, low, schedule.fall, schedule.stop))
-    return StateValue(entry.pin, entry.state, entry.hold, rise_settled, fall_settled, rise_edge, fall_edge, residual)
+    first = values(schedule.first()) if schedule.pulse else None
+    return StateValue(entry.pin, entry.state, entry.hold, **values(schedule), residual=residual, first=first)
 
 
 @dataclass
@@ -358,44 +421,54 @@ def characterise(cells, corner, header, kit, settings, pool):
             outcomes[cell.name].failure = str(error)
     values = {name: [] for name in pending}
     for doubling in range(settings.hold_doublings + 1):
-        jobs, chosen = [], []
+        jobs, owners = [], []
         for cell in cells:
-            if pending.get(cell.name) and not outcomes[cell.name].failure:
-                label = "pincap" if doubling == 0 else f"pincap hold x{2 ** doubling}"
-                try:
-                    jobs.append(deck(cell, corner, header, kit, settings, pending[cell.name], label))
-                except MeasureError as error:
-                    outcomes[cell.name].failure = str(error)
-                    continue
-                chosen.append(cell)
+            if not pending.get(cell.name) or outcomes[cell.name].failure:
+                continue
+            cut = [pending[cell.name][at:at + PART_TRANSIENTS] for at in range(0, len(pending[cell.name]), PART_TRANSIENTS)]
+            try:
+                for number, part in enumerate(cut):
+                    label = "pincap" + (f" hold x{2 ** doubling}" if doubling else "")
+                    label += f" part {number + 1} of {len(cut)}" if len(cut) > 1 else ""
+                    jobs.append(deck(cell, corner, header, kit, settings, part, label))
+                    owners.append((cell, part))
+            except MeasureError as error:
+                outcomes[cell.name].failure = str(error)
         if not jobs:
             break
-        for cell, outcome in zip(chosen, pool.run(jobs)):
+        unsettled = {name: [] for name in pending}
+        for (cell, part), outcome in zip(owners, pool.run(jobs)):
+            if outcomes[cell.name].failure:
+                continue
             if isinstance(outcome, Failure):
                 outcomes[cell.name].failure = outcome.reason
                 continue
-            unsettled = []
-            lead = lead_of(cell, settings, ramp)
-            for number, entry in enumerate(pending[cell.name]):
+            for number, entry in enumerate(part):
+                schedule = schedule_of(cell, entry, settings, ramp)
                 try:
                     if cell.logic.storage is not None:
-                        check_loaded(cell, entry, outcome.vectors, entry.tag(number), vdd, lead)
-                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, ramp, lead)
+                        check_loaded(cell, entry, outcome.vectors, entry.tag(number), vdd, schedule.start)
+                    else:
+                        check_class(cell, entry, outcome.vectors, entry.tag(number), vdd, schedule)
+                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, schedule)
                 except MeasureError as error:
                     outcomes[cell.name].failure = f"{cell.name} {error} (deck {outcome.job.key()[:12]})"
                     break
                 if value.residual >= settings.settle_share:
-                    unsettled.append((entry, value))
+                    unsettled[cell.name].append((entry, value))
                 else:
                     values[cell.name].append(value)
-            if outcomes[cell.name].failure:
+        for cell in cells:
+            left = unsettled.get(cell.name)
+            if outcomes[cell.name].failure or not left:
+                pending[cell.name] = []
                 continue
-            if unsettled and doubling == settings.hold_doublings:
-                entry, value = unsettled[0]
+            if doubling == settings.hold_doublings:
+                entry, value = left[0]
                 outcomes[cell.name].failure = (
                     f"{cell.name} {entry.pin} with {entry.state.label()} had not settled after a hold of "
                     f"{entry.hold * 1e9:.3g} ns ({value.residual:.2%} of the edge's peak, bound {settings.settle_share:.2%})")
-            pending[cell.name] = [Entry(entry.pin, entry.state, entry.hold * 2) for entry, _ in unsettled]
+            pending[cell.name] = [Entry(entry.pin, entry.state, entry.hold * 2) for entry, _ in left]
     for cell in cells:
         outcome = outcomes[cell.name]
         if outcome.failure:

@@ -2,14 +2,20 @@
 # pool.py : ngspice workers and the result cache
 # ----------------------------------------------------------------------------
 
+import ctypes
+import errno
+import fcntl
 import hashlib
 import os
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
+import threading
+import time
 import zipfile
 import zlib
 from concurrent.futures import ThreadPoolExecutor
@@ -20,16 +26,60 @@ import numpy as np
 
 from . import spice
 
-HANG_SECONDS = 20 * 60
+SECONDS_PER_TRANSIENT = 3
+SECONDS_PER_AC_POINT  = 0.5
+BASE_SECONDS          = 60
+PROGRESS_AFTER        = 60
+LOCK_NAME             = "weighpins.lock"
+PR_SET_PDEATHSIG      = 1
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# setpriv kills ngspice when the thread that started it dies. stdbuf keeps the
+# output line-buffered, because ngspice holds a piped stdout until it exits.
+COMMAND = ["setpriv", "--pdeathsig", "KILL", "stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"]
 
 # ngspice often goes on after these, so they are read from its output
 FAILURE = re.compile(r"(?im)^(?:stderr\s+)?(?:error\b.*|.*\berror:.*|.*(?:timestep too small|no convergence|"
                      r"simulation\(s\) aborted|singular matrix|measure.*failed|failed to converge|gmin stepping failed).*)$")
+ANY_ERROR = re.compile(r"(?im)^.*error.*$")
 
 
 class JobFailed(RuntimeError):
     pass
+
+
+class CacheDamaged(RuntimeError):
+    pass
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+class BuildBusy(RuntimeError):
+    pass
+
+
+class DeadlineMissed(RuntimeError):
+    pass
+
+
+class DeadlineReached(Exception):
+    pass
+
+
+def build_error(path, error):
+    return BuildError(f"{path}: {error.strerror or error}")
+
+
+def make_folder(path):
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except FileExistsError:
+        raise BuildError(f"{path}: {os.strerror(errno.ENOTDIR)}") from None
+    except OSError as error:
+        raise build_error(error.filename or path, error) from None
 
 
 @dataclass
@@ -38,6 +88,8 @@ class Job:
     deck: str
     outputs: list                   # raw files the deck writes
     transients: int = 0
+    ac_points: int = 0
+    states: int = 0                 # pin and side-state runs, for progress lines
 
     def key(self):
         digest = hashlib.sha256()
@@ -45,6 +97,9 @@ class Job:
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()
+
+    def ceiling(self):
+        return SECONDS_PER_TRANSIENT * self.transients + SECONDS_PER_AC_POINT * self.ac_points + BASE_SECONDS
 
 
 @dataclass
@@ -76,6 +131,13 @@ class Counts:
                 f"{self.failed} failed, {self.transients} transient points and {self.ac_points} AC points simulated")
 
 
+def follow_parent():
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, int(signal.SIGTERM), 0, 0, 0) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl(PR_SET_PDEATHSIG): {os.strerror(number)}")
+
+
 # ----------------------------------------------------------------------------
 # Cache
 # ----------------------------------------------------------------------------
@@ -87,41 +149,52 @@ class Cache:
     def path(self, key):
         return self.folder / key[:2] / f"{key}.npz"
 
+    def discard(self, path, why):
+        try:
+            path.unlink(missing_ok=True)
+        except OSError as error:
+            raise build_error(path, error) from None
+        raise CacheDamaged(f"cache entry {path.name} {why}; discarded, and run again")
+
     def load(self, key):
         path = self.path(key)
         if not path.exists():
             return None
         try:
             with np.load(path, allow_pickle=False) as stored:
+                found = str(stored["__key__"]) if "__key__" in stored.files else None
                 log = str(stored["__log__"])
                 vectors = {}
                 for name in stored.files:
-                    if name == "__log__":
+                    if name in ("__log__", "__key__"):
                         continue
                     raw, vector = name.split("|", 1)
                     vectors.setdefault(raw, {})[vector] = stored[name]
-            return vectors, log
         except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError, zlib.error) as error:
-            path.unlink(missing_ok=True)
-            raise CacheDamaged(f"cache entry {path.name} could not be read ({error}); discarded, and run again") from None
+            self.discard(path, f"could not be read ({error})")
+        if found is None:
+            self.discard(path, "holds no key, so it may be another deck's result")
+        if found != key:
+            self.discard(path, f"holds another deck's result (key {found[:12]})")
+        return vectors, log
 
     def store(self, key, vectors, log):
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
+        make_folder(path.parent)
         arrays = {f"{raw}|{name}": values for raw, found in vectors.items() for name, values in found.items()}
         arrays["__log__"] = np.array(log)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        arrays["__key__"] = np.array(key)
+        temporary = None
         try:
+            handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
             with os.fdopen(handle, "wb") as stream:
                 np.savez_compressed(stream, **arrays)
             os.replace(temporary, path)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
-
-
-class CacheDamaged(RuntimeError):
-    pass
+        except OSError as error:
+            raise build_error(path, error) from None
+        finally:
+            if temporary is not None and os.path.exists(temporary):
+                os.unlink(temporary)
 
 
 # ----------------------------------------------------------------------------
@@ -129,7 +202,7 @@ class CacheDamaged(RuntimeError):
 # ----------------------------------------------------------------------------
 
 class Pool:
-    def __init__(self, build, workers=2, say=None):
+    def __init__(self, build, workers=2, say=None, deadline=None):
         if workers < 1:
             raise ValueError(f"--workers must be at least 1, not {workers}")
         self.build = Path(build)
@@ -137,7 +210,53 @@ class Pool:
         self.cache = Cache(self.build / "cache")
         self.counts = Counts()
         self.say = say or (lambda text: print(text, file=sys.stderr, flush=True))
+        self.deadline = None if deadline is None else time.monotonic() + deadline
+        self.seconds_allowed = deadline
         self.done = 0
+        self.lock = None
+
+        for folder in (self.build, self.build / "runs", self.cache.folder):
+            make_folder(folder)
+        self.lock = self.claim(self.build / LOCK_NAME)
+
+    def claim(self, path):
+        try:
+            stream = open(path, "a+")
+        except OSError as error:
+            raise build_error(path, error) from None
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            stream.seek(0)
+            holder = stream.read().strip() or "unknown"
+            stream.close()
+            raise BuildBusy(f"build folder {self.build} is in use by process {holder}") from None
+        except OSError as error:
+            stream.close()
+            raise build_error(path, error) from None
+        try:
+            stream.seek(0)
+            stream.truncate()
+            stream.write(f"{os.getpid()}\n")
+            stream.flush()
+        except OSError as error:
+            stream.close()
+            raise build_error(path, error) from None
+        return stream
+
+    def close(self):
+        if self.lock is not None:
+            self.lock.close()
+            self.lock = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def expired(self):
+        return self.deadline is not None and time.monotonic() >= self.deadline
 
     def run(self, jobs):
         """A Result or a Failure for each job, in order."""
@@ -145,27 +264,46 @@ class Pool:
         for number in range(self.workers):
             free.put(number)
         total = len(jobs)
+        outcomes = [None] * total
+        running_at_deadline, broken = [], []
         self.done = 0
 
-        def one(job):
+        def one(at):
+            job = jobs[at]
+            if broken or self.expired():
+                return
             worker = free.get()
             try:
                 outcome = self._one(job, worker)
+            except DeadlineReached:
+                running_at_deadline.append(job.label)
+                return
+            except BuildError as error:
+                broken.append(error)
+                return
             finally:
                 free.put(worker)
+            outcomes[at] = outcome
             self.done += 1
             state = "cached" if isinstance(outcome, Result) and outcome.cached else (
                 "FAILED" if isinstance(outcome, Failure) else "simulated")
             self.say(f"[{self.done}/{total}] {job.label}: {state}")
             if isinstance(outcome, Failure):
                 self.say(f"  {outcome.reason}")
-            return outcome
 
-        # longest decks first, so that a long one does not start last
-        order = sorted(range(total), key=lambda at: -len(jobs[at].deck))
+        # Longest ceiling first, so that a long deck does not start last
+        order = sorted(range(total), key=lambda at: -jobs[at].ceiling())
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            done = dict(zip(order, executor.map(one, [jobs[at] for at in order])))
-        return [done[at] for at in range(total)]
+            list(executor.map(one, order))
+
+        if broken:
+            raise broken[0]
+        if running_at_deadline or None in outcomes:
+            waiting = outcomes.count(None) - len(running_at_deadline)
+            running = f" ({', '.join(running_at_deadline)})" if running_at_deadline else ""
+            raise DeadlineMissed(f"the deadline of {self.seconds_allowed:g} s passed with {waiting} of {total} decks "
+                                 f"not started and {len(running_at_deadline)} killed while running{running}")
+        return outcomes
 
     def _one(self, job, worker):
         self.counts.decks += 1
@@ -181,7 +319,7 @@ class Pool:
             return Result(job, stored[0], stored[1], True)
         self.counts.starts += 1
         try:
-            vectors, log = simulate(job, self.build / "runs" / f"worker-{worker}")
+            vectors, log = simulate(job, self.build / "runs" / f"worker-{worker}", self.deadline, self.say)
         except JobFailed as error:
             self.counts.failed += 1
             return Failure(job, f"{job.label} (deck {key[:12]}): {error}")
@@ -191,29 +329,87 @@ class Pool:
         return Result(job, vectors, log, False)
 
 
-def simulate(job, folder):
+# ----------------------------------------------------------------------------
+# One ngspice run
+# ----------------------------------------------------------------------------
+
+def prepare(job, folder):
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(job.deck)
+    except OSError as error:
+        raise build_error(error.filename or folder, error) from None
+
+
+def simulate(job, folder, deadline=None, say=None):
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(job.deck)
+    prepare(job, folder)
+
+    # ceiling, cut to the deadline
+    ceiling = job.ceiling()
+    limit = ceiling if deadline is None else min(ceiling, deadline - time.monotonic())
+    if limit <= 0:
+        raise DeadlineReached(job.label)
+
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=HANG_SECONDS, env=environment, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise JobFailed(f"ngspice had not ended after {HANG_SECONDS // 60} minutes and was killed") from None
-    except FileNotFoundError:
-        raise JobFailed("ngspice is not on PATH") from None
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    if run.returncode != 0:
-        raise JobFailed(f"ngspice exited with {run.returncode}: {last_lines(log)}")
+        process = subprocess.Popen(COMMAND, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except FileNotFoundError as error:
+        raise JobFailed(f"{error.filename} is not on PATH") from None
+
+    killed = threading.Event()
+
+    def stop():
+        if process.poll() is None:
+            killed.set()
+            process.kill()
+
+    # output and progress
+    timer = threading.Timer(limit, stop)
+    timer.start()
+    started = time.monotonic()
+    lines, states = [], 0
+    try:
+        for line in process.stdout:
+            lines.append(line)
+            if not line.startswith("WP_STATE "):
+                continue
+            states += 1
+            elapsed = time.monotonic() - started
+            if say and elapsed > PROGRESS_AFTER:
+                count = f"{states} of {job.states}" if job.states else f"{states}"
+                say(f"  {job.label}: {count} states, {elapsed:.0f} s")
+        code = process.wait()
+    finally:
+        timer.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        process.stdout.close()
+
+    log = "".join(lines)
+    try:
+        (folder / "ngspice.log").write_text(log)
+    except OSError as error:
+        raise build_error(folder / "ngspice.log", error) from None
+
+    # end of the run
+    if killed.is_set():
+        if limit < ceiling:
+            raise DeadlineReached(job.label)
+        raise JobFailed(f"{job.label} was still running at its ceiling of {ceiling:g} s and was killed "
+                        f"(priced from {job.transients} transients and {job.ac_points} AC points)")
+    if code != 0:
+        raise JobFailed(f"ngspice exited with {code}: {first_error(log)}")
     if problem := FAILURE.search(log):
         raise JobFailed(f"ngspice said: {problem[0].strip()}")
     if "WP_DONE" not in log:
-        raise JobFailed(f"the deck did not reach its end: {last_lines(log)}")
+        raise JobFailed(f"the deck did not reach its end: {first_error(log)}")
+
     vectors = {}
     for name in job.outputs:
         try:
@@ -221,6 +417,12 @@ def simulate(job, folder):
         except spice.SpiceError as error:
             raise JobFailed(str(error)) from None
     return vectors, log
+
+
+def first_error(log):
+    if match := FAILURE.search(log) or ANY_ERROR.search(log):
+        return match[0].strip()
+    return last_lines(log)
 
 
 def last_lines(text, count=3):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .files import save_figure
+
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 FIGURES = {key: f"{key}_median_error_pct" for key in ATTRIBUTES}
 BINS = [-100, -50, -40, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 40, 50, 100]
@@ -95,7 +97,6 @@ def png_histograms(found, folder, corner):
     from matplotlib import pyplot
 
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     written = []
     for pin_class in sorted({item.pin_class for item in found}):
         figure, axes = pyplot.subplots(figsize=(6, 3.5))
@@ -109,8 +110,10 @@ def png_histograms(found, folder, corner):
         axes.legend(fontsize="small")
         figure.tight_layout()
         path = folder / f"pincap_error_{pin_class.replace(' ', '_')}_{corner}.png"
-        figure.savefig(path, dpi=100)
-        pyplot.close(figure)
+        try:
+            save_figure(figure, path, dpi=100)
+        finally:
+            pyplot.close(figure)
         written.append(path)
     return written
 
@@ -127,6 +130,8 @@ def commit_of(root):
         return "no git"
     if head.returncode != 0:
         return "no commit"
+    if dirty.returncode != 0:
+        return head.stdout.strip() + " with a tree state that git status could not read"
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
@@ -175,27 +180,39 @@ def markdown(result, figures, found, corner, command, commit):
     lines.append("")
     if notes:
         lines += ["The Miller part is missing for the pins below.", "", *notes, ""]
-    lines += ["## Side states", "",
-              "Each side state's settled values (ramp start to end of hold), edge values (over the ramp) and AC value are "
-              "listed in the table below. The residual is the larger of the two holds' |i - i_DC| at their end, as a share "
-              "of the edge's peak.", "",
-              "| cell | pin | side state | class | settled rise | settled fall | edge rise | edge fall | AC | AC ratio | hold (ns) | residual |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for name, outcome in written.items():
-        for pin, value in outcome.pins.items():
-            for state in value.states:
-                item = agreement.get((name, pin, state.state))
-                lines.append(f"| {name} | {pin} | {state.state.label()} | {state.state.kind} | {femto(state.rise_settled)} | "
-                             f"{femto(state.fall_settled)} | {femto(state.rise_edge)} | {femto(state.fall_edge)} | "
-                             f"{femto(item.ac_value if item else None)} | {f'{item.ratio:.2f}' if item else '-'} | "
-                             f"{state.hold * 1e9:.3g} | {state.residual:.1e} |")
+    lines += state_table(result, agreement)
     lines += ["", "## Error histograms", "",
               "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and "
-              f"`fall_capacitance`. PNG histograms are written to build/reports/.", "", "```"]
+              "`fall_capacitance`. PNG histograms are written to the reports folder of the run's build output (build/reports/ for a full run).", "", "```"]
     for attribute in ATTRIBUTES:
         lines += text_histogram(found, attribute)
     lines += ["```", ""]
     return "\n".join(lines)
+
+
+def state_table(result, agreement):
+    """Every side state of the written pins, with its first-edge values beside the preconditioned ones."""
+    lines = ["## Side states", "",
+             "Each side state's settled values (ramp start to end of hold), edge values (over the ramp) and AC value are "
+             "listed in the table below. The written values come from the edges after one preconditioning pulse on the "
+             "pin. The first rise and fall are the settled values of that pulse, which starts from the operating point, "
+             "and are given for comparison only (a clock pin of a cell with storage has no such pulse, as its loading "
+             "pulse serves instead). The residual is the larger of the two holds' |i - i_DC| at their end, as a share "
+             "of the edge's peak.", "",
+             "| cell | pin | side state | class | settled rise | settled fall | first rise | first fall | edge rise | edge fall | "
+             "AC | AC ratio | hold (ns) | residual |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, outcome in result.written().items():
+        for pin, value in outcome.pins.items():
+            for state in value.states:
+                item = agreement.get((name, pin, state.state))
+                first = state.first or {}
+                lines.append(f"| {name} | {pin} | {state.state.label()} | {state.state.kind} | {femto(state.rise_settled)} | "
+                             f"{femto(state.fall_settled)} | {femto(first.get('rise_settled'))} | "
+                             f"{femto(first.get('fall_settled'))} | {femto(state.rise_edge)} | {femto(state.fall_edge)} | "
+                             f"{femto(item.ac_value if item else None)} | {f'{item.ratio:.2f}' if item else '-'} | "
+                             f"{state.hold * 1e9:.3g} | {state.residual:.1e} |")
+    return lines
 
 
 def own_markdown(result, figures, counterparts, corner, command, commit):
@@ -226,4 +243,5 @@ def own_markdown(result, figures, counterparts, corner, command, commit):
              for pin, value in outcome.pins.items() if value.miller_note]
     if notes:
         lines += ["", "The Miller part is missing for the pins below.", "", *notes]
+    lines += ["", *state_table(result, agreement)]
     return "\n".join(lines) + "\n"

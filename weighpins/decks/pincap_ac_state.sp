@@ -59,4 +59,4 @@ while round <= {{rounds}}
   let span = half
   let round = round + 1
 end
-echo WP_STATE_DONE {{tag}}
+echo WP_STATE {{tag}}

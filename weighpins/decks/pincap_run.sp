@@ -14,3 +14,4 @@ alter @{{source}}[pwl] = {{edges}}
 tran {{step}} {{stop}}
 write {{tag}}_tran.raw time v({{node}}) {{watched}} {{currents}}
 echo WP_TRAN {{tag}}
+echo WP_STATE {{tag}}

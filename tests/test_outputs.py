@@ -1,0 +1,435 @@
+# ----------------------------------------------------------------------------
+# test_outputs.py : where runs write, and what survives a failure
+# ----------------------------------------------------------------------------
+
+import hashlib
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from weighpins import cli, files, liberty_writer, pool, report
+from weighpins import kit as kits
+from weighpins.kit import text_of
+from weighpins.liberty_writer import LibertyWriteError
+from weighpins.report import Comparison
+from weighpins.settings import DEFAULT, Settings
+
+ROOT     = Path(__file__).resolve().parent.parent
+CORNER   = "tt_025C_1v80"
+UNBUILT  = "ss_100C_1v60"
+INVERTER = "sky130_fd_sc_hd__inv_1"
+NAND     = "sky130_fd_sc_hd__nand2_1"
+SENTINEL = "output of the full run\n"
+
+FULL_OUTPUTS = [f"build/lib/{CORNER}/kit_cells.lib", f"build/lib/{CORNER}/own_cells.lib",
+                f"build/reports/pincap_error_data_{CORNER}.png", "build/counts_run.txt",
+                f"reports/pincap_{CORNER}.md", f"reports/own_cells_{CORNER}.md", f"reports/findings_{CORNER}.md"]
+
+
+# ----------------------------------------------------------------------------
+# Fake stages
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(autouse=True)
+def started_from_shell(monkeypatch):
+    # pytest under make would otherwise tie itself to make for every main() below
+    monkeypatch.delenv("MAKELEVEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+
+
+@pytest.fixture
+def stages(monkeypatch):
+    """Stages that start no ngspice. Returns the comments given to the Liberty writer."""
+    comments = []
+
+    def characterise(self, library, corner_name, names):
+        return cli.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {})
+
+    def write(path, name, header, cells, comment):
+        comments.append(comment)
+        files.write_text(path, f"library ({name}) {{\n}}\n")
+
+    found = [Comparison(INVERTER, "A", "data", attribute, 1.1e-15, 1e-15) for attribute in report.ATTRIBUTES]
+    monkeypatch.setattr(cli.Run, "characterise", characterise)
+    monkeypatch.setattr(liberty_writer, "write", write)
+    monkeypatch.setattr(report, "comparisons", lambda measured, shipped: found)
+    monkeypatch.setattr(cli, "bench_figures", lambda result: {"ac_worst_ratio": 0.5})
+    return comments
+
+
+def run(tmp_path, *options, command="run"):
+    arguments = [command, "--build", str(tmp_path / "build"), *options]
+    if command in ("run", "findings"):
+        arguments += ["--reports", str(tmp_path / "reports")]
+    return cli.main(arguments)
+
+
+def leftovers(folder):
+    return sorted(str(path) for path in Path(folder).rglob("*.tmp"))
+
+
+# ----------------------------------------------------------------------------
+# Scope of a run
+# ----------------------------------------------------------------------------
+
+def test_narrowed_run_keeps_full_outputs(tmp_path, stages, capsys):
+    assert run(tmp_path) == 0
+    for name in FULL_OUTPUTS:
+        assert (tmp_path / name).is_file(), name
+        (tmp_path / name).write_text(SENTINEL)
+    capsys.readouterr()
+
+    assert run(tmp_path, "--library", "own") == 0
+    for name in FULL_OUTPUTS:
+        assert (tmp_path / name).read_text() == SENTINEL, f"{name} was replaced by a narrowed run"
+    scoped = tmp_path / "build" / "scoped" / "own"
+    assert sorted(str(path.relative_to(scoped)) for path in scoped.rglob("*") if path.is_file()) == [
+        "counts_run.txt", f"lib/{CORNER}/own_cells.lib", f"reports/findings_{CORNER}.md", f"reports/own_cells_{CORNER}.md"]
+    assert str(scoped) in capsys.readouterr().err
+
+
+def test_cell_scope_holds_reports_and_histograms(tmp_path, stages):
+    assert run(tmp_path, "--library", "kit", "--cell", INVERTER) == 0
+    scoped = tmp_path / "build" / "scoped" / f"kit+{INVERTER}"
+    for name in (f"lib/{CORNER}/kit_cells.lib", f"reports/pincap_{CORNER}.md", f"reports/findings_{CORNER}.md",
+                 f"reports/pincap_error_data_{CORNER}.png", "counts_run.txt"):
+        assert (scoped / name).is_file(), name
+    assert not (tmp_path / "reports").exists()
+    assert not (tmp_path / "build" / "lib").exists()
+
+
+def test_cell_scope_names_only_libraries_with_cells(tmp_path, stages):
+    assert run(tmp_path, "--cell", INVERTER, command="pincap") == 0
+    assert (tmp_path / "build" / "scoped" / f"kit+{INVERTER}" / "counts_pincap.txt").is_file()
+
+
+@pytest.mark.parametrize("options", [
+    ["--cell", NAND, "--cell", INVERTER, "--library", "own", "--library", "kit"],
+    ["--library", "kit", "--library", "own", "--cell", INVERTER, "--cell", NAND],
+])
+def test_scope_name_ignores_order(tmp_path, stages, options):
+    assert run(tmp_path, *options, command="pincap") == 0
+    assert (tmp_path / "build" / "scoped" / f"kit+{INVERTER}+{NAND}" / "counts_pincap.txt").is_file()
+
+
+def test_both_libraries_in_any_order_are_full(tmp_path, stages):
+    assert run(tmp_path, "--library", "own", "--library", "kit") == 0
+    assert (tmp_path / "build" / "counts_run.txt").is_file()
+    assert not (tmp_path / "build" / "scoped").exists()
+
+
+def test_sample_is_full(tmp_path, stages):
+    assert run(tmp_path, "--sample") == 0
+    assert (tmp_path / "build" / "lib" / CORNER / "own_cells.lib").is_file()
+    assert (tmp_path / "reports" / f"findings_{CORNER}.md").is_file()
+    assert not (tmp_path / "build" / "scoped").exists()
+
+
+def test_scope_name_at_and_past_its_length():
+    at_limit = cli.scope_name(["kit"], ["c" * 96])
+    assert at_limit == "kit+" + "c" * 96 and len(at_limit) == cli.SCOPE_LENGTH
+    whole = "kit+own+" + "c" * 93
+    past = cli.scope_name(["kit", "own"], ["c" * 93])
+    assert past == "kit+own+" + hashlib.sha256(whole.encode()).hexdigest()[:12]
+
+
+def test_long_cell_scope_is_hashed(tmp_path, stages):
+    chosen = cli.KIT_CELLS[:5]
+    assert len("+".join(["kit", *chosen])) > cli.SCOPE_LENGTH
+    assert run(tmp_path, *[item for name in chosen for item in ("--cell", name)], command="pincap") == 0
+    digest = hashlib.sha256("+".join(["kit", *chosen]).encode()).hexdigest()[:12]
+    assert (tmp_path / "build" / "scoped" / f"kit+{digest}" / "counts_pincap.txt").is_file()
+
+
+def test_cell_outside_the_library_fails(tmp_path, stages, capsys):
+    assert run(tmp_path, "--library", "own", "--cell", INVERTER) == 2
+    assert "own" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------------
+# Files replaced whole
+# ----------------------------------------------------------------------------
+
+def failing(*arguments):
+    raise OSError(28, "No space left on device")
+
+
+def test_write_text_failing_half_way_keeps_old_file(tmp_path, monkeypatch):
+    target = tmp_path / "findings.md"
+    target.write_text("old report\n")
+    monkeypatch.setattr(files.os, "fsync", failing)
+    with pytest.raises(OSError, match="No space left"):
+        files.write_text(target, "new report, cut short\n")
+    assert target.read_text() == "old report\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["findings.md"]
+
+
+def test_save_figure_failing_keeps_old_file(tmp_path, monkeypatch):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    target = tmp_path / "histogram.png"
+    target.write_bytes(b"old image")
+    figure, _ = pyplot.subplots()
+    monkeypatch.setattr(files.os, "replace", failing)
+    try:
+        with pytest.raises(OSError):
+            files.save_figure(figure, target)
+    finally:
+        pyplot.close(figure)
+    assert target.read_bytes() == b"old image"
+    assert [path.name for path in tmp_path.iterdir()] == ["histogram.png"]
+
+
+def test_write_text_replaces_whole(tmp_path):
+    target = tmp_path / "deeper" / "counts_run.txt"
+    files.write_text(target, "first\n")
+    files.write_text(target, "second\n")
+    assert target.read_text() == "second\n"
+    assert leftovers(tmp_path) == []
+
+
+def test_liberty_write_failing_keeps_old_library(kit_view, tmp_path, monkeypatch):
+    target = tmp_path / "kit_cells.lib"
+    target.write_text("old library\n")
+    monkeypatch.setattr(files.os, "replace", failing)
+    with pytest.raises(OSError):
+        liberty_writer.write(target, "weighpins_test", kit_view.header, [], "no cells")
+    assert target.read_text() == "old library\n"
+    assert leftovers(tmp_path) == []
+
+
+def test_failed_run_keeps_old_reports_and_counts(tmp_path, stages, monkeypatch, capsys):
+    assert run(tmp_path) == 0
+    kept = [name for name in FULL_OUTPUTS if name.endswith((".md", ".txt"))]
+    for name in kept:
+        (tmp_path / name).write_text(SENTINEL)
+    replace = os.replace
+
+    def failing_text(source, target):
+        if str(target).endswith((".md", ".txt")):
+            failing()
+        replace(source, target)
+
+    monkeypatch.setattr(files.os, "replace", failing_text)
+    capsys.readouterr()
+
+    assert run(tmp_path) == 2
+    for name in kept:
+        assert (tmp_path / name).read_text() == SENTINEL, name
+    assert leftovers(tmp_path) == []
+    error = capsys.readouterr().err
+    assert "No space left on device" in error and "Traceback" not in error
+
+
+# ----------------------------------------------------------------------------
+# Build folder faults
+# ----------------------------------------------------------------------------
+
+def test_build_that_is_a_file(tmp_path, stages, capsys):
+    build = tmp_path / "build"
+    build.write_text("not a folder\n")
+    assert cli.main(["pincap", "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert f"weighpins pincap: {build}" in error
+    assert "Traceback" not in error
+    assert build.read_text() == "not a folder\n"
+
+
+def test_cache_that_is_a_file(tmp_path, capsys):
+    build = tmp_path / "build"
+    build.mkdir()
+    cache = build / "cache"
+    cache.write_text("not a folder\n")
+    code = cli.main(["pincap", "--library", "kit", "--cell", INVERTER, "--build", str(build)])
+    error = capsys.readouterr().err
+    assert code == 2, error
+    assert f"weighpins pincap: {cache}" in error
+    assert "Traceback" not in error
+    assert cache.read_text() == "not a folder\n"
+
+
+def test_second_run_on_one_build_is_refused(tmp_path, stages, capsys):
+    build = tmp_path / "build"
+    held = pool.Pool(build, 1, lambda text: None)
+    assert held is not None
+    assert cli.main(["pincap", "--build", str(build)]) == 2
+    error = capsys.readouterr().err
+    assert "weighpins pincap: " in error and str(os.getpid()) in error
+    assert "Traceback" not in error
+
+
+# ----------------------------------------------------------------------------
+# Make, kit root and corners
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, followed", [("1", 1), (None, 0)])
+def test_follow_make_only_under_make(tmp_path, stages, monkeypatch, level, followed):
+    calls = []
+    monkeypatch.setattr(pool, "follow_parent", lambda: calls.append(True))
+    if level is not None:
+        monkeypatch.setenv("MAKELEVEL", level)
+    assert run(tmp_path, command="pincap") == 0
+    assert len(calls) == followed
+
+
+def test_first_line_names_default_kit_root(tmp_path, stages, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert run(tmp_path, command="pincap") == 0
+    default = kits.pdk_root()
+    first = capsys.readouterr().err.splitlines()[0]
+    assert first == (f"weighpins pincap: kit sky130_fd_sc_hd at {default / 'sky130A'} "
+                     f"(PDK_ROOT unset, so the default {default})")
+
+
+def test_first_line_names_kit_root_from_environment(tmp_path, stages, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    assert run(tmp_path, command="figures") == 0
+    first = capsys.readouterr().err.splitlines()[0]
+    assert first == f"weighpins figures: kit sky130_fd_sc_hd at {tmp_path / 'pdk' / 'sky130A'} (PDK_ROOT={tmp_path / 'pdk'})"
+
+
+@pytest.mark.parametrize("corners", [[CORNER, UNBUILT], [UNBUILT, CORNER]])
+def test_unbuilt_corner_noted_after_first_line(tmp_path, stages, capsys, corners):
+    assert run(tmp_path, *[item for name in corners for item in ("--corner", name)], command="pincap") == 0
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("weighpins pincap: kit sky130_fd_sc_hd at ")
+    assert lines[1] == (f"note: corner {UNBUILT} is not built yet; its pin capacitance runs, but no signoff "
+                        "configuration or committed library covers it")
+    assert not any(line.startswith("note:") for line in lines[2:])
+
+
+def test_built_corner_has_no_note(tmp_path, stages, capsys):
+    assert run(tmp_path, "--corner", CORNER, command="pincap") == 0
+    assert "note:" not in capsys.readouterr().err
+
+
+def test_unknown_kit_fails_first(tmp_path, stages, capsys):
+    assert run(tmp_path, "--kit", "nokit", command="pincap") == 2
+    assert capsys.readouterr().err.splitlines()[0].startswith("weighpins pincap: kit 'nokit' is not known here")
+
+
+# ----------------------------------------------------------------------------
+# Commit of the reports
+# ----------------------------------------------------------------------------
+
+def git(folder, *arguments):
+    identity = ["-c", "user.name=weighpins tests", "-c", "user.email=tests@localhost", "-c", "commit.gpgsign=false"]
+    done = subprocess.run(["git", *identity, *arguments], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+@pytest.fixture
+def repository(tmp_path, monkeypatch):
+    folder = tmp_path / "tree"
+    (folder / "reports").mkdir(parents=True)
+    for name in (f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"):
+        (folder / "reports" / name).write_text("report of an earlier run\n")
+    git(folder, "init", "-q")
+    git(folder, "add", "reports")
+    git(folder, "commit", "-q", "-m", "reports")
+    monkeypatch.chdir(folder)
+    return folder
+
+
+def test_clean_tree_stays_clean_in_reports(repository, stages):
+    commit = git(repository, "rev-parse", "--short=12", "HEAD")
+    assert cli.main(["run", "--build", str(repository / "build")]) == 0
+    for name in (f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"):
+        text = (repository / "reports" / name).read_text()
+        assert f"at commit {commit}" in text, name
+        assert "uncommitted changes" not in text, name
+
+
+def test_changed_tree_is_marked_in_reports(repository, stages):
+    (repository / "reports" / f"findings_{CORNER}.md").write_text("changed outside the run\n")
+    assert cli.main(["run", "--build", str(repository / "build")]) == 0
+    for name in (f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"):
+        assert "with uncommitted changes" in (repository / "reports" / name).read_text(), name
+
+
+# ----------------------------------------------------------------------------
+# Deadline
+# ----------------------------------------------------------------------------
+
+class RecordingPool:
+    made = []
+
+    def __init__(self, build, workers, say, deadline=None):
+        self.counts = pool.Counts()
+        RecordingPool.made.append(deadline)
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("options, seconds", [([], None), (["--deadline", "40"], 2400), (["--deadline", "0.01"], 0.6)])
+def test_deadline_reaches_pool(tmp_path, stages, monkeypatch, options, seconds):
+    RecordingPool.made = []
+    monkeypatch.setattr(pool, "Pool", RecordingPool)
+    assert run(tmp_path, *options, command="figures") == 0
+    assert RecordingPool.made == [pytest.approx(seconds) if seconds else None]
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "forty", ""])
+def test_deadline_refused(tmp_path, value, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["figures", "--deadline", value, "--build", str(tmp_path)])
+    assert stop.value.code == 2
+    assert "--deadline" in capsys.readouterr().err
+
+
+def test_deadline_missed_ends_with_counts(tmp_path, stages, monkeypatch, capsys):
+    def late(self, library, corner_name, names):
+        raise pool.DeadlineMissed("deadline of 40 minutes passed with 3 decks left")
+
+    monkeypatch.setattr(cli.Run, "characterise", late)
+    assert run(tmp_path, "--deadline", "40") == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert "weighpins run: deadline of 40 minutes passed with 3 decks left" in lines
+    assert lines[-1].startswith("counts: ")
+    assert (tmp_path / "build" / "counts_run.txt").read_text().startswith("counts: ")
+
+
+def test_sample_target_has_deadline():
+    done = subprocess.run(["make", "-n", "-s", "sample", "PYTHON=python"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "-m weighpins run --sample --deadline 40" in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# Liberty header
+# ----------------------------------------------------------------------------
+
+def test_comment_takes_slew_from_settings():
+    assert "(0.1 ns slew)" in liberty_writer.method_comment(DEFAULT, CORNER)
+    assert "(0.25 ns slew)" in liberty_writer.method_comment(Settings(capacitance_slew=0.25e-9), CORNER)
+
+
+def test_run_writes_method_comment(tmp_path, stages):
+    assert run(tmp_path, command="liberty") == 0
+    assert stages == [liberty_writer.method_comment(DEFAULT, CORNER)] * 2
+
+
+def test_comment_read_back(kit_view, tmp_path):
+    comment = liberty_writer.method_comment(DEFAULT, CORNER)
+    path = tmp_path / "kit_cells.lib"
+    liberty_writer.write(path, "weighpins_test", kit_view.header, [], comment)
+    assert text_of(parse_liberty(path.read_text()).get("comment")) == comment
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                          timeout=120, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0 and "warning" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+
+
+def test_comment_with_quote_refused(kit_view, tmp_path):
+    path = tmp_path / "kit_cells.lib"
+    with pytest.raises(LibertyWriteError, match="double quote"):
+        liberty_writer.write(path, "weighpins_test", kit_view.header, [], 'a "quoted" note')
+    assert not path.exists()

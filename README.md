@@ -4,7 +4,7 @@ Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes 
 
 A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is described in `doc/method.rst`. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
 
-## Commands
+## 1 Commands
 
 Two commands set up and run everything on a fresh machine, from the repository's root.
 
@@ -13,8 +13,21 @@ Two commands set up and run everything on a fresh machine, from the repository's
 | `make lib` | the main job: sets up `.venv`, characterises every kit and own cell and writes `build/lib/CORNER/kit_cells.lib`, `own_cells.lib` and `reports/` |
 | `make test` | the tests, as CI runs them: unit tests, the fixed CI sample, `signoff run` on each configuration, the pending list and the run's counts |
 
-`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`), and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice.
+`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`), and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 40`.
 
-## Tools
+## 2 Outputs
 
-The machine must have ngspice, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run signoff/kit_cells.toml` and `signoff run signoff/own_cells.toml` judge the written Liberty against fresh ngspice runs and run the project's own bench. Only a last line of SIGNOFF PASS is signed off.
+A run is full when it covers both libraries and every cell of each, and the CI sample (`--sample`) counts as full. A run narrowed by `--library` or `--cell` writes every output under `build/scoped/SCOPE/`, where SCOPE joins the library names and any `--cell` names with `+` (for example `kit+sky130_fd_sc_hd__inv_1`), and never replaces the outputs of a full run. A SCOPE longer than 100 characters becomes the library names followed by the first 12 hex digits of the sha256 of the whole name. The `figures` command covers the kit library alone by default, and its counts go to `build/scoped/kit/`. The outputs are placed as given in the table below.
+
+| output | full run | narrowed run |
+|---|---|---|
+| Liberty | `build/lib/CORNER/*_cells.lib` | `build/scoped/SCOPE/lib/CORNER/*_cells.lib` |
+| Markdown reports | `reports/` (or `--reports`) | `build/scoped/SCOPE/reports/` |
+| PNG histograms | `build/reports/` | `build/scoped/SCOPE/reports/` |
+| counts line | `build/counts_COMMAND.txt` | `build/scoped/SCOPE/counts_COMMAND.txt` |
+
+Each output is written to a temporary file in the same folder and then renamed, so an interrupted run leaves the last complete file in place. A second run on a build folder that is in use is refused with the process id of the first.
+
+## 3 Tools
+
+The machine must have ngspice, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool. The first line that a run prints names the kit root and whether it came from `PDK_ROOT` or the default. `signoff run signoff/kit_cells.toml` and `signoff run signoff/own_cells.toml` judge the written Liberty against fresh ngspice runs and run the project's own bench. Only a last line of SIGNOFF PASS is signed off.

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run` at commit dfbd1059aac3 with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run --sample` at commit caede1799d3b with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -25,12 +25,12 @@ The count of each kind is given below.
 | cell | pin | edge | measured |
 |---|---|---|---|
 | sky130_fd_sc_hd__a21oi_2 | B1 | rise | rise_capacitance 4.103 fF, fall_capacitance 3.435 fF: the rise is 19.5 % larger (limit 10 %) |
-| sky130_fd_sc_hd__mux2i_1 | A0 | rise | rise_capacitance 1.805 fF, fall_capacitance 1.594 fF: the rise is 13.2 % larger (limit 10 %) |
-| sky130_fd_sc_hd__mux2i_1 | A1 | rise | rise_capacitance 1.804 fF, fall_capacitance 1.594 fF: the rise is 13.2 % larger (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | A0 | rise | rise_capacitance 1.805 fF, fall_capacitance 1.594 fF: the rise is 13.3 % larger (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | A1 | rise | rise_capacitance 1.805 fF, fall_capacitance 1.594 fF: the rise is 13.2 % larger (limit 10 %) |
 | sky130_fd_sc_hd__nor3_4 | A | rise | rise_capacitance 7.986 fF, fall_capacitance 7.201 fF: the rise is 10.9 % larger (limit 10 %) |
 | sky130_fd_sc_hd__nor3_4 | B | rise | rise_capacitance 8.038 fF, fall_capacitance 6.965 fF: the rise is 15.4 % larger (limit 10 %) |
 | sky130_fd_sc_hd__nor3_4 | C | rise | rise_capacitance 8.209 fF, fall_capacitance 6.393 fF: the rise is 28.4 % larger (limit 10 %) |
-| sky130_fd_sc_hd__ebufn_4 | A | rise | rise_capacitance 2.036 fF, fall_capacitance 1.815 fF: the rise is 12.2 % larger (limit 10 %) |
+| sky130_fd_sc_hd__ebufn_4 | A | rise | rise_capacitance 2.042 fF, fall_capacitance 1.818 fF: the rise is 12.3 % larger (limit 10 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.320 fF, fall_capacitance 1.171 fF: the rise is 12.7 % larger (limit 10 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.322 fF, fall_capacitance 1.135 fF: the rise is 16.5 % larger (limit 10 %) |
 | sky130_fd_sc_hd__inv_1 | A | rise | rise_capacitance 2.021 fF, fall_capacitance 1.791 fF: the rise is 12.8 % larger (limit 10 %) |
@@ -42,11 +42,11 @@ The count of each kind is given below.
 | cell | pin | edge | measured |
 |---|---|---|---|
 | sky130_fd_sc_hd__a21oi_2 | B1 | settled | Miller part 1.523 fF of a switching value 4.113 fF, 37.0 % (limit 30 %) |
-| sky130_fd_sc_hd__mux2i_1 | A0 | settled | Miller part 0.618 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
-| sky130_fd_sc_hd__mux2i_1 | A1 | settled | Miller part 0.618 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
-| sky130_fd_sc_hd__nor3_4 | C | settled | Miller part 3.053 fF of a switching value 8.226 fF, 37.1 % (limit 30 %) |
-| wp_nand2_1 | A | settled | Miller part 0.694 fF of a switching value 2.242 fF, 31.0 % (limit 30 %) |
-| wp_nand3_1 | A | settled | Miller part 0.985 fF of a switching value 2.878 fF, 34.2 % (limit 30 %) |
+| sky130_fd_sc_hd__mux2i_1 | A0 | settled | Miller part 0.619 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
+| sky130_fd_sc_hd__mux2i_1 | A1 | settled | Miller part 0.619 fF of a switching value 2.056 fF, 30.1 % (limit 30 %) |
+| sky130_fd_sc_hd__nor3_4 | C | settled | Miller part 3.057 fF of a switching value 8.226 fF, 37.2 % (limit 30 %) |
+| wp_nand2_1 | A | settled | Miller part 0.696 fF of a switching value 2.242 fF, 31.0 % (limit 30 %) |
+| wp_nand3_1 | A | settled | Miller part 0.988 fF of a switching value 2.878 fF, 34.3 % (limit 30 %) |
 | wp_nor2_1 | B | settled | Miller part 1.067 fF of a switching value 2.553 fF, 41.8 % (limit 30 %) |
 | wp_aoi21_1 | B1 | settled | Miller part 1.063 fF of a switching value 2.553 fF, 41.6 % (limit 30 %) |
 
@@ -55,22 +55,22 @@ The count of each kind is given below.
 | cell | pin | edge | measured |
 |---|---|---|---|
 | sky130_fd_sc_hd__mux2i_1 | A1 | fall | fall_capacitance 1.594 fF measured, 2.155 fF shipped, -26.0 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | A | settled | capacitance 3.917 fF measured, 6.729 fF shipped, -41.8 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | A | rise | rise_capacitance 3.867 fF measured, 6.896 fF shipped, -43.9 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | A | settled | capacitance 3.879 fF measured, 6.729 fF shipped, -42.4 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | A | rise | rise_capacitance 3.831 fF measured, 6.896 fF shipped, -44.4 % (limit 25 %) |
 | sky130_fd_sc_hd__fa_1 | A | fall | fall_capacitance 3.756 fF measured, 6.561 fF shipped, -42.7 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | B | settled | capacitance 3.717 fF measured, 6.026 fF shipped, -38.3 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | B | rise | rise_capacitance 3.773 fF measured, 6.181 fF shipped, -39.0 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | B | fall | fall_capacitance 3.521 fF measured, 5.872 fF shipped, -40.0 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | CIN | settled | capacitance 2.827 fF measured, 4.523 fF shipped, -37.5 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | CIN | rise | rise_capacitance 2.685 fF measured, 4.583 fF shipped, -41.4 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | CIN | fall | fall_capacitance 2.502 fF measured, 4.463 fF shipped, -43.9 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | settled | capacitance 3.711 fF measured, 6.026 fF shipped, -38.4 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | rise | rise_capacitance 3.780 fF measured, 6.181 fF shipped, -38.9 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | fall | fall_capacitance 3.522 fF measured, 5.872 fF shipped, -40.0 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | settled | capacitance 2.826 fF measured, 4.523 fF shipped, -37.5 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | rise | rise_capacitance 2.678 fF measured, 4.583 fF shipped, -41.6 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | fall | fall_capacitance 2.501 fF measured, 4.463 fF shipped, -44.0 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | settled | capacitance 1.331 fF measured, 1.776 fF shipped, -25.0 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.320 fF measured, 1.858 fF shipped, -29.0 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | fall | fall_capacitance 1.171 fF measured, 1.693 fF shipped, -30.9 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.322 fF measured, 1.776 fF shipped, -25.6 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | D | fall | fall_capacitance 1.135 fF measured, 1.616 fF shipped, -29.8 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | settled | capacitance 1.287 fF measured, 1.811 fF shipped, -28.9 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise | rise_capacitance 1.265 fF measured, 1.899 fF shipped, -33.4 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | settled | capacitance 1.274 fF measured, 1.811 fF shipped, -29.6 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise | rise_capacitance 1.253 fF measured, 1.899 fF shipped, -34.0 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | fall | fall_capacitance 1.165 fF measured, 1.722 fF shipped, -32.3 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | rise | rise_capacitance 2.618 fF measured, 3.583 fF shipped, -26.9 % (limit 25 %) |
 | sky130_fd_sc_hd__buf_1 | A | rise | rise_capacitance 1.636 fF measured, 2.191 fF shipped, -25.3 % (limit 25 %) |

@@ -1,11 +1,11 @@
 # Own cells at tt_025C_1v80
 
-Made by `weighpins run` at commit dfbd1059aac3 with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
+Made by `weighpins run --sample` at commit caede1799d3b with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
 
 The bench figures are given below in the bench's own form.
 
 ```
-ac_worst_ratio = 0.2393
+ac_worst_ratio = 0.1585
 ```
 
 The own cells' pins are listed in the table below.
@@ -13,15 +13,15 @@ The own cells' pins are listed in the table below.
 | cell | pin | capacitance | rise | fall | held | switching | Miller | AC | AC ratio | kit cell | kit capacitance | own / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | wp_inv_1 | A | 1.608 | 1.507 | 1.431 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__inv_1 | 2.302 | 0.70 |
-| wp_nand2_1 | A | 2.242 | 2.037 | 1.998 | 1.547 | 2.242 | 0.694 | 2.241 | 0.01 | sky130_fd_sc_hd__nand2_1 | 2.315 | 0.97 |
-| wp_nand2_1 | B | 2.198 | 2.113 | 1.968 | 1.981 | 2.198 | 0.217 | 2.177 | 0.19 | sky130_fd_sc_hd__nand2_1 | 2.324 | 0.95 |
-| wp_nand3_1 | A | 2.878 | 2.570 | 2.558 | 1.893 | 2.878 | 0.985 | 2.878 | 0.00 | sky130_fd_sc_hd__nand3_1 | 2.301 | 1.25 |
-| wp_nand3_1 | B | 2.815 | 2.558 | 2.513 | 2.517 | 2.815 | 0.298 | 2.782 | 0.23 | sky130_fd_sc_hd__nand3_1 | 2.395 | 1.18 |
-| wp_nand3_1 | C | 2.807 | 2.704 | 2.491 | 2.516 | 2.807 | 0.291 | 2.774 | 0.24 | sky130_fd_sc_hd__nand3_1 | 2.355 | 1.19 |
+| wp_nand2_1 | A | 2.242 | 2.037 | 1.998 | 1.546 | 2.242 | 0.696 | 2.241 | 0.01 | sky130_fd_sc_hd__nand2_1 | 2.315 | 0.97 |
+| wp_nand2_1 | B | 2.167 | 2.086 | 1.968 | 1.958 | 2.167 | 0.209 | 2.177 | 0.09 | sky130_fd_sc_hd__nand2_1 | 2.324 | 0.93 |
+| wp_nand3_1 | A | 2.878 | 2.570 | 2.558 | 1.890 | 2.878 | 0.988 | 2.878 | 0.00 | sky130_fd_sc_hd__nand3_1 | 2.301 | 1.25 |
+| wp_nand3_1 | B | 2.767 | 2.520 | 2.513 | 2.480 | 2.767 | 0.287 | 2.782 | 0.11 | sky130_fd_sc_hd__nand3_1 | 2.395 | 1.16 |
+| wp_nand3_1 | C | 2.756 | 2.660 | 2.491 | 2.497 | 2.756 | 0.259 | 2.774 | 0.13 | sky130_fd_sc_hd__nand3_1 | 2.355 | 1.17 |
 | wp_nor2_1 | A | 2.514 | 2.358 | 2.304 | 2.322 | 2.514 | 0.192 | 2.529 | 0.12 | sky130_fd_sc_hd__nor2_1 | 2.373 | 1.06 |
 | wp_nor2_1 | B | 2.553 | 2.410 | 2.044 | 1.486 | 2.553 | 1.067 | 2.553 | 0.00 | sky130_fd_sc_hd__nor2_1 | 2.353 | 1.09 |
-| wp_aoi21_1 | A1 | 3.146 | 2.846 | 2.836 | 2.866 | 3.146 | 0.280 | 3.160 | 0.09 | sky130_fd_sc_hd__a21oi_1 | 2.352 | 1.34 |
-| wp_aoi21_1 | A2 | 3.102 | 2.973 | 2.837 | 2.869 | 3.102 | 0.233 | 3.096 | 0.04 | sky130_fd_sc_hd__a21oi_1 | 2.321 | 1.34 |
+| wp_aoi21_1 | A1 | 3.146 | 2.846 | 2.836 | 2.855 | 3.146 | 0.291 | 3.160 | 0.09 | sky130_fd_sc_hd__a21oi_1 | 2.352 | 1.34 |
+| wp_aoi21_1 | A2 | 3.071 | 2.944 | 2.837 | 2.855 | 3.071 | 0.217 | 3.096 | 0.16 | sky130_fd_sc_hd__a21oi_1 | 2.321 | 1.32 |
 | wp_aoi21_1 | B1 | 2.553 | 2.406 | 2.153 | 1.490 | 2.553 | 1.063 | 2.553 | 0.00 | sky130_fd_sc_hd__a21oi_1 | 2.323 | 1.10 |
 | wp_buf_1 | A | 1.608 | 1.603 | 1.556 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__buf_1 | 2.103 | 0.76 |
 
@@ -29,3 +29,44 @@ The Miller part is missing for the pins below.
 
 - wp_inv_1 A: not separable by side state: every side state switches an output.
 - wp_buf_1 A: not separable by side state: every side state switches an output.
+
+## Side states
+
+Each side state's settled values (ramp start to end of hold), edge values (over the ramp) and AC value are listed in the table below. The written values come from the edges after one preconditioning pulse on the pin. The first rise and fall are the settled values of that pulse, which starts from the operating point, and are given for comparison only (a clock pin of a cell with storage has no such pulse, as its loading pulse serves instead). The residual is the larger of the two holds' |i - i_DC| at their end, as a share of the edge's peak.
+
+| cell | pin | side state | class | settled rise | settled fall | first rise | first fall | edge rise | edge fall | AC | AC ratio | hold (ns) | residual |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| wp_inv_1 | A | - | switching | 1.608 | 1.608 | 1.608 | 1.608 | 1.507 | 1.431 | 1.609 | 0.00 | 2 | 1.2e-05 |
+| wp_nand2_1 | A | B=0 | held | 1.543 | 1.546 | 1.454 | 1.547 | 1.544 | 1.536 | - | - | 2 | 1.3e-04 |
+| wp_nand2_1 | A | B=1 | switching | 2.242 | 2.241 | 2.242 | 2.241 | 2.037 | 1.998 | 2.241 | 0.01 | 2 | 4.4e-06 |
+| wp_nand2_1 | B | A=0 | held | 1.958 | 1.958 | 1.981 | 1.958 | 1.954 | 1.952 | - | - | 2 | 5.2e-06 |
+| wp_nand2_1 | B | A=1 | switching | 2.167 | 2.167 | 2.198 | 2.167 | 2.086 | 1.968 | 2.177 | 0.09 | 2 | 1.6e-04 |
+| wp_nand3_1 | A | B=0 C=0 | held | 1.853 | 1.857 | 1.722 | 1.860 | 1.856 | 1.849 | - | - | 2 | 1.7e-04 |
+| wp_nand3_1 | A | B=0 C=1 | held | 1.853 | 1.857 | 1.722 | 1.860 | 1.854 | 1.845 | - | - | 2 | 1.7e-04 |
+| wp_nand3_1 | A | B=1 C=0 | held | 1.886 | 1.890 | 1.729 | 1.893 | 1.864 | 1.869 | - | - | 2 | 1.5e-04 |
+| wp_nand3_1 | A | B=1 C=1 | switching | 2.878 | 2.878 | 2.878 | 2.878 | 2.570 | 2.558 | 2.878 | 0.00 | 2 | 1.3e-06 |
+| wp_nand3_1 | B | A=0 C=0 | held | 2.075 | 2.075 | 2.075 | 2.075 | 2.073 | 2.070 | - | - | 2 | 5.3e-06 |
+| wp_nand3_1 | B | A=0 C=1 | held | 2.480 | 2.480 | 2.517 | 2.480 | 2.462 | 2.473 | - | - | 2 | 4.1e-06 |
+| wp_nand3_1 | B | A=1 C=0 | held | 1.804 | 1.815 | 1.793 | 1.873 | 1.808 | 1.799 | - | - | 2 | 1.8e-04 |
+| wp_nand3_1 | B | A=1 C=1 | switching | 2.767 | 2.767 | 2.815 | 2.767 | 2.520 | 2.513 | 2.782 | 0.11 | 2 | 1.9e-04 |
+| wp_nand3_1 | C | A=0 B=0 | held | 2.481 | 2.481 | 2.512 | 2.481 | 2.476 | 2.476 | - | - | 2 | 4.1e-06 |
+| wp_nand3_1 | C | A=0 B=1 | held | 2.497 | 2.497 | 2.516 | 2.497 | 2.491 | 2.491 | - | - | 2 | 4.2e-06 |
+| wp_nand3_1 | C | A=1 B=0 | held | 2.481 | 2.481 | 2.516 | 2.481 | 2.476 | 2.475 | - | - | 2 | 4.0e-06 |
+| wp_nand3_1 | C | A=1 B=1 | switching | 2.756 | 2.756 | 2.807 | 2.756 | 2.660 | 2.488 | 2.774 | 0.13 | 2 | 2.1e-04 |
+| wp_nor2_1 | A | B=0 | switching | 2.513 | 2.514 | 2.513 | 2.514 | 2.358 | 2.283 | 2.529 | 0.12 | 2 | 1.1e-04 |
+| wp_nor2_1 | A | B=1 | held | 2.322 | 2.322 | 2.322 | 2.322 | 2.318 | 2.304 | - | - | 2 | 4.0e-05 |
+| wp_nor2_1 | B | A=0 | switching | 2.553 | 2.553 | 2.553 | 2.553 | 2.410 | 2.044 | 2.553 | 0.00 | 2 | 5.6e-07 |
+| wp_nor2_1 | B | A=1 | held | 1.486 | 1.486 | 1.486 | 1.486 | 1.484 | 1.484 | - | - | 2 | 4.8e-06 |
+| wp_aoi21_1 | A1 | A2=0 B1=0 | held | 2.431 | 2.434 | 2.343 | 2.436 | 2.431 | 2.420 | - | - | 2 | 8.0e-05 |
+| wp_aoi21_1 | A1 | A2=0 B1=1 | held | 2.844 | 2.844 | 2.866 | 2.844 | 2.819 | 2.833 | - | - | 2 | 1.6e-06 |
+| wp_aoi21_1 | A1 | A2=1 B1=0 | switching | 3.146 | 3.146 | 3.146 | 3.146 | 2.799 | 2.830 | 3.160 | 0.09 | 2 | 9.4e-05 |
+| wp_aoi21_1 | A1 | A2=1 B1=1 | held | 2.854 | 2.855 | 2.854 | 2.855 | 2.846 | 2.836 | - | - | 2 | 1.3e-05 |
+| wp_aoi21_1 | A2 | A1=0 B1=0 | held | 2.846 | 2.847 | 2.869 | 2.847 | 2.842 | 2.836 | - | - | 2 | 1.5e-06 |
+| wp_aoi21_1 | A2 | A1=0 B1=1 | held | 2.846 | 2.847 | 2.866 | 2.847 | 2.842 | 2.837 | - | - | 2 | 1.5e-06 |
+| wp_aoi21_1 | A2 | A1=1 B1=0 | switching | 3.071 | 3.071 | 3.102 | 3.071 | 2.944 | 2.809 | 3.096 | 0.16 | 2 | 1.1e-04 |
+| wp_aoi21_1 | A2 | A1=1 B1=1 | held | 2.854 | 2.855 | 2.854 | 2.855 | 2.850 | 2.836 | - | - | 2 | 1.3e-05 |
+| wp_aoi21_1 | B1 | A1=0 A2=0 | switching | 2.553 | 2.553 | 2.553 | 2.553 | 2.406 | 2.153 | 2.553 | 0.00 | 2 | 1.7e-06 |
+| wp_aoi21_1 | B1 | A1=0 A2=1 | switching | 2.553 | 2.553 | 2.553 | 2.553 | 2.405 | 2.043 | - | - | 2 | 5.6e-07 |
+| wp_aoi21_1 | B1 | A1=1 A2=0 | switching | 2.553 | 2.553 | 2.553 | 2.553 | 2.403 | 2.018 | - | - | 2 | 7.2e-06 |
+| wp_aoi21_1 | B1 | A1=1 A2=1 | held | 1.490 | 1.490 | 1.490 | 1.490 | 1.488 | 1.488 | - | - | 2 | 4.6e-06 |
+| wp_buf_1 | A | - | switching | 1.608 | 1.608 | 1.608 | 1.608 | 1.603 | 1.556 | 1.609 | 0.00 | 2 | 7.2e-06 |
