@@ -170,7 +170,7 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
      - dividing the 20 % to 80 % time by 0.6 writes transitions 1.67 times too large
      - serious
      - the transition is the 20 % to 80 % time divided by ``slew_derate_from_library``
-     - waits for the timing tables (``unbuilt:arc/combinational``)
+     - ``tests/test_nldm.py``: ``test_bare_ramp_transition_is_the_index_slew`` (an ideal follower in ngspice gives 0.1 ns for the 0.1 ns index slew, within 0.5 %), ``test_transition_is_divided_by_the_derate`` and ``test_ramp_spans_the_slew_thresholds``
    * - DR-20
      - the edge-window capacitance misses fo4 at the fastest slew on the rising output
      - serious
@@ -179,8 +179,8 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
    * - DR-21
      - refinement costs about four times its planned transients
      - serious
-     - budgets set from the replay; the maximum step follows the slew
-     - waits for the timing tables (``unbuilt:arc/combinational``)
+     - budgets set from the replay; the maximum step follows the slew, and the refinement's counts are printed with every run
+     - ``tests/test_refine.py`` (the rule, with a centre just past and just inside half the bound); the counts of the CI sample in ``make test`` (``weighpins.budget``: at most 150 starts and 16,000 transients); DR-25 to DR-27 below for what the replay did not show
    * - DR-22
      - an AC point priced like a transient gave sdfxtp_1's AC deck a ceiling near four hours, and a hang would end only at CI's own time-out
      - serious
@@ -198,7 +198,37 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
      - ``tests/test_pincap.py``: ``test_first_edge_charges_the_floating_node`` (``tests/cases/floating_node.spice``, first rise 3 fF and written 2 fF), ``test_missing_nmos_fails_the_switching_state`` (``tests/cases/nand2_without_nmos``), ``test_class_check_at_half_supply``; ``tests/test_report.py`` ``test_first_edge_values_beside_the_written_ones``. After the pulse, nor3_4 B with A = C = 1 reads 6.073 and 6.027 fF and ebufn_4 Z with A = 1 reads 6.021 fF (``weighpins run --sample``). An operating point of a cell without storage is the DC solution, so its AC sweep measures the floating nodes where leakage leaves them, not where the pulse does; ebufn_4 Z reads 6.221 fF by AC, ratio 0.66
 
 
-5 Cases of the repairs after the review
+5 Findings of the project in the timing step
+============================================
+
+The findings below were found while the own cells' tables were built. Each is covered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-25
+     - the rule "to the slew axis where neither edge centre misses" cannot converge where the centre error is load curvature just inside half the bound at both edges: wp_inv_1's falling table added slews near 1.3 ns in three rounds and still missed (centre error 1.00 of half the bound at 1.34 ns and 125 fF)
+     - serious
+     - where neither edge centre misses, the midpoint goes to the axis whose edge centre has the larger error (the slew axis on a tie); every own table then passed within two rounds
+     - ``tests/test_refine.py`` ``test_axis_of_the_midpoint`` (both orders of unequal edge errors, and the tie)
+   * - DR-26
+     - ngspice ended a transient of wp_aoi21_1 (A1 falling, 1.5 ns, 25.4 fF) with "timestep too small" on its last step at a stop time of 12.745 ns, after the crossings, and the deck failed; 12.7451 ns and 12.7449 ns ran clean
+     - minor
+     - every stop time is rounded up to a whole number of time steps
+     - the timing decks of the CI sample, which run every point of every own table without that failure
+   * - DR-27
+     - a point's stop time and step went by the previous point, so the first point of each slew row ran twenty times the reach of the 181 fF point with the 0.4 ps step of a 10 ps ramp (74,000 time points for one transient); a 500-transient deck took 105 s
+     - minor
+     - the stop time goes by an earlier point at the same load and the nearest smaller slew, and the step by the longer of the ramp and that point's reach, over 40; the deck took 34 s, and no crossing of its 500 points moved by more than 0.63 ps (wp_nand2_1 B falling at 16.5 ps and 46.7 fF), against a 0.02 ps reference that the former step matched within 0.07 ps
+     - ``tests/test_nldm.py`` ``test_origin_is_same_load_at_a_smaller_slew`` and ``test_step_follows_the_ramp_and_the_reach``; the arcs check of ``signoff run signoff/own_cells.toml``, which re-simulates the tables
+
+6 Cases of the repairs after the review
 =======================================
 
 Each case that the probes of the review showed is listed below with the test that covers it. Each test failed on the code before the repair.

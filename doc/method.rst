@@ -74,17 +74,42 @@ The agreement of a pin is \|C_ac - capacitance\| / max(0.05 x capacitance, 0.1 f
 
 The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and pfet_01v8 with L = 0.15 um. The unit NMOS is 0.42 um, a PMOS is twice the NMOS, and every device in a series stack is widened by the stack depth. Every diffusion is taken as contacted (Delay Definitions and RC Delay Models, section RC Delay Models), so AD = AS = W x 0.29 um and PD = PS = 2 (W + 0.29 um). The area estimate is 0.46 um a gate column plus one, times the 2.72 um row height.
 
-6 Liberty
+6 Timing tables
+===============
+
+6.1 Arcs and points
+-------------------
+
+Each own cell's combinational arcs follow its function (``weighpins/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does, with ``timing_sense`` from how the output follows the input in them. Each point of a table is one transient for each sensitising state. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header). The entry written at a point is the slowest state's delay with that same state's transition.
+
+A point's transient runs for the ramp plus twenty times the reach of an earlier point of the same deck (the output's last threshold less the input's 50 % time), taken at the same load and the nearest smaller slew where there is one. Its largest time step is the longer of the ramp and that reach over 40, between 0.1 ps and 10 ps, so it follows the input where the input is the faster and the output where the output is. A point with no earlier point runs for the ramp plus 2 ns at the ramp's step. Where the output has not crossed its last threshold, the run is extended once to four times its stop time. A point that still has not crossed fails the cell with the arc, state, slew and load named. The stop time is rounded up to a whole number of steps, because some stop times end in "timestep too small" on the last step.
+
+6.2 Grids and refinement
+------------------------
+
+Every table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), read at run time. Only the index values are read. A round simulates every grid point not yet known and the centre and both edge centres of every cell not yet checked. Where bilinear interpolation (``weighpins/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with its cell, and the cell stands on the pending list with its worst centre error. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
+
+6.3 Limits
+----------
+
+Every timed output carries ``max_capacitance``, the largest grid load at which the transition of every table of that output stays within ``default_max_transition`` (1.5 ns) at every slew. Every related input carries ``max_transition``, the header's ``default_max_transition``.
+
+6.4 Timed paths
+---------------
+
+The bench ``paths`` (``python -m weighpins.paths``) maps the design in ``synth/`` with the own library, takes the three longest paths that OpenSTA reports with a 0.1 ns input transition and 5 fF on every output, and simulates the whole mapped netlist in ngspice from the own netlists. The input vectors that sensitise each path are found by evaluating the mapped netlist with the cells' functions, at most eight a path are simulated, and the largest ngspice delay is compared with OpenSTA's. The figure ``paths.worst_error_pct`` is the largest relative error over the three paths and must be at most 10 %.
+
+7 Liberty
 =========
 
-The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. Timing tables are not written yet, and each arc stands on ``signoff/pending``. The header comment of each library says how every attribute was measured.
+The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. The own cells carry the timing tables of section 6, and the kit cells' tables stand on ``signoff/pending``. The header comment of each library says how every attribute was measured.
 
-6.1 Runs
+7.1 Runs
 --------
 
 Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s, and ``make test`` gives the pool one deadline of 40 minutes, after which it names every deck still running. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
 
-7 Figures and findings
+8 Figures and findings
 ======================
 
 The bench ``pincap`` prints the figures listed in the table below, by ``weighpins figures``.
@@ -100,7 +125,7 @@ figure                                     definition                           
 
 The medians run over every input pin and three-state output of the kit cells whose runs ended, and a missing value where one is expected fails. The figures of the latest run are in ``reports/pincap_tt_025C_1v80.md``, which names the command and commit that made it. Findings of rise and fall asymmetry above 10 %, a Miller part above 30 % of the switching value, and shipped disagreement above 25 % are written to ``reports/findings_tt_025C_1v80.md``.
 
-8 Verification
+9 Verification
 ==============
 
-``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. It fails when an accuracy gate stands on the pending list. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, and the own cells' timing tables with their refinement and the timed paths), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every own table on and between grid points and runs the benches ``pincap`` and ``paths``. It fails when an accuracy gate stands on the pending list, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

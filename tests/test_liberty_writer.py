@@ -2,15 +2,19 @@
 # test_liberty_writer.py : written Liberty read back by three readers
 # ----------------------------------------------------------------------------
 
+import dataclasses
+import re
 import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
+from liberty.types import Attribute, Group
 
-from weighpins import kit, liberty_writer
+from weighpins import cells, kit, liberty_writer, sizing
 from weighpins.kit import text_of
 from weighpins.liberty_writer import LibertyWriteError
 from weighpins.pincap import PinValue
+from weighpins.settings import DEFAULT
 
 FEMTO   = 1e-15
 LIBRARY = "weighpins_test"
@@ -170,6 +174,419 @@ def test_opensta_reads_without_warning(written, tmp_path):
 
 def test_yosys_reads(written):
     path, _ = written
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+# ----------------------------------------------------------------------------
+# Timing stand-ins
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Table:
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    arc: Arc
+    edge: str
+    delay: Table
+    transition: Table
+
+
+@dataclasses.dataclass(frozen=True)
+class CellTiming:
+    tables: list
+    max_capacitance: dict
+
+
+PICO    = 1e-12
+NANO    = 1e-9
+INV     = "wp_inv_1"
+NAND2   = "wp_nand2_1"
+BUF     = "wp_buf_1"
+CORNER  = "tt_025C_1v80"
+SLEWS   = (0.02 * NANO, 0.1 * NANO, 0.5 * NANO)
+LOADS   = (1 * FEMTO, 5 * FEMTO, 20 * FEMTO)
+
+# made-up 3 x 3 grids in ps, every value different
+STAND_IN = {
+    "cell_rise":       ((12.3, 31.7, 88.4), (19.6, 40.2, 97.1), (44.8, 69.5, 131.9)),
+    "rise_transition": ((15.1, 48.6, 160.2), (22.7, 55.3, 168.4), (61.9, 90.8, 199.7)),
+    "cell_fall":       ((9.8, 24.1, 70.6), (16.2, 32.9, 79.3), (38.5, 58.7, 112.4)),
+    "fall_transition": ((11.4, 35.2, 121.8), (18.9, 42.6, 129.5), (50.3, 74.1, 158.6)),
+}
+OWN_PINS = {INV: {"A": (2.11, 2.03, 1.97)}, NAND2: {"A": (2.42, 2.37, 2.25), "B": (2.58, 2.49, 2.31)},
+            BUF: {"A": (1.93, 1.88, 1.84)}}
+
+
+def stand_in(kind, slews=SLEWS, loads=LOADS, offset=0.0):
+    return Table(slews, loads, tuple(tuple((value + offset) * PICO for value in row) for row in STAND_IN[kind]))
+
+
+def arc_entries(pin, output, sense="negative_unate", edges=("rise", "fall"), **table):
+    arc = Arc(pin, output, sense)
+    return [Entry(arc, edge, stand_in(f"cell_{edge}", **table), stand_in(f"{edge}_transition", **table))
+            for edge in edges]
+
+
+def own_view(name):
+    return cells.own_cell(sizing.own_cell(name), sizing.CELLS_FOLDER)
+
+
+def own_cells(names):
+    views = [own_view(name) for name in names]
+    return [(view, pin_values(view, OWN_PINS[view.name])) for view in views]
+
+
+def write_timed(path, header, names, timing):
+    return liberty_writer.write(path, LIBRARY, header, own_cells(names),
+                                liberty_writer.method_comment(DEFAULT, CORNER, timing=True), timing)
+
+
+@pytest.fixture(scope="module")
+def timed(kit_view, tmp_path_factory):
+    # NAND2 B is left without an arc, so it must get no max_transition
+    path = tmp_path_factory.mktemp("timed") / "own_cells.lib"
+    timing = {INV:   CellTiming(arc_entries("A", "Y"), {"Y": 20 * FEMTO}),
+              NAND2: CellTiming(arc_entries("A", "Y", offset=1.0), {"Y": 15 * FEMTO})}
+    write_timed(path, kit_view.header, [INV, NAND2, BUF], timing)
+    return path, parse_liberty(path.read_text())
+
+
+def numbers(attribute):
+    return [float(word) for value in attribute for word in text_of(value).split(",")]
+
+
+def timing_of(library, cell, output="Y", related="A"):
+    groups = [group for group in pin_of(library, cell, output).get_groups("timing")
+              if text_of(group.get("related_pin")) == related]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def templates_of(library):
+    return {text_of(group.args[0]): group for group in library.get_groups("lu_table_template")}
+
+
+def kit_max_transition(header):
+    return float(text_of(header.library.get("default_max_transition")))
+
+
+# ----------------------------------------------------------------------------
+# Timing read back
+# ----------------------------------------------------------------------------
+
+def test_timing_template(timed):
+    _, library = timed
+    template = templates_of(library)["wp_delay_3x3"]
+    assert text_of(template.get("variable_1")) == "input_net_transition"
+    assert text_of(template.get("variable_2")) == "total_output_net_capacitance"
+    assert numbers(template.get("index_1")) == [near(0.02), near(0.1), near(0.5)]
+    assert numbers(template.get("index_2")) == [near(0.001), near(0.005), near(0.02)]
+
+
+@pytest.mark.parametrize("cell", [INV, NAND2])
+def test_timing_group(timed, cell):
+    _, library = timed
+    group = timing_of(library, cell)
+    assert text_of(group.get("timing_sense")) == "negative_unate"
+    assert text_of(group.get("timing_type")) == "combinational"
+    assert sorted(table.group_name for table in group.groups) == sorted(STAND_IN)
+
+
+@pytest.mark.parametrize("kind", list(STAND_IN))
+def test_tables_in_library_units(timed, kind):
+    _, library = timed
+    table = timing_of(library, INV).get_groups(kind)[0]
+    assert text_of(table.args[0]) == "wp_delay_3x3"
+    assert numbers(table.get("index_1")) == [near(slew / NANO) for slew in SLEWS]
+    assert numbers(table.get("index_2")) == [near(load / PICO) for load in LOADS]
+    assert numbers(table.get("values")) == [near(value / 1000) for row in STAND_IN[kind] for value in row]
+
+
+def test_units_of_single_values(timed):
+    # 12.3 ps in a 1 ns unit, 5 fF in a 1 pF unit
+    _, library = timed
+    table = timing_of(library, INV).get_groups("cell_rise")[0]
+    assert numbers(table.get("values"))[0] == near(0.0123)
+    assert numbers(table.get("index_2"))[1] == near(0.005)
+
+
+def test_six_significant_digits(kit_view, tmp_path):
+    path = tmp_path / "own_cells.lib"
+    entries = arc_entries("A", "Y")
+    rows = [list(row) for row in entries[0].delay.values]
+    rows[0][0] = 12.3456789 * PICO
+    entries[0] = dataclasses.replace(entries[0], delay=Table(SLEWS, LOADS, tuple(map(tuple, rows))))
+    write_timed(path, kit_view.header, [INV], {INV: CellTiming(entries, {"Y": 20 * FEMTO})})
+    table = timing_of(parse_liberty(path.read_text()), INV).get_groups("cell_rise")[0]
+    assert numbers(table.get("values"))[0] == near(0.0123457)
+
+
+def test_limits_on_timed_pins(kit_view, timed):
+    _, library = timed
+    default = kit_max_transition(kit_view.header)
+    assert number(library, "default_max_transition") == near(default)
+    assert number(pin_of(library, INV, "Y"), "max_capacitance") == near(0.02)
+    assert number(pin_of(library, NAND2, "Y"), "max_capacitance") == near(0.015)
+    assert number(pin_of(library, INV, "A"), "max_transition") == near(default)
+    assert number(pin_of(library, NAND2, "A"), "max_transition") == near(default)
+    assert pin_of(library, NAND2, "B").get("max_transition") is None
+
+
+def test_untimed_cell_has_no_timing(timed):
+    _, library = timed
+    assert pin_of(library, BUF, "X").get_groups("timing") == []
+    assert pin_of(library, BUF, "X").get("max_capacitance") is None
+    assert pin_of(library, BUF, "A").get("max_transition") is None
+
+
+def test_library_without_timing_has_no_timing_header(written):
+    _, library = written
+    assert library.get("default_max_transition") is None
+    assert library.get_groups("lu_table_template", "wp_delay_3x3") == []
+    assert [text_of(group.args[0]) for group in library.get_groups("lu_table_template")] == ["driver_waveform_template"]
+
+
+def test_method_comment_timing_sentences():
+    plain = liberty_writer.method_comment(DEFAULT, CORNER)
+    timed_text = liberty_writer.method_comment(DEFAULT, CORNER, timing=True)
+    assert timed_text.startswith(plain)
+    for phrase in ("20 % to 80 % time is the index slew", "slew divided by 0.6", "input crossing 50 % to the output "
+                   "crossing 50 %", "divided by slew_derate_from_library", "slowest sensitising side state",
+                   "at or below default_max_transition at every slew"):
+        assert phrase in timed_text and phrase not in plain
+    assert '"' not in timed_text
+
+
+# ----------------------------------------------------------------------------
+# Templates
+# ----------------------------------------------------------------------------
+
+def test_two_shapes_give_two_templates(kit_view, tmp_path):
+    path = tmp_path / "own_cells.lib"
+    arc = Arc("A", "Y", "negative_unate")
+    narrow = Table(SLEWS[:2], (1 * FEMTO, 3 * FEMTO, 7 * FEMTO, 11 * FEMTO),
+                   ((21.5, 27.4, 38.2, 49.7), (26.3, 33.8, 44.1, 57.6)))
+    narrow = dataclasses.replace(narrow, values=tuple(tuple(value * PICO for value in row) for row in narrow.values))
+    entries = [Entry(arc, "rise", stand_in("cell_rise"), stand_in("rise_transition")),
+               Entry(arc, "fall", narrow, narrow)]
+    write_timed(path, kit_view.header, [INV], {INV: CellTiming(entries, {"Y": 20 * FEMTO})})
+    library = parse_liberty(path.read_text())
+    assert {"wp_delay_3x3", "wp_delay_2x4"} <= set(templates_of(library))
+    assert numbers(templates_of(library)["wp_delay_2x4"].get("index_2")) == [near(0.001), near(0.003), near(0.007),
+                                                                              near(0.011)]
+    group = timing_of(library, INV)
+    assert [text_of(group.get_groups(kind)[0].args[0]) for kind in STAND_IN] == \
+        ["wp_delay_3x3", "wp_delay_3x3", "wp_delay_2x4", "wp_delay_2x4"]
+
+
+@pytest.mark.parametrize("order", [(INV, NAND2), (NAND2, INV)])
+def test_template_index_from_first_table(kit_view, tmp_path, order):
+    # Both cells share the 3 x 3 shape with unequal slew axes. The first cell written gives the template its index.
+    path = tmp_path / "own_cells.lib"
+    slews = {INV: SLEWS, NAND2: (0.03 * NANO, 0.2 * NANO, 0.9 * NANO)}
+    timing = {name: CellTiming(arc_entries("A", "Y", slews=slews[name]), {"Y": 20 * FEMTO}) for name in order}
+    write_timed(path, kit_view.header, list(order), timing)
+    library = parse_liberty(path.read_text())
+    assert numbers(templates_of(library)["wp_delay_3x3"].get("index_1")) == [near(slew / NANO) for slew in slews[order[0]]]
+    for name in order:
+        table = timing_of(library, name).get_groups("cell_fall")[0]
+        assert numbers(table.get("index_1")) == [near(slew / NANO) for slew in slews[name]]
+
+
+# ----------------------------------------------------------------------------
+# Refused timing
+# ----------------------------------------------------------------------------
+
+def header_without(header, key, value=None):
+    """The kit header with one library attribute removed or replaced."""
+    library = header.library
+    attributes = [attribute for attribute in library.attributes if attribute.name != key]
+    if value is not None:
+        attributes.append(Attribute(key, value))
+    return dataclasses.replace(header, library=Group(library.group_name, list(library.args), attributes,
+                                                     list(library.groups)))
+
+
+@pytest.mark.parametrize("value", [None, "fast", 0.0])
+def test_bad_default_max_transition_names_kit_file(kit_view, tmp_path, value):
+    header = header_without(kit_view.header, "default_max_transition", value)
+    path = tmp_path / "own_cells.lib"
+    with pytest.raises(LibertyWriteError, match=f"kit Liberty {re.escape(str(kit_view.path))}.* default_max_transition"):
+        write_timed(path, header, [INV], {INV: CellTiming(arc_entries("A", "Y"), {"Y": 20 * FEMTO})})
+    assert not path.exists()
+
+
+def test_missing_default_max_transition_without_timing(kit_view, tmp_path):
+    header = header_without(kit_view.header, "default_max_transition")
+    path = tmp_path / "own_cells.lib"
+    write_timed(path, header, [INV], None)
+    assert parse_liberty(path.read_text()).get("default_max_transition") is None
+
+
+@pytest.mark.parametrize("edge, missing", [("rise", "fall"), ("fall", "rise")])
+def test_arc_with_one_edge_fails(kit_view, tmp_path, edge, missing):
+    path = tmp_path / "own_cells.lib"
+    timing = {INV: CellTiming(arc_entries("A", "Y", edges=(edge,)), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: no {missing} tables"):
+        write_timed(path, kit_view.header, [INV], timing)
+    assert not path.exists()
+
+
+def test_repeated_edge_fails(kit_view, tmp_path):
+    timing = {INV: CellTiming(arc_entries("A", "Y", edges=("rise", "fall", "rise")), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: two rise tables"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
+
+
+def test_non_unate_arc_fails(kit_view, tmp_path):
+    timing = {INV: CellTiming(arc_entries("A", "Y", sense="non_unate"), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: non_unate arcs need when conditions"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
+
+
+@pytest.mark.parametrize("senses", [("negative_unate", "positive_unate"), ("positive_unate", "negative_unate")])
+def test_edges_with_different_senses_fail(kit_view, tmp_path, senses):
+    entries = [dataclasses.replace(entry, arc=Arc("A", "Y", sense))
+               for entry, sense in zip(arc_entries("A", "Y"), senses)]
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: the rise and fall tables give different senses"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], {INV: CellTiming(entries, {"Y": 20 * FEMTO})})
+
+
+def test_unknown_sense_fails(kit_view, tmp_path):
+    timing = {INV: CellTiming(arc_entries("A", "Y", sense="negative"), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: timing_sense 'negative' is not known"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
+
+
+@pytest.mark.parametrize("pin, output, reason", [("B", "Y", "B is no input"), ("A", "Z", "Z is no output")])
+def test_arc_on_unknown_pin_fails(kit_view, tmp_path, pin, output, reason):
+    timing = {INV: CellTiming(arc_entries(pin, output), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{INV} {pin} to {output}: {reason}"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
+
+
+@pytest.mark.parametrize("limits", [{}, {"Y": 0.0}, {"Y": -1 * FEMTO}, {"Y": float("nan")}, {"Y": "20f"}])
+def test_bad_max_capacitance_fails(kit_view, tmp_path, limits):
+    with pytest.raises(LibertyWriteError, match=f"{INV} Y: max_capacitance is .*, not a positive number"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], {INV: CellTiming(arc_entries("A", "Y"), limits)})
+
+
+def test_least_max_capacitance_is_written(kit_view, tmp_path):
+    # just above zero is accepted
+    path = tmp_path / "own_cells.lib"
+    write_timed(path, kit_view.header, [INV], {INV: CellTiming(arc_entries("A", "Y"), {"Y": 1e-18})})
+    assert number(pin_of(parse_liberty(path.read_text()), INV, "Y"), "max_capacitance") == near(1e-6)
+
+
+GARBLED = {
+    "repeated slew":  (dict(slews=(SLEWS[0], SLEWS[0], SLEWS[2])), "slews are not strictly increasing"),
+    "falling load":   (dict(loads=(LOADS[0], LOADS[2], LOADS[1])), "loads are not strictly increasing"),
+    "one-point axis": (dict(slews=SLEWS[:1]), "slews need two finite values"),
+    "short row":      (dict(values=((1e-12, 2e-12, 3e-12), (4e-12, 5e-12), (6e-12, 7e-12, 8e-12))),
+                       "values are not 3 rows of 3"),
+    "not a number":   (dict(values=((1e-12, 2e-12, 3e-12), (4e-12, float("nan"), 5e-12), (6e-12, 7e-12, 8e-12))),
+                       "not finite"),
+    "text":           (dict(values=(("fast",) * 3,) * 3), "not a grid of numbers"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED))
+def test_garbled_table_fails(kit_view, tmp_path, case):
+    change, reason = GARBLED[case]
+    entries = arc_entries("A", "Y")
+    entries[1] = dataclasses.replace(entries[1], transition=dataclasses.replace(entries[1].transition, **change))
+    path = tmp_path / "own_cells.lib"
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y fall_transition: .*{reason}"):
+        write_timed(path, kit_view.header, [INV], {INV: CellTiming(entries, {"Y": 20 * FEMTO})})
+    assert not path.exists()
+
+
+def test_timing_for_absent_cell_fails(kit_view, tmp_path):
+    timing = {NAND2: CellTiming(arc_entries("A", "Y"), {"Y": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"timing is given for {NAND2}, which the library does not hold"):
+        write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
+
+
+def test_timing_of_storage_cell_fails(kit_view, tmp_path):
+    view = kit_view.cell(SDF)
+    timing = {SDF: CellTiming(arc_entries("CLK", "Q", sense="positive_unate"), {"Q": 20 * FEMTO})}
+    with pytest.raises(LibertyWriteError, match=f"{SDF}: timing of a cell with storage is not written"):
+        liberty_writer.write(tmp_path / "kit_cells.lib", LIBRARY, kit_view.header,
+                             [(view, pin_values(view, VALUES[SDF]))], "storage", timing)
+
+
+# ----------------------------------------------------------------------------
+# Timing in OpenSTA and Yosys
+# ----------------------------------------------------------------------------
+
+INVERTER_TOP = """module top (A, Y);
+  input A;
+  output Y;
+  wp_inv_1 u1 (.A(A), .Y(Y));
+endmodule
+"""
+
+
+def run_sta(tmp_path, lines):
+    script = tmp_path / "run.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert [line for line in output.splitlines() if line.startswith(("Warning", "Error"))] == [], output
+    return output
+
+
+def test_opensta_reads_timing_without_warning(timed, tmp_path):
+    path, _ = timed
+    output = run_sta(tmp_path, [f"read_liberty {path}", f"report_lib_cell {LIBRARY}/{NAND2}"])
+    arcs = output[output.index("Timing arcs"):].split()
+    assert arcs == ["Timing", "arcs", "A", "->", "Y", "combinational", "^", "->", "v", "v", "->", "^"]
+
+
+def bilinear(rows, slew, load):
+    # the stand-in cell that holds (0.3 ns, 12 fF) is slews[1..2] x loads[1..2]
+    across = (slew - SLEWS[1]) / (SLEWS[2] - SLEWS[1])
+    down = (load - LOADS[1]) / (LOADS[2] - LOADS[1])
+    return ((1 - across) * (1 - down) * rows[1][1] + (1 - across) * down * rows[1][2]
+            + across * (1 - down) * rows[2][1] + across * down * rows[2][2]) * PICO
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_opensta_delay_is_table_lookup(timed, tmp_path, edge):
+    path, _ = timed
+    slew, load = 0.3 * NANO, 12 * FEMTO
+    netlist = tmp_path / "top.v"
+    netlist.write_text(INVERTER_TOP)
+    output = run_sta(tmp_path, [f"read_liberty {path}", f"read_verilog {netlist}", "link_design top",
+                                f"set_input_transition {slew / NANO} [get_ports A]",
+                                f"set_load {load / PICO} [get_ports Y]",
+                                f"report_checks -unconstrained -{edge}_to [get_ports Y] -digits 6"])
+    arrival = re.search(r"^\s*([\d.]+)\s+data arrival time", output, re.M)
+    assert arrival, output
+    expected = bilinear(STAND_IN[f"cell_{edge}"], slew, load)
+    assert float(arrival[1]) * NANO == pytest.approx(expected, rel=0.005, abs=0)
+
+
+def test_yosys_reads_timing(timed):
+    path, _ = timed
     run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
                          capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     output = run.stdout + run.stderr

@@ -48,7 +48,7 @@ def stages(monkeypatch):
     def characterise(self, library, corner_name, names):
         return cli.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {})
 
-    def write(path, name, header, cells, comment):
+    def write(path, name, header, cells, comment, timing=None):
         comments.append(comment)
         files.write_text(path, f"library ({name}) {{\n}}\n")
 

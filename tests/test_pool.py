@@ -390,12 +390,22 @@ STATES = ["echo WP_STATE a", "echo WP_STATE b", "echo WP_STATE c", *GOOD]
 @pytest.mark.parametrize("states, counted", [(3, "of 3 "), (0, "")])
 def test_progress_lines(tmp_path, monkeypatch, states, counted):
     monkeypatch.setattr(pool, "PROGRESS_AFTER", 0)
+    monkeypatch.setattr(pool, "PROGRESS_EVERY", 0)
     lines = []
     Pool(tmp_path, workers=1, say=lines.append).run([rc_job(STATES, "rc states", states=states)])
     progress = [line for line in lines if line.startswith("  rc states:")]
     assert len(progress) == 3
     for number, line in enumerate(progress, 1):
         assert re.fullmatch(rf"  rc states: {number} {counted}states, \d+ s", line)
+
+
+def test_progress_lines_are_spaced(tmp_path, monkeypatch):
+    # the first state and the last are shown, and none between within the spacing
+    monkeypatch.setattr(pool, "PROGRESS_AFTER", 0)
+    lines = []
+    Pool(tmp_path, workers=1, say=lines.append).run([rc_job(STATES, "rc states", states=3)])
+    progress = [line.split(":")[1].split(" states")[0] for line in lines if line.startswith("  rc states:")]
+    assert progress == [" 1 of 3", " 3 of 3"]
 
 
 def test_no_progress_before_its_time(tmp_path):
@@ -516,3 +526,13 @@ def test_follow_parent_ends_with_the_shell():
         shell.stdout.close()
         if child and alive(child):
             os.kill(child, signal.SIGKILL)
+
+
+def test_cache_shared_by_two_build_folders(tmp_path):
+    # each build folder keeps its own lock and run folders, and the second finds the first's result
+    shared = tmp_path / "cache"
+    with Pool(tmp_path / "one", workers=1, say=lambda text: None, cache=shared) as first:
+        with Pool(tmp_path / "two", workers=1, say=lambda text: None, cache=shared) as second:
+            assert isinstance(first.run([rc_job()])[0], Result)
+            assert second.run([rc_job()])[0].cached
+    assert not (tmp_path / "one" / "cache").exists() and (tmp_path / "two" / "runs").is_dir()

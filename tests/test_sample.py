@@ -1,63 +1,47 @@
 # ----------------------------------------------------------------------------
-# test_sample.py : ngspice starts and transients of the CI sample
+# test_sample.py : the CI sample's counts against its budget
 # ----------------------------------------------------------------------------
-
-import types
 
 import pytest
 
-import weighpins
-from weighpins import admittance, cells, cli, pincap, sizing
-from weighpins.settings import DEFAULT
+from weighpins import budget
 
-STARTS     = 100
-TRANSIENTS = 12_000
+LINE = ("counts: 90 decks, {starts} ngspice starts, 0 cached, {failed} failed, {transients} transient points and "
+        "3175 AC points simulated, {wall} s wall")
 
 
-def sample_builders():
-    """{method: (entries, deck)} of every method the CI sample runs."""
-    return {"pincap": (pincap.entries, pincap.deck), "admittance": (pincap.entries, admittance.deck)}
+def counts(starts=150, transients=16000, failed=0, wall=1800):
+    return budget.read_counts(LINE.format(starts=starts, transients=transients, failed=failed, wall=wall), "counts")
 
 
-def command_methods():
-    """Modules of weighpins that the command line imports and that build decks."""
-    found = set()
-    for value in vars(cli).values():
-        if isinstance(value, types.ModuleType) and value.__name__.startswith(weighpins.__name__ + "."):
-            if hasattr(value, "deck") and hasattr(value, "characterise"):
-                found.add(value.__name__.rsplit(".", 1)[1])
-    return found
+def test_line_of_the_pool_is_read():
+    assert counts() == {"decks": 90, "starts": 150, "cached": 0, "failed": 0, "transients": 16000,
+                        "ac_points": 3175, "wall": 1800}
 
 
-def sample_cells(kit_view):
-    """Every cell of the CI sample, kit and own."""
-    found = [kit_view.cell(name) for name in cli.SAMPLE_CELLS["kit"]]
-    found += [cells.own_cell(sizing.own_cell(name), sizing.CELLS_FOLDER) for name in cli.SAMPLE_CELLS["own"]]
-    return found
+@pytest.mark.parametrize("changes, message", [
+    ({}, None),
+    ({"starts": 151}, "151 ngspice starts, above 150"),
+    ({"transients": 16001}, "16001 transient points, above 16000"),
+    ({"wall": 1801}, "1801 s wall, above 30 minutes"),
+    ({"failed": 1}, "1 failed decks"),
+])
+def test_each_limit_just_past(changes, message):
+    found = budget.over(counts(**changes), starts=150, transients=16000, minutes=30)
+    assert found == ([] if message is None else [message])
 
 
-@pytest.fixture(scope="module")
-def sample_jobs(kit_view):
-    jobs = []
-    for cell in sample_cells(kit_view):
-        for entries, deck in sample_builders().values():
-            jobs.append(deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, entries(cell, DEFAULT)))
-    return jobs
+def test_second_run_with_no_start():
+    assert budget.over(counts(starts=0, transients=0), starts=0) == []
+    assert budget.over(counts(starts=1, transients=0), starts=0) == ["1 ngspice starts, above 0"]
 
 
-def test_every_method_is_counted():
-    # A method that the command line runs but this count leaves out would hide its starts
-    assert command_methods() == set(sample_builders())
+@pytest.mark.parametrize("text", ["", "counts: 1 decks\n", LINE + "\n" + LINE, "counts: x decks, 1 ngspice starts"])
+def test_garbled_counts_fail(text):
+    with pytest.raises(budget.BudgetError, match="counts"):
+        budget.read_counts(text.format(starts=1, transients=1, failed=0, wall=1) if "{" in text else text, "counts")
 
 
-def test_one_deck_a_cell_and_method(sample_jobs):
-    count = sum(len(names) for names in cli.SAMPLE_CELLS.values())
-    assert len(sample_jobs) == count * len(sample_builders())
-
-
-def test_sample_starts(sample_jobs):
-    assert len(sample_jobs) < STARTS
-
-
-def test_sample_transients(sample_jobs):
-    assert sum(job.transients for job in sample_jobs) < TRANSIENTS
+def test_missing_counts_file_fails(tmp_path, capsys):
+    assert budget.main([str(tmp_path / "counts_run.txt"), "--starts", "150"]) == 2
+    assert "counts_run.txt" in capsys.readouterr().err

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from . import cells as cell_views
 from . import kit as kits
-from . import admittance, files, findings, liberty_writer, pincap, pool, report, sizing
+from . import admittance, files, findings, liberty_writer, nldm, paths, pincap, pool, report, sizing
+from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
 from .spice import SpiceError
@@ -44,6 +45,8 @@ SAMPLE_CELLS = {"kit": list(KIT_CELLS), "own": list(OWN_CELLS)}
 LIBRARIES = {"kit": KIT_CELLS, "own": OWN_CELLS}
 DEFAULT_LIBRARIES = {"figures": ["kit"]}
 CORNERS = ["tt_025C_1v80"]
+TIMED = {"own"}                     # libraries with timing tables; the kit cells' tables come later
+TIMING_COMMANDS = {"run", "liberty"}
 SCOPE_LENGTH = 100
 
 
@@ -74,9 +77,11 @@ class Characterised:
     agreements: list = field(default_factory=list)
     failures: dict = field(default_factory=dict)    # cell -> why a run of it failed
     misses: dict = field(default_factory=dict)      # cell -> pins that missed the AC agreement
+    timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming, for the libraries that are timed
+    untimed: dict = field(default_factory=dict)     # cell -> why its timing is not written
 
     def left_out(self):
-        return {**self.failures, **self.misses}
+        return {**self.failures, **self.misses, **self.untimed}
 
     def written(self):
         return {name: outcome for name, outcome in self.transient.items() if name not in self.left_out()}
@@ -113,7 +118,7 @@ class Run:
         self.commit = report.commit_of(Path.cwd())
 
         deadline = args.deadline * 60 if args.deadline is not None else None
-        self.pool = pool.Pool(self.build, args.workers, say, deadline=deadline)
+        self.pool = pool.Pool(self.build, args.workers, say, deadline=deadline, cache=args.cache)
         self.started = time.monotonic()
 
     def characterise(self, library, corner_name, names):
@@ -142,11 +147,22 @@ class Run:
                 only = {name: [(pin, value.capacitance_state) for pin, value in outcome.pins.items()]
                         for name, outcome in transient.items()}
             alternating = admittance.characterise(views, corner, header, kit, DEFAULT, self.pool, only)
+            timing = {}
+            if library in TIMED and self.args.command in TIMING_COMMANDS:
+                timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool)
+        except (nldm.TimingError, kits.KitError) as error:
+            raise Stop(str(error), 2) from None
         except SpiceError as error:
             raise Stop(str(error), 2) from None
         shipped = {name: kits.shipped_pins(kit_library, name, header.capacitance_unit)
                    for name in (names if library == "kit" else counterparts)}
-        result = Characterised(library, corner, header, transient, alternating, shipped)
+        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing)
+        for name, outcome in timing.items():
+            if outcome.failure:
+                result.untimed[name] = f"timing failed: {outcome.failure}"
+            elif outcome.misses():
+                result.untimed[name] = "timing table missed after refinement: " + "; ".join(
+                    f"{table.name()} worst centre error {table.worst:.2f} of half the bound" for table in outcome.misses())
         for name in names:
             why = transient[name].failure or alternating[name].failure
             if why:
@@ -180,9 +196,11 @@ class Run:
 def write_library(folder, result):
     corner = result.corner
     path = folder / "lib" / corner.name / f"{result.library}_cells.lib"
+    written = result.written()
+    timing = {name: outcome for name, outcome in result.timing.items() if name in written}
     liberty_writer.write(path, f"weighpins_{result.library}_cells_{corner.name}", result.header,
-                         [(outcome.cell, outcome.pins) for outcome in result.written().values()],
-                         liberty_writer.method_comment(DEFAULT, corner.name))
+                         [(outcome.cell, outcome.pins) for outcome in written.values()],
+                         liberty_writer.method_comment(DEFAULT, corner.name, timing=bool(timing)), timing=timing or None)
     return path
 
 
@@ -354,9 +372,25 @@ def command_run(args, run):
         say(f"wrote {target}")
         for line in report.figure_lines(figures):
             say(f"{corner} {result.library} {line}")
+        if result.timing:
+            path_lines = timed_paths(args, run, path, corner, left)
+            target = files.write_text(run.reports / f"own_timing_{corner}.md",
+                                      report.timing_markdown(result, path_lines, corner, command, run.commit))
+            say(f"wrote {target}")
     write_findings(results, args, run, command)
     if left:
         raise Stop("left out of the library: " + "; ".join(left))
+
+
+def timed_paths(args, run, liberty, corner, left):
+    """The paths bench on the library just written, as lines of the timing report."""
+    try:
+        results = paths.bench(liberty, corner, run.build, args.cells, say, run.pool)
+    except (paths.PathsError, MappingError) as error:
+        left.append(f"timed paths: {error}")
+        return [f"The paths bench failed: {error}"]
+    say(f"{corner} own paths.worst_error_pct = {paths.worst_error(results):.4g}")
+    return paths.markdown(results)
 
 
 COMMANDS = {"run": command_run, "pincap": command_pincap, "liberty": command_liberty, "figures": command_figures,
@@ -381,6 +415,7 @@ def parser():
         sub.add_argument("--cells", default=str(sizing.CELLS_FOLDER), help="folder of the own cells' netlists (default cells/)")
         sub.add_argument("--workers", type=int, default=DEFAULT.workers, help="ngspice runs side by side (default 2)")
         sub.add_argument("--build", default="build", help="build folder (default build)")
+        sub.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
         sub.add_argument("--deadline", type=minutes, metavar="MINUTES",
                          help="end the run when its ngspice runs take longer than this (default none)")
         if name in ("run", "findings"):

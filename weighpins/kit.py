@@ -228,3 +228,22 @@ def lef_size(path, name):
     if not size:
         raise KitError(f"{path}: MACRO {name} has no SIZE")
     return float(size[1]), float(size[2])
+
+
+def table_index(library, cell, output, table, time_unit, capacitance_unit, source=""):
+    """(slews in s, loads in F) of one of a cell's shipped tables: its index values only, never its values."""
+    what = f"kit Liberty {source} {cell} {output} {table}".replace("  ", " ")
+    for pin in cell_group(library, cell).get_groups("pin"):
+        if text_of(pin.args[0]) != output:
+            continue
+        for timing in pin.get_groups("timing"):
+            for group in timing.get_groups(table):
+                try:
+                    slews = [float(word) * time_unit for word in text_of(group.get("index_1")[0]).split(",")]
+                    loads = [float(word) * capacitance_unit for word in text_of(group.get("index_2")[0]).split(",")]
+                except (TypeError, IndexError, ValueError):
+                    raise KitError(f"{what}: index_1 or index_2 cannot be read") from None
+                if len(slews) < 2 or len(loads) < 2:
+                    raise KitError(f"{what}: an index has fewer than two values")
+                return slews, loads
+    raise KitError(f"{what}: no such table")

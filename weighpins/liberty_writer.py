@@ -2,6 +2,7 @@
 # liberty_writer.py : Liberty libraries from the measurements
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
@@ -32,6 +33,10 @@ def figure(value):
     """Six significant digits, as Liberty figures are compared at 1 %."""
     return float(f"{value:.6g}")
 
+
+# ----------------------------------------------------------------------------
+# Header and cells
+# ----------------------------------------------------------------------------
 
 def header_group(name, header, comment):
     kit = header.library
@@ -119,9 +124,9 @@ def cell_group(cell, pins, unit):
     return group
 
 
-def method_comment(settings, corner):
+def method_comment(settings, corner, timing=False):
     slew = f"{settings.capacitance_slew * 1e9:g} ns"
-    return " ".join([
+    sentences = [
         f"Written by Weigh-Pins from its own ngspice runs at {corner}.",
         "capacitance is the charge into the pin over a full swing, from the start of the ramp to the end of the hold "
         "with the output settled, divided by VDD and taken as the largest over the side states.",
@@ -132,17 +137,183 @@ def method_comment(settings, corner):
         "Every side state is preconditioned by one full pulse on the pin.",
         "A three-state output's capacitance is taken with its driver off and no load.",
         "The AC admittance method cross-checks capacitance.",
-    ])
+    ]
+    if timing:
+        sentences += [
+            "In the timing tables the input is a straight ramp whose 20 % to 80 % time is the index slew, "
+            "so the full swing takes the slew divided by 0.6.",
+            "cell_rise and cell_fall run from the input crossing 50 % to the output crossing 50 %.",
+            "rise_transition and fall_transition are the output 20 % to 80 % time divided by slew_derate_from_library.",
+            "Each entry is taken in the slowest sensitising side state, and its transition comes from that same state.",
+            "max_capacitance is the largest grid load whose transition stays at or below default_max_transition "
+            "at every slew.",
+        ]
+    return " ".join(sentences)
 
 
-def write(path, name, header, cells, comment):
-    """cells: [(Cell, {pin: PinValue})]. Returns the text written."""
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+UNATE       = ("positive_unate", "negative_unate")
+
+
+def default_max_transition(header):
+    value = header.library.get("default_max_transition")
+    if value is None:
+        raise LibertyWriteError(f"kit Liberty {header.source} has no default_max_transition")
+    try:
+        number = float(text_of(value))
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number) or number <= 0:
+        raise LibertyWriteError(f"kit Liberty {header.source}: default_max_transition is {text_of(value)}, "
+                                "not a positive number")
+    return number
+
+
+def arc_items(cell, timing):
+    """{(pin, output): {edge: item}}, outputs and then related pins in port order."""
+    if timing.tables and cell.logic.storage is not None:
+        raise LibertyWriteError(f"{cell.name}: timing of a cell with storage is not written, "
+                                "because its arcs are not combinational")
+    found = {}
+    for item in timing.tables:
+        arc = item.arc
+        where = f"{cell.name} {arc.pin} to {arc.output}"
+        if arc.pin not in cell.inputs:
+            raise LibertyWriteError(f"{where}: {arc.pin} is no input of the cell")
+        if arc.output not in cell.outputs:
+            raise LibertyWriteError(f"{where}: {arc.output} is no output of the cell")
+        if item.edge not in EDGE_TABLES:
+            raise LibertyWriteError(f"{where}: output edge {item.edge!r} is neither rise nor fall")
+        edges = found.setdefault((arc.pin, arc.output), {})
+        if item.edge in edges:
+            raise LibertyWriteError(f"{where}: two {item.edge} tables")
+        edges[item.edge] = item
+
+    for (pin, output), edges in found.items():
+        where = f"{cell.name} {pin} to {output}"
+        if missing := [edge for edge in EDGE_TABLES if edge not in edges]:
+            raise LibertyWriteError(f"{where}: no {missing[0]} tables, and half an arc is not written")
+        senses = {item.arc.sense for item in edges.values()}
+        if len(senses) > 1:
+            raise LibertyWriteError(f"{where}: the rise and fall tables give different senses "
+                                    f"({', '.join(sorted(senses))})")
+        sense = senses.pop()
+        if sense == "non_unate":
+            raise LibertyWriteError(f"{where}: non_unate arcs need when conditions, which are not written yet")
+        if sense not in UNATE:
+            raise LibertyWriteError(f"{where}: timing_sense {sense!r} is not known")
+
+    def order(entry):
+        (pin, output), _ = entry
+        return cell.ports.index(output), cell.ports.index(pin)
+    return dict(sorted(found.items(), key=order))
+
+
+def grid(table, what):
+    """(slews, loads, rows) of a table, checked."""
+    try:
+        slews = [float(value) for value in table.slews]
+        loads = [float(value) for value in table.loads]
+        rows = [[float(value) for value in row] for row in table.values]
+    except (AttributeError, TypeError, ValueError):
+        raise LibertyWriteError(f"{what}: the table is not a grid of numbers") from None
+    for axis, values in (("slews", slews), ("loads", loads)):
+        if len(values) < 2 or not all(math.isfinite(value) for value in values):
+            raise LibertyWriteError(f"{what}: {axis} need two finite values or more")
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise LibertyWriteError(f"{what}: {axis} are not strictly increasing: "
+                                    f"{', '.join(f'{value:g}' for value in values)}")
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyWriteError(f"{what}: values are not {len(slews)} rows of {len(loads)}")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise LibertyWriteError(f"{what}: values hold a number that is not finite")
+    return slews, loads, rows
+
+
+def listed(values, unit):
+    return EscapedString(", ".join(str(figure(value / unit)) for value in values))
+
+
+def table_group(kind, table, what, header, templates):
+    slews, loads, rows = grid(table, what)
+    index_1 = Attribute("index_1", [listed(slews, header.time_unit)])
+    index_2 = Attribute("index_2", [listed(loads, header.capacitance_unit)])
+    name = f"wp_delay_{len(slews)}x{len(loads)}"
+
+    if name not in templates:
+        template = Group("lu_table_template", [quoted(name)])
+        template.attributes.append(Attribute("variable_1", quoted("input_net_transition")))
+        template.attributes.append(Attribute("variable_2", quoted("total_output_net_capacitance")))
+        template.attributes.append(index_1)
+        template.attributes.append(index_2)
+        templates[name] = template
+
+    group = Group(kind, [quoted(name)])
+    group.attributes.append(index_1)
+    group.attributes.append(index_2)
+    group.attributes.append(Attribute("values", [listed(row, header.time_unit) for row in rows]))
+    return group
+
+
+def add_timing(group, cell, timing, header, templates):
+    """Timing groups and limits into the pins of a written cell group."""
+    arcs = arc_items(cell, timing)
+    if not arcs:
+        return False
+    max_transition = default_max_transition(header)
+    pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
+
+    for (pin, output), edges in arcs.items():
+        where = f"{cell.name} {pin} to {output}"
+        arc = Group("timing", [])
+        arc.attributes.append(Attribute("related_pin", quoted(pin)))
+        arc.attributes.append(Attribute("timing_sense", quoted(edges["rise"].arc.sense)))
+        arc.attributes.append(Attribute("timing_type", quoted("combinational")))
+        for edge, (delay, transition) in EDGE_TABLES.items():
+            arc.groups.append(table_group(delay, edges[edge].delay, f"{where} {delay}", header, templates))
+            arc.groups.append(table_group(transition, edges[edge].transition, f"{where} {transition}", header,
+                                          templates))
+        pins[output].groups.append(arc)
+
+    for output in dict.fromkeys(output for _, output in arcs):
+        farads = timing.max_capacitance.get(output)
+        if not isinstance(farads, (int, float)) or not math.isfinite(farads) or farads <= 0:
+            raise LibertyWriteError(f"{cell.name} {output}: max_capacitance is {farads}, not a positive number")
+        pins[output].attributes.append(Attribute("max_capacitance", figure(farads / header.capacitance_unit)))
+    for pin in dict.fromkeys(pin for pin, _ in arcs):
+        pins[pin].attributes.append(Attribute("max_transition", figure(max_transition)))
+    return True
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def write(path, name, header, cells, comment, timing=None):
+    """cells: [(Cell, {pin: PinValue})], timing: {cell name: timing}. Returns the text written."""
     # liberty-parser writes the string as it is, so a quote would end it early
     if '"' in comment:
         raise LibertyWriteError(f"{path}: the library comment holds a double quote")
+    timing = timing or {}
+    if unknown := sorted(set(timing) - {cell.name for cell, _ in cells}):
+        raise LibertyWriteError(f"{path}: timing is given for {', '.join(unknown)}, which the library does not hold")
+
     library = header_group(name, header, comment)
+    templates, groups, timed = {}, [], False
     for cell, pins in cells:
-        library.groups.append(cell_group(cell, pins, header.capacitance_unit))
+        group = cell_group(cell, pins, header.capacitance_unit)
+        if cell.name in timing:
+            timed = add_timing(group, cell, timing[cell.name], header, templates) or timed
+        groups.append(group)
+
+    if timed:
+        library.attributes.append(Attribute("default_max_transition", figure(default_max_transition(header))))
+    library.groups.extend(templates.values())
+    library.groups.extend(groups)
     text = str(library) + "\n"
     write_text(Path(path), text)
     return text

@@ -30,6 +30,7 @@ SECONDS_PER_TRANSIENT = 3
 SECONDS_PER_AC_POINT  = 0.5
 BASE_SECONDS          = 60
 PROGRESS_AFTER        = 60
+PROGRESS_EVERY        = 30      # seconds between progress lines of one deck
 LOCK_NAME             = "weighpins.lock"
 PR_SET_PDEATHSIG      = 1
 
@@ -202,12 +203,14 @@ class Cache:
 # ----------------------------------------------------------------------------
 
 class Pool:
-    def __init__(self, build, workers=2, say=None, deadline=None):
+    def __init__(self, build, workers=2, say=None, deadline=None, cache=None):
         if workers < 1:
             raise ValueError(f"--workers must be at least 1, not {workers}")
         self.build = Path(build)
         self.workers = workers
-        self.cache = Cache(self.build / "cache")
+        # A cache may be shared by runs of other build folders, since entries are renamed into place whole
+        # and checked against their key on reading; the run folders and the lock stay the build folder's own.
+        self.cache = Cache(Path(cache) if cache else self.build / "cache")
         self.counts = Counts()
         self.say = say or (lambda text: print(text, file=sys.stderr, flush=True))
         self.deadline = None if deadline is None else time.monotonic() + deadline
@@ -372,7 +375,7 @@ def simulate(job, folder, deadline=None, say=None):
     timer = threading.Timer(limit, stop)
     timer.start()
     started = time.monotonic()
-    lines, states = [], 0
+    lines, states, shown = [], 0, None
     try:
         for line in process.stdout:
             lines.append(line)
@@ -380,7 +383,9 @@ def simulate(job, folder, deadline=None, say=None):
                 continue
             states += 1
             elapsed = time.monotonic() - started
-            if say and elapsed > PROGRESS_AFTER:
+            due = shown is None or elapsed - shown >= PROGRESS_EVERY or states == job.states
+            if say and elapsed > PROGRESS_AFTER and due:
+                shown = elapsed
                 count = f"{states} of {job.states}" if job.states else f"{states}"
                 say(f"  {job.label}: {count} states, {elapsed:.0f} s")
         code = process.wait()

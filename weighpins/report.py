@@ -245,3 +245,37 @@ def own_markdown(result, figures, counterparts, corner, command, commit):
         lines += ["", "The Miller part is missing for the pins below.", "", *notes]
     lines += ["", *state_table(result, agreement)]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+def timing_markdown(result, path_lines, corner, command, commit):
+    """The own cells' tables with their refinement, the output limits and the timed paths."""
+    lines = heading(f"Own cell timing at {corner}",
+                    f"Made by `{command}` at commit {commit}. Each table is one arc and output edge, refined from "
+                    "the kit inverter's seven slews and seven loads. The centre error is the largest "
+                    "|simulated - interpolated| at a cell centre of the last check, as a share of half the "
+                    "sign-off bound (2.5 % or 1 ps), so a value above 1 misses.",
+                    {}, result.left_out())
+    lines += ["## Tables", "", "The tables of every own cell are listed below.", "",
+              "| cell | arc | edge | sense | grid | rounds | centre error | written |", "|---|---|---|---|---|---|---|---|"]
+    for name, timing in result.timing.items():
+        if timing.failure:
+            lines.append(f"| {name} | - | - | - | - | - | - | no: {timing.failure} |")
+            continue
+        for table in timing.tables:
+            grid = f"{len(table.grid.slews)} x {len(table.grid.loads)}"
+            written = "yes" if name in result.written() else "no"
+            lines.append(f"| {name} | {table.arc.pin} to {table.arc.output} | {table.edge} | {table.arc.sense} | {grid} | "
+                         f"{table.rounds} | {table.worst:.2f} | {written} |")
+    lines += ["", "## Output limits", "",
+              "Each output's `max_capacitance`, the largest grid load at which its transition stays within "
+              "`default_max_transition` at every slew, is given below.", "",
+              "| cell | output | max_capacitance (fF) |", "|---|---|---|"]
+    for name, timing in result.timing.items():
+        for output, value in timing.max_capacitance.items():
+            lines.append(f"| {name} | {output} | {femto(value)} |")
+    lines += ["", "## Timed paths", "", *path_lines, ""]
+    return "\n".join(lines)

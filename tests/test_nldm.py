@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# test_nldm.py : timing points, measures and output limits
+# ----------------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import pytest
+
+from weighpins import arcs, nldm, refine
+from weighpins.logic import SideState
+from weighpins.pool import Pool
+from weighpins.table import Table
+
+PS = 1e-12
+FF = 1e-15
+VDD = 1.8
+
+FOLLOWER = """\
+.subckt follower A Y VPWR VGND VPB VNB
+EY Y VGND A VGND 1
+.ends follower
+"""
+
+
+def thresholds(derate=1.0):
+    return nldm.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, derate)
+
+
+def near(value, rel=1e-9):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Ramp and step
+# ----------------------------------------------------------------------------
+
+def test_ramp_spans_the_slew_thresholds():
+    # 20 % to 80 % in the index slew, so the full swing takes slew / 0.6
+    assert thresholds().ramp(100 * PS) == near(100 * PS / 0.6)
+    assert thresholds().input_middle(100 * PS, "rise") == near(50 * PS / 0.6)
+
+
+def test_step_follows_the_ramp_and_the_reach():
+    # the first point of a run goes by its ramp and 2 ns; a later one by its origin's reach as well
+    first = nldm.span_lines(3, 3, 16.7 * PS)
+    assert "let span = 1.67e-11" in first and "let stop = 2.0167e-09" in first
+    later = nldm.span_lines(4, 2, 16.7 * PS)
+    assert "let span = reaches[2]" in later and "let stop = 1.67e-11 + 20 * reaches[2]" in later
+
+
+def test_origin_is_same_load_at_a_smaller_slew():
+    state = SideState("A", (), "switching")
+    points = [nldm.Point(0, state, "rise", slew, load) for slew in (10 * PS, 20 * PS) for load in (1 * FF, 2 * FF)]
+    points.append(nldm.Point(0, state, "fall", 20 * PS, 2 * FF))
+    assert nldm.origins(points) == [0, 0, 0, 1, 4]
+
+
+def test_header_thresholds(kit_view):
+    found = nldm.Thresholds.of(kit_view.header)
+    assert (found.lower, found.upper, found.input_rise, found.output_fall, found.derate) == (0.2, 0.8, 0.5, 0.5, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Measures from the deck's log
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def inverter(hand_cell):
+    cell = hand_cell("inverter", ["A"], {"Y": "!A"})
+    return cell, arcs.arcs_of(cell)
+
+
+def point(arc=0, edge="rise", slew=100 * PS, load=5 * FF):
+    return nldm.Point(arc, SideState("A", (), "switching"), edge, slew, load)
+
+
+def test_delay_and_transition_of_a_falling_output(inverter):
+    cell, found = inverter
+    start = thresholds().input_middle(100 * PS, "rise")
+    log = f"WP_T t0000 {start + 30 * PS:.12e} {start + 45 * PS:.12e} {start + 20 * PS:.12e}\n"
+    value = nldm.measure(cell, found, [point()], log, VDD, thresholds())[point()]
+    assert value.delay == near(30 * PS, 1e-6)
+    assert value.transition == near(25 * PS, 1e-6)
+
+
+def test_transition_is_divided_by_the_derate(inverter):
+    cell, found = inverter
+    log = "WP_T t0000 1e-10 1.5e-10 1e-10\n"
+    value = nldm.measure(cell, found, [point()], log, VDD, thresholds(derate=0.5))[point()]
+    assert value.transition == near(100 * PS, 1e-6)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "inverter A, A rise, slew 0.1 ns, load 5 fF: no crossing times were written"),
+    ("WP_MISS t0000 1.8 1.7\n", "inverter A, A rise, slew 0.1 ns, load 5 fF: the output did not cross"),
+    ("WP_T t0000 1e-10 nan(x) 1e-10\n", "cannot read the crossing times"),
+    ("WP_T t0000 1e-10 1e-10 1.5e-10\n", "out of order"),
+])
+def test_missing_or_garbled_measure_fails(inverter, log, message):
+    cell, found = inverter
+    with pytest.raises(nldm.TimingError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        nldm.measure(cell, found, [point()], log, VDD, thresholds())
+
+
+# ----------------------------------------------------------------------------
+# A bare ramp through ngspice (DR-19)
+# ----------------------------------------------------------------------------
+
+def test_bare_ramp_transition_is_the_index_slew(kit_view, hand_cell, tmp_path):
+    # An ideal follower's output is the input ramp itself: its 20 % to 80 % time is the index
+    # slew, never slew / 0.6, and the 50 % delay is zero.
+    cell = hand_cell("follower", ["A"], {"Y": "A"}, subckt=FOLLOWER)
+    found = arcs.arcs_of(cell)
+    chosen = [nldm.Point(0, found[0].states[0], edge, 100 * PS, 5 * FF) for edge in ("rise", "fall")]
+    limits = nldm.Thresholds.of(kit_view.header)
+    job = nldm.deck(cell, found, chosen, kit_view.corner, kit_view.header, kit_view.kit, limits, "timing")
+    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+        result = pool.run([job])[0]
+    values = nldm.measure(cell, found, chosen, result.log, VDD, limits)
+    for item in chosen:
+        assert values[item].transition == near(100 * PS, 0.005)
+        assert abs(values[item].delay) < 0.5 * PS
+
+
+# ----------------------------------------------------------------------------
+# Output limits
+# ----------------------------------------------------------------------------
+
+SLEWS = (10 * PS, 100 * PS, 1000 * PS)
+LOADS = (1 * FF, 10 * FF, 100 * FF)
+
+
+def edge_table(output, transitions):
+    arc = SimpleNamespace(output=output, cell="cell", pin="A")
+    table = nldm.EdgeTable(arc, "rise", refine.Grid(list(SLEWS), list(LOADS), set()))
+    table.transition = Table(SLEWS, LOADS, transitions)
+    table.name = lambda: "cell A to Y rise"
+    return table
+
+
+def transitions(last_column):
+    return tuple((10 * PS * (row + 1), 200 * PS * (row + 1), last) for row, last in enumerate(last_column))
+
+
+@pytest.mark.parametrize("column, expected", [
+    ((1.0e-9, 1.4e-9, 1.5e-9), 100 * FF),
+    ((1.0e-9, 1.4e-9, 1.5001e-9), 10 * FF),
+])
+def test_max_capacitance_at_the_limit(column, expected):
+    timing = SimpleNamespace(tables=[edge_table("Y", transitions(column))])
+    assert nldm.max_capacitance(timing, 1.5e-9) == {"Y": expected}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_is_the_least_over_tables(order):
+    tables = [edge_table("Y", transitions((1e-9, 1e-9, 1e-9))), edge_table("Y", transitions((1e-9, 2e-9, 1e-9)))]
+    timing = SimpleNamespace(tables=tables if order == 0 else tables[::-1])
+    assert nldm.max_capacitance(timing, 1.5e-9) == {"Y": 10 * FF}
+
+
+def test_max_capacitance_without_a_fitting_load_fails():
+    too_slow = tuple((2e-9, 2e-9, 2e-9) for _ in SLEWS)
+    with pytest.raises(nldm.TimingError, match="cell A to Y rise: the transition passes 1.5 ns at every grid load"):
+        nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", too_slow)]), 1.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Slowest state at each point
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def aoi21(hand_cell):
+    cell = hand_cell("aoi21", ["A1", "A2", "B1"], {"Y": "!((A1&A2) | B1)"})
+    found = arcs.arcs_of(cell)
+    return cell, found, next(arc for arc in found if arc.pin == "B1")
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_each_entry_is_the_slowest_state_with_its_own_transition(aoi21, slow):
+    cell, found, arc = aoi21
+    table = nldm.EdgeTable(arc, "fall", refine.Grid([10 * PS, 20 * PS], [1 * FF, 2 * FF], set()))
+    measured = {}
+    for slew, load in refine.wanted(table.grid, {}):
+        for place, state in enumerate(arc.states):
+            delay = (50 if place == slow else 40) * PS
+            transition = (30 if place == slow else 90) * PS
+            measured[nldm.Point(found.index(arc), state, "rise", slew, load)] = nldm.Measured(delay, transition)
+    nldm.settle(table, found, measured, 0, nldm.ROUNDS)
+    assert len(arc.states) == 3
+    assert set(table.known.values()) == {(50 * PS, 30 * PS)}
+    assert table.passed and table.done
+
+
+def test_missing_state_at_a_point_fails(aoi21):
+    cell, found, arc = aoi21
+    table = nldm.EdgeTable(arc, "fall", refine.Grid([10 * PS, 20 * PS], [1 * FF, 2 * FF], set()))
+    point = nldm.Point(found.index(arc), arc.states[0], "rise", 10 * PS, 1 * FF)
+    with pytest.raises(nldm.TimingError, match="aoi21 B1 to Y fall: 1 of 3 side states"):
+        nldm.settle(table, found, {point: nldm.Measured(40 * PS, 30 * PS)}, 0, nldm.ROUNDS)
+
+
+# ----------------------------------------------------------------------------
+# A cell whose output never moves
+# ----------------------------------------------------------------------------
+
+STUCK = """\
+.subckt stuck A Y VPWR VGND VPB VNB
+C1 A VGND 1f
+R1 Y VGND 1k
+.ends stuck
+"""
+
+
+def test_output_that_never_crosses_fails_the_cell(kit_view, hand_cell, tmp_path):
+    cell = hand_cell("stuck", ["A"], {"Y": "!A"}, subckt=STUCK)
+    with Pool(tmp_path, workers=2, say=lambda text: None) as pool:
+        outcome = nldm.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library, pool)["stuck"]
+    # the rising output comes first, from the falling input
+    assert "stuck A, A fall, slew 0.01 ns, load 0.5 fF: the output did not cross its thresholds" in outcome.failure

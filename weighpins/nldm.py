@@ -1,0 +1,386 @@
+# ----------------------------------------------------------------------------
+# nldm.py : combinational delay and transition tables
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+
+from . import arcs as arc_rules
+from . import kit as kits
+from . import refine, spice
+from .pincap import source_name, supply_source
+from .pool import Failure, Job
+from .table import Table, TableError
+
+PART_TRANSIENTS = 500               # transients a deck, so that no deck nears its kill ceiling
+ROUNDS = 3                          # rounds of refinement after the base grid
+FIRST_STOP = 2e-9                   # past the ramp, for a point with no earlier point to go by
+ESTIMATE_FLOOR = 5e-12
+STEPS_A_RAMP = 40
+LONGEST_STEP = 10e-12
+SHORTEST_STEP = 0.1e-12
+BASE_CELL = "sky130_fd_sc_hd__inv_1"
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    arc: int                        # index into the cell's arcs
+    state: object                   # logic.SideState
+    input_edge: str                 # rise or fall
+    slew: float
+    load: float
+
+
+@dataclass
+class Thresholds:
+    input_rise: float               # shares of VDD
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower: float
+    upper: float
+    derate: float
+
+    @classmethod
+    def of(cls, header):
+        values = header.thresholds
+        lower = values["slew_lower_threshold_pct_rise"] / 100
+        upper = values["slew_upper_threshold_pct_rise"] / 100
+        if (values["slew_lower_threshold_pct_fall"] / 100, values["slew_upper_threshold_pct_fall"] / 100) != (lower, upper):
+            raise TimingError(f"{header.source}: rise and fall slew thresholds differ, which the ramp does not model")
+        derate = header.library.get("slew_derate_from_library")
+        derate = 1.0 if derate is None else float(kits.text_of(derate))
+        if not derate > 0:
+            raise TimingError(f"{header.source}: slew_derate_from_library {derate} is not positive")
+        return cls(values["input_threshold_pct_rise"] / 100, values["input_threshold_pct_fall"] / 100,
+                   values["output_threshold_pct_rise"] / 100, values["output_threshold_pct_fall"] / 100,
+                   lower, upper, derate)
+
+    def ramp(self, slew):
+        """Full-swing time of the straight ramp whose lower-to-upper time is the index slew."""
+        return slew * self.derate / (self.upper - self.lower)
+
+    def input_middle(self, slew, edge):
+        share = self.input_rise if edge == "rise" else 1 - self.input_fall
+        return self.ramp(slew) * share
+
+
+def span_lines(index, origin, ramp):
+    """Control lines that set `span` (the time the step follows) and `stop` of one point."""
+    if origin == index:
+        return "\n".join([f"let span = {spice.number(ramp)}", f"let stop = {spice.number(ramp + FIRST_STOP)}"])
+    return "\n".join([f"let span = reaches[{origin}]", f"if span < {spice.number(ramp)}", f"  let span = {spice.number(ramp)}",
+                      "end", f"let stop = {spice.number(ramp)} + 20 * reaches[{origin}]"])
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def run_text(cell, arcs, point, index, origin, vdd, thresholds):
+    arc = arcs[point.arc]
+    levels = point.state.level_map()
+    edge = arc.output_edge(point.input_edge, point.state)
+    setup = []
+    for pin in cell.inputs:
+        if pin != arc.pin:
+            level = vdd * levels[pin]
+            setup.append(f"alter @{source_name(pin)}[pwl] = {spice.pwl([(0, level), (1, level)])}")
+    for pin in cell.outputs:
+        setup.append(f"alter CL{pin} {spice.number(point.load if pin == arc.output else 0)}")
+    ramp = thresholds.ramp(point.slew)
+    start, end = (0, vdd) if point.input_edge == "rise" else (vdd, 0)
+    output = arc.output.lower()
+    middle = vdd * (thresholds.output_rise if edge == "rise" else thresholds.output_fall)
+    lower, upper = vdd * thresholds.lower, vdd * thresholds.upper
+    if edge == "rise":
+        short, started, ended, reach = f"last < {spice.number(upper)}", f"first < {spice.number(lower)}", \
+            f"last > {spice.number(upper)}", "t_upper"
+    else:
+        short, started, ended, reach = f"last > {spice.number(lower)}", f"first > {spice.number(upper)}", \
+            f"last < {spice.number(lower)}", "t_lower"
+    return spice.render(
+        "timing_run.sp", tag=tag_of(index), index=index, span=span_lines(index, origin, ramp),
+        steps=STEPS_A_RAMP, longest=spice.number(LONGEST_STEP), shortest=spice.number(SHORTEST_STEP),
+        label=label_of(cell, arc, point), setup="\n".join(setup), source=source_name(arc.pin),
+        ramp=spice.pwl([(0, start), (ramp, end), (1, end)]),
+        output=output, short=short, started=started, ended=ended, middle=spice.number(middle),
+        lower=spice.number(lower), upper=spice.number(upper), sense="rise" if edge == "rise" else "fall",
+        reach=reach, input_middle=spice.number(thresholds.input_middle(point.slew, point.input_edge)),
+        floor=spice.number(ESTIMATE_FLOOR))
+
+
+def label_of(cell, arc, point):
+    return (f"{cell.name} {arc_rules.sensitised_label(arc, point.state)}, {arc.pin} {point.input_edge}, "
+            f"slew {point.slew * 1e9:.4g} ns, load {point.load * 1e15:.4g} fF")
+
+
+def deck(cell, arcs, points, corner, header, kit, thresholds, label):
+    vdd = header.voltage
+    sources = [f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    loads = [f"CL{pin} {pin} 0 0" for pin in cell.outputs]
+    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}"
+                for port, level in cell.supplies.items()]
+    runs = [run_text(cell, arcs, point, number, origin, vdd, thresholds)
+            for number, (point, origin) in enumerate(zip(points, origins(points)))]
+    text = spice.render(
+        "timing_tran.sp", cell=cell.name, corner=corner.name,
+        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
+        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
+        loads="\n".join(loads), ports=" ".join(cell.ports), count=len(points), estimate=spice.number(FIRST_STOP / 20),
+        runs="\n".join(runs))
+    return Job(f"{cell.name} {label}", text, [], len(points), states=len(points))
+
+
+def origins(points):
+    """For each point, an earlier point of the same arc, side state and edge whose reach sets its stop time: the
+    same load at the nearest smaller slew, else the nearest smaller load at the same slew, else itself (whose slot
+    holds the first estimate)."""
+    found, seen = [], {}
+    for number, point in enumerate(points):
+        key = (point.arc, point.state, point.input_edge)
+        earlier = seen.setdefault(key, [])
+        same_load = [(slew, at) for slew, load, at in earlier if load == point.load and slew < point.slew]
+        same_slew = [(load, at) for slew, load, at in earlier if slew == point.slew and load < point.load]
+        if same_load:
+            found.append(max(same_load)[1])
+        elif same_slew:
+            found.append(max(same_slew)[1])
+        else:
+            found.append(number)
+        earlier.append((point.slew, point.load, number))
+    return found
+
+
+def tag_of(number):
+    return f"t{number:04d}"
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+_TIMES = re.compile(r"^WP_T (t\d+) (\S+) (\S+) (\S+)\s*$", re.M)
+_MISSED = re.compile(r"^WP_MISS (t\d+) (\S+) (\S+)\s*$", re.M)
+
+
+@dataclass(frozen=True)
+class Measured:
+    delay: float
+    transition: float
+
+
+def measure(cell, arcs, points, log, vdd, thresholds):
+    """{point: Measured} of one deck. A point without its crossings fails, named."""
+    times = {match[1]: match.groups()[1:] for match in _TIMES.finditer(log)}
+    missed = {match[1]: match.groups()[1:] for match in _MISSED.finditer(log)}
+    found = {}
+    for number, point in enumerate(points):
+        tag = tag_of(number)
+        arc = arcs[point.arc]
+        what = label_of(cell, arc, point)
+        if tag in missed:
+            first, last = missed[tag]
+            raise TimingError(f"{what}: the output did not cross its thresholds after the stop time was extended "
+                              f"(from {first} V to {last} V)")
+        if tag not in times:
+            raise TimingError(f"{what}: no crossing times were written")
+        try:
+            middle, lower, upper = (float(word) for word in times[tag])
+        except ValueError:
+            raise TimingError(f"{what}: cannot read the crossing times {' '.join(times[tag])}") from None
+        edge = arc.output_edge(point.input_edge, point.state)
+        delay = middle - thresholds.input_middle(point.slew, point.input_edge)
+        transition = (upper - lower if edge == "rise" else lower - upper) / thresholds.derate
+        if not transition > 0:
+            raise TimingError(f"{what}: the output's {thresholds.lower:.0%} and {thresholds.upper:.0%} crossings "
+                              f"are out of order ({lower:.4g} s, {upper:.4g} s)")
+        found[point] = Measured(delay, transition)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Tables with refinement
+# ----------------------------------------------------------------------------
+
+@dataclass
+class EdgeTable:
+    arc: object
+    edge: str                       # the output's edge
+    grid: refine.Grid
+    known: dict = field(default_factory=dict)       # (slew, load) -> (delay, transition)
+    rounds: int = 0
+    worst: float = 0.0
+    passed: bool = False
+    done: bool = False
+    delay: Table = None
+    transition: Table = None
+
+    def input_edge(self, state):
+        for edge in ("rise", "fall"):
+            if self.arc.output_edge(edge, state) == self.edge:
+                return edge
+        raise TimingError(f"{self.arc.cell} {self.arc.pin} to {self.arc.output}: no input edge gives a {self.edge}")
+
+    def name(self):
+        return f"{self.arc.cell} {self.arc.pin} to {self.arc.output} {self.edge}"
+
+
+@dataclass
+class CellTiming:
+    cell: object
+    tables: list = field(default_factory=list)
+    max_capacitance: dict = field(default_factory=dict)
+    failure: str = ""
+
+    def misses(self):
+        return [table for table in self.tables if table.done and not table.passed]
+
+
+def base_grid(kit_library, header):
+    """The kit inverter's delay index: seven slews and seven loads, read at run time."""
+    slews, loads = kits.table_index(kit_library, BASE_CELL, "Y", "cell_rise", header.time_unit,
+                                    header.capacitance_unit, header.source)
+    return [float(f"{value:.6g}") for value in slews], [float(f"{value:.6g}") for value in loads]
+
+
+def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS):
+    """Timing tables of every combinational arc of each cell, refined at most `rounds` times."""
+    thresholds = Thresholds.of(header)
+    slews, loads = base_grid(kit_library, header)
+    limit = default_max_transition(header)
+    outcomes, arcs = {}, {}
+    for cell in cells:
+        outcome = outcomes[cell.name] = CellTiming(cell)
+        try:
+            arcs[cell.name] = arc_rules.arcs_of(cell)
+        except arc_rules.ArcError as error:
+            outcome.failure = str(error)
+            continue
+        for arc in arcs[cell.name]:
+            for edge in ("rise", "fall"):
+                outcome.tables.append(EdgeTable(arc, edge, refine.Grid(list(slews), list(loads), set())))
+    for number in range(rounds + 1):
+        jobs, owners = [], []
+        for cell in cells:
+            outcome = outcomes[cell.name]
+            if outcome.failure:
+                continue
+            points = []
+            for table in outcome.tables:
+                if table.done:
+                    continue
+                index = arcs[cell.name].index(table.arc)
+                for slew, load in refine.wanted(table.grid, table.known):
+                    points += [Point(index, state, table.input_edge(state), slew, load) for state in table.arc.states]
+            for part, start in enumerate(range(0, len(points), PART_TRANSIENTS)):
+                chosen = points[start:start + PART_TRANSIENTS]
+                label = f"timing round {number}" + (f" part {part + 1}" if len(points) > PART_TRANSIENTS else "")
+                jobs.append(deck(cell, arcs[cell.name], chosen, corner, header, kit, thresholds, label))
+                owners.append((cell, chosen))
+        if not jobs:
+            break
+        measured = {}
+        for (cell, chosen), result in zip(owners, pool.run(jobs)):
+            outcome = outcomes[cell.name]
+            if outcome.failure:
+                continue
+            if isinstance(result, Failure):
+                outcome.failure = result.reason
+                continue
+            try:
+                measured.setdefault(cell.name, {}).update(
+                    measure(cell, arcs[cell.name], chosen, result.log, header.voltage, thresholds))
+            except TimingError as error:
+                outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+        for cell in cells:
+            outcome = outcomes[cell.name]
+            if outcome.failure:
+                continue
+            try:
+                for table in outcome.tables:
+                    if not table.done:
+                        settle(table, arcs[cell.name], measured.get(cell.name, {}), number, rounds)
+            except (TimingError, refine.RefineError, TableError, arc_rules.ArcError) as error:
+                outcome.failure = str(error)
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure:
+            continue
+        try:
+            for table in outcome.tables:
+                finish(table)
+            outcome.max_capacitance = max_capacitance(outcome, limit)
+        except (TableError, TimingError) as error:
+            outcome.failure = str(error)
+    return outcomes
+
+
+def settle(table, arcs, measured, number, rounds):
+    """Fold one round's points into the table, and check it."""
+    index = arcs.index(table.arc)
+    points = {}
+    for point, value in measured.items():
+        if point.arc == index and table.arc.output_edge(point.input_edge, point.state) == table.edge:
+            points.setdefault((point.slew, point.load), []).append((point.state, value.delay, value.transition))
+    for key, results in points.items():
+        order = {state: place for place, state in enumerate(table.arc.states)}
+        results.sort(key=lambda item: order[item[0]])
+        if len(results) != len(table.arc.states):
+            raise TimingError(f"{table.name()}: {len(results)} of {len(table.arc.states)} side states at {key}")
+        _, delay, transition = arc_rules.slowest(results)
+        table.known[key] = (delay, transition)
+    decision = refine.decide(table.grid, table.known)
+    table.rounds = number
+    table.worst = decision.worst
+    if not decision.misses:
+        table.passed = table.done = True
+    elif number == rounds:
+        table.done = True
+    else:
+        table.grid = refine.Grid(decision.slews, decision.loads, decision.checked)
+
+
+def finish(table):
+    if not table.passed:
+        return
+    grid = table.grid
+    try:
+        values = [[table.known[(slew, load)] for load in grid.loads] for slew in grid.slews]
+    except KeyError as error:
+        raise TimingError(f"{table.name()}: grid point {error} was not simulated") from None
+    table.delay = Table(tuple(grid.slews), tuple(grid.loads), tuple(tuple(item[0] for item in row) for row in values),
+                        what=f"{table.name()} delay")
+    table.transition = Table(tuple(grid.slews), tuple(grid.loads), tuple(tuple(item[1] for item in row) for row in values),
+                             what=f"{table.name()} transition")
+
+
+def default_max_transition(header):
+    value = header.library.get("default_max_transition")
+    if value is None:
+        raise TimingError(f"{header.source} has no default_max_transition")
+    return float(kits.text_of(value)) * header.time_unit
+
+
+def max_capacitance(outcome, limit):
+    """For each output, the largest grid load at which every table's transition stays within the limit at every slew."""
+    found = {}
+    for table in outcome.tables:
+        if table.transition is None:
+            continue
+        grid = table.transition
+        fits = [load for column, load in enumerate(grid.loads) if all(row[column] <= limit for row in grid.values)]
+        if not fits:
+            raise TimingError(f"{table.name()}: the transition passes {limit * 1e9:g} ns at every grid load")
+        output = table.arc.output
+        found[output] = min(found.get(output, fits[-1]), fits[-1])
+    return found
