@@ -361,7 +361,7 @@ def test_changed_tree_is_marked_in_reports(repository, stages):
 class RecordingPool:
     made = []
 
-    def __init__(self, build, workers, say, deadline=None):
+    def __init__(self, build, workers, say, deadline=None, cache=None):
         self.counts = pool.Counts()
         RecordingPool.made.append(deadline)
 
