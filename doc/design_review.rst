@@ -174,8 +174,8 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
    * - DR-20
      - the edge-window capacitance misses fo4 at the fastest slew on the rising output
      - serious
-     - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written
-     - waits for the fo4 bench (``unbuilt:bench/fo4``)
+     - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written; the slew window (20 % to 80 %) is written, with the argument and figures of ``doc/method.rst`` section 3.4
+     - the ``fo4_delay_error`` row of ``signoff/own_cells.toml`` on the bench ``python -m weighpins.fo4``; ``tests/test_fo4.py`` (the ratio just past 1 in both directions, and OpenSTA's 0.1 ns delay against ``table.py`` within 1 %); ``tests/test_matching.py`` (an ideal capacitor returns itself within 0.5 %); ``tests/test_pincap.py`` ``test_windows_of_a_current_that_grows_over_the_ramp``; the definitions table of ``reports/pincap_tt_025C_1v80.md``
    * - DR-21
      - refinement costs about four times its planned transients
      - serious

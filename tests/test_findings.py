@@ -161,6 +161,26 @@ def test_markdown_counts_each_kind(outcome_set):
 def test_markdown_without_findings(outcome_set):
     outcomes, _ = outcome_set
     text = findings.markdown([], outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
-    for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement"):
+    for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread"):
         assert f"| {kind} | 0 |" in text
-    assert text.count("No pin crosses this limit.") == 3
+    assert text.count("No pin crosses this limit.") == 4
+
+
+# ----------------------------------------------------------------------------
+# Spread of the definitions
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("half, expected", [(1.1e-15, None), (1.1001e-15, "definition spread")])
+def test_spread_just_past_the_limit(half, expected):
+    for values in ({"slew": 1.0e-15, "half": half}, {"half": half, "slew": 1.0e-15}):
+        found = findings.spread("c", "A", "rise", values)
+        assert (found.kind if found else None) == expected
+
+
+def test_spread_of_a_single_definition_is_none():
+    assert findings.spread("c", "A", "fall", {"slew": 1e-15}) is None
+
+
+def test_spread_needs_positive_values():
+    with pytest.raises(ValueError, match="c A: every rise capacitance must be positive"):
+        findings.spread("c", "A", "rise", {"slew": 1e-15, "half": 0.0})

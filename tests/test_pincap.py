@@ -446,3 +446,42 @@ def test_class_check_needs_the_output(hand_cell):
     schedule, vectors = class_vectors((1.8, 0.0, 1.8), pin="Z")
     with pytest.raises(MeasureError, match=r"A with - \(switching\): no vector"):
         pincap.check_class(cell, Entry("A", SideState("A", (), "switching"), HOLD), vectors, TAG, VDD, schedule)
+
+
+# ----------------------------------------------------------------------------
+# Windows of the edge
+# ----------------------------------------------------------------------------
+
+def ramped_vectors(total, points=8001):
+    """A run whose pin current grows linearly over each ramp, carrying `total` coulombs an edge, and is zero elsewhere."""
+    schedule = pincap.Schedule(LEAD, RAMP, HOLD, pulse=False)
+    time = np.linspace(0, schedule.stop, points)
+    current = np.zeros_like(time)
+    for start, sign in ((schedule.rise[0], -1), (schedule.fall[0], 1)):
+        inside = (time >= start) & (time <= start + RAMP)
+        current[inside] = sign * 2 * total / RAMP * (time[inside] - start) / RAMP
+    return schedule, {f"{TAG}_tran.raw": {"time": time, CURRENT: current},
+                      f"{TAG}_high.raw": {CURRENT: np.array([0.0])}, f"{TAG}_low.raw": {CURRENT: np.array([0.0])}}
+
+
+def test_windows_of_a_current_that_grows_over_the_ramp():
+    # i grows as t / T: the first half of the ramp carries a quarter of the charge, over half the swing, so the
+    # half window reads half the edge value; 20 % to 80 % carries 0.6 of it over 0.6 of the swing
+    schedule, vectors = ramped_vectors(2 * FEMTO * VDD)
+    value = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, shares=pincap.window_shares(0.2, 0.8))
+    assert value.windows["edge"] == (pytest.approx(2 * FEMTO, rel=1e-3), pytest.approx(2 * FEMTO, rel=1e-3))
+    assert value.windows["half"] == (pytest.approx(1 * FEMTO, rel=1e-3), pytest.approx(1 * FEMTO, rel=1e-3))
+    assert value.windows["slew"] == (pytest.approx(2 * FEMTO, rel=1e-3), pytest.approx(2 * FEMTO, rel=1e-3))
+
+
+def test_written_window_follows_the_setting(a21oi):
+    low = StateValue("A1", SideState("A1", (("A2", 0), ("B1", 0)), "held"), HOLD, 3e-15, 3e-15, 2e-15, 2e-15, 0.0,
+                     windows={"edge": (2e-15, 2.1e-15), "half": (1.5e-15, 2.5e-15)})
+    high = StateValue("A1", SideState("A1", (("A2", 1), ("B1", 0)), "switching"), HOLD, 4e-15, 4e-15, 2.2e-15, 2e-15, 0.0,
+                      windows={"edge": (2.2e-15, 2e-15), "half": (1.2e-15, 2.4e-15)})
+    for states in ([low, high], [high, low]):
+        assert pincap.pin_value(a21oi, "A1", states, "edge").rise_capacitance == 2.2e-15
+        value = pincap.pin_value(a21oi, "A1", states, "half")
+        assert (value.rise_capacitance, value.fall_capacitance) == (1.5e-15, 2.5e-15)
+    with pytest.raises(MeasureError, match="a21oi A1: no capacitance window named 'quarter'"):
+        pincap.pin_value(a21oi, "A1", [low, high], "quarter")

@@ -203,3 +203,33 @@ def test_first_edge_values_beside_the_written_ones(a21oi):
     rows = [line for line in report.state_table(result, {}) if line.startswith(f"| {a21oi.name} ")]
     assert rows[0].split(" | ")[4:8] == ["6.044", "6.004", "7.094", "6.053"]
     assert rows[1].split(" | ")[4:8] == ["5.500", "5.400", "-", "-"]
+
+
+# ----------------------------------------------------------------------------
+# Definitions of the edge capacitance
+# ----------------------------------------------------------------------------
+
+def test_definition_medians_against_hand_counts():
+    # rise errors 10, 30 and 50 % give 30 %; fall errors 0, 20 and 40 % give 20 %
+    shipped = {"c": {pin: shipped_pin(1.0, 1.0, 1.0) for pin in ("A", "B", "D")}}
+    found = {("c", "A"): {"half": (1.1 * FEMTO, 1.0 * FEMTO)},
+             ("c", "B"): {"half": (0.7 * FEMTO, 1.2 * FEMTO)},
+             ("c", "D"): {"half": (1.5 * FEMTO, 0.6 * FEMTO)}}
+    medians = report.definition_medians(found, shipped)
+    assert medians["half"][0] == near(30.0) and medians["half"][1] == near(20.0) and medians["half"][2] == 3
+
+
+def test_definition_without_shipped_edges_fails():
+    with pytest.raises(ReportError, match="c A: the kit ships no rise_capacitance"):
+        report.definition_medians({("c", "A"): {"half": (1e-15, 1e-15)}}, {"c": {"A": shipped_pin(1.0)}})
+
+
+def test_matching_value_is_the_largest_over_states(a21oi):
+    from types import SimpleNamespace
+    value = pin(a21oi, "A1", 4.0, 3.0, 3.0)
+    value.windows = {"edge": (3e-15, 3e-15)}
+    outcomes = {a21oi.name: CellOutcome(a21oi, {"A1": value})}
+    for pairs in ([(2e-15, 5e-15), (4e-15, 1e-15)], [(4e-15, 1e-15), (2e-15, 5e-15)]):
+        matched = SimpleNamespace(failure="", values={("A1", number): pair for number, pair in enumerate(pairs)})
+        found = report.definitions_of(outcomes, {a21oi.name: matched})
+        assert found[(a21oi.name, "A1")]["match"] == (4e-15, 5e-15)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import cells as cell_views
 from . import kit as kits
-from . import admittance, files, findings, liberty_writer, nldm, paths, pincap, pool, report, sizing
+from . import admittance, files, findings, fo4, liberty_writer, matching, nldm, paths, pincap, pool, report, sizing
 from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
@@ -47,6 +47,7 @@ DEFAULT_LIBRARIES = {"figures": ["kit"]}
 CORNERS = ["tt_025C_1v80"]
 TIMED = {"own"}                     # libraries with timing tables; the kit cells' tables come later
 TIMING_COMMANDS = {"run", "liberty"}
+MATCHING_COMMANDS = {"run"}         # the delay-matching capacitance is reported, never written
 SCOPE_LENGTH = 100
 
 
@@ -79,6 +80,7 @@ class Characterised:
     misses: dict = field(default_factory=dict)      # cell -> pins that missed the AC agreement
     timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming, for the libraries that are timed
     untimed: dict = field(default_factory=dict)     # cell -> why its timing is not written
+    matching: dict = field(default_factory=dict)    # cell -> matching.MatchOutcome, for the report
 
     def left_out(self):
         return {**self.failures, **self.misses, **self.untimed}
@@ -150,13 +152,16 @@ class Run:
             timing = {}
             if library in TIMED and self.args.command in TIMING_COMMANDS:
                 timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool)
-        except (nldm.TimingError, kits.KitError) as error:
+            matched = {}
+            if self.args.command in MATCHING_COMMANDS:
+                matched = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
+        except (nldm.TimingError, matching.MatchError, kits.KitError) as error:
             raise Stop(str(error), 2) from None
         except SpiceError as error:
             raise Stop(str(error), 2) from None
         shipped = {name: kits.shipped_pins(kit_library, name, header.capacitance_unit)
                    for name in (names if library == "kit" else counterparts)}
-        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing)
+        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched)
         for name, outcome in timing.items():
             if outcome.failure:
                 result.untimed[name] = f"timing failed: {outcome.failure}"
@@ -337,7 +342,8 @@ def write_findings(results, args, run, command):
         chosen = [result for result in results if result.corner.name == corner]
         found, written = [], {}
         for result in chosen:
-            found += findings.all_findings(result.written(), result.shipped if result.library == "kit" else {}, args.miller_share)
+            found += findings.all_findings(result.written(), result.shipped if result.library == "kit" else {}, args.miller_share,
+                                           report.definitions_of(result.written(), result.matching))
             written |= result.written()
         text = findings.markdown(found, written, corner, command, run.commit, args.miller_share)
         target = files.write_text(run.reports / f"findings_{corner}.md", text)
@@ -358,15 +364,17 @@ def command_run(args, run):
         path = write_library(run.output, result)
         say(f"wrote {path} ({len(result.written())} cells)")
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
+        left += [f"{name}: delay-matching capacitance failed: {outcome.failure}"
+                 for name, outcome in result.matching.items() if outcome.failure]
         figures = bench_figures(result)
         if result.library == "kit":
             found = report.comparisons(result.measured(), result.shipped)
             for image in report.png_histograms(found, run.output / "reports", corner):
                 say(f"wrote {image}")
-            text = report.markdown(result, figures, found, corner, command, run.commit)
+            text = report.markdown(result, figures, found, corner, command, run.commit, DEFAULT.capacitance_window)
             target = run.reports / f"pincap_{corner}.md"
         else:
-            text = report.own_markdown(result, figures, COUNTERPARTS, corner, command, run.commit)
+            text = report.own_markdown(result, figures, COUNTERPARTS, corner, command, run.commit, DEFAULT.capacitance_window)
             target = run.reports / f"own_cells_{corner}.md"
         files.write_text(target, text)
         say(f"wrote {target}")
@@ -383,14 +391,26 @@ def command_run(args, run):
 
 
 def timed_paths(args, run, liberty, corner, left):
-    """The paths bench on the library just written, as lines of the timing report."""
+    """The fo4 and paths benches on the library just written, as lines of the timing report."""
+    lines = ["### Inverter driving four NAND2 pins", ""]
+    try:
+        results = fo4.bench(liberty, corner, run.build, args.cells, say, run.pool)
+        say(f"{corner} own fo4.error_ratio = {fo4.figure(results):.3g}")
+        for text in fo4.scored_misses(results):
+            say(f"{corner} own fo4 {text}")
+        lines += fo4.markdown(results)
+    except (fo4.Fo4Error, paths.PathsError) as error:
+        left.append(f"fo4: {error}")
+        lines.append(f"The fo4 bench failed: {error}")
+    lines += ["", "### Longest paths of the mapped design", ""]
     try:
         results = paths.bench(liberty, corner, run.build, args.cells, say, run.pool)
+        say(f"{corner} own paths.worst_error_pct = {paths.worst_error(results):.4g}")
+        lines += paths.markdown(results)
     except (paths.PathsError, MappingError) as error:
         left.append(f"timed paths: {error}")
-        return [f"The paths bench failed: {error}"]
-    say(f"{corner} own paths.worst_error_pct = {paths.worst_error(results):.4g}")
-    return paths.markdown(results)
+        lines.append(f"The paths bench failed: {error}")
+    return lines
 
 
 COMMANDS = {"run": command_run, "pincap": command_pincap, "liberty": command_liberty, "figures": command_figures,

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 ASYMMETRY = 0.10                    # larger over smaller, less one
 SHIPPED = 0.25                      # |measured - shipped| / shipped
+SPREAD = 0.10                       # largest over least edge capacitance of one pin's definitions, less one
 
 
 @dataclass
@@ -61,13 +62,31 @@ def shipped(cell, pin, attribute, measured, reference, limit=SHIPPED):
                    f"{100 * (measured - reference) / reference:+.1f} % (limit {100 * limit:.0f} %)", share)
 
 
+def spread(cell, pin, edge, values, limit=SPREAD):
+    """values: {definition: farads} of one pin and edge."""
+    if len(values) < 2:
+        return None
+    if min(values.values()) <= 0:
+        raise ValueError(f"{cell} {pin}: every {edge} capacitance must be positive, not {values}")
+    share = max(values.values()) / min(values.values()) - 1
+    if share <= limit:
+        return None
+    listed = ", ".join(f"{name} {value * 1e15:.3f} fF" for name, value in values.items())
+    return Finding("definition spread", cell, pin, edge,
+                   f"{listed}: the largest is {100 * share:.1f} % above the least (limit {100 * limit:.0f} %)", share)
+
+
 def largest_switching(value):
     switching = [state.settled for state in value.states if state.state.kind == "switching"]
     return max(switching) if switching else None
 
 
-def all_findings(outcomes, shipped_values, miller_limit):
+def all_findings(outcomes, shipped_values, miller_limit, definitions=None):
+    """definitions: {(cell, pin): {definition: (rise, fall)}}, as report.definitions_of gives them."""
     found = []
+    for (name, pin), entry in (definitions or {}).items():
+        for index, edge in enumerate(("rise", "fall")):
+            found.append(spread(name, pin, edge, {definition: pair[index] for definition, pair in entry.items()}))
     for name, outcome in outcomes.items():
         for pin, value in outcome.pins.items():
             found.append(asymmetry(name, pin, value.rise_capacitance, value.fall_capacitance))
@@ -79,14 +98,16 @@ def all_findings(outcomes, shipped_values, miller_limit):
 
 
 def markdown(found, outcomes, corner, command, commit, miller_limit):
-    kinds = ["rise/fall asymmetry", "Miller share", "shipped disagreement"]
+    kinds = ["rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread"]
     lines = [f"# Findings at {corner}", "",
              f"Made by `{command}` at commit {commit}, from the project's own ngspice runs on the kit's plain SPICE netlists.", "",
              "The rules are listed in the table below.", "",
              "| finding | condition |", "|---|---|",
              f"| rise/fall asymmetry | the larger of `rise_capacitance` and `fall_capacitance` exceeds the smaller by more than {100 * ASYMMETRY:.0f} % |",
              f"| Miller share | the Miller part is more than {100 * miller_limit:.0f} % of the largest settled switching value |",
-             f"| shipped disagreement | \\|measured - shipped\\| / shipped is above {100 * SHIPPED:.0f} % |", "",
+             f"| shipped disagreement | \\|measured - shipped\\| / shipped is above {100 * SHIPPED:.0f} % |",
+             f"| definition spread | the edge capacitance of one pin by its definitions (slew, edge, half, delay-matching) "
+             f"spreads by more than {100 * SPREAD:.0f} % |", "",
              "The hand-model errors are not reported yet, as the hand model is not built.", "",
              "The count of each kind is given below.", "", "| finding | pins |", "|---|---|"]
     lines += [f"| {kind} | {sum(item.kind == kind for item in found)} |" for kind in kinds]

@@ -124,6 +124,16 @@ def cell_group(cell, pins, unit):
     return group
 
 
+EDGE_SENTENCES = {
+    "edge": "rise_capacitance and fall_capacitance are the charge over the whole ramp ({slew} slew), divided by VDD "
+            "and taken as the largest over the side states.",
+    "half": "rise_capacitance and fall_capacitance are the charge from the start of the ramp ({slew} slew) to the "
+            "pin's 50 % point, divided by half of VDD and taken as the largest over the side states.",
+    "slew": "rise_capacitance and fall_capacitance are the charge while the pin crosses the slew thresholds on the "
+            "ramp ({slew} slew), divided by that part of VDD and taken as the largest over the side states.",
+}
+
+
 def method_comment(settings, corner, timing=False):
     slew = f"{settings.capacitance_slew * 1e9:g} ns"
     sentences = [
@@ -132,8 +142,7 @@ def method_comment(settings, corner, timing=False):
         "with the output settled, divided by VDD and taken as the largest over the side states.",
         "It includes the Miller and internal-node charge, so it mostly lies above rise_capacitance and "
         "fall_capacitance, and below them only where charge flows back out of the pin during the hold.",
-        f"rise_capacitance and fall_capacitance are the charge over the ramp alone ({slew} slew), divided by VDD and "
-        "taken as the largest over the side states.",
+        EDGE_SENTENCES[settings.capacitance_window].format(slew=slew),
         "Every side state is preconditioned by one full pulse on the pin.",
         "A three-state output's capacitance is taken with its driver off and no load.",
         "The AC admittance method cross-checks capacitance.",

@@ -311,13 +311,19 @@ class StateValue:
     fall_edge: float
     residual: float                 # worse of the two holds, share of the peak
     first: dict = None              # the same four values on the preconditioning pulse, when there is one
+    windows: dict = None            # window name -> (rise, fall), from window_shares
 
     @property
     def settled(self):
         return max(self.rise_settled, self.fall_settled)
 
 
-def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None):
+def window_shares(lower, upper):
+    """Parts of the ramp, as shares of the swing, over which the edge capacitances are taken."""
+    return {"edge": (0.0, 1.0), "half": (0.0, 0.5), "slew": (lower, upper)}
+
+
+def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None, shares=None):
     current_name = current_name or f"i({source_name(entry.pin).lower()})"
     integrated = current_name
     what = f"{entry.pin} with {entry.state.label()}"
@@ -347,11 +353,22 @@ def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None):
                 "rise_edge": charge(time, charged, charged_high, *edges.rise) / vdd,
                 "fall_edge": -charge(time, charged, charged_low, *edges.fall) / vdd}
 
+    def windows(edges):
+        """(rise, fall) of each window: the charge while the pin crosses that part of the swing, over its voltage."""
+        found = {}
+        for name, (low, high) in (shares or window_shares(0.2, 0.8)).items():
+            span = edges.ramp * (high - low)
+            rise = charge(time, charged, charged_high, edges.rise[0] + low * edges.ramp, edges.rise[0] + high * edges.ramp)
+            fall = -charge(time, charged, charged_low, edges.fall[0] + low * edges.ramp, edges.fall[0] + high * edges.ramp)
+            found[name] = (rise / (vdd * (high - low)), fall / (vdd * (high - low))) if span > 0 else None
+        return found
+
     # the pin's own current must settle, whatever is integrated
     residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
                    residual_share(time, current, low, schedule.fall, schedule.stop))
     first = values(schedule.first()) if schedule.pulse else None
-    return StateValue(entry.pin, entry.state, entry.hold, **values(schedule), residual=residual, first=first)
+    return StateValue(entry.pin, entry.state, entry.hold, **values(schedule), residual=residual, first=first,
+                      windows=windows(schedule))
 
 
 @dataclass
@@ -366,6 +383,7 @@ class PinValue:
     capacitance_state: logic.SideState = None
     miller: float = None
     miller_note: str = ""
+    windows: dict = field(default_factory=dict)     # window name -> (largest rise, largest fall) over the states
 
 
 def largest(values, key):
@@ -379,14 +397,22 @@ def largest(values, key):
     return best
 
 
-def pin_value(cell, pin, states):
+def pin_value(cell, pin, states, window="edge"):
     if not states:
         raise MeasureError(f"{cell.name} {pin}: no side state was measured")
     top = largest(states, lambda value: value.settled)
     result = PinValue(cell.name, pin, cell.classes[pin], states, top.settled, capacitance_state=top.state)
     if pin in cell.inputs:
-        result.rise_capacitance = largest(states, lambda value: value.rise_edge).rise_edge
-        result.fall_capacitance = largest(states, lambda value: value.fall_edge).fall_edge
+        for name in states[0].windows or {}:
+            result.windows[name] = (largest(states, lambda value: value.windows[name][0]).windows[name][0],
+                                    largest(states, lambda value: value.windows[name][1]).windows[name][1])
+        if window == "edge" or not result.windows:
+            result.rise_capacitance = largest(states, lambda value: value.rise_edge).rise_edge
+            result.fall_capacitance = largest(states, lambda value: value.fall_edge).fall_edge
+        elif window in result.windows:
+            result.rise_capacitance, result.fall_capacitance = result.windows[window]
+        else:
+            raise MeasureError(f"{cell.name} {pin}: no capacitance window named {window!r}")
     switching = [value for value in states if value.state.kind == "switching"]
     held = [value for value in states if value.state.kind == "held"]
     if switching and held:
@@ -412,6 +438,8 @@ class CellOutcome:
 def characterise(cells, corner, header, kit, settings, pool):
     """Pin capacitance of every cell, doubling the hold of unsettled states at most settings.hold_doublings times."""
     vdd, ramp = header.voltage, ramp_time(settings, header)
+    shares = window_shares(header.thresholds["slew_lower_threshold_pct_rise"] / 100,
+                           header.thresholds["slew_upper_threshold_pct_rise"] / 100)
     outcomes = {cell.name: CellOutcome(cell) for cell in cells}
     pending = {}
     for cell in cells:
@@ -450,7 +478,7 @@ def characterise(cells, corner, header, kit, settings, pool):
                         check_loaded(cell, entry, outcome.vectors, entry.tag(number), vdd, schedule.start)
                     else:
                         check_class(cell, entry, outcome.vectors, entry.tag(number), vdd, schedule)
-                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, schedule)
+                    value = measure_entry(entry, outcome.vectors, entry.tag(number), vdd, schedule, shares=shares)
                 except MeasureError as error:
                     outcomes[cell.name].failure = f"{cell.name} {error} (deck {outcome.job.key()[:12]})"
                     break
@@ -474,5 +502,10 @@ def characterise(cells, corner, header, kit, settings, pool):
         if outcome.failure:
             continue
         for pin in cell.measured_pins():
-            outcome.pins[pin] = pin_value(cell, pin, [value for value in values[cell.name] if value.pin == pin])
+            try:
+                outcome.pins[pin] = pin_value(cell, pin, [value for value in values[cell.name] if value.pin == pin],
+                                              settings.capacitance_window)
+            except MeasureError as error:
+                outcome.failure = str(error)
+                break
     return outcomes

@@ -152,7 +152,7 @@ def heading(title, made_by, figures, left_out):
     return lines
 
 
-def markdown(result, figures, found, corner, command, commit):
+def markdown(result, figures, found, corner, command, commit, written_window="edge"):
     written = result.written()
     lines = heading(f"Pin capacitance at {corner}",
                     f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
@@ -181,6 +181,9 @@ def markdown(result, figures, found, corner, command, commit):
     if notes:
         lines += ["The Miller part is missing for the pins below.", "", *notes, ""]
     lines += state_table(result, agreement)
+    found_definitions = definitions_of(result.measured(), getattr(result, "matching", None))
+    lines += definition_table(found_definitions, result.shipped, definition_medians(found_definitions, result.shipped),
+                              written_window)
     lines += ["", "## Error histograms", "",
               "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and "
               "`fall_capacitance`. PNG histograms are written to the reports folder of the run's build output (build/reports/ for a full run).", "", "```"]
@@ -215,7 +218,7 @@ def state_table(result, agreement):
     return lines
 
 
-def own_markdown(result, figures, counterparts, corner, command, commit):
+def own_markdown(result, figures, counterparts, corner, command, commit, written_window="edge"):
     """The own cells' pins, with their held, switching and Miller values beside the kit cell of the same function."""
     lines = heading(f"Own cells at {corner}",
                     f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
@@ -244,6 +247,7 @@ def own_markdown(result, figures, counterparts, corner, command, commit):
     if notes:
         lines += ["", "The Miller part is missing for the pins below.", "", *notes]
     lines += ["", *state_table(result, agreement)]
+    lines += ["", *definition_table(definitions_of(result.written(), getattr(result, "matching", None)), {}, {}, written_window)]
     return "\n".join(lines) + "\n"
 
 
@@ -277,5 +281,74 @@ def timing_markdown(result, path_lines, corner, command, commit):
     for name, timing in result.timing.items():
         for output, value in timing.max_capacitance.items():
             lines.append(f"| {name} | {output} | {femto(value)} |")
-    lines += ["", "## Timed paths", "", *path_lines, ""]
+    lines += ["", "## Timing benches", "", *path_lines, ""]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Definitions of the edge capacitance
+# ----------------------------------------------------------------------------
+
+DEFINITIONS = {
+    "edge": "charge over the whole ramp, over VDD",
+    "half": "charge from the ramp's start to the pin's 50 % point, over VDD / 2",
+    "slew": "charge while the pin crosses the slew thresholds (20 % to 80 %), over that part of VDD",
+    "match": "the capacitor that gives a wp_inv_1 reference driver, driven by the 0.1 ns ramp, the same 50 % delay",
+}
+
+
+def definitions_of(outcomes, matching=None):
+    """{(cell, pin): {definition: (rise, fall)}} of every input pin, each the largest over the side states."""
+    found = {}
+    for name, outcome in outcomes.items():
+        for pin, value in outcome.pins.items():
+            if pin not in outcome.cell.inputs:
+                continue
+            entry = dict(value.windows)
+            matched = (matching or {}).get(name)
+            if matched is not None and not matched.failure:
+                pairs = [pair for (match_pin, _), pair in matched.values.items() if match_pin == pin]
+                if pairs:
+                    entry["match"] = (max(pair[0] for pair in pairs), max(pair[1] for pair in pairs))
+            found[(name, pin)] = entry
+    return found
+
+
+def definition_medians(found, shipped):
+    """{definition: (rise median %, fall median %, pins)} against the shipped rise and fall capacitance."""
+    errors = {}
+    for (name, pin), entry in found.items():
+        ship = shipped.get(name, {}).get(pin, {})
+        if not ship.get("rise_capacitance") or not ship.get("fall_capacitance"):
+            raise ReportError(f"{name} {pin}: the kit ships no rise_capacitance and fall_capacitance to compare with")
+        for definition, (rise, fall) in entry.items():
+            errors.setdefault(definition, []).append((abs(rise - ship["rise_capacitance"]) / ship["rise_capacitance"],
+                                                      abs(fall - ship["fall_capacitance"]) / ship["fall_capacitance"]))
+    return {definition: (100 * float(np.median([item[0] for item in pairs])),
+                         100 * float(np.median([item[1] for item in pairs])), len(pairs))
+            for definition, pairs in errors.items()}
+
+
+def definition_table(found, shipped, medians, written):
+    names = [name for name in DEFINITIONS if any(name in entry for entry in found.values())]
+    lines = ["## Definitions of the edge capacitance", "",
+             "Each input pin's rise and fall capacitance by every definition measured is given below in fF, each the "
+             f"largest over the side states. The definitions are listed in the table below, and `{written}` is the one "
+             "written.", "", "| definition | measured as |", "|---|---|"]
+    lines += [f"| {name} | {DEFINITIONS[name]} |" for name in names]
+    if medians:
+        lines += ["", "The medians of |measured - shipped| / shipped over the kit's input pins are given below (bound 25 %).", "",
+                  "| definition | rise median (%) | fall median (%) | pins |", "|---|---|---|---|"]
+        lines += [f"| {name} | {medians[name][0]:.2f} | {medians[name][1]:.2f} | {medians[name][2]} |" for name in names if name in medians]
+    header = "| cell | pin | " + " | ".join(f"{name} rise | {name} fall" for name in names)
+    lines += ["", "The values of each pin are given below.", "", header + (" | shipped rise | shipped fall |" if shipped else " |"),
+              "|---|---|" + "---|---|" * len(names) + ("---|---|" if shipped else "")]
+    for (name, pin), entry in found.items():
+        cells = [f"{femto(entry[item][0]) if item in entry else '-'} | {femto(entry[item][1]) if item in entry else '-'}"
+                 for item in names]
+        row = f"| {name} | {pin} | " + " | ".join(cells)
+        if shipped:
+            ship = shipped.get(name, {}).get(pin, {})
+            row += f" | {femto(ship.get('rise_capacitance'))} | {femto(ship.get('fall_capacitance'))}"
+        lines.append(row + " |")
+    return lines + [""]

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 @dataclass(frozen=True)
 class Settings:
     capacitance_slew: float = 0.1e-9    # 20 % to 80 % slew of the capacitance edge
+    capacitance_window: str = "slew"    # part of the edge that rise_capacitance and fall_capacitance take
     output_load: float = 5e-15          # on every output that is not the pin under test
     hold: float = 2e-9                  # first hold after each edge
     hold_doublings: int = 3

@@ -1,5 +1,5 @@
 library (weighpins_kit_cells_tt_025C_1v80) {
-  comment : "Written by Weigh-Pins from its own ngspice runs at tt_025C_1v80. capacitance is the charge into the pin over a full swing, from the start of the ramp to the end of the hold with the output settled, divided by VDD and taken as the largest over the side states. It includes the Miller and internal-node charge, so it mostly lies above rise_capacitance and fall_capacitance, and below them only where charge flows back out of the pin during the hold. rise_capacitance and fall_capacitance are the charge over the ramp alone (0.1 ns slew), divided by VDD and taken as the largest over the side states. Every side state is preconditioned by one full pulse on the pin. A three-state output's capacitance is taken with its driver off and no load. The AC admittance method cross-checks capacitance.";
+  comment : "Written by Weigh-Pins from its own ngspice runs at tt_025C_1v80. capacitance is the charge into the pin over a full swing, from the start of the ramp to the end of the hold with the output settled, divided by VDD and taken as the largest over the side states. It includes the Miller and internal-node charge, so it mostly lies above rise_capacitance and fall_capacitance, and below them only where charge flows back out of the pin during the hold. rise_capacitance and fall_capacitance are the charge while the pin crosses the slew thresholds on the ramp (0.1 ns slew), divided by that part of VDD and taken as the largest over the side states. Every side state is preconditioned by one full pulse on the pin. A three-state output's capacitance is taken with its driver off and no load. The AC admittance method cross-checks capacitance.";
   technology (cmos);
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -84,24 +84,24 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A1") {
       direction : "input";
       capacitance : 0.00404993;
-      rise_capacitance : 0.00376949;
-      fall_capacitance : 0.00358162;
+      rise_capacitance : 0.00369402;
+      fall_capacitance : 0.0036807;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A2") {
       direction : "input";
       capacitance : 0.00393757;
-      rise_capacitance : 0.00382553;
-      fall_capacitance : 0.0035816;
+      rise_capacitance : 0.00392992;
+      fall_capacitance : 0.00366211;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : "input";
       capacitance : 0.0041129;
-      rise_capacitance : 0.00410282;
-      fall_capacitance : 0.00343473;
+      rise_capacitance : 0.00426739;
+      fall_capacitance : 0.00345742;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -133,24 +133,24 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A0") {
       direction : "input";
       capacitance : 0.00205633;
-      rise_capacitance : 0.00180532;
-      fall_capacitance : 0.00159409;
+      rise_capacitance : 0.0018453;
+      fall_capacitance : 0.00165972;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("A1") {
       direction : "input";
       capacitance : 0.00205633;
-      rise_capacitance : 0.00180506;
-      fall_capacitance : 0.00159435;
+      rise_capacitance : 0.001845;
+      fall_capacitance : 0.00165983;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("S") {
       direction : "input";
       capacitance : 0.00402572;
-      rise_capacitance : 0.00393349;
-      fall_capacitance : 0.00369838;
+      rise_capacitance : 0.00418289;
+      fall_capacitance : 0.00368123;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -182,24 +182,24 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.00387907;
-      rise_capacitance : 0.00383143;
-      fall_capacitance : 0.00375625;
+      rise_capacitance : 0.00396659;
+      fall_capacitance : 0.00384732;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
       capacitance : 0.00371084;
-      rise_capacitance : 0.00377958;
-      fall_capacitance : 0.00352187;
+      rise_capacitance : 0.00383914;
+      fall_capacitance : 0.00358985;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("CIN") {
       direction : "input";
       capacitance : 0.00282635;
-      rise_capacitance : 0.00267786;
-      fall_capacitance : 0.00250125;
+      rise_capacitance : 0.00274378;
+      fall_capacitance : 0.00256146;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -237,24 +237,24 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.00808837;
-      rise_capacitance : 0.00798551;
-      fall_capacitance : 0.00720132;
+      rise_capacitance : 0.00798617;
+      fall_capacitance : 0.00736115;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
       capacitance : 0.00810271;
-      rise_capacitance : 0.00803797;
-      fall_capacitance : 0.00696515;
+      rise_capacitance : 0.00832429;
+      fall_capacitance : 0.00690679;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : "input";
       capacitance : 0.00822576;
-      rise_capacitance : 0.00820857;
-      fall_capacitance : 0.00639271;
+      rise_capacitance : 0.00909118;
+      fall_capacitance : 0.00654978;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -286,16 +286,16 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.00205639;
-      rise_capacitance : 0.00204176;
-      fall_capacitance : 0.00181764;
+      rise_capacitance : 0.00200365;
+      fall_capacitance : 0.00181133;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("TE_B") {
       direction : "input";
       capacitance : 0.0058195;
-      rise_capacitance : 0.00581114;
-      fall_capacitance : 0.00556623;
+      rise_capacitance : 0.00593744;
+      fall_capacitance : 0.00562174;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -334,32 +334,32 @@ library (weighpins_kit_cells_tt_025C_1v80) {
       direction : "input";
       clock : "true";
       capacitance : 0.00133117;
-      rise_capacitance : 0.00131957;
-      fall_capacitance : 0.00117064;
+      rise_capacitance : 0.00133417;
+      fall_capacitance : 0.00117477;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : "input";
       capacitance : 0.0013312;
-      rise_capacitance : 0.00132156;
-      fall_capacitance : 0.00113458;
+      rise_capacitance : 0.0014312;
+      fall_capacitance : 0.00112273;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SCD") {
       direction : "input";
       capacitance : 0.00127425;
-      rise_capacitance : 0.001253;
-      fall_capacitance : 0.00116529;
+      rise_capacitance : 0.00129147;
+      fall_capacitance : 0.00116723;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SCE") {
       direction : "input";
       capacitance : 0.00264308;
-      rise_capacitance : 0.00261841;
-      fall_capacitance : 0.00247697;
+      rise_capacitance : 0.00273886;
+      fall_capacitance : 0.00241548;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -391,8 +391,8 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.00205639;
-      rise_capacitance : 0.00202051;
-      fall_capacitance : 0.00179145;
+      rise_capacitance : 0.00198624;
+      fall_capacitance : 0.00179923;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -424,8 +424,8 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.0016406;
-      rise_capacitance : 0.00163574;
-      fall_capacitance : 0.00152123;
+      rise_capacitance : 0.0017718;
+      fall_capacitance : 0.00148216;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -457,16 +457,16 @@ library (weighpins_kit_cells_tt_025C_1v80) {
     pin ("A") {
       direction : "input";
       capacitance : 0.00205644;
-      rise_capacitance : 0.00182675;
-      fall_capacitance : 0.00178646;
+      rise_capacitance : 0.00182644;
+      fall_capacitance : 0.00180567;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : "input";
       capacitance : 0.00200032;
-      rise_capacitance : 0.00191267;
-      fall_capacitance : 0.00178683;
+      rise_capacitance : 0.00197203;
+      fall_capacitance : 0.0018306;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 01d24f804fec with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -9,6 +9,7 @@ The rules are listed in the table below.
 | rise/fall asymmetry | the larger of `rise_capacitance` and `fall_capacitance` exceeds the smaller by more than 10 % |
 | Miller share | the Miller part is more than 30 % of the largest settled switching value |
 | shipped disagreement | \|measured - shipped\| / shipped is above 25 % |
+| definition spread | the edge capacitance of one pin by its definitions (slew, edge, half, delay-matching) spreads by more than 10 % |
 
 The hand-model errors are not reported yet, as the hand model is not built.
 
@@ -16,26 +17,30 @@ The count of each kind is given below.
 
 | finding | pins |
 |---|---|
-| rise/fall asymmetry | 12 |
+| rise/fall asymmetry | 15 |
 | Miller share | 8 |
-| shipped disagreement | 20 |
+| shipped disagreement | 17 |
+| definition spread | 30 |
 
 ## Rise/fall asymmetry
 
 | cell | pin | edge | measured |
 |---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | B1 | rise | rise_capacitance 4.103 fF, fall_capacitance 3.435 fF: the rise is 19.5 % larger (limit 10 %) |
-| sky130_fd_sc_hd__mux2i_1 | A0 | rise | rise_capacitance 1.805 fF, fall_capacitance 1.594 fF: the rise is 13.3 % larger (limit 10 %) |
-| sky130_fd_sc_hd__mux2i_1 | A1 | rise | rise_capacitance 1.805 fF, fall_capacitance 1.594 fF: the rise is 13.2 % larger (limit 10 %) |
-| sky130_fd_sc_hd__nor3_4 | A | rise | rise_capacitance 7.986 fF, fall_capacitance 7.201 fF: the rise is 10.9 % larger (limit 10 %) |
-| sky130_fd_sc_hd__nor3_4 | B | rise | rise_capacitance 8.038 fF, fall_capacitance 6.965 fF: the rise is 15.4 % larger (limit 10 %) |
-| sky130_fd_sc_hd__nor3_4 | C | rise | rise_capacitance 8.209 fF, fall_capacitance 6.393 fF: the rise is 28.4 % larger (limit 10 %) |
-| sky130_fd_sc_hd__ebufn_4 | A | rise | rise_capacitance 2.042 fF, fall_capacitance 1.818 fF: the rise is 12.3 % larger (limit 10 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.320 fF, fall_capacitance 1.171 fF: the rise is 12.7 % larger (limit 10 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.322 fF, fall_capacitance 1.135 fF: the rise is 16.5 % larger (limit 10 %) |
-| sky130_fd_sc_hd__inv_1 | A | rise | rise_capacitance 2.021 fF, fall_capacitance 1.791 fF: the rise is 12.8 % larger (limit 10 %) |
-| wp_nor2_1 | B | rise | rise_capacitance 2.410 fF, fall_capacitance 2.044 fF: the rise is 17.9 % larger (limit 10 %) |
-| wp_aoi21_1 | B1 | rise | rise_capacitance 2.406 fF, fall_capacitance 2.153 fF: the rise is 11.8 % larger (limit 10 %) |
+| sky130_fd_sc_hd__a21oi_2 | B1 | rise | rise_capacitance 4.267 fF, fall_capacitance 3.457 fF: the rise is 23.4 % larger (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | A0 | rise | rise_capacitance 1.845 fF, fall_capacitance 1.660 fF: the rise is 11.2 % larger (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | A1 | rise | rise_capacitance 1.845 fF, fall_capacitance 1.660 fF: the rise is 11.2 % larger (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | S | rise | rise_capacitance 4.183 fF, fall_capacitance 3.681 fF: the rise is 13.6 % larger (limit 10 %) |
+| sky130_fd_sc_hd__nor3_4 | B | rise | rise_capacitance 8.324 fF, fall_capacitance 6.907 fF: the rise is 20.5 % larger (limit 10 %) |
+| sky130_fd_sc_hd__nor3_4 | C | rise | rise_capacitance 9.091 fF, fall_capacitance 6.550 fF: the rise is 38.8 % larger (limit 10 %) |
+| sky130_fd_sc_hd__ebufn_4 | A | rise | rise_capacitance 2.004 fF, fall_capacitance 1.811 fF: the rise is 10.6 % larger (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.334 fF, fall_capacitance 1.175 fF: the rise is 13.6 % larger (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.431 fF, fall_capacitance 1.123 fF: the rise is 27.5 % larger (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise | rise_capacitance 1.291 fF, fall_capacitance 1.167 fF: the rise is 10.6 % larger (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | rise | rise_capacitance 2.739 fF, fall_capacitance 2.415 fF: the rise is 13.4 % larger (limit 10 %) |
+| sky130_fd_sc_hd__inv_1 | A | rise | rise_capacitance 1.986 fF, fall_capacitance 1.799 fF: the rise is 10.4 % larger (limit 10 %) |
+| sky130_fd_sc_hd__buf_1 | A | rise | rise_capacitance 1.772 fF, fall_capacitance 1.482 fF: the rise is 19.5 % larger (limit 10 %) |
+| wp_nor2_1 | B | rise | rise_capacitance 2.512 fF, fall_capacitance 2.123 fF: the rise is 18.3 % larger (limit 10 %) |
+| wp_aoi21_1 | B1 | rise | rise_capacitance 2.506 fF, fall_capacitance 2.220 fF: the rise is 12.9 % larger (limit 10 %) |
 
 ## Miller share
 
@@ -54,26 +59,58 @@ The count of each kind is given below.
 
 | cell | pin | edge | measured |
 |---|---|---|---|
-| sky130_fd_sc_hd__mux2i_1 | A1 | fall | fall_capacitance 1.594 fF measured, 2.155 fF shipped, -26.0 % (limit 25 %) |
 | sky130_fd_sc_hd__fa_1 | A | settled | capacitance 3.879 fF measured, 6.729 fF shipped, -42.4 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | A | rise | rise_capacitance 3.831 fF measured, 6.896 fF shipped, -44.4 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | A | fall | fall_capacitance 3.756 fF measured, 6.561 fF shipped, -42.7 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | A | rise | rise_capacitance 3.967 fF measured, 6.896 fF shipped, -42.5 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | A | fall | fall_capacitance 3.847 fF measured, 6.561 fF shipped, -41.4 % (limit 25 %) |
 | sky130_fd_sc_hd__fa_1 | B | settled | capacitance 3.711 fF measured, 6.026 fF shipped, -38.4 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | B | rise | rise_capacitance 3.780 fF measured, 6.181 fF shipped, -38.9 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | B | fall | fall_capacitance 3.522 fF measured, 5.872 fF shipped, -40.0 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | rise | rise_capacitance 3.839 fF measured, 6.181 fF shipped, -37.9 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | fall | fall_capacitance 3.590 fF measured, 5.872 fF shipped, -38.9 % (limit 25 %) |
 | sky130_fd_sc_hd__fa_1 | CIN | settled | capacitance 2.826 fF measured, 4.523 fF shipped, -37.5 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | CIN | rise | rise_capacitance 2.678 fF measured, 4.583 fF shipped, -41.6 % (limit 25 %) |
-| sky130_fd_sc_hd__fa_1 | CIN | fall | fall_capacitance 2.501 fF measured, 4.463 fF shipped, -44.0 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | rise | rise_capacitance 2.744 fF measured, 4.583 fF shipped, -40.1 % (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | fall | fall_capacitance 2.561 fF measured, 4.463 fF shipped, -42.6 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | settled | capacitance 1.331 fF measured, 1.776 fF shipped, -25.0 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.320 fF measured, 1.858 fF shipped, -29.0 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | fall | fall_capacitance 1.171 fF measured, 1.693 fF shipped, -30.9 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | D | rise | rise_capacitance 1.322 fF measured, 1.776 fF shipped, -25.6 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | D | fall | fall_capacitance 1.135 fF measured, 1.616 fF shipped, -29.8 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | rise_capacitance 1.334 fF measured, 1.858 fF shipped, -28.2 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | fall | fall_capacitance 1.175 fF measured, 1.693 fF shipped, -30.6 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | D | fall | fall_capacitance 1.123 fF measured, 1.616 fF shipped, -30.5 % (limit 25 %) |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | settled | capacitance 1.274 fF measured, 1.811 fF shipped, -29.6 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise | rise_capacitance 1.253 fF measured, 1.899 fF shipped, -34.0 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | fall | fall_capacitance 1.165 fF measured, 1.722 fF shipped, -32.3 % (limit 25 %) |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | rise | rise_capacitance 2.618 fF measured, 3.583 fF shipped, -26.9 % (limit 25 %) |
-| sky130_fd_sc_hd__buf_1 | A | rise | rise_capacitance 1.636 fF measured, 2.191 fF shipped, -25.3 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | rise | rise_capacitance 1.291 fF measured, 1.899 fF shipped, -32.0 % (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | fall | fall_capacitance 1.167 fF measured, 1.722 fF shipped, -32.2 % (limit 25 %) |
+| sky130_fd_sc_hd__buf_1 | A | fall | fall_capacitance 1.482 fF measured, 2.015 fF shipped, -26.4 % (limit 25 %) |
+
+## Definition spread
+
+| cell | pin | edge | measured |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | A1 | fall | edge 3.582 fF, half 3.304 fF, slew 3.681 fF, match 3.306 fF: the largest is 11.4 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__a21oi_2 | A2 | fall | edge 3.582 fF, half 3.311 fF, slew 3.662 fF, match 3.318 fF: the largest is 10.6 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__a21oi_2 | B1 | rise | edge 4.103 fF, half 3.777 fF, slew 4.267 fF, match 3.684 fF: the largest is 15.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | S | rise | edge 3.933 fF, half 3.830 fF, slew 4.183 fF, match 3.741 fF: the largest is 11.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__mux2i_1 | S | fall | edge 3.698 fF, half 3.278 fF, slew 3.681 fF, match 3.233 fF: the largest is 14.4 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__nor3_4 | B | rise | edge 8.038 fF, half 7.417 fF, slew 8.324 fF, match 7.379 fF: the largest is 12.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__nor3_4 | C | rise | edge 8.209 fF, half 7.294 fF, slew 9.091 fF, match 7.260 fF: the largest is 25.2 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__ebufn_4 | A | fall | edge 1.818 fF, half 1.632 fF, slew 1.811 fF, match 1.626 fF: the largest is 11.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | rise | edge 5.811 fF, half 6.649 fF, slew 5.937 fF, match 6.583 fF: the largest is 14.4 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | fall | edge 5.566 fF, half 4.333 fF, slew 5.622 fF, match 4.337 fF: the largest is 29.7 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | rise | edge 1.320 fF, half 1.228 fF, slew 1.334 fF, match 1.206 fF: the largest is 10.6 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | fall | edge 1.171 fF, half 1.060 fF, slew 1.175 fF, match 1.062 fF: the largest is 10.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | D | rise | edge 1.322 fF, half 1.193 fF, slew 1.431 fF, match 1.147 fF: the largest is 24.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | D | fall | edge 1.135 fF, half 1.039 fF, slew 1.123 fF, match 1.022 fF: the largest is 11.0 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | fall | edge 1.165 fF, half 1.052 fF, slew 1.167 fF, match 1.056 fF: the largest is 10.9 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | rise | edge 2.618 fF, half 2.454 fF, slew 2.739 fF, match 2.398 fF: the largest is 14.2 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | fall | edge 2.477 fF, half 2.106 fF, slew 2.415 fF, match 2.095 fF: the largest is 18.2 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__inv_1 | A | fall | edge 1.791 fF, half 1.631 fF, slew 1.799 fF, match 1.623 fF: the largest is 10.8 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__buf_1 | A | rise | edge 1.636 fF, half 1.525 fF, slew 1.772 fF, match 1.464 fF: the largest is 21.0 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__buf_1 | A | fall | edge 1.521 fF, half 1.303 fF, slew 1.482 fF, match 1.291 fF: the largest is 17.9 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__nand2_1 | A | fall | edge 1.786 fF, half 1.619 fF, slew 1.806 fF, match 1.599 fF: the largest is 12.9 % above the least (limit 10 %) |
+| sky130_fd_sc_hd__nand2_1 | B | fall | edge 1.787 fF, half 1.656 fF, slew 1.831 fF, match 1.642 fF: the largest is 11.5 % above the least (limit 10 %) |
+| wp_nand2_1 | B | rise | edge 2.086 fF, half 1.923 fF, slew 2.143 fF, match 1.929 fF: the largest is 11.5 % above the least (limit 10 %) |
+| wp_nand3_1 | A | rise | edge 2.570 fF, half 2.288 fF, slew 2.453 fF, match 2.280 fF: the largest is 12.7 % above the least (limit 10 %) |
+| wp_nand3_1 | C | rise | edge 2.660 fF, half 2.383 fF, slew 2.764 fF, match 2.415 fF: the largest is 16.0 % above the least (limit 10 %) |
+| wp_nor2_1 | A | fall | edge 2.304 fF, half 2.034 fF, slew 2.343 fF, match 2.040 fF: the largest is 15.2 % above the least (limit 10 %) |
+| wp_aoi21_1 | A1 | fall | edge 2.836 fF, half 2.639 fF, slew 2.950 fF, match 2.653 fF: the largest is 11.8 % above the least (limit 10 %) |
+| wp_aoi21_1 | A2 | fall | edge 2.837 fF, half 2.652 fF, slew 2.934 fF, match 2.666 fF: the largest is 10.6 % above the least (limit 10 %) |
+| wp_buf_1 | A | rise | edge 1.603 fF, half 1.512 fF, slew 1.643 fF, match 1.470 fF: the largest is 11.8 % above the least (limit 10 %) |
+| wp_buf_1 | A | fall | edge 1.556 fF, half 1.380 fF, slew 1.530 fF, match 1.360 fF: the largest is 14.4 % above the least (limit 10 %) |
 
 ## Pins without a Miller part
 

@@ -1,6 +1,6 @@
 # Own cells at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 01d24f804fec with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
+Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
 
 The bench figures are given below in the bench's own form.
 
@@ -12,18 +12,18 @@ The own cells' pins are listed in the table below.
 
 | cell | pin | capacitance | rise | fall | held | switching | Miller | AC | AC ratio | kit cell | kit capacitance | own / kit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wp_inv_1 | A | 1.608 | 1.507 | 1.431 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__inv_1 | 2.302 | 0.70 |
-| wp_nand2_1 | A | 2.242 | 2.037 | 1.998 | 1.546 | 2.242 | 0.696 | 2.241 | 0.01 | sky130_fd_sc_hd__nand2_1 | 2.315 | 0.97 |
-| wp_nand2_1 | B | 2.167 | 2.086 | 1.968 | 1.958 | 2.167 | 0.209 | 2.177 | 0.09 | sky130_fd_sc_hd__nand2_1 | 2.324 | 0.93 |
-| wp_nand3_1 | A | 2.878 | 2.570 | 2.558 | 1.890 | 2.878 | 0.988 | 2.878 | 0.00 | sky130_fd_sc_hd__nand3_1 | 2.301 | 1.25 |
-| wp_nand3_1 | B | 2.767 | 2.520 | 2.513 | 2.480 | 2.767 | 0.287 | 2.782 | 0.11 | sky130_fd_sc_hd__nand3_1 | 2.395 | 1.16 |
-| wp_nand3_1 | C | 2.756 | 2.660 | 2.491 | 2.497 | 2.756 | 0.259 | 2.774 | 0.13 | sky130_fd_sc_hd__nand3_1 | 2.355 | 1.17 |
-| wp_nor2_1 | A | 2.514 | 2.358 | 2.304 | 2.322 | 2.514 | 0.192 | 2.529 | 0.12 | sky130_fd_sc_hd__nor2_1 | 2.373 | 1.06 |
-| wp_nor2_1 | B | 2.553 | 2.410 | 2.044 | 1.486 | 2.553 | 1.067 | 2.553 | 0.00 | sky130_fd_sc_hd__nor2_1 | 2.353 | 1.09 |
-| wp_aoi21_1 | A1 | 3.146 | 2.846 | 2.836 | 2.855 | 3.146 | 0.291 | 3.160 | 0.09 | sky130_fd_sc_hd__a21oi_1 | 2.352 | 1.34 |
-| wp_aoi21_1 | A2 | 3.071 | 2.944 | 2.837 | 2.855 | 3.071 | 0.217 | 3.096 | 0.16 | sky130_fd_sc_hd__a21oi_1 | 2.321 | 1.32 |
-| wp_aoi21_1 | B1 | 2.553 | 2.406 | 2.153 | 1.490 | 2.553 | 1.063 | 2.553 | 0.00 | sky130_fd_sc_hd__a21oi_1 | 2.323 | 1.10 |
-| wp_buf_1 | A | 1.608 | 1.603 | 1.556 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__buf_1 | 2.103 | 0.76 |
+| wp_inv_1 | A | 1.608 | 1.535 | 1.474 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__inv_1 | 2.302 | 0.70 |
+| wp_nand2_1 | A | 2.242 | 1.998 | 2.060 | 1.546 | 2.242 | 0.696 | 2.241 | 0.01 | sky130_fd_sc_hd__nand2_1 | 2.315 | 0.97 |
+| wp_nand2_1 | B | 2.167 | 2.143 | 2.029 | 1.958 | 2.167 | 0.209 | 2.177 | 0.09 | sky130_fd_sc_hd__nand2_1 | 2.324 | 0.93 |
+| wp_nand3_1 | A | 2.878 | 2.453 | 2.648 | 1.890 | 2.878 | 0.988 | 2.878 | 0.00 | sky130_fd_sc_hd__nand3_1 | 2.301 | 1.25 |
+| wp_nand3_1 | B | 2.767 | 2.543 | 2.605 | 2.480 | 2.767 | 0.287 | 2.782 | 0.11 | sky130_fd_sc_hd__nand3_1 | 2.395 | 1.16 |
+| wp_nand3_1 | C | 2.756 | 2.764 | 2.591 | 2.497 | 2.756 | 0.259 | 2.774 | 0.13 | sky130_fd_sc_hd__nand3_1 | 2.355 | 1.17 |
+| wp_nor2_1 | A | 2.514 | 2.433 | 2.343 | 2.322 | 2.514 | 0.192 | 2.529 | 0.12 | sky130_fd_sc_hd__nor2_1 | 2.373 | 1.06 |
+| wp_nor2_1 | B | 2.553 | 2.512 | 2.123 | 1.486 | 2.553 | 1.067 | 2.553 | 0.00 | sky130_fd_sc_hd__nor2_1 | 2.353 | 1.09 |
+| wp_aoi21_1 | A1 | 3.146 | 2.955 | 2.950 | 2.855 | 3.146 | 0.291 | 3.160 | 0.09 | sky130_fd_sc_hd__a21oi_1 | 2.352 | 1.34 |
+| wp_aoi21_1 | A2 | 3.071 | 3.058 | 2.934 | 2.855 | 3.071 | 0.217 | 3.096 | 0.16 | sky130_fd_sc_hd__a21oi_1 | 2.321 | 1.32 |
+| wp_aoi21_1 | B1 | 2.553 | 2.506 | 2.220 | 1.490 | 2.553 | 1.063 | 2.553 | 0.00 | sky130_fd_sc_hd__a21oi_1 | 2.323 | 1.10 |
+| wp_buf_1 | A | 1.608 | 1.643 | 1.530 | - | 1.608 | n/a | 1.609 | 0.00 | sky130_fd_sc_hd__buf_1 | 2.103 | 0.76 |
 
 The Miller part is missing for the pins below.
 
@@ -70,3 +70,32 @@ Each side state's settled values (ramp start to end of hold), edge values (over 
 | wp_aoi21_1 | B1 | A1=1 A2=0 | switching | 2.553 | 2.553 | 2.553 | 2.553 | 2.403 | 2.018 | - | - | 2 | 7.2e-06 |
 | wp_aoi21_1 | B1 | A1=1 A2=1 | held | 1.490 | 1.490 | 1.490 | 1.490 | 1.488 | 1.488 | - | - | 2 | 4.6e-06 |
 | wp_buf_1 | A | - | switching | 1.608 | 1.608 | 1.608 | 1.608 | 1.603 | 1.556 | 1.609 | 0.00 | 2 | 7.2e-06 |
+
+## Definitions of the edge capacitance
+
+Each input pin's rise and fall capacitance by every definition measured is given below in fF, each the largest over the side states. The definitions are listed in the table below, and `slew` is the one written.
+
+| definition | measured as |
+|---|---|
+| edge | charge over the whole ramp, over VDD |
+| half | charge from the ramp's start to the pin's 50 % point, over VDD / 2 |
+| slew | charge while the pin crosses the slew thresholds (20 % to 80 %), over that part of VDD |
+| match | the capacitor that gives a wp_inv_1 reference driver, driven by the 0.1 ns ramp, the same 50 % delay |
+
+The values of each pin are given below.
+
+| cell | pin | edge rise | edge fall | half rise | half fall | slew rise | slew fall | match rise | match fall |
+|---|---|---|---|---|---|---|---|---|---|
+| wp_inv_1 | A | 1.507 | 1.431 | 1.508 | 1.374 | 1.535 | 1.474 | 1.492 | 1.364 |
+| wp_nand2_1 | A | 2.037 | 1.998 | 1.898 | 1.984 | 1.998 | 2.060 | 1.883 | 1.955 |
+| wp_nand2_1 | B | 2.086 | 1.968 | 1.923 | 1.993 | 2.143 | 2.029 | 1.929 | 1.983 |
+| wp_nand3_1 | A | 2.570 | 2.558 | 2.288 | 2.582 | 2.453 | 2.648 | 2.280 | 2.539 |
+| wp_nand3_1 | B | 2.520 | 2.513 | 2.324 | 2.597 | 2.543 | 2.605 | 2.341 | 2.578 |
+| wp_nand3_1 | C | 2.660 | 2.491 | 2.383 | 2.613 | 2.764 | 2.591 | 2.415 | 2.615 |
+| wp_nor2_1 | A | 2.358 | 2.304 | 2.588 | 2.034 | 2.433 | 2.343 | 2.583 | 2.040 |
+| wp_nor2_1 | B | 2.410 | 2.044 | 2.525 | 2.041 | 2.512 | 2.123 | 2.487 | 2.023 |
+| wp_aoi21_1 | A1 | 2.846 | 2.836 | 3.019 | 2.639 | 2.955 | 2.950 | 3.023 | 2.653 |
+| wp_aoi21_1 | A2 | 2.944 | 2.837 | 3.021 | 2.652 | 3.058 | 2.934 | 3.041 | 2.666 |
+| wp_aoi21_1 | B1 | 2.406 | 2.153 | 2.557 | 2.070 | 2.506 | 2.220 | 2.529 | 2.059 |
+| wp_buf_1 | A | 1.603 | 1.556 | 1.512 | 1.380 | 1.643 | 1.530 | 1.470 | 1.360 |
+

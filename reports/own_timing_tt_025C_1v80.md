@@ -1,6 +1,6 @@
 # Own cell timing at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 01d24f804fec with uncommitted changes. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
+Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
 
 The bench figures are given below in the bench's own form.
 
@@ -51,12 +51,29 @@ Each output's `max_capacitance`, the largest grid load at which its transition s
 | wp_aoi21_1 | Y | 67.888 |
 | wp_buf_1 | X | 67.888 |
 
-## Timed paths
+## Timing benches
+
+### Inverter driving four NAND2 pins
+
+Each row below is the delay of wp_inv_1 u1 from its input to its output at 50 % of VDD, with u1 driving the A pins of 4 wp_nand2_1 cells (B high, 5 fF on each output) and no wire. The drive is either a ramp at u1's input or a wp_inv_1 (u0) driven by the ramp. The error ratio is the difference divided by the larger of 5% of the ngspice delay and 2 ps, and only gated rows make the figure.
+
+| Slew (ns) | Drive | u1 output | OpenSTA (ps) | ngspice (ps) | Error ratio | Use |
+|---:|---|---|---:|---:|---:|---|
+| 0.1 | direct | rise | 100.7 | 98.2 | 0.53 | gated |
+| 0.1 | direct | fall | 88.8 | 87.2 | 0.37 | gated |
+| 0.1 | shaped | rise | 73.2 | 70.7 | 0.68 | gated |
+| 0.1 | shaped | fall | 66.6 | 66.3 | 0.09 | gated |
+| 0.02 | direct | rise | 69.2 | 66.5 | 0.81 | scored |
+| 0.02 | direct | fall | 59.1 | 57.2 | 0.66 | scored |
+| 0.5 | direct | rise | 208.6 | 207.5 | 0.10 | scored |
+| 0.5 | direct | fall | 175.8 | 174.8 | 0.11 | scored |
+
+### Longest paths of the mapped design
 
 Each path below is one of the 3 longest from an input to an output that OpenSTA reports on the own library, with a 0.1 ns input slew and 5 fF on every output. The ngspice delay is the largest over the vectors that sensitise the path, of which at most 8 are simulated, and the error is taken against it.
 
 | Path | Start | End | Stages | OpenSTA (ps) | ngspice (ps) | Error (%) | Vector |
 |---:|---|---|---:|---:|---:|---:|---|
-| 1 | a[3] rise | greater rise | 8 | 568.3 | 592.4 | 4.1 | `a=x101 b=0101` |
-| 2 | a[2] rise | carry_out rise | 8 | 530.3 | 519.7 | 2.0 | `a=0x01 b=1011` |
-| 3 | a[2] rise | sum[3] rise | 8 | 525.0 | 533.9 | 1.7 | `a=0x10 b=0011` |
+| 1 | a[3] rise | greater rise | 8 | 575.3 | 592.4 | 2.9 | `a=x101 b=0101` |
+| 2 | a[2] rise | carry_out rise | 8 | 537.6 | 519.7 | 3.4 | `a=0x01 b=1011` |
+| 3 | a[2] rise | sum[3] rise | 8 | 532.7 | 533.9 | 0.2 | `a=0x10 b=0011` |

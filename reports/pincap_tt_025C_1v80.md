@@ -1,13 +1,13 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 01d24f804fec with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
 ```
 capacitance_median_error_pct = 15.27
-rise_capacitance_median_error_pct = 22.68
-fall_capacitance_median_error_pct = 22.35
+rise_capacitance_median_error_pct = 20.43
+fall_capacitance_median_error_pct = 20.74
 ac_worst_ratio = 0.6642
 ```
 
@@ -17,29 +17,29 @@ The written values and the kit's shipped ones are listed in the table below.
 
 | cell | pin | class | capacitance | rise | fall | Miller | AC | AC ratio | shipped C | shipped rise | shipped fall | error C | error rise | error fall |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | A1 | data | 4.050 | 3.769 | 3.582 | 0.439 | 4.053 | 0.02 | 4.443 | 4.606 | 4.279 | -8.8 | -18.2 | -16.3 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | data | 3.938 | 3.826 | 3.582 | 0.327 | 3.957 | 0.10 | 4.830 | 5.052 | 4.609 | -18.5 | -24.3 | -22.3 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | data | 4.113 | 4.103 | 3.435 | 1.523 | 4.110 | 0.01 | 4.413 | 4.707 | 4.119 | -6.8 | -12.8 | -16.6 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | data | 2.056 | 1.805 | 1.594 | 0.619 | 2.056 | 0.00 | 2.207 | 2.315 | 2.099 | -6.8 | -22.0 | -24.1 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | data | 2.056 | 1.805 | 1.594 | 0.619 | 2.056 | 0.00 | 2.260 | 2.364 | 2.155 | -9.0 | -23.6 | -26.0 |
-| sky130_fd_sc_hd__mux2i_1 | S | select | 4.026 | 3.933 | 3.698 | 0.169 | 4.035 | 0.05 | 4.653 | 4.829 | 4.476 | -13.5 | -18.5 | -17.4 |
-| sky130_fd_sc_hd__fa_1 | A | data | 3.879 | 3.831 | 3.756 | n/a | 3.903 | 0.12 | 6.729 | 6.896 | 6.561 | -42.4 | -44.4 | -42.7 |
-| sky130_fd_sc_hd__fa_1 | B | data | 3.711 | 3.780 | 3.522 | n/a | 3.741 | 0.16 | 6.026 | 6.181 | 5.872 | -38.4 | -38.9 | -40.0 |
-| sky130_fd_sc_hd__fa_1 | CIN | data | 2.826 | 2.678 | 2.501 | n/a | 2.853 | 0.19 | 4.523 | 4.583 | 4.463 | -37.5 | -41.6 | -44.0 |
-| sky130_fd_sc_hd__nor3_4 | A | data | 8.088 | 7.986 | 7.201 | 0.830 | 8.112 | 0.06 | 8.674 | 9.128 | 8.219 | -6.8 | -12.5 | -12.4 |
-| sky130_fd_sc_hd__nor3_4 | B | data | 8.103 | 8.038 | 6.965 | 0.907 | 8.116 | 0.03 | 9.004 | 9.629 | 8.379 | -10.0 | -16.5 | -16.9 |
-| sky130_fd_sc_hd__nor3_4 | C | data | 8.226 | 8.209 | 6.393 | 3.057 | 8.224 | 0.01 | 8.384 | 9.008 | 7.761 | -1.9 | -8.9 | -17.6 |
-| sky130_fd_sc_hd__ebufn_4 | A | data | 2.056 | 2.042 | 1.818 | -0.000 | 2.056 | 0.00 | 2.487 | 2.601 | 2.373 | -17.3 | -21.5 | -23.4 |
-| sky130_fd_sc_hd__ebufn_4 | TE_B | enable | 5.819 | 5.811 | 5.566 | n/a | 5.830 | 0.04 | 6.868 | 7.476 | 6.259 | -15.3 | -22.3 | -11.1 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | data | 4.050 | 3.694 | 3.681 | 0.439 | 4.053 | 0.02 | 4.443 | 4.606 | 4.279 | -8.8 | -19.8 | -14.0 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | data | 3.938 | 3.930 | 3.662 | 0.327 | 3.957 | 0.10 | 4.830 | 5.052 | 4.609 | -18.5 | -22.2 | -20.5 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | data | 4.113 | 4.267 | 3.457 | 1.523 | 4.110 | 0.01 | 4.413 | 4.707 | 4.119 | -6.8 | -9.3 | -16.1 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | data | 2.056 | 1.845 | 1.660 | 0.619 | 2.056 | 0.00 | 2.207 | 2.315 | 2.099 | -6.8 | -20.3 | -20.9 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | data | 2.056 | 1.845 | 1.660 | 0.619 | 2.056 | 0.00 | 2.260 | 2.364 | 2.155 | -9.0 | -22.0 | -23.0 |
+| sky130_fd_sc_hd__mux2i_1 | S | select | 4.026 | 4.183 | 3.681 | 0.169 | 4.035 | 0.05 | 4.653 | 4.829 | 4.476 | -13.5 | -13.4 | -17.8 |
+| sky130_fd_sc_hd__fa_1 | A | data | 3.879 | 3.967 | 3.847 | n/a | 3.903 | 0.12 | 6.729 | 6.896 | 6.561 | -42.4 | -42.5 | -41.4 |
+| sky130_fd_sc_hd__fa_1 | B | data | 3.711 | 3.839 | 3.590 | n/a | 3.741 | 0.16 | 6.026 | 6.181 | 5.872 | -38.4 | -37.9 | -38.9 |
+| sky130_fd_sc_hd__fa_1 | CIN | data | 2.826 | 2.744 | 2.561 | n/a | 2.853 | 0.19 | 4.523 | 4.583 | 4.463 | -37.5 | -40.1 | -42.6 |
+| sky130_fd_sc_hd__nor3_4 | A | data | 8.088 | 7.986 | 7.361 | 0.830 | 8.112 | 0.06 | 8.674 | 9.128 | 8.219 | -6.8 | -12.5 | -10.4 |
+| sky130_fd_sc_hd__nor3_4 | B | data | 8.103 | 8.324 | 6.907 | 0.907 | 8.116 | 0.03 | 9.004 | 9.629 | 8.379 | -10.0 | -13.5 | -17.6 |
+| sky130_fd_sc_hd__nor3_4 | C | data | 8.226 | 9.091 | 6.550 | 3.057 | 8.224 | 0.01 | 8.384 | 9.008 | 7.761 | -1.9 | +0.9 | -15.6 |
+| sky130_fd_sc_hd__ebufn_4 | A | data | 2.056 | 2.004 | 1.811 | -0.000 | 2.056 | 0.00 | 2.487 | 2.601 | 2.373 | -17.3 | -23.0 | -23.7 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | enable | 5.819 | 5.937 | 5.622 | n/a | 5.830 | 0.04 | 6.868 | 7.476 | 6.259 | -15.3 | -20.6 | -10.2 |
 | sky130_fd_sc_hd__ebufn_4 | Z | three-state output | 6.021 | - | - | n/a | 6.221 | 0.66 | 5.204 | - | - | +15.7 | - | - |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | clock | 1.331 | 1.320 | 1.171 | 0.000 | 1.330 | 0.01 | 1.776 | 1.858 | 1.693 | -25.0 | -29.0 | -30.9 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | data | 1.331 | 1.322 | 1.135 | 0.398 | 1.331 | 0.01 | 1.696 | 1.776 | 1.616 | -21.5 | -25.6 | -29.8 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | scan | 1.274 | 1.253 | 1.165 | 0.126 | 1.280 | 0.06 | 1.811 | 1.899 | 1.722 | -29.6 | -34.0 | -32.3 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | scan | 2.643 | 2.618 | 2.477 | 0.146 | 2.647 | 0.03 | 3.387 | 3.583 | 3.192 | -22.0 | -26.9 | -22.4 |
-| sky130_fd_sc_hd__inv_1 | A | data | 2.056 | 2.021 | 1.791 | n/a | 2.056 | 0.00 | 2.302 | 2.390 | 2.214 | -10.7 | -15.5 | -19.1 |
-| sky130_fd_sc_hd__buf_1 | A | data | 1.641 | 1.636 | 1.521 | n/a | 1.640 | 0.01 | 2.103 | 2.191 | 2.015 | -22.0 | -25.3 | -24.5 |
-| sky130_fd_sc_hd__nand2_1 | A | data | 2.056 | 1.827 | 1.786 | 0.594 | 2.055 | 0.01 | 2.315 | 2.375 | 2.254 | -11.2 | -23.1 | -20.7 |
-| sky130_fd_sc_hd__nand2_1 | B | data | 2.000 | 1.913 | 1.787 | 0.205 | 2.005 | 0.05 | 2.324 | 2.428 | 2.220 | -13.9 | -21.2 | -19.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | clock | 1.331 | 1.334 | 1.175 | 0.000 | 1.330 | 0.01 | 1.776 | 1.858 | 1.693 | -25.0 | -28.2 | -30.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | data | 1.331 | 1.431 | 1.123 | 0.398 | 1.331 | 0.01 | 1.696 | 1.776 | 1.616 | -21.5 | -19.4 | -30.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | scan | 1.274 | 1.291 | 1.167 | 0.126 | 1.280 | 0.06 | 1.811 | 1.899 | 1.722 | -29.6 | -32.0 | -32.2 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | scan | 2.643 | 2.739 | 2.415 | 0.146 | 2.647 | 0.03 | 3.387 | 3.583 | 3.192 | -22.0 | -23.6 | -24.3 |
+| sky130_fd_sc_hd__inv_1 | A | data | 2.056 | 1.986 | 1.799 | n/a | 2.056 | 0.00 | 2.302 | 2.390 | 2.214 | -10.7 | -16.9 | -18.7 |
+| sky130_fd_sc_hd__buf_1 | A | data | 1.641 | 1.772 | 1.482 | n/a | 1.640 | 0.01 | 2.103 | 2.191 | 2.015 | -22.0 | -19.1 | -26.4 |
+| sky130_fd_sc_hd__nand2_1 | A | data | 2.056 | 1.826 | 1.806 | 0.594 | 2.055 | 0.01 | 2.315 | 2.375 | 2.254 | -11.2 | -23.1 | -19.9 |
+| sky130_fd_sc_hd__nand2_1 | B | data | 2.000 | 1.972 | 1.831 | 0.205 | 2.005 | 0.05 | 2.324 | 2.428 | 2.220 | -13.9 | -18.8 | -17.5 |
 
 The Miller part is missing for the pins below.
 
@@ -181,6 +181,53 @@ Each side state's settled values (ramp start to end of hold), edge values (over 
 | sky130_fd_sc_hd__nand2_1 | A | B=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.827 | 1.786 | 2.055 | 0.01 | 2 | 2.4e-06 |
 | sky130_fd_sc_hd__nand2_1 | B | A=0 | held | 1.795 | 1.795 | 1.823 | 1.795 | 1.792 | 1.787 | - | - | 2 | 2.5e-05 |
 | sky130_fd_sc_hd__nand2_1 | B | A=1 | switching | 2.000 | 2.000 | 2.022 | 2.000 | 1.913 | 1.769 | 2.005 | 0.05 | 2 | 1.3e-04 |
+## Definitions of the edge capacitance
+
+Each input pin's rise and fall capacitance by every definition measured is given below in fF, each the largest over the side states. The definitions are listed in the table below, and `slew` is the one written.
+
+| definition | measured as |
+|---|---|
+| edge | charge over the whole ramp, over VDD |
+| half | charge from the ramp's start to the pin's 50 % point, over VDD / 2 |
+| slew | charge while the pin crosses the slew thresholds (20 % to 80 %), over that part of VDD |
+| match | the capacitor that gives a wp_inv_1 reference driver, driven by the 0.1 ns ramp, the same 50 % delay |
+
+The medians of |measured - shipped| / shipped over the kit's input pins are given below (bound 25 %).
+
+| definition | rise median (%) | fall median (%) | pins |
+|---|---|---|---|
+| edge | 22.68 | 22.35 | 22 |
+| half | 22.28 | 28.17 | 22 |
+| slew | 20.43 | 20.74 | 22 |
+| match | 23.17 | 28.54 | 22 |
+
+The values of each pin are given below.
+
+| cell | pin | edge rise | edge fall | half rise | half fall | slew rise | slew fall | match rise | match fall | shipped rise | shipped fall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | A1 | 3.769 | 3.582 | 3.801 | 3.304 | 3.694 | 3.681 | 3.728 | 3.306 | 4.606 | 4.279 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 3.826 | 3.582 | 3.810 | 3.311 | 3.930 | 3.662 | 3.733 | 3.318 | 5.052 | 4.609 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 4.103 | 3.435 | 3.777 | 3.241 | 4.267 | 3.457 | 3.684 | 3.193 | 4.707 | 4.119 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 1.805 | 1.594 | 1.853 | 1.603 | 1.845 | 1.660 | 1.821 | 1.574 | 2.315 | 2.099 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 1.805 | 1.594 | 1.854 | 1.603 | 1.845 | 1.660 | 1.821 | 1.574 | 2.364 | 2.155 |
+| sky130_fd_sc_hd__mux2i_1 | S | 3.933 | 3.698 | 3.830 | 3.278 | 4.183 | 3.681 | 3.741 | 3.233 | 4.829 | 4.476 |
+| sky130_fd_sc_hd__fa_1 | A | 3.831 | 3.756 | 3.797 | 3.673 | 3.967 | 3.847 | 3.747 | 3.643 | 6.896 | 6.561 |
+| sky130_fd_sc_hd__fa_1 | B | 3.780 | 3.522 | 3.614 | 3.580 | 3.839 | 3.590 | 3.543 | 3.538 | 6.181 | 5.872 |
+| sky130_fd_sc_hd__fa_1 | CIN | 2.678 | 2.501 | 2.606 | 2.606 | 2.744 | 2.561 | 2.589 | 2.603 | 4.583 | 4.463 |
+| sky130_fd_sc_hd__nor3_4 | A | 7.986 | 7.201 | 7.674 | 6.742 | 7.986 | 7.361 | 7.664 | 6.739 | 9.128 | 8.219 |
+| sky130_fd_sc_hd__nor3_4 | B | 8.038 | 6.965 | 7.417 | 6.506 | 8.324 | 6.907 | 7.379 | 6.486 | 9.629 | 8.379 |
+| sky130_fd_sc_hd__nor3_4 | C | 8.209 | 6.393 | 7.294 | 6.420 | 9.091 | 6.550 | 7.260 | 6.359 | 9.008 | 7.761 |
+| sky130_fd_sc_hd__ebufn_4 | A | 2.042 | 1.818 | 1.910 | 1.632 | 2.004 | 1.811 | 1.892 | 1.626 | 2.601 | 2.373 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | 5.811 | 5.566 | 6.649 | 4.333 | 5.937 | 5.622 | 6.583 | 4.337 | 7.476 | 6.259 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | 1.320 | 1.171 | 1.228 | 1.060 | 1.334 | 1.175 | 1.206 | 1.062 | 1.858 | 1.693 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | 1.322 | 1.135 | 1.193 | 1.039 | 1.431 | 1.123 | 1.147 | 1.022 | 1.776 | 1.616 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | 1.253 | 1.165 | 1.226 | 1.052 | 1.291 | 1.167 | 1.195 | 1.056 | 1.899 | 1.722 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | 2.618 | 2.477 | 2.454 | 2.106 | 2.739 | 2.415 | 2.398 | 2.095 | 3.583 | 3.192 |
+| sky130_fd_sc_hd__inv_1 | A | 2.021 | 1.791 | 1.908 | 1.631 | 1.986 | 1.799 | 1.884 | 1.623 | 2.390 | 2.214 |
+| sky130_fd_sc_hd__buf_1 | A | 1.636 | 1.521 | 1.525 | 1.303 | 1.772 | 1.482 | 1.464 | 1.291 | 2.191 | 2.015 |
+| sky130_fd_sc_hd__nand2_1 | A | 1.827 | 1.786 | 1.883 | 1.619 | 1.826 | 1.806 | 1.858 | 1.599 | 2.375 | 2.254 |
+| sky130_fd_sc_hd__nand2_1 | B | 1.913 | 1.787 | 1.907 | 1.656 | 1.972 | 1.831 | 1.870 | 1.642 | 2.428 | 2.220 |
+
 
 ## Error histograms
 
@@ -211,26 +258,27 @@ clock (1 pins, rise_capacitance)
 data (17 pins, rise_capacitance)
    -50 % to  -40 %  ## 2
    -40 % to  -30 %  # 1
-   -30 % to  -25 %  ## 2
-   -25 % to  -20 %  ###### 6
-   -20 % to  -15 %  ### 3
+   -25 % to  -20 %  ##### 5
+   -20 % to  -15 %  ##### 5
    -15 % to  -10 %  ## 2
    -10 % to   -5 %  # 1
+    +0 % to   +5 %  # 1
 enable (1 pins, rise_capacitance)
    -25 % to  -20 %  # 1
 scan (2 pins, rise_capacitance)
    -40 % to  -30 %  # 1
-   -30 % to  -25 %  # 1
+   -25 % to  -20 %  # 1
 select (1 pins, rise_capacitance)
-   -20 % to  -15 %  # 1
+   -15 % to  -10 %  # 1
 clock (1 pins, fall_capacitance)
    -40 % to  -30 %  # 1
 data (17 pins, fall_capacitance)
-   -50 % to  -40 %  ### 3
-   -30 % to  -25 %  ## 2
-   -25 % to  -20 %  ##### 5
+   -50 % to  -40 %  ## 2
+   -40 % to  -30 %  ## 2
+   -30 % to  -25 %  # 1
+   -25 % to  -20 %  #### 4
    -20 % to  -15 %  ###### 6
-   -15 % to  -10 %  # 1
+   -15 % to  -10 %  ## 2
 enable (1 pins, fall_capacitance)
    -15 % to  -10 %  # 1
 scan (2 pins, fall_capacitance)
