@@ -80,12 +80,12 @@ Each finding of the first design review (DR-1 to DR-14) is listed below with its
      - R_eq of a stack taken from one device
      - minor
      - sum R_eq over the series devices
-     - waits for the hand model (``unbuilt:method/hand_model``)
+     - ``tests/test_hand.py`` ``test_r_path_of_wp_nand2_1_stack`` (two 0.84 um devices give twice one device's R_eq); the measured R_eq from a delay line waits for the output parts (``unbuilt:method/hand_model``)
    * - DR-13
      - C_DB contains C_GDO
      - minor
      - subtract C_GDO W found in the same sweep
-     - waits for the device sweeps (``unbuilt:method/device_sweeps``)
+     - ``tests/test_devices.py`` ``test_junction_without_overlap`` (C_DB against the raw drain charge less the gate-drain part of the same sweep, within 1 %, for each of the three devices)
    * - DR-14
      - a Dask scheduler is a server
      - minor

@@ -150,7 +150,14 @@ figure                                     definition                           
 
 The medians run over every input pin and three-state output of the kit cells whose runs ended, and a missing value where one is expected fails. The figures of the latest run are in ``reports/pincap_tt_025C_1v80.md``, which names the command and commit that made it. Findings of rise and fall asymmetry above 10 %, a Miller part above 30 % of the switching value, and shipped disagreement above 25 % are written to ``reports/findings_tt_025C_1v80.md``.
 
-9 Verification
-==============
+9 Devices and the hand model
+============================
+
+One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/devices.py``), and ``reports/devices_CORNER.md`` gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold C_ox to eps_ox / toxe over the capacitance model's channel length L - 2 dlc within 10 % (it reads 6.4 % low at tt, as capmod 2 places the inversion charge below the oxide), I_DSAT to a direct operating point, and C_DB to the same sweep.
+
+The formulas of the hand model are in ``weighpins/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. The measured output parts (a delay against load line for R_eq and the intrinsic load, 90 % to 10 % times against t_f and t_r) and the RC playback are not built yet and stand on ``signoff/pending``. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
+
+10 Verification
+===============
 
 ``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, and the own cells' timing tables with their refinement and the timed paths), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every own table on and between grid points and runs the benches ``pincap`` and ``paths``. It fails when an accuracy gate stands on the pending list, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

@@ -161,9 +161,9 @@ def test_markdown_counts_each_kind(outcome_set):
 def test_markdown_without_findings(outcome_set):
     outcomes, _ = outcome_set
     text = findings.markdown([], outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
-    for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread"):
+    for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error"):
         assert f"| {kind} | 0 |" in text
-    assert text.count("No pin crosses this limit.") == 4
+    assert text.count("No pin crosses this limit.") == 5
 
 
 # ----------------------------------------------------------------------------
@@ -184,3 +184,26 @@ def test_spread_of_a_single_definition_is_none():
 def test_spread_needs_positive_values():
     with pytest.raises(ValueError, match="c A: every rise capacitance must be positive"):
         findings.spread("c", "A", "rise", {"slew": 1e-15, "half": 0.0})
+
+
+# ----------------------------------------------------------------------------
+# Hand model against measurement and kit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model, expected", [(1.25e-15, None), (1.2501e-15, "hand model error"), (0.7501e-15, None),
+                                             (0.7499e-15, "hand model error")])
+def test_model_error_just_past_the_limit(model, expected):
+    found = findings.model_error("c", "A", model, 1e-15)
+    assert (found.kind if found else None) == expected
+
+
+def test_model_error_takes_the_worse_of_measured_and_shipped():
+    # 10 % from the measurement, 30 % from the shipped value
+    found = findings.model_error("c", "A", 1.1e-15, 1e-15, shipped_value=1.1e-15 / 1.3)
+    assert found is not None and "from the shipped value" in found.text
+    assert findings.model_error("c", "A", 1.1e-15, 1e-15, shipped_value=1.0e-15) is None
+
+
+def test_model_error_needs_positive_values():
+    with pytest.raises(ValueError, match="c A: the model"):
+        findings.model_error("c", "A", 0.0, 1e-15)

@@ -125,8 +125,8 @@ def outcome(log):
 def test_gathered_delays():
     delays = fo4.gather(outcome(log_of()))
     assert len(delays) == 8
-    assert delays[SHAPED, "rise"] == pytest.approx(65 * PS)
-    assert delays[SLOW, "fall"] == pytest.approx(80 * PS)
+    assert delays[SHAPED, "rise"] == pytest.approx(65 * PS, abs=0)
+    assert delays[SLOW, "fall"] == pytest.approx(80 * PS, abs=0)
 
 
 @pytest.mark.parametrize("log, message", [
@@ -152,10 +152,10 @@ def test_failed_deck_fails():
 def test_report_delays():
     delays = fo4.read_report(REPORT, NS)
     assert len(delays) == 8
-    assert delays[DIRECT, "rise"] == pytest.approx(101.773 * PS, rel=1e-9)
-    assert delays[DIRECT, "fall"] == pytest.approx(87.444 * PS, rel=1e-9)
-    assert delays[SHAPED, "rise"] == pytest.approx(74.097 * PS, rel=1e-9)
-    assert delays[SLOW, "fall"] == pytest.approx(172.914 * PS, rel=1e-9)
+    assert delays[DIRECT, "rise"] == pytest.approx(101.773 * PS, rel=1e-9, abs=0)
+    assert delays[DIRECT, "fall"] == pytest.approx(87.444 * PS, rel=1e-9, abs=0)
+    assert delays[SHAPED, "rise"] == pytest.approx(74.097 * PS, rel=1e-9, abs=0)
+    assert delays[SLOW, "fall"] == pytest.approx(172.914 * PS, rel=1e-9, abs=0)
 
 
 def block_removed(text, mark):
@@ -225,7 +225,7 @@ def test_sta_error_fails(tmp_path):
 
 def test_committed_library_is_taken():
     library = fo4.read_library(COMMITTED)
-    assert (library.time_unit, library.capacitance_unit) == (pytest.approx(NS), pytest.approx(PF))
+    assert (library.time_unit, library.capacitance_unit) == (pytest.approx(NS, abs=0), pytest.approx(PF, abs=0))
     assert library.slew_span == pytest.approx(0.6)
 
 
@@ -323,7 +323,7 @@ def test_direct_delay_against_the_table(edge, tmp_path):
 
     expected = table.lookup(0.1 * NS, load)
     print(f"u1 Y {edge}: load {load / 1e-15:.3f} fF, OpenSTA {delay / PS:.3f} ps, table {expected / PS:.3f} ps")
-    assert delay == pytest.approx(expected, rel=0.01)
+    assert delay == pytest.approx(expected, rel=0.01, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -59,12 +59,12 @@ def test_report_paths():
     assert [path.name for path in found] == ["a[3] fall to greater fall", "b[0] rise to sum[3] rise",
                                              "b[0] rise to carry_out rise"]
     assert [len(path.stages) for path in found] == [8, 8, 8]
-    assert [path.delay for path in found] == pytest.approx([490.958 * PS, 474.490 * PS, 456.785 * PS], rel=1e-9)
+    assert [path.delay for path in found] == pytest.approx([490.958 * PS, 474.490 * PS, 456.785 * PS], rel=1e-9, abs=0)
 
     first = found[0].stages[0]
     assert (first.instance, first.cell, first.input_pin, first.output_pin, first.edge) == \
         ("_47_", "wp_inv_1", "A", "Y", "rise")
-    assert first.delay == pytest.approx(58.083 * PS, rel=1e-9)
+    assert first.delay == pytest.approx(58.083 * PS, rel=1e-9, abs=0)
     last = found[0].stages[-1]
     assert (last.instance, last.cell, last.input_pin, last.output_pin, last.edge) == \
         ("_96_", "wp_aoi21_1", "B1", "Y", "fall")
@@ -79,8 +79,8 @@ def test_report_edges_alternate():
 
 def test_report_stage_delays_add_up():
     for path in paths.read_report(REPORT, NS):
-        assert sum(stage.delay for stage in path.stages) == pytest.approx(path.delay, rel=1e-5)
-        assert path.stages[-1].arrival == pytest.approx(path.delay, rel=1e-9)
+        assert sum(stage.delay for stage in path.stages) == pytest.approx(path.delay, rel=1e-5, abs=0)
+        assert path.stages[-1].arrival == pytest.approx(path.delay, rel=1e-9, abs=0)
 
 
 def garbled(text):
@@ -140,8 +140,8 @@ def test_missing_library_is_refused(tmp_path):
 
 
 def test_library_units(library):
-    assert library.time_unit == pytest.approx(NS)
-    assert library.capacitance_unit == pytest.approx(PF)
+    assert library.time_unit == pytest.approx(NS, abs=0)
+    assert library.capacitance_unit == pytest.approx(PF, abs=0)
     assert library.cells["wp_aoi21_1"].inputs == ["A1", "A2", "B1"]
     assert library.cells["wp_buf_1"].output == "X"
 
@@ -289,7 +289,7 @@ def test_gathered_delays(library, tiny, capsys):
     results = paths.choose_vectors([EVERY], tiny, library)
     log = "".join(f"WP_DELAY path1 {vector:.5E} {40 + vector}E-12\n" for vector in range(8))
     paths.gather(results, [outcome(log)])
-    assert results[0].worst == (7, pytest.approx(47 * PS))
+    assert results[0].worst == (7, pytest.approx(47 * PS, abs=0))
 
 
 @pytest.mark.parametrize("log, message", [
@@ -355,7 +355,7 @@ def test_first_stage_against_table(timed):
     load += paths.OUTPUT_LOAD * sum(1 for bit in netlist.outputs if netlist.net(bit) == net)
 
     expected = table.lookup(paths.INPUT_SLEW, load)
-    assert first.delay == pytest.approx(expected, rel=0.01)
+    assert first.delay == pytest.approx(expected, rel=0.01, abs=0)
     print(f"{first.instance} {first.cell} {first.input_pin} to {first.output_pin} {first.edge}: load {load / 1e-15:.2f} fF, "
           f"OpenSTA {first.delay / PS:.3f} ps, table {expected / PS:.3f} ps")
 
@@ -428,4 +428,4 @@ def test_first_stage_on_the_committed_library(tmp_path):
     expected = table.lookup(paths.INPUT_SLEW, load)
     print(f"{first.instance} {first.cell} {first.input_pin} to {first.output_pin} {first.edge}: load {load / 1e-15:.3f} fF, "
           f"OpenSTA {first.delay / PS:.3f} ps, table {expected / PS:.3f} ps")
-    assert first.delay == pytest.approx(expected, rel=0.01)
+    assert first.delay == pytest.approx(expected, rel=0.01, abs=0)

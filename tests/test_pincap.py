@@ -469,9 +469,9 @@ def test_windows_of_a_current_that_grows_over_the_ramp():
     # half window reads half the edge value; 20 % to 80 % carries 0.6 of it over 0.6 of the swing
     schedule, vectors = ramped_vectors(2 * FEMTO * VDD)
     value = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, shares=pincap.window_shares(0.2, 0.8))
-    assert value.windows["edge"] == (pytest.approx(2 * FEMTO, rel=1e-3), pytest.approx(2 * FEMTO, rel=1e-3))
-    assert value.windows["half"] == (pytest.approx(1 * FEMTO, rel=1e-3), pytest.approx(1 * FEMTO, rel=1e-3))
-    assert value.windows["slew"] == (pytest.approx(2 * FEMTO, rel=1e-3), pytest.approx(2 * FEMTO, rel=1e-3))
+    assert value.windows["edge"] == (pytest.approx(2 * FEMTO, rel=0.01, abs=0), pytest.approx(2 * FEMTO, rel=0.01, abs=0))
+    assert value.windows["half"] == (pytest.approx(1 * FEMTO, rel=0.01, abs=0), pytest.approx(1 * FEMTO, rel=0.01, abs=0))
+    assert value.windows["slew"] == (pytest.approx(2 * FEMTO, rel=0.01, abs=0), pytest.approx(2 * FEMTO, rel=0.01, abs=0))
 
 
 def test_written_window_follows_the_setting(a21oi):

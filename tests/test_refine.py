@@ -57,7 +57,7 @@ class Recorder:
 
 def test_share_and_floor_are_half_the_sign_off_bound():
     assert refine.SHARE == 0.05 / 2
-    assert refine.FLOOR == pytest.approx(2 * PS / 2, rel=1e-15)
+    assert refine.FLOOR == pytest.approx(2 * PS / 2, rel=1e-15, abs=0)
 
 
 def test_share_past_and_inside():

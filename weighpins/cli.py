@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import cells as cell_views
 from . import kit as kits
-from . import admittance, files, findings, fo4, liberty_writer, matching, nldm, paths, pincap, pool, report, sizing
+from . import admittance, devices, files, findings, fo4, liberty_writer, matching, nldm, paths, pincap, pool, predict, report, sizing
 from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
@@ -81,6 +81,9 @@ class Characterised:
     timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming, for the libraries that are timed
     untimed: dict = field(default_factory=dict)     # cell -> why its timing is not written
     matching: dict = field(default_factory=dict)    # cell -> matching.MatchOutcome, for the report
+    predictions: dict = field(default_factory=dict) # cell -> predict.Prediction of the hand model
+    devices: object = None                          # devices.DeviceOutcome of the corner
+    unpredicted: dict = field(default_factory=dict) # cell -> why the hand model gives nothing
 
     def left_out(self):
         return {**self.failures, **self.misses, **self.untimed}
@@ -122,6 +125,7 @@ class Run:
         deadline = args.deadline * 60 if args.deadline is not None else None
         self.pool = pool.Pool(self.build, args.workers, say, deadline=deadline, cache=args.cache)
         self.started = time.monotonic()
+        self.swept = {}                     # corner -> devices.DeviceOutcome, swept once a run
 
     def characterise(self, library, corner_name, names):
         try:
@@ -152,16 +156,26 @@ class Run:
             timing = {}
             if library in TIMED and self.args.command in TIMING_COMMANDS:
                 timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool)
-            matched = {}
+            matched, swept = {}, None
             if self.args.command in MATCHING_COMMANDS:
                 matched = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
+                swept = self.swept.get(corner.name)
+                if swept is None:
+                    swept = self.swept[corner.name] = devices.characterise(corner, header, kit, self.pool)
         except (nldm.TimingError, matching.MatchError, kits.KitError) as error:
             raise Stop(str(error), 2) from None
         except SpiceError as error:
             raise Stop(str(error), 2) from None
         shipped = {name: kits.shipped_pins(kit_library, name, header.capacitance_unit)
                    for name in (names if library == "kit" else counterparts)}
-        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched)
+        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched,
+                               devices=swept)
+        if swept is not None and not swept.failure:
+            for view in views:
+                try:
+                    result.predictions[view.name] = predict.predict(view, swept.devices)
+                except predict.PredictError as error:
+                    result.unpredicted[view.name] = str(error)
         for name, outcome in timing.items():
             if outcome.failure:
                 result.untimed[name] = f"timing failed: {outcome.failure}"
@@ -342,8 +356,11 @@ def write_findings(results, args, run, command):
         chosen = [result for result in results if result.corner.name == corner]
         found, written = [], {}
         for result in chosen:
+            models = {(name, pin): (model, predict.measured_input(result.written()[name].pins[pin]))
+                      for name, found_model in result.predictions.items() if name in result.written()
+                      for pin, model in found_model.inputs.items()}
             found += findings.all_findings(result.written(), result.shipped if result.library == "kit" else {}, args.miller_share,
-                                           report.definitions_of(result.written(), result.matching))
+                                           report.definitions_of(result.written(), result.matching), models)
             written |= result.written()
         text = findings.markdown(found, written, corner, command, run.commit, args.miller_share)
         target = files.write_text(run.reports / f"findings_{corner}.md", text)
@@ -366,6 +383,14 @@ def command_run(args, run):
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
         left += [f"{name}: delay-matching capacitance failed: {outcome.failure}"
                  for name, outcome in result.matching.items() if outcome.failure]
+        left += [f"{name}: hand model failed: {why}" for name, why in result.unpredicted.items()]
+        if result.devices is not None:
+            if result.devices.failure:
+                left.append(f"device sweeps failed: {result.devices.failure}")
+            else:
+                target = files.write_text(run.reports / f"devices_{corner}.md",
+                                          devices.markdown(result.devices.devices, corner, command, run.commit))
+                say(f"wrote {target}")
         figures = bench_figures(result)
         if result.library == "kit":
             found = report.comparisons(result.measured(), result.shipped)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 ASYMMETRY = 0.10                    # larger over smaller, less one
 SHIPPED = 0.25                      # |measured - shipped| / shipped
 SPREAD = 0.10                       # largest over least edge capacitance of one pin's definitions, less one
+MODEL = 0.25                        # |model - measured| / measured, or against the shipped value
 
 
 @dataclass
@@ -81,9 +82,12 @@ def largest_switching(value):
     return max(switching) if switching else None
 
 
-def all_findings(outcomes, shipped_values, miller_limit, definitions=None):
-    """definitions: {(cell, pin): {definition: (rise, fall)}}, as report.definitions_of gives them."""
+def all_findings(outcomes, shipped_values, miller_limit, definitions=None, models=None):
+    """definitions: {(cell, pin): {definition: (rise, fall)}}, as report.definitions_of gives them;
+    models: {(cell, pin): (model, measured)} of the input pins."""
     found = []
+    for (name, pin), (model, measured) in (models or {}).items():
+        found.append(model_error(name, pin, model, measured, shipped_values.get(name, {}).get(pin, {}).get("capacitance")))
     for (name, pin), entry in (definitions or {}).items():
         for index, edge in enumerate(("rise", "fall")):
             found.append(spread(name, pin, edge, {definition: pair[index] for definition, pair in entry.items()}))
@@ -98,7 +102,7 @@ def all_findings(outcomes, shipped_values, miller_limit, definitions=None):
 
 
 def markdown(found, outcomes, corner, command, commit, miller_limit):
-    kinds = ["rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread"]
+    kinds = ["rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error"]
     lines = [f"# Findings at {corner}", "",
              f"Made by `{command}` at commit {commit}, from the project's own ngspice runs on the kit's plain SPICE netlists.", "",
              "The rules are listed in the table below.", "",
@@ -107,8 +111,11 @@ def markdown(found, outcomes, corner, command, commit, miller_limit):
              f"| Miller share | the Miller part is more than {100 * miller_limit:.0f} % of the largest settled switching value |",
              f"| shipped disagreement | \\|measured - shipped\\| / shipped is above {100 * SHIPPED:.0f} % |",
              f"| definition spread | the edge capacitance of one pin by its definitions (slew, edge, half, delay-matching) "
-             f"spreads by more than {100 * SPREAD:.0f} % |", "",
-             "The hand-model errors are not reported yet, as the hand model is not built.", "",
+             f"spreads by more than {100 * SPREAD:.0f} % |",
+             f"| hand model error | the hand model's input capacitance (overlap plus channel, Miller ignored) is more than "
+             f"{100 * MODEL:.0f} % from the measured held value or from the shipped `capacitance` |", "",
+             "The hand model's output parts (R_eq, the intrinsic load from a delay line, rise and fall times, the RC "
+             "playback) are not measured yet, so their errors are not reported.", "",
              "The count of each kind is given below.", "", "| finding | pins |", "|---|---|"]
     lines += [f"| {kind} | {sum(item.kind == kind for item in found)} |" for kind in kinds]
     notes = [(name, pin, value.miller_note) for name, outcome in outcomes.items() for pin, value in outcome.pins.items() if value.miller_note]
@@ -124,3 +131,22 @@ def markdown(found, outcomes, corner, command, commit, miller_limit):
         lines += ["", "## Pins without a Miller part", "", "The Miller part is not given for the pins below.", ""]
         lines += [f"- {name} {pin}: {note}." for name, pin, note in notes]
     return "\n".join(lines) + "\n"
+
+
+def model_error(cell, pin, model, measured, shipped_value=None, limit=None):
+    """The hand model's input capacitance against the measurement, and against the shipped value where there is one."""
+    limit = MODEL if limit is None else limit
+    if model is None or measured is None:
+        return None
+    if measured <= 0 or model <= 0:
+        raise ValueError(f"{cell} {pin}: the model {model} and the measurement {measured} must be positive")
+    pairs = [("measured", abs(model - measured) / measured)]
+    if shipped_value:
+        pairs += [("shipped", abs(model - shipped_value) / shipped_value)]
+    worst = max(pairs, key=lambda pair: pair[1])
+    if worst[1] <= limit:
+        return None
+    text = (f"model {model * 1e15:.3f} fF, measured {measured * 1e15:.3f} fF"
+            + (f", shipped {shipped_value * 1e15:.3f} fF" if shipped_value else "")
+            + f": the model is {100 * worst[1]:.1f} % from the {worst[0]} value (limit {100 * limit:.0f} %)")
+    return Finding("hand model error", cell, pin, "settled", text, worst[1])

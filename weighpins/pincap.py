@@ -70,7 +70,7 @@ class Schedule:
         return self.first().edges(vdd)[1:-1] + [(self.start, 0)]
 
     def edges(self, vdd):
-        """PWL points from time 0 to the stop, low before the lead."""
+        """PWL points from time 0 to the stop, low until the first edge."""
         points = [(0, 0)] + self.pulse_points(vdd)
         start = self.start
         return points + [(start + self.ramp, vdd), (self.fall[0], vdd), (self.fall[1], 0), (self.stop, 0)]

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .files import save_figure
+from .predict import measured_input
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 FIGURES = {key: f"{key}_median_error_pct" for key in ATTRIBUTES}
@@ -181,6 +182,8 @@ def markdown(result, figures, found, corner, command, commit, written_window="ed
     if notes:
         lines += ["The Miller part is missing for the pins below.", "", *notes, ""]
     lines += state_table(result, agreement)
+    if getattr(result, "predictions", None):
+        lines += model_table(result, result.predictions, measured_input)
     found_definitions = definitions_of(result.measured(), getattr(result, "matching", None))
     lines += definition_table(found_definitions, result.shipped, definition_medians(found_definitions, result.shipped),
                               written_window)
@@ -248,6 +251,8 @@ def own_markdown(result, figures, counterparts, corner, command, commit, written
         lines += ["", "The Miller part is missing for the pins below.", "", *notes]
     lines += ["", *state_table(result, agreement)]
     lines += ["", *definition_table(definitions_of(result.written(), getattr(result, "matching", None)), {}, {}, written_window)]
+    if getattr(result, "predictions", None):
+        lines += ["", *model_table(result, result.predictions, measured_input)]
     return "\n".join(lines) + "\n"
 
 
@@ -351,4 +356,49 @@ def definition_table(found, shipped, medians, written):
             ship = shipped.get(name, {}).get(pin, {})
             row += f" | {femto(ship.get('rise_capacitance'))} | {femto(ship.get('fall_capacitance'))}"
         lines.append(row + " |")
+    return lines + [""]
+
+
+# ----------------------------------------------------------------------------
+# Hand model
+# ----------------------------------------------------------------------------
+
+def model_table(result, predictions, measured_of):
+    """The hand model's input capacitance and its parts beside the measurement and the shipped value, and each
+    output's predicted intrinsic load."""
+    lines = ["## Hand model", "",
+             "The hand model (Performance Characterization, section Propagation Delay) gives each input pin's capacitance "
+             "as the gate overlap (C_GSO + C_GDO) W plus the channel C_ox W L of every gate on it, from the device "
+             "sweeps and the widths of the cell's own netlist, with the Miller effect ignored. Its measured counterpart "
+             "is the largest settled value of a held side state (of a switching one where the pin has none). The "
+             "measured channel part is that value less the predicted overlap. The kit's plain netlists carry no AD, AS, "
+             "PD or PS, so their junctions are what the models give for that geometry. Errors are (model - measured) / "
+             "measured, in %.", "",
+             "| cell | pin | model | overlap | model channel | measured | measured channel | Miller | shipped | error |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for name, outcome in result.written().items():
+        found = predictions.get(name)
+        if found is None:
+            continue
+        if found.borrowed:
+            notes.append(f"- {name}: {', '.join(found.borrowed)} took the parameters of the swept device of its kind.")
+        for pin, model in found.inputs.items():
+            value = outcome.pins.get(pin)
+            measured = measured_of(value) if value is not None else None
+            overlap = found.overlap[pin]
+            ship = result.shipped.get(name, {}).get(pin, {}).get("capacitance")
+            error = percent((model - measured) / measured) if measured else "-"
+            lines.append(f"| {name} | {pin} | {femto(model)} | {femto(overlap)} | {femto(model - overlap)} | {femto(measured)} | "
+                         f"{femto(measured - overlap if measured is not None else None)} | "
+                         f"{femto(value.miller) if value is not None and value.miller is not None else 'n/a'} | {femto(ship)} | {error} |")
+    lines += ["", "Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured "
+              "counterpart (the intercept of a delay against load line) is not built yet.", "",
+              "| cell | output | intrinsic load |", "|---|---|---|"]
+    for name in result.written():
+        found = predictions.get(name)
+        for pin, load in (found.outputs.items() if found else []):
+            lines.append(f"| {name} | {pin} | {femto(load)} |")
+    if notes:
+        lines += ["", "The notes below apply to the models used.", "", *notes]
     return lines + [""]

@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# test_devices.py : device fits and the tt sweeps
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from weighpins import devices, spice
+from weighpins.devices import DeviceError, charge_over_swing, saturation_line, threshold
+from weighpins.pool import Pool, Result
+
+VDD     = 1.8
+EPSILON = 1e-4                      # V, past each window end
+EPS_OX  = 3.9 * 8.854e-12           # F/m
+NFET    = "sky130_fd_pr__nfet_01v8"
+CASES   = Path(__file__).parent / "cases" / "devices"
+
+
+# ----------------------------------------------------------------------------
+# Saturation line
+# ----------------------------------------------------------------------------
+
+def test_line_recovered_exactly():
+    vds = np.linspace(0, VDD, 37)
+    ids = 2e-4 * (1 + 0.12 * vds)
+    intercept, lam = saturation_line(vds, ids, VDD)
+    assert intercept == pytest.approx(2e-4, rel=1e-12, abs=0)
+    assert lam == pytest.approx(0.12, rel=1e-12, abs=0)
+
+
+def test_window_ends():
+    # only the three points from VDD/2 to VDD lie on the line; those just outside are far off it
+    vds = np.array([VDD / 2 - EPSILON, VDD / 2, 0.75 * VDD, VDD, VDD + EPSILON])
+    ids = 1e-4 * (1 + 0.2 * vds)
+    ids[0], ids[-1] = 5e-4, -5e-4
+    intercept, lam = saturation_line(vds, ids, VDD)
+    assert intercept == pytest.approx(1e-4, rel=1e-9, abs=0)
+    assert lam == pytest.approx(0.2, rel=1e-9, abs=0)
+
+
+def test_window_with_two_points_fails():
+    vds = np.array([VDD / 2 - EPSILON, VDD / 2, VDD, VDD + EPSILON])
+    with pytest.raises(DeviceError, match="fewer than three"):
+        saturation_line(vds, 1e-4 * (1 + 0.2 * vds), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Threshold
+# ----------------------------------------------------------------------------
+
+def bumps(first, second):
+    """I_D of four straight pieces from 0.4 V, with slopes first and second on the first and third."""
+    corners = np.array([0.0, 0.4, 0.8, 1.0, 1.4, VDD])
+    slopes = np.array([0.0, first, 0.5, second, 0.3])
+    levels = np.concatenate(([0.0], np.cumsum(slopes * np.diff(corners))))
+    vgs = np.linspace(0, VDD, 181)
+    return vgs, np.interp(vgs, corners, levels)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.01, 1.0, 0.4),
+    (1.0, 1.01, 1.0 - 0.5 / 1.01),
+])
+def test_largest_gm_in_either_order(first, second, expected):
+    assert threshold(*bumps(first, second)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_flat_transfer_fails():
+    with pytest.raises(DeviceError, match="no positive gm"):
+        threshold(np.linspace(0, VDD, 10), np.zeros(10))
+
+
+# ----------------------------------------------------------------------------
+# Charge over the swing
+# ----------------------------------------------------------------------------
+
+def test_linear_capacitance_averages():
+    bias = np.linspace(0, VDD, 7)[::-1]
+    assert charge_over_swing(bias, 1e-15 * (2 - bias / VDD), VDD) == pytest.approx(1.5e-15, rel=1e-12, abs=0)
+
+
+def test_short_swing_fails():
+    with pytest.raises(DeviceError, match="does not span"):
+        charge_over_swing(np.linspace(0, VDD - 0.05, 7), np.ones(7), VDD)
+
+
+# ----------------------------------------------------------------------------
+# tt sweeps
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def swept(kit_view, tmp_path_factory):
+    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None) as pool:
+        outcome = pool.run([devices.deck(kit_view.corner, kit_view.header, kit_view.kit)])[0]
+        assert isinstance(outcome, Result), outcome.reason
+        found = devices.extract(outcome.vectors, kit_view.header.voltage)
+        # the second run is served from the cache
+        whole = devices.characterise(kit_view.corner, kit_view.header, kit_view.kit, pool)
+    for name, value in found.items():
+        print(f"{name}: I_DSAT {value.i_dsat * 1e6:.1f} uA/um, lambda {value.lam:.3f} /V, V_t {value.vt:.3f} V, "
+              f"k' {value.k_prime * 1e6:.1f} uA/V^2/um, C_GDO {value.c_gdo * 1e15:.3f} fF/um, "
+              f"C_GSO {value.c_gso * 1e15:.3f} fF/um, C_ox {value.c_ox * 1e15:.3f} fF/um^2, C_DB {value.c_db * 1e15:.3f} fF/um")
+    return outcome.vectors, found, whole
+
+
+def test_characterise_agrees(swept):
+    _, found, whole = swept
+    assert whole.failure == ""
+    assert whole.devices == found
+
+
+def model_card(kit_view, name):
+    """The single value of a parameter over every bin of the nfet_01v8 subcircuit in the tt models."""
+    models = kit_view.kit.path("models")
+    for path, _ in spice.opened_files(models, "tt"):
+        text = path.read_text(errors="replace")
+        match = re.search(rf"(?ims)^\.subckt\s+{NFET}\s(.*?)^\.ends\b", text)
+        if match:
+            values = {float(value) for value in re.findall(rf"(?i)\b{name}\s*=\s*([\d.eE+-]+)", match[1])}
+            assert len(values) == 1, f"{path}: {NFET} has {name} values {sorted(values)}"
+            return values.pop()
+    raise AssertionError(f"no subcircuit {NFET} in the tt models of {models}")
+
+
+def test_oxide_against_model_card(swept, kit_view):
+    # eps_ox / toxe over the channel length that the capacitance model takes, L - 2 dlc (dlc = 9.88 nm
+    # takes 13 % off the drawn 0.15 um). capmod 2 places the inversion charge a little below the oxide,
+    # so the measured value is expected a few percent lower still; a factor of 2 cannot pass.
+    _, found, _ = swept
+    length = devices.LENGTH * 1e-6
+    expected = EPS_OX / model_card(kit_view, "toxe") * (length - 2 * model_card(kit_view, "dlc")) / length * 1e-12
+    assert found[NFET].c_ox == pytest.approx(expected, rel=0.10, abs=0)
+
+
+@pytest.mark.parametrize("model, tag, sign", devices.DEVICES)
+def test_saturation_current_at_vdd(swept, model, tag, sign):
+    vectors, found, _ = swept
+    direct = -sign * float(np.real(vectors[f"{tag}_op.raw"][f"i(vd_{tag})"][0]))
+    value = found[model]
+    assert value.i_dsat * devices.WIDTH * (1 + value.lam * VDD) == pytest.approx(direct, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("model, tag, sign", devices.DEVICES)
+def test_junction_without_overlap(swept, model, tag, sign):
+    vectors, found, _ = swept
+    # the raw drain charge less the gate-drain part of the same sweep, by the trapezoid rule written out
+    sweep = vectors[f"{tag}_drain.raw"]
+    bias, drain, gate = (np.real(sweep[name]) for name in ("bias", "drain", "gate"))
+    order = np.argsort(bias)
+    steps = np.diff(bias[order])
+    junction = float(np.sum(steps * ((drain - gate)[order][1:] + (drain - gate)[order][:-1]) / 2)) / VDD
+    assert found[model].c_db * devices.WIDTH == pytest.approx(junction, rel=0.01, abs=0)
+    assert found[model].c_db * devices.WIDTH < float(np.sum(steps * (drain[order][1:] + drain[order][:-1]) / 2)) / VDD
+
+
+# ----------------------------------------------------------------------------
+# Bad results
+# ----------------------------------------------------------------------------
+
+def changed(vectors, raw, name, values=None):
+    copy = {file: dict(found) for file, found in vectors.items()}
+    if values is None:
+        del copy[raw][name]
+    else:
+        copy[raw][name] = values
+    return copy
+
+
+def test_missing_vector_names_device(swept):
+    vectors, _, _ = swept
+    with pytest.raises(DeviceError, match=r"sky130_fd_pr__pfet_01v8: no vector i\(vd_pfet\) in pfet_output.raw"):
+        devices.extract(changed(vectors, "pfet_output.raw", "i(vd_pfet)"), VDD)
+
+
+def test_missing_raw_file_names_device(swept):
+    vectors, _, _ = swept
+    copy = {file: found for file, found in vectors.items() if file != "pfet_hvt_on.raw"}
+    with pytest.raises(DeviceError, match=r"sky130_fd_pr__pfet_01v8_hvt: no vector i\(vg_pfet_hvt\) in pfet_hvt_on.raw"):
+        devices.extract(copy, VDD)
+
+
+def test_garbled_vector_names_device(swept):
+    vectors, _, _ = swept
+    values = np.array(vectors["nfet_transfer.raw"]["i(vd_nfet)"])
+    values[5] = np.nan
+    with pytest.raises(DeviceError, match=r"sky130_fd_pr__nfet_01v8: vector i\(vd_nfet\) in nfet_transfer.raw is garbled"):
+        devices.extract(changed(vectors, "nfet_transfer.raw", "i(vd_nfet)", values), VDD)
+
+
+def test_half_drain_sweep_names_device(swept):
+    vectors, _, _ = swept
+    copy = {**vectors, "nfet_drain.raw": spice.read_raw(CASES / "nfet_drain_half.raw")}
+    with pytest.raises(DeviceError, match="sky130_fd_pr__nfet_01v8: drain sweep: the bias sweep does not span"):
+        devices.extract(copy, VDD)
+
+
+def test_report_lists_devices(swept):
+    _, found, _ = swept
+    text = devices.markdown(found, "tt_025C_1v80", "weighpins devices", "abc123")
+    rows = [line for line in text.splitlines() if line.startswith("| sky130_fd_pr__")]
+    assert [row.split(" | ")[0][2:] for row in rows] == [model for model, _, _ in devices.DEVICES]
+    assert "abc123" in text

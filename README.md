@@ -2,7 +2,7 @@
 
 Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each input pin is driven through every side state with a ramp, a hold, a falling ramp and a hold, and the charge into the pin is integrated in Python from the vectors that the deck writes. The settled charge over the swing gives `capacitance`, the charge while the pin crosses the 20 % and 80 % thresholds gives `rise_capacitance` and `fall_capacitance` (the load that a timer's delay and transition see, `doc/method.rst` section 3.4), and the difference between switching and held side states gives the Miller part. Every value is compared with the kit's shipped Liberty, and the report lists each pin's values, side states and errors.
 
-A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. The own cells also carry NLDM delay and transition tables, refined from the kit inverter's grid until bilinear interpolation holds every cell centre to half the sign-off bound, the bench `python -m weighpins.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.fo4` on wp_inv_1 driving four wp_nand2_1 pins. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is described in `doc/method.rst`. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
+A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. The own cells also carry NLDM delay and transition tables, refined from the kit inverter's grid until bilinear interpolation holds every cell centre to half the sign-off bound, the bench `python -m weighpins.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.fo4` on wp_inv_1 driving four wp_nand2_1 pins. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is described in `doc/method.rst`. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
 
 ## 1 Commands
 
@@ -22,7 +22,7 @@ A run is full when it covers both libraries and every cell of each, and the CI s
 | output | full run | narrowed run |
 |---|---|---|
 | Liberty | `build/lib/CORNER/*_cells.lib` | `build/scoped/SCOPE/lib/CORNER/*_cells.lib` |
-| Markdown reports (pin capacitance, own cells, own timing, findings) | `reports/` (or `--reports`) | `build/scoped/SCOPE/reports/` |
+| Markdown reports (pin capacitance, own cells, own timing, devices, findings) | `reports/` (or `--reports`) | `build/scoped/SCOPE/reports/` |
 | PNG histograms | `build/reports/` | `build/scoped/SCOPE/reports/` |
 | counts line | `build/counts_COMMAND.txt` | `build/scoped/SCOPE/counts_COMMAND.txt` |
 

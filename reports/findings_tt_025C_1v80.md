@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run --sample` at commit f93b1398626c with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -10,8 +10,9 @@ The rules are listed in the table below.
 | Miller share | the Miller part is more than 30 % of the largest settled switching value |
 | shipped disagreement | \|measured - shipped\| / shipped is above 25 % |
 | definition spread | the edge capacitance of one pin by its definitions (slew, edge, half, delay-matching) spreads by more than 10 % |
+| hand model error | the hand model's input capacitance (overlap plus channel, Miller ignored) is more than 25 % from the measured held value or from the shipped `capacitance` |
 
-The hand-model errors are not reported yet, as the hand model is not built.
+The hand model's output parts (R_eq, the intrinsic load from a delay line, rise and fall times, the RC playback) are not measured yet, so their errors are not reported.
 
 The count of each kind is given below.
 
@@ -21,6 +22,7 @@ The count of each kind is given below.
 | Miller share | 8 |
 | shipped disagreement | 17 |
 | definition spread | 30 |
+| hand model error | 21 |
 
 ## Rise/fall asymmetry
 
@@ -111,6 +113,32 @@ The count of each kind is given below.
 | wp_aoi21_1 | A2 | fall | edge 2.837 fF, half 2.652 fF, slew 2.934 fF, match 2.666 fF: the largest is 10.6 % above the least (limit 10 %) |
 | wp_buf_1 | A | rise | edge 1.603 fF, half 1.512 fF, slew 1.643 fF, match 1.470 fF: the largest is 11.8 % above the least (limit 10 %) |
 | wp_buf_1 | A | fall | edge 1.556 fF, half 1.380 fF, slew 1.530 fF, match 1.360 fF: the largest is 14.4 % above the least (limit 10 %) |
+
+## Hand model error
+
+| cell | pin | edge | measured |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | A1 | settled | model 4.665 fF, measured 3.611 fF, shipped 4.443 fF: the model is 29.2 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__a21oi_2 | A2 | settled | model 4.665 fF, measured 3.611 fF, shipped 4.830 fF: the model is 29.2 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__a21oi_2 | B1 | settled | model 4.665 fF, measured 2.589 fF, shipped 4.413 fF: the model is 80.2 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__mux2i_1 | A0 | settled | model 2.333 fF, measured 1.437 fF, shipped 2.207 fF: the model is 62.3 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__mux2i_1 | A1 | settled | model 2.333 fF, measured 1.437 fF, shipped 2.260 fF: the model is 62.3 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | A | settled | model 4.809 fF, measured 3.879 fF, shipped 6.729 fF: the model is 28.5 % from the shipped value (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | B | settled | model 4.809 fF, measured 3.711 fF, shipped 6.026 fF: the model is 29.6 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__fa_1 | CIN | settled | model 3.607 fF, measured 2.826 fF, shipped 4.523 fF: the model is 27.6 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__nor3_4 | A | settled | model 9.330 fF, measured 7.259 fF, shipped 8.674 fF: the model is 28.5 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__nor3_4 | B | settled | model 9.330 fF, measured 7.196 fF, shipped 9.004 fF: the model is 29.7 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__nor3_4 | C | settled | model 9.330 fF, measured 5.169 fF, shipped 8.384 fF: the model is 80.5 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | settled | model 7.401 fF, measured 5.819 fF, shipped 6.868 fF: the model is 27.2 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | D | settled | model 1.499 fF, measured 0.933 fF, shipped 1.696 fF: the model is 60.7 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | settled | model 1.499 fF, measured 1.149 fF, shipped 1.811 fF: the model is 30.5 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__nand2_1 | A | settled | model 2.333 fF, measured 1.463 fF, shipped 2.315 fF: the model is 59.5 % from the measured value (limit 25 %) |
+| sky130_fd_sc_hd__nand2_1 | B | settled | model 2.333 fF, measured 1.795 fF, shipped 2.324 fF: the model is 29.9 % from the measured value (limit 25 %) |
+| wp_nand2_1 | A | settled | model 2.416 fF, measured 1.546 fF: the model is 56.3 % from the measured value (limit 25 %) |
+| wp_nand3_1 | A | settled | model 3.052 fF, measured 1.890 fF: the model is 61.5 % from the measured value (limit 25 %) |
+| wp_nor2_1 | A | settled | model 2.924 fF, measured 2.322 fF: the model is 25.9 % from the measured value (limit 25 %) |
+| wp_nor2_1 | B | settled | model 2.924 fF, measured 1.486 fF: the model is 96.7 % from the measured value (limit 25 %) |
+| wp_aoi21_1 | B1 | settled | model 2.924 fF, measured 1.490 fF: the model is 96.2 % from the measured value (limit 25 %) |
 
 ## Pins without a Miller part
 

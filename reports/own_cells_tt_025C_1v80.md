@@ -1,6 +1,6 @@
 # Own cells at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
+Made by `weighpins run --sample` at commit f93b1398626c with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
 
 The bench figures are given below in the bench's own form.
 
@@ -98,4 +98,35 @@ The values of each pin are given below.
 | wp_aoi21_1 | A2 | 2.944 | 2.837 | 3.021 | 2.652 | 3.058 | 2.934 | 3.041 | 2.666 |
 | wp_aoi21_1 | B1 | 2.406 | 2.153 | 2.557 | 2.070 | 2.506 | 2.220 | 2.529 | 2.059 |
 | wp_buf_1 | A | 1.603 | 1.556 | 1.512 | 1.380 | 1.643 | 1.530 | 1.470 | 1.360 |
+
+
+## Hand model
+
+The hand model (Performance Characterization, section Propagation Delay) gives each input pin's capacitance as the gate overlap (C_GSO + C_GDO) W plus the channel C_ox W L of every gate on it, from the device sweeps and the widths of the cell's own netlist, with the Miller effect ignored. Its measured counterpart is the largest settled value of a held side state (of a switching one where the pin has none). The measured channel part is that value less the predicted overlap. The kit's plain netlists carry no AD, AS, PD or PS, so their junctions are what the models give for that geometry. Errors are (model - measured) / measured, in %.
+
+| cell | pin | model | overlap | model channel | measured | measured channel | Miller | shipped | error |
+|---|---|---|---|---|---|---|---|---|---|
+| wp_inv_1 | A | 1.780 | 0.344 | 1.436 | 1.608 | 1.264 | n/a | - | +10.7 |
+| wp_nand2_1 | A | 2.416 | 0.554 | 1.862 | 1.546 | 0.992 | 0.696 | - | +56.3 |
+| wp_nand2_1 | B | 2.416 | 0.554 | 1.862 | 1.958 | 1.404 | 0.209 | - | +23.4 |
+| wp_nand3_1 | A | 3.052 | 0.764 | 2.288 | 1.890 | 1.125 | 0.988 | - | +61.5 |
+| wp_nand3_1 | B | 3.052 | 0.764 | 2.288 | 2.480 | 1.715 | 0.287 | - | +23.1 |
+| wp_nand3_1 | C | 3.052 | 0.764 | 2.288 | 2.497 | 1.733 | 0.259 | - | +22.2 |
+| wp_nor2_1 | A | 2.924 | 0.479 | 2.445 | 2.322 | 1.843 | 0.192 | - | +25.9 |
+| wp_nor2_1 | B | 2.924 | 0.479 | 2.445 | 1.486 | 1.008 | 1.067 | - | +96.7 |
+| wp_aoi21_1 | A1 | 3.560 | 0.689 | 2.871 | 2.855 | 2.166 | 0.291 | - | +24.7 |
+| wp_aoi21_1 | A2 | 3.560 | 0.689 | 2.871 | 2.855 | 2.166 | 0.217 | - | +24.7 |
+| wp_aoi21_1 | B1 | 2.924 | 0.479 | 2.445 | 1.490 | 1.011 | 1.063 | - | +96.2 |
+| wp_buf_1 | A | 1.780 | 0.344 | 1.436 | 1.608 | 1.264 | n/a | - | +10.7 |
+
+Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured counterpart (the intercept of a delay against load line) is not built yet.
+
+| cell | output | intrinsic load |
+|---|---|---|
+| wp_inv_1 | Y | 0.930 |
+| wp_nand2_1 | Y | 1.859 |
+| wp_nand3_1 | Y | 2.789 |
+| wp_nor2_1 | Y | 1.859 |
+| wp_aoi21_1 | Y | 2.276 |
+| wp_buf_1 | X | 0.930 |
 

@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit ca203fa713fe with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run --sample` at commit f93b1398626c with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
@@ -181,6 +181,54 @@ Each side state's settled values (ramp start to end of hold), edge values (over 
 | sky130_fd_sc_hd__nand2_1 | A | B=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.827 | 1.786 | 2.055 | 0.01 | 2 | 2.4e-06 |
 | sky130_fd_sc_hd__nand2_1 | B | A=0 | held | 1.795 | 1.795 | 1.823 | 1.795 | 1.792 | 1.787 | - | - | 2 | 2.5e-05 |
 | sky130_fd_sc_hd__nand2_1 | B | A=1 | switching | 2.000 | 2.000 | 2.022 | 2.000 | 1.913 | 1.769 | 2.005 | 0.05 | 2 | 1.3e-04 |
+## Hand model
+
+The hand model (Performance Characterization, section Propagation Delay) gives each input pin's capacitance as the gate overlap (C_GSO + C_GDO) W plus the channel C_ox W L of every gate on it, from the device sweeps and the widths of the cell's own netlist, with the Miller effect ignored. Its measured counterpart is the largest settled value of a held side state (of a switching one where the pin has none). The measured channel part is that value less the predicted overlap. The kit's plain netlists carry no AD, AS, PD or PS, so their junctions are what the models give for that geometry. Errors are (model - measured) / measured, in %.
+
+| cell | pin | model | overlap | model channel | measured | measured channel | Miller | shipped | error |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | A1 | 4.665 | 0.972 | 3.693 | 3.611 | 2.639 | 0.439 | 4.443 | +29.2 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 4.665 | 0.972 | 3.693 | 3.611 | 2.639 | 0.327 | 4.830 | +29.2 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 4.665 | 0.972 | 3.693 | 2.589 | 1.618 | 1.523 | 4.413 | +80.2 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 2.333 | 0.486 | 1.847 | 1.437 | 0.951 | 0.619 | 2.207 | +62.3 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 2.333 | 0.486 | 1.847 | 1.437 | 0.951 | 0.619 | 2.260 | +62.3 |
+| sky130_fd_sc_hd__mux2i_1 | S | 4.665 | 0.972 | 3.693 | 3.857 | 2.885 | 0.169 | 4.653 | +21.0 |
+| sky130_fd_sc_hd__fa_1 | A | 4.809 | 1.110 | 3.699 | 3.879 | 2.769 | n/a | 6.729 | +24.0 |
+| sky130_fd_sc_hd__fa_1 | B | 4.809 | 1.110 | 3.699 | 3.711 | 2.600 | n/a | 6.026 | +29.6 |
+| sky130_fd_sc_hd__fa_1 | CIN | 3.607 | 0.833 | 2.774 | 2.826 | 1.994 | n/a | 4.523 | +27.6 |
+| sky130_fd_sc_hd__nor3_4 | A | 9.330 | 1.944 | 7.387 | 7.259 | 5.315 | 0.830 | 8.674 | +28.5 |
+| sky130_fd_sc_hd__nor3_4 | B | 9.330 | 1.944 | 7.387 | 7.196 | 5.252 | 0.907 | 9.004 | +29.7 |
+| sky130_fd_sc_hd__nor3_4 | C | 9.330 | 1.944 | 7.387 | 5.169 | 3.225 | 3.057 | 8.384 | +80.5 |
+| sky130_fd_sc_hd__ebufn_4 | A | 2.333 | 0.486 | 1.847 | 2.056 | 1.570 | -0.000 | 2.487 | +13.4 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | 7.401 | 1.091 | 6.310 | 5.819 | 4.728 | n/a | 6.868 | +27.2 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | 1.499 | 0.313 | 1.186 | 1.331 | 1.018 | 0.000 | 1.776 | +12.6 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | 1.499 | 0.313 | 1.186 | 0.933 | 0.620 | 0.398 | 1.696 | +60.7 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | 1.499 | 0.313 | 1.186 | 1.149 | 0.836 | 0.126 | 1.811 | +30.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | 2.998 | 0.626 | 2.372 | 2.497 | 1.871 | 0.146 | 3.387 | +20.1 |
+| sky130_fd_sc_hd__inv_1 | A | 2.333 | 0.486 | 1.847 | 2.056 | 1.570 | n/a | 2.302 | +13.4 |
+| sky130_fd_sc_hd__buf_1 | A | 1.853 | 0.387 | 1.465 | 1.641 | 1.253 | n/a | 2.103 | +12.9 |
+| sky130_fd_sc_hd__nand2_1 | A | 2.333 | 0.486 | 1.847 | 1.463 | 0.977 | 0.594 | 2.315 | +59.5 |
+| sky130_fd_sc_hd__nand2_1 | B | 2.333 | 0.486 | 1.847 | 1.795 | 1.309 | 0.205 | 2.324 | +29.9 |
+
+Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured counterpart (the intercept of a delay against load line) is not built yet.
+
+| cell | output | intrinsic load |
+|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | Y | 3.832 |
+| sky130_fd_sc_hd__mux2i_1 | Y | 2.543 |
+| sky130_fd_sc_hd__fa_1 | COUT | 1.272 |
+| sky130_fd_sc_hd__fa_1 | SUM | 1.272 |
+| sky130_fd_sc_hd__nor3_4 | Y | 10.243 |
+| sky130_fd_sc_hd__ebufn_4 | Z | 5.086 |
+| sky130_fd_sc_hd__sdfxtp_1 | Q | 1.272 |
+| sky130_fd_sc_hd__inv_1 | Y | 1.272 |
+| sky130_fd_sc_hd__buf_1 | X | 1.011 |
+| sky130_fd_sc_hd__nand2_1 | Y | 1.898 |
+
+The notes below apply to the models used.
+
+- sky130_fd_sc_hd__sdfxtp_1: sky130_fd_pr__special_nfet_01v8 took the parameters of the swept device of its kind.
+
 ## Definitions of the edge capacitance
 
 Each input pin's rise and fall capacitance by every definition measured is given below in fF, each the largest over the side states. The definitions are listed in the table below, and `slew` is the one written.
