@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit f93b1398626c with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run --sample` at commit 988ec15995ed, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
