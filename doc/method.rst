@@ -155,7 +155,7 @@ The medians run over every input pin and three-state output of the kit cells who
 
 One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/devices.py``), and ``reports/devices_CORNER.md`` gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold C_ox to eps_ox / toxe over the capacitance model's channel length L - 2 dlc within 10 % (it reads 6.4 % low at tt, as capmod 2 places the inversion charge below the oxide), I_DSAT to a direct operating point, and C_DB to the same sweep.
 
-The formulas of the hand model are in ``weighpins/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. The measured output parts (a delay against load line for R_eq and the intrinsic load, 90 % to 10 % times against t_f and t_r) and the RC playback are not built yet and stand on ``signoff/pending``. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
+The formulas of the hand model are in ``weighpins/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output (``weighpins/parts.py``), the first arc in its first sensitising state is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF. The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
 
 10 Verification
 ===============

@@ -207,3 +207,15 @@ def test_model_error_takes_the_worse_of_measured_and_shipped():
 def test_model_error_needs_positive_values():
     with pytest.raises(ValueError, match="c A: the model"):
         findings.model_error("c", "A", 0.0, 1e-15)
+
+
+@pytest.mark.parametrize("share, found", [(0.25, False), (0.2501, True), (-0.25, False), (-0.2501, True)])
+def test_part_error_just_past_the_limit(share, found):
+    errors = [("wp_inv_1", "Y", "rise", "R_eq", 1000 * (1 + share), 1000.0, share)]
+    assert bool(findings.part_errors(errors)) == found
+
+
+def test_part_error_names_output_and_unit():
+    (item,) = findings.part_errors([("wp_inv_1", "Y", "fall", "intrinsic load", 0.93e-15, 2.445e-15, 0.93 / 2.445 - 1)])
+    assert (item.cell, item.pin, item.edge) == ("wp_inv_1", "Y", "fall")
+    assert "intrinsic load: model 0.930 fF, measured 2.445 fF, -62.0 %" in item.text

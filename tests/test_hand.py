@@ -99,18 +99,18 @@ def test_k_factor_at_quarter():
 
 
 def test_t_fall_with_gain():
-    # k_n = 200 uA/V^2 x 0.42 / 0.15 = 560 uA/V^2, n = 0.45 / 1.8 = 0.25
-    # t_f = 4.052076 x 10 fF / (560 uA/V^2 x 1.8 V) = 40.199 ps
+    # k_n = 200 uA/V^2/um x 0.42 um = 84 uA/V^2, n = 0.45 / 1.8 = 0.25
+    # t_f = 4.052076 x 10 fF / (84 uA/V^2 x 1.8 V) = 267.994 ps
     k_n = hand.gain(PARAMS, INV_N)
-    assert k_n == pytest.approx(560 * UA, rel=1e-9, abs=0)
-    assert hand.t_fall(10 * FF, k_n, 0.45, VDD) == pytest.approx(40.199 * PS, rel=1e-4, abs=0)
+    assert k_n == pytest.approx(84 * UA, rel=1e-9, abs=0)
+    assert hand.t_fall(10 * FF, k_n, 0.45, VDD) == pytest.approx(267.994 * PS, rel=1e-5, abs=0)
 
 
 def test_t_rise_takes_threshold_magnitude():
-    # k_p = 80 uA/V^2 x 0.84 / 0.15 = 448 uA/V^2, t_r = 4.052076 x 10 fF / (448 uA/V^2 x 1.8 V) = 50.249 ps
+    # k_p = 80 uA/V^2/um x 0.84 um = 67.2 uA/V^2, t_r = 4.052076 x 10 fF / (67.2 uA/V^2 x 1.8 V) = 334.993 ps
     k_p = hand.gain(PARAMS, INV_P)
-    assert hand.t_rise(10 * FF, k_p, -0.45, VDD) == pytest.approx(50.249 * PS, rel=1e-4, abs=0)
-    assert hand.t_rise(10 * FF, k_p, 0.45, VDD) == pytest.approx(50.249 * PS, rel=1e-4, abs=0)
+    assert hand.t_rise(10 * FF, k_p, -0.45, VDD) == pytest.approx(334.993 * PS, rel=1e-5, abs=0)
+    assert hand.t_rise(10 * FF, k_p, 0.45, VDD) == pytest.approx(334.993 * PS, rel=1e-5, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import cells as cell_views
 from . import kit as kits
-from . import admittance, devices, files, findings, fo4, liberty_writer, matching, nldm, paths, pincap, pool, predict, report, sizing
+from . import admittance, devices, files, findings, fo4, liberty_writer, matching, nldm, parts, paths, pincap, pool, predict, report, sizing
 from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
@@ -84,6 +84,7 @@ class Characterised:
     predictions: dict = field(default_factory=dict) # cell -> predict.Prediction of the hand model
     devices: object = None                          # devices.DeviceOutcome of the corner
     unpredicted: dict = field(default_factory=dict) # cell -> why the hand model gives nothing
+    parts: dict = field(default_factory=dict)       # cell -> parts.PartsOutcome of the own cells' outputs
 
     def left_out(self):
         return {**self.failures, **self.misses, **self.untimed}
@@ -171,6 +172,11 @@ class Run:
         result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched,
                                devices=swept)
         if swept is not None and not swept.failure:
+            if library in TIMED:
+                try:
+                    result.parts = parts.characterise(views, corner, header, kit, swept.devices, self.pool)
+                except SpiceError as error:
+                    raise Stop(str(error), 2) from None
             for view in views:
                 try:
                     result.predictions[view.name] = predict.predict(view, swept.devices)
@@ -361,6 +367,7 @@ def write_findings(results, args, run, command):
                       for pin, model in found_model.inputs.items()}
             found += findings.all_findings(result.written(), result.shipped if result.library == "kit" else {}, args.miller_share,
                                            report.definitions_of(result.written(), result.matching), models)
+            found += findings.part_errors(parts.errors(result.parts))
             written |= result.written()
         text = findings.markdown(found, written, corner, command, run.commit, args.miller_share)
         target = files.write_text(run.reports / f"findings_{corner}.md", text)
@@ -384,6 +391,7 @@ def command_run(args, run):
         left += [f"{name}: delay-matching capacitance failed: {outcome.failure}"
                  for name, outcome in result.matching.items() if outcome.failure]
         left += [f"{name}: hand model failed: {why}" for name, why in result.unpredicted.items()]
+        left += [f"{name}: output parts failed: {outcome.failure}" for name, outcome in result.parts.items() if outcome.failure]
         if result.devices is not None:
             if result.devices.failure:
                 left.append(f"device sweeps failed: {result.devices.failure}")

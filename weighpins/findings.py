@@ -114,8 +114,8 @@ def markdown(found, outcomes, corner, command, commit, miller_limit):
              f"spreads by more than {100 * SPREAD:.0f} % |",
              f"| hand model error | the hand model's input capacitance (overlap plus channel, Miller ignored) is more than "
              f"{100 * MODEL:.0f} % from the measured held value or from the shipped `capacitance` |", "",
-             "The hand model's output parts (R_eq, the intrinsic load from a delay line, rise and fall times, the RC "
-             "playback) are not measured yet, so their errors are not reported.", "",
+             "The hand model's output parts (R_eq and the intrinsic load from a delay line, 90/10 fall and rise times, "
+             "the RC playback) are measured on the own cells' outputs under the same limit.", "",
              "The count of each kind is given below.", "", "| finding | pins |", "|---|---|"]
     lines += [f"| {kind} | {sum(item.kind == kind for item in found)} |" for kind in kinds]
     notes = [(name, pin, value.miller_note) for name, outcome in outcomes.items() for pin, value in outcome.pins.items() if value.miller_note]
@@ -150,3 +150,18 @@ def model_error(cell, pin, model, measured, shipped_value=None, limit=None):
             + (f", shipped {shipped_value * 1e15:.3f} fF" if shipped_value else "")
             + f": the model is {100 * worst[1]:.1f} % from the {worst[0]} value (limit {100 * limit:.0f} %)")
     return Finding("hand model error", cell, pin, "settled", text, worst[1])
+
+
+def part_errors(errors, limit=None):
+    """Findings of the hand model's output parts: (cell, output, edge, part, model, measured, share) tuples."""
+    limit = MODEL if limit is None else limit
+    found = []
+    for cell, output, edge, part, model, measured, share in errors:
+        if abs(share) <= limit:
+            continue
+        unit, scale = ("kohm", 1e-3) if part == "R_eq" else ("fF", 1e15) if part == "intrinsic load" else ("ps", 1e12)
+        found.append(Finding("hand model error", cell, output, edge,
+                             f"{part}: model {model * scale:.3f} {unit}, measured {measured * scale:.3f} {unit}, "
+                             f"{100 * share:+.1f} % (limit {100 * limit:.0f} %)", abs(share)))
+    return found
+

@@ -190,9 +190,10 @@ def k_factor(n):
 
 
 def gain(params, device):
-    """Device gain k = k' W / L (A/V^2), with k_prime in A/V^2 and W and L in um."""
+    """Device gain k (A/V^2). The document's k = k' W / L; the device sweeps give k' per um of width at the
+    drawn length (A/V^2/um), so W / L is already in it but for the width, and k = k' W with W in um."""
     chosen = _params(params, device)
-    return _value(chosen, "k_prime", _label(device)) * _width(device) / _length(device)
+    return _value(chosen, "k_prime", _label(device)) * _width(device)
 
 
 def t_fall(c_load, k_n, vtn, vdd):

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .files import save_figure
+from .parts import markdown as parts_lines
 from .predict import measured_input
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -253,6 +254,8 @@ def own_markdown(result, figures, counterparts, corner, command, commit, written
     lines += ["", *definition_table(definitions_of(result.written(), getattr(result, "matching", None)), {}, {}, written_window)]
     if getattr(result, "predictions", None):
         lines += ["", *model_table(result, result.predictions, measured_input)]
+    if getattr(result, "parts", None):
+        lines += ["## Output parts of the hand model", "", *parts_lines(result.parts)]
     return "\n".join(lines) + "\n"
 
 
@@ -392,8 +395,8 @@ def model_table(result, predictions, measured_of):
             lines.append(f"| {name} | {pin} | {femto(model)} | {femto(overlap)} | {femto(model - overlap)} | {femto(measured)} | "
                          f"{femto(measured - overlap if measured is not None else None)} | "
                          f"{femto(value.miller) if value is not None and value.miller is not None else 'n/a'} | {femto(ship)} | {error} |")
-    lines += ["", "Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured "
-              "counterpart (the intercept of a delay against load line) is not built yet.", "",
+    lines += ["", "Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. The own cells' "
+              "measured counterpart (the intercept of a delay against load line) is in the own cells' report.", "",
               "| cell | output | intrinsic load |", "|---|---|---|"]
     for name in result.written():
         found = predictions.get(name)

@@ -1,0 +1,228 @@
+# ----------------------------------------------------------------------------
+# test_parts.py : delay line, conducting network and RC playback
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from weighpins import cells, devices, hand, netlist, parts, sizing
+from weighpins.logic import SideState
+from weighpins.parts import PartsError, Point
+from weighpins.pool import Pool
+
+CASES = Path(__file__).parent / "cases" / "parts"
+PS    = 1e-12
+FF    = 1e-15
+VDD   = 1.8
+UA    = 1e-6
+
+NMOS = SimpleNamespace(i_dsat=500 * UA, lam=0.1, vt=0.45, k_prime=300 * UA, c_gdo=0.25 * FF, c_db=0.8 * FF)
+PMOS = SimpleNamespace(i_dsat=250 * UA, lam=0.2, vt=0.45, k_prime=120 * UA, c_gdo=0.3 * FF, c_db=0.9 * FF)
+SWEPT = {"sky130_fd_pr__nfet_01v8": NMOS, "sky130_fd_pr__pfet_01v8": PMOS}
+
+
+def line(a=10 * PS, b=2 * PS / FF):
+    return [a + b * load for load in parts.LOADS]
+
+
+def offset_for(share, at, sign):
+    """The offset of point `at` whose residual after the fit is exactly `share` of its delay."""
+    loads = np.asarray(parts.LOADS)
+    leverage = 1 / len(loads) + (loads[at] - loads.mean()) ** 2 / ((loads - loads.mean()) ** 2).sum()
+    delay = line()[at]
+    return sign * share * delay / (1 - leverage - sign * share)
+
+
+# ----------------------------------------------------------------------------
+# Delay line
+# ----------------------------------------------------------------------------
+
+def test_line_recovered():
+    a, b = parts.fit_line(parts.LOADS, line(), "wp_inv_1 Y fall")
+    assert a == pytest.approx(10 * PS, rel=1e-9)
+    assert b == pytest.approx(2 * PS / FF, rel=1e-9)
+
+
+def test_parts_of_a_synthetic_line():
+    r, load = parts.line_parts(10 * PS, 2 * PS / FF)
+    assert r == pytest.approx(2898.55, rel=1e-5)
+    assert load == pytest.approx(5 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("at", [1, 2, 3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bad_point_refused(at, sign):
+    delays = line()
+    delays[at] += offset_for(0.0301, at, sign)
+    load = f"{parts.LOADS[at] * 1e15:g} fF"
+    with pytest.raises(PartsError, match=f"wp_inv_1 Y fall at {load}: the delay lies 3.01 % off"):
+        parts.fit_line(parts.LOADS, delays, "wp_inv_1 Y fall")
+
+
+@pytest.mark.parametrize("at", [1, 2, 3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_point_just_inside_kept(at, sign):
+    delays = line()
+    delays[at] += offset_for(0.0299, at, sign)
+    parts.fit_line(parts.LOADS, delays, "wp_inv_1 Y fall")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_named_in_either_order(order):
+    delays = line()
+    big, small = (1, 3)[::order]
+    delays[big] += 4 * PS
+    delays[small] += 1 * PS
+    with pytest.raises(PartsError, match=f"at {parts.LOADS[big] * 1e15:g} fF"):
+        parts.fit_line(parts.LOADS, delays, "wp_nand2_1 Y rise")
+
+
+@pytest.mark.parametrize("delays, text", [
+    ([12 * PS, 14 * PS, float("nan"), 30 * PS, 50 * PS], "positive number"),
+    ([12 * PS, 14 * PS, 20 * PS, 30 * PS], "4 delays at 5 loads"),
+])
+def test_garbled_delays_fail(delays, text):
+    with pytest.raises(PartsError, match=f"wp_inv_1 Y fall: .*{text}"):
+        parts.fit_line(parts.LOADS, delays, "wp_inv_1 Y fall")
+
+
+# ----------------------------------------------------------------------------
+# Nodal resistance
+# ----------------------------------------------------------------------------
+
+def test_series_sum():
+    assert parts.resistance([("Y", "n1", 3e3), ("n1", "VGND", 5e3)], "Y", "VGND", "c Y") == pytest.approx(8e3)
+
+
+def test_parallel_half():
+    assert parts.resistance([("Y", "VGND", 4e3), ("VGND", "Y", 4e3)], "Y", "VGND", "c Y") == pytest.approx(2e3)
+
+
+def test_no_path_names_cell_and_output():
+    with pytest.raises(PartsError, match="wp_open Y: no conducting path from Y to VGND"):
+        parts.resistance([("Y", "n1", 1e3)], "Y", "VGND", "wp_open Y")
+
+
+def own(name):
+    return cells.own_cell(sizing.own_cell(name), sizing.CELLS_FOLDER)
+
+
+def model(cell, point):
+    devices_of = netlist.transistors(cell.subckt, cell.name)
+    return parts.model_of(cell, devices_of, point, SWEPT, VDD, 1 * FF)
+
+
+def test_aoi21_rising_network():
+    cell = own("wp_aoi21_1")
+    state = SideState("B1", (("A1", 0), ("A2", 0)), "switching")
+    found = model(cell, Point("Y", "B1", state, "fall", "rise", 1 * FF))
+    r = hand.r_eq(PMOS, VDD, 1.68)
+    assert found.r == pytest.approx(r / 2 + r, rel=1e-12)
+
+
+def test_nand2_stack_doubles():
+    cell = own("wp_nand2_1")
+    state = SideState("A", (("B", 1),), "switching")
+    found = model(cell, Point("Y", "A", state, "rise", "fall", 1 * FF))
+    assert found.r == pytest.approx(2 * hand.r_eq(NMOS, VDD, 0.84), rel=1e-12)
+    # two devices of 0.84 um in series act as one of 0.42 um
+    assert found.gain == pytest.approx(NMOS.k_prime * 0.42, rel=1e-12)
+
+
+def test_buffer_second_stage_follows_its_gate_net():
+    cell = own("wp_buf_1")
+    found = model(cell, Point("X", "A", SideState("A", (), "switching"), "fall", "fall", 1 * FF))
+    assert found.r == pytest.approx(hand.r_eq(NMOS, VDD, 0.42), rel=1e-12)
+
+
+def test_open_pulldown_names_cell_and_output(hand_cell):
+    cell = hand_cell("wp_open", ["A"], {"Y": "!A"}, subckt=(CASES / "open_pulldown.spice").read_text())
+    with pytest.raises(PartsError, match="wp_open Y: no conducting path from Y to VGND"):
+        model(cell, Point("Y", "A", SideState("A", (), "switching"), "rise", "fall", 1 * FF))
+
+
+# ----------------------------------------------------------------------------
+# Markers
+# ----------------------------------------------------------------------------
+
+def inverter_points():
+    return parts.points_of(own("wp_inv_1"))
+
+
+HEADER = SimpleNamespace(slew_span=0.6)
+
+
+def test_markers_read():
+    found = parts.measure("wp_inv_1", inverter_points(), (CASES / "inv_markers.log").read_text(), HEADER)
+    assert found[0] == (pytest.approx(2.587e-11 - 10 * PS / 0.6 / 2), pytest.approx(3.461e-11 - 1.701e-11))
+    assert found[5] == (pytest.approx(2.785e-11 - 10 * PS / 0.6 / 2), pytest.approx(4.485e-11 - 1.763e-11))
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_PART p006 3.468e-11 nan?", "cannot read the crossing times"),
+    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "", "no crossing times were written"),
+    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_MISS p006 0 0.4", "did not cross 10 % and 90 %"),
+    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_PART p006 3.468e-11 6.195e-11 2.050e-11", "must be positive"),
+])
+def test_bad_marker_names_cell_output_edge_load(old, new, text):
+    log = (CASES / "inv_markers.log").read_text().replace(old, new)
+    with pytest.raises(PartsError, match=f"wp_inv_1 Y rise at 2 fF: .*{text}"):
+        parts.measure("wp_inv_1", inverter_points(), log, HEADER)
+
+
+def test_missing_playback_marker_names_the_point():
+    entries = [("wp_inv_1 Y fall at 1 fF", "fall", 7e3, 2 * FF), ("wp_inv_1 Y fall at 2 fF", "fall", 7e3, 3 * FF)]
+    with pytest.raises(PartsError, match="playback of wp_inv_1 Y fall at 2 fF: no 50 % crossing"):
+        parts.playback_delays(entries, "WP_PLAY q000 1.0e-11\n")
+    with pytest.raises(PartsError, match="playback of wp_inv_1 Y fall at 1 fF: cannot read"):
+        parts.playback_delays(entries, "WP_PLAY q000 garbled\nWP_PLAY q001 1e-11\n")
+
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+def test_errors_take_model_against_measured():
+    row = parts.Row("wp_inv_1", "Y", "A", "-", "fall", parts.LOADS, tuple(line()), 7e3, 2 * FF, 6.3e3, 1 * FF,
+                    tuple(20 * PS for _ in parts.LOADS), tuple(25 * PS for _ in parts.LOADS),
+                    tuple(line(b=1.8 * PS / FF)))
+    found = parts.errors({"wp_inv_1": parts.PartsOutcome([row])})
+    assert found[0] == ("wp_inv_1", "Y", "fall", "R_eq", 6.3e3, 7e3, pytest.approx(-0.1))
+    assert found[1] == ("wp_inv_1", "Y", "fall", "intrinsic load", 1 * FF, 2 * FF, pytest.approx(-0.5))
+    assert found[2][3:] == ("transition at 1 fF", 25 * PS, 20 * PS, pytest.approx(0.25))
+    assert found[3][3:] == ("playback delay at 1 fF", pytest.approx(11.8 * PS), pytest.approx(12 * PS),
+                            pytest.approx(-0.2 / 12))
+    assert len(found) == 2 + 2 * len(parts.LOADS)
+
+
+# ----------------------------------------------------------------------------
+# tt run of wp_inv_1
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def inverter(kit_view, tmp_path_factory):
+    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None) as pool:
+        swept = devices.characterise(kit_view.corner, kit_view.header, kit_view.kit, pool)
+        assert swept.failure == ""
+        outcomes = parts.characterise([own("wp_inv_1")], kit_view.corner, kit_view.header, kit_view.kit,
+                                      swept.devices, pool)
+    print("\n".join(parts.markdown(outcomes)))
+    return outcomes["wp_inv_1"]
+
+
+def test_inverter_run(inverter):
+    assert inverter.failure == ""
+    assert [row.edge for row in inverter.rows] == ["fall", "rise"]
+    for row in inverter.rows:
+        # a factor of 2 or a swapped edge shows here
+        assert abs(row.model_r / row.fit_r - 1) < 0.5, row
+        assert row.delays[0] < row.delays[-1] and row.transitions[0] < row.transitions[-1]
+
+
+def test_inverter_playback_is_the_rc_delay(inverter):
+    for row in inverter.rows:
+        for load, played in zip(row.loads, row.playback):
+            assert played == pytest.approx(np.log(2) * row.model_r * (row.model_load + load), rel=0.01)

@@ -15,6 +15,8 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`), and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 40`.
 
+A cold `make lib` on a clean clone at commit f93b139 took 25 min 52 s on two workers (88 decks, 88 ngspice starts, 11,014 transient points, 13,459 AC points, with another CI run sharing the machine), and the warm run after it 27 s (88 decks, all cached, no ngspice start). The device sweeps and output parts added after that commit add eight decks. The PNG histograms of a full run are written to `build/reports/`.
+
 ## 2 Outputs
 
 A run is full when it covers both libraries and every cell of each, and the CI sample (`--sample`) counts as full. A run narrowed by `--library` or `--cell` writes every output under `build/scoped/SCOPE/`, where SCOPE joins the library names and any `--cell` names with `+` (for example `kit+sky130_fd_sc_hd__inv_1`), and never replaces the outputs of a full run. A SCOPE longer than 100 characters becomes the library names followed by the first 12 hex digits of the sha256 of the whole name. The `figures` command covers the kit library alone by default, and its counts go to `build/scoped/kit/`. The outputs are placed as given in the table below.

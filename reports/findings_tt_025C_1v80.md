@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 988ec15995ed, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run --sample` at commit 7fb9dcaecf60 with uncommitted changes, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -12,7 +12,7 @@ The rules are listed in the table below.
 | definition spread | the edge capacitance of one pin by its definitions (slew, edge, half, delay-matching) spreads by more than 10 % |
 | hand model error | the hand model's input capacitance (overlap plus channel, Miller ignored) is more than 25 % from the measured held value or from the shipped `capacitance` |
 
-The hand model's output parts (R_eq, the intrinsic load from a delay line, rise and fall times, the RC playback) are not measured yet, so their errors are not reported.
+The hand model's output parts (R_eq and the intrinsic load from a delay line, 90/10 fall and rise times, the RC playback) are measured on the own cells' outputs under the same limit.
 
 The count of each kind is given below.
 
@@ -22,7 +22,7 @@ The count of each kind is given below.
 | Miller share | 8 |
 | shipped disagreement | 17 |
 | definition spread | 30 |
-| hand model error | 21 |
+| hand model error | 127 |
 
 ## Rise/fall asymmetry
 
@@ -139,6 +139,112 @@ The count of each kind is given below.
 | wp_nor2_1 | A | settled | model 2.924 fF, measured 2.322 fF: the model is 25.9 % from the measured value (limit 25 %) |
 | wp_nor2_1 | B | settled | model 2.924 fF, measured 1.486 fF: the model is 96.7 % from the measured value (limit 25 %) |
 | wp_aoi21_1 | B1 | settled | model 2.924 fF, measured 1.490 fF: the model is 96.2 % from the measured value (limit 25 %) |
+| wp_inv_1 | Y | fall | intrinsic load: model 0.930 fF, measured 2.445 fF, -62.0 % (limit 25 %) |
+| wp_inv_1 | Y | fall | playback delay at 1 fF: model 9.041 ps, measured 17.542 ps, -48.5 % (limit 25 %) |
+| wp_inv_1 | Y | fall | playback delay at 2 fF: model 13.726 ps, measured 22.982 ps, -40.3 % (limit 25 %) |
+| wp_inv_1 | Y | fall | playback delay at 5 fF: model 27.782 ps, measured 38.711 ps, -28.2 % (limit 25 %) |
+| wp_inv_1 | Y | rise | R_eq: model 6.392 kohm, measured 9.387 kohm, -31.9 % (limit 25 %) |
+| wp_inv_1 | Y | rise | intrinsic load: model 0.930 fF, measured 2.069 fF, -55.1 % (limit 25 %) |
+| wp_inv_1 | Y | rise | transition at 1 fF: model 39.238 ps, measured 27.222 ps, +44.1 % (limit 25 %) |
+| wp_inv_1 | Y | rise | playback delay at 1 fF: model 8.549 ps, measured 19.524 ps, -56.2 % (limit 25 %) |
+| wp_inv_1 | Y | rise | transition at 2 fF: model 59.573 ps, measured 41.445 ps, +43.7 % (limit 25 %) |
+| wp_inv_1 | Y | rise | playback delay at 2 fF: model 12.979 ps, measured 26.346 ps, -50.7 % (limit 25 %) |
+| wp_inv_1 | Y | rise | transition at 5 fF: model 120.578 ps, measured 84.148 ps, +43.3 % (limit 25 %) |
+| wp_inv_1 | Y | rise | playback delay at 5 fF: model 26.270 ps, measured 46.080 ps, -43.0 % (limit 25 %) |
+| wp_inv_1 | Y | rise | transition at 10 fF: model 222.253 ps, measured 155.330 ps, +43.1 % (limit 25 %) |
+| wp_inv_1 | Y | rise | playback delay at 10 fF: model 48.421 ps, measured 78.420 ps, -38.3 % (limit 25 %) |
+| wp_inv_1 | Y | rise | transition at 20 fF: model 425.603 ps, measured 297.700 ps, +43.0 % (limit 25 %) |
+| wp_inv_1 | Y | rise | playback delay at 20 fF: model 92.724 ps, measured 142.769 ps, -35.1 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | intrinsic load: model 1.859 fF, measured 3.627 fF, -48.7 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | transition at 1 fF: model 32.285 ps, measured 22.239 ps, +45.2 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | playback delay at 1 fF: model 13.396 ps, measured 18.147 ps, -26.2 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | transition at 2 fF: model 43.577 ps, measured 29.841 ps, +46.0 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | transition at 5 fF: model 77.453 ps, measured 52.652 ps, +47.1 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | transition at 10 fF: model 133.912 ps, measured 90.678 ps, +47.7 % (limit 25 %) |
+| wp_nand2_1 | Y | fall | transition at 20 fF: model 246.831 ps, measured 166.748 ps, +48.0 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | R_eq: model 6.392 kohm, measured 9.489 kohm, -32.6 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | intrinsic load: model 1.859 fF, measured 3.122 fF, -40.5 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | transition at 1 fF: model 58.141 ps, measured 37.853 ps, +53.6 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | playback delay at 1 fF: model 12.667 ps, measured 26.378 ps, -52.0 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | transition at 2 fF: model 78.476 ps, measured 52.071 ps, +50.7 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | playback delay at 2 fF: model 17.097 ps, measured 33.455 ps, -48.9 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | transition at 5 fF: model 139.481 ps, measured 94.762 ps, +47.2 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | playback delay at 5 fF: model 30.388 ps, measured 53.709 ps, -43.4 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | transition at 10 fF: model 241.156 ps, measured 165.938 ps, +45.3 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | playback delay at 10 fF: model 52.539 ps, measured 86.421 ps, -39.2 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | transition at 20 fF: model 444.505 ps, measured 308.304 ps, +44.2 % (limit 25 %) |
+| wp_nand2_1 | Y | rise | playback delay at 20 fF: model 96.842 ps, measured 151.037 ps, -35.9 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | R_eq: model 6.759 kohm, measured 5.107 kohm, +32.4 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | intrinsic load: model 2.789 fF, measured 4.219 fF, -33.9 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | transition at 1 fF: model 42.782 ps, measured 29.609 ps, +44.5 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | transition at 2 fF: model 54.074 ps, measured 36.583 ps, +47.8 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | transition at 5 fF: model 87.949 ps, measured 57.406 ps, +53.2 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | transition at 10 fF: model 144.409 ps, measured 91.923 ps, +57.1 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | transition at 20 fF: model 257.327 ps, measured 160.654 ps, +60.2 % (limit 25 %) |
+| wp_nand3_1 | Y | fall | playback delay at 20 fF: model 106.772 ps, measured 85.274 ps, +25.2 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | R_eq: model 6.392 kohm, measured 9.583 kohm, -33.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | intrinsic load: model 2.789 fF, measured 4.116 fF, -32.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | transition at 1 fF: model 77.043 ps, measured 48.473 ps, +58.9 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | playback delay at 1 fF: model 16.785 ps, measured 33.089 ps, -49.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | transition at 2 fF: model 97.378 ps, measured 62.690 ps, +55.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | playback delay at 2 fF: model 21.215 ps, measured 40.290 ps, -47.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | transition at 5 fF: model 158.383 ps, measured 105.373 ps, +50.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | playback delay at 5 fF: model 34.506 ps, measured 60.931 ps, -43.4 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | transition at 10 fF: model 260.058 ps, measured 176.545 ps, +47.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | playback delay at 10 fF: model 56.657 ps, measured 94.038 ps, -39.8 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | transition at 20 fF: model 463.408 ps, measured 318.907 ps, +45.3 % (limit 25 %) |
+| wp_nand3_1 | Y | rise | playback delay at 20 fF: model 100.960 ps, measured 158.997 ps, -36.5 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | intrinsic load: model 1.859 fF, measured 6.482 fF, -71.3 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | transition at 1 fF: model 32.285 ps, measured 43.647 ps, -26.0 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | playback delay at 1 fF: model 13.396 ps, measured 39.235 ps, -65.9 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | playback delay at 2 fF: model 18.081 ps, measured 45.104 ps, -59.9 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | playback delay at 5 fF: model 32.137 ps, measured 61.811 ps, -48.0 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | playback delay at 10 fF: model 55.563 ps, measured 88.562 ps, -37.3 % (limit 25 %) |
+| wp_nor2_1 | Y | fall | playback delay at 20 fF: model 102.416 ps, measured 140.812 ps, -27.3 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | R_eq: model 6.392 kohm, measured 9.838 kohm, -35.0 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | intrinsic load: model 1.859 fF, measured 4.848 fF, -61.7 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | playback delay at 1 fF: model 12.667 ps, measured 39.429 ps, -67.9 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | playback delay at 2 fF: model 17.097 ps, measured 46.474 ps, -63.2 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | transition at 5 fF: model 139.481 ps, measured 105.795 ps, +31.8 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | playback delay at 5 fF: model 30.388 ps, measured 67.077 ps, -54.7 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | transition at 10 fF: model 241.156 ps, measured 176.444 ps, +36.7 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | playback delay at 10 fF: model 52.539 ps, measured 100.992 ps, -48.0 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | transition at 20 fF: model 444.505 ps, measured 318.007 ps, +39.8 % (limit 25 %) |
+| wp_nor2_1 | Y | rise | playback delay at 20 fF: model 96.842 ps, measured 168.530 ps, -42.5 % (limit 25 %) |
+| wp_aoi21_1 | Y | fall | intrinsic load: model 2.276 fF, measured 7.205 fF, -68.4 % (limit 25 %) |
+| wp_aoi21_1 | Y | fall | playback delay at 1 fF: model 15.347 ps, measured 33.499 ps, -54.2 % (limit 25 %) |
+| wp_aoi21_1 | Y | fall | playback delay at 2 fF: model 20.033 ps, measured 38.234 ps, -47.6 % (limit 25 %) |
+| wp_aoi21_1 | Y | fall | playback delay at 5 fF: model 34.089 ps, measured 51.542 ps, -33.9 % (limit 25 %) |
+| wp_aoi21_1 | Y | fall | transition at 20 fF: model 251.534 ps, measured 187.484 ps, +34.2 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | R_eq: model 6.392 kohm, measured 9.946 kohm, -35.7 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | intrinsic load: model 2.276 fF, measured 6.028 fF, -62.3 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | playback delay at 1 fF: model 14.512 ps, measured 47.648 ps, -69.5 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | transition at 2 fF: model 86.945 ps, measured 69.503 ps, +25.1 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | playback delay at 2 fF: model 18.942 ps, measured 55.026 ps, -65.6 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | transition at 5 fF: model 147.950 ps, measured 111.676 ps, +32.5 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | playback delay at 5 fF: model 32.233 ps, measured 76.186 ps, -57.7 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | transition at 10 fF: model 249.625 ps, measured 182.306 ps, +36.9 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | playback delay at 10 fF: model 54.385 ps, measured 110.480 ps, -50.8 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | transition at 20 fF: model 452.975 ps, measured 323.845 ps, +39.9 % (limit 25 %) |
+| wp_aoi21_1 | Y | rise | playback delay at 20 fF: model 98.687 ps, measured 178.293 ps, -44.6 % (limit 25 %) |
+| wp_buf_1 | X | fall | intrinsic load: model 0.930 fF, measured 8.111 fF, -88.5 % (limit 25 %) |
+| wp_buf_1 | X | fall | playback delay at 1 fF: model 9.041 ps, measured 46.925 ps, -80.7 % (limit 25 %) |
+| wp_buf_1 | X | fall | playback delay at 2 fF: model 13.726 ps, measured 53.355 ps, -74.3 % (limit 25 %) |
+| wp_buf_1 | X | fall | playback delay at 5 fF: model 27.782 ps, measured 70.159 ps, -60.4 % (limit 25 %) |
+| wp_buf_1 | X | fall | playback delay at 10 fF: model 51.208 ps, measured 96.306 ps, -46.8 % (limit 25 %) |
+| wp_buf_1 | X | fall | playback delay at 20 fF: model 98.061 ps, measured 147.789 ps, -33.6 % (limit 25 %) |
+| wp_buf_1 | X | rise | R_eq: model 6.392 kohm, measured 9.421 kohm, -32.2 % (limit 25 %) |
+| wp_buf_1 | X | rise | intrinsic load: model 0.930 fF, measured 5.627 fF, -83.5 % (limit 25 %) |
+| wp_buf_1 | X | rise | transition at 1 fF: model 39.238 ps, measured 29.509 ps, +33.0 % (limit 25 %) |
+| wp_buf_1 | X | rise | playback delay at 1 fF: model 8.549 ps, measured 42.505 ps, -79.9 % (limit 25 %) |
+| wp_buf_1 | X | rise | transition at 2 fF: model 59.573 ps, measured 43.214 ps, +37.9 % (limit 25 %) |
+| wp_buf_1 | X | rise | playback delay at 2 fF: model 12.979 ps, measured 49.591 ps, -73.8 % (limit 25 %) |
+| wp_buf_1 | X | rise | transition at 5 fF: model 120.578 ps, measured 85.272 ps, +41.4 % (limit 25 %) |
+| wp_buf_1 | X | rise | playback delay at 5 fF: model 26.270 ps, measured 69.546 ps, -62.2 % (limit 25 %) |
+| wp_buf_1 | X | rise | transition at 10 fF: model 222.253 ps, measured 156.129 ps, +42.4 % (limit 25 %) |
+| wp_buf_1 | X | rise | playback delay at 10 fF: model 48.421 ps, measured 101.954 ps, -52.5 % (limit 25 %) |
+| wp_buf_1 | X | rise | transition at 20 fF: model 425.603 ps, measured 298.376 ps, +42.6 % (limit 25 %) |
+| wp_buf_1 | X | rise | playback delay at 20 fF: model 92.724 ps, measured 166.320 ps, -44.2 % (limit 25 %) |
 
 ## Pins without a Miller part
 

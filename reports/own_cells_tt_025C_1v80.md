@@ -1,6 +1,6 @@
 # Own cells at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 988ec15995ed. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
+Made by `weighpins run --sample` at commit 7fb9dcaecf60 with uncommitted changes. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
 
 The bench figures are given below in the bench's own form.
 
@@ -119,7 +119,7 @@ The hand model (Performance Characterization, section Propagation Delay) gives e
 | wp_aoi21_1 | B1 | 2.924 | 0.479 | 2.445 | 1.490 | 1.011 | 1.063 | - | +96.2 |
 | wp_buf_1 | A | 1.780 | 0.344 | 1.436 | 1.608 | 1.264 | n/a | - | +10.7 |
 
-Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured counterpart (the intercept of a delay against load line) is not built yet.
+Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. The own cells' measured counterpart (the intercept of a delay against load line) is in the own cells' report.
 
 | cell | output | intrinsic load |
 |---|---|---|
@@ -130,3 +130,86 @@ Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given
 | wp_aoi21_1 | Y | 2.276 |
 | wp_buf_1 | X | 0.930 |
 
+## Output parts of the hand model
+
+The delay line of each output edge gives the measured R_eq (slope over 0.69) and intrinsic load (intercept over slope), which are compared with the hand model in the table below. Errors are (model - measured) / measured.
+
+| cell | output | arc | edge | R_eq fit (kohm) | R_eq model (kohm) | error | load fit (fF) | load model (fF) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| wp_inv_1 | Y | A with - | fall | 7.493 | 6.759 | -9.8 % | 2.445 | 0.9296 | -62.0 % |
+| wp_inv_1 | Y | A with - | rise | 9.387 | 6.392 | -31.9 % | 2.069 | 0.9296 | -55.1 % |
+| wp_nand2_1 | Y | A with B=1 | fall | 5.737 | 6.759 | +17.8 % | 3.627 | 1.859 | -48.7 % |
+| wp_nand2_1 | Y | A with B=1 | rise | 9.489 | 6.392 | -32.6 % | 3.122 | 1.859 | -40.5 % |
+| wp_nand3_1 | Y | A with B=1 C=1 | fall | 5.107 | 6.759 | +32.4 % | 4.219 | 2.789 | -33.9 % |
+| wp_nand3_1 | Y | A with B=1 C=1 | rise | 9.583 | 6.392 | -33.3 % | 4.116 | 2.789 | -32.3 % |
+| wp_nor2_1 | Y | A with B=0 | fall | 7.729 | 6.759 | -12.5 % | 6.482 | 1.859 | -71.3 % |
+| wp_nor2_1 | Y | A with B=0 | rise | 9.838 | 6.392 | -35.0 % | 4.848 | 1.859 | -61.7 % |
+| wp_aoi21_1 | Y | A1 with A2=1 B1=0 | fall | 6.045 | 6.759 | +11.8 % | 7.205 | 2.276 | -68.4 % |
+| wp_aoi21_1 | Y | A1 with A2=1 B1=0 | rise | 9.946 | 6.392 | -35.7 % | 6.028 | 2.276 | -62.3 % |
+| wp_buf_1 | X | A with - | fall | 7.648 | 6.759 | -11.6 % | 8.111 | 0.9296 | -88.5 % |
+| wp_buf_1 | X | A with - | rise | 9.421 | 6.392 | -32.2 % | 5.627 | 0.9296 | -83.5 % |
+
+The delay at each load, with the RC playback of the model, and the 10 % to 90 % transition, with the hand fall or rise time, are listed in the table below.
+
+| cell | output | edge | C_ext (fF) | delay (ps) | playback (ps) | error | transition (ps) | hand (ps) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| wp_inv_1 | Y | fall | 1 | 17.54 | 9.04 | -48.5 % | 17.60 | 21.79 | +23.8 % |
+| wp_inv_1 | Y | fall | 2 | 22.98 | 13.73 | -40.3 % | 27.27 | 33.08 | +21.3 % |
+| wp_inv_1 | Y | fall | 5 | 38.71 | 27.78 | -28.2 % | 56.31 | 66.96 | +18.9 % |
+| wp_inv_1 | Y | fall | 10 | 64.52 | 51.21 | -20.6 % | 104.74 | 123.42 | +17.8 % |
+| wp_inv_1 | Y | fall | 20 | 115.92 | 98.06 | -15.4 % | 201.61 | 236.33 | +17.2 % |
+| wp_inv_1 | Y | rise | 1 | 19.52 | 8.55 | -56.2 % | 27.22 | 39.24 | +44.1 % |
+| wp_inv_1 | Y | rise | 2 | 26.35 | 12.98 | -50.7 % | 41.45 | 59.57 | +43.7 % |
+| wp_inv_1 | Y | rise | 5 | 46.08 | 26.27 | -43.0 % | 84.15 | 120.58 | +43.3 % |
+| wp_inv_1 | Y | rise | 10 | 78.42 | 48.42 | -38.3 % | 155.33 | 222.25 | +43.1 % |
+| wp_inv_1 | Y | rise | 20 | 142.77 | 92.72 | -35.1 % | 297.70 | 425.60 | +43.0 % |
+| wp_nand2_1 | Y | fall | 1 | 18.15 | 13.40 | -26.2 % | 22.24 | 32.29 | +45.2 % |
+| wp_nand2_1 | Y | fall | 2 | 22.27 | 18.08 | -18.8 % | 29.84 | 43.58 | +46.0 % |
+| wp_nand2_1 | Y | fall | 5 | 34.30 | 32.14 | -6.3 % | 52.65 | 77.45 | +47.1 % |
+| wp_nand2_1 | Y | fall | 10 | 54.07 | 55.56 | +2.8 % | 90.68 | 133.91 | +47.7 % |
+| wp_nand2_1 | Y | fall | 20 | 93.44 | 102.42 | +9.6 % | 166.75 | 246.83 | +48.0 % |
+| wp_nand2_1 | Y | rise | 1 | 26.38 | 12.67 | -52.0 % | 37.85 | 58.14 | +53.6 % |
+| wp_nand2_1 | Y | rise | 2 | 33.46 | 17.10 | -48.9 % | 52.07 | 78.48 | +50.7 % |
+| wp_nand2_1 | Y | rise | 5 | 53.71 | 30.39 | -43.4 % | 94.76 | 139.48 | +47.2 % |
+| wp_nand2_1 | Y | rise | 10 | 86.42 | 52.54 | -39.2 % | 165.94 | 241.16 | +45.3 % |
+| wp_nand2_1 | Y | rise | 20 | 151.04 | 96.84 | -35.9 % | 308.30 | 444.51 | +44.2 % |
+| wp_nand3_1 | Y | fall | 1 | 18.28 | 17.75 | -2.9 % | 29.61 | 42.78 | +44.5 % |
+| wp_nand3_1 | Y | fall | 2 | 21.89 | 22.44 | +2.5 % | 36.58 | 54.07 | +47.8 % |
+| wp_nand3_1 | Y | fall | 5 | 32.59 | 36.49 | +12.0 % | 57.41 | 87.95 | +53.2 % |
+| wp_nand3_1 | Y | fall | 10 | 50.22 | 59.92 | +19.3 % | 91.92 | 144.41 | +57.1 % |
+| wp_nand3_1 | Y | fall | 20 | 85.27 | 106.77 | +25.2 % | 160.65 | 257.33 | +60.2 % |
+| wp_nand3_1 | Y | rise | 1 | 33.09 | 16.79 | -49.3 % | 48.47 | 77.04 | +58.9 % |
+| wp_nand3_1 | Y | rise | 2 | 40.29 | 21.22 | -47.3 % | 62.69 | 97.38 | +55.3 % |
+| wp_nand3_1 | Y | rise | 5 | 60.93 | 34.51 | -43.4 % | 105.37 | 158.38 | +50.3 % |
+| wp_nand3_1 | Y | rise | 10 | 94.04 | 56.66 | -39.8 % | 176.54 | 260.06 | +47.3 % |
+| wp_nand3_1 | Y | rise | 20 | 159.00 | 100.96 | -36.5 % | 318.91 | 463.41 | +45.3 % |
+| wp_nor2_1 | Y | fall | 1 | 39.23 | 13.40 | -65.9 % | 43.65 | 32.29 | -26.0 % |
+| wp_nor2_1 | Y | fall | 2 | 45.10 | 18.08 | -59.9 % | 53.41 | 43.58 | -18.4 % |
+| wp_nor2_1 | Y | fall | 5 | 61.81 | 32.14 | -48.0 % | 82.47 | 77.45 | -6.1 % |
+| wp_nor2_1 | Y | fall | 10 | 88.56 | 55.56 | -37.3 % | 130.84 | 133.91 | +2.3 % |
+| wp_nor2_1 | Y | fall | 20 | 140.81 | 102.42 | -27.3 % | 227.65 | 246.83 | +8.4 % |
+| wp_nor2_1 | Y | rise | 1 | 39.43 | 12.67 | -67.9 % | 49.68 | 58.14 | +17.0 % |
+| wp_nor2_1 | Y | rise | 2 | 46.47 | 17.10 | -63.2 % | 63.62 | 78.48 | +23.3 % |
+| wp_nor2_1 | Y | rise | 5 | 67.08 | 30.39 | -54.7 % | 105.79 | 139.48 | +31.8 % |
+| wp_nor2_1 | Y | rise | 10 | 100.99 | 52.54 | -48.0 % | 176.44 | 241.16 | +36.7 % |
+| wp_nor2_1 | Y | rise | 20 | 168.53 | 96.84 | -42.5 % | 318.01 | 444.51 | +39.8 % |
+| wp_aoi21_1 | Y | fall | 1 | 33.50 | 15.35 | -54.2 % | 44.09 | 36.99 | -16.1 % |
+| wp_aoi21_1 | Y | fall | 2 | 38.23 | 20.03 | -47.6 % | 51.54 | 48.28 | -6.3 % |
+| wp_aoi21_1 | Y | fall | 5 | 51.54 | 34.09 | -33.9 % | 74.06 | 82.16 | +10.9 % |
+| wp_aoi21_1 | Y | fall | 10 | 72.50 | 57.51 | -20.7 % | 111.75 | 138.62 | +24.0 % |
+| wp_aoi21_1 | Y | fall | 20 | 113.01 | 104.37 | -7.6 % | 187.48 | 251.53 | +34.2 % |
+| wp_aoi21_1 | Y | rise | 1 | 47.65 | 14.51 | -69.5 % | 55.57 | 66.61 | +19.9 % |
+| wp_aoi21_1 | Y | rise | 2 | 55.03 | 18.94 | -65.6 % | 69.50 | 86.95 | +25.1 % |
+| wp_aoi21_1 | Y | rise | 5 | 76.19 | 32.23 | -57.7 % | 111.68 | 147.95 | +32.5 % |
+| wp_aoi21_1 | Y | rise | 10 | 110.48 | 54.38 | -50.8 % | 182.31 | 249.63 | +36.9 % |
+| wp_aoi21_1 | Y | rise | 20 | 178.29 | 98.69 | -44.6 % | 323.85 | 452.98 | +39.9 % |
+| wp_buf_1 | X | fall | 1 | 46.93 | 9.04 | -80.7 % | 22.42 | 21.79 | -2.8 % |
+| wp_buf_1 | X | fall | 2 | 53.36 | 13.73 | -74.3 % | 31.81 | 33.08 | +4.0 % |
+| wp_buf_1 | X | fall | 5 | 70.16 | 27.78 | -60.4 % | 59.89 | 66.96 | +11.8 % |
+| wp_buf_1 | X | fall | 10 | 96.31 | 51.21 | -46.8 % | 107.32 | 123.42 | +15.0 % |
+| wp_buf_1 | X | fall | 20 | 147.79 | 98.06 | -33.6 % | 203.32 | 236.33 | +16.2 % |
+| wp_buf_1 | X | rise | 1 | 42.51 | 8.55 | -79.9 % | 29.51 | 39.24 | +33.0 % |
+| wp_buf_1 | X | rise | 2 | 49.59 | 12.98 | -73.8 % | 43.21 | 59.57 | +37.9 % |
+| wp_buf_1 | X | rise | 5 | 69.55 | 26.27 | -62.2 % | 85.27 | 120.58 | +41.4 % |
+| wp_buf_1 | X | rise | 10 | 101.95 | 48.42 | -52.5 % | 156.13 | 222.25 | +42.4 % |
+| wp_buf_1 | X | rise | 20 | 166.32 | 92.72 | -44.2 % | 298.38 | 425.60 | +42.6 % |

@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 988ec15995ed. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run --sample` at commit 7fb9dcaecf60 with uncommitted changes. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
@@ -210,7 +210,7 @@ The hand model (Performance Characterization, section Propagation Delay) gives e
 | sky130_fd_sc_hd__nand2_1 | A | 2.333 | 0.486 | 1.847 | 1.463 | 0.977 | 0.594 | 2.315 | +59.5 |
 | sky130_fd_sc_hd__nand2_1 | B | 2.333 | 0.486 | 1.847 | 1.795 | 1.309 | 0.205 | 2.324 | +29.9 |
 
-Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. Its measured counterpart (the intercept of a delay against load line) is not built yet.
+Each output's intrinsic load, 2 C_GDO W + C_DB W of every device on it, is given below. The own cells' measured counterpart (the intercept of a delay against load line) is in the own cells' report.
 
 | cell | output | intrinsic load |
 |---|---|---|
