@@ -133,8 +133,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap ac"):
         sources.append(f"R{pin} {pin}_drive {pin} 1e12")
     for pin in cell.outputs:
         loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
-    supplies = [f"{pincap.supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}"
-                for port, level in cell.supplies.items()]
+    supplies = pincap.supply_lines(cell, vdd)
     nodes = internal_nodes(cell) if cell.logic.storage is not None else []
     for number, node in enumerate(nodes):
         nodesets += [f".param seed_{number}=0", f".nodeset v(xcell.{node})={{seed_{number}}}"]

@@ -392,13 +392,6 @@ def command_run(args, run):
                  for name, outcome in result.matching.items() if outcome.failure]
         left += [f"{name}: hand model failed: {why}" for name, why in result.unpredicted.items()]
         left += [f"{name}: output parts failed: {outcome.failure}" for name, outcome in result.parts.items() if outcome.failure]
-        if result.devices is not None:
-            if result.devices.failure:
-                left.append(f"device sweeps failed: {result.devices.failure}")
-            else:
-                target = files.write_text(run.reports / f"devices_{corner}.md",
-                                          devices.markdown(result.devices.devices, corner, command, run.commit))
-                say(f"wrote {target}")
         figures = bench_figures(result)
         if result.library == "kit":
             found = report.comparisons(result.measured(), result.shipped)
@@ -418,6 +411,13 @@ def command_run(args, run):
             target = files.write_text(run.reports / f"own_timing_{corner}.md",
                                       report.timing_markdown(result, path_lines, corner, command, run.commit))
             say(f"wrote {target}")
+    for corner, swept in run.swept.items():
+        if swept.failure:
+            left.append(f"device sweeps failed at {corner}: {swept.failure}")
+            continue
+        target = files.write_text(run.reports / f"devices_{corner}.md",
+                                  devices.markdown(swept.devices, corner, command, run.commit))
+        say(f"wrote {target}")
     write_findings(results, args, run, command)
     if left:
         raise Stop("left out of the library: " + "; ".join(left))

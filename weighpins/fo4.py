@@ -2,7 +2,6 @@
 # fo4.py : inverter into four NAND2 pins, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import re
 import shutil
@@ -15,7 +14,7 @@ from liberty.parser import parse_liberty
 
 from . import kit as kits
 from . import spice
-from .paths import THRESHOLDS, PathsError, cell_netlists
+from .paths import THRESHOLDS, PathsError, bench_arguments, cell_netlists, say
 from .paths import read_library as read_timed_library
 from .pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
 
@@ -451,18 +450,8 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weighpins.fo4",
-                                     description="Time an inverter driving four NAND2 pins in OpenSTA and ngspice.")
-    parser.add_argument("--liberty", default="build/lib/tt_025C_1v80/own_cells.lib",
-                        help="own library with timing (default build/lib/tt_025C_1v80/own_cells.lib)")
-    parser.add_argument("--corner", default="tt_025C_1v80", help="corner (default tt_025C_1v80)")
-    parser.add_argument("--build", default="build", help="build folder (default build)")
-    parser.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
-    parser.add_argument("--cells", default="cells", help="folder of the own cells' netlists (default cells/)")
-    args = parser.parse_args(argv)
-
-    def say(text):
-        print(text, file=sys.stderr, flush=True)
+    args = bench_arguments("python -m weighpins.fo4",
+                           "Time an inverter driving four NAND2 pins in OpenSTA and ngspice.", argv)
 
     try:
         results = bench(args.liberty, args.corner, args.build, args.cells, say, cache=args.cache)

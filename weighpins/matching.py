@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from . import logic, pincap, sizing, spice
 from .cells import own_cell
-from .pincap import MeasureError, source_name, supply_source
+from .pincap import MeasureError, source_name, supply_lines
 from .pool import Failure, Job
 
 DRIVER          = "wp_inv_1"
@@ -209,8 +209,7 @@ def deck(cell, corner, header, kit, settings, chosen, driver, label="matching"):
         if pin in cell.logic.three_state:
             # a disabled output would have no DC path
             loads.append(f"Rhold_{pin} {pin} 0 {OPEN}")
-    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}"
-                for port, level in cell.supplies.items()]
+    supplies = supply_lines(cell, vdd)
     runs = [run_text(cell, entry, tag_of(number), header, settings, ramp) for number, entry in enumerate(chosen)]
     text = spice.render(
         "matching_tran.sp", cell=cell.name, corner=corner.name,

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from . import arcs as arc_rules
 from . import kit as kits
 from . import refine, spice
-from .pincap import source_name, supply_source
+from .pincap import source_name, supply_lines
 from .pool import Failure, Job
 from .table import Table, TableError
 
@@ -127,8 +127,7 @@ def deck(cell, arcs, points, corner, header, kit, thresholds, label):
     vdd = header.voltage
     sources = [f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs]
     loads = [f"CL{pin} {pin} 0 0" for pin in cell.outputs]
-    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}"
-                for port, level in cell.supplies.items()]
+    supplies = supply_lines(cell, vdd)
     runs = [run_text(cell, arcs, point, number, origin, vdd, thresholds)
             for number, (point, origin) in enumerate(zip(points, origins(points)))]
     text = spice.render(

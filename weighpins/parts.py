@@ -9,7 +9,7 @@ import numpy as np
 
 from . import arcs as arc_rules
 from . import hand, netlist, predict, spice
-from .pincap import source_name, supply_source
+from .pincap import source_name, supply_lines
 from .pool import Failure, Job
 
 LOADS           = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)     # F, C_ext of the delay line
@@ -243,8 +243,7 @@ def run_text(cell, point, number, vdd, ramp):
 def deck(cell, points, corner, header, kit):
     vdd = header.voltage
     ramp = ramp_time(header)
-    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}"
-                for port, level in cell.supplies.items()]
+    supplies = supply_lines(cell, vdd)
     text = spice.render(
         "parts_tran.sp", cell=cell.name, corner=corner.name,
         models_digest=spice.models_digest(str(kit.path("models")), corner.process),

@@ -788,19 +788,25 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weighpins.paths",
-                                     description="Time the longest paths of the mapped design in OpenSTA and ngspice.")
+def bench_arguments(prog, description, argv):
+    """The options that the timing benches share."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--liberty", default="build/lib/tt_025C_1v80/own_cells.lib",
                         help="own library with timing (default build/lib/tt_025C_1v80/own_cells.lib)")
     parser.add_argument("--corner", default="tt_025C_1v80", help="corner (default tt_025C_1v80)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
     parser.add_argument("--cells", default="cells", help="folder of the own cells' netlists (default cells/)")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
-    def say(text):
-        print(text, file=sys.stderr, flush=True)
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def main(argv=None):
+    args = bench_arguments("python -m weighpins.paths",
+                           "Time the longest paths of the mapped design in OpenSTA and ngspice.", argv)
 
     try:
         results = bench(args.liberty, args.corner, args.build, args.cells, say, cache=args.cache)

@@ -116,6 +116,11 @@ def supply_source(port):
     return port if port.upper().startswith("V") else f"V{port}"
 
 
+def supply_lines(cell, vdd):
+    """A DC source on every supply port, named after the port, so that i(VPWR) reads as in the design."""
+    return [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}" for port, level in cell.supplies.items()]
+
+
 def lead_of(cell, settings, ramp):
     """Time of the first measured edge. A cell with storage first loads its state through a clock edge."""
     if cell.logic.storage is None:
@@ -185,7 +190,7 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
     for pin in cell.outputs:
         loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
     # each supply source takes its port's name, so that i(VPWR) reads as in the design
-    supplies = [f"{supply_source(port)} {port} 0 {spice.number(vdd) if level == 'vdd' else 0}" for port, level in cell.supplies.items()]
+    supplies = supply_lines(cell, vdd)
     runs, outputs, transients = [], [], 0
     for number, entry in enumerate(chosen):
         tag = entry.tag(number)

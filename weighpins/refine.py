@@ -44,7 +44,7 @@ def allowed(simulated):
 
 
 def half_bound_miss(simulated, interpolated):
-    return any(abs(sim - guess) > allowed(sim) for sim, guess in pairs(simulated, interpolated))
+    return error_of(simulated, interpolated) > 1
 
 
 def error_of(simulated, interpolated):
@@ -173,7 +173,7 @@ def decide(grid, known):
             continue
         ratio, slew_ratio, load_ratio = check(cell, read)
         worst = max(worst, ratio)
-        if ratio <= 1:
+        if not ratio > 1:
             passed.add(cell)
             continue
         misses.append((cell, ratio))
