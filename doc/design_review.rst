@@ -185,7 +185,7 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
      - an AC point priced like a transient gave sdfxtp_1's AC deck a ceiling near four hours, and a hang would end only at CI's own time-out
      - serious
      - ceilings priced by kind (3 s a transient point, 0.5 s an AC point, plus 60 s); AC decks cut at 1,500 planned points and transient decks at 16 side states, each part cached on its own; longest jobs first by their ceiling; one pool deadline of 40 minutes in ``make test`` that names every deck still running; progress lines from each deck's ``WP_STATE`` echo once it has run a minute; the CI sample sweeps AC only for the side state of each written value
-     - ``tests/test_pool.py``: ``test_ceiling_is_priced_from_the_counts``, ``test_run_past_its_ceiling_is_killed``, ``test_larger_ceiling_starts_first``, ``test_deadline_kills_and_stops``, ``test_progress_lines``; ``tests/test_outputs.py`` ``test_sample_target_has_deadline``. The cold CI sample went from 867 s to 305 s wall on two workers (30 decks to 33, 13,459 AC points to 3,175), both runs in one session on one machine
+     - ``tests/test_pool.py``: ``test_ceiling_is_priced_from_the_counts``, ``test_run_past_its_ceiling_is_killed``, ``test_larger_ceiling_starts_first``, ``test_deadline_kills_and_stops``, ``test_progress_lines``; ``tests/test_outputs.py`` ``test_sample_target_has_deadline``. The cold CI sample (``weighpins run --sample`` at caede17 and at 01d24f8) went from 867 s to 305 s wall on two workers (30 decks to 33, 13,459 AC points to 3,175), both runs in one session on one machine
    * - DR-23
      - three corners do not fit the CI sample's starts
      - serious
@@ -201,7 +201,7 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
 5 Findings of the project in the timing step
 ============================================
 
-The findings below were found while the own cells' tables were built. Each is covered as listed.
+The findings below were found while the own cells' tables were built. Their figures come from runs of the project's own timing decks at tt (the round-0 decks of wp_inv_1, wp_aoi21_1 and wp_nand2_1 run alone, with each scheme), which are not committed. Each finding is covered as listed.
 
 .. list-table::
    :header-rows: 1
