@@ -144,13 +144,13 @@ The four cases of the second review are listed below with their state.
      - fixed for the AC agreement: the locked limits of both configurations now hold the ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
    * - 2
      - with one path for the sample and the complete library, ``[[rebuilt]]`` fails on the complete library, and only the sample is signed off
-     - not built yet, as both hold the same pin capacitance today; the rule (separate paths, ``[[rebuilt]]`` on the sample, SIGNOFF PASS on the complete library before a release) stands with ``unbuilt:liberty/sample_apart``
+     - fixed: the sample is written to ``build/sample/CORNER/`` and the complete libraries to ``build/lib/CORNER/``; ``[[rebuilt]]`` compares ``liberty/CORNER/`` with the sample, and ``make release`` runs ``signoff run --release -D scope=lib`` on the complete libraries under the same locked limits. Covered by ``tests/test_outputs.py`` ``test_sample_is_full_and_apart``, ``test_complete_library_apart_from_the_sample`` and ``test_sample_of_a_narrowed_run_is_apart``, ``tests/test_release.py``, and the release run of ``reports/release_tt_025C_1v80.md``
    * - 3
      - the AC figure was taken only over the pins written, so a miss removed its own evidence
      - fixed: ``ac_worst_ratio`` and the medians run over every pin of every listed cell before a cell is left out for the AC agreement, and a failed run gives no figure
    * - 4
      - sdfxtp_1's whole timing deck would run past the hang ceiling
-     - not built yet; the rule (split at a fixed count of transients, each part cached) stands with ``unbuilt:deck/split_by_count``
+     - fixed for every timing deck (at most 500 transients a part) and AC deck (at most 1,500 planned points a part), each part cached on its own (DR-22); sdfxtp_1's clocked arcs wait with ``unbuilt:arc/rising_edge``
 
 4 Findings of the review of the timing step
 ===========================================
@@ -201,7 +201,7 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
 5 Findings of the project in the timing step
 ============================================
 
-The findings below were found while the own cells' tables were built. Their figures come from runs of the project's own timing decks at tt (the round-0 decks of wp_inv_1, wp_aoi21_1 and wp_nand2_1 run alone, with each scheme), which are not committed. Each finding is covered as listed.
+The findings below were found while the own cells' tables, and then the kit cells' tables, were built. The figures of DR-25 to DR-27 come from runs of the project's own timing decks at tt (the round-0 decks of wp_inv_1, wp_aoi21_1 and wp_nand2_1 run alone, with each scheme), and those of DR-28 and DR-29 from the runs named in their rows. None of these runs is committed. Each finding is covered as listed.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,17 @@ The findings below were found while the own cells' tables were built. Their figu
      - minor
      - the stop time goes by an earlier point at the same load and the nearest smaller slew, and the step by the longer of the ramp and that point's reach, over 40; the deck took 34 s, and no crossing of its 500 points moved by more than 0.63 ps (wp_nand2_1 B falling at 16.5 ps and 46.7 fF), against a 0.02 ps reference that the former step matched within 0.07 ps
      - ``tests/test_nldm.py`` ``test_origin_is_same_load_at_a_smaller_slew`` and ``test_step_follows_the_ramp_and_the_reach``; the arcs check of ``signoff run signoff/own_cells.toml``, which re-simulates the tables
+
+   * - DR-28
+     - a table that holds the slowest of several side states takes the transition of that state, so the transition jumps where the slowest state changes, and refinement cannot converge on a jump: fa_1 CIN to COUT rise (states A=0 B=1 and A=1 B=0) still missed after three rounds at 9 x 10 points, centre error 1.51 of half the bound, where the transition went from 91.4 ps to 103.6 ps between 6.80 fF and 7.48 fF at 1.075 ns while the delay stayed smooth
+     - serious
+     - an arc with several sensitising states is written as one timing group a state, with ``when`` and ``sdf_cond`` naming it (``weighpins.arcs.timing_arcs``); both states of fa_1 CIN to COUT then passed within one round (centre errors 0.67 to 0.88). This departs from section 6.1 of the architecture, which wrote the slowest state into one table
+     - ``tests/test_arcs.py`` ``test_data_pin_of_the_mux_is_split_by_state``, ``test_full_adder_has_both_outputs`` and ``test_select_written_once_a_sense``; ``tests/test_liberty_writer.py`` ``test_non_unate_arc_written_once_a_sense`` and ``test_opensta_reads_the_conditions``; the arcs check of ``signoff run signoff/kit_cells.toml``, which re-simulates the state that each ``when`` allows. The figures come from ``weighpins run --sample`` before and after the change, in one session
+   * - DR-29
+     - the edge centres of every cell were simulated with its centre, although only a centre that misses needs them: with the kit sample added, the CI sample's timing came to 5,868 transients of kit tables and 10,089 of own tables, about 17,000 in all with the pin capacitance runs, past the 16,000 of its budget
+     - serious
+     - as section 6.2 of the architecture says, a round simulates the grid points and centres, and a second deck of the round simulates the edge centres of the cells whose centre missed; the same sample then took 3,529 and 6,386 transients, with every table passing, at the price of one more ngspice start a round where a table missed (130 decks for the cold sample)
+     - ``tests/test_refine.py`` ``test_first_round_is_grid_and_centre``, ``test_edge_centres_only_where_the_centre_misses`` and ``test_curvature_along_slew_adds_slews_only``; the counts of the CI sample in ``make test`` (``weighpins.budget``)
 
 6 Cases of the repairs after the review
 =======================================

@@ -105,14 +105,18 @@ The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and p
 6.1 Arcs and points
 -------------------
 
-Each own cell's combinational arcs follow its function (``weighpins/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does, with ``timing_sense`` from how the output follows the input in them. Each point of a table is one transient for each sensitising state. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header). The entry written at a point is the slowest state's delay with that same state's transition.
+Each cell's combinational arcs follow its function (``weighpins/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
+
+A table of several states would hold the slowest state's delay with that state's transition, and where the slowest state changes inside the grid the transition jumps, so no refinement converges there (design review DR-28). With one state a table, every table is smooth, and a timer that knows no side state takes the slowest of the conditional arcs itself.
 
 A point's transient runs for the ramp plus twenty times the reach of an earlier point of the same deck (the output's last threshold less the input's 50 % time), taken at the same load and the nearest smaller slew where there is one. Its largest time step is the longer of the ramp and that reach over 40, between 0.1 ps and 10 ps, so it follows the input where the input is the faster and the output where the output is. A point with no earlier point runs for the ramp plus 2 ns at the ramp's step. Where the output has not crossed its last threshold, the run is extended once to four times its stop time. A point that still has not crossed fails the cell with the arc, state, slew and load named. The stop time is rounded up to a whole number of steps, because some stop times end in "timestep too small" on the last step.
 
 6.2 Grids and refinement
 ------------------------
 
-Every table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), read at run time. Only the index values are read. A round simulates every grid point not yet known and the centre and both edge centres of every cell not yet checked. Where bilinear interpolation (``weighpins/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with its cell, and the cell stands on the pending list with its worst centre error. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
+An own cell's table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), and a kit cell's table from the index of the kit's own table of the same arc, sense and edge, so that the comparison with the kit covers the same range. Both are read at run time, and only the index values are read. A round simulates every grid point not yet known and the centre of every cell not yet checked. Where bilinear interpolation (``weighpins/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the two edge centres of that cell are simulated in a second deck of the round, and the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with the other edge of its arc, and the arc stands on the pending list as ``miss:arc/CELL/ARC`` with its worst centre error, which ``python -m weighpins.gates`` holds against the tables file of the run. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
+
+Every run writes a tables file beside each library (``kit_cells.tables.csv``), with the grid, rounds, transients and last centre error of every table. ``python -m weighpins.kit_timing`` joins it with the comparison that signoff's ``reference`` check writes (``models/reference.CORNER.csv``), and reports each kit table's median and worst error against the kit's table with a histogram a class.
 
 6.3 Limits
 ----------
@@ -127,12 +131,22 @@ The bench ``paths`` (``python -m weighpins.paths``) maps the design in ``synth/`
 7 Liberty
 =========
 
-The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. The own cells carry the timing tables of section 6, and the kit cells' tables stand on ``signoff/pending``. The header comment of each library says how every attribute was measured.
+The libraries are written with liberty-parser's group types to ``build/lib/CORNER/kit_cells.lib`` and ``own_cells.lib`` by the main job, and to ``build/sample/CORNER/`` by the CI sample. Only the sample is committed, in ``liberty/CORNER/``. Both copy the kit's header for the corner (units, thresholds, operating conditions, voltage map and driver waveform). Kit cells keep the kit's names and the area of the kit's LEF. Inputs carry ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and a three-state output carries ``capacitance`` with ``three_state``. Both carry the timing tables of section 6. The sample holds every own table and the tables of one arc of each combinational kit cell. The header comment of each library says how every attribute was measured.
 
 7.1 Runs
 --------
 
 Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s, and ``make test`` gives the pool one deadline of 40 minutes, after which it names every deck still running. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
+
+7.2 Cells by name
+-----------------
+
+The cells of a run with no cell option are those of ``weighpins/default_cells.txt``, one name a line: the nine kit cells and six own cells. The ``[library] cells`` lists of the two signoff configurations hold the same names, and a unit test holds them equal. ``--cell NAME``, given once or more, and ``--cell-list FILE``, in the same format, take any cell of the kit's Liberty or an own cell, and a name found in neither fails the run before it starts, with the file and line named. Each cell is then characterised by the method above. A cell that the side-state logic cannot model is refused with the reason, and the rest of the run goes on. The refused cells are latches and state tables, flip-flops with an asynchronous clear or preset, and cells with no input pin.
+
+7.3 Sample and release
+----------------------
+
+The CI sample (``--sample``, ``make sample``) is written to ``build/sample/CORNER/`` and the complete libraries of ``make lib`` to ``build/lib/CORNER/``. Each signoff configuration judges the sample by default and the complete library with ``-D scope=lib``, under the same locked limits, and its ``[[rebuilt]]`` holds the committed ``liberty/CORNER/`` equal to the sample just built. ``make release`` builds both, runs ``signoff run --release -D scope=lib`` on each configuration, writes ``reports/release_CORNER.md`` and ``reports/kit_timing_CORNER.md`` from those runs, and fails while any verdict is short of SIGNOFF PASS or ``signoff/pending`` holds a row.
 
 8 Figures and findings
 ======================
@@ -160,4 +174,4 @@ The formulas of the hand model are in ``weighpins/hand.py`` (Performance Charact
 10 Verification
 ===============
 
-``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, and the own cells' timing tables with their refinement and the timed paths), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every own table on and between grid points and runs the benches ``pincap`` and ``paths``. It fails when an accuracy gate stands on the pending list, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/cli.py``), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

@@ -208,3 +208,89 @@ def test_slowest_garbled_result_fails(hand_cell):
         arcs.slowest([(FAST, 50e-12)], select)
     with pytest.raises(ArcError, match="mux2 S->Y: result .* has no side state"):
         arcs.slowest([("A0=0", 50e-12, 40e-12)], select)
+
+
+# ----------------------------------------------------------------------------
+# One arc a sense, with its condition
+# ----------------------------------------------------------------------------
+
+FULL_ADDER = {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A^B)^CIN"}
+
+
+def test_select_written_once_a_sense(hand_cell):
+    found = [arc for arc in arcs.timing_arcs(hand_cell("mux2", ["A0", "A1", "S"], {"Y": MUX2})) if arc.pin == "S"]
+    assert [(arc.sense, levels_of(arc)) for arc in found] == [
+        ("positive_unate", [(("A0", 0), ("A1", 1))]),
+        ("negative_unate", [(("A0", 1), ("A1", 0))])]
+    for arc in found:
+        assert arc.when == arc.states
+        assert arc.follows == (arc.sense == "positive_unate",)
+    assert [arcs.when_text(arc) for arc in found] == ["!A0&A1", "A0&!A1"]
+    assert [arcs.sdf_cond_text(arc) for arc in found] == ["A0 == 1'b0 && A1 == 1'b1", "A0 == 1'b1 && A1 == 1'b0"]
+
+
+def test_each_sense_keeps_its_own_edges(hand_cell):
+    positive, negative = [arc for arc in arcs.timing_arcs(hand_cell("mux2", ["A0", "A1", "S"], {"Y": MUX2}))
+                          if arc.pin == "S"]
+    assert positive.output_edge("rise", positive.states[0]) == "rise"
+    assert negative.output_edge("rise", negative.states[0]) == "fall"
+    with pytest.raises(ArcError, match=r"mux2 S->Y when A0&!A1: state A0=0 A1=1 does not sensitise"):
+        negative.output_edge("rise", positive.states[0])
+
+
+def test_data_pin_of_the_mux_is_split_by_state(hand_cell):
+    found = [arc for arc in arcs.timing_arcs(hand_cell("mux2", ["A0", "A1", "S"], {"Y": MUX2})) if arc.pin == "A0"]
+    assert [(arc.sense, arcs.when_text(arc)) for arc in found] == [("positive_unate", "!A1&!S"),
+                                                                  ("positive_unate", "A1&!S")]
+
+
+def test_arc_of_one_state_needs_no_condition(hand_cell):
+    found = by_pin(arcs.timing_arcs(hand_cell("nand2", ["A", "B"], {"Y": "!(A&B)"})))
+    assert found["A", "Y"].when == () and arcs.when_text(found["A", "Y"]) == ""
+    assert arcs.sdf_cond_text(found["A", "Y"]) == ""
+
+
+def test_full_adder_has_both_outputs(hand_cell):
+    found = arcs.timing_arcs(hand_cell("fa", ["A", "B", "CIN"], FULL_ADDER))
+    positive, negative = "positive_unate", "negative_unate"
+    assert [(arc.pin, arc.output, arc.sense, arcs.when_text(arc)) for arc in found if arc.pin == "A"] == [
+        ("A", "COUT", positive, "!B&CIN"), ("A", "COUT", positive, "B&!CIN"),
+        ("A", "SUM", positive, "!B&!CIN"), ("A", "SUM", negative, "!B&CIN"),
+        ("A", "SUM", negative, "B&!CIN"), ("A", "SUM", positive, "B&CIN")]
+    assert len(found) == 18
+    assert {(arc.pin, arc.output) for arc in found} == {(pin, output) for pin in ("A", "B", "CIN")
+                                                        for output in ("COUT", "SUM")}
+
+
+def test_full_adder_carry_needs_the_other_inputs_apart(hand_cell):
+    carry = by_pin(arcs.arcs_of(hand_cell("fa", ["A", "B", "CIN"], FULL_ADDER)))["A", "COUT"]
+    assert levels_of(carry) == [(("B", 0), ("CIN", 1)), (("B", 1), ("CIN", 0))]
+    assert carry.when == ()
+
+
+def test_condition_of_two_states(hand_cell):
+    whole = by_pin(arcs.arcs_of(hand_cell("fa", ["A", "B", "CIN"], FULL_ADDER)))["A", "SUM"]
+    same = tuple(state for state, follows in zip(whole.states, whole.follows) if follows)
+    arc = arcs.Arc("fa", "A", "SUM", "positive_unate", same, (True, True), same)
+    assert arcs.when_text(arc) == "(!B&!CIN)|(B&CIN)"
+    assert arcs.sdf_cond_text(arc) == "(B == 1'b0 && CIN == 1'b0) || (B == 1'b1 && CIN == 1'b1)"
+
+
+def test_enabled_driver_is_the_only_state_of_the_data_arc(hand_cell):
+    found = arcs.timing_arcs(hand_cell("ebufn", ["A", "TE_B"], {"Z": "A"}, {"Z": "TE_B"}))
+    assert [(arc.pin, arc.output, arc.sense, levels_of(arc), arc.when) for arc in found] == [
+        ("A", "Z", "positive_unate", [(("TE_B", 0),)], ())]
+
+
+def test_condition_without_levels_fails(hand_cell):
+    inverter = arcs.arcs_of(hand_cell("inv", ["A"], {"Y": "!A"}))[0]
+    bare = arcs.Arc("inv", "A", "Y", "negative_unate", inverter.states, (False,), inverter.states)
+    with pytest.raises(ArcError, match="inv A->Y: a condition needs the levels of other pins"):
+        arcs.when_text(bare)
+
+
+def test_condition_with_an_unknown_level_fails():
+    odd = SideState("S", (("A0", "x"), ("A1", 1)), "switching")
+    arc = arcs.Arc("mux2", "S", "Y", "positive_unate", (odd,), (True,), (odd,))
+    with pytest.raises(ArcError, match="level A0=x of a condition is neither 0 nor 1"):
+        arcs.sdf_cond_text(arc)

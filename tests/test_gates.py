@@ -117,3 +117,56 @@ def test_main_unreadable_config(config, tmp_path, capsys, broken):
         config = tmp_path / "absent.toml"
     assert gates.main([pending(tmp_path, "unbuilt:bench/fo4  inverter chain not built yet\n"), str(config)]) == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Arcs left out
+# ----------------------------------------------------------------------------
+
+TABLES = """\
+cell,arc,sense,edge,slews,loads,rounds,transients,centre_error,written
+fa,CIN-COUT@!A&B,positive_unate,rise,9,10,3,612,1.51,no
+fa,CIN-COUT@!A&B,positive_unate,fall,8,7,1,364,0.45,yes
+inv,A-Y,negative_unate,rise,7,7,0,157,0.84,yes
+inv,A-Y,negative_unate,fall,7,7,0,157,0.52,yes
+"""
+MISSED = "miss:arc/fa/CIN-COUT@!A&B"
+
+
+@pytest.fixture
+def tables(tmp_path):
+    path = tmp_path / "kit_cells.tables.csv"
+    path.write_text(TABLES)
+    return path
+
+
+def run_gates(config, tmp_path, tables, rows):
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}    {reason}\n" for key, reason in rows))
+    return gates.main([str(pending), str(config), "--tables", str(tables)])
+
+
+def test_listed_miss_passes(config, tmp_path, tables, capsys):
+    assert run_gates(config, tmp_path, tables, [(MISSED, "rise table 1.51 of half the bound after three rounds")]) == 0
+    assert "every arc left out is listed" in capsys.readouterr().out
+
+
+def test_unlisted_miss_fails(config, tmp_path, tables, capsys):
+    assert run_gates(config, tmp_path, tables, []) == 1
+    assert f"{MISSED} was left out of the library" in capsys.readouterr().err
+
+
+def test_row_of_a_written_arc_is_stale(config, tmp_path, tables, capsys):
+    rows = [(MISSED, "rise table 1.51 of half the bound"), ("miss:arc/inv/A-Y", "left out by an earlier run")]
+    assert run_gates(config, tmp_path, tables, rows) == 1
+    assert "miss:arc/inv/A-Y stands on" in capsys.readouterr().err
+
+
+def test_row_of_an_arc_the_run_did_not_cover_is_not_judged(config, tmp_path, tables):
+    rows = [(MISSED, "rise table 1.51 of half the bound"), ("miss:arc/fa/A-SUM@!B&!CIN", "missed in the complete run")]
+    assert run_gates(config, tmp_path, tables, rows) == 0
+
+
+def test_missing_tables_file_fails(config, tmp_path, capsys):
+    assert run_gates(config, tmp_path, tmp_path / "absent.csv", []) == 2
+    assert "absent.csv" in capsys.readouterr().err

@@ -197,6 +197,8 @@ class Arc:
     pin: str
     output: str
     sense: str
+    when: tuple = ()
+    cell: str = "wp_inv_1"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -456,7 +458,7 @@ def test_repeated_edge_fails(kit_view, tmp_path):
 
 def test_non_unate_arc_fails(kit_view, tmp_path):
     timing = {INV: CellTiming(arc_entries("A", "Y", sense="non_unate"), {"Y": 20 * FEMTO})}
-    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: non_unate arcs need when conditions"):
+    with pytest.raises(LibertyWriteError, match=f"{INV} A to Y: a non_unate arc is written once a sense"):
         write_timed(tmp_path / "own_cells.lib", kit_view.header, [INV], timing)
 
 
@@ -592,3 +594,67 @@ def test_yosys_reads_timing(timed):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+# ----------------------------------------------------------------------------
+# Arcs with a condition
+# ----------------------------------------------------------------------------
+
+MUX = "sky130_fd_sc_hd__mux2i_1"
+
+
+@pytest.fixture(scope="module")
+def conditioned(kit_view, tmp_path_factory):
+    """mux2i_1 with its S to Y arc written once a sense, the tables of the negative arc 1 ps slower."""
+    from weighpins import arcs as arc_rules
+    view = kit_view.cell(MUX)
+    select = [arc for arc in arc_rules.timing_arcs(view) if arc.pin == "S"]
+    entries = [Entry(arc, edge, stand_in(f"cell_{edge}", offset=float(arc.sense == "negative_unate")),
+                     stand_in(f"{edge}_transition")) for arc in select for edge in ("rise", "fall")]
+    path = tmp_path_factory.mktemp("conditioned") / "kit_cells.lib"
+    pins = pin_values(view, {"A0": (1.6, 1.5, 1.4), "A1": (1.7, 1.6, 1.5), "S": (3.1, 3.0, 2.9)})
+    liberty_writer.write(path, LIBRARY, kit_view.header, [(view, pins)],
+                         liberty_writer.method_comment(DEFAULT, CORNER, timing=True),
+                         {MUX: CellTiming(entries, {"Y": 20 * FEMTO})})
+    return path, parse_liberty(path.read_text())
+
+
+def test_non_unate_arc_written_once_a_sense(conditioned):
+    _, library = conditioned
+    output = [pin for pin in cell_of(library, MUX).get_groups("pin") if text_of(pin.args[0]) == "Y"][0]
+    found = [{name: text_of(arc.get(name)) for name in ("related_pin", "timing_sense", "when", "sdf_cond")}
+             for arc in output.get_groups("timing")]
+    assert found == [
+        {"related_pin": "S", "timing_sense": "positive_unate", "when": "A0&!A1", "sdf_cond": "A0 == 1'b1 && A1 == 1'b0"},
+        {"related_pin": "S", "timing_sense": "negative_unate", "when": "!A0&A1", "sdf_cond": "A0 == 1'b0 && A1 == 1'b1"},
+    ]
+
+
+def test_opensta_reads_the_conditions(conditioned, tmp_path):
+    path, _ = conditioned
+    output = run_sta(tmp_path, [f"read_liberty {path}", f"report_lib_cell {LIBRARY}/{MUX}"])
+    # OpenSTA prints a condition's and as *, and each sense with its own edges
+    arcs = " ".join(output[output.index("Timing arcs"):].split())
+    assert arcs == ("Timing arcs S -> Y combinational when A0*!A1 ^ -> ^ v -> v "
+                    "S -> Y combinational when !A0*A1 ^ -> v v -> ^"), output
+
+
+def test_yosys_reads_the_conditions(conditioned):
+    path, _ = conditioned
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                         capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "warning" not in output.lower(), output
+
+
+def test_unconditioned_arc_beside_conditioned_fails(kit_view, tmp_path):
+    from weighpins import arcs as arc_rules
+    view = kit_view.cell(MUX)
+    positive = [arc for arc in arc_rules.timing_arcs(view) if arc.pin == "S" and arc.sense == "positive_unate"][0]
+    bare = dataclasses.replace(positive, sense="negative_unate", when=())
+    entries = [Entry(arc, edge, stand_in(f"cell_{edge}"), stand_in(f"{edge}_transition"))
+               for arc in (positive, bare) for edge in ("rise", "fall")]
+    pins = pin_values(view, {"A0": (1.6, 1.5, 1.4), "A1": (1.7, 1.6, 1.5), "S": (3.1, 3.0, 2.9)})
+    with pytest.raises(LibertyWriteError, match=f"{MUX} S to Y: an arc without when beside arcs with one"):
+        liberty_writer.write(tmp_path / "kit_cells.lib", LIBRARY, kit_view.header, [(view, pins)], "test",
+                             {MUX: CellTiming(entries, {"Y": 20 * FEMTO})})

@@ -32,7 +32,8 @@ def written_library(file_name, options=()):
         pytest.fail(f"weighpins {' '.join(argv)} was refused by the command line (exit {stop.code}), "
                     f"so {file_name} cannot be built")
     assert code == 0, f"weighpins {' '.join(argv)} exited with {code}"
-    path = BUILD / "scoped" / file_name.split("_")[0] / "lib" / CORNER / file_name
+    scope = "sample" if "--sample" in options else "lib"
+    path = BUILD / "scoped" / file_name.split("_")[0] / scope / CORNER / file_name
     assert path.is_file(), f"weighpins {' '.join(argv)} wrote no {path}"
     return path
 

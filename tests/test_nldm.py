@@ -185,7 +185,8 @@ def test_each_entry_is_the_slowest_state_with_its_own_transition(aoi21, slow):
             delay = (50 if place == slow else 40) * PS
             transition = (30 if place == slow else 90) * PS
             measured[nldm.Point(found.index(arc), state, "rise", slew, load)] = nldm.Measured(delay, transition)
-    nldm.settle(table, found, measured, 0, nldm.ROUNDS)
+    nldm.fold(table, found, measured)
+    nldm.judge(table, 0, nldm.ROUNDS)
     assert len(arc.states) == 3
     assert set(table.known.values()) == {(50 * PS, 30 * PS)}
     assert table.passed and table.done
@@ -196,7 +197,7 @@ def test_missing_state_at_a_point_fails(aoi21):
     table = nldm.EdgeTable(arc, "fall", refine.Grid([10 * PS, 20 * PS], [1 * FF, 2 * FF], set()))
     point = nldm.Point(found.index(arc), arc.states[0], "rise", 10 * PS, 1 * FF)
     with pytest.raises(nldm.TimingError, match="aoi21 B1 to Y fall: 1 of 3 side states"):
-        nldm.settle(table, found, {point: nldm.Measured(40 * PS, 30 * PS)}, 0, nldm.ROUNDS)
+        nldm.fold(table, found, {point: nldm.Measured(40 * PS, 30 * PS)})
 
 
 # ----------------------------------------------------------------------------
@@ -217,3 +218,77 @@ def test_output_that_never_crosses_fails_the_cell(kit_view, hand_cell, tmp_path)
         outcome = nldm.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library, pool)["stuck"]
     # the rising output comes first, from the falling input
     assert "stuck A, A fall, slew 0.01 ns, load 0.5 fF: the output did not cross its thresholds" in outcome.failure
+
+
+# ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+
+MUX   = "sky130_fd_sc_hd__mux2i_1"
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+
+
+def kit_index(kit_view, cell, output, related, sense, table):
+    """The kit's index of one timing group, read here with a plain search of the parsed groups."""
+    from weighpins.kit import cell_group, text_of
+    for pin in cell_group(kit_view.library, cell).get_groups("pin"):
+        if text_of(pin.args[0]) != output:
+            continue
+        for timing in pin.get_groups("timing"):
+            if (text_of(timing.get("related_pin")), text_of(timing.get("timing_sense"))) == (related, sense):
+                group = timing.get_groups(table)[0]
+                return [float(word) * kit_view.header.capacitance_unit
+                        for word in text_of(group.get("index_2")[0]).split(",")]
+    raise AssertionError(f"{cell} has no {related} {sense} group")
+
+
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+def test_kit_grid_is_the_index_of_the_same_sense(kit_view, sense):
+    view = kit_view.cell(MUX)
+    arc = [arc for arc in arcs.timing_arcs(view) if arc.pin == "S" and arc.sense == sense][0]
+    slews, loads = nldm.kit_grid(kit_view.library, kit_view.header, arc, "rise")
+    assert len(slews) == len(loads) == 7
+    assert slews[0] == pytest.approx(0.01e-9, rel=1e-6, abs=0) and slews[-1] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
+    assert loads == pytest.approx(kit_index(kit_view, MUX, "Y", "S", sense, "cell_rise"), rel=1e-5, abs=0)
+
+
+def test_kit_grid_of_an_arc_the_kit_lacks_fails(kit_view):
+    view = kit_view.cell(MUX)
+    arc = [arc for arc in arcs.timing_arcs(view) if arc.pin == "A0"][0]
+    wrong = arcs.Arc(arc.cell, arc.pin, arc.output, "positive_unate", arc.states, (True,) * len(arc.states))
+    with pytest.raises(nldm.kits.KitError, match=f"{MUX} Y A0 positive_unate cell_fall: no such table"):
+        nldm.kit_grid(kit_view.library, kit_view.header, wrong, "fall")
+
+
+def test_enabled_driver_holds_the_enable_low(kit_view):
+    view = kit_view.cell(EBUFN)
+    found = arcs.timing_arcs(view)
+    assert [(arc.pin, arc.output) for arc in found] == [("A", "Z")]
+    text = nldm.run_text(view, found, nldm.Point(0, found[0].states[0], "rise", 100 * PS, 5 * FF), 0, 0, 1.8,
+                         nldm.Thresholds.of(kit_view.header))
+    assert "alter @VTE_B[pwl] = [ 0 0 1 0 ]" in text.splitlines()
+
+
+def test_sample_arc_is_chosen_by_pin_and_output(kit_view):
+    view = kit_view.cell(MUX)
+    found = nldm.chosen_arcs(view, arcs.timing_arcs(view), {MUX: ("S", "Y")})
+    assert [(arc.pin, arc.sense) for arc in found] == [("S", "negative_unate"), ("S", "positive_unate")]
+    assert nldm.chosen_arcs(view, arcs.timing_arcs(view), {"other": ("A", "Y")}) == arcs.timing_arcs(view)
+    with pytest.raises(nldm.TimingError, match=f"{MUX}: no arc from B to Y"):
+        nldm.chosen_arcs(view, arcs.timing_arcs(view), {MUX: ("B", "Y")})
+
+
+def test_cell_with_storage_gets_no_tables_and_no_failure(kit_view, tmp_path):
+    view = kit_view.cell("sky130_fd_sc_hd__sdfxtp_1")
+    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+        outcome = nldm.characterise([view], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library,
+                                    pool)[view.name]
+    assert outcome.tables == [] and outcome.failure == ""
+    assert "clocked arcs" in outcome.untimed
+    assert pool.counts.starts == 0
+
+
+def test_unknown_grid_start_fails(kit_view, tmp_path):
+    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+        with pytest.raises(nldm.TimingError, match="grid start 'kitt'"):
+            nldm.characterise([], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library, pool, start="kitt")

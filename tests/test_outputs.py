@@ -121,11 +121,35 @@ def test_both_libraries_in_any_order_are_full(tmp_path, stages):
     assert not (tmp_path / "build" / "scoped").exists()
 
 
-def test_sample_is_full(tmp_path, stages):
-    assert run(tmp_path, "--sample") == 0
-    assert (tmp_path / "build" / "lib" / CORNER / "own_cells.lib").is_file()
+@pytest.mark.parametrize("options", [["--sample"], ["--scope", "sample"]])
+def test_sample_is_full_and_apart(tmp_path, stages, options):
+    assert run(tmp_path, *options) == 0
+    for library in ("kit", "own"):
+        assert (tmp_path / "build" / "sample" / CORNER / f"{library}_cells.lib").is_file()
+    assert not (tmp_path / "build" / "lib").exists()
     assert (tmp_path / "reports" / f"findings_{CORNER}.md").is_file()
     assert not (tmp_path / "build" / "scoped").exists()
+
+
+@pytest.mark.parametrize("options", [[], ["--scope", "lib"]])
+def test_complete_library_apart_from_the_sample(tmp_path, stages, options):
+    assert run(tmp_path, *options) == 0
+    for library in ("kit", "own"):
+        assert (tmp_path / "build" / "lib" / CORNER / f"{library}_cells.lib").is_file()
+    assert not (tmp_path / "build" / "sample").exists()
+
+
+def test_sample_and_scope_lib_contradict(tmp_path, stages, capsys):
+    assert run(tmp_path, "--sample", "--scope", "lib") == 2
+    assert "contradict" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_sample_of_a_narrowed_run_is_apart(tmp_path, stages):
+    assert run(tmp_path, "--sample", "--library", "kit", "--cell", INVERTER) == 0
+    scoped = tmp_path / "build" / "scoped" / f"kit+{INVERTER}"
+    assert (scoped / "sample" / CORNER / "kit_cells.lib").is_file()
+    assert not (scoped / "lib").exists()
 
 
 def test_scope_name_at_and_past_its_length():
@@ -433,3 +457,66 @@ def test_comment_with_quote_refused(kit_view, tmp_path):
     with pytest.raises(LibertyWriteError, match="double quote"):
         liberty_writer.write(path, "weighpins_test", kit_view.header, [], 'a "quoted" note')
     assert not path.exists()
+
+
+# ----------------------------------------------------------------------------
+# Cells by name and by list
+# ----------------------------------------------------------------------------
+
+LISTS = ROOT / "tests" / "cases" / "cell_lists"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unknown_cell.txt", "unknown_cell.txt line 5: nokit_cell_9 is neither a cell of the kit's Liberty"),
+    ("duplicate.txt", "duplicate.txt line 7: sky130_fd_sc_hd__buf_1 is listed again (first on line 4)"),
+    ("comments_only.txt", "comments_only.txt lists no cell"),
+    ("two_names.txt", "two_names.txt line 5: 'wp_nand2_1 wp_nor2_1' is not one cell name"),
+    ("bad_character.txt", "bad_character.txt line 5: 'sky130_fd_sc_hd__inv-1' is not one cell name"),
+    ("absent.txt", "cannot read cell list"),
+])
+def test_bad_cell_list_fails_first(tmp_path, stages, capsys, name, message):
+    assert run(tmp_path, "--cell-list", str(LISTS / name)) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_cell_list_takes_any_kit_cell(tmp_path, stages):
+    assert run(tmp_path, "--cell-list", str(LISTS / "three_extra.txt"), command="pincap") == 0
+    # the default list's cells come first, then the others by name
+    scope = f"kit+{INVERTER}+sky130_fd_sc_hd__nand3_1+sky130_fd_sc_hd__xor2_1"
+    assert (tmp_path / "build" / "scoped" / scope / "counts_pincap.txt").is_file()
+
+
+def test_cell_and_cell_list_together(tmp_path, stages):
+    assert run(tmp_path, "--cell-list", str(LISTS / "good.txt"), "--cell", "wp_nand3_1", command="pincap") == 0
+    scope = f"kit+own+{INVERTER}+{NAND}+wp_inv_1+wp_nand3_1+wp_nor2_1"
+    assert (tmp_path / "build" / "scoped" / scope / "counts_pincap.txt").is_file()
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--cell", "nokit_cell_9"], "cell nokit_cell_9 is neither a cell of the kit's Liberty nor an own cell"),
+    (["--cell", INVERTER, "--cell", INVERTER], f"cell {INVERTER} is named twice"),
+    (["--sample", "--cell", "sky130_fd_sc_hd__xor2_1"], "cell sky130_fd_sc_hd__xor2_1 is not in the CI sample"),
+])
+def test_bad_cell_name_fails_first(tmp_path, stages, capsys, options, message):
+    assert run(tmp_path, *options) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_refused_cell_is_named_and_the_others_run(tmp_path, capsys):
+    """A latch is refused before any run, and the inverter beside it is characterised. The project's cache is
+    shared, as it is keyed by the deck's text, so the inverter's two decks run only where no sample ran before."""
+    latch = "sky130_fd_sc_hd__dlxtp_1"
+    build = tmp_path / "build"
+    assert cli.main(["pincap", "--cell", latch, "--cell", INVERTER, "--build", str(build),
+                     "--cache", str(ROOT / "build" / "cache")]) == 1
+    printed = capsys.readouterr()
+    assert f"REFUSED {latch}: {latch}: latches and state tables are not characterised" in printed.err
+    assert f"LEFT OUT {latch}: refused:" in printed.err
+    assert f"{INVERTER} A data: capacitance" in printed.out
+
+
+def test_only_refused_cells_stop_the_run(tmp_path, capsys):
+    assert cli.main(["pincap", "--cell", "sky130_fd_sc_hd__dfrtp_1", "--build", str(tmp_path / "build")]) == 2
+    assert "the ff group has clear, which is not characterised" in capsys.readouterr().err

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from weighpins import refine
-from weighpins.refine import Grid, RefineError, decide, error_of, half_bound_miss, mid, wanted
+from weighpins.refine import Grid, RefineError, decide, edges_wanted, error_of, half_bound_miss, mid, wanted
 from weighpins.table import TableError
 
 PS = 1e-12
@@ -204,44 +204,59 @@ def trough(slew, load):
     return (100 * PS * (1 + across ** 2), TRANSITION)
 
 
-def test_first_round_is_grid_centre_and_edge_centres():
-    assert wanted(grid(), {}) == sorted([(S0, L0), (S0, L1), (S1, L0), (S1, L1), CENTRE, SLEW_EDGE, LOAD_EDGE])
+def test_first_round_is_grid_and_centre():
+    assert wanted(grid(), {}) == sorted([(S0, L0), (S0, L1), (S1, L0), (S1, L1), CENTRE])
+
+
+def test_edge_centres_only_where_the_centre_misses():
+    known = one_cell(102.6 * PS)
+    del known[SLEW_EDGE], known[LOAD_EDGE]
+    assert edges_wanted(grid(), known) == sorted([SLEW_EDGE, LOAD_EDGE])
+    known = one_cell(102.5 * PS)
+    del known[SLEW_EDGE], known[LOAD_EDGE]
+    assert edges_wanted(grid(), known) == []
+
+
+def test_edge_centres_of_a_checked_cell_are_not_wanted():
+    known = one_cell(110 * PS)
+    del known[SLEW_EDGE], known[LOAD_EDGE]
+    assert edges_wanted(Grid([S0, S1], [L0, L1], {(S0, S1, L0, L1)}), known) == []
+
+
+def first_check(shape):
+    """Known values after a first round: grid and centre, then the edge centres that the centre asks for."""
+    known = {point: shape(*point) for point in wanted(grid(), {})}
+    known.update({point: shape(*point) for point in edges_wanted(grid(), known)})
+    return known
 
 
 def test_second_round_reuses_former_centres_after_both_axes_grow():
-    first = wanted(grid(), {})
-    known = {point: bowl(*point) for point in first}
+    known = first_check(bowl)
+    assert SLEW_EDGE in known and LOAD_EDGE in known
     decision = decide(grid(), known)
     assert decision.slews == [S0, mid(S0, S1), S1]
     assert decision.loads == [L0, mid(L0, L1), L1]
 
-    # 9 grid points less the 7 known leaves (S1, mid load) and (mid slew, L1),
-    # and each of the 4 new cells adds a centre, a slew edge centre and a load edge centre
+    # 9 grid points less the 7 known leaves (S1, mid load) and (mid slew, L1), and each of the 4 new cells adds a centre
     ms, ml = mid(S0, S1), mid(L0, L1)
     qs, qs3 = mid(S0, ms), mid(ms, S1)
     ql, ql3 = mid(L0, ml), mid(ml, L1)
-    expected = [(S1, ml), (ms, L1),
-                (qs, ql), (qs, ql3), (qs3, ql), (qs3, ql3),
-                (qs, L0), (qs, ml), (qs3, L0), (qs3, ml),
-                (S0, ql), (S0, ql3), (ms, ql), (ms, ql3)]
+    expected = [(S1, ml), (ms, L1), (qs, ql), (qs, ql3), (qs3, ql), (qs3, ql3)]
     second = wanted(decision.grid(), known)
-    assert len(second) == 14
+    assert len(second) == 6
     assert second == sorted(expected)
     assert not set(second) & set(known)
 
 
 def test_second_round_reuses_former_centres_after_slew_grows():
-    first = wanted(grid(), {})
-    known = {point: trough(*point) for point in first}
+    known = first_check(trough)
     decision = decide(grid(), known)
     assert decision.slews == [S0, mid(S0, S1), S1]
     assert decision.loads == [L0, L1]
 
-    # (mid slew, L0) was the slew edge centre, (mid slew, mid load) the centre and (S0, mid load) the load edge centre
+    # (mid slew, L0) was the slew edge centre, so (mid slew, L1) and the two new centres are left
     ms, ml = mid(S0, S1), mid(L0, L1)
-    expected = [(ms, L1),
-                (mid(S0, ms), ml), (mid(ms, S1), ml),
-                (mid(S0, ms), L0), (mid(ms, S1), L0)]
+    expected = [(ms, L1), (mid(S0, ms), ml), (mid(ms, S1), ml)]
     second = wanted(decision.grid(), known)
     assert second == sorted(expected)
 
@@ -279,12 +294,12 @@ def test_plane_ends_after_one_check():
     assert outcome.worst < 1e-6
     assert (outcome.grid.slews, outcome.grid.loads) == (BASE_SLEWS, BASE_LOADS)
 
-    # 12 grid points, and a centre and two edge centres for each of the 6 cells
+    # 12 grid points and a centre for each of the 6 cells, and no edge centre as no centre misses
     assert len(simulate.batches) == 1
     cells = refine.cells_of(BASE_SLEWS, BASE_LOADS)
     expected = {(slew, load) for slew in BASE_SLEWS for load in BASE_LOADS}
-    expected |= {point for cell in cells for point in refine.check_points(cell)}
-    assert len(expected) == 12 + 3 * 6
+    expected |= {refine.check_points(cell)[0] for cell in cells}
+    assert len(expected) == 12 + 6
     assert simulate.batches[0] == sorted(expected)
     assert outcome.grid.checked == set(cells)
 
@@ -294,7 +309,8 @@ def test_curvature_along_slew_adds_slews_only():
     outcome = refine.refine(Grid(BASE_SLEWS, BASE_LOADS), simulate)
     assert outcome.passed
     assert 1 <= outcome.rounds_run <= 3
-    assert len(simulate.batches) == outcome.rounds_run + 1
+    # each round that misses asks for its edge centres in a second batch
+    assert len(simulate.batches) == 2 * outcome.rounds_run + 1
     assert outcome.grid.loads == BASE_LOADS
     assert len(outcome.grid.slews) > len(BASE_SLEWS)
     assert set(BASE_SLEWS) <= set(outcome.grid.slews)
@@ -311,7 +327,7 @@ def test_step_stops_after_three_rounds():
     outcome = refine.refine(Grid([100 * PS, 600 * PS], BASE_LOADS), simulate, rounds=3)
     assert not outcome.passed
     assert outcome.rounds_run == 3
-    assert len(simulate.batches) == 4
+    assert len(simulate.batches) == 8
     never_twice(simulate)
 
     # the step lies in 287.5..350 ps at the last check, whose centre at 318.75 ps is 50 ps below the corners' mean
@@ -326,11 +342,11 @@ def test_step_stops_after_three_rounds():
 def test_rounds_limit_is_honoured():
     simulate = Recorder(step)
     outcome = refine.refine(Grid([100 * PS, 600 * PS], BASE_LOADS), simulate, rounds=1)
-    assert (outcome.passed, outcome.rounds_run, len(simulate.batches)) == (False, 1, 2)
+    assert (outcome.passed, outcome.rounds_run, len(simulate.batches)) == (False, 1, 4)
 
     simulate = Recorder(step)
     outcome = refine.refine(Grid([100 * PS, 600 * PS], BASE_LOADS), simulate, rounds=0)
-    assert (outcome.passed, outcome.rounds_run, len(simulate.batches)) == (False, 0, 1)
+    assert (outcome.passed, outcome.rounds_run, len(simulate.batches)) == (False, 0, 2)
     assert outcome.grid.slews == [100 * PS, 600 * PS]
 
 
@@ -340,7 +356,8 @@ def test_rounds_limit_is_honoured():
 
 @pytest.mark.parametrize("missing", [CENTRE, SLEW_EDGE, LOAD_EDGE, (S1, L1)])
 def test_missing_check_point_fails(missing):
-    known = one_cell(100 * PS)
+    # the centre misses, so its edge centres are read
+    known = one_cell(110 * PS)
     del known[missing]
     with pytest.raises(RefineError) as caught:
         decide(grid(), known)

@@ -27,9 +27,11 @@ class Arc:
     sense: str
     states: tuple                   # sensitising SideStates, in side_states order
     follows: tuple                  # per state, True when the output follows the input
+    when: tuple = ()                # states that the arc's condition allows; empty where it needs none
 
     def label(self):
-        return f"{self.cell} {self.pin}->{self.output}"
+        condition = f" when {when_text(self)}" if self.when else ""
+        return f"{self.cell} {self.pin}->{self.output}{condition}"
 
     def output_edge(self, input_edge, state):
         if input_edge not in EDGES:
@@ -92,6 +94,50 @@ def arcs_of(cell):
             if kept:
                 found.append(Arc(cell.name, pin, output, _sense(follows), tuple(kept), tuple(follows)))
     return found
+
+
+# ----------------------------------------------------------------------------
+# One arc a sense
+# ----------------------------------------------------------------------------
+
+def by_state(arc):
+    """An arc of one side state as it is; an arc of several as one arc a state, each with its state as the condition.
+    A table that holds the slowest of several states jumps in its transition where the slowest state changes, and no
+    grid converges on a jump, so each state keeps its own table."""
+    if len(arc.states) == 1:
+        return [arc]
+    return [Arc(arc.cell, arc.pin, arc.output, _sense((follows,)), (state,), (follows,), (state,))
+            for state, follows in zip(arc.states, arc.follows)]
+
+
+def timing_arcs(cell):
+    """The arcs of a cell's timing groups, one a sensitising side state."""
+    return [part for arc in arcs_of(cell) for part in by_state(arc)]
+
+
+def _terms(arc, literal, joined):
+    for state in arc.when:
+        if not state.levels:
+            raise ArcError(f"{arc.cell} {arc.pin}->{arc.output}: a condition needs the levels of other pins")
+        if bad := [f"{name}={level}" for name, level in state.levels if level not in (0, 1)]:
+            raise ArcError(f"{arc.cell} {arc.pin}->{arc.output}: level {bad[0]} of a condition is neither 0 nor 1")
+        yield joined.join(literal(name, level) for name, level in state.levels)
+
+
+def when_text(arc):
+    """Liberty's when of the arc's states, or "" for an arc without a condition."""
+    terms = list(_terms(arc, lambda name, level: name if level else f"!{name}", "&"))
+    if not terms:
+        return ""
+    return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
+
+
+def sdf_cond_text(arc):
+    """The same condition in SDF's syntax."""
+    terms = list(_terms(arc, lambda name, level: f"{name} == 1'b{level}", " && "))
+    if not terms:
+        return ""
+    return terms[0] if len(terms) == 1 else " || ".join(f"({term})" for term in terms)
 
 
 # ----------------------------------------------------------------------------

@@ -47,6 +47,9 @@ def cell_logic(group):
     storage = None
     for ff in group.get_groups("ff"):
         state, inverse = (text_of(arg) for arg in ff.args)
+        # an asynchronous clear or preset moves the state without the clock, which the side states do not model
+        if asynchronous := [key for key in ("clear", "preset") if ff.get(key) is not None]:
+            raise KitError(f"{name}: the ff group has {' and '.join(asynchronous)}, which is not characterised")
         try:
             storage = logic.Storage(state, inverse, logic.parse(text_of(ff.get("clocked_on"))),
                                     logic.parse(text_of(ff.get("next_state"))))
@@ -71,6 +74,8 @@ def cell_logic(group):
                 raise KitError(f"{name}: pin {pin_name} has direction {direction!r}")
         except logic.LogicError as error:
             raise KitError(f"{name}: pin {pin_name}: {error}") from None
+    if not inputs:
+        raise KitError(f"{name}: the cell has no input pin, so there is nothing to measure")
     known = set(inputs) | ({storage.state, storage.inverse} if storage else set())
     for pin, expr in [*outputs.items(), *three_state.items()]:
         if unknown := expr.names() - known:

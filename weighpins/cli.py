@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import hashlib
 import os
 import sys
@@ -12,25 +13,19 @@ from pathlib import Path
 
 from . import cells as cell_views
 from . import kit as kits
-from . import admittance, devices, files, findings, fo4, liberty_writer, matching, nldm, parts, paths, pincap, pool, predict, report, sizing
+from . import admittance, cell_list, devices, files, findings, fo4, kit_timing, liberty_writer, matching, nldm, parts, paths
+from . import pincap, pool, predict, report, sizing
 from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
 from .spice import SpiceError
 
 KIT = "sky130_fd_sc_hd"
-KIT_CELLS = [
-    "sky130_fd_sc_hd__a21oi_2",
-    "sky130_fd_sc_hd__mux2i_1",
-    "sky130_fd_sc_hd__fa_1",
-    "sky130_fd_sc_hd__nor3_4",
-    "sky130_fd_sc_hd__ebufn_4",
-    "sky130_fd_sc_hd__sdfxtp_1",
-    "sky130_fd_sc_hd__inv_1",
-    "sky130_fd_sc_hd__buf_1",
-    "sky130_fd_sc_hd__nand2_1",
-]
 OWN_CELLS = [cell.name for cell in sizing.OWN_CELLS]
+DEFAULT_CELLS = cell_list.split(cell_list.read(cell_list.DEFAULT, None, OWN_CELLS), OWN_CELLS)
+KIT_CELLS = DEFAULT_CELLS["kit"]
+if DEFAULT_CELLS["own"] != OWN_CELLS:
+    raise cell_list.CellListError(f"{cell_list.DEFAULT}: the own cells differ from those of weighpins.sizing")
 # kit cells of the same function as each own cell, for the comparison of the own cells' report
 COUNTERPARTS = {
     "wp_inv_1": "sky130_fd_sc_hd__inv_1",
@@ -40,12 +35,24 @@ COUNTERPARTS = {
     "wp_aoi21_1": "sky130_fd_sc_hd__a21oi_1",
     "wp_buf_1": "sky130_fd_sc_hd__buf_1",
 }
-# The CI sample, a fixed list: the pin capacitance of every kit and own cell
+# The CI sample, a fixed list: the pin capacitance of every kit and own cell, every own timing table and one
+# arc of each combinational kit cell
 SAMPLE_CELLS = {"kit": list(KIT_CELLS), "own": list(OWN_CELLS)}
+SAMPLE_ARCS = {
+    "sky130_fd_sc_hd__a21oi_2": ("A1", "Y"),
+    "sky130_fd_sc_hd__mux2i_1": ("S", "Y"),
+    "sky130_fd_sc_hd__fa_1":    ("CIN", "COUT"),
+    "sky130_fd_sc_hd__nor3_4":  ("A", "Y"),
+    "sky130_fd_sc_hd__ebufn_4": ("A", "Z"),
+    "sky130_fd_sc_hd__inv_1":   ("A", "Y"),
+    "sky130_fd_sc_hd__buf_1":   ("A", "X"),
+    "sky130_fd_sc_hd__nand2_1": ("A", "Y"),
+}
 LIBRARIES = {"kit": KIT_CELLS, "own": OWN_CELLS}
 DEFAULT_LIBRARIES = {"figures": ["kit"]}
 CORNERS = ["tt_025C_1v80"]
-TIMED = {"own"}                     # libraries with timing tables; the kit cells' tables come later
+TIMED = {"own", "kit"}
+GRID_START = {"own": "base", "kit": "kit"}
 TIMING_COMMANDS = {"run", "liberty"}
 MATCHING_COMMANDS = {"run"}         # the delay-matching capacitance is reported, never written
 SCOPE_LENGTH = 100
@@ -79,7 +86,9 @@ class Characterised:
     failures: dict = field(default_factory=dict)    # cell -> why a run of it failed
     misses: dict = field(default_factory=dict)      # cell -> pins that missed the AC agreement
     timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming, for the libraries that are timed
-    untimed: dict = field(default_factory=dict)     # cell -> why its timing is not written
+    untimed: dict = field(default_factory=dict)     # cell -> why its timing failed, which leaves it out
+    missed: dict = field(default_factory=dict)      # cell -> arcs left out because a table missed after refinement
+    refused: dict = field(default_factory=dict)     # cell -> why the tool cannot characterise it
     matching: dict = field(default_factory=dict)    # cell -> matching.MatchOutcome, for the report
     predictions: dict = field(default_factory=dict) # cell -> predict.Prediction of the hand model
     devices: object = None                          # devices.DeviceOutcome of the corner
@@ -87,7 +96,7 @@ class Characterised:
     parts: dict = field(default_factory=dict)       # cell -> parts.PartsOutcome of the own cells' outputs
 
     def left_out(self):
-        return {**self.failures, **self.misses, **self.untimed}
+        return {**self.refused, **self.failures, **self.misses, **self.untimed}
 
     def written(self):
         return {name: outcome for name, outcome in self.transient.items() if name not in self.left_out()}
@@ -129,20 +138,33 @@ class Run:
         self.swept = {}                     # corner -> devices.DeviceOutcome, swept once a run
 
     def characterise(self, library, corner_name, names):
+        refused = {}
         try:
             kit = kits.open_kit(self.args.kit)
             corner = kits.parse_corner(corner_name)
             path = kit.liberty_path(corner)
             counterparts = [COUNTERPARTS[name] for name in names if name in COUNTERPARTS] if library == "own" else []
             # one parse of the kit Liberty serves both libraries
-            kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())))
+            kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())
+                                                         | (set(names) if library == "kit" else set())))
             header = kits.read_header(kit_library, path)
-            if library == "kit":
-                views = [cell_views.kit_cell(kit, header, name) for name in names]
-            else:
-                views = [cell_views.own_cell(sizing.own_cell(name), self.args.cells) for name in names]
         except (kits.KitError, LogicError) as error:
             raise Stop(str(error), 2) from None
+
+        # a cell that the tool cannot handle is refused alone
+        views = []
+        for name in names:
+            try:
+                if library == "kit":
+                    views.append(cell_views.kit_cell(kit, header, name))
+                else:
+                    views.append(cell_views.own_cell(sizing.own_cell(name), self.args.cells))
+            except (kits.KitError, LogicError) as error:
+                refused[name] = f"refused: {error}"
+                say(f"REFUSED {name}: {error}")
+        if not views:
+            raise Stop("no cell is left to run: " + "; ".join(f"{name} {why}" for name, why in refused.items()), 2)
+        names = [view.name for view in views]
         if abs(header.voltage - corner.vdd) > 1e-6 or abs(header.temperature - corner.temp) > 1e-6:
             raise Stop(f"{path}: operating conditions {header.voltage:g} V, {header.temperature:g} C differ from "
                        f"corner {corner.name}", 2)
@@ -156,7 +178,8 @@ class Run:
             alternating = admittance.characterise(views, corner, header, kit, DEFAULT, self.pool, only)
             timing = {}
             if library in TIMED and self.args.command in TIMING_COMMANDS:
-                timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool)
+                timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool,
+                                           chosen=SAMPLE_ARCS if self.args.sample else None, start=GRID_START[library])
             matched, swept = {}, None
             if self.args.command in MATCHING_COMMANDS:
                 matched = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
@@ -170,9 +193,10 @@ class Run:
         shipped = {name: kits.shipped_pins(kit_library, name, header.capacitance_unit)
                    for name in (names if library == "kit" else counterparts)}
         result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched,
-                               devices=swept)
+                               devices=swept, refused=refused)
         if swept is not None and not swept.failure:
-            if library in TIMED:
+            # the output parts are the hand model's, which covers the own cells only
+            if library == "own":
                 try:
                     result.parts = parts.characterise(views, corner, header, kit, swept.devices, self.pool)
                 except SpiceError as error:
@@ -186,7 +210,7 @@ class Run:
             if outcome.failure:
                 result.untimed[name] = f"timing failed: {outcome.failure}"
             elif outcome.misses():
-                result.untimed[name] = "timing table missed after refinement: " + "; ".join(
+                result.missed[name] = "arcs left out, as their tables missed after refinement: " + "; ".join(
                     f"{table.name()} worst centre error {table.worst:.2f} of half the bound" for table in outcome.misses())
         for name in names:
             why = transient[name].failure or alternating[name].failure
@@ -218,15 +242,32 @@ class Run:
         return True
 
 
-def write_library(folder, result):
+def write_library(folder, result, sample):
+    """The library of a run, under FOLDER/sample/CORNER for the CI sample and FOLDER/lib/CORNER otherwise, with the
+    summary of its timing tables beside it."""
     corner = result.corner
-    path = folder / "lib" / corner.name / f"{result.library}_cells.lib"
+    path = folder / ("sample" if sample else "lib") / corner.name / f"{result.library}_cells.lib"
     written = result.written()
-    timing = {name: outcome for name, outcome in result.timing.items() if name in written}
+    timing = {name: kept_arcs(outcome) for name, outcome in result.timing.items() if name in written and outcome.tables}
     liberty_writer.write(path, f"weighpins_{result.library}_cells_{corner.name}", result.header,
                          [(outcome.cell, outcome.pins) for outcome in written.values()],
                          liberty_writer.method_comment(DEFAULT, corner.name, timing=bool(timing)), timing=timing or None)
+    if result.timing:
+        kit_timing.write_tables(path.with_suffix(".tables.csv"), result.timing)
     return path
+
+
+def say_missed(result):
+    """A table that misses after refinement is a result, not a failure: its arc is left out and must stand on
+    signoff/pending, which python -m weighpins.gates holds against the tables file."""
+    for name, why in result.missed.items():
+        say(f"LEFT OUT {name}: {why}")
+
+
+def kept_arcs(outcome):
+    """A cell's timing without the arcs whose tables missed, because half an arc is not written."""
+    missed = {table.arc for table in outcome.misses()}
+    return dataclasses.replace(outcome, tables=[table for table in outcome.tables if table.arc not in missed])
 
 
 # ----------------------------------------------------------------------------
@@ -251,14 +292,37 @@ def libraries_of(args, default):
     return [name for name in LIBRARIES if name in names]
 
 
-def cells_of(args, library):
+def named_cells(args):
+    """The cells named by --cell and --cell-list, in order, each checked against the kit's Liberty; None for none."""
+    if not args.cell and not args.cell_list:
+        return None
+    try:
+        kit = kits.open_kit(args.kit)
+        known = cell_list.liberty_cells(kit.liberty_path(kits.parse_corner(corners_of(args)[0])))
+        names = cell_list.read(args.cell_list, known, OWN_CELLS) if args.cell_list else []
+    except (kits.KitError, cell_list.CellListError) as error:
+        raise Stop(str(error), 2) from None
+    for name in args.cell or []:
+        if name not in known and name not in OWN_CELLS:
+            raise Stop(f"cell {name} is neither a cell of the kit's Liberty nor an own cell "
+                       f"({', '.join(OWN_CELLS)})", 2)
+        if name in names:
+            raise Stop(f"cell {name} is named twice", 2)
+        names.append(name)
+    return names
+
+
+def cells_of(args, library, named):
+    """Cells of one library: the default list's in its order, then any other kit cells by name, so that the
+    order of the options does not matter."""
     known = SAMPLE_CELLS[library] if args.sample else LIBRARIES[library]
-    if args.cell:
-        if unknown := [name for name in args.cell if not any(name in cells for cells in LIBRARIES.values())]:
-            raise Stop(f"cell {', '.join(unknown)} is not one of the characterised cells: "
-                       f"{', '.join(KIT_CELLS + OWN_CELLS)}", 2)
-        return [name for name in known if name in args.cell]
-    return list(known)
+    if named is None:
+        return list(known)
+    chosen = cell_list.split(named, OWN_CELLS)[library]
+    if args.sample:
+        if strangers := [name for name in chosen if name not in known]:
+            raise Stop(f"cell {', '.join(strangers)} is not in the CI sample", 2)
+    return [name for name in known if name in chosen] + sorted(name for name in chosen if name not in known)
 
 
 def corners_of(args):
@@ -274,18 +338,20 @@ def corners_of(args):
 def plan_of(args):
     """{library: cells} of every library that has cells to run."""
     libraries = libraries_of(args, DEFAULT_LIBRARIES.get(args.command, list(LIBRARIES)))
-    plan = {library: cells_of(args, library) for library in libraries}
+    named = named_cells(args)
+    plan = {library: cells_of(args, library, named) for library in libraries}
     plan = {library: names for library, names in plan.items() if names}
     if not plan:
-        raise Stop(f"no cell named by --cell is in library {', '.join(libraries)}", 2)
+        raise Stop(f"no cell named by --cell or --cell-list is in library {', '.join(libraries)}", 2)
     return plan
 
 
 def scope_of(args, plan):
     """None for a full run, else the name of the folder under build/scoped that takes every output."""
-    if not args.cell and set(plan) == set(LIBRARIES):
+    named = bool(args.cell or args.cell_list)
+    if not named and set(plan) == set(LIBRARIES):
         return None
-    cells = [name for names in plan.values() for name in names] if args.cell else []
+    cells = [name for names in plan.values() for name in names] if named else []
     return scope_name(list(plan), cells)
 
 
@@ -345,11 +411,14 @@ def command_pincap(args, run):
 def command_liberty(args, run):
     left = []
     for result in each(run):
-        path = write_library(run.output, result)
+        path = write_library(run.output, result, args.sample)
         say(f"wrote {path} ({len(result.written())} cells)")
+        say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
+    for text in left:
+        say(f"LEFT OUT {text}")
     if left:
-        raise Stop("left out of the library: " + "; ".join(left))
+        raise Stop("some cells or arcs were left out of the library")
 
 
 def command_figures(args, run):
@@ -385,8 +454,9 @@ def command_run(args, run):
     for result in each(run):
         results.append(result)
         corner = result.corner.name
-        path = write_library(run.output, result)
+        path = write_library(run.output, result, args.sample)
         say(f"wrote {path} ({len(result.written())} cells)")
+        say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
         left += [f"{name}: delay-matching capacitance failed: {outcome.failure}"
                  for name, outcome in result.matching.items() if outcome.failure]
@@ -406,7 +476,7 @@ def command_run(args, run):
         say(f"wrote {target}")
         for line in report.figure_lines(figures):
             say(f"{corner} {result.library} {line}")
-        if result.timing:
+        if result.library == "own" and result.timing:
             path_lines = timed_paths(args, run, path, corner, left)
             target = files.write_text(run.reports / f"own_timing_{corner}.md",
                                       report.timing_markdown(result, path_lines, corner, command, run.commit))
@@ -455,7 +525,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
     helps = {"run": "the main job: characterise, write Liberty and reports",
              "pincap": "pin capacitance by both methods, printed",
-             "liberty": "write build/lib/CORNER/kit_cells.lib and own_cells.lib",
+             "liberty": "write build/lib/CORNER/kit_cells.lib and own_cells.lib (the sample: build/sample/CORNER)",
              "figures": "print the bench figures (name = value) of one library (default kit)",
              "findings": "write reports/findings_CORNER.md"}
     for name, text in helps.items():
@@ -463,7 +533,10 @@ def parser():
         sub.add_argument("--corner", action="append", help="corner, as the kit's Liberty files end (default: SIGNOFF_CORNER or tt_025C_1v80)")
         sub.add_argument("--library", action="append", help="kit or own (default: both; figures: kit)")
         sub.add_argument("--cell", action="append",
-                         help="a cell to run, and may be given more than once (default: every cell of the library)")
+                         help="a cell of the kit's Liberty or an own cell to run, and may be given more than once "
+                              "(default: the cells of weighpins/default_cells.txt)")
+        sub.add_argument("--cell-list", metavar="FILE",
+                         help="a file of cells to run, one name a line, # for comments")
         sub.add_argument("--kit", default=KIT, help=f"cell kit (default {KIT})")
         sub.add_argument("--cells", default=str(sizing.CELLS_FOLDER), help="folder of the own cells' netlists (default cells/)")
         sub.add_argument("--workers", type=int, default=DEFAULT.workers, help="ngspice runs side by side (default 2)")
@@ -477,6 +550,8 @@ def parser():
                              help=f"Miller finding threshold, share of the switching value (default {DEFAULT.miller_share:g})")
         sub.add_argument("--sample", action="store_true",
                          help="the fixed CI sample, whose AC sweeps cover only the side states of the written values")
+        sub.add_argument("--scope", choices=("sample", "lib"),
+                         help="sample is the same as --sample, lib the complete libraries (the default)")
     return top
 
 
@@ -506,6 +581,11 @@ def main(argv=None):
         pool.follow_parent()
 
     args = parser().parse_args(argv)
+    if args.scope == "sample":
+        args.sample = True
+    elif args.scope == "lib" and args.sample:
+        print("weighpins: --sample and --scope lib contradict each other", file=sys.stderr)
+        return 2
     code, run = 0, None
     try:
         run = Run(args)

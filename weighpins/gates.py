@@ -67,24 +67,59 @@ def standing(rows, keys):
     return found
 
 
+# ----------------------------------------------------------------------------
+# Arcs left out
+# ----------------------------------------------------------------------------
+
+MISS = "miss:arc/"
+
+
+def miss_key(cell, arc):
+    return f"{MISS}{cell}/{arc}"
+
+
+def unlisted_misses(rows, tables):
+    """(unlisted, stale): arcs whose table missed and that have no miss row, and miss rows of arcs that every
+    tables file holds as written. An arc that no tables file holds is not judged, as that run did not cover it."""
+    listed = {key for key, _ in rows if key.startswith(MISS)}
+    written, missed = set(), set()
+    for table in tables:
+        for row in table:
+            (written if row["written"] else missed).add(miss_key(row["cell"], row["arc"]))
+    unlisted = sorted(missed - listed)
+    stale = sorted(key for key in listed if key in written and key not in missed)
+    return unlisted, stale
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m weighpins.gates",
-                                     description="Fail when an accuracy gate stands on the pending list.")
+                                     description="Fail when an accuracy gate stands on the pending list, or when "
+                                                 "an arc left out of a library does not.")
     parser.add_argument("pending")
     parser.add_argument("configs", nargs="+")
+    parser.add_argument("--tables", nargs="+", default=[], metavar="CSV",
+                        help="tables files of runs, whose arcs left out must each stand on the pending list")
     args = parser.parse_args(argv)
+    from .kit_timing import KitTimingError, read_tables
     try:
         text = Path(args.pending).read_text()
+        rows = pending_rows(text, args.pending)
         keys = [key for config in args.configs for key in gate_keys(config)]
-        found = standing(pending_rows(text, args.pending), keys)
-    except (OSError, GateError) as error:
+        found = standing(rows, keys)
+        unlisted, stale = unlisted_misses(rows, [read_tables(path) for path in args.tables])
+    except (OSError, GateError, KitTimingError) as error:
         print(f"gates: {error}", file=sys.stderr)
         return 2
     for key, reason, gate in found:
         print(f"gates: the accuracy gate {gate} stands on the pending list as {key} ({reason})", file=sys.stderr)
-    if found:
+    for key in unlisted:
+        print(f"gates: {key} was left out of the library, as its table missed, and has no row on {args.pending}",
+              file=sys.stderr)
+    for key in stale:
+        print(f"gates: {key} stands on {args.pending} but its tables were written", file=sys.stderr)
+    if found or unlisted or stale:
         return 1
-    print(f"gates: none of {len(keys)} accuracy gates stands on {args.pending}")
+    print(f"gates: none of {len(keys)} accuracy gates stands on {args.pending}, and every arc left out is listed")
     return 0
 
 

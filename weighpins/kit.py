@@ -230,13 +230,22 @@ def lef_size(path, name):
     return float(size[1]), float(size[2])
 
 
-def table_index(library, cell, output, table, time_unit, capacitance_unit, source=""):
-    """(slews in s, loads in F) of one of a cell's shipped tables: its index values only, never its values."""
-    what = f"kit Liberty {source} {cell} {output} {table}".replace("  ", " ")
+def table_index(library, cell, output, table, time_unit, capacitance_unit, source="", related=None, sense=None):
+    """(slews in s, loads in F) of one of a cell's shipped tables: its index values only, never its values. With
+    related and sense, the table of the combinational timing group of that related pin and timing_sense."""
+    arc = f" {related} {sense}" if related else ""
+    what = f"kit Liberty {source} {cell} {output}{arc} {table}".replace("  ", " ")
     for pin in cell_group(library, cell).get_groups("pin"):
         if text_of(pin.args[0]) != output:
             continue
         for timing in pin.get_groups("timing"):
+            if related is not None:
+                if text_of(timing.get("related_pin", "")).split() != [related]:
+                    continue
+                if text_of(timing.get("timing_sense", "")) != sense:
+                    continue
+                if text_of(timing.get("timing_type", "combinational")) != "combinational":
+                    continue
             for group in timing.get_groups(table):
                 try:
                     slews = [float(word) * time_unit for word in text_of(group.get("index_1")[0]).split(",")]

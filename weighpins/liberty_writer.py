@@ -7,6 +7,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
+from . import arcs as arc_rules
 from .files import write_text
 from .kit import text_of
 
@@ -183,7 +184,7 @@ def default_max_transition(header):
 
 
 def arc_items(cell, timing):
-    """{(pin, output): {edge: item}}, outputs and then related pins in port order."""
+    """{(pin, output, when): {edge: item}}, outputs and then related pins in port order."""
     if timing.tables and cell.logic.storage is not None:
         raise LibertyWriteError(f"{cell.name}: timing of a cell with storage is not written, "
                                 "because its arcs are not combinational")
@@ -197,12 +198,16 @@ def arc_items(cell, timing):
             raise LibertyWriteError(f"{where}: {arc.output} is no output of the cell")
         if item.edge not in EDGE_TABLES:
             raise LibertyWriteError(f"{where}: output edge {item.edge!r} is neither rise nor fall")
-        edges = found.setdefault((arc.pin, arc.output), {})
+        try:
+            when = arc_rules.when_text(arc)
+        except arc_rules.ArcError as error:
+            raise LibertyWriteError(str(error)) from None
+        edges = found.setdefault((arc.pin, arc.output, when), {})
         if item.edge in edges:
-            raise LibertyWriteError(f"{where}: two {item.edge} tables")
+            raise LibertyWriteError(f"{where}{' when ' + when if when else ''}: two {item.edge} tables")
         edges[item.edge] = item
 
-    for (pin, output), edges in found.items():
+    for (pin, output, when), edges in found.items():
         where = f"{cell.name} {pin} to {output}"
         if missing := [edge for edge in EDGE_TABLES if edge not in edges]:
             raise LibertyWriteError(f"{where}: no {missing[0]} tables, and half an arc is not written")
@@ -212,13 +217,17 @@ def arc_items(cell, timing):
                                     f"({', '.join(sorted(senses))})")
         sense = senses.pop()
         if sense == "non_unate":
-            raise LibertyWriteError(f"{where}: non_unate arcs need when conditions, which are not written yet")
+            raise LibertyWriteError(f"{where}: a non_unate arc is written once a sense, each with its when")
         if sense not in UNATE:
             raise LibertyWriteError(f"{where}: timing_sense {sense!r} is not known")
+    for pin, output in dict.fromkeys((pin, output) for pin, output, _ in found):
+        whens = [when for key_pin, key_output, when in found if (key_pin, key_output) == (pin, output)]
+        if len(whens) > 1 and "" in whens:
+            raise LibertyWriteError(f"{cell.name} {pin} to {output}: an arc without when beside arcs with one")
 
     def order(entry):
-        (pin, output), _ = entry
-        return cell.ports.index(output), cell.ports.index(pin)
+        (pin, output, when), edges = entry
+        return cell.ports.index(output), cell.ports.index(pin), UNATE.index(edges["rise"].arc.sense), when
     return dict(sorted(found.items(), key=order))
 
 
@@ -276,24 +285,27 @@ def add_timing(group, cell, timing, header, templates):
     max_transition = default_max_transition(header)
     pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
 
-    for (pin, output), edges in arcs.items():
-        where = f"{cell.name} {pin} to {output}"
+    for (pin, output, when), edges in arcs.items():
+        where = f"{cell.name} {pin} to {output}" + (f" when {when}" if when else "")
         arc = Group("timing", [])
         arc.attributes.append(Attribute("related_pin", quoted(pin)))
         arc.attributes.append(Attribute("timing_sense", quoted(edges["rise"].arc.sense)))
         arc.attributes.append(Attribute("timing_type", quoted("combinational")))
+        if when:
+            arc.attributes.append(Attribute("when", quoted(when)))
+            arc.attributes.append(Attribute("sdf_cond", quoted(arc_rules.sdf_cond_text(edges["rise"].arc))))
         for edge, (delay, transition) in EDGE_TABLES.items():
             arc.groups.append(table_group(delay, edges[edge].delay, f"{where} {delay}", header, templates))
             arc.groups.append(table_group(transition, edges[edge].transition, f"{where} {transition}", header,
                                           templates))
         pins[output].groups.append(arc)
 
-    for output in dict.fromkeys(output for _, output in arcs):
+    for output in dict.fromkeys(output for _, output, _ in arcs):
         farads = timing.max_capacitance.get(output)
         if not isinstance(farads, (int, float)) or not math.isfinite(farads) or farads <= 0:
             raise LibertyWriteError(f"{cell.name} {output}: max_capacitance is {farads}, not a positive number")
         pins[output].attributes.append(Attribute("max_capacitance", figure(farads / header.capacitance_unit)))
-    for pin in dict.fromkeys(pin for pin, _ in arcs):
+    for pin in dict.fromkeys(pin for pin, _, _ in arcs):
         pins[pin].attributes.append(Attribute("max_transition", figure(max_transition)))
     return True
 

@@ -231,7 +231,8 @@ class EdgeTable:
         raise TimingError(f"{self.arc.cell} {self.arc.pin} to {self.arc.output}: no input edge gives a {self.edge}")
 
     def name(self):
-        return f"{self.arc.cell} {self.arc.pin} to {self.arc.output} {self.edge}"
+        condition = f" when {arc_rules.when_text(self.arc)}" if self.arc.when else ""
+        return f"{self.arc.cell} {self.arc.pin} to {self.arc.output}{condition} {self.edge}"
 
 
 @dataclass
@@ -240,6 +241,7 @@ class CellTiming:
     tables: list = field(default_factory=list)
     max_capacitance: dict = field(default_factory=dict)
     failure: str = ""
+    untimed: str = ""               # why a cell has no tables that is no failure
 
     def misses(self):
         return [table for table in self.tables if table.done and not table.passed]
@@ -249,58 +251,63 @@ def base_grid(kit_library, header):
     """The kit inverter's delay index: seven slews and seven loads, read at run time."""
     slews, loads = kits.table_index(kit_library, BASE_CELL, "Y", "cell_rise", header.time_unit,
                                     header.capacitance_unit, header.source)
-    return [float(f"{value:.6g}") for value in slews], [float(f"{value:.6g}") for value in loads]
+    return rounded(slews), rounded(loads)
 
 
-def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS):
-    """Timing tables of every combinational arc of each cell, refined at most `rounds` times."""
+def rounded(values):
+    return [float(f"{value:.6g}") for value in values]
+
+
+def kit_grid(kit_library, header, arc, edge):
+    """The index of the kit's own table of the same arc, sense and edge."""
+    slews, loads = kits.table_index(kit_library, arc.cell, arc.output, f"cell_{edge}", header.time_unit,
+                                    header.capacitance_unit, header.source, related=arc.pin, sense=arc.sense)
+    return rounded(slews), rounded(loads)
+
+
+def chosen_arcs(cell, arcs, chosen):
+    """The arcs of one related pin and output, where the cell has a choice."""
+    if chosen is None or cell.name not in chosen:
+        return arcs
+    pin, output = chosen[cell.name]
+    kept = [arc for arc in arcs if (arc.pin, arc.output) == (pin, output)]
+    if not kept:
+        raise TimingError(f"{cell.name}: no arc from {pin} to {output}")
+    return kept
+
+
+def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS, chosen=None, start="base"):
+    """Timing tables of every combinational arc of each cell, refined at most `rounds` times. Each table starts
+    from the kit inverter's grid (start "base") or from the kit's table of the same arc (start "kit"). `chosen`
+    narrows a cell to the arcs of one (pin, output)."""
+    if start not in ("base", "kit"):
+        raise TimingError(f"grid start {start!r} is neither base nor kit")
     thresholds = Thresholds.of(header)
     slews, loads = base_grid(kit_library, header)
     limit = default_max_transition(header)
     outcomes, arcs = {}, {}
     for cell in cells:
         outcome = outcomes[cell.name] = CellTiming(cell)
-        try:
-            arcs[cell.name] = arc_rules.arcs_of(cell)
-        except arc_rules.ArcError as error:
-            outcome.failure = str(error)
+        if cell.logic.storage is not None:
+            outcome.untimed = "its clocked arcs are not built yet"
             continue
-        for arc in arcs[cell.name]:
-            for edge in ("rise", "fall"):
-                outcome.tables.append(EdgeTable(arc, edge, refine.Grid(list(slews), list(loads), set())))
+        try:
+            arcs[cell.name] = chosen_arcs(cell, arc_rules.timing_arcs(cell), chosen)
+            for arc in arcs[cell.name]:
+                for edge in ("rise", "fall"):
+                    axes = (slews, loads) if start == "base" else kit_grid(kit_library, header, arc, edge)
+                    outcome.tables.append(EdgeTable(arc, edge, refine.Grid(*(list(axis) for axis in axes), set())))
+        except (arc_rules.ArcError, TimingError, kits.KitError) as error:
+            outcome.failure = str(error)
+            outcome.tables = []
     for number in range(rounds + 1):
-        jobs, owners = [], []
-        for cell in cells:
-            outcome = outcomes[cell.name]
-            if outcome.failure:
-                continue
-            points = []
-            for table in outcome.tables:
-                if table.done:
-                    continue
-                index = arcs[cell.name].index(table.arc)
-                for slew, load in refine.wanted(table.grid, table.known):
-                    points += [Point(index, state, table.input_edge(state), slew, load) for state in table.arc.states]
-            for part, start in enumerate(range(0, len(points), PART_TRANSIENTS)):
-                chosen = points[start:start + PART_TRANSIENTS]
-                label = f"timing round {number}" + (f" part {part + 1}" if len(points) > PART_TRANSIENTS else "")
-                jobs.append(deck(cell, arcs[cell.name], chosen, corner, header, kit, thresholds, label))
-                owners.append((cell, chosen))
-        if not jobs:
+        # grid points and centres first, then the edge centres of the cells whose centre missed
+        ran = False
+        for phase, chosen in (("", refine.wanted), (" edges", refine.edges_wanted)):
+            ran = run_phase(cells, outcomes, arcs, chosen, f"timing round {number}{phase}", corner, header, kit,
+                            thresholds, pool) or ran
+        if not ran:
             break
-        measured = {}
-        for (cell, chosen), result in zip(owners, pool.run(jobs)):
-            outcome = outcomes[cell.name]
-            if outcome.failure:
-                continue
-            if isinstance(result, Failure):
-                outcome.failure = result.reason
-                continue
-            try:
-                measured.setdefault(cell.name, {}).update(
-                    measure(cell, arcs[cell.name], chosen, result.log, header.voltage, thresholds))
-            except TimingError as error:
-                outcome.failure = f"{error} (deck {result.job.key()[:12]})"
         for cell in cells:
             outcome = outcomes[cell.name]
             if outcome.failure:
@@ -308,12 +315,12 @@ def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS):
             try:
                 for table in outcome.tables:
                     if not table.done:
-                        settle(table, arcs[cell.name], measured.get(cell.name, {}), number, rounds)
-            except (TimingError, refine.RefineError, TableError, arc_rules.ArcError) as error:
+                        judge(table, number, rounds)
+            except (TimingError, refine.RefineError, TableError) as error:
                 outcome.failure = str(error)
     for cell in cells:
         outcome = outcomes[cell.name]
-        if outcome.failure:
+        if outcome.failure or not outcome.tables:
             continue
         try:
             for table in outcome.tables:
@@ -324,8 +331,60 @@ def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS):
     return outcomes
 
 
-def settle(table, arcs, measured, number, rounds):
-    """Fold one round's points into the table, and check it."""
+def run_phase(cells, outcomes, arcs, chosen, label, corner, header, kit, thresholds, pool):
+    """Simulates the points that `chosen` asks for in every open table, and folds them in. False when none."""
+    jobs, owners = [], []
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure or not outcome.tables:
+            continue
+        points = []
+        try:
+            for table in outcome.tables:
+                if table.done:
+                    continue
+                index = arcs[cell.name].index(table.arc)
+                for slew, load in chosen(table.grid, table.known):
+                    points += [Point(index, state, table.input_edge(state), slew, load) for state in table.arc.states]
+        except (TimingError, refine.RefineError, TableError) as error:
+            outcome.failure = str(error)
+            continue
+        for part, start in enumerate(range(0, len(points), PART_TRANSIENTS)):
+            chosen_points = points[start:start + PART_TRANSIENTS]
+            name = label + (f" part {part + 1}" if len(points) > PART_TRANSIENTS else "")
+            jobs.append(deck(cell, arcs[cell.name], chosen_points, corner, header, kit, thresholds, name))
+            owners.append((cell, chosen_points))
+    if not jobs:
+        return False
+
+    measured = {}
+    for (cell, chosen_points), result in zip(owners, pool.run(jobs)):
+        outcome = outcomes[cell.name]
+        if outcome.failure:
+            continue
+        if isinstance(result, Failure):
+            outcome.failure = result.reason
+            continue
+        try:
+            measured.setdefault(cell.name, {}).update(
+                measure(cell, arcs[cell.name], chosen_points, result.log, header.voltage, thresholds))
+        except TimingError as error:
+            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure or cell.name not in measured:
+            continue
+        try:
+            for table in outcome.tables:
+                if not table.done:
+                    fold(table, arcs[cell.name], measured[cell.name])
+        except (TimingError, arc_rules.ArcError) as error:
+            outcome.failure = str(error)
+    return True
+
+
+def fold(table, arcs, measured):
+    """The slowest state's delay, with its own transition, at each point of the table just measured."""
     index = arcs.index(table.arc)
     points = {}
     for point, value in measured.items():
@@ -338,6 +397,10 @@ def settle(table, arcs, measured, number, rounds):
             raise TimingError(f"{table.name()}: {len(results)} of {len(table.arc.states)} side states at {key}")
         _, delay, transition = arc_rules.slowest(results)
         table.known[key] = (delay, transition)
+
+
+def judge(table, number, rounds):
+    """Checks the table after a round, and grows its grid where a centre missed."""
     decision = refine.decide(table.grid, table.known)
     table.rounds = number
     table.worst = decision.worst

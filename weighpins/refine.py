@@ -94,10 +94,23 @@ def check_points(cell):
 
 
 def wanted(grid, known):
+    """Grid points and the centres of cells not yet checked, where not known."""
     points = {point for point in grid.points() if point not in known}
     for cell in grid.cells():
         if cell not in grid.checked:
-            points.update(point for point in check_points(cell) if point not in known)
+            centre = check_points(cell)[0]
+            if centre not in known:
+                points.add(centre)
+    return sorted(points)
+
+
+def edges_wanted(grid, known):
+    """The edge centres of each cell not yet checked whose centre misses, where not known."""
+    read = Reader(known)
+    points = set()
+    for cell in grid.cells():
+        if cell not in grid.checked and centre_error(cell, read) > 1:
+            points.update(point for point in check_points(cell)[1:] if point not in known)
     return sorted(points)
 
 
@@ -140,26 +153,40 @@ class Reader:
         return values
 
 
-def check(cell, read):
-    """(centre error ratio, slew edge error ratio, load edge error ratio) of one cell."""
+def centre_error(cell, read):
+    """Error ratio of bilinear interpolation at the cell's centre."""
     s0, s1, l0, l1 = cell
     low_low, low_high, high_low, high_high = (read(point) for point in corners(cell))
-    centre, slew_edge, load_edge = check_points(cell)
-    centre_values, slew_values, load_values = read(centre), read(slew_edge), read(load_edge)
-
-    centre_guess, slew_guess, load_guess = [], [], []
+    centre = check_points(cell)[0]
+    guess = []
     for k in range(len(low_low)):
         try:
             table = Table((s0, s1), (l0, l1), ((low_low[k], low_high[k]), (high_low[k], high_high[k])))
-            centre_guess.append(table.lookup(*centre))
+            guess.append(table.lookup(*centre))
+        except TableError as error:
+            raise RefineError(f"cell at {describe((s0, l0))}: {error}") from None
+    return error_of(read(centre), guess)
+
+
+def check(cell, read):
+    """(centre error ratio, slew edge error ratio, load edge error ratio) of one cell. The edge centres are read
+    only where the centre misses, because only then are they simulated."""
+    s0, s1, l0, l1 = cell
+    ratio = centre_error(cell, read)
+    if not ratio > 1:
+        return ratio, None, None
+    low_low, low_high, high_low, _ = (read(point) for point in corners(cell))
+    _, slew_edge, load_edge = check_points(cell)
+    slew_values, load_values = read(slew_edge), read(load_edge)
+
+    slew_guess, load_guess = [], []
+    for k in range(len(low_low)):
+        try:
             slew_guess.append(line((s0, s1), (low_low[k], high_low[k]), slew_edge[0], "slew"))
             load_guess.append(line((l0, l1), (low_low[k], low_high[k]), load_edge[1], "load"))
         except TableError as error:
             raise RefineError(f"cell at {describe((s0, l0))}: {error}") from None
-
-    return (error_of(centre_values, centre_guess),
-            error_of(slew_values, slew_guess),
-            error_of(load_values, load_guess))
+    return ratio, error_of(slew_values, slew_guess), error_of(load_values, load_guess)
 
 
 def decide(grid, known):
@@ -217,13 +244,15 @@ def refine(grid, simulate, rounds=3):
     rounds_run = 0
 
     while True:
-        points = wanted(grid, known)
-        if points:
-            results = simulate(points)
-            for point in points:
-                if point not in results:
-                    raise RefineError(f"the simulation returned nothing for {describe(point)}")
-                known[point] = results[point]
+        # grid points and centres, then the edge centres of the cells whose centre missed
+        for chosen in (wanted, edges_wanted):
+            points = chosen(grid, known)
+            if points:
+                results = simulate(points)
+                for point in points:
+                    if point not in results:
+                        raise RefineError(f"the simulation returned nothing for {describe(point)}")
+                    known[point] = results[point]
 
         decision = decide(grid, known)
         if not decision.misses:

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# test_kit_timing.py : kit timing report against hand counts
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from weighpins import arcs, kit_timing
+from weighpins.kit_timing import KitTimingError
+from weighpins.logic import SideState
+from weighpins.nldm import CellTiming, EdgeTable
+from weighpins.refine import Grid
+
+CASES     = Path(__file__).parent / "cases" / "kit_timing"
+TABLES    = CASES / "tables.csv"
+REFERENCE = CASES / "reference.tt_025C_1v80.csv"
+CORNER    = "tt_025C_1v80"
+HEADER    = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+INV_ROW   = "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
+SLEWS     = [0.01e-9, 0.05e-9, 0.2e-9]
+LOADS     = [0.5e-15, 2e-15]
+
+
+def near(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def entry(own, kit, table="cell_rise"):
+    return {"cell": "inv", "arc": "A-Y", "timing_type": "combinational", "table": table,
+            "index": (0, 0), "own_ps": own, "kit_ps": kit}
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Errors, medians and worst
+# ----------------------------------------------------------------------------
+
+def test_error_of_one_entry():
+    assert kit_timing.error(110, 100) == near(0.10)
+    assert kit_timing.percent(kit_timing.error(110, 100)) == "10.0"
+    assert kit_timing.error(90, 120) == near(0.25)
+    assert kit_timing.signed_error(90, 120) == near(-0.25)
+
+
+@pytest.mark.parametrize("owns", [(102, 110, 95), (95, 110, 102)])
+def test_median_and_worst_in_either_order(owns):
+    count, median, worst = kit_timing.summary([entry(own, 100) for own in owns])
+    assert count == 3
+    assert median == near(0.05)
+    assert worst == near(0.10)
+
+
+def test_no_rows_give_no_summary():
+    assert kit_timing.summary([]) is None
+
+
+# ----------------------------------------------------------------------------
+# Tables file
+# ----------------------------------------------------------------------------
+
+def test_tables_round_trip(hand_cell, tmp_path):
+    mux = hand_cell("mux2i", ["A0", "A1", "S"], {"Y": "!((A0&!S) | (A1&S))"})
+    select = [arc for arc in arcs.timing_arcs(mux) if arc.pin == "S" and arc.sense == "negative_unate"]
+    assert len(select) == 1
+    inverter = arcs.Arc("inv", "A", "Y", "negative_unate", (SideState("A", (), "switching"),), (False,))
+
+    # the transients count each known point once a side state
+    known = {(slew, load): (1e-11, 2e-11) for slew in SLEWS for load in LOADS}
+    outcomes = {"inv": CellTiming(None, [EdgeTable(inverter, "rise", Grid(SLEWS, LOADS), rounds=1, worst=0.42,
+                                                   passed=True, known=dict(known))]),
+                "mux2i": CellTiming(None, [EdgeTable(select[0], "fall", Grid(SLEWS + [0.5e-9], LOADS), rounds=3,
+                                                     worst=1.31, passed=False, known=dict(list(known.items())[:5]))])}
+    path = kit_timing.write_tables(tmp_path / "tables.csv", outcomes)
+
+    assert kit_timing.read_tables(path) == [
+        {"cell": "inv", "arc": "A-Y", "sense": "negative_unate", "edge": "rise", "slews": 3, "loads": 2,
+         "rounds": 1, "transients": 6, "centre_error": near(0.42), "written": True},
+        {"cell": "mux2i", "arc": "S-Y@!A0&A1", "sense": "negative_unate", "edge": "fall", "slews": 4, "loads": 2,
+         "rounds": 3, "transients": 5, "centre_error": near(1.31), "written": False}]
+
+
+def test_passing_edge_of_a_missed_arc_is_not_written(tmp_path):
+    inverter = arcs.Arc("inv", "A", "Y", "negative_unate", (SideState("A", (), "switching"),), (False,))
+    known = {(slew, load): (1e-11, 2e-11) for slew in SLEWS for load in LOADS}
+    tables = [EdgeTable(inverter, "rise", Grid(SLEWS, LOADS), rounds=3, worst=1.2, passed=False, known=dict(known)),
+              EdgeTable(inverter, "fall", Grid(SLEWS, LOADS), rounds=1, worst=0.4, passed=True, known=dict(known))]
+    path = kit_timing.write_tables(tmp_path / "tables.csv", {"inv": CellTiming(None, tables)})
+    assert [(row["edge"], row["written"]) for row in kit_timing.read_tables(path)] == [("rise", False), ("fall", False)]
+
+
+def test_arc_label_drops_spaces_of_the_condition():
+    state = SideState("S", (("A0", 0), ("A1", 1)), "switching")
+    arc = arcs.Arc("mux2i", "S", "Y", "negative_unate", (state,), (False,), (state,))
+    assert kit_timing.arc_label(arc) == "S-Y@!A0&A1"
+
+
+def test_missing_tables_file(tmp_path):
+    with pytest.raises(KitTimingError, match=r"absent\.csv: cannot read"):
+        kit_timing.read_tables(tmp_path / "absent.csv")
+
+
+def test_tables_without_a_column(tmp_path):
+    path = write(tmp_path / "tables.csv", "cell,arc,sense,edge,slews,loads,rounds,transients,written\n"
+                                          "inv,A-Y,negative_unate,rise,7,7,1,85,yes\n")
+    with pytest.raises(KitTimingError, match=r"tables\.csv:1: no column centre_error"):
+        kit_timing.read_tables(path)
+
+
+@pytest.mark.parametrize("row, problem", [
+    ("inv,A-Y,negative_unate,rise,7,7,x,85,0.4,yes", "rounds 'x' is not a whole number"),
+    ("inv,A-Y,negative_unate,rise,7,7,1,85,0.4z,yes", "centre_error '0.4z' is not a number"),
+    ("inv,A-Y,negative_unate,rise,1,7,1,85,0.4,yes", "slews 1 is below 2"),
+    ("inv,A-Y,negative_unate,up,7,7,1,85,0.4,yes", "edge 'up'"),
+    ("inv,A-Y,negative_unate,rise,7,7,1,85,0.4,maybe", "written 'maybe'"),
+    ("inv,A-Y,negative_unate,rise,7,7,1,0,0.4,yes", "transients 0 is below 1"),
+])
+def test_garbled_tables_row(tmp_path, row, problem):
+    good = "inv,A-Y,negative_unate,fall,7,7,1,85,0.4,yes"
+    path = write(tmp_path / "tables.csv", ",".join(kit_timing.TABLE_COLUMNS) + f"\n{good}\n{row}\n")
+    with pytest.raises(KitTimingError, match=r"tables\.csv:3: ") as caught:
+        kit_timing.read_tables(path)
+    assert problem in str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Reference file
+# ----------------------------------------------------------------------------
+
+def test_reference_rows_are_typed():
+    rows = kit_timing.read_reference(REFERENCE)
+    assert len(rows) == 8
+    assert rows[1]["index"] == (0, 1)
+    assert rows[1]["own_ps"] == near(95.0)
+    assert rows[1]["kit_ps"] == near(100.0)
+
+
+def test_missing_reference_file(tmp_path):
+    with pytest.raises(KitTimingError, match=r"absent\.csv: cannot read"):
+        kit_timing.read_reference(tmp_path / "absent.csv")
+
+
+def test_reference_without_a_column(tmp_path):
+    path = write(tmp_path / "reference.csv", "cell,arc,timing_type,table,index,own_ps\n"
+                                             "inv,A-Y,combinational,cell_rise,0 0,110\n")
+    with pytest.raises(KitTimingError, match=r"reference\.csv:1: no column kit_ps"):
+        kit_timing.read_reference(path)
+
+
+def test_garbled_reference_number(tmp_path):
+    path = write(tmp_path / "reference.csv", HEADER + INV_ROW.format(own=110, kit=100) + INV_ROW.format(own="1l0", kit=100))
+    with pytest.raises(KitTimingError, match=r"reference\.csv:3: own_ps '1l0' is not a number"):
+        kit_timing.read_reference(path)
+
+
+@pytest.mark.parametrize("kit", ["0", "-1"])
+def test_kit_value_not_above_zero(tmp_path, kit):
+    path = write(tmp_path / "reference.csv", HEADER + INV_ROW.format(own=110, kit=kit))
+    with pytest.raises(KitTimingError, match=rf"reference\.csv:2: kit_ps {kit} of sky130_fd_sc_hd__inv_1 A-Y"):
+        kit_timing.read_reference(path)
+
+
+def test_small_kit_value_is_kept(tmp_path):
+    path = write(tmp_path / "reference.csv", HEADER + INV_ROW.format(own=0.002, kit=0.001))
+    assert kit_timing.read_reference(path)[0]["kit_ps"] == near(0.001)
+
+
+def test_empty_reference(tmp_path):
+    path = write(tmp_path / "reference.csv", HEADER)
+    with pytest.raises(KitTimingError, match=r"reference\.csv: no rows below the header"):
+        kit_timing.read_reference(path)
+
+
+def test_reference_arc_missing_from_tables(tmp_path):
+    row = "sky130_fd_sc_hd__mux2i_1,S-Y@A0&!A1,combinational,cell_rise,0 0,110,100\n"
+    path = write(tmp_path / "reference.csv", REFERENCE.read_text() + row)
+    with pytest.raises(KitTimingError, match=r"reference\.csv:10: sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 cell_rise"):
+        kit_timing.markdown(kit_timing.read_tables(TABLES), kit_timing.read_reference(path), CORNER, "test", "0" * 12)
+
+
+# ----------------------------------------------------------------------------
+# Report and histograms
+# ----------------------------------------------------------------------------
+
+def test_main_writes_report_and_histograms(tmp_path, capsys):
+    out, images = tmp_path / "kit_timing.md", tmp_path / "images"
+    code = kit_timing.main(["--tables", str(TABLES), "--reference", str(REFERENCE), "--corner", CORNER,
+                            "--out", str(out), "--images", str(images), "--command", "make kit-timing"])
+    assert code == 0
+
+    text = out.read_text()
+    assert text.startswith(f"# Kit cell timing at {CORNER}\n\nMade by `make kit-timing` at commit ")
+    assert "| delays and transitions | 8 | 7.5 |" in text
+    assert "| delays | 5 | 10.0 |" in text
+    assert "| transitions | 3 | 0.0 |" in text
+    assert ("| sky130_fd_sc_hd__inv_1 | `A-Y` | rise | negative_unate | 7 x 7 | 1 | 85 | 0.42 | yes | 3 | 5.0 | 10.0 | "
+            "12.5 | 25.0 |") in text
+    assert ("| sky130_fd_sc_hd__mux2i_1 | `S-Y@!A0&A1` | fall | negative_unate | 7 x 9 | 3 | 110 | 0.70 | yes | 1 | 20.0 | "
+            "20.0 | - | - |") in text
+    assert "| 9 x 9 | 3 | 160 | 1.31 | no | not compared |" in text
+
+    assert sorted(path.name for path in images.iterdir()) == [f"kit_timing_{CORNER}_combinational_delay.png",
+                                                              f"kit_timing_{CORNER}_combinational_transition.png"]
+    assert str(out) in capsys.readouterr().out
+
+
+def test_histograms_one_file_a_class(tmp_path):
+    rows = [entry(110, 100), entry(90, 100, "fall_transition"),
+            {**entry(120, 100), "timing_type": "three_state_enable"}]
+    written = kit_timing.histograms(rows, tmp_path, CORNER)
+    assert [path.name for path in written] == [f"kit_timing_{CORNER}_combinational_delay.png",
+                                               f"kit_timing_{CORNER}_combinational_transition.png",
+                                               f"kit_timing_{CORNER}_three_state_enable_delay.png"]
+    assert all(path.read_bytes().startswith(b"\x89PNG") for path in written)
+    assert not list(tmp_path.glob(".*.tmp"))
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    code = kit_timing.main(["--tables", str(tmp_path / "absent.csv"), "--reference", str(REFERENCE), "--corner", CORNER,
+                            "--out", str(tmp_path / "kit_timing.md"), "--images", str(tmp_path)])
+    assert code == 1
+    assert "absent.csv: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "kit_timing.md").exists()

@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# kit_timing.py : kit cell tables against the shipped timing
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import io
+import math
+import re
+import shlex
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .arcs import when_text
+from .files import reason, save_figure, write_text
+from .report import BINS, commit_of
+
+TABLE_COLUMNS     = ("cell", "arc", "sense", "edge", "slews", "loads", "rounds", "transients", "centre_error", "written")
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+DELAYS            = ("cell_rise", "cell_fall")
+TRANSITIONS       = ("rise_transition", "fall_transition")
+EDGES             = ("rise", "fall")
+PROGRAM           = "python -m weighpins.kit_timing"
+
+
+class KitTimingError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Entries and arcs
+# ----------------------------------------------------------------------------
+
+def arc_label(arc):
+    """PIN-OUTPUT, with @WHEN added as signoff spells it when the arc has a condition."""
+    label = f"{arc.pin}-{arc.output}"
+    when = when_text(arc)
+    if when:
+        label += "@" + re.sub(r"\s*([^\w\s])\s*", r"\1", when)
+    return label
+
+
+def error(own, kit):
+    return abs(own - kit) / kit
+
+
+def signed_error(own, kit):
+    return own / kit - 1
+
+
+def kind_of(table):
+    return "delay" if table in DELAYS else "transition"
+
+
+def edge_of(table):
+    return "rise" if "rise" in table else "fall"
+
+
+def summary(rows):
+    """(entries, median, worst) of the errors of reference rows, or None when there are none."""
+    errors = [error(row["own_ps"], row["kit_ps"]) for row in rows]
+    if not errors:
+        return None
+    return len(errors), float(np.median(errors)), max(errors)
+
+
+# ----------------------------------------------------------------------------
+# Tables file
+# ----------------------------------------------------------------------------
+
+def write_tables(path, outcomes):
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(TABLE_COLUMNS)
+    for name, outcome in outcomes.items():
+        # an arc is written whole or not at all
+        missed = {table.arc for table in outcome.tables if not table.passed}
+        for table in outcome.tables:
+            # every point of a table runs once a side state of its arc
+            writer.writerow([name, arc_label(table.arc), table.arc.sense, table.edge, len(table.grid.slews),
+                             len(table.grid.loads), table.rounds, len(table.known) * len(table.arc.states),
+                             f"{table.worst:.6g}", "no" if table.arc in missed else "yes"])
+    return write_text(path, stream.getvalue())
+
+
+def rows_of(path, columns):
+    """(line, row) of each data row of a CSV, after checking that every column is present."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise KitTimingError(f"{path}: cannot read ({failure.strerror or failure})") from None
+    except UnicodeDecodeError:
+        raise KitTimingError(f"{path}: not a text file") from None
+
+    reader = csv.DictReader(io.StringIO(text))
+    header = reader.fieldnames or []
+    if missing := [name for name in columns if name not in header]:
+        raise KitTimingError(f"{path}:1: no column {', '.join(missing)}")
+
+    found = []
+    for row in reader:
+        if None in row or any(row[name] is None for name in columns):
+            raise KitTimingError(f"{path}:{reader.line_num}: {len(header)} columns expected")
+        found.append((reader.line_num, row))
+    if not found:
+        raise KitTimingError(f"{path}: no rows below the header")
+    return found
+
+
+def whole(text, least, what, where):
+    try:
+        value = int(text)
+    except ValueError:
+        raise KitTimingError(f"{where}: {what} {text!r} is not a whole number") from None
+    if value < least:
+        raise KitTimingError(f"{where}: {what} {value} is below {least}")
+    return value
+
+
+def real(text, what, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitTimingError(f"{where}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise KitTimingError(f"{where}: {what} {text!r} is not a finite number")
+    return value
+
+
+def word(text, allowed, what, where):
+    if text not in allowed:
+        raise KitTimingError(f"{where}: {what} {text!r} is not one of {', '.join(allowed)}")
+    return text
+
+
+def named(text, what, where):
+    if not text.strip():
+        raise KitTimingError(f"{where}: empty {what}")
+    return text.strip()
+
+
+def read_tables(path):
+    found, seen = [], {}
+    for line, row in rows_of(path, TABLE_COLUMNS):
+        where = f"{path}:{line}"
+        entry = {"cell":         named(row["cell"], "cell", where),
+                 "arc":          named(row["arc"], "arc", where),
+                 "sense":        named(row["sense"], "sense", where),
+                 "edge":         word(row["edge"], EDGES, "edge", where),
+                 "slews":        whole(row["slews"], 2, "slews", where),
+                 "loads":        whole(row["loads"], 2, "loads", where),
+                 "rounds":       whole(row["rounds"], 0, "rounds", where),
+                 "transients":   whole(row["transients"], 1, "transients", where),
+                 "centre_error": real(row["centre_error"], "centre_error", where),
+                 "written":      word(row["written"], ("yes", "no"), "written", where) == "yes"}
+        if entry["centre_error"] < 0:
+            raise KitTimingError(f"{where}: centre_error {entry['centre_error']} is below 0")
+
+        key = (entry["cell"], entry["arc"], entry["edge"])
+        if key in seen:
+            raise KitTimingError(f"{where}: {' '.join(key)} is listed again (first at line {seen[key]})")
+        seen[key] = line
+        found.append(entry)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Reference file
+# ----------------------------------------------------------------------------
+
+def index_of(text, where):
+    parts = text.split()
+    if len(parts) != 2:
+        raise KitTimingError(f"{where}: index {text!r} is not two whole numbers")
+    return tuple(whole(part, 0, "index", where) for part in parts)
+
+
+def read_reference(path):
+    found = []
+    for line, row in rows_of(path, REFERENCE_COLUMNS):
+        where = f"{path}:{line}"
+        entry = {"cell":        named(row["cell"], "cell", where),
+                 "arc":         named(row["arc"], "arc", where),
+                 "timing_type": named(row["timing_type"], "timing_type", where),
+                 "table":       word(row["table"], DELAYS + TRANSITIONS, "table", where),
+                 "index":       index_of(row["index"], where),
+                 "own_ps":      real(row["own_ps"], "own_ps", where),
+                 "kit_ps":      real(row["kit_ps"], "kit_ps", where),
+                 "where":       where}
+        if entry["kit_ps"] <= 0:
+            raise KitTimingError(f"{where}: kit_ps {row['kit_ps']} of {entry['cell']} {entry['arc']} "
+                                 f"{entry['table']} is not above 0, so no error can be taken against it")
+        found.append(entry)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Markdown
+# ----------------------------------------------------------------------------
+
+def percent(value):
+    return "-" if value is None else f"{100 * value:.1f}"
+
+
+def grouped(tables, reference):
+    """{(cell, arc, edge): reference rows}. A row of an arc or edge missing from the tables fails."""
+    groups = {(row["cell"], row["arc"], row["edge"]): [] for row in tables}
+    for row in reference:
+        key = (row["cell"], row["arc"], edge_of(row["table"]))
+        if key not in groups:
+            raise KitTimingError(f"{row['where']}: {row['cell']} {row['arc']} {row['table']} has no "
+                                 "table in the tables file, so the two files come from different libraries")
+        groups[key].append(row)
+    return groups
+
+
+def figure_row(name, rows):
+    found = summary(rows)
+    if found is None:
+        return f"| {name} | 0 | - |"
+    return f"| {name} | {found[0]} | {percent(found[1])} |"
+
+
+def markdown(tables, reference, corner, command, commit):
+    groups = grouped(tables, reference)
+    delays = [row for row in reference if row["table"] in DELAYS]
+    transitions = [row for row in reference if row["table"] in TRANSITIONS]
+
+    lines = [f"# Kit cell timing at {corner}", "",
+             f"Made by `{command}` at commit {commit}. Each kit cell table of the run is one arc and output "
+             "edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped "
+             "value at the same slew and load, and its error is |own - kit| / kit. The centre error is the largest "
+             "|simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, "
+             "so a value above 1 is a miss.", ""]
+
+    # overall figures
+    lines += ["## 1. Overall error", "",
+              "The median errors over all compared entries are given below. The first row is the figure that "
+              "signoff's `reference` check holds to 25 %.", "",
+              "| entries | count | median error (%) |", "|---|---|---|",
+              figure_row("delays and transitions", reference),
+              figure_row("delays", delays),
+              figure_row("transitions", transitions), ""]
+
+    # one row a table
+    lines += ["## 2. Tables", "",
+              "Each table of the run is listed below with the errors of its delay and transition entries.", "",
+              "| cell | arc | edge | sense | grid (slews x loads) | rounds | transients | centre error | written | "
+              "delay entries | delay median (%) | delay worst (%) | transition median (%) | transition worst (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in tables:
+        rows = groups[(row["cell"], row["arc"], row["edge"])]
+        delay = summary([item for item in rows if item["table"] == f"cell_{row['edge']}"])
+        transition = summary([item for item in rows if item["table"] == f"{row['edge']}_transition"])
+        if not rows:
+            compared = ["not compared", "-", "-", "-", "-"]
+        else:
+            compared = [str(delay[0]) if delay else "0",
+                        percent(delay[1] if delay else None), percent(delay[2] if delay else None),
+                        percent(transition[1] if transition else None), percent(transition[2] if transition else None)]
+        # a pipe of an or-ed condition would end the Markdown cell
+        arc = row["arc"].replace("|", "\\|")
+        cells = [row["cell"], f"`{arc}`", row["edge"], row["sense"], f"{row['slews']} x {row['loads']}",
+                 str(row["rounds"]), str(row["transients"]), f"{row['centre_error']:.2f}", "yes" if row["written"] else "no", *compared]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Histograms
+# ----------------------------------------------------------------------------
+
+def histograms(reference, folder, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.ticker import MaxNLocator
+
+    classes = {}
+    for row in reference:
+        key = (row["timing_type"], kind_of(row["table"]))
+        classes.setdefault(key, []).append(100 * signed_error(row["own_ps"], row["kit_ps"]))
+
+    folder = Path(folder)
+    written = []
+    for (timing_type, kind), errors in sorted(classes.items()):
+        figure, axes = pyplot.subplots(figsize=(6, 3.5))
+        axes.hist(np.clip(errors, BINS[0], BINS[-1]), bins=BINS)
+        axes.set_xlabel("error (%)")
+        axes.set_ylabel("entries")
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.set_title(f"{timing_type} {kind} at {corner} ({len(errors)} entries)")
+        figure.tight_layout()
+        label = re.sub(r"\W", "_", timing_type)
+        path = folder / f"kit_timing_{corner}_{label}_{kind}.png"
+        try:
+            save_figure(figure, path, dpi=100)
+        finally:
+            pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="Report the kit cell tables against the kit's timing.")
+    parser.add_argument("--tables", required=True, help="tables CSV that a run wrote")
+    parser.add_argument("--reference", required=True, help="reference CSV that signoff wrote")
+    parser.add_argument("--corner", required=True, help="corner name, as tt_025C_1v80")
+    parser.add_argument("--out", required=True, help="Markdown report to write")
+    parser.add_argument("--images", required=True, help="folder of the PNG histograms")
+    parser.add_argument("--command", help="command named in the report (this one by default)")
+    parser.add_argument("--commit", help="commit and tree state named in the report (default: as they are now)")
+    args = parser.parse_args(argv)
+    command = args.command or shlex.join([*PROGRAM.split(), *argv])
+
+    try:
+        tables = read_tables(args.tables)
+        reference = read_reference(args.reference)
+        text = markdown(tables, reference, args.corner, command, args.commit or commit_of(Path.cwd()))
+        written = [write_text(args.out, text), *histograms(reference, args.images, args.corner)]
+    except KitTimingError as failure:
+        print(f"kit_timing: {failure}", file=sys.stderr)
+        return 1
+    except OSError as failure:
+        print(f"kit_timing: {reason(failure)}", file=sys.stderr)
+        return 1
+
+    for path in written:
+        print(f"kit_timing: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

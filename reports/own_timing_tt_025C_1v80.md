@@ -1,6 +1,6 @@
 # Own cell timing at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 32d75293ea5d. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
+Made by `weighpins run --sample` at commit 657367d44a2a with uncommitted changes. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
 
 The bench figures are given below in the bench's own form.
 
@@ -33,6 +33,10 @@ The tables of every own cell are listed below.
 | wp_aoi21_1 | A1 to Y | fall | negative_unate | 11 x 10 | 2 | 0.73 | yes |
 | wp_aoi21_1 | A2 to Y | rise | negative_unate | 9 x 7 | 1 | 0.84 | yes |
 | wp_aoi21_1 | A2 to Y | fall | negative_unate | 9 x 9 | 2 | 0.78 | yes |
+| wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 11 | 2 | 0.65 | yes |
+| wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
+| wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 10 | 2 | 0.79 | yes |
+| wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
 | wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 9 | 2 | 0.73 | yes |
 | wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.62 | yes |
 | wp_buf_1 | A to X | rise | positive_unate | 8 x 7 | 1 | 0.83 | yes |
