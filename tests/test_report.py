@@ -233,3 +233,10 @@ def test_matching_value_is_the_largest_over_states(a21oi):
         matched = SimpleNamespace(failure="", values={("A1", number): pair for number, pair in enumerate(pairs)})
         found = report.definitions_of(outcomes, {a21oi.name: matched})
         assert found[(a21oi.name, "A1")]["match"] == (4e-15, 5e-15)
+
+
+def test_heading_without_figures_has_no_empty_block():
+    lines = report.heading("Own cell timing at tt_025C_1v80", "Made by a run.", {}, {})
+    assert "```" not in lines
+    lines = report.heading("Own cells at tt_025C_1v80", "Made by a run.", {"ac_worst_ratio": 0.1585}, {})
+    assert lines.count("```") == 2

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .arcs import when_text
 from .files import save_figure
 from .parts import markdown as parts_lines
 from .predict import measured_input
@@ -146,8 +147,9 @@ def percent(value):
 
 
 def heading(title, made_by, figures, left_out):
-    lines = [f"# {title}", "", made_by, "", "The bench figures are given below in the bench's own form.", "",
-             "```", *figure_lines(figures), "```", ""]
+    lines = [f"# {title}", "", made_by, ""]
+    if figures:
+        lines += ["The bench figures are given below in the bench's own form.", "", "```", *figure_lines(figures), "```", ""]
     if left_out:
         lines += ["The cells below were left out of the library.", ""]
         lines += [f"- {name}: {why}" for name, why in left_out.items()] + [""]
@@ -280,8 +282,9 @@ def timing_markdown(result, path_lines, corner, command, commit):
         for table in timing.tables:
             grid = f"{len(table.grid.slews)} x {len(table.grid.loads)}"
             written = "yes" if name in result.written() else "no"
-            lines.append(f"| {name} | {table.arc.pin} to {table.arc.output} | {table.edge} | {table.arc.sense} | {grid} | "
-                         f"{table.rounds} | {table.worst:.2f} | {written} |")
+            condition = f" when `{when_text(table.arc)}`" if table.arc.when else ""
+            lines.append(f"| {name} | {table.arc.pin} to {table.arc.output}{condition} | {table.edge} | "
+                         f"{table.arc.sense} | {grid} | {table.rounds} | {table.worst:.2f} | {written} |")
     lines += ["", "## Output limits", "",
               "Each output's `max_capacitance`, the largest grid load at which its transition stays within "
               "`default_max_transition` at every slew, is given below.", "",
