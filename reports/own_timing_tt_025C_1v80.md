@@ -1,11 +1,6 @@
 # Own cell timing at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit d2f8c9f0ff0c. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
-
-The bench figures are given below in the bench's own form.
-
-```
-```
+Made by `weighpins run --sample` at commit b2e9da563dce. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
 
 ## Tables
 
@@ -33,12 +28,12 @@ The tables of every own cell are listed below.
 | wp_aoi21_1 | A1 to Y | fall | negative_unate | 11 x 10 | 2 | 0.73 | yes |
 | wp_aoi21_1 | A2 to Y | rise | negative_unate | 9 x 7 | 1 | 0.84 | yes |
 | wp_aoi21_1 | A2 to Y | fall | negative_unate | 9 x 9 | 2 | 0.78 | yes |
-| wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 11 | 2 | 0.65 | yes |
-| wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
-| wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 10 | 2 | 0.79 | yes |
-| wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
-| wp_aoi21_1 | B1 to Y | rise | negative_unate | 11 x 9 | 2 | 0.73 | yes |
-| wp_aoi21_1 | B1 to Y | fall | negative_unate | 11 x 11 | 2 | 0.62 | yes |
+| wp_aoi21_1 | B1 to Y when `!A1&!A2` | rise | negative_unate | 11 x 11 | 2 | 0.65 | yes |
+| wp_aoi21_1 | B1 to Y when `!A1&!A2` | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
+| wp_aoi21_1 | B1 to Y when `!A1&A2` | rise | negative_unate | 11 x 10 | 2 | 0.79 | yes |
+| wp_aoi21_1 | B1 to Y when `!A1&A2` | fall | negative_unate | 11 x 11 | 2 | 0.63 | yes |
+| wp_aoi21_1 | B1 to Y when `A1&!A2` | rise | negative_unate | 11 x 9 | 2 | 0.73 | yes |
+| wp_aoi21_1 | B1 to Y when `A1&!A2` | fall | negative_unate | 11 x 11 | 2 | 0.62 | yes |
 | wp_buf_1 | A to X | rise | positive_unate | 8 x 7 | 1 | 0.83 | yes |
 | wp_buf_1 | A to X | fall | positive_unate | 7 x 7 | 0 | 0.89 | yes |
 
