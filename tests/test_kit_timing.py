@@ -157,11 +157,20 @@ def test_garbled_reference_number(tmp_path):
         kit_timing.read_reference(path)
 
 
-@pytest.mark.parametrize("kit", ["0", "-1"])
-def test_kit_value_not_above_zero(tmp_path, kit):
+@pytest.mark.parametrize("kit", ["0", "-0.0"])
+def test_kit_value_of_zero(tmp_path, kit):
     path = write(tmp_path / "reference.csv", HEADER + INV_ROW.format(own=110, kit=kit))
     with pytest.raises(KitTimingError, match=rf"reference\.csv:2: kit_ps {kit} of sky130_fd_sc_hd__inv_1 A-Y"):
         kit_timing.read_reference(path)
+
+
+def test_negative_kit_value_is_taken_over_its_magnitude(tmp_path):
+    # the kit's cell_fall of a21oi_2 B1 reads -15.08 ps at its slowest ramp and lightest load
+    path = write(tmp_path / "reference.csv", HEADER + INV_ROW.format(own=-12, kit=-15))
+    row = kit_timing.read_reference(path)[0]
+    assert kit_timing.error(row["own_ps"], row["kit_ps"]) == near(0.2)
+    assert kit_timing.signed_error(row["own_ps"], row["kit_ps"]) == near(0.2)
+    assert kit_timing.signed_error(-18, -15) == near(-0.2)
 
 
 def test_small_kit_value_is_kept(tmp_path):

@@ -42,12 +42,14 @@ def arc_label(arc):
     return label
 
 
+# The kit's delay tables go below zero at slow input ramps and light loads, so errors are taken over |kit| as
+# signoff takes them.
 def error(own, kit):
-    return abs(own - kit) / kit
+    return abs(own - kit) / abs(kit)
 
 
 def signed_error(own, kit):
-    return own / kit - 1
+    return (own - kit) / abs(kit)
 
 
 def kind_of(table):
@@ -190,9 +192,9 @@ def read_reference(path):
                  "own_ps":      real(row["own_ps"], "own_ps", where),
                  "kit_ps":      real(row["kit_ps"], "kit_ps", where),
                  "where":       where}
-        if entry["kit_ps"] <= 0:
+        if entry["kit_ps"] == 0:
             raise KitTimingError(f"{where}: kit_ps {row['kit_ps']} of {entry['cell']} {entry['arc']} "
-                                 f"{entry['table']} is not above 0, so no error can be taken against it")
+                                 f"{entry['table']} is 0, so no error can be taken against it")
         found.append(entry)
     return found
 

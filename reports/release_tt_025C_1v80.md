@@ -1,0 +1,80 @@
+# Release sign-off
+
+Made by `make release` at commit 18b784bbf941. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+
+## 1. Verdicts
+
+The verdict of each configuration is given below.
+
+| configuration | verdict | release run | checks not run |
+|---|---|---|---|
+| kit_cells | SIGNOFF PASS | yes | none |
+| own_cells | SIGNOFF PASS | yes | none |
+
+## 2. Figures
+
+The figures of each run are given below.
+
+| configuration | figure | value |
+|---|---|---|
+| kit_cells | kit_median_error_tt_025C_1v80_plain_pct | 12.06 |
+| kit_cells | spec.ac_agreement | 0.6642 |
+| kit_cells | spec.capacitance_median_error | 15.27 |
+| kit_cells | spec.fall_capacitance_median_error | 20.74 |
+| kit_cells | spec.rise_capacitance_median_error | 20.43 |
+| own_cells | spec.ac_agreement | 0.1585 |
+| own_cells | spec.fo4_delay_error | 0.684 |
+| own_cells | spec.path_delay_error | 3.44 |
+
+## 3. Items that did not pass
+
+Every item whose status is not pass is listed below.
+
+| configuration | check | item | status | text |
+|---|---|---|---|---|
+| kit_cells | goals |  | n/a | no [[goal]] has a bound |
+| own_cells | reference |  | n/a | corner tt_025C_1v80 was not compared: the kit ships none of its cells at tt, 1.8 V, 25 C; no table was compared with the kit's |
+| own_cells | goals |  | n/a | no [[goal]] has a bound |
+
+## 4. Pending rows
+
+`signoff/pending` holds 14 rows, so no release is made. They are listed below.
+
+| key | reason |
+|---|---|
+| `unbuilt:arc/rising_edge` | sdfxtp_1 CLK to Q tables not built yet |
+| `unbuilt:arc/setup_rising` | sdfxtp_1 setup of D, SCD and SCE not built yet |
+| `unbuilt:arc/hold_rising` | sdfxtp_1 hold of D, SCD and SCE not built yet |
+| `unbuilt:arc/min_pulse_width` | sdfxtp_1 CLK pulse widths not built yet |
+| `unbuilt:arc/three_state_enable` | ebufn_4 TE_B to Z enable arcs not built yet |
+| `unbuilt:arc/three_state_disable` | ebufn_4 TE_B to Z disable arcs not built yet |
+| `unbuilt:format/spef` | SPEF written and read by OpenSTA against ngspice not built yet |
+| `unbuilt:format/sdf` | SDF written and read by OpenSTA not built yet |
+| `unbuilt:wire/elmore` | Elmore and distributed RC wires not built yet |
+| `unbuilt:corner/ss_100C_1v60` | comes after the tt library is complete |
+| `unbuilt:corner/ff_n40C_1v95` | comes after the tt library is complete |
+| `unbuilt:pool/scheduler` | --scheduler ADDRESS for an existing Dask cluster not built yet |
+| `unbuilt:netlist/extracted` | extracted kit netlists with their 10 % bound not built yet |
+| `unbuilt:kit/ihp-sg13g2` | IHP sg13g2_stdcell side by side, placed in a later release |
+
+## 5. Libraries judged
+
+The libraries read by each run are listed below with their SHA-256.
+
+| configuration | file | sha256 |
+|---|---|---|
+| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | 3d2ce2e6ad99799c |
+| kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | d7c7a6c2ed0b26b7 |
+| kit_cells | liberty/tt_025C_1v80/kit_cells.lib | d7c7a6c2ed0b26b7 |
+| kit_cells | tests/faults/supply_current.patch | c36f80c30d349960 |
+| own_cells | build/lib/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
+| own_cells | build/sample/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
+| own_cells | cells/wp_aoi21_1.spice | 69d2e7a742fca249 |
+| own_cells | cells/wp_buf_1.spice | 396ff81862b4697b |
+| own_cells | cells/wp_inv_1.spice | 939258af15e5f004 |
+| own_cells | cells/wp_nand2_1.spice | 4bfae0bd39f640a6 |
+| own_cells | cells/wp_nand3_1.spice | 86516a2e5e860132 |
+| own_cells | cells/wp_nor2_1.spice | b9a273bfbb2c1d31 |
+| own_cells | liberty/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
+| own_cells | tests/faults/miller_factor.patch | facfca040219a7c4 |
+| own_cells | tests/faults/supply_current.patch | c36f80c30d349960 |
