@@ -34,6 +34,26 @@ sample: setup
 signoff: sample
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
+# The sample runs first, so that the unit tests that read the written libraries find them cached. The
+# signoff target runs the sample again, which must start no ngspice. The counts, not the wall time,
+# are the sample's budget.
+test: setup
+	@status=0; \
+	$(MAKE) --no-print-directory sample || status=1; \
+	cp build/counts_run.txt build/counts_sample.txt || status=1; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	cp build/counts_run.txt build/counts_rerun.txt || status=1; \
+	$(PYTHON) -m weighpins.kit_timing --tables build/sample/$(CORNER)/kit_cells.tables.csv --reference $(REFERENCE) \
+	    --corner $(CORNER) --out build/reports/kit_timing_$(CORNER).md --images build/reports || status=1; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "---- counts of the CI sample, then of its second run"; cat build/counts_sample.txt build/counts_rerun.txt || status=1; \
+	$(PYTHON) -m weighpins.budget build/counts_sample.txt --starts 150 --transients 16000 || status=1; \
+	$(PYTHON) -m weighpins.budget build/counts_rerun.txt --starts 0 || status=1; \
+	$(PYTHON) -m weighpins.gates signoff/pending $(CONFIGS) --tables build/sample/$(CORNER)/kit_cells.tables.csv \
+	    build/sample/$(CORNER)/own_cells.tables.csv || status=1; \
+	exit $$status
+
 # The complete libraries are signed off with the same limits by the lib variant of each configuration. The
 # release report is written whatever the verdicts, and the target fails while signoff/pending holds a row.
 release: setup

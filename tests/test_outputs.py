@@ -428,6 +428,39 @@ def test_sample_target_has_deadline():
     assert "-m weighpins run --sample --deadline 40" in done.stdout
 
 
+def recipe(target):
+    """The recipe of one Makefile target, read as text: make -n would run a recipe that calls $(MAKE)."""
+    lines = (ROOT / "Makefile").read_text().splitlines()
+    start = next((number for number, line in enumerate(lines) if line.startswith(f"{target}:")), None)
+    assert start is not None, f"the Makefile has no target {target}"
+    body = []
+    for line in lines[start + 1:]:
+        if not line.startswith("\t"):
+            break
+        body.append(line)
+    return "\n".join(body)
+
+
+@pytest.mark.parametrize("target, steps", [
+    ("test", ["$(MAKE) --no-print-directory sample", "$(MAKE) --no-print-directory unit",
+              "$(MAKE) --no-print-directory signoff", "weighpins.kit_timing",
+              "weighpins.budget build/counts_sample.txt --starts 150 --transients 16000",
+              "weighpins.budget build/counts_rerun.txt --starts 0", "weighpins.gates signoff/pending $(CONFIGS)",
+              "--tables build/sample/$(CORNER)/kit_cells.tables.csv"]),
+    ("release", ["--release -D scope=lib", "weighpins.kit_timing", "weighpins.release --pending signoff/pending",
+                 "run --workers $(WORKERS) --reports build/release/lib_reports"]),
+])
+def test_targets_hold_their_steps(target, steps):
+    text = recipe(target)
+    for step in steps:
+        assert step in text, f"make {target} lacks {step}"
+
+
+def test_missing_target_is_named():
+    with pytest.raises(AssertionError, match="no target nosuchtarget"):
+        recipe("nosuchtarget")
+
+
 # ----------------------------------------------------------------------------
 # Liberty header
 # ----------------------------------------------------------------------------
