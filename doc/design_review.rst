@@ -144,7 +144,7 @@ The four cases of the second review are listed below with their state.
      - fixed for the AC agreement: the locked limits of both configurations now hold the ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
    * - 2
      - with one path for the sample and the complete library, ``[[rebuilt]]`` fails on the complete library, and only the sample is signed off
-     - fixed: the sample is written to ``build/sample/CORNER/`` and the complete libraries to ``build/lib/CORNER/``; ``[[rebuilt]]`` compares ``liberty/CORNER/`` with the sample, and ``make release`` runs ``signoff run --release -D scope=lib`` on the complete libraries under the same locked limits. Covered by ``tests/test_outputs.py`` ``test_sample_is_full_and_apart``, ``test_complete_library_apart_from_the_sample`` and ``test_sample_of_a_narrowed_run_is_apart``, ``tests/test_release.py``, and the release run of ``reports/release_tt_025C_1v80.md``
+     - fixed: the sample is written to ``build/sample/CORNER/`` and the complete libraries to ``build/lib/CORNER/``; ``[[rebuilt]]`` compares ``liberty/CORNER/`` with the sample, and ``make release`` runs ``signoff run --release -D scope=lib`` on the complete libraries under the same locked limits. Covered by ``tests/test_outputs.py`` ``test_sample_is_full_and_apart``, ``test_complete_library_apart_from_the_sample`` and ``test_sample_of_a_narrowed_run_is_apart``, ``tests/test_release.py``, and ``make release`` (``reports/release_tt_025C_1v80.md``: SIGNOFF PASS on both configurations with the complete libraries, a kit median of 12.06 % over 11,808 entries, and no release while ``signoff/pending`` holds its 14 rows)
    * - 3
      - the AC figure was taken only over the pins written, so a miss removed its own evidence
      - fixed: ``ac_worst_ratio`` and the medians run over every pin of every listed cell before a cell is left out for the AC agreement, and a failed run gives no figure

@@ -234,9 +234,10 @@ def markdown(tables, reference, corner, command, commit):
     lines = [f"# Kit cell timing at {corner}", "",
              f"Made by `{command}` at commit {commit}. Each kit cell table of the run is one arc and output "
              "edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped "
-             "value at the same slew and load, and its error is |own - kit| / kit. The centre error is the largest "
-             "|simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, "
-             "so a value above 1 is a miss.", ""]
+             "value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays "
+             "lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| "
+             "at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss.",
+             ""]
 
     # overall figures
     lines += ["## 1. Overall error", "",
