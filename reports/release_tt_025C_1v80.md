@@ -1,6 +1,6 @@
 # Release sign-off
 
-Made by `make release` at commit 18b784bbf941. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+Made by `make release` at commit 5a507eb087e7. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
 
 ## 1. Verdicts
 
