@@ -144,9 +144,9 @@ class Run:
             corner = kits.parse_corner(corner_name)
             path = kit.liberty_path(corner)
             counterparts = [COUNTERPARTS[name] for name in names if name in COUNTERPARTS] if library == "own" else []
-            # one parse of the kit Liberty serves both libraries
+            # one parse of the kit Liberty serves both libraries, so it holds the run's kit cells either way
             kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())
-                                                         | (set(names) if library == "kit" else set())))
+                                                         | set(self.plan.get("kit", []))))
             header = kits.read_header(kit_library, path)
         except (kits.KitError, LogicError) as error:
             raise Stop(str(error), 2) from None

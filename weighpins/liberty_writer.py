@@ -154,7 +154,7 @@ def method_comment(settings, corner, timing=False):
             "so the full swing takes the slew divided by 0.6.",
             "cell_rise and cell_fall run from the input crossing 50 % to the output crossing 50 %.",
             "rise_transition and fall_transition are the output 20 % to 80 % time divided by slew_derate_from_library.",
-            "Each entry is taken in the slowest sensitising side state, and its transition comes from that same state.",
+            "An arc with several sensitising side states is written once a state, with when and sdf_cond naming it.",
             "max_capacitance is the largest grid load whose transition stays at or below default_max_transition "
             "at every slew.",
         ]
