@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit b2e9da563dce. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run --sample` at commit 81dd7514a405. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
