@@ -330,7 +330,8 @@ def test_clock_ac_near_settled(kit_view, clock_runs):
     sweeps = admittance.measure(cell, chosen, alternating.log, header.voltage)
     for number, (entry, sweep) in enumerate(zip(chosen, sweeps)):
         schedule = pincap.schedule_of(cell, entry, DEFAULT, ramp)
-        value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, schedule)
+        value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, schedule,
+                                     pincap.window_shares(*header.slew_thresholds))
         assert sweep.capacitance == near(value.settled, rel=0.05), entry.state.label()
 
 

@@ -370,7 +370,7 @@ def test_method_comment_timing_sentences():
     assert timed_text.startswith(plain)
     for phrase in ("20 % to 80 % time is the index slew", "slew divided by 0.6", "input crossing 50 % to the output "
                    "crossing 50 %", "divided by slew_derate_from_library", "written once a state, with when and sdf_cond",
-                   "at or below default_max_transition at every slew"):
+                   "confirmed within 5 % by a direct run"):
         assert phrase in timed_text and phrase not in plain
     assert '"' not in timed_text
 

@@ -288,7 +288,8 @@ def pincap_edges(cell, entry, kit_view, pool):
     job = pincap.deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, [entry])
     [result] = pool.run([job])
     assert not isinstance(result, Failure), result.reason
-    value = pincap.measure_entry(entry, result.vectors, entry.tag(0), vdd, pincap.schedule_of(cell, entry, DEFAULT, ramp))
+    value = pincap.measure_entry(entry, result.vectors, entry.tag(0), vdd, pincap.schedule_of(cell, entry, DEFAULT, ramp),
+                                 pincap.window_shares(*kit_view.header.slew_thresholds))
     return value.rise_edge, value.fall_edge
 
 

@@ -152,6 +152,25 @@ def test_sample_of_a_narrowed_run_is_apart(tmp_path, stages):
     assert not (scoped / "lib").exists()
 
 
+def test_library_of_another_window_is_apart(tmp_path, stages):
+    # a full liberty run with the half window must not replace the written library of the slew window
+    assert run(tmp_path, command="liberty") == 0
+    full = tmp_path / "build" / "lib" / CORNER / "own_cells.lib"
+    full.write_text(SENTINEL)
+    assert run(tmp_path, "--window", "half", command="liberty") == 0
+    assert full.read_text() == SENTINEL
+    scoped = tmp_path / "build" / "scoped" / "kit+own+half-window" / "lib" / CORNER
+    assert (scoped / "own_cells.lib").is_file() and (scoped / "kit_cells.lib").is_file()
+    assert "pin's 50 % point" in stages[-1] and "pin's 50 % point" not in stages[0]
+
+
+def test_unknown_window_is_refused(tmp_path, stages, capsys):
+    with pytest.raises(SystemExit):
+        run(tmp_path, "--window", "quarter", command="liberty")
+    assert "invalid choice: 'quarter'" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
 def test_scope_name_at_and_past_its_length():
     at_limit = cli.scope_name(["kit"], ["c" * 96])
     assert at_limit == "kit+" + "c" * 96 and len(at_limit) == cli.SCOPE_LENGTH

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from weighpins import cells, pincap, sizing
+from weighpins.kit import KitError
 from weighpins.logic import SideState
 from weighpins.pincap import Entry, MeasureError, StateValue
 from weighpins.pool import Pool
@@ -68,7 +70,8 @@ def run_vectors(low=0.0, high=0.0, **shape):
 
 
 def measure(vectors, pin="A1"):
-    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, pincap.Schedule(LEAD, RAMP, HOLD, pulse=False))
+    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, pincap.Schedule(LEAD, RAMP, HOLD, pulse=False),
+                                pincap.window_shares(0.2, 0.8))
 
 
 def near(value, rel=1e-12):
@@ -231,7 +234,8 @@ def test_garbled_vectors_name_pin(how):
 
 def state_value(label, kind, rise_settled, fall_settled, rise_edge, fall_edge, pin="A1"):
     state = SideState(pin, (("B1", label),), kind)
-    return StateValue(pin, state, HOLD, *(value * FEMTO for value in (rise_settled, fall_settled, rise_edge, fall_edge)), 0.0)
+    values = [value * FEMTO for value in (rise_settled, fall_settled, rise_edge, fall_edge)]
+    return StateValue(pin, state, HOLD, *values, 0.0, windows={"edge": (values[2], values[3])})
 
 
 @pytest.fixture
@@ -245,7 +249,7 @@ def test_largest_of_each_attribute(a21oi, order):
     fall_top = state_value(2, "held", 4.5, 4.4, 3.8, 3.9)
     settled_top = state_value(3, "switching", 5.5, 5.2, 4.0, 3.5)
     states = [rise_top, fall_top, settled_top][::order]
-    value = pincap.pin_value(a21oi, "A1", states)
+    value = pincap.pin_value(a21oi, "A1", states, "edge")
     assert value.rise_capacitance == femto(4.2)
     assert value.fall_capacitance == femto(3.9)
     assert value.capacitance == femto(5.5)
@@ -258,28 +262,28 @@ def test_miller_part_hand_calculation(a21oi, order):
               state_value(2, "switching", 3.0, 6.0, 2.0, 3.0),
               state_value(3, "held", 4.0, 3.5, 3.0, 3.0),
               state_value(4, "held", 3.0, 4.5, 3.0, 3.0)][::order]
-    value = pincap.pin_value(a21oi, "A1", states)
+    value = pincap.pin_value(a21oi, "A1", states, "edge")
     assert value.miller == femto(6.0 - 4.5)
     assert value.miller_note == ""
 
 
 def test_miller_not_separable(a21oi):
     states = [state_value(1, "switching", 5.0, 4.0, 4.0, 3.0), state_value(2, "switching", 3.0, 6.0, 2.0, 3.0)]
-    value = pincap.pin_value(a21oi, "A1", states)
+    value = pincap.pin_value(a21oi, "A1", states, "edge")
     assert value.miller is None
     assert "not separable" in value.miller_note
 
 
 def test_miller_without_switching_state(a21oi):
     states = [state_value(1, "held", 5.0, 4.0, 4.0, 3.0), state_value(2, "held", 3.0, 6.0, 2.0, 3.0)]
-    value = pincap.pin_value(a21oi, "A1", states)
+    value = pincap.pin_value(a21oi, "A1", states, "edge")
     assert value.miller is None
     assert "no switching" in value.miller_note
 
 
 def test_three_state_output_carries_capacitance_only(hand_cell):
     cell = hand_cell("ebufn", ["A", "TE_B"], {"Z": "A"}, {"Z": "TE_B"})
-    value = pincap.pin_value(cell, "Z", [state_value(1, "held", 2.0, 2.5, 1.0, 1.0, pin="Z")])
+    value = pincap.pin_value(cell, "Z", [state_value(1, "held", 2.0, 2.5, 1.0, 1.0, pin="Z")], "slew")
     assert value.capacitance == femto(2.5)
     assert (value.rise_capacitance, value.fall_capacitance) == (None, None)
     assert value.pin_class == "three-state output"
@@ -297,7 +301,7 @@ def test_largest_of_nothing():
 
 def test_pin_without_states(a21oi):
     with pytest.raises(MeasureError, match="a21oi A1"):
-        pincap.pin_value(a21oi, "A1", [])
+        pincap.pin_value(a21oi, "A1", [], "slew")
 
 
 # ----------------------------------------------------------------------------
@@ -483,5 +487,82 @@ def test_written_window_follows_the_setting(a21oi):
         assert pincap.pin_value(a21oi, "A1", states, "edge").rise_capacitance == 2.2e-15
         value = pincap.pin_value(a21oi, "A1", states, "half")
         assert (value.rise_capacitance, value.fall_capacitance) == (1.5e-15, 2.5e-15)
-    with pytest.raises(MeasureError, match="a21oi A1: no capacitance window named 'quarter'"):
+    with pytest.raises(MeasureError, match="a21oi A1: no capacitance window named 'quarter' was measured"):
         pincap.pin_value(a21oi, "A1", [low, high], "quarter")
+
+
+def shaped_vectors(rise=2 * FEMTO, fall=3 * FEMTO, rise_tail=0.5 * FEMTO, fall_tail=0.25 * FEMTO, points=20001):
+    """A run whose rising edge draws a current that grows as x^2 over the ramp (x from 0 to 1) and whose falling
+    edge draws one that dies away as (1 - x)^2, each carrying its capacitance times VDD, with a triangular tail
+    after each ramp that carries the rest of the settled charge."""
+    schedule = pincap.Schedule(LEAD, RAMP, HOLD, pulse=False)
+    edges = [*schedule.rise, *schedule.fall]
+    time = np.unique(np.concatenate((np.linspace(0, schedule.stop, points), edges,
+                                     [moment + side * NUDGE for moment in edges for side in (-1, 1)])))
+    current = np.zeros_like(time)
+    for (start, end), capacitance, tail, sign, shape in (
+            (schedule.rise, rise, rise_tail, -1, lambda x: 3 * x ** 2),
+            (schedule.fall, fall, fall_tail, 1, lambda x: 3 * (1 - x) ** 2)):
+        inside = (time >= start) & (time <= end)
+        current[inside] = sign * capacitance * VDD / RAMP * shape((time[inside] - start) / RAMP)
+        after = (time > end) & (time < end + TAIL)
+        current[after] = sign * 2 * tail * VDD / TAIL * (1 - (time[after] - end) / TAIL)
+    return schedule, {f"{TAG}_tran.raw": {"time": time, CURRENT: current},
+                      f"{TAG}_high.raw": {CURRENT: np.array([0.0])}, f"{TAG}_low.raw": {CURRENT: np.array([0.0])}}
+
+
+def test_windows_of_unequal_edges(a21oi):
+    # DR-37. The rise carries 2 fF with the charge late in the ramp (x^2: a share b^3 - a^3 of it
+    # between a and b), the fall 3 fF with the charge early ((1 - x)^2: a share (1 - a)^3 - (1 - b)^3).
+    #   rise: edge 2, half 0.125 x 2 / 0.5 = 0.5, slew 0.504 x 2 / 0.6 = 1.68, settled 2 + 0.5 = 2.5
+    #   fall: edge 3, half 0.875 x 3 / 0.5 = 5.25, slew 0.504 x 3 / 0.6 = 2.52, settled 3 + 0.25 = 3.25
+    # Any change of the window's shares or a swap of the edges moves a written value.
+    schedule, vectors = shaped_vectors()
+    value = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, pincap.window_shares(0.2, 0.8))
+    hand = {"edge": (2.0, 3.0), "half": (0.5, 5.25), "slew": (1.68, 2.52)}
+    for window, (rise, fall) in hand.items():
+        assert value.windows[window] == (near(rise * FEMTO, 1e-3), near(fall * FEMTO, 1e-3)), window
+    assert (value.rise_edge, value.fall_edge) == (near(2.0 * FEMTO, 1e-3), near(3.0 * FEMTO, 1e-3))
+    assert (value.rise_settled, value.fall_settled) == (near(2.5 * FEMTO, 1e-3), near(3.25 * FEMTO, 1e-3))
+    written = pincap.pin_value(a21oi, "A1", [value], "slew")
+    assert (written.rise_capacitance, written.fall_capacitance) == (near(1.68 * FEMTO, 1e-3), near(2.52 * FEMTO, 1e-3))
+    assert written.capacitance == near(3.25 * FEMTO, 1e-3)
+
+
+@pytest.mark.parametrize("shares", [{"slew": (0.8, 0.2)}, {"slew": (-0.1, 0.8)}, {"slew": (0.2, 1.1)}])
+def test_window_outside_the_swing_fails(shares):
+    schedule, vectors = shaped_vectors()
+    with pytest.raises(MeasureError, match="A1 with A2=1 B1=0: window slew runs from"):
+        pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, shares)
+
+
+def test_written_window_missing_fails(a21oi):
+    # no fall back to the edge window when the named window was not measured
+    schedule, vectors = shaped_vectors()
+    value = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, {"edge": (0.0, 1.0)})
+    with pytest.raises(MeasureError, match="a21oi A1: no capacitance window named 'slew' was measured"):
+        pincap.pin_value(a21oi, "A1", [value], "slew")
+    value.windows = None
+    with pytest.raises(MeasureError, match="a21oi A1: no capacitance window named 'edge' was measured"):
+        pincap.pin_value(a21oi, "A1", [value], "edge")
+
+
+def test_window_missing_from_one_state_fails(a21oi):
+    schedule, vectors = shaped_vectors()
+    full = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, pincap.window_shares(0.2, 0.8))
+    short = pincap.measure_entry(entry(), vectors, TAG, VDD, schedule, {"edge": (0.0, 1.0)})
+    for states in ([full, short], [short, full]):
+        with pytest.raises(MeasureError, match="a21oi A1: window"):
+            pincap.pin_value(a21oi, "A1", states, "slew")
+
+
+@pytest.mark.parametrize("changed", [{"slew_lower_threshold_pct_fall": 30.0}, {"slew_upper_threshold_pct_fall": 70.0},
+                                     {"slew_lower_threshold_pct_rise": 10.0, "slew_upper_threshold_pct_rise": 70.0}])
+def test_rise_and_fall_slew_thresholds_must_agree(kit_view, hand_cell, changed, tmp_path):
+    # the windows take one pair of thresholds for both edges, so a header that gives two pairs is refused
+    header = replace(kit_view.header, thresholds={**kit_view.header.thresholds, **changed})
+    cell = hand_cell("capcell", ["A"], {"Y": "A"}, subckt=CAPACITOR.format(name="capcell", leak=""))
+    pool = Pool(tmp_path, workers=1, say=lambda text: None)
+    with pytest.raises(KitError, match=f"{re.escape(str(kit_view.header.source))}: rise and fall slew thresholds differ"):
+        pincap.characterise([cell], kit_view.corner, header, kit_view.kit, DEFAULT, pool)
+    assert pool.counts.starts == 0

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import re
+from types import SimpleNamespace
 
 import pytest
 
 from weighpins import report
+from weighpins.nldm import Limit
 from weighpins.pincap import CellOutcome, PinValue
 from weighpins.report import Comparison, ReportError
 
@@ -240,3 +242,20 @@ def test_heading_without_figures_has_no_empty_block():
     assert "```" not in lines
     lines = report.heading("Own cells at tt_025C_1v80", "Made by a run.", {"ac_worst_ratio": 0.1585}, {})
     assert lines.count("```") == 2
+
+
+# ----------------------------------------------------------------------------
+# Output limits
+# ----------------------------------------------------------------------------
+
+def test_limit_lines_say_how_each_limit_was_found():
+    table = SimpleNamespace(name=lambda: "inv A to Y rise")
+    inside = Limit(150.25 * FEMTO, table, 1.5e-9, False, 1.512e-9)
+    beyond = Limit(181.3 * FEMTO, table, 1.5e-9, True)
+    timing = {"inv": SimpleNamespace(limits={"Y": inside}, failure=""),
+              "buf": SimpleNamespace(limits={"X": beyond}, failure=""),
+              "nand": SimpleNamespace(limits={"Y": inside}, failure="nand Y: max_capacitance 150.2 fF ...")}
+    lines = report.limit_lines(timing)
+    assert "| inv | Y | 150.250 | inv A to Y rise | 1.5 | 1.512 | interpolated |" in lines
+    assert "| buf | X | 181.300 | inv A to Y rise | - | - | limit beyond the grid, largest grid load written |" in lines
+    assert any(line.startswith("| nand | Y |") and "not written: nand Y: max_capacitance" in line for line in lines)

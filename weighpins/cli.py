@@ -119,7 +119,9 @@ class Run:
 
         # output folders
         self.plan = plan_of(args)
-        self.scope = scope_of(args, self.plan)
+        self.settings = dataclasses.replace(DEFAULT, capacitance_window=getattr(args, "window", None)
+                                            or DEFAULT.capacitance_window)
+        self.scope = scope_of(args, self.plan, self.settings)
         if self.scope is None:
             self.output = self.build
             self.reports = Path(getattr(args, "reports", None) or "reports")
@@ -169,7 +171,7 @@ class Run:
             raise Stop(f"{path}: operating conditions {header.voltage:g} V, {header.temperature:g} C differ from "
                        f"corner {corner.name}", 2)
         try:
-            transient = pincap.characterise(views, corner, header, kit, DEFAULT, self.pool)
+            transient = pincap.characterise(views, corner, header, kit, self.settings, self.pool)
             # the sample sweeps only the side state that gives each written capacitance
             only = None
             if self.args.sample:
@@ -242,7 +244,7 @@ class Run:
         return True
 
 
-def write_library(folder, result, sample):
+def write_library(folder, result, sample, settings):
     """The library of a run, under FOLDER/sample/CORNER for the CI sample and FOLDER/lib/CORNER otherwise, with the
     summary of its timing tables beside it."""
     corner = result.corner
@@ -251,7 +253,7 @@ def write_library(folder, result, sample):
     timing = {name: kept_arcs(outcome) for name, outcome in result.timing.items() if name in written and outcome.tables}
     liberty_writer.write(path, f"weighpins_{result.library}_cells_{corner.name}", result.header,
                          [(outcome.cell, outcome.pins) for outcome in written.values()],
-                         liberty_writer.method_comment(DEFAULT, corner.name, timing=bool(timing)), timing=timing or None)
+                         liberty_writer.method_comment(settings, corner.name, timing=bool(timing)), timing=timing or None)
     if result.timing:
         kit_timing.write_tables(path.with_suffix(".tables.csv"), result.timing)
     return path
@@ -346,20 +348,23 @@ def plan_of(args):
     return plan
 
 
-def scope_of(args, plan):
-    """None for a full run, else the name of the folder under build/scoped that takes every output."""
+def scope_of(args, plan, settings):
+    """None for a full run, else the name of the folder under build/scoped that takes every output. A library
+    written with another capacitance window than the setting's is never a full run's."""
     named = bool(args.cell or args.cell_list)
-    if not named and set(plan) == set(LIBRARIES):
+    window = settings.capacitance_window
+    other = [] if window == DEFAULT.capacitance_window else [f"{window}-window"]
+    if not named and set(plan) == set(LIBRARIES) and not other:
         return None
     cells = [name for names in plan.values() for name in names] if named else []
-    return scope_name(list(plan), cells)
+    return scope_name(list(plan), cells, other)
 
 
-def scope_name(libraries, cells):
-    whole = "+".join([*libraries, *cells])
+def scope_name(libraries, cells, other=()):
+    whole = "+".join([*libraries, *other, *cells])
     if len(whole) <= SCOPE_LENGTH:
         return whole
-    return "+".join([*libraries, hashlib.sha256(whole.encode()).hexdigest()[:12]])
+    return "+".join([*libraries, *other, hashlib.sha256(whole.encode()).hexdigest()[:12]])
 
 
 def each(run):
@@ -411,7 +416,7 @@ def command_pincap(args, run):
 def command_liberty(args, run):
     left = []
     for result in each(run):
-        path = write_library(run.output, result, args.sample)
+        path = write_library(run.output, result, args.sample, run.settings)
         say(f"wrote {path} ({len(result.written())} cells)")
         say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
@@ -454,7 +459,7 @@ def command_run(args, run):
     for result in each(run):
         results.append(result)
         corner = result.corner.name
-        path = write_library(run.output, result, args.sample)
+        path = write_library(run.output, result, args.sample, run.settings)
         say(f"wrote {path} ({len(result.written())} cells)")
         say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
@@ -467,10 +472,10 @@ def command_run(args, run):
             found = report.comparisons(result.measured(), result.shipped)
             for image in report.png_histograms(found, run.output / "reports", corner):
                 say(f"wrote {image}")
-            text = report.markdown(result, figures, found, corner, command, run.commit, DEFAULT.capacitance_window)
+            text = report.markdown(result, figures, found, corner, command, run.commit, run.settings.capacitance_window)
             target = run.reports / f"pincap_{corner}.md"
         else:
-            text = report.own_markdown(result, figures, COUNTERPARTS, corner, command, run.commit, DEFAULT.capacitance_window)
+            text = report.own_markdown(result, figures, COUNTERPARTS, corner, command, run.commit, run.settings.capacitance_window)
             target = run.reports / f"own_cells_{corner}.md"
         files.write_text(target, text)
         say(f"wrote {target}")
@@ -544,6 +549,10 @@ def parser():
         sub.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
         sub.add_argument("--deadline", type=minutes, metavar="MINUTES",
                          help="end the run when its ngspice runs take longer than this (default none)")
+        if name == "liberty":
+            sub.add_argument("--window", choices=sorted(pincap.window_shares(0.2, 0.8)),
+                             help=f"part of the edge that rise_capacitance and fall_capacitance take, to compare the "
+                                  f"definitions (default {DEFAULT.capacitance_window}); another writes under build/scoped")
         if name in ("run", "findings"):
             sub.add_argument("--reports", default="reports", help="folder of the Markdown reports (default reports)")
             sub.add_argument("--miller-share", type=share, default=DEFAULT.miller_share,

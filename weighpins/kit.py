@@ -148,13 +148,20 @@ class Header:
     voltage_map: dict = field(default_factory=dict)
 
     @property
+    def slew_thresholds(self):
+        """(lower, upper) slew thresholds as shares of the swing, the same for both edges."""
+        rise = tuple(self.thresholds[f"slew_{side}_threshold_pct_rise"] / 100 for side in ("lower", "upper"))
+        fall = tuple(self.thresholds[f"slew_{side}_threshold_pct_fall"] / 100 for side in ("lower", "upper"))
+        if rise != fall:
+            raise KitError(f"{self.source}: rise and fall slew thresholds differ ({rise[0]:g} to {rise[1]:g} against "
+                           f"{fall[0]:g} to {fall[1]:g}), which the ramp does not model")
+        return rise
+
+    @property
     def slew_span(self):
         # share of the swing between the slew thresholds
-        rise = (self.thresholds["slew_upper_threshold_pct_rise"] - self.thresholds["slew_lower_threshold_pct_rise"]) / 100
-        fall = (self.thresholds["slew_upper_threshold_pct_fall"] - self.thresholds["slew_lower_threshold_pct_fall"]) / 100
-        if abs(rise - fall) > 1e-9:
-            raise KitError(f"{self.source}: rise and fall slew thresholds differ ({rise:g}, {fall:g}), which the ramp does not model")
-        return rise
+        lower, upper = self.slew_thresholds
+        return upper - lower
 
 
 THRESHOLDS = [f"{kind}_{side}" for kind in ("input_threshold_pct", "output_threshold_pct",

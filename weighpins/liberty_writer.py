@@ -155,8 +155,9 @@ def method_comment(settings, corner, timing=False):
             "cell_rise and cell_fall run from the input crossing 50 % to the output crossing 50 %.",
             "rise_transition and fall_transition are the output 20 % to 80 % time divided by slew_derate_from_library.",
             "An arc with several sensitising side states is written once a state, with when and sdf_cond naming it.",
-            "max_capacitance is the largest grid load whose transition stays at or below default_max_transition "
-            "at every slew.",
+            "max_capacitance is the load at which the output transition first reaches default_max_transition "
+            "along the load axis, confirmed within 5 % by a direct run, or the largest grid load where the "
+            "transition stays below that limit over the whole grid.",
         ]
     return " ".join(sentences)
 

@@ -17,6 +17,7 @@ ROUNDS = 3                          # rounds of refinement after the base grid
 FIRST_STOP = 2e-9                   # past the ramp, for a point with no earlier point to go by
 ESTIMATE_FLOOR = 5e-12
 STEPS_A_RAMP = 40
+STEPS_A_TRANSITION = 20             # the output's own 20 % to 80 % time, from an earlier point or a first run
 LONGEST_STEP = 10e-12
 SHORTEST_STEP = 0.1e-12
 BASE_CELL = "sky130_fd_sc_hd__inv_1"
@@ -52,10 +53,10 @@ class Thresholds:
     @classmethod
     def of(cls, header):
         values = header.thresholds
-        lower = values["slew_lower_threshold_pct_rise"] / 100
-        upper = values["slew_upper_threshold_pct_rise"] / 100
-        if (values["slew_lower_threshold_pct_fall"] / 100, values["slew_upper_threshold_pct_fall"] / 100) != (lower, upper):
-            raise TimingError(f"{header.source}: rise and fall slew thresholds differ, which the ramp does not model")
+        try:
+            lower, upper = header.slew_thresholds
+        except kits.KitError as error:
+            raise TimingError(str(error)) from None
         derate = header.library.get("slew_derate_from_library")
         derate = 1.0 if derate is None else float(kits.text_of(derate))
         if not derate > 0:
@@ -74,11 +75,13 @@ class Thresholds:
 
 
 def span_lines(index, origin, ramp):
-    """Control lines that set `span` (the time the step follows) and `stop` of one point."""
+    """Control lines that set `span` and `follow` (the times the step follows) and `stop` of one point. A point
+    with no earlier point has no transition to follow (0), and its first run sets one."""
     if origin == index:
-        return "\n".join([f"let span = {spice.number(ramp)}", f"let stop = {spice.number(ramp + FIRST_STOP)}"])
+        return "\n".join([f"let span = {spice.number(ramp)}", "let follow = 0",
+                          f"let stop = {spice.number(ramp + FIRST_STOP)}"])
     return "\n".join([f"let span = reaches[{origin}]", f"if span < {spice.number(ramp)}", f"  let span = {spice.number(ramp)}",
-                      "end", f"let stop = {spice.number(ramp)} + 20 * reaches[{origin}]"])
+                      "end", f"let follow = transitions[{origin}]", f"let stop = {spice.number(ramp)} + 20 * reaches[{origin}]"])
 
 
 # ----------------------------------------------------------------------------
@@ -109,7 +112,8 @@ def run_text(cell, arcs, point, index, origin, vdd, thresholds):
             f"last < {spice.number(lower)}", "t_lower"
     return spice.render(
         "timing_run.sp", tag=tag_of(index), index=index, span=span_lines(index, origin, ramp),
-        steps=STEPS_A_RAMP, longest=spice.number(LONGEST_STEP), shortest=spice.number(SHORTEST_STEP),
+        steps=STEPS_A_RAMP, steps_a_transition=STEPS_A_TRANSITION, longest=spice.number(LONGEST_STEP),
+        shortest=spice.number(SHORTEST_STEP),
         label=label_of(cell, arc, point), setup="\n".join(setup), source=source_name(arc.pin),
         ramp=spice.pwl([(0, start), (ramp, end), (1, end)]),
         output=output, short=short, started=started, ended=ended, middle=spice.number(middle),
@@ -168,7 +172,7 @@ def tag_of(number):
 # Measurement
 # ----------------------------------------------------------------------------
 
-_TIMES = re.compile(r"^WP_T (t\d+) (\S+) (\S+) (\S+)\s*$", re.M)
+_TIMES = re.compile(r"^WP_T (t\d+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 _MISSED = re.compile(r"^WP_MISS (t\d+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -176,6 +180,7 @@ _MISSED = re.compile(r"^WP_MISS (t\d+) (\S+) (\S+)\s*$", re.M)
 class Measured:
     delay: float
     transition: float
+    step: float                     # largest time step of the run that gave the crossings
 
 
 def measure(cell, arcs, points, log, vdd, thresholds):
@@ -194,7 +199,7 @@ def measure(cell, arcs, points, log, vdd, thresholds):
         if tag not in times:
             raise TimingError(f"{what}: no crossing times were written")
         try:
-            middle, lower, upper = (float(word) for word in times[tag])
+            middle, lower, upper, step = (float(word) for word in times[tag])
         except ValueError:
             raise TimingError(f"{what}: cannot read the crossing times {' '.join(times[tag])}") from None
         edge = arc.output_edge(point.input_edge, point.state)
@@ -203,7 +208,7 @@ def measure(cell, arcs, points, log, vdd, thresholds):
         if not transition > 0:
             raise TimingError(f"{what}: the output's {thresholds.lower:.0%} and {thresholds.upper:.0%} crossings "
                               f"are out of order ({lower:.4g} s, {upper:.4g} s)")
-        found[point] = Measured(delay, transition)
+        found[point] = Measured(delay, transition, step)
     return found
 
 
@@ -239,7 +244,8 @@ class EdgeTable:
 class CellTiming:
     cell: object
     tables: list = field(default_factory=list)
-    max_capacitance: dict = field(default_factory=dict)
+    max_capacitance: dict = field(default_factory=dict)     # output -> farads, as written
+    limits: dict = field(default_factory=dict)              # output -> Limit
     failure: str = ""
     untimed: str = ""               # why a cell has no tables that is no failure
 
@@ -325,9 +331,13 @@ def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS, c
         try:
             for table in outcome.tables:
                 finish(table)
-            outcome.max_capacitance = max_capacitance(outcome, limit)
+            outcome.limits = max_capacitance(outcome, limit)
         except (TableError, TimingError) as error:
             outcome.failure = str(error)
+    confirm_limits(cells, outcomes, arcs, corner, header, kit, thresholds, pool, limit)
+    for outcome in outcomes.values():
+        if not outcome.failure:
+            outcome.max_capacitance = {output: found.load for output, found in outcome.limits.items()}
     return outcomes
 
 
@@ -433,16 +443,97 @@ def default_max_transition(header):
     return float(kits.text_of(value)) * header.time_unit
 
 
+# ----------------------------------------------------------------------------
+# Output limits
+# ----------------------------------------------------------------------------
+
+LIMIT_AGREEMENT = 0.05              # direct run's transition against default_max_transition
+
+
+@dataclass
+class Limit:
+    load: float                     # the written max_capacitance
+    table: object                   # the EdgeTable that sets it
+    slew: float                     # the index slew at which it is reached
+    beyond: bool                    # the transition stays within the limit over the whole grid
+    checked: float = None           # transition of the direct run at the written load
+
+
+def crossing(table, limit):
+    """(load, slew, beyond) at which the table's transition first reaches the limit along the load axis, the
+    least over its slews, interpolated as the lookup does. Where no slew reaches it, the largest grid load."""
+    grid = table.transition
+    found = None
+    for slew, row in zip(grid.slews, grid.values):
+        if row[0] > limit:
+            raise TimingError(f"{table.name()}: the transition at {slew * 1e9:.4g} ns passes {limit * 1e9:g} ns "
+                              f"already at the smallest grid load")
+        over = next((column for column, value in enumerate(row) if value > limit), None)
+        if over is None:
+            candidate = (grid.loads[-1], slew, True)
+        else:
+            low, high = grid.loads[over - 1], grid.loads[over]
+            share = (limit - row[over - 1]) / (row[over] - row[over - 1])
+            candidate = (low + share * (high - low), slew, False)
+        if found is None or candidate[0] < found[0]:
+            found = candidate
+    return found
+
+
 def max_capacitance(outcome, limit):
-    """For each output, the largest grid load at which every table's transition stays within the limit at every slew."""
+    """{output: Limit}, the least crossing over the tables of each output."""
     found = {}
     for table in outcome.tables:
         if table.transition is None:
             continue
-        grid = table.transition
-        fits = [load for column, load in enumerate(grid.loads) if all(row[column] <= limit for row in grid.values)]
-        if not fits:
-            raise TimingError(f"{table.name()}: the transition passes {limit * 1e9:g} ns at every grid load")
+        load, slew, beyond = crossing(table, limit)
         output = table.arc.output
-        found[output] = min(found.get(output, fits[-1]), fits[-1])
+        if output not in found or load < found[output].load:
+            found[output] = Limit(load, table, slew, beyond)
     return found
+
+
+def confirm_limits(cells, outcomes, arcs, corner, header, kit, thresholds, pool, limit):
+    """One direct run at each written load that lies inside its grid, whose transition must lie within 5 % of the
+    limit. A cell that misses fails, with the output, table and transition named."""
+    jobs, owners = [], []
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure:
+            continue
+        points, chosen = [], {}
+        for output, found in outcome.limits.items():
+            if found.beyond:
+                continue
+            index = arcs[cell.name].index(found.table.arc)
+            chosen[output] = [Point(index, state, found.table.input_edge(state), found.slew, found.load)
+                              for state in found.table.arc.states]
+            points += chosen[output]
+        if points:
+            jobs.append(deck(cell, arcs[cell.name], points, corner, header, kit, thresholds, "max_capacitance"))
+            owners.append((cell, points, chosen))
+    if not jobs:
+        return
+    for (cell, points, chosen), result in zip(owners, pool.run(jobs)):
+        outcome = outcomes[cell.name]
+        if isinstance(result, Failure):
+            outcome.failure = result.reason
+            continue
+        try:
+            measured = measure(cell, arcs[cell.name], points, result.log, header.voltage, thresholds)
+            for output, runs in chosen.items():
+                found = outcome.limits[output]
+                _, _, found.checked = arc_rules.slowest([(point.state, measured[point].delay, measured[point].transition)
+                                                         for point in runs])
+                check_limit(cell.name, output, found, limit)
+        except (TimingError, arc_rules.ArcError) as error:
+            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+
+
+def check_limit(name, output, found, limit):
+    error = (found.checked - limit) / limit
+    if abs(error) > LIMIT_AGREEMENT:
+        raise TimingError(f"{name} {output}: max_capacitance {found.load * 1e15:.4g} fF from {found.table.name()} at "
+                          f"{found.slew * 1e9:.4g} ns, where a direct run gives a transition of "
+                          f"{found.checked * 1e9:.4g} ns, {error:+.1%} off default_max_transition {limit * 1e9:g} ns "
+                          f"(bound {LIMIT_AGREEMENT:.0%})")

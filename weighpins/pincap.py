@@ -328,9 +328,9 @@ def window_shares(lower, upper):
     return {"edge": (0.0, 1.0), "half": (0.0, 0.5), "slew": (lower, upper)}
 
 
-def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None, shares=None):
-    current_name = current_name or f"i({source_name(entry.pin).lower()})"
-    integrated = current_name
+def measure_entry(entry, vectors, tag, vdd, schedule, shares):
+    """Settled, edge and window values of one side state. `shares` are the windows' parts of the ramp."""
+    name = f"i({source_name(entry.pin).lower()})"
     what = f"{entry.pin} with {entry.state.label()}"
 
     def vector(name):
@@ -347,30 +347,29 @@ def measure_entry(entry, vectors, tag, vdd, schedule, current_name=None, shares=
         time = vectors[f"{tag}_tran.raw"]["time"]
         if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
             raise MeasureError(f"{what}: the transient vectors are garbled")
-        current, high, low = vector(current_name)
-        charged, charged_high, charged_low = (current, high, low) if integrated == current_name else vector(integrated)
+        current, high, low = vector(name)
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
+    residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
+                   residual_share(time, current, low, schedule.fall, schedule.stop))
 
     def values(edges):
-        return {"rise_settled": charge(time, charged, charged_high, edges.rise[0], edges.rise_hold_end) / vdd,
-                "fall_settled": -charge(time, charged, charged_low, edges.fall[0], edges.stop) / vdd,
-                "rise_edge": charge(time, charged, charged_high, *edges.rise) / vdd,
-                "fall_edge": -charge(time, charged, charged_low, *edges.fall) / vdd}
+        return {"rise_settled": charge(time, current, high, edges.rise[0], edges.rise_hold_end) / vdd,
+                "fall_settled": -charge(time, current, low, edges.fall[0], edges.stop) / vdd,
+                "rise_edge": charge(time, current, high, *edges.rise) / vdd,
+                "fall_edge": -charge(time, current, low, *edges.fall) / vdd}
 
     def windows(edges):
         """(rise, fall) of each window: the charge while the pin crosses that part of the swing, over its voltage."""
         found = {}
-        for name, (low, high) in (shares or window_shares(0.2, 0.8)).items():
-            span = edges.ramp * (high - low)
-            rise = charge(time, charged, charged_high, edges.rise[0] + low * edges.ramp, edges.rise[0] + high * edges.ramp)
-            fall = -charge(time, charged, charged_low, edges.fall[0] + low * edges.ramp, edges.fall[0] + high * edges.ramp)
-            found[name] = (rise / (vdd * (high - low)), fall / (vdd * (high - low))) if span > 0 else None
+        for window, (lower, upper) in shares.items():
+            if not 0 <= lower < upper <= 1:
+                raise MeasureError(f"{what}: window {window} runs from {lower:g} to {upper:g} of the swing")
+            rise = charge(time, current, high, edges.rise[0] + lower * edges.ramp, edges.rise[0] + upper * edges.ramp)
+            fall = -charge(time, current, low, edges.fall[0] + lower * edges.ramp, edges.fall[0] + upper * edges.ramp)
+            found[window] = (rise / (vdd * (upper - lower)), fall / (vdd * (upper - lower)))
         return found
 
-    # the pin's own current must settle, whatever is integrated
-    residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
-                   residual_share(time, current, low, schedule.fall, schedule.stop))
     first = values(schedule.first()) if schedule.pulse else None
     return StateValue(entry.pin, entry.state, entry.hold, **values(schedule), residual=residual, first=first,
                       windows=windows(schedule))
@@ -402,22 +401,21 @@ def largest(values, key):
     return best
 
 
-def pin_value(cell, pin, states, window="edge"):
+def pin_value(cell, pin, states, window):
+    """The written values of a pin: the largest settled value, and the largest of the named window on each edge."""
     if not states:
         raise MeasureError(f"{cell.name} {pin}: no side state was measured")
     top = largest(states, lambda value: value.settled)
     result = PinValue(cell.name, pin, cell.classes[pin], states, top.settled, capacitance_state=top.state)
     if pin in cell.inputs:
-        for name in states[0].windows or {}:
+        for name in dict.fromkeys(name for value in states for name in value.windows or {}):
+            if any(name not in (value.windows or {}) for value in states):
+                raise MeasureError(f"{cell.name} {pin}: window {name} is missing from a side state")
             result.windows[name] = (largest(states, lambda value: value.windows[name][0]).windows[name][0],
                                     largest(states, lambda value: value.windows[name][1]).windows[name][1])
-        if window == "edge" or not result.windows:
-            result.rise_capacitance = largest(states, lambda value: value.rise_edge).rise_edge
-            result.fall_capacitance = largest(states, lambda value: value.fall_edge).fall_edge
-        elif window in result.windows:
-            result.rise_capacitance, result.fall_capacitance = result.windows[window]
-        else:
-            raise MeasureError(f"{cell.name} {pin}: no capacitance window named {window!r}")
+        if window not in result.windows:
+            raise MeasureError(f"{cell.name} {pin}: no capacitance window named {window!r} was measured")
+        result.rise_capacitance, result.fall_capacitance = result.windows[window]
     switching = [value for value in states if value.state.kind == "switching"]
     held = [value for value in states if value.state.kind == "held"]
     if switching and held:
@@ -443,8 +441,7 @@ class CellOutcome:
 def characterise(cells, corner, header, kit, settings, pool):
     """Pin capacitance of every cell, doubling the hold of unsettled states at most settings.hold_doublings times."""
     vdd, ramp = header.voltage, ramp_time(settings, header)
-    shares = window_shares(header.thresholds["slew_lower_threshold_pct_rise"] / 100,
-                           header.thresholds["slew_upper_threshold_pct_rise"] / 100)
+    shares = window_shares(*header.slew_thresholds)
     outcomes = {cell.name: CellOutcome(cell) for cell in cells}
     pending = {}
     for cell in cells:

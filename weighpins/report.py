@@ -156,7 +156,7 @@ def heading(title, made_by, figures, left_out):
     return lines
 
 
-def markdown(result, figures, found, corner, command, commit, written_window="edge"):
+def markdown(result, figures, found, corner, command, commit, written_window):
     written = result.written()
     lines = heading(f"Pin capacitance at {corner}",
                     f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the kit's "
@@ -190,6 +190,8 @@ def markdown(result, figures, found, corner, command, commit, written_window="ed
     found_definitions = definitions_of(result.measured(), getattr(result, "matching", None))
     lines += definition_table(found_definitions, result.shipped, definition_medians(found_definitions, result.shipped),
                               written_window)
+    if getattr(result, "timing", None):
+        lines += limit_lines(result.timing)
     lines += ["", "## Error histograms", "",
               "The signed error of each pin class is counted below, for `capacitance`, `rise_capacitance` and "
               "`fall_capacitance`. PNG histograms are written to the reports folder of the run's build output (build/reports/ for a full run).", "", "```"]
@@ -224,7 +226,7 @@ def state_table(result, agreement):
     return lines
 
 
-def own_markdown(result, figures, counterparts, corner, command, commit, written_window="edge"):
+def own_markdown(result, figures, counterparts, corner, command, commit, written_window):
     """The own cells' pins, with their held, switching and Miller values beside the kit cell of the same function."""
     lines = heading(f"Own cells at {corner}",
                     f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
@@ -285,15 +287,29 @@ def timing_markdown(result, path_lines, corner, command, commit):
             condition = f" when `{when_text(table.arc)}`" if table.arc.when else ""
             lines.append(f"| {name} | {table.arc.pin} to {table.arc.output}{condition} | {table.edge} | "
                          f"{table.arc.sense} | {grid} | {table.rounds} | {table.worst:.2f} | {written} |")
-    lines += ["", "## Output limits", "",
-              "Each output's `max_capacitance`, the largest grid load at which its transition stays within "
-              "`default_max_transition` at every slew, is given below.", "",
-              "| cell | output | max_capacitance (fF) |", "|---|---|---|"]
-    for name, timing in result.timing.items():
-        for output, value in timing.max_capacitance.items():
-            lines.append(f"| {name} | {output} | {femto(value)} |")
+    lines += ["", *limit_lines(result.timing)]
     lines += ["", "## Timing benches", "", *path_lines, ""]
     return "\n".join(lines)
+
+
+def limit_lines(timing):
+    """Each output's max_capacitance with the table and slew that set it and the direct run that confirms it."""
+    lines = ["## Output limits", "",
+             "Each output's `max_capacitance` is given below. It is the load at which the transition first reaches "
+             "`default_max_transition` along the load axis, the least over the output's tables and slews, and a "
+             "direct run at that load must give a transition within 5 % of the limit. Where the transition stays "
+             "within the limit over the whole grid, the largest grid load is written and the limit lies beyond it.",
+             "", "| cell | output | max_capacitance (fF) | set by | slew (ns) | direct run (ns) | note |",
+             "|---|---|---|---|---|---|---|"]
+    for name, outcome in timing.items():
+        for output, found in outcome.limits.items():
+            checked = f"{found.checked * 1e9:.4g}" if found.checked is not None else "-"
+            note = "limit beyond the grid, largest grid load written" if found.beyond else "interpolated"
+            if outcome.failure:
+                note = f"not written: {outcome.failure}"
+            slew = "-" if found.beyond else f"{found.slew * 1e9:.4g}"
+            lines.append(f"| {name} | {output} | {femto(found.load)} | {found.table.name()} | {slew} | {checked} | {note} |")
+    return lines
 
 
 # ----------------------------------------------------------------------------

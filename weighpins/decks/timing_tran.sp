@@ -20,6 +20,7 @@ Xcell {{ports}} {{cell}}
 set noaskquit
 * each point's stop time follows the reach of an earlier point, its origin
 let reaches = vector({{count}}) * 0 + {{estimate}}
+let transitions = vector({{count}}) * 0
 {{runs}}
 echo WP_DONE
 quit
