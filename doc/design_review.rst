@@ -141,7 +141,7 @@ The four cases of the second review are listed below with their state.
      - state
    * - 1
      - three accuracy gates had no locked row, so they could not fail sign-off
-     - fixed for the AC agreement: the locked limits of both configurations now hold the ``ac_agreement`` row, and CI fails if a gate stands on the pending list. The fo4 and paths rows are not built yet and come with their benches
+     - fixed: the locked limits of both configurations hold the ``ac_agreement`` row, and those of the own cells the ``fo4_delay_error`` and ``path_delay_error`` rows since the review after step 6. CI fails if a gate stands on the pending list
    * - 2
      - with one path for the sample and the complete library, ``[[rebuilt]]`` fails on the complete library, and only the sample is signed off
      - fixed: the sample is written to ``build/sample/CORNER/`` and the complete libraries to ``build/lib/CORNER/``; ``[[rebuilt]]`` compares ``liberty/CORNER/`` with the sample, and ``make release`` runs ``signoff run --release -D scope=lib`` on the complete libraries under the same locked limits. Covered by ``tests/test_outputs.py`` ``test_sample_is_full_and_apart``, ``test_complete_library_apart_from_the_sample`` and ``test_sample_of_a_narrowed_run_is_apart``, ``tests/test_release.py``, and ``make release`` (``reports/release_tt_025C_1v80.md``: SIGNOFF PASS on both configurations with the complete libraries, a kit median of 12.06 % over 11,808 entries, and no release while ``signoff/pending`` holds its 14 rows)
@@ -174,8 +174,8 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
    * - DR-20
      - the edge-window capacitance misses fo4 at the fastest slew on the rising output
      - serious
-     - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written; the slew window (20 % to 80 %) is written, with the argument and figures of ``doc/method.rst`` section 3.4
-     - the ``fo4_delay_error`` row of ``signoff/own_cells.toml`` on the bench ``python -m weighpins.fo4``; ``tests/test_fo4.py`` (the ratio just past 1 in both directions, and OpenSTA's 0.1 ns delay against ``table.py`` within 1 %); ``tests/test_matching.py`` (an ideal capacitor returns itself within 0.5 %); ``tests/test_pincap.py`` ``test_windows_of_a_current_that_grows_over_the_ramp``; the definitions table of ``reports/pincap_tt_025C_1v80.md``
+     - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written; the slew window (20 % to 80 %) is written, with the trade and figures of the method, section 3.4
+     - the locked ``fo4_delay_error`` row of ``signoff/own_cells.limits.toml`` on the bench ``python -m weighpins.fo4``; ``tests/test_fo4.py`` (the ratio just past 1 in both directions, and OpenSTA's 0.1 ns delay against ``table.py`` within 1 %); ``tests/test_matching.py`` (an ideal capacitor returns itself within 0.5 %); ``tests/test_pincap.py`` ``test_windows_of_a_current_that_grows_over_the_ramp`` and ``test_windows_of_unequal_edges`` (DR-37); the definitions table of ``reports/pincap_tt_025C_1v80.md``
    * - DR-21
      - refinement costs about four times its planned transients
      - serious
@@ -268,3 +268,83 @@ Each case that the probes of the review showed is listed below with the test tha
      - ``tests/test_outputs.py`` ``test_clean_tree_stays_clean_in_reports``
    * - an interrupted write could leave a partial output
      - ``tests/test_outputs.py`` ``test_write_text_failing_half_way_keeps_old_file``, ``test_liberty_write_failing_keeps_old_library`` and ``test_failed_run_keeps_old_reports_and_counts``
+
+7 Findings of the review after step 6
+=====================================
+
+The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-35 to DR-37 are repairs to what was built, and each is covered as listed. The others belong to parts not built yet, and each names the step of the architecture's delivery order that it waits for and the row of ``signoff/pending`` that stands for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-30
+     - at ss a setup reference 2 ns from the clock lies inside sdfxtp_1's setup window (2.051 ns at 0.01 ns clock and 5 ns data), and a bracket of -2 ns to +2 ns gives one outcome at both ends
+     - serious
+     - reference distance of 2 ns plus both full ramps, confirmed at twice the distance, and a bracket from -D to +D
+     - waits for the clocked arcs of step 7 (``unbuilt:arc/setup_rising``, ``unbuilt:arc/hold_rising``, ``unbuilt:arc/min_pulse_width``) and for the ss corner of step 8
+   * - DR-31
+     - a model library trimmed to the corner section's parameter files lacks special_nfet_01v8's slope parameters and stops at ss
+     - serious
+     - follow every parameter of a kept line to its definition, and hold the copy to the full library with an identity deck
+     - waits for the run's model library, the next repair of step 7 (architecture section 8.3); no copy is made yet, and every deck loads the full library
+   * - DR-32
+     - a pull resistor to the other rail times another event than ebufn_4's disable, and three of four cases miss a 20 % agreement
+     - serious
+     - a second simulation of the same release from the supply side, within 10 % or 2 ps at the fastest slew
+     - waits for the three-state arcs of step 7 (``unbuilt:arc/three_state_disable``)
+   * - DR-33
+     - counts a corner past the time budget, and a pool deadline above the specification's 60 minutes
+     - serious
+     - AC at tt only, counts a corner, a deadline of 45 minutes
+     - waits for the model library and CI budget of step 7 and the corners of step 8 (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
+   * - DR-34
+     - a 2 mm wire drives wp_inv_1 past its limit and a 5 mm wire past its grid
+     - serious
+     - wire lengths from the written ``max_capacitance``; the 5 mm wire as a finding of the hand model
+     - waits for the wires of step 9 (``unbuilt:wire/elmore``, ``unbuilt:format/spef``); the written limit it takes is DR-36's
+   * - DR-35
+     - a31o_1 B1 to X fall (A1 high) read 18.75 ps against 16.22 ps in signoff's ngspice, and a32o_2 B2 to X rise 21.38 ps against 18.94 ps, at the index point 0.2823 ns and 0.5 fF, because a 10 ps step cannot resolve an output that switches in 16 ps
+     - serious
+     - the largest step is also at most a twentieth of an earlier point's output transition, and a point whose own transition took fewer than twenty steps is run again at a twentieth of it (the method, section 6.1)
+     - ``tests/test_nldm.py`` ``test_step_follows_the_output_transition`` (the a31o_1 point in ngspice: 16.12 ps within 0.5 %, against 18.75 ps with the former step) and ``test_step_follows_the_ramp_and_the_reach``. The five drawn cells (``tests/cases/drawn/cells.txt``) were run at commit 1b44995 by ``weighpins run --library kit --cell-list tests/cases/drawn/cells.txt`` and judged by ``signoff run tests/cases/drawn/drawn_cells.toml``: SIGNOFF PASS, arcs 500 of 500, with a31o_1 at 16.12 ps against 16.22 ps and a32o_2 at 18.78 ps against 18.88 ps, so no row for them stands on the pending list
+   * - DR-36
+     - every own output carried 67.888 fF, the last grid load below the transition limit, where the crossing lies near 150 fF
+     - serious
+     - the crossing interpolated along the load axis, the least over the output's tables and slews, confirmed by a direct run within 5 % of ``default_max_transition``; the largest grid load only where the limit lies beyond the grid, said so in the report (the method, section 6.3)
+     - ``tests/test_nldm.py``: ``test_max_capacitance_in_the_last_interval``, ``test_max_capacitance_in_a_middle_interval``, ``test_max_capacitance_is_the_least_over_slews``, ``test_max_capacitance_at_the_grid_end``, ``test_max_capacitance_is_the_least_over_tables`` (both orders), ``test_direct_run_within_five_percent_of_the_limit`` (just inside and just past 5 % on both sides), ``test_direct_run_confirms_the_written_load`` and ``test_no_direct_run_where_the_limit_lies_beyond_the_grid``; ``tests/test_report.py`` ``test_limit_lines_say_how_each_limit_was_found``. In ``weighpins run --sample`` at commit 1b44995 the own outputs carry 144.3 fF to 155.6 fF, each confirmed by a direct run at 1.476 ns to 1.500 ns (``reports/own_timing_tt_025C_1v80.md``)
+   * - DR-37
+     - with the slew window's shares set to (0, 1), or rise and fall swapped in the measurement, all 122 tests of the pin capacitance, findings and report modules passed
+     - serious
+     - a test current that differs between the edges and across the ramp, with a hand value of every window on each edge; one pair of slew thresholds for both edges, read from the header
+     - ``tests/test_pincap.py`` ``test_windows_of_unequal_edges`` (rise 2 fF late in the ramp, fall 3 fF early: edge 2 and 3 fF, half 0.5 and 5.25 fF, slew 1.68 and 2.52 fF, settled 2.5 and 3.25 fF). It was run against three changed copies of ``weighpins/pincap.py`` (the slew window's shares set to (0, 1), the window values of the edges swapped, the settled values of the edges swapped), and failed on each. ``test_rise_and_fall_slew_thresholds_must_agree`` (three headers, one whose rising pair has the same span as the falling one)
+   * - DR-38
+     - a transient of a setup bisection stopped by "timestep too small" was read as the cell failing to store, and moved the setup value by 8.4 ps
+     - serious
+     - retry once at 0.7 times the largest step, and fail the point, named, if it stops again
+     - waits for the clocked arcs of step 7 (``unbuilt:arc/setup_rising``)
+
+8 Cases of the repairs after the review after step 6
+====================================================
+
+The other repairs of the same review are listed below with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - the locked limits of the own cells now hold the fo4 and paths rows
+     - the lock copied with ``rsync -rl --exclude pending ../shared/lock/ .``, and the project's own copies of ``fo4_delay_error`` and ``path_delay_error`` dropped from ``signoff/own_cells.toml``; the ``lock`` check of ``signoff run``
+   * - the pin capacitance fell back to the edge window when the asked window was absent, and defaulted to the edge window against the setting
+     - ``tests/test_pincap.py`` ``test_written_window_missing_fails`` and ``test_window_missing_from_one_state_fails`` (both orders), ``test_window_outside_the_swing_fails``; the window is a required argument of ``pincap.pin_value`` and ``pincap.measure_entry``
+   * - the supply-current fault kept a variable and a branch in the product that only its patch reached
+     - the product integrates the pin current alone, and ``tests/faults/supply_current.patch`` adds its whole change, one line after the pin's own settling check; the ``faults`` check of both configurations
+   * - the definitions of the edge capacitance could be compared in the fo4 bench only by a library written outside the command line
+     - ``weighpins liberty --window edge`` (or ``half``) writes the library with that window under ``build/scoped/``, never over a full run's; ``tests/test_outputs.py`` ``test_library_of_another_window_is_apart`` and ``test_unknown_window_is_refused``

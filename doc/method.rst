@@ -53,6 +53,8 @@ half       ramp start                 pin at 50 %                reported
 settled    ramp start                 end of the hold            ``capacitance``, the Miller part
 =========  =========================  =========================  ============================================
 
+The window edges are shares of the ramp taken from the header's slew thresholds. The same pair must hold for both edges, and a header that gives the rising and falling edges different thresholds is refused with the file named. A pin whose written window was not measured in every side state fails, and no other window stands in for it.
+
 At the end of each hold, \|i - i_DC\| must be below 0.1 % of the edge's peak \|i - i_DC\|. A state that misses is run again in a new deck with its hold doubled, at most three times (2 ns, 4 ns, 8 ns, 16 ns), after which the cell fails with the pin and state named. Note that i_DC is taken at the level after the edge, so a resistive leak beside the pin is counted in full during the hold but only in part over the ramp. A 1 MOhm leak beside 1 fF therefore reads C - T / (2R), 0.917 fF for the 0.1667 ns ramp, and ``tests/test_pincap.py`` holds the simulated value to that hand value.
 
 3.3 Written values
@@ -63,20 +65,20 @@ At the end of each hold, \|i - i_DC\| must be below 0.1 % of the edge's peak \|i
 3.4 Which capacitance a timer needs
 -----------------------------------
 
-A timing table is built and read by two measures of the driving net: the 50 % delay and the 20 % to 80 % transition. The load that a receiving pin presents to a timer must therefore be the charge that it takes while the net crosses those thresholds. Charge that flows after the upper threshold (a NAND2's Miller charge, or a falling kit pin's late PMOS charge) changes neither measure, and charge before the lower threshold flows while the driving stage has barely moved. ``rise_capacitance`` and ``fall_capacitance`` are therefore the charge while the pin crosses the library's slew thresholds, over that part of the swing, taken on the same ramp at the capacitance slew. It is one definition for both edges and every library, and it reads the thresholds from the kit header.
+A timer reads a receiving pin's ``rise_capacitance`` or ``fall_capacitance`` as part of the load of the driving net, and looks up both the driver's 50 % delay and its 20 % to 80 % transition with that one load. No single window of the pin's charge serves both. A 50 % delay sees only the charge that the pin takes before the net passes 50 %, which is the half window. Charge that arrives later (a NAND2's Miller charge, or the late PMOS charge of a falling kit pin) slows only the tail of the transition. The slew window, the charge while the pin crosses the library's slew thresholds over that part of the swing, is the load of the interval that the transition measures, and it lies between the two.
 
-Four definitions were measured on every kit and own input pin, and each was written in turn into the own library for the fo4 bench. The figures are given in the table below. The medians come from the definitions table of ``reports/pincap_tt_025C_1v80.md`` and the slew row's ratios from the fo4 table of ``reports/own_timing_tt_025C_1v80.md``, both made by ``weighpins run --sample``. The edge and half rows' ratios come from ``python -m weighpins.fo4`` on own libraries written with those windows from the same cached vectors and tables.
+The slew window is written, for both edges and every library, with the thresholds read from the kit header. The trade is plain in the table below. The half window fits a 50 % delay best (fo4 ratio 0.426 against 0.663), and the delay-matching capacitance follows it within about 1.5 % on wp_nand2_1, but the two put the kit's fall median at 28.17 % and 28.54 %, past the specification's 25 %, because the kit's shipped ``fall_capacitance`` includes charge that arrives late in the edge. The edge window holds both gates, with 7 % to spare on the shaped rising case, and misses the scored 0.02 ns rising case. The slew window holds both gates and every scored case, and it over-reads a 50 % delay by up to 0.81 of the fo4 bound (0.02 ns rise). The other definitions stay in the report's definitions table, so that the choice can be revisited with extracted netlists, and a pin whose definitions spread by more than 10 % is a finding.
 
 ==========  ===============  ===============  ===================  =====================
 definition  kit rise median  kit fall median  fo4 gated ratio      worst scored ratio
 ==========  ===============  ===============  ===================  =====================
-slew        20.43 %          20.74 %          0.683                0.811 (0.02 ns rise)
-edge        22.68 %          22.35 %          0.946                1.121 (0.02 ns rise)
-half        22.28 %          28.17 %          0.406                0.396
+slew        20.43 %          20.74 %          0.663                0.812 (0.02 ns rise)
+edge        22.68 %          22.35 %          0.927                1.123 (0.02 ns rise)
+half        22.28 %          28.17 %          0.426                0.395 (0.5 ns rise)
 match       23.17 %          28.54 %          not written          not written
 ==========  ===============  ===============  ===================  =====================
 
-The delay-matching capacitance (``match``, section 3.5) follows the half window within about 1.5 % on wp_nand2_1, which confirms that a 50 % delay sees only the charge up to the pin's own 50 % point. Both miss the kit's fall median, because the kit's shipped ``fall_capacitance`` includes charge that arrives late in the edge. The edge window holds both gates, but only by 5 % on the shaped rising case, and misses the scored 0.02 ns case, because the Miller charge of the NAND2 arrives after the driving node passes 50 %. The slew window holds both gates and every scored case with margin. The three other definitions stay in the report's definitions table, and a pin whose definitions spread by more than 10 % is a finding.
+The figures were made at commit 1b44995 from one set of cached results. The medians are those of the definitions table of ``reports/pincap_tt_025C_1v80.md``, made by ``weighpins run --sample``, and the slew row's fo4 ratios those of its own timing report. The edge and half rows' ratios come from ``python -m weighpins.fo4`` on the own libraries that ``weighpins liberty --library own --window edge`` (and ``half``) wrote under ``build/scoped/``. The delay-matching capacitance (``match``, section 3.5) is reported and never written, so it has no fo4 ratio.
 
 3.5 Delay-matching capacitance
 ------------------------------
@@ -109,7 +111,7 @@ Each cell's combinational arcs follow its function (``weighpins/arcs.py``). An a
 
 A table of several states would hold the slowest state's delay with that state's transition, and where the slowest state changes inside the grid the transition jumps, so no refinement converges there (design review DR-28). With one state a table, every table is smooth, and a timer that knows no side state takes the slowest of the conditional arcs itself.
 
-A point's transient runs for the ramp plus twenty times the reach of an earlier point of the same deck (the output's last threshold less the input's 50 % time), taken at the same load and the nearest smaller slew where there is one. Its largest time step is the longer of the ramp and that reach over 40, between 0.1 ps and 10 ps, so it follows the input where the input is the faster and the output where the output is. A point with no earlier point runs for the ramp plus 2 ns at the ramp's step. Where the output has not crossed its last threshold, the run is extended once to four times its stop time. A point that still has not crossed fails the cell with the arc, state, slew and load named. The stop time is rounded up to a whole number of steps, because some stop times end in "timestep too small" on the last step.
+A point's transient runs for the ramp plus twenty times the reach of an earlier point of the same deck (the output's last threshold less the input's 50 % time), taken at the same load and the nearest smaller slew where there is one. Its largest time step is the longer of the ramp and that reach over 40, at most 10 ps, and at most a twentieth of the earlier point's own output transition, never below 0.1 ps. A point with no earlier point runs for the ramp plus 2 ns at the ramp's step. Where the output has not crossed its last threshold, the run is extended once to four times its stop time. Where the output switched in fewer than twenty steps, the point is run again with a step of a twentieth of that transition, because a slow input into a two-stage cell gives a fast output whose crossings a coarse step misplaces (a31o_1, B1 falling in 0.2823 ns with A1 high, into 0.5 fF: 18.75 ps with the 10 ps step, 16.13 ps when run again, design review DR-35). Every transient counts once in the run's transient points, the extended and repeated ones too. A point that still has not crossed fails the cell with the arc, state, slew and load named. The stop time is rounded up to a whole number of steps, because some stop times end in "timestep too small" on the last step.
 
 6.2 Grids and refinement
 ------------------------
@@ -121,7 +123,7 @@ Every run writes a tables file beside each library (``kit_cells.tables.csv``), w
 6.3 Limits
 ----------
 
-Every timed output carries ``max_capacitance``, the largest grid load at which the transition of every table of that output stays within ``default_max_transition`` (1.5 ns) at every slew. Every related input carries ``max_transition``, the header's ``default_max_transition``.
+Every timed output carries ``max_capacitance``, the load at which its transition first reaches ``default_max_transition`` (1.5 ns). It is interpolated along the load axis of each table of the output, as the lookup interpolates, at each index slew, and the least over the tables and slews is written. One direct run of the table's arc at that slew and load must give a transition within 5 % of the limit, or the cell fails with the output, table and transition named. Where the transition stays within the limit over a table's whole grid, its largest grid load stands for it, and the report says that the limit lies beyond the grid. A grid load below the crossing is never written, because a limit 2.2 times too low makes a timer report violations that do not exist (67.9 fF in place of about 148 fF on wp_inv_1, design review DR-36). The report of each library gives every output's limit, the table and slew that set it and the direct run. Every related input carries ``max_transition``, the header's ``default_max_transition``.
 
 6.4 Timed paths
 ---------------

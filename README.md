@@ -1,6 +1,6 @@
 # Weigh-Pins
 
-Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each input pin is driven through every side state with a ramp, a hold, a falling ramp and a hold, and the charge into the pin is integrated in Python from the vectors that the deck writes. The settled charge over the swing gives `capacitance`, the charge while the pin crosses the 20 % and 80 % thresholds gives `rise_capacitance` and `fall_capacitance` (the load that a timer's delay and transition see, `doc/method.rst` section 3.4), and the difference between switching and held side states gives the Miller part. Every value is compared with the kit's shipped Liberty, and the report lists each pin's values, side states and errors.
+Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each input pin is driven through every side state with a ramp, a hold, a falling ramp and a hold, and the charge into the pin is integrated in Python from the vectors that the deck writes. The settled charge over the swing gives `capacitance`, the charge while the pin crosses the 20 % and 80 % thresholds gives `rise_capacitance` and `fall_capacitance` (the load of the interval that a timer's transition measures, the method, section 3.4), and the difference between switching and held side states gives the Miller part. Every value is compared with the kit's shipped Liberty, and the report lists each pin's values, side states and errors.
 
 A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. Every cell also carries NLDM delay and transition tables, refined from the kit's own index grid of the same arc (the kit inverter's for the own cells) until bilinear interpolation holds every cell centre to half the sign-off bound, and the kit cells' tables are compared with the kit's shipped tables, the bench `python -m weighpins.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.fo4` on wp_inv_1 driving four wp_nand2_1 pins. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is described in `doc/method.rst`. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
 
@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `make release` builds the complete libraries and the sample, runs `signoff run --release -D scope=lib` on both configurations, and writes `reports/release_CORNER.md` and `reports/kit_timing_CORNER.md`. It fails while a verdict is short of SIGNOFF PASS or `signoff/pending` holds a row.
 
-`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 40`.
+`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). `weighpins liberty --window edge` (or `half`) writes the libraries with another window of the edge capacitance under `build/scoped/`, from the same cached results, so that the definitions can be compared in the fo4 bench (the method, section 3.4). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 40`.
 
 A cold `make lib` on a clean clone at commit f93b139 took 25 min 52 s on two workers (88 decks, 88 ngspice starts, 11,014 transient points, 13,459 AC points, with another CI run sharing the machine), and the warm run after it 27 s (88 decks, all cached, no ngspice start). The device sweeps and output parts added after that commit add eight decks. On the tree committed as d2f8c9f, which added the kit cells' tables, `weighpins run --workers 6` with the CI sample's results already cached took 16 min 8 s (148 decks, 52 ngspice starts, 10,939 transient points and 13,111 AC points simulated), and all 74 kit tables passed their refinement. The PNG histograms of a full run are written to `build/reports/`.
 

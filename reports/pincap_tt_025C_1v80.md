@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 81dd7514a405. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run --sample` at commit 1b44995eb825. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
@@ -276,6 +276,20 @@ The values of each pin are given below.
 | sky130_fd_sc_hd__nand2_1 | A | 1.827 | 1.786 | 1.883 | 1.619 | 1.826 | 1.806 | 1.858 | 1.599 | 2.375 | 2.254 |
 | sky130_fd_sc_hd__nand2_1 | B | 1.913 | 1.787 | 1.907 | 1.656 | 1.972 | 1.831 | 1.870 | 1.642 | 2.428 | 2.220 |
 
+## Output limits
+
+Each output's `max_capacitance` is given below. It is the load at which the transition first reaches `default_max_transition` along the load axis, the least over the output's tables and slews, and a direct run at that load must give a transition within 5 % of the limit. Where the transition stays within the limit over the whole grid, the largest grid load is written and the limit lies beyond it.
+
+| cell | output | max_capacitance (fF) | set by | slew (ns) | direct run (ns) | note |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | Y | 128.184 | sky130_fd_sc_hd__a21oi_2 A1 to Y rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__mux2i_1 | Y | 68.674 | sky130_fd_sc_hd__mux2i_1 S to Y when !A0&A1 rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__fa_1 | COUT | 142.077 | sky130_fd_sc_hd__fa_1 CIN to COUT when A&!B rise | 1.5 | 1.5 | interpolated |
+| sky130_fd_sc_hd__nor3_4 | Y | 153.819 | sky130_fd_sc_hd__nor3_4 A to Y rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__ebufn_4 | Z | 224.940 | sky130_fd_sc_hd__ebufn_4 A to Z rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__inv_1 | Y | 138.747 | sky130_fd_sc_hd__inv_1 A to Y rise | 1.5 | 1.476 | interpolated |
+| sky130_fd_sc_hd__buf_1 | X | 113.039 | sky130_fd_sc_hd__buf_1 A to X rise | 1.5 | 1.5 | interpolated |
+| sky130_fd_sc_hd__nand2_1 | Y | 139.118 | sky130_fd_sc_hd__nand2_1 A to Y rise | 1.5 | 1.482 | interpolated |
 
 ## Error histograms
 
