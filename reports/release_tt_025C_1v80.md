@@ -1,6 +1,6 @@
 # Release sign-off
 
-Made by `make release` at commit 5a507eb087e7. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+Made by `make release` at commit 55b6ad7e04a2. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
 
 ## 1. Verdicts
 
@@ -17,14 +17,14 @@ The figures of each run are given below.
 
 | configuration | figure | value |
 |---|---|---|
-| kit_cells | kit_median_error_tt_025C_1v80_plain_pct | 12.06 |
+| kit_cells | kit_median_error_tt_025C_1v80_plain_pct | 12.15 |
 | kit_cells | spec.ac_agreement | 0.6642 |
 | kit_cells | spec.capacitance_median_error | 15.27 |
 | kit_cells | spec.fall_capacitance_median_error | 20.74 |
 | kit_cells | spec.rise_capacitance_median_error | 20.43 |
 | own_cells | spec.ac_agreement | 0.1585 |
-| own_cells | spec.fo4_delay_error | 0.684 |
-| own_cells | spec.path_delay_error | 3.44 |
+| own_cells | spec.fo4_delay_error | 0.663 |
+| own_cells | spec.path_delay_error | 3.41 |
 
 ## 3. Items that did not pass
 
@@ -32,7 +32,9 @@ Every item whose status is not pass is listed below.
 
 | configuration | check | item | status | text |
 |---|---|---|---|---|
+| kit_cells | lock |  | n/a | there is no ../shared/lock, so nothing was compared |
 | kit_cells | goals |  | n/a | no [[goal]] has a bound |
+| own_cells | lock |  | n/a | there is no ../shared/lock, so nothing was compared |
 | own_cells | reference |  | n/a | corner tt_025C_1v80 was not compared: the kit ships none of its cells at tt, 1.8 V, 25 C; no table was compared with the kit's |
 | own_cells | goals |  | n/a | no [[goal]] has a bound |
 
@@ -63,18 +65,18 @@ The libraries read by each run are listed below with their SHA-256.
 
 | configuration | file | sha256 |
 |---|---|---|
-| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | 3d2ce2e6ad99799c |
-| kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | d7c7a6c2ed0b26b7 |
-| kit_cells | liberty/tt_025C_1v80/kit_cells.lib | d7c7a6c2ed0b26b7 |
-| kit_cells | tests/faults/supply_current.patch | c36f80c30d349960 |
-| own_cells | build/lib/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
-| own_cells | build/sample/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
+| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | e7d73ed3e2ae28a9 |
+| kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
+| kit_cells | liberty/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
+| kit_cells | tests/faults/supply_current.patch | 4a4bcf17845744df |
+| own_cells | build/lib/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
+| own_cells | build/sample/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
 | own_cells | cells/wp_aoi21_1.spice | 69d2e7a742fca249 |
 | own_cells | cells/wp_buf_1.spice | 396ff81862b4697b |
 | own_cells | cells/wp_inv_1.spice | 939258af15e5f004 |
 | own_cells | cells/wp_nand2_1.spice | 4bfae0bd39f640a6 |
 | own_cells | cells/wp_nand3_1.spice | 86516a2e5e860132 |
 | own_cells | cells/wp_nor2_1.spice | b9a273bfbb2c1d31 |
-| own_cells | liberty/tt_025C_1v80/own_cells.lib | cbc7f2ee96ccbcd4 |
+| own_cells | liberty/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
 | own_cells | tests/faults/miller_factor.patch | facfca040219a7c4 |
-| own_cells | tests/faults/supply_current.patch | c36f80c30d349960 |
+| own_cells | tests/faults/supply_current.patch | 4a4bcf17845744df |
