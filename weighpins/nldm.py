@@ -10,7 +10,7 @@ from . import kit as kits
 from . import refine, spice
 from .pincap import source_name, supply_lines
 from .pool import Failure, Job
-from .table import Table, TableError
+from .table import Table, TableError, line
 
 PART_TRANSIENTS = 500               # transients a deck, so that no deck nears its kill ceiling
 ROUNDS = 3                          # rounds of refinement after the base grid
@@ -472,9 +472,9 @@ def crossing(table, limit):
         if over is None:
             candidate = (grid.loads[-1], slew, True)
         else:
-            low, high = grid.loads[over - 1], grid.loads[over]
-            share = (limit - row[over - 1]) / (row[over] - row[over - 1])
-            candidate = (low + share * (high - low), slew, False)
+            # the lookup's own line, read from transition to load
+            load = line(row[over - 1:over + 1], grid.loads[over - 1:over + 1], limit, "transition", table.name())
+            candidate = (load, slew, False)
         if found is None or candidate[0] < found[0]:
             found = candidate
     return found

@@ -330,7 +330,7 @@ def window_shares(lower, upper):
 
 def measure_entry(entry, vectors, tag, vdd, schedule, shares):
     """Settled, edge and window values of one side state. `shares` are the windows' parts of the ramp."""
-    name = f"i({source_name(entry.pin).lower()})"
+    pin_current = f"i({source_name(entry.pin).lower()})"
     what = f"{entry.pin} with {entry.state.label()}"
 
     def vector(name):
@@ -347,7 +347,7 @@ def measure_entry(entry, vectors, tag, vdd, schedule, shares):
         time = vectors[f"{tag}_tran.raw"]["time"]
         if len(time) < 10 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
             raise MeasureError(f"{what}: the transient vectors are garbled")
-        current, high, low = vector(name)
+        current, high, low = vector(pin_current)
     except KeyError as error:
         raise MeasureError(f"{what}: no vector {error} in the results") from None
     residual = max(residual_share(time, current, high, schedule.rise, schedule.rise_hold_end),
