@@ -10,7 +10,7 @@ CONFIGS := signoff/kit_cells.toml signoff/own_cells.toml
 CORNER  := tt_025C_1v80
 REFERENCE = build/signoff/kit_cells/models/reference.$(CORNER).csv
 
-.PHONY: setup lib test unit sample signoff figures release clean
+.PHONY: setup lib test unit sample reports signoff figures release clean
 
 setup: .venv/installed
 
@@ -20,16 +20,25 @@ setup: .venv/installed
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# main job: every cell of weighpins/default_cells.txt at every corner built so far, into build/lib/CORNER
+# main job: every cell of weighpins/default_cells.txt at every corner built so far, into build/lib/CORNER, with
+# its reports in build/reports
 lib: setup
 	$(PYTHON) -m weighpins run --workers $(WORKERS)
 
 unit: setup
 	$(PYTHON) -m pytest -q
 
-# the CI sample, into build/sample/CORNER; liberty/CORNER holds a copy
+# the CI sample, into build/sample/CORNER
 sample: setup
 	$(PYTHON) -m weighpins run --sample --deadline 40
+
+# The committed outputs: the main job's reports go to reports/, and liberty/CORNER takes a copy of the sample's
+# libraries. The copy names the complete libraries alone, and a failed run stops the recipe before it.
+reports: setup
+	$(PYTHON) -m weighpins run --workers $(WORKERS) --reports reports
+	$(PYTHON) -m weighpins run --sample --deadline 40
+	mkdir -p liberty/$(CORNER)
+	cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/
 
 signoff: sample
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -25,7 +25,7 @@ Each finding of the first design review (DR-1 to DR-14) is listed below with its
      - one ngspice start for each pin, state and table point would spend 20 minutes on model loading alone
      - serious
      - one deck a cell and method, whose ``.control`` loop visits every pin and side state; the pool prints decks, starts, transient and AC points
-     - ``tests/test_sample.py`` (starts under 100, transients under 12,000, every method that the command line runs counted); the counts printed by ``make test``. The timing decks and their refinement rounds wait for the timing tables
+     - ``tests/test_sample.py`` (the budget of at most 150 ngspice starts and 16,000 transient points, each limit one past, every method that the command line runs counted); the counts of the CI sample, which ``make test`` prints and holds to that budget with ``python -m weighpins.budget``, the timing decks and their refinement rounds included
    * - DR-2
      - ABC cannot map without an inverter and a buffer
      - serious
@@ -80,7 +80,7 @@ Each finding of the first design review (DR-1 to DR-14) is listed below with its
      - R_eq of a stack taken from one device
      - minor
      - sum R_eq over the series devices
-     - ``tests/test_hand.py`` ``test_r_path_of_wp_nand2_1_stack`` (two 0.84 um devices give twice one device's R_eq); the measured R_eq from a delay line waits for the output parts (``unbuilt:method/hand_model``)
+     - ``tests/test_hand.py`` ``test_r_path_of_wp_nand2_1_stack`` (two 0.84 um devices give twice one device's R_eq); ``tests/test_parts.py`` ``test_inverter_resistance_against_hand`` (the measured R_eq of each edge of wp_inv_1 within 15 % of the swing average of V / (I_DSAT W (1 + lambda V)) from the swept parameters, which a doubled R_eq or a swapped edge misses)
    * - DR-13
      - C_DB contains C_GDO
      - minor
@@ -234,9 +234,9 @@ The findings below were found while the own cells' tables, and then the kit cell
      - an arc with several sensitising states is written as one timing group a state, with ``when`` and ``sdf_cond`` naming it (``weighpins.arcs.timing_arcs``); both states of fa_1 CIN to COUT then passed within one round (centre errors 0.67 to 0.88). This departs from section 6.1 of the architecture, which wrote the slowest state into one table
      - ``tests/test_arcs.py`` ``test_data_pin_of_the_mux_is_split_by_state``, ``test_full_adder_has_both_outputs`` and ``test_select_written_once_a_sense``; ``tests/test_liberty_writer.py`` ``test_non_unate_arc_written_once_a_sense`` and ``test_opensta_reads_the_conditions``; the arcs check of ``signoff run signoff/kit_cells.toml``, which re-simulates the state that each ``when`` allows. The figures come from ``weighpins run --sample`` before and after the change, in one session
    * - DR-29
-     - the edge centres of every cell were simulated with its centre, although only a centre that misses needs them: with the kit sample added, the CI sample's timing came to 5,868 transients of kit tables and 10,089 of own tables, about 17,000 in all with the pin capacitance runs, past the 16,000 of its budget
+     - the edge centres of every cell were simulated with its centre, although only a centre that misses needs them: with the kit sample added, the CI sample's timing came to 5,868 transients of kit tables and 10,089 of own tables, about 17,000 in all with the pin capacitance runs, past the 16,000 of its budget (a run of ``weighpins run --sample`` on the tree of this step before the change, which was never committed)
      - serious
-     - as section 6.2 of the architecture says, a round simulates the grid points and centres, and a second deck of the round simulates the edge centres of the cells whose centre missed; the same sample then took 3,529 and 6,386 transients, with every table passing, at the price of one more ngspice start a round where a table missed (130 decks for the cold sample)
+     - as section 6.2 of the architecture says, a round simulates the grid points and centres, and a second deck of the round simulates the edge centres of the cells whose centre missed; every table passed, at the price of one more ngspice start a round where a table missed. The cold CI sample of ``.ci/run`` on a clean clone at commit b3dd7bf took 138 decks and 11,222 transient points in all (pin capacitance and timing), within the budget of 16,000
      - ``tests/test_refine.py`` ``test_first_round_is_grid_and_centre``, ``test_edge_centres_only_where_the_centre_misses`` and ``test_curvature_along_slew_adds_slews_only``; the counts of the CI sample in ``make test`` (``weighpins.budget``)
 
 6 Cases of the repairs after the review
@@ -348,3 +348,47 @@ The other repairs of the same review are listed below with what covers them.
      - the product integrates the pin current alone, and ``tests/faults/supply_current.patch`` adds its whole change, one line after the pin's own settling check; the ``faults`` check of both configurations
    * - the definitions of the edge capacitance could be compared in the fo4 bench only by a library written outside the command line
      - ``weighpins liberty --window edge`` (or ``half``) writes the library with that window under ``build/scoped/``, never over a full run's; ``tests/test_outputs.py`` ``test_library_of_another_window_is_apart`` and ``test_unknown_window_is_refused``
+
+9 Cases of the repairs of checks, documents and probe failures
+==============================================================
+
+The review after step 6 also read the tests and checks against the specification's rules and probed the command line on a fresh clone. Each case is listed below with what covers it. Each test failed on the code before its repair, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - ``weighpins findings`` wrote a zero count and "No pin crosses this limit" for the hand model when it was never run, and exited 0 with a cell left out
+     - the command now makes the device sweeps, hand model, output parts and delay-matching runs of the written cells, a section whose inputs were not computed says so with each cell and its reason, and a cell left out or an input not computed ends the command with exit code 1; ``tests/test_findings.py`` ``test_report_without_device_sweeps_says_so``, ``test_findings_command_fails_on_a_cell_left_out`` and ``test_findings_command_runs_the_hand_model``
+   * - ``weighpins.release`` read a report without ``not_run`` as "none", and a check with no status and no items as a pass
+     - both fail with the file and key named, and so does a report without ``inputs``; ``tests/test_release.py`` ``test_bad_report_fails`` (``tests/cases/release/``)
+   * - ``weighpins.kit_timing`` showed a written table with no comparison rows as "not compared" and exited 0
+     - a written table whose delay or transition has no entry in the reference fails with the cell, arc and table named; ``tests/test_kit_timing.py`` ``test_written_table_not_compared_fails``
+   * - the worst-of rule of the hand model error was tested in one order only
+     - ``tests/test_findings.py`` ``test_model_error_takes_the_worse_when_the_measurement_is_further`` (model 1.5 fF, measured 1.0 fF, shipped 1.45 fF), which passed before as the rule was right, and fails on a copy that always takes the shipped value
+   * - the measured R_eq was held to the model within 50 %, which a factor of 2 or a swapped edge passes
+     - ``tests/test_parts.py`` ``test_inverter_resistance_against_hand``, both edges, against a hand value from the swept parameters within 15 % (the fall reads 6.2 % above it and the rise 3.2 % below, a swapped edge 23 % and 33 % off); it fails on copies with R_eq doubled and with the edges swapped, which the former test passed
+   * - the device parameters were held to the same formula on the same vectors (C_DB), or not at all (C_GDO, C_GSO, PMOS C_ox)
+     - ``tests/test_devices.py`` ``test_oxide_against_model_card``, ``test_overlap_against_model_card`` and ``test_junction_against_model_card``, for nfet_01v8 and pfet_01v8 against the card values of the bin that the device uses; they fail on copies with C_GDO doubled, the device kinds swapped, the drain sweep read at the source and the drain charge doubled. Drain and source of the overlap reading cannot be told apart, as the device is symmetric at V_DS = 0
+   * - the generated fixtures named neither command, deck nor commit
+     - ``tests/cases/make_cases.py`` writes all five, each has a ``.note`` beside it, and ``tests/test_cases.py`` fails on a missing note and compares each remade fixture with the committed file. The drain sweep's raw file held 152 bytes past its last point and was replaced by the generator's, with the same vectors. The output parts' log was not the deck's output (its 10 % and 90 % times differed by up to 40 ps), and was replaced by the deck's, with ``tests/test_parts.py`` taking its values
+   * - figures in the documents without their run
+     - the method, sections 3.4 and 9, and rows DR-1, DR-12 and DR-29 of this table name the run or commit of each figure; the definitions table of the method, section 3.4, was made again with the same commands at commit b3dd7bf, with the same edge and half fo4 ratios
+   * - documents cited by file name
+     - the README cites the method and this table by title
+   * - a full run that left a cell out wrote its library over the complete one of an earlier run
+     - the incomplete library goes beside it as ``*_cells.incomplete.lib``, and the run says which file was kept; ``tests/test_outputs.py`` ``test_incomplete_library_keeps_the_complete_one`` (one own cell failing, every kit cell failing) and ``test_incomplete_library_without_a_complete_one``
+   * - a run narrowed to some own cells failed on the fo4 bench, which lacked wp_nand2_1, and called it a cell left out
+     - a bench that cannot run on such a run gives a note; a run of every own cell still fails on a bench failure; ``tests/test_outputs.py`` ``test_bench_that_cannot_run_on_a_narrowed_run_is_a_note`` and ``test_bench_failure_fails_a_run_of_every_own_cell``
+   * - ``--workers 64`` was taken on eight cores without a word
+     - a worker count outside 1 to the machine's cores is refused with both numbers; ``tests/test_cli.py`` ``test_workers_refused`` and ``test_one_worker_a_core_is_taken``
+   * - Ctrl-C printed a traceback and listed the interrupted decks as FAILED with stray ngspice lines
+     - ngspice runs in its own process group, the pool kills the running decks and caches none of them, and the run prints one line naming them and exits with code 130; ``tests/test_pool.py`` ``test_interrupt_ends_the_round_in_one_line``
+   * - a full disk named no file, a garbage cache entry quoted numpy's advice, ``SIGNOFF_CORNER`` and an empty ``PDK_ROOT`` were refused without the variable or read as a relative path, and the set-up printed setuptools warnings
+     - ``tests/test_outputs.py`` ``test_full_disk_names_the_file``; ``tests/test_pool.py`` ``test_garbage_entry_is_named_whole``; ``tests/test_cli.py`` ``test_bad_signoff_corner_is_named``, ``test_empty_pdk_root_is_refused`` and ``test_decks_are_declared_package_data``; ``tests/test_errors.py`` ``test_empty_pdk_root_is_refused``. The editable install's warning about the project folder ended with ``package-dir`` set in ``pyproject.toml``, which no test covers, as it needs a fresh install
+   * - ``make lib`` rewrote the tracked ``reports/``, and the committed release report could name a library older than the committed one
+     - a run writes its reports to ``build/reports/`` and ``make reports`` alone writes the committed ones; ``tests/test_outputs.py`` ``test_full_run_writes_reports_beside_its_histograms``, ``test_targets_leave_committed_reports_alone`` and ``test_targets_hold_their_steps``; ``tests/test_release.py`` ``test_release_report_digests_match_the_tree`` holds every tracked file that the committed release report names to its digest, a new check that passed before as the committed files agreed
+   * - the README's cold ``make lib`` figure was out of date
+     - the README gives the cold run of ``make lib`` on a clean clone of the commit before this repair, with its counts

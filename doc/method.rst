@@ -23,7 +23,7 @@ decks    ``weighpins/decks/``                                 one deck a cell an
 pool     ``weighpins/pool.py``                                vectors and logs, cached by digest
 measure  ``weighpins/pincap.py``, ``admittance.py``           charge, capacitance, AC sweeps
 liberty  ``weighpins/liberty_writer.py``                      ``build/lib/CORNER/*_cells.lib``
-report   ``weighpins/report.py``, ``findings.py``             ``reports/*.md``, ``build/reports/*.png``
+report   ``weighpins/report.py``, ``findings.py``             ``build/reports/*.md``, ``*.png``
 =======  ===================================================  =========================================
 
 2 Side states
@@ -164,12 +164,12 @@ figure                                     definition                           
 ``ac_worst_ratio``                         section 4                                             1
 =========================================  ====================================================  =======
 
-The medians run over every input pin and three-state output of the kit cells whose runs ended, and a missing value where one is expected fails. The figures of the latest run are in ``reports/pincap_tt_025C_1v80.md``, which names the command and commit that made it. Findings of rise and fall asymmetry above 10 %, a Miller part above 30 % of the switching value, and shipped disagreement above 25 % are written to ``reports/findings_tt_025C_1v80.md``.
+The medians run over every input pin and three-state output of the kit cells whose runs ended, and a missing value where one is expected fails. The figures of a run are in its pin capacitance report (``build/reports/pincap_tt_025C_1v80.md``), which names the command and commit that made it, and ``make reports`` writes the committed copy in ``reports/``. Findings of rise and fall asymmetry above 10 %, a Miller part above 30 % of the switching value, and shipped disagreement above 25 % are written to the findings report beside it.
 
 9 Devices and the hand model
 ============================
 
-One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/devices.py``), and ``reports/devices_CORNER.md`` gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold C_ox to eps_ox / toxe over the capacitance model's channel length L - 2 dlc within 10 % (it reads 6.4 % low at tt, as capmod 2 places the inversion charge below the oxide), I_DSAT to a direct operating point, and C_DB to the same sweep.
+One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/devices.py``), and the devices report of each run gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold the parameters of nfet_01v8 and pfet_01v8 to hand values from the model card of the bin that the device uses, each at one point. C_ox must lie between eps_ox / toxe over the capacitance model's channel length L - 2 dlc and 10 % below it, because capmod 2 places the inversion charge below the oxide (the device sweep of ``weighpins run --sample`` at commit 1b44995 gave 6.765 fF/um^2 against 7.229 fF/um^2 for the NMOS, 6.4 % low, and 8.011 fF/um^2 against 8.490 fF/um^2 for the PMOS, 5.6 % low). C_GDO and C_GSO must lie within 15 % above the zero-bias overlap of the card (cgdo plus cf and the depleted part of cgdl), and C_DB within 3 % of the card's junction charge over the swing. I_DSAT is held to a direct operating point.
 
 The formulas of the hand model are in ``weighpins/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output (``weighpins/parts.py``), the first arc in its first sensitising state is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF. The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
 

@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from weighpins import cli
 
+ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__inv_1"
 
 
@@ -54,3 +59,61 @@ def test_help_of_cell_and_deadline(command, capsys):
     text = " ".join(capsys.readouterr().out.split())
     assert "may be given more than once" in text
     assert "--deadline MINUTES" in text
+
+
+# ----------------------------------------------------------------------------
+# Workers and environment
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, words", [
+    ("9", "9 workers are more than the 8 cores of this machine"),
+    ("0", "0 workers run nothing, it must be at least 1"),
+    ("-1", "-1 workers run nothing, it must be at least 1"),
+    ("two", "'two' is not a whole number of workers"),
+])
+def test_workers_refused(tmp_path, monkeypatch, capsys, value, words):
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: 8)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["figures", "--kit", "nokit", "--workers", value, "--build", str(tmp_path / "build")])
+    assert stop.value.code == 2
+    assert f"argument --workers: {words}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_one_worker_a_core_is_taken(tmp_path, monkeypatch, capsys):
+    # the unknown kit ends the run before any pool is made
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: 8)
+    assert cli.main(["figures", "--kit", "nokit", "--workers", "8", "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert "nokit" in error and "--workers" not in error
+
+
+def test_bad_signoff_corner_is_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "bogus")
+    assert cli.main(["figures", "--build", str(tmp_path / "build")]) == 2
+    assert "weighpins figures: SIGNOFF_CORNER is 'bogus', and corner 'bogus' is not named" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_empty_pdk_root_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert cli.main(["figures", "--build", str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err.startswith("weighpins figures: PDK_ROOT is set but empty")
+    assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+def test_decks_are_declared_package_data(tmp_path):
+    # setuptools warns at length of a data folder that is importable and not a listed package
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    shutil.copytree(ROOT / "weighpins", tmp_path / "weighpins", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run([sys.executable, "-c", "import setuptools; setuptools.setup()", "build_py", "-d", "out"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert "weighpins.decks" not in done.stdout + done.stderr
+    decks = sorted(path.name for path in (ROOT / "weighpins" / "decks").glob("*.sp"))
+    assert decks and sorted(path.name for path in (tmp_path / "out" / "weighpins" / "decks").glob("*.sp")) == decks
+    assert (tmp_path / "out" / "weighpins" / "default_cells.txt").is_file()

@@ -2,7 +2,7 @@
 # test_devices.py : device fits and the tt sweeps
 # ----------------------------------------------------------------------------
 
-import re
+import math
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +16,7 @@ VDD     = 1.8
 EPSILON = 1e-4                      # V, past each window end
 EPS_OX  = 3.9 * 8.854e-12           # F/m
 NFET    = "sky130_fd_pr__nfet_01v8"
+PFET    = "sky130_fd_pr__pfet_01v8"
 CASES   = Path(__file__).parent / "cases" / "devices"
 
 
@@ -112,29 +113,6 @@ def test_characterise_agrees(swept):
     assert whole.devices == found
 
 
-def model_card(kit_view, name):
-    """The single value of a parameter over every bin of the nfet_01v8 subcircuit in the tt models."""
-    models = kit_view.kit.path("models")
-    for path, _ in spice.opened_files(models, "tt"):
-        text = path.read_text(errors="replace")
-        match = re.search(rf"(?ims)^\.subckt\s+{NFET}\s(.*?)^\.ends\b", text)
-        if match:
-            values = {float(value) for value in re.findall(rf"(?i)\b{name}\s*=\s*([\d.eE+-]+)", match[1])}
-            assert len(values) == 1, f"{path}: {NFET} has {name} values {sorted(values)}"
-            return values.pop()
-    raise AssertionError(f"no subcircuit {NFET} in the tt models of {models}")
-
-
-def test_oxide_against_model_card(swept, kit_view):
-    # eps_ox / toxe over the channel length that the capacitance model takes, L - 2 dlc (dlc = 9.88 nm
-    # takes 13 % off the drawn 0.15 um). capmod 2 places the inversion charge a little below the oxide,
-    # so the measured value is expected a few percent lower still; a factor of 2 cannot pass.
-    _, found, _ = swept
-    length = devices.LENGTH * 1e-6
-    expected = EPS_OX / model_card(kit_view, "toxe") * (length - 2 * model_card(kit_view, "dlc")) / length * 1e-12
-    assert found[NFET].c_ox == pytest.approx(expected, rel=0.10, abs=0)
-
-
 @pytest.mark.parametrize("model, tag, sign", devices.DEVICES)
 def test_saturation_current_at_vdd(swept, model, tag, sign):
     vectors, found, _ = swept
@@ -154,6 +132,105 @@ def test_junction_without_overlap(swept, model, tag, sign):
     junction = float(np.sum(steps * ((drain - gate)[order][1:] + (drain - gate)[order][:-1]) / 2)) / VDD
     assert found[model].c_db * devices.WIDTH == pytest.approx(junction, rel=0.01, abs=0)
     assert found[model].c_db * devices.WIDTH < float(np.sum(steps * (drain[order][1:] + drain[order][:-1]) / 2)) / VDD
+
+
+# ----------------------------------------------------------------------------
+# Model cards
+# ----------------------------------------------------------------------------
+
+# BSIM4 parameters of nshort_model.32 and pshort_model.32 in libs.tech/combined/continuous/models_fet.spice
+# of sky130A, the bins (L 0.15 to 0.18 um, W 1 to 3 um) that ngspice picks for the sweep device. The tt
+# values of the sw_ parameters are put in (sw_func_tox_lv_ratio 1, sw_nsd_pw_cj 1.35e-3, sw_psd_nw_cj
+# 7.408e-4 and sw_func_psd_nw_cj 7.408e-4 / 7.3802e-4). The cards give no drain junction values, ckappad or
+# ckappas, so the drain takes the source values and both kappas the default 0.6.
+PSD_SCALE = 7.408e-4 / 7.3802e-4
+CARDS = {                   # nfet_01v8               pfet_01v8
+    "toxe":                 (4.148e-9,                4.23e-9),                     # m
+    "dlc":                  (9.87908e-9,              -3e-9),                       # m
+    "cgdo":                 (2.449068e-10,            5.248925e-11),                # F/m
+    "cgso":                 (2.449068e-10,            5.248925e-11),
+    "cgdl":                 (0.0,                     9.54827175e-12),
+    "cgsl":                 (0.0,                     9.54827175e-12),
+    "cf":                   (1.4067e-12,              1.2e-11),
+    "ckappad":              (0.6,                     0.6),                         # V
+    "ckappas":              (0.6,                     0.6),
+    "cjs":                  (1.35e-3,                 7.408e-4),                    # F/m^2
+    "cjsws":                (3.67354204e-11,          9.888892e-11 * PSD_SCALE),    # F/m
+    "cjswgs":               (2.38232788e-10,          2.39155046e-10 * PSD_SCALE),  # F/m
+    "mjs":                  (0.44,                    0.34629),
+    "mjsws":                (9e-4,                    0.29781),
+    "mjswgs":               (0.8,                     0.9274),
+    "pbs":                  (0.729,                   0.6587),                      # V
+    "pbsws":                (0.2,                     0.7418),
+    "pbswgs":               (0.95578,                 1.4338),
+}
+
+# sweep device as devices.deck draws it
+WIDTH_UM     = 1.0
+LENGTH_UM    = 0.15
+AREA_UM2     = 0.29
+PERIMETER_UM = 2.58
+
+
+def card_of(model):
+    column = (NFET, PFET).index(model)
+    return {name: values[column] for name, values in CARDS.items()}
+
+
+def oxide(card):
+    """eps_ox / toxe (F/um^2) over the capacitance model's channel length, L - 2 dlc."""
+    length = LENGTH_UM * 1e-6
+    return EPS_OX / card["toxe"] * (length - 2 * card["dlc"]) / length * 1e-12
+
+
+def overlap(card, side):
+    """Overlap of the drain (side d) or source (side s) at V_GS = V_DS = 0 (F/um), BSIM4 capmod 2 with
+    delta 0.02. The lightly doped edge (cgdl, cgsl) is partly depleted at zero bias."""
+    delta = 0.02
+    root = math.sqrt(delta ** 2 + 4 * delta)
+    depleted = (delta - root) / 2
+    share = 1 - (1 - 1 / math.sqrt(1 - 4 * depleted / card[f"ckappa{side}"])) * (1 - delta / root) / 2
+    return (card[f"cg{side}o"] + card["cf"] + card[f"cg{side}l"] * share) * 1e-6
+
+
+def junction(card, vdd):
+    """Drain junction (F/um) averaged over a reverse bias from 0 to VDD, with the bottom on AD, the
+    sidewall on PD - W and the gate edge on W (permod 1)."""
+    width, area, perimeter = WIDTH_UM * 1e-6, AREA_UM2 * 1e-12, PERIMETER_UM * 1e-6
+    parts = [(card["cjs"] * area, card["pbs"], card["mjs"]),
+             (card["cjsws"] * (perimeter - width), card["pbsws"], card["mjsws"]),
+             (card["cjswgs"] * width, card["pbswgs"], card["mjswgs"])]
+    charge = sum(zero * pb / (1 - m) * ((1 + vdd / pb) ** (1 - m) - 1) for zero, pb, m in parts)
+    return charge / vdd / WIDTH_UM
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_oxide_against_model_card(swept, model):
+    # capmod 2 places the inversion charge a little below the oxide, so C_ox reads low (6.4 % on the NMOS
+    # and 5.6 % on the PMOS at tt) and never above the oxide value. Swapped kinds read 11 % high or 20 % low.
+    _, found, _ = swept
+    expected = oxide(card_of(model))
+    assert 0.90 * expected <= found[model].c_ox <= expected
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+@pytest.mark.parametrize("side", ["d", "s"])
+def test_overlap_against_model_card(swept, model, side):
+    # The channel below threshold adds to the overlap, 1.5 % on the NMOS and 10 % on the PMOS at tt, and
+    # the kinds are three times apart. Drain and source are alike at V_DS = 0, so a swap of the two cannot
+    # show here.
+    _, found, _ = swept
+    measured = found[model].c_gdo if side == "d" else found[model].c_gso
+    expected = overlap(card_of(model), side)
+    assert expected <= measured <= 1.15 * expected
+
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_junction_against_model_card(swept, model):
+    # The 5 K between the cards' tnom (30 C) and the corner is left out, which is worth under 1 %. Both
+    # kinds read within 0.2 % at tt and 8 % apart.
+    _, found, _ = swept
+    assert found[model].c_db == pytest.approx(junction(card_of(model), VDD), rel=0.03, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -123,6 +123,13 @@ def test_kit_files_missing(tmp_path, monkeypatch):
         kits.open_kit(KIT)
 
 
+@pytest.mark.parametrize("value", ["", " "], ids=["empty", "blank"])
+def test_empty_pdk_root_is_refused(monkeypatch, value):
+    monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(kits.KitError, match="PDK_ROOT is set but empty"):
+        kits.open_kit(KIT)
+
+
 def test_kit_liberty_missing(tmp_path):
     with pytest.raises(kits.KitError, match=r"cannot read kit Liberty .*absent\.lib"):
         kits.read_liberty(tmp_path / "absent.lib", ["wp_inv_1"])

@@ -2,14 +2,18 @@
 # test_findings.py : finding limits, edges and the findings report
 # ----------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import pytest
 
-from weighpins import findings
+from weighpins import cli, devices, findings, kit, matching, predict
 from weighpins.logic import SideState
 from weighpins.pincap import CellOutcome, PinValue, StateValue
 
 FEMTO  = 1e-15
 MILLER = 0.30
+CORNER = "tt_025C_1v80"
+LATCH  = "sky130_fd_sc_hd__dlxtp_1"
 
 
 def near(value, rel=1e-9):
@@ -149,7 +153,7 @@ def test_all_findings_over_outcome_set(outcome_set):
 def test_markdown_counts_each_kind(outcome_set):
     outcomes, shipped = outcome_set
     found = findings.all_findings(outcomes, shipped, MILLER)
-    text = findings.markdown(found, outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
+    text = findings.markdown(found, outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {})
     assert text.startswith("# Findings at tt_025C_1v80\n")
     assert "| rise/fall asymmetry | 1 |" in text
     assert "| Miller share | 1 |" in text
@@ -160,10 +164,65 @@ def test_markdown_counts_each_kind(outcome_set):
 
 def test_markdown_without_findings(outcome_set):
     outcomes, _ = outcome_set
-    text = findings.markdown([], outcomes, "tt_025C_1v80", "weighpins figures", "abc1234", MILLER)
+    text = findings.markdown([], outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {})
     for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error"):
         assert f"| {kind} | 0 |" in text
     assert text.count("No pin crosses this limit.") == 5
+
+
+# ----------------------------------------------------------------------------
+# Inputs never computed and cells left out
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def command_line(monkeypatch, tmp_path):
+    monkeypatch.delenv("MAKELEVEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+
+    def main(results):
+        def characterise(self, library, corner_name, names):
+            return results.get(library) or cli.Characterised(library, kit.parse_corner(corner_name), None, {}, {}, {})
+        monkeypatch.setattr(cli.Run, "characterise", characterise)
+        code = cli.main(["findings", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports")])
+        return code, (tmp_path / "reports" / f"findings_{CORNER}.md").read_text()
+    return main
+
+
+def kit_result(outcome_set, **fields):
+    outcomes, shipped = outcome_set
+    return cli.Characterised("kit", kit.parse_corner(CORNER), None, outcomes, {}, shipped, **fields)
+
+
+def test_report_without_device_sweeps_says_so(outcome_set, tmp_path):
+    arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
+    problems = cli.write_findings([kit_result(outcome_set)], arguments, run, "weighpins findings")
+    text = (tmp_path / f"findings_{CORNER}.md").read_text()
+    assert "| hand model error | 0, incomplete (cells not computed: 2) |" in text
+    assert "| definition spread | 0, incomplete (cells not computed: 2) |" in text
+    assert "- a21oi: the device sweeps were not run." in text
+    assert "No pin crosses this limit." not in text.split("## Hand model error")[1]
+    assert f"NOT COMPUTED {CORNER} a21oi: hand model error (the device sweeps were not run)" in problems
+
+
+def test_findings_command_fails_on_a_cell_left_out(command_line, capsys):
+    left = cli.Characterised("kit", kit.parse_corner(CORNER), None, {}, {}, {}, refused={LATCH: "refused: a latch"})
+    code, text = command_line({"kit": left})
+    assert code == 1
+    assert f"LEFT OUT {CORNER} {LATCH}: refused: a latch" in capsys.readouterr().err
+    assert f"- {LATCH}: refused: a latch." in text
+
+
+def test_findings_command_runs_the_hand_model(command_line, outcome_set, monkeypatch):
+    model = {"A1": 2.5 * FEMTO, "A2": 1.0 * FEMTO}        # A2 is 74 % below its held 3.8 fF
+    monkeypatch.setattr(matching, "characterise", lambda views, *rest: {view.name: matching.MatchOutcome(view)
+                                                                        for view in views})
+    monkeypatch.setattr(devices, "characterise", lambda *arguments: devices.DeviceOutcome({"nfet": None}))
+    monkeypatch.setattr(predict, "predict", lambda view, swept: predict.Prediction(
+        view.name, {pin: value for pin, value in model.items() if pin in view.inputs}))
+    code, text = command_line({"kit": kit_result(outcome_set)})
+    assert code == 0
+    assert "| hand model error | 1 |" in text and "| definition spread | 0 |" in text
+    assert "| a21oi | A2 | settled | model 1.000 fF, measured 3.800 fF, shipped 4.000 fF" in text
 
 
 # ----------------------------------------------------------------------------
@@ -202,6 +261,13 @@ def test_model_error_takes_the_worse_of_measured_and_shipped():
     found = findings.model_error("c", "A", 1.1e-15, 1e-15, shipped_value=1.1e-15 / 1.3)
     assert found is not None and "from the shipped value" in found.text
     assert findings.model_error("c", "A", 1.1e-15, 1e-15, shipped_value=1.0e-15) is None
+
+
+def test_model_error_takes_the_worse_when_the_measurement_is_further():
+    # 50 % from the measurement, 3.4 % from the shipped value
+    found = findings.model_error("c", "A", 1.5e-15, 1.0e-15, shipped_value=1.45e-15)
+    assert found.value == near(0.5)
+    assert "the model is 50.0 % from the measured value" in found.text
 
 
 def test_model_error_needs_positive_values():

@@ -15,6 +15,7 @@ from weighpins.refine import Grid
 CASES     = Path(__file__).parent / "cases" / "kit_timing"
 TABLES    = CASES / "tables.csv"
 REFERENCE = CASES / "reference.tt_025C_1v80.csv"
+COMPARED  = CASES / "compared.tt_025C_1v80.csv"
 CORNER    = "tt_025C_1v80"
 HEADER    = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 INV_ROW   = "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
@@ -197,24 +198,40 @@ def test_reference_arc_missing_from_tables(tmp_path):
 
 def test_main_writes_report_and_histograms(tmp_path, capsys):
     out, images = tmp_path / "kit_timing.md", tmp_path / "images"
-    code = kit_timing.main(["--tables", str(TABLES), "--reference", str(REFERENCE), "--corner", CORNER,
+    code = kit_timing.main(["--tables", str(TABLES), "--reference", str(COMPARED), "--corner", CORNER,
                             "--out", str(out), "--images", str(images), "--command", "make kit-timing"])
     assert code == 0
 
     text = out.read_text()
     assert text.startswith(f"# Kit cell timing at {CORNER}\n\nMade by `make kit-timing` at commit ")
-    assert "| delays and transitions | 8 | 7.5 |" in text
+    assert "| delays and transitions | 9 | 10.0 |" in text
     assert "| delays | 5 | 10.0 |" in text
-    assert "| transitions | 3 | 0.0 |" in text
+    assert "| transitions | 4 | 10.0 |" in text
     assert ("| sky130_fd_sc_hd__inv_1 | `A-Y` | rise | negative_unate | 7 x 7 | 1 | 85 | 0.42 | yes | 3 | 5.0 | 10.0 | "
             "12.5 | 25.0 |") in text
     assert ("| sky130_fd_sc_hd__mux2i_1 | `S-Y@!A0&A1` | fall | negative_unate | 7 x 9 | 3 | 110 | 0.70 | yes | 1 | 20.0 | "
-            "20.0 | - | - |") in text
+            "20.0 | 20.0 | 20.0 |") in text
     assert "| 9 x 9 | 3 | 160 | 1.31 | no | not compared |" in text
 
     assert sorted(path.name for path in images.iterdir()) == [f"kit_timing_{CORNER}_combinational_delay.png",
                                                               f"kit_timing_{CORNER}_combinational_transition.png"]
     assert str(out) in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("written, reference, missing", [
+    ("no", REFERENCE, ["S-Y@!A0&A1 fall_transition"]),
+    ("yes", COMPARED, ["S-Y@!A0&A1 cell_rise", "S-Y@!A0&A1 rise_transition"]),
+])
+def test_written_table_not_compared_fails(tmp_path, capsys, written, reference, missing):
+    tables = write(tmp_path / "tables.csv", TABLES.read_text().replace("1.31,no", f"1.31,{written}"))
+    out = tmp_path / "kit_timing.md"
+    code = kit_timing.main(["--tables", str(tables), "--reference", str(reference), "--corner", CORNER,
+                            "--out", str(out), "--images", str(tmp_path)])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "never compared" in error
+    assert all(f"sky130_fd_sc_hd__mux2i_1 {table}" in error for table in missing)
+    assert not out.exists()
 
 
 def test_histograms_one_file_a_class(tmp_path):

@@ -6,11 +6,12 @@ import hashlib
 import os
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
-from weighpins import cli, files, liberty_writer, pool, report
+from weighpins import cli, files, fo4, kit_timing, liberty_writer, paths, pool, report
 from weighpins import kit as kits
 from weighpins.kit import text_of
 from weighpins.liberty_writer import LibertyWriteError
@@ -58,6 +59,41 @@ def stages(monkeypatch):
     monkeypatch.setattr(report, "comparisons", lambda measured, shipped: found)
     monkeypatch.setattr(cli, "bench_figures", lambda result: {"ac_worst_ratio": 0.5})
     return comments
+
+
+@pytest.fixture
+def benches(monkeypatch):
+    """fo4 and paths benches that start nothing, with tables and timing reports as plain text. Returns the
+    libraries the benches were given, and takes an error for a bench to raise."""
+    given, errors = [], {}
+
+    def bench(name):
+        def run_bench(liberty, corner_name, build, cells_folder, say, pool=None):
+            given.append((name, Path(liberty)))
+            if name in errors:
+                raise errors[name]
+            return []
+        return run_bench
+
+    monkeypatch.setattr(fo4, "bench", bench("fo4"))
+    monkeypatch.setattr(paths, "bench", bench("paths"))
+    for module, figure in ((fo4, "figure"), (paths, "worst_error")):
+        monkeypatch.setattr(module, figure, lambda results: 1.0)
+        monkeypatch.setattr(module, "markdown", lambda results: [])
+    monkeypatch.setattr(fo4, "scored_misses", lambda results: [])
+    monkeypatch.setattr(kit_timing, "write_tables", lambda path, timing: files.write_text(path, "cell,arc\n"))
+    monkeypatch.setattr(report, "timing_markdown", lambda result, lines, *rest: "\n".join(lines) + "\n")
+    return SimpleNamespace(given=given, errors=errors)
+
+
+def timed(failing=()):
+    """A characterise whose own library is timed, and which leaves the FAILING cells out."""
+    def characterise(self, library, corner_name, names):
+        result = cli.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {},
+                                   timing={name: "tables" for name in names} if library == "own" else {})
+        result.failures = {name: "ngspice said: unknown model pfet_01v8x" for name in names if name in failing}
+        return result
+    return characterise
 
 
 def run(tmp_path, *options, command="run"):
@@ -194,6 +230,78 @@ def test_cell_outside_the_library_fails(tmp_path, stages, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Incomplete libraries
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("library, failing", [("own", ["wp_nand2_1"]), ("kit", cli.KIT_CELLS)],
+                         ids=["one own cell", "every kit cell"])
+def test_incomplete_library_keeps_the_complete_one(tmp_path, stages, benches, monkeypatch, capsys, library, failing):
+    folder = tmp_path / "build" / "lib" / CORNER
+    complete, tables = folder / f"{library}_cells.lib", folder / f"{library}_cells.tables.csv"
+    incomplete = folder / f"{library}_cells.incomplete.lib"
+    monkeypatch.setattr(cli.Run, "characterise", timed())
+    assert run(tmp_path) == 0
+    complete.write_text(SENTINEL)
+    tables.write_text(SENTINEL)
+    benches.given.clear()
+    capsys.readouterr()
+
+    monkeypatch.setattr(cli.Run, "characterise", timed(failing))
+    assert run(tmp_path) == 1
+    assert complete.read_text() == SENTINEL and tables.read_text() == SENTINEL
+    assert incomplete.is_file() and incomplete.with_suffix(".tables.csv").is_file() == (library == "own")
+    assert f"{complete} kept; the incomplete library is at {incomplete}" in capsys.readouterr().err
+    assert all(liberty.name == "own_cells.lib" for _, liberty in benches.given)
+
+    # a complete run replaces the library and removes the incomplete one
+    monkeypatch.setattr(cli.Run, "characterise", timed())
+    assert run(tmp_path) == 0
+    assert complete.read_text() != SENTINEL
+    assert not incomplete.exists() and not incomplete.with_suffix(".tables.csv").exists()
+
+
+def test_incomplete_library_without_a_complete_one(tmp_path, stages, benches, monkeypatch, capsys):
+    monkeypatch.setattr(cli.Run, "characterise", timed(["wp_nand2_1"]))
+    assert run(tmp_path) == 1
+    folder = tmp_path / "build" / "lib" / CORNER
+    assert not (folder / "own_cells.lib").exists() and (folder / "own_cells.incomplete.lib").is_file()
+    assert (folder / "kit_cells.lib").is_file()
+    error = capsys.readouterr().err
+    assert "no complete own_cells.lib is written" in error and "wp_nand2_1" in error
+    assert benches.given == []
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def test_bench_that_cannot_run_on_a_narrowed_run_is_a_note(tmp_path, stages, benches, monkeypatch, capsys):
+    monkeypatch.setattr(cli.Run, "characterise", timed())
+    benches.errors["fo4"] = fo4.Fo4Error("Liberty own_cells.lib has no timed cell wp_nand2_1")
+    benches.errors["paths"] = paths.PathsError("Liberty own_cells.lib has no combinational cell with one output")
+    listed = tmp_path / "cells.txt"
+    listed.write_text(f"wp_inv_1\n{INVERTER}\n")
+    assert run(tmp_path, "--cell-list", str(listed)) == 0
+    error = capsys.readouterr().err
+    assert "note: the fo4 bench cannot run on this narrowed run: Liberty own_cells.lib has no timed cell" in error
+    assert "note: the paths bench cannot run on this narrowed run" in error
+    assert "left out" not in error.lower()
+    timing = tmp_path / "build" / "scoped" / f"kit+own+{INVERTER}+wp_inv_1" / "reports" / f"own_timing_{CORNER}.md"
+    assert "The fo4 bench cannot run on this narrowed run" in timing.read_text()
+
+
+@pytest.mark.parametrize("bench", ["fo4", "paths"])
+@pytest.mark.parametrize("options", [[], ["--library", "own"]], ids=["full", "every own cell"])
+def test_bench_failure_fails_a_run_of_every_own_cell(tmp_path, stages, benches, monkeypatch, capsys, bench, options):
+    monkeypatch.setattr(cli.Run, "characterise", timed())
+    benches.errors[bench] = paths.PathsError("OpenSTA exited with 1")
+    assert run(tmp_path, *options) == 1
+    error = capsys.readouterr().err
+    assert f"benches failed: {bench}: OpenSTA exited with 1" in error
+    assert "left out" not in error.lower()
+
+
+# ----------------------------------------------------------------------------
 # Files replaced whole
 # ----------------------------------------------------------------------------
 
@@ -227,6 +335,14 @@ def test_save_figure_failing_keeps_old_file(tmp_path, monkeypatch):
         pyplot.close(figure)
     assert target.read_bytes() == b"old image"
     assert [path.name for path in tmp_path.iterdir()] == ["histogram.png"]
+
+
+def test_full_disk_names_the_file(tmp_path, stages, monkeypatch, capsys):
+    monkeypatch.setattr(files.os, "fsync", failing)
+    assert run(tmp_path) == 2
+    library = tmp_path / "build" / "lib" / CORNER / "kit_cells.lib"
+    assert f"weighpins run: {library}: No space left on device" in capsys.readouterr().err.splitlines()
+    assert leftovers(tmp_path) == []
 
 
 def test_write_text_replaces_whole(tmp_path):
@@ -381,9 +497,19 @@ def repository(tmp_path, monkeypatch):
     return folder
 
 
+REPORTS = [f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"]
+
+
+def test_full_run_writes_reports_beside_its_histograms(repository, stages):
+    assert cli.main(["run", "--build", str(repository / "build")]) == 0
+    for name in [*REPORTS, f"pincap_error_data_{CORNER}.png"]:
+        assert (repository / "build" / "reports" / name).is_file(), name
+    assert git(repository, "status", "--porcelain", "reports") == ""
+
+
 def test_clean_tree_stays_clean_in_reports(repository, stages):
     commit = git(repository, "rev-parse", "--short=12", "HEAD")
-    assert cli.main(["run", "--build", str(repository / "build")]) == 0
+    assert cli.main(["run", "--build", str(repository / "build"), "--reports", "reports"]) == 0
     for name in (f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"):
         text = (repository / "reports" / name).read_text()
         assert f"at commit {commit}" in text, name
@@ -392,7 +518,7 @@ def test_clean_tree_stays_clean_in_reports(repository, stages):
 
 def test_changed_tree_is_marked_in_reports(repository, stages):
     (repository / "reports" / f"findings_{CORNER}.md").write_text("changed outside the run\n")
-    assert cli.main(["run", "--build", str(repository / "build")]) == 0
+    assert cli.main(["run", "--build", str(repository / "build"), "--reports", "reports"]) == 0
     for name in (f"pincap_{CORNER}.md", f"own_cells_{CORNER}.md", f"findings_{CORNER}.md"):
         assert "with uncommitted changes" in (repository / "reports" / name).read_text(), name
 
@@ -467,12 +593,20 @@ def recipe(target):
               "weighpins.budget build/counts_rerun.txt --starts 0", "weighpins.gates signoff/pending $(CONFIGS)",
               "--tables build/sample/$(CORNER)/kit_cells.tables.csv"]),
     ("release", ["--release -D scope=lib", "weighpins.kit_timing", "weighpins.release --pending signoff/pending",
-                 "run --workers $(WORKERS) --reports build/release/lib_reports"]),
+                 "run --workers $(WORKERS) --reports build/release/lib_reports",
+                 "--out reports/kit_timing_$(CORNER).md", "--out reports/release_$(CORNER).md"]),
+    ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --deadline 40",
+                 "cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/"]),
 ])
 def test_targets_hold_their_steps(target, steps):
     text = recipe(target)
     for step in steps:
         assert step in text, f"make {target} lacks {step}"
+
+
+@pytest.mark.parametrize("target", ["lib", "sample"])
+def test_targets_leave_committed_reports_alone(target):
+    assert "--reports" not in recipe(target)
 
 
 def test_missing_target_is_named():

@@ -19,9 +19,12 @@ FF    = 1e-15
 VDD   = 1.8
 UA    = 1e-6
 
+NFET  = "sky130_fd_pr__nfet_01v8"
+PFET  = "sky130_fd_pr__pfet_01v8"
+
 NMOS = SimpleNamespace(i_dsat=500 * UA, lam=0.1, vt=0.45, k_prime=300 * UA, c_gdo=0.25 * FF, c_db=0.8 * FF)
 PMOS = SimpleNamespace(i_dsat=250 * UA, lam=0.2, vt=0.45, k_prime=120 * UA, c_gdo=0.3 * FF, c_db=0.9 * FF)
-SWEPT = {"sky130_fd_pr__nfet_01v8": NMOS, "sky130_fd_pr__pfet_01v8": PMOS}
+SWEPT = {NFET: NMOS, PFET: PMOS}
 
 
 def line(a=10 * PS, b=2 * PS / FF):
@@ -157,15 +160,15 @@ HEADER = SimpleNamespace(slew_span=0.6)
 
 def test_markers_read():
     found = parts.measure("wp_inv_1", inverter_points(), (CASES / "inv_markers.log").read_text(), HEADER)
-    assert found[0] == (pytest.approx(2.587e-11 - 10 * PS / 0.6 / 2), pytest.approx(3.461e-11 - 1.701e-11))
-    assert found[5] == (pytest.approx(2.785e-11 - 10 * PS / 0.6 / 2), pytest.approx(4.485e-11 - 1.763e-11))
+    assert found[0] == (pytest.approx(2.58755e-11 - 10 * PS / 0.6 / 2), pytest.approx(3.60975e-11 - 1.84927e-11))
+    assert found[5] == (pytest.approx(2.7857e-11 - 10 * PS / 0.6 / 2), pytest.approx(4.60752e-11 - 1.88535e-11))
 
 
 @pytest.mark.parametrize("old, new, text", [
-    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_PART p006 3.468e-11 nan?", "cannot read the crossing times"),
-    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "", "no crossing times were written"),
-    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_MISS p006 0 0.4", "did not cross 10 % and 90 %"),
-    ("WP_PART p006 3.468e-11 2.050e-11 6.195e-11", "WP_PART p006 3.468e-11 6.195e-11 2.050e-11", "must be positive"),
+    ("WP_PART p006 3.46792E-11 2.04267E-11 6.18719E-11", "WP_PART p006 3.46792E-11 nan?", "cannot read the crossing times"),
+    ("WP_PART p006 3.46792E-11 2.04267E-11 6.18719E-11", "", "no crossing times were written"),
+    ("WP_PART p006 3.46792E-11 2.04267E-11 6.18719E-11", "WP_MISS p006 0 0.4", "did not cross 10 % and 90 %"),
+    ("WP_PART p006 3.46792E-11 2.04267E-11 6.18719E-11", "WP_PART p006 3.46792E-11 6.18719E-11 2.04267E-11", "must be positive"),
 ])
 def test_bad_marker_names_cell_output_edge_load(old, new, text):
     log = (CASES / "inv_markers.log").read_text().replace(old, new)
@@ -210,19 +213,41 @@ def inverter(kit_view, tmp_path_factory):
         outcomes = parts.characterise([own("wp_inv_1")], kit_view.corner, kit_view.header, kit_view.kit,
                                       swept.devices, pool)
     print("\n".join(parts.markdown(outcomes)))
-    return outcomes["wp_inv_1"]
+    return outcomes["wp_inv_1"], swept.devices
 
 
 def test_inverter_run(inverter):
-    assert inverter.failure == ""
-    assert [row.edge for row in inverter.rows] == ["fall", "rise"]
-    for row in inverter.rows:
-        # a factor of 2 or a swapped edge shows here
-        assert abs(row.model_r / row.fit_r - 1) < 0.5, row
+    outcome, _ = inverter
+    assert outcome.failure == ""
+    assert [row.edge for row in outcome.rows] == ["fall", "rise"]
+    for row in outcome.rows:
         assert row.delays[0] < row.delays[-1] and row.transitions[0] < row.transitions[-1]
 
 
+def swing_resistance(device, width):
+    """Average of V / (I_DSAT W (1 + lambda V)) over V from VDD/2 to VDD (ohm), R_eq of Performance
+    Characterization (Propagation Delay) before its expansion in lambda VDD."""
+    lam = device.lam
+    integral = (VDD / 2 - np.log((1 + lam * VDD) / (1 + lam * VDD / 2)) / lam) / lam
+    return integral / (device.i_dsat * width) / (VDD / 2)
+
+
+@pytest.mark.parametrize("edge, model, width", [("fall", NFET, 0.42), ("rise", PFET, 0.84)])
+def test_inverter_resistance_against_hand(inverter, edge, model, width):
+    outcome, swept = inverter
+    row = next(row for row in outcome.rows if row.edge == edge)
+    device = swept[model]
+    expanded = 0.75 * VDD / (device.i_dsat * width) * (1 - 7 / 9 * device.lam * VDD)
+    assert row.model_r == pytest.approx(expanded, rel=1e-9, abs=0)
+
+    # The expansion is 32 % low on the PMOS (lambda VDD = 0.75), so the delay line is held to the
+    # integral instead. It leaves out the bend of I_D near VDD/2 and the input ramp, 6 % on the fall and
+    # 3 % on the rise at tt. A swapped edge lands at least 23 % off and a doubled R_eq at least 50 %.
+    assert row.fit_r == pytest.approx(swing_resistance(device, width), rel=0.15, abs=0)
+
+
 def test_inverter_playback_is_the_rc_delay(inverter):
-    for row in inverter.rows:
+    outcome, _ = inverter
+    for row in outcome.rows:
         for load, played in zip(row.loads, row.playback):
             assert played == pytest.approx(np.log(2) * row.model_r * (row.model_load + load), rel=0.01)

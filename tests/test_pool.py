@@ -23,6 +23,7 @@ from weighpins.settings import DEFAULT
 
 from decks import rc_deck
 
+ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__a21oi_2"
 
 
@@ -198,6 +199,19 @@ def test_garbage_entry_is_run_again(tmp_path):
     assert workers.counts.starts == 2
     assert any(entry.name in message for message in workers.counts.messages)
     assert workers.cache.load(job.key()) is not None
+
+
+def test_garbage_entry_is_named_whole(tmp_path):
+    messages = []
+    workers = Pool(tmp_path, workers=1, say=messages.append)
+    job = rc_job()
+    workers.run([job])
+    entry = workers.cache.path(job.key())
+    entry.write_bytes(b"\x00garbage, not an npz\xff" * 20)
+
+    workers.run([job])
+    assert [line for line in messages if "cache entry" in line] == [
+        f"  rc good: cache entry {entry} is not a whole result file; discarded, and the deck is run again"]
 
 
 def test_damaged_deflate_stream_is_run_again(tmp_path):
@@ -503,6 +517,67 @@ def test_ngspice_ends_with_its_python(tmp_path):
         for pid in runs:
             if alive(pid):
                 os.kill(pid, signal.SIGKILL)
+
+
+INTERRUPTED = """
+import os, sys
+from pathlib import Path
+from weighpins import cli, pool
+from weighpins.pool import Job
+
+def characterise(self, library, corner_name, names):
+    deck = Path(sys.argv[2]).read_text()
+    self.pool.run([Job(f"rc endless {number}", deck, []) for number in (1, 2, 3)])
+
+def ngspice_children():
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        fields = stat[stat.rindex(")") + 2:].split()
+        if fields[0] != "Z" and int(fields[1]) == os.getpid() and "(ngspice)" in stat:
+            found.append(entry.name)
+    return found
+
+pool.BASE_SECONDS = 20
+cli.Run.characterise = characterise
+code = cli.main(["pincap", "--library", "kit", "--workers", "2", "--build", sys.argv[1]])
+print(f"ngspice children: {len(ngspice_children())}", flush=True)
+sys.exit(code)
+"""
+
+
+def test_interrupt_ends_the_round_in_one_line(tmp_path):
+    """Ctrl-C reaches every process of the terminal's group: the runs going are killed, the third deck never
+    starts, and nothing is cached or counted."""
+    deck = tmp_path / "endless.sp"
+    deck.write_text(endless_job().deck)
+    build = tmp_path / "build"
+    environment = {key: value for key, value in os.environ.items() if key != "MAKELEVEL"}
+    python = subprocess.Popen([sys.executable, "-c", INTERRUPTED, str(build), str(deck)], cwd=tmp_path,
+                              env={**environment, "PYTHONPATH": str(ROOT)}, start_new_session=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    runs = []
+    try:
+        runs = wait_for(lambda: len(deck_runs(python.pid)) == 2 and deck_runs(python.pid), 30)
+        assert runs, "two ngspice runs did not start"
+        os.killpg(python.pid, signal.SIGINT)
+        printed, error = python.communicate(timeout=60)
+    finally:
+        python.kill()
+        python.wait()
+        for pid in runs:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+    assert python.returncode == 130, error
+    assert error.splitlines()[-1] == ("weighpins pincap: interrupted while 2 ngspice runs were going "
+                                      "(rc endless 1, rc endless 2)")
+    assert "FAILED" not in error and "Traceback" not in error and "[1/3]" not in error
+    assert printed == "ngspice children: 0\n"
+    assert not list((build / "cache").rglob("*.npz"))
+    assert not (build / "scoped" / "kit" / "counts_pincap.txt").exists()
 
 
 def test_follow_parent_ends_with_the_shell():

@@ -2,6 +2,8 @@
 # test_release.py : the release report and its refusal
 # ----------------------------------------------------------------------------
 
+import hashlib
+import re
 from pathlib import Path
 
 import pytest
@@ -9,9 +11,13 @@ import pytest
 from weighpins import release
 from weighpins.release import ReleaseError
 
-CASES = Path(__file__).resolve().parent / "cases" / "release"
-EMPTY = "# Open items of the specification\n\n# Corners\n"
-ROW   = "unbuilt:corner/ss_100C_1v60    comes after the tt library is complete\n"
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases" / "release"
+REPORT  = ROOT / "reports" / "release_tt_025C_1v80.md"
+EMPTY   = "# Open items of the specification\n\n# Corners\n"
+ROW     = "unbuilt:corner/ss_100C_1v60    comes after the tt library is complete\n"
+JUDGED  = re.compile(r"^## (?:\d+\. )?Libraries judged\n(.*?)(?=^## |\Z)", re.M | re.S)
+LIBRARY = re.compile(r"\| (\S+) \| (\S+) \| ([0-9a-f]{16}) \|")
 
 
 def run(tmp_path, reports, pending):
@@ -59,6 +65,9 @@ def test_run_without_release_flag_refuses(tmp_path, capsys):
     ("no_verdict.json", "verdict is missing"),
     ("garbled.json", "is not JSON"),
     ("absent.json", "cannot read"),
+    ("no_not_run.json", "not_run is missing"),
+    ("no_inputs.json", "inputs is missing"),
+    ("silent_check.json", "check spec has no status and no items"),
 ])
 def test_bad_report_fails(tmp_path, capsys, name, message):
     code, out = run(tmp_path, [CASES / name], EMPTY)
@@ -79,3 +88,52 @@ def test_pending_row_without_reason_fails(tmp_path, capsys):
     code, _ = run(tmp_path, [CASES / "pass.json"], "unbuilt:corner/ss_100C_1v60\n")
     assert code == 2
     assert "needs its reason" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Libraries judged by the committed release report
+# ----------------------------------------------------------------------------
+
+def check_judged(text, root):
+    """Holds each file of the section Libraries judged outside build/ to its digest. Returns the files checked."""
+    section = JUDGED.search(text)
+    assert section, "no section Libraries judged"
+    rows = [line for line in section.group(1).splitlines() if line.startswith("|")]
+    assert rows[:2] == ["| configuration | file | sha256 |", "|---|---|---|"], "the section holds no table of files"
+    checked = []
+    for line in rows[2:]:
+        row = LIBRARY.fullmatch(line)
+        assert row, f"row not parsed: {line}"
+        name, digest = row.group(2), row.group(3)
+        if name.startswith("build/"):
+            continue
+        path = root / name
+        assert path.is_file(), f"{name} is named but absent"
+        now = hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+        assert now == digest, f"{name} has digest {now} now, the report names {digest}"
+        checked.append(name)
+    assert checked, "no file outside build/ is named"
+    return checked
+
+
+def test_release_report_digests_match_the_tree():
+    """Files named outside build/ match their digests; build/ rows cannot be checked from the tree, so are skipped."""
+    checked = check_judged(REPORT.read_text(), ROOT)
+    assert "liberty/tt_025C_1v80/kit_cells.lib" in checked and "cells/wp_inv_1.spice" in checked
+
+
+@pytest.mark.parametrize("rows, problem", [
+    (None, "no section Libraries judged"),
+    (["| kit_cells | cells/wp_inv_1.spice | 939258af |"], "row not parsed"),
+    (["| kit_cells | cells/absent.spice | 0123456789abcdef |"], "cells/absent.spice is named but absent"),
+    (["| kit_cells | cells/wp_inv_1.spice | 0123456789abcdef |"], "cells/wp_inv_1.spice has digest"),
+    (["| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | 0123456789abcdef |"], "no file outside build/"),
+])
+def test_judged_files_garbled_or_changed(tmp_path, rows, problem):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "wp_inv_1.spice").write_text(".subckt wp_inv_1 A Y VPWR VGND\n.ends\n")
+    text = "# Release sign-off\n\n## 4. Pending rows\n\n`signoff/pending` holds no row.\n"
+    if rows is not None:
+        text += "\n## 5. Libraries judged\n\n| configuration | file | sha256 |\n|---|---|---|\n" + "\n".join(rows) + "\n"
+    with pytest.raises(AssertionError, match=re.escape(problem)):
+        check_judged(text, tmp_path)

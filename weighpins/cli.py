@@ -56,6 +56,7 @@ GRID_START = {"own": "base", "kit": "kit"}
 TIMING_COMMANDS = {"run", "liberty"}
 MATCHING_COMMANDS = {"run"}         # the delay-matching capacitance is reported, never written
 SCOPE_LENGTH = 100
+INTERRUPTED = 130                   # exit code of a run stopped by Ctrl-C, as a shell gives it
 
 
 class Stop(Exception):
@@ -124,7 +125,7 @@ class Run:
         self.scope = scope_of(args, self.plan, self.settings)
         if self.scope is None:
             self.output = self.build
-            self.reports = Path(getattr(args, "reports", None) or "reports")
+            self.reports = Path(getattr(args, "reports", None) or self.build / "reports")
         else:
             self.output = self.build / "scoped" / self.scope
             self.reports = self.output / "reports"
@@ -246,9 +247,16 @@ class Run:
 
 def write_library(folder, result, sample, settings):
     """The library of a run, under FOLDER/sample/CORNER for the CI sample and FOLDER/lib/CORNER otherwise, with the
-    summary of its timing tables beside it."""
+    summary of its timing tables beside it. Returns its path and whether it is complete."""
     corner = result.corner
-    path = folder / ("sample" if sample else "lib") / corner.name / f"{result.library}_cells.lib"
+    complete = folder / ("sample" if sample else "lib") / corner.name / f"{result.library}_cells.lib"
+    incomplete = complete.with_name(f"{result.library}_cells.incomplete.lib")
+
+    # A library that leaves a listed cell out goes beside the complete one of an earlier run and never over it,
+    # because signoff and the benches read the complete name alone. Arcs whose tables missed after refinement
+    # do not count, as the tables file holds them for the pending list.
+    whole = not result.left_out()
+    path = complete if whole else incomplete
     written = result.written()
     timing = {name: kept_arcs(outcome) for name, outcome in result.timing.items() if name in written and outcome.tables}
     liberty_writer.write(path, f"weighpins_{result.library}_cells_{corner.name}", result.header,
@@ -256,7 +264,17 @@ def write_library(folder, result, sample, settings):
                          liberty_writer.method_comment(settings, corner.name, timing=bool(timing)), timing=timing or None)
     if result.timing:
         kit_timing.write_tables(path.with_suffix(".tables.csv"), result.timing)
-    return path
+    say(f"wrote {path} ({len(written)} cells)")
+
+    # outcome of an incomplete library
+    if whole:
+        for stale in (incomplete, incomplete.with_suffix(".tables.csv")):
+            stale.unlink(missing_ok=True)
+    elif complete.exists():
+        say(f"{complete} kept; the incomplete library is at {path}")
+    else:
+        say(f"no complete {complete.name} is written, as cells were left out; the incomplete library is at {path}")
+    return path, whole
 
 
 def say_missed(result):
@@ -279,7 +297,10 @@ def kept_arcs(outcome):
 def kit_line(name):
     if name not in kits.KITS:
         raise Stop(f"kit {name!r} is not known here; known kits: {', '.join(sorted(kits.KITS))}", 2)
-    root = kits.pdk_root()
+    try:
+        root = kits.pdk_root()
+    except kits.KitError as error:
+        raise Stop(str(error), 2) from None
     if "PDK_ROOT" in os.environ:
         origin = f"PDK_ROOT={os.environ['PDK_ROOT']}"
     else:
@@ -328,12 +349,14 @@ def cells_of(args, library, named):
 
 
 def corners_of(args):
-    names = args.corner or [os.environ.get("SIGNOFF_CORNER") or CORNERS[0]]
+    given = os.environ.get("SIGNOFF_CORNER")
+    names = args.corner or [given or CORNERS[0]]
     for name in names:
         try:
             kits.parse_corner(name)
         except kits.KitError as error:
-            raise Stop(str(error), 2) from None
+            origin = "" if args.corner else f"SIGNOFF_CORNER is {given!r}, and "
+            raise Stop(f"{origin}{error}", 2) from None
     return names
 
 
@@ -416,8 +439,7 @@ def command_pincap(args, run):
 def command_liberty(args, run):
     left = []
     for result in each(run):
-        path = write_library(run.output, result, args.sample, run.settings)
-        say(f"wrote {path} ({len(result.written())} cells)")
+        write_library(run.output, result, args.sample, run.settings)
         say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
     for text in left:
@@ -432,9 +454,11 @@ def command_figures(args, run):
 
 
 def write_findings(results, args, run, command):
+    """Writes the findings of each corner. Returns a line for each input not computed and each cell left out."""
+    problems = []
     for corner in dict.fromkeys(result.corner.name for result in results):
         chosen = [result for result in results if result.corner.name == corner]
-        found, written = [], {}
+        found, written, missing, left_out = [], {}, [], {}
         for result in chosen:
             models = {(name, pin): (model, predict.measured_input(result.written()[name].pins[pin]))
                       for name, found_model in result.predictions.items() if name in result.written()
@@ -443,24 +467,74 @@ def write_findings(results, args, run, command):
                                            report.definitions_of(result.written(), result.matching), models)
             found += findings.part_errors(parts.errors(result.parts))
             written |= result.written()
-        text = findings.markdown(found, written, corner, command, run.commit, args.miller_share)
+            missing += findings.unmeasured(result)
+            left_out |= result.left_out()
+        text = findings.markdown(found, written, corner, command, run.commit, args.miller_share, missing, left_out)
         target = files.write_text(run.reports / f"findings_{corner}.md", text)
         say(f"wrote {target} ({len(found)} findings)")
+        problems += [f"NOT COMPUTED {corner} {name}: {kind} ({why})" for kind, name, why in missing]
+        problems += [f"LEFT OUT {corner} {name}: {why}" for name, why in left_out.items()]
+    return problems
 
 
 def command_findings(args, run):
+    # each() makes the device sweeps, hand model, output parts and delay-matching runs for the run command
+    # alone, so they are made here for the written cells
     results = list(each(run))
-    write_findings(results, args, run, f"weighpins findings --miller-share {args.miller_share:g}")
+    for result in results:
+        views = [outcome.cell for outcome in result.written().values()]
+        if not views:
+            continue
+        corner, header = result.corner, result.header
+        try:
+            kit = kits.open_kit(args.kit)
+        except kits.KitError as error:
+            raise Stop(str(error), 2) from None
+
+        # delay-matching
+        try:
+            result.matching = matching.characterise(views, corner, header, kit, DEFAULT, run.pool, args.cells)
+        except (matching.MatchError, SpiceError) as error:
+            result.matching = {view.name: matching.MatchOutcome(view, failure=str(error)) for view in views}
+
+        # device sweeps, once a corner
+        swept = run.swept.get(corner.name)
+        if swept is None:
+            try:
+                swept = devices.characterise(corner, header, kit, run.pool)
+            except SpiceError as error:
+                swept = devices.DeviceOutcome(failure=str(error))
+            run.swept[corner.name] = swept
+        result.devices = swept
+        if swept.failure:
+            continue
+
+        # hand model
+        if result.library == "own":
+            try:
+                result.parts = parts.characterise(views, corner, header, kit, swept.devices, run.pool)
+            except SpiceError as error:
+                result.parts = {view.name: parts.PartsOutcome(failure=str(error)) for view in views}
+        for view in views:
+            try:
+                result.predictions[view.name] = predict.predict(view, swept.devices)
+            except predict.PredictError as error:
+                result.unpredicted[view.name] = str(error)
+
+    problems = write_findings(results, args, run, f"weighpins findings --miller-share {args.miller_share:g}")
+    for text in problems:
+        say(text)
+    if problems:
+        raise Stop("the findings do not cover every cell, as listed above")
 
 
 def command_run(args, run):
-    left, results = [], []
+    left, failed, results = [], [], []
     command = "weighpins run" + (" --sample" if args.sample else "")
     for result in each(run):
         results.append(result)
         corner = result.corner.name
-        path = write_library(run.output, result, args.sample, run.settings)
-        say(f"wrote {path} ({len(result.written())} cells)")
+        path, whole = write_library(run.output, result, args.sample, run.settings)
         say_missed(result)
         left += [f"{name}: {why}" for name, why in result.left_out().items()]
         left += [f"{name}: delay-matching capacitance failed: {outcome.failure}"
@@ -482,7 +556,7 @@ def command_run(args, run):
         for line in report.figure_lines(figures):
             say(f"{corner} {result.library} {line}")
         if result.library == "own" and result.timing:
-            path_lines = timed_paths(args, run, path, corner, left)
+            path_lines = timed_paths(args, run, path if whole else None, corner, failed)
             target = files.write_text(run.reports / f"own_timing_{corner}.md",
                                       report.timing_markdown(result, path_lines, corner, command, run.commit))
             say(f"wrote {target}")
@@ -494,13 +568,25 @@ def command_run(args, run):
                                   devices.markdown(swept.devices, corner, command, run.commit))
         say(f"wrote {target}")
     write_findings(results, args, run, command)
+    problems = []
     if left:
-        raise Stop("left out of the library: " + "; ".join(left))
+        problems.append("left out of the library: " + "; ".join(left))
+    if failed:
+        problems.append("benches failed: " + "; ".join(failed))
+    if problems:
+        raise Stop("; ".join(problems))
 
 
-def timed_paths(args, run, liberty, corner, left):
-    """The fo4 and paths benches on the library just written, as lines of the timing report."""
+def timed_paths(args, run, liberty, corner, failed):
+    """The fo4 and paths benches on the library just written, as lines of the timing report. LIBERTY is None when
+    the library is incomplete, which the benches never read."""
+    # A narrowed run that lacks own cells may lack those a bench needs, so its bench errors are notes
+    narrowed = run.scope is not None and set(run.plan.get("own", [])) != set(OWN_CELLS)
     lines = ["### Inverter driving four NAND2 pins", ""]
+    if liberty is None:
+        say(f"note: the fo4 and paths benches did not run at {corner}, as the own library is incomplete")
+        skipped = "The bench did not run, as the own library is incomplete."
+        return [*lines, skipped, "", "### Longest paths of the mapped design", "", skipped]
     try:
         results = fo4.bench(liberty, corner, run.build, args.cells, say, run.pool)
         say(f"{corner} own fo4.error_ratio = {fo4.figure(results):.3g}")
@@ -508,17 +594,24 @@ def timed_paths(args, run, liberty, corner, left):
             say(f"{corner} own fo4 {text}")
         lines += fo4.markdown(results)
     except (fo4.Fo4Error, paths.PathsError) as error:
-        left.append(f"fo4: {error}")
-        lines.append(f"The fo4 bench failed: {error}")
+        lines.append(bench_failed("fo4", error, narrowed, failed))
     lines += ["", "### Longest paths of the mapped design", ""]
     try:
         results = paths.bench(liberty, corner, run.build, args.cells, say, run.pool)
         say(f"{corner} own paths.worst_error_pct = {paths.worst_error(results):.4g}")
         lines += paths.markdown(results)
     except (paths.PathsError, MappingError) as error:
-        left.append(f"timed paths: {error}")
-        lines.append(f"The paths bench failed: {error}")
+        lines.append(bench_failed("paths", error, narrowed, failed))
     return lines
+
+
+def bench_failed(name, error, narrowed, failed):
+    """The report's line for a bench that failed, which fails the run unless the run lacks own cells."""
+    if narrowed:
+        say(f"note: the {name} bench cannot run on this narrowed run: {error}")
+        return f"The {name} bench cannot run on this narrowed run: {error}"
+    failed.append(f"{name}: {error}")
+    return f"The {name} bench failed: {error}"
 
 
 COMMANDS = {"run": command_run, "pincap": command_pincap, "liberty": command_liberty, "figures": command_figures,
@@ -532,7 +625,7 @@ def parser():
              "pincap": "pin capacitance by both methods, printed",
              "liberty": "write build/lib/CORNER/kit_cells.lib and own_cells.lib (the sample: build/sample/CORNER)",
              "figures": "print the bench figures (name = value) of one library (default kit)",
-             "findings": "write reports/findings_CORNER.md"}
+             "findings": "write build/reports/findings_CORNER.md (or under --reports)"}
     for name, text in helps.items():
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--corner", action="append", help="corner, as the kit's Liberty files end (default: SIGNOFF_CORNER or tt_025C_1v80)")
@@ -544,7 +637,8 @@ def parser():
                          help="a file of cells to run, one name a line, # for comments")
         sub.add_argument("--kit", default=KIT, help=f"cell kit (default {KIT})")
         sub.add_argument("--cells", default=str(sizing.CELLS_FOLDER), help="folder of the own cells' netlists (default cells/)")
-        sub.add_argument("--workers", type=int, default=DEFAULT.workers, help="ngspice runs side by side (default 2)")
+        sub.add_argument("--workers", type=workers, default=DEFAULT.workers,
+                         help=f"ngspice runs side by side, one a core at most (default {DEFAULT.workers})")
         sub.add_argument("--build", default="build", help="build folder (default build)")
         sub.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
         sub.add_argument("--deadline", type=minutes, metavar="MINUTES",
@@ -554,7 +648,8 @@ def parser():
                              help=f"part of the edge that rise_capacitance and fall_capacitance take, to compare the "
                                   f"definitions (default {DEFAULT.capacitance_window}); another writes under build/scoped")
         if name in ("run", "findings"):
-            sub.add_argument("--reports", default="reports", help="folder of the Markdown reports (default reports)")
+            sub.add_argument("--reports", help="folder of the Markdown reports, BUILD/reports beside the histograms by "
+                                               "default and reports for the committed ones")
             sub.add_argument("--miller-share", type=share, default=DEFAULT.miller_share,
                              help=f"Miller finding threshold, share of the switching value (default {DEFAULT.miller_share:g})")
         sub.add_argument("--sample", action="store_true",
@@ -571,6 +666,20 @@ def minutes(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a number of minutes") from None
     if not value > 0:
         raise argparse.ArgumentTypeError(f"{text} minutes is not a deadline, it must be above 0")
+    return value
+
+
+def workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of workers") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers run nothing, it must be at least 1")
+    cores = os.cpu_count()
+    if cores is not None and value > cores:
+        raise argparse.ArgumentTypeError(f"{value} workers are more than the {cores} cores of this machine, "
+                                         f"and each ngspice run takes a core")
     return value
 
 
@@ -614,9 +723,13 @@ def main(argv=None):
     except ValueError as error:
         say(f"weighpins {args.command}: {error}")
         code = 2
+    except (pool.Interrupted, KeyboardInterrupt) as error:
+        # an interrupted run ends on this one line, and its counts replace no earlier counts file
+        say(f"weighpins {args.command}: {error if isinstance(error, pool.Interrupted) else pool.Interrupted([])}")
+        code = INTERRUPTED
     finally:
         if run is not None:
-            if not run.finish():
+            if code != INTERRUPTED and not run.finish():
                 code = code or 2
             run.pool.close()
     return code

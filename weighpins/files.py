@@ -22,8 +22,11 @@ def replacing(path, mode):
             stream.flush()
             os.fsync(stream.fileno())
         os.replace(temporary, path)
-    except BaseException:
+    except BaseException as error:
         temporary.unlink(missing_ok=True)
+        # a failed write or fsync names no file, so the output's own name is given
+        if isinstance(error, OSError) and error.filename is None:
+            error.filename = str(path)
         raise
 
 

@@ -8,6 +8,7 @@ ASYMMETRY = 0.10                    # larger over smaller, less one
 SHIPPED = 0.25                      # |measured - shipped| / shipped
 SPREAD = 0.10                       # largest over least edge capacitance of one pin's definitions, less one
 MODEL = 0.25                        # |model - measured| / measured, or against the shipped value
+KINDS = ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error")
 
 
 @dataclass
@@ -101,8 +102,36 @@ def all_findings(outcomes, shipped_values, miller_limit, definitions=None, model
     return [item for item in found if item is not None]
 
 
-def markdown(found, outcomes, corner, command, commit, miller_limit):
-    kinds = ["rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error"]
+def unmeasured(result):
+    """(kind, cell, why) of each written cell whose hand model, output parts or delay-matching runs were not made.
+    result: a cli.Characterised."""
+    if result.devices is None:
+        sweep = "the device sweeps were not run"
+    elif result.devices.failure:
+        sweep = f"the device sweeps failed: {result.devices.failure}"
+    else:
+        sweep = ""
+    found = []
+    for name in result.written():
+        if name not in result.predictions:
+            why = result.unpredicted.get(name) or sweep or "the hand model was not run"
+            found.append(("hand model error", name, why))
+        if result.library == "own":
+            outcome = result.parts.get(name)
+            if outcome is None:
+                found.append(("hand model error", name, f"no output parts, as {sweep or 'they were not run'}"))
+            elif outcome.failure:
+                found.append(("hand model error", name, f"output parts failed: {outcome.failure}"))
+        matched = result.matching.get(name)
+        if matched is None:
+            found.append(("definition spread", name, "the delay-matching runs were not made"))
+        elif matched.failure:
+            found.append(("definition spread", name, f"delay-matching failed: {matched.failure}"))
+    return found
+
+
+def markdown(found, outcomes, corner, command, commit, miller_limit, missing, left_out):
+    """missing: (kind, cell, why) of the inputs not computed, as unmeasured gives them; left_out: {cell: why}."""
     lines = [f"# Findings at {corner}", "",
              f"Made by `{command}` at commit {commit}, from the project's own ngspice runs on the kit's plain SPICE netlists.", "",
              "The rules are listed in the table below.", "",
@@ -117,19 +146,31 @@ def markdown(found, outcomes, corner, command, commit, miller_limit):
              "The hand model's output parts (R_eq and the intrinsic load from a delay line, 90/10 fall and rise times, "
              "the RC playback) are measured on the own cells' outputs under the same limit.", "",
              "The count of each kind is given below.", "", "| finding | pins |", "|---|---|"]
-    lines += [f"| {kind} | {sum(item.kind == kind for item in found)} |" for kind in kinds]
+    for kind in KINDS:
+        count = sum(item.kind == kind for item in found)
+        cells = len({cell for item_kind, cell, _ in missing if item_kind == kind})
+        shown = f"{count}, incomplete (cells not computed: {cells})" if cells else str(count)
+        lines.append(f"| {kind} | {shown} |")
     notes = [(name, pin, value.miller_note) for name, outcome in outcomes.items() for pin, value in outcome.pins.items() if value.miller_note]
-    for kind in kinds:
+    for kind in KINDS:
         rows = [item for item in found if item.kind == kind]
+        gaps = [(cell, why) for item_kind, cell, why in missing if item_kind == kind]
         lines += ["", f"## {kind[0].upper()}{kind[1:]}", ""]
+        if gaps:
+            lines += ["This section is incomplete, as part of its inputs was not computed for the cells below.", ""]
+            lines += [f"- {cell}: {why}." for cell, why in gaps]
+            lines.append("")
         if not rows:
-            lines.append("No pin crosses this limit.")
+            lines.append("No pin of the computed cells crosses this limit." if gaps else "No pin crosses this limit.")
             continue
         lines += ["| cell | pin | edge | measured |", "|---|---|---|---|"]
         lines += [f"| {item.cell} | {item.pin} | {item.edge} | {item.text} |" for item in rows]
     if notes:
         lines += ["", "## Pins without a Miller part", "", "The Miller part is not given for the pins below.", ""]
         lines += [f"- {name} {pin}: {note}." for name, pin, note in notes]
+    if left_out:
+        lines += ["", "## Cells left out", "", "The cells below were left out of the library, so no finding covers them.", ""]
+        lines += [f"- {name}: {why}." for name, why in left_out.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -29,11 +29,19 @@ KITS = {
     },
 }
 
-CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d+)C_(\d)v(\d+)$")
+CORNER_NAME      = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d+)C_(\d)v(\d+)$")
+DEFAULT_PDK_ROOT = Path("/opt/pdk")
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    # An empty PDK_ROOT would be the current folder, so it is refused rather than read as a path
+    value = os.environ.get("PDK_ROOT")
+    if value is None:
+        return DEFAULT_PDK_ROOT
+    if not value.strip():
+        raise KitError(f"PDK_ROOT is set but empty; set it to the folder that holds the kit, or unset it for the "
+                       f"default {DEFAULT_PDK_ROOT}")
+    return Path(value)
 
 
 @dataclass(frozen=True)

@@ -208,7 +208,8 @@ def percent(value):
 
 
 def grouped(tables, reference):
-    """{(cell, arc, edge): reference rows}. A row of an arc or edge missing from the tables fails."""
+    """{(cell, arc, edge): reference rows}. A row of an arc or edge missing from the tables fails, and so does a
+    written table whose delay or transition has no row."""
     groups = {(row["cell"], row["arc"], row["edge"]): [] for row in tables}
     for row in reference:
         key = (row["cell"], row["arc"], edge_of(row["table"]))
@@ -216,6 +217,17 @@ def grouped(tables, reference):
             raise KitTimingError(f"{row['where']}: {row['cell']} {row['arc']} {row['table']} has no "
                                  "table in the tables file, so the two files come from different libraries")
         groups[key].append(row)
+
+    uncompared = []
+    for row in tables:
+        if not row["written"]:
+            continue
+        compared = {item["table"] for item in groups[(row["cell"], row["arc"], row["edge"])]}
+        names = (f"cell_{row['edge']}", f"{row['edge']}_transition")
+        uncompared += [f"{row['cell']} {row['arc']} {name}" for name in names if name not in compared]
+    if uncompared:
+        raise KitTimingError("written tables never compared with the kit, as the reference holds no entry of them: "
+                             + "; ".join(uncompared))
     return groups
 
 

@@ -70,6 +70,24 @@ class DeadlineReached(Exception):
     pass
 
 
+class Interrupted(Exception):
+    """Ctrl-C during a round, with the labels of the decks whose ngspice runs were ended."""
+
+    def __init__(self, running):
+        self.running = list(running)
+        count = len(self.running)
+        if count:
+            text = (f"interrupted while {count} ngspice run{'s were' if count > 1 else ' was'} going "
+                    f"({', '.join(self.running)})")
+        else:
+            text = "interrupted while no ngspice run was going"
+        super().__init__(text)
+
+
+class RunInterrupted(Exception):
+    pass
+
+
 def build_error(path, error):
     return BuildError(f"{path}: {error.strerror or error}")
 
@@ -132,6 +150,43 @@ class Counts:
                 f"{self.failed} failed, {self.transients} transient points and {self.ac_points} AC points simulated")
 
 
+class Runs:
+    """The ngspice processes of a round, so that an interrupt can end them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = {}         # process -> job label
+        self.ended = set()          # processes ended by stop()
+        self.stopped = threading.Event()
+
+    def add(self, process, label):
+        with self.lock:
+            self.processes[process] = label
+            if self.stopped.is_set():
+                self.end(process)
+
+    def remove(self, process):
+        with self.lock:
+            self.processes.pop(process, None)
+
+    def end(self, process):
+        self.ended.add(process)
+        if process.poll() is None:
+            process.kill()
+
+    def stop(self):
+        """Labels of the runs that were going, each of which is killed."""
+        with self.lock:
+            self.stopped.set()
+            for process in self.processes:
+                self.end(process)
+            return list(self.processes.values())
+
+    def was_ended(self, process):
+        with self.lock:
+            return process in self.ended
+
+
 def follow_parent():
     libc = ctypes.CDLL(None, use_errno=True)
     if libc.prctl(PR_SET_PDEATHSIG, int(signal.SIGTERM), 0, 0, 0) != 0:
@@ -155,7 +210,7 @@ class Cache:
             path.unlink(missing_ok=True)
         except OSError as error:
             raise build_error(path, error) from None
-        raise CacheDamaged(f"cache entry {path.name} {why}; discarded, and run again")
+        raise CacheDamaged(f"cache entry {path} {why}; discarded, and the deck is run again")
 
     def load(self, key):
         path = self.path(key)
@@ -171,8 +226,12 @@ class Cache:
                         continue
                     raw, vector = name.split("|", 1)
                     vectors.setdefault(raw, {})[vector] = stored[name]
-        except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError, zlib.error) as error:
-            self.discard(path, f"could not be read ({error})")
+        except OSError as error:
+            self.discard(path, f"cannot be read ({error.strerror or error})")
+        except (ValueError, KeyError, zipfile.BadZipFile, EOFError, zlib.error):
+            # numpy's own text for a file that is not an npz advises loading it with pickles, which a
+            # cache entry never holds, so it is not quoted
+            self.discard(path, "is not a whole result file")
         if found is None:
             self.discard(path, "holds no key, so it may be another deck's result")
         if found != key:
@@ -269,17 +328,22 @@ class Pool:
         total = len(jobs)
         outcomes = [None] * total
         running_at_deadline, broken = [], []
+        runs = Runs()
         self.done = 0
 
         def one(at):
             job = jobs[at]
-            if broken or self.expired():
+            if broken or self.expired() or runs.stopped.is_set():
                 return
             worker = free.get()
             try:
-                outcome = self._one(job, worker)
+                if runs.stopped.is_set():
+                    return
+                outcome = self._one(job, worker, runs)
             except DeadlineReached:
                 running_at_deadline.append(job.label)
+                return
+            except RunInterrupted:
                 return
             except BuildError as error:
                 broken.append(error)
@@ -287,6 +351,8 @@ class Pool:
             finally:
                 free.put(worker)
             outcomes[at] = outcome
+            if runs.stopped.is_set():
+                return
             self.done += 1
             state = "cached" if isinstance(outcome, Result) and outcome.cached else (
                 "FAILED" if isinstance(outcome, Failure) else "simulated")
@@ -297,7 +363,16 @@ class Pool:
         # Longest ceiling first, so that a long deck does not start last
         order = sorted(range(total), key=lambda at: -jobs[at].ceiling())
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            list(executor.map(one, order))
+            try:
+                for future in [executor.submit(one, at) for at in order]:
+                    future.result()
+            except KeyboardInterrupt:
+                # Ctrl-C reaches only this thread, as ngspice runs in its own process group. The runs that
+                # were going are killed and dropped whole, so that no cut-short result is cached or reported.
+                labels = [job.label for job in jobs]
+                running = sorted(runs.stop(), key=labels.index)
+                executor.shutdown(wait=True, cancel_futures=True)
+                raise Interrupted(running) from None
 
         if broken:
             raise broken[0]
@@ -308,7 +383,7 @@ class Pool:
                                  f"not started and {len(running_at_deadline)} killed while running{running}")
         return outcomes
 
-    def _one(self, job, worker):
+    def _one(self, job, worker, runs=None):
         self.counts.decks += 1
         key = job.key()
         try:
@@ -322,7 +397,7 @@ class Pool:
             return Result(job, stored[0], stored[1], True)
         self.counts.starts += 1
         try:
-            vectors, log = simulate(job, self.build / "runs" / f"worker-{worker}", self.deadline, self.say)
+            vectors, log = simulate(job, self.build / "runs" / f"worker-{worker}", self.deadline, self.say, runs)
         except JobFailed as error:
             self.counts.failed += 1
             return Failure(job, f"{job.label} (deck {key[:12]}): {error}")
@@ -347,7 +422,7 @@ def prepare(job, folder):
         raise build_error(error.filename or folder, error) from None
 
 
-def simulate(job, folder, deadline=None, say=None):
+def simulate(job, folder, deadline=None, say=None, runs=None):
     folder = Path(folder)
     prepare(job, folder)
 
@@ -360,9 +435,12 @@ def simulate(job, folder, deadline=None, say=None):
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         process = subprocess.Popen(COMMAND, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                                   process_group=0)
     except FileNotFoundError as error:
         raise JobFailed(f"{error.filename} is not on PATH") from None
+    if runs is not None:
+        runs.add(process, job.label)
 
     killed = threading.Event()
 
@@ -395,6 +473,10 @@ def simulate(job, folder, deadline=None, say=None):
             process.kill()
             process.wait()
         process.stdout.close()
+        if runs is not None:
+            runs.remove(process)
+    if runs is not None and runs.was_ended(process):
+        raise RunInterrupted(job.label)
 
     log = "".join(lines)
     try:

@@ -33,9 +33,12 @@ def read_report(path):
         raise ReleaseError(f"{path} is not JSON: {error}") from None
     if not isinstance(data, dict):
         raise ReleaseError(f"{path} holds no object")
-    for key, kind in (("name", str), ("verdict", str), ("release", bool), ("checks", dict), ("figures", dict)):
+    for key, kind in (("name", str), ("verdict", str), ("release", bool), ("checks", dict), ("figures", dict),
+                      ("not_run", list), ("inputs", dict)):
         if not isinstance(data.get(key), kind):
             raise ReleaseError(f"{path}: {key} is missing or not a {kind.__name__}")
+    if not all(isinstance(name, str) for name in data["not_run"]):
+        raise ReleaseError(f"{path}: not_run holds something other than check names")
     if data["verdict"] not in VERDICTS:
         raise ReleaseError(f"{path}: verdict {data['verdict']!r} is not one of {', '.join(VERDICTS)}")
 
@@ -43,6 +46,8 @@ def read_report(path):
     for check, found in data["checks"].items():
         if not isinstance(found, dict) or not isinstance(found.get("items", []), list):
             raise ReleaseError(f"{path}: check {check} cannot be read")
+        if found.get("status") is None and not found.get("items"):
+            raise ReleaseError(f"{path}: check {check} has no status and no items")
         for item in found.get("items", []):
             if not isinstance(item, dict) or "status" not in item:
                 raise ReleaseError(f"{path}: an item of check {check} has no status")
@@ -51,8 +56,7 @@ def read_report(path):
         if found.get("status") not in ("pass", None) and not found.get("items"):
             items.append((check, "", found["status"], "; ".join(found.get("notes", []))))
     return {"name": data["name"], "verdict": data["verdict"], "release": data["release"],
-            "figures": data["figures"], "items": items, "inputs": data.get("inputs", {}),
-            "not_run": data.get("not_run", [])}
+            "figures": data["figures"], "items": items, "inputs": data["inputs"], "not_run": data["not_run"]}
 
 
 # ----------------------------------------------------------------------------
