@@ -13,13 +13,8 @@ CASES     = Path(__file__).parent / "cases"
 GENERATOR = CASES / "make_cases.py"
 WORKERS   = 2
 
-FIXTURES = {
-    "devices":  "devices/nfet_drain_half.raw",
-    "matching": "matching/capacitor_2f_markers.txt",
-    "parts":    "parts/inv_markers.log",
-    "fo4":      "fo4/sta_report.txt",
-    "paths":    "paths/sta_report.txt",
-}
+sys.path.insert(0, str(CASES))
+from make_cases import FIXTURES
 
 # remade together in about 20 s with two workers
 COMPARED = ["devices", "matching", "parts", "fo4", "paths"]
