@@ -17,7 +17,7 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). `weighpins liberty --window edge` (or `half`) writes the libraries with another window of the edge capacitance under `build/scoped/`, from the same cached results, so that the definitions can be compared in the fo4 bench (the method, section 3.4). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and every model file it opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 40`. `--workers` takes 1 up to the machine's cores (one ngspice run a core), and a run is refused with both numbers named outside that range. Ctrl-C kills the running decks, caches none of them, prints one line naming what was running, and exits with code 130.
 
-A cold `make lib` on a clean clone at commit f93b139 took 25 min 52 s on two workers (88 decks, 88 ngspice starts, 11,014 transient points, 13,459 AC points, with another CI run sharing the machine), and the warm run after it 27 s (88 decks, all cached, no ngspice start). The device sweeps and output parts added after that commit add eight decks. On the tree committed as d2f8c9f, which added the kit cells' tables, `weighpins run --workers 6` with the CI sample's results already cached took 16 min 8 s (148 decks, 52 ngspice starts, 10,939 transient points and 13,111 AC points simulated), and all 74 kit tables passed their refinement. The PNG histograms of a full run are written to `build/reports/`.
+A cold `make lib` on a clean clone at commit b3dd7bf took 44 min 29 s on two workers, the set-up included (158 decks, 158 ngspice starts, 20,518 transient points and 13,576 AC points), while a CI sample on four workers, unit tests and then a CI run shared the eight-core machine. The warm `make lib` after it took 24 s (158 decks, all cached, no ngspice start). The PNG histograms of a full run are written to `build/reports/`.
 
 ## 2 Outputs
 
