@@ -78,7 +78,7 @@ half        22.28 %          28.17 %          0.426                0.395 (0.5 ns
 match       23.17 %          28.54 %          not written          not written
 ==========  ===============  ===============  ===================  =====================
 
-The figures were made at commit 1b44995 from one set of cached results. The medians are those of the definitions table of ``reports/pincap_tt_025C_1v80.md``, made by ``weighpins run --sample``, and the slew row's fo4 ratios those of its own timing report. The edge and half rows' ratios come from ``python -m weighpins.fo4`` on the own libraries that ``weighpins liberty --library own --window edge`` (and ``half``) wrote under ``build/scoped/``. The delay-matching capacitance (``match``, section 3.5) is reported and never written, so it has no fo4 ratio.
+The figures were made at commit 1b44995 from one set of cached results. The medians are those of the definitions table of the pin capacitance report that ``weighpins run --sample`` made, and the slew row's fo4 ratios those of its own timing report. The committed pin capacitance report, made by ``make reports`` at commit 0ddeb0f, gives the same medians. The edge and half rows' ratios come from ``python -m weighpins.fo4`` on the own libraries that ``weighpins liberty --library own --window edge`` (and ``half``) wrote under ``build/scoped/``. The delay-matching capacitance (``match``, section 3.5) is reported and never written, so it has no fo4 ratio.
 
 3.5 Delay-matching capacitance
 ------------------------------

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 1b44995eb825, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run` at commit 0ddeb0ff4ed0, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 

@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run --sample` at commit 1b44995eb825. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run` at commit 0ddeb0ff4ed0. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
@@ -57,129 +57,129 @@ Each side state's settled values (ramp start to end of hold), edge values (over 
 
 | cell | pin | side state | class | settled rise | settled fall | first rise | first fall | edge rise | edge fall | AC | AC ratio | hold (ns) | residual |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | A1 | A2=0 B1=0 | held | 2.920 | 2.925 | 2.826 | 2.927 | 2.920 | 2.901 | - | - | 2 | 7.5e-05 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | A2=0 B1=1 | held | 3.588 | 3.589 | 3.643 | 3.589 | 3.567 | 3.572 | - | - | 2 | 1.5e-05 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | A2=0 B1=0 | held | 2.920 | 2.925 | 2.826 | 2.927 | 2.920 | 2.901 | 2.928 | 0.02 | 2 | 7.5e-05 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | A2=0 B1=1 | held | 3.588 | 3.589 | 3.643 | 3.589 | 3.567 | 3.572 | 3.628 | 0.22 | 2 | 1.5e-05 |
 | sky130_fd_sc_hd__a21oi_2 | A1 | A2=1 B1=0 | switching | 4.050 | 4.050 | 4.050 | 4.050 | 3.769 | 3.579 | 4.053 | 0.02 | 2 | 7.5e-05 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | A2=1 B1=1 | held | 3.610 | 3.611 | 3.610 | 3.611 | 3.600 | 3.582 | - | - | 2 | 2.9e-05 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | A1=0 B1=0 | held | 3.590 | 3.591 | 3.647 | 3.591 | 3.584 | 3.574 | - | - | 2 | 2.5e-05 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | A1=0 B1=1 | held | 3.590 | 3.590 | 3.643 | 3.590 | 3.583 | 3.574 | - | - | 2 | 1.4e-05 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | A2=1 B1=1 | held | 3.610 | 3.611 | 3.610 | 3.611 | 3.600 | 3.582 | 3.639 | 0.16 | 2 | 2.9e-05 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | A1=0 B1=0 | held | 3.590 | 3.591 | 3.647 | 3.591 | 3.584 | 3.574 | 3.624 | 0.18 | 2 | 2.5e-05 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | A1=0 B1=1 | held | 3.590 | 3.590 | 3.643 | 3.590 | 3.583 | 3.574 | 3.623 | 0.19 | 2 | 1.4e-05 |
 | sky130_fd_sc_hd__a21oi_2 | A2 | A1=1 B1=0 | switching | 3.938 | 3.938 | 3.980 | 3.938 | 3.826 | 3.557 | 3.957 | 0.10 | 2 | 1.3e-04 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | A1=1 B1=1 | held | 3.610 | 3.611 | 3.610 | 3.611 | 3.605 | 3.582 | - | - | 2 | 2.5e-05 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | A1=0 A2=0 | switching | 4.113 | 4.113 | 4.113 | 4.113 | 4.103 | 3.435 | - | - | 2 | 9.0e-06 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | A1=1 B1=1 | held | 3.610 | 3.611 | 3.610 | 3.611 | 3.605 | 3.582 | 3.638 | 0.15 | 2 | 2.5e-05 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | A1=0 A2=0 | switching | 4.113 | 4.113 | 4.113 | 4.113 | 4.103 | 3.435 | 4.112 | 0.00 | 2 | 9.0e-06 |
 | sky130_fd_sc_hd__a21oi_2 | B1 | A1=0 A2=1 | switching | 4.113 | 4.113 | 4.113 | 4.113 | 4.103 | 3.279 | 4.110 | 0.01 | 2 | 5.4e-06 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | A1=1 A2=0 | switching | 4.113 | 4.113 | 4.113 | 4.113 | 4.088 | 3.228 | - | - | 2 | 5.2e-06 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | A1=1 A2=1 | held | 2.589 | 2.589 | 2.589 | 2.589 | 2.584 | 2.585 | - | - | 2 | 1.3e-05 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | A1=1 A2=0 | switching | 4.113 | 4.113 | 4.113 | 4.113 | 4.088 | 3.228 | 4.110 | 0.01 | 2 | 5.2e-06 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | A1=1 A2=1 | held | 2.589 | 2.589 | 2.589 | 2.589 | 2.584 | 2.585 | 2.613 | 0.18 | 2 | 1.3e-05 |
 | sky130_fd_sc_hd__mux2i_1 | A0 | A1=0 S=0 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.776 | 1.594 | 2.056 | 0.00 | 2 | 9.2e-06 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | A1=0 S=1 | held | 1.435 | 1.437 | 1.388 | 1.438 | 1.427 | 1.355 | - | - | 2 | 1.9e-05 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | A1=1 S=0 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.805 | 1.585 | - | - | 2 | 1.3e-05 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | A1=1 S=1 | held | 1.262 | 1.262 | 1.291 | 1.262 | 1.242 | 1.260 | - | - | 2 | 2.6e-05 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | A0=0 S=0 | held | 1.435 | 1.437 | 1.388 | 1.438 | 1.427 | 1.356 | - | - | 2 | 1.9e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | A1=0 S=1 | held | 1.435 | 1.437 | 1.388 | 1.438 | 1.427 | 1.355 | 1.460 | 0.23 | 2 | 1.9e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | A1=1 S=0 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.805 | 1.585 | 2.056 | 0.00 | 2 | 1.3e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | A1=1 S=1 | held | 1.262 | 1.262 | 1.291 | 1.262 | 1.242 | 1.260 | 1.293 | 0.31 | 2 | 2.6e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | A0=0 S=0 | held | 1.435 | 1.437 | 1.388 | 1.438 | 1.427 | 1.356 | 1.460 | 0.23 | 2 | 1.9e-05 |
 | sky130_fd_sc_hd__mux2i_1 | A1 | A0=0 S=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.776 | 1.594 | 2.056 | 0.00 | 2 | 9.0e-06 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | A0=1 S=0 | held | 1.262 | 1.262 | 1.291 | 1.262 | 1.242 | 1.260 | - | - | 2 | 2.6e-05 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | A0=1 S=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.805 | 1.585 | - | - | 2 | 3.3e-05 |
-| sky130_fd_sc_hd__mux2i_1 | S | A0=0 A1=0 | held | 3.852 | 3.852 | 3.880 | 3.852 | 3.844 | 3.698 | - | - | 2 | 1.9e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | A0=1 S=0 | held | 1.262 | 1.262 | 1.291 | 1.262 | 1.242 | 1.260 | 1.293 | 0.31 | 2 | 2.6e-05 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | A0=1 S=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.805 | 1.585 | 2.056 | 0.00 | 2 | 3.3e-05 |
+| sky130_fd_sc_hd__mux2i_1 | S | A0=0 A1=0 | held | 3.852 | 3.852 | 3.880 | 3.852 | 3.844 | 3.698 | 3.868 | 0.08 | 2 | 1.9e-05 |
 | sky130_fd_sc_hd__mux2i_1 | S | A0=0 A1=1 | switching | 4.026 | 4.026 | 4.047 | 4.026 | 3.933 | 3.687 | 4.035 | 0.05 | 2 | 6.1e-05 |
-| sky130_fd_sc_hd__mux2i_1 | S | A0=1 A1=0 | switching | 3.829 | 3.829 | 3.856 | 3.829 | 3.820 | 3.660 | - | - | 2 | 3.9e-05 |
-| sky130_fd_sc_hd__mux2i_1 | S | A0=1 A1=1 | held | 3.857 | 3.857 | 3.857 | 3.857 | 3.848 | 3.698 | - | - | 2 | 4.9e-05 |
-| sky130_fd_sc_hd__fa_1 | A | B=0 CIN=0 | switching | 3.856 | 3.856 | 3.917 | 3.856 | 3.808 | 3.743 | - | - | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__fa_1 | A | B=0 CIN=1 | switching | 3.868 | 3.867 | 3.915 | 3.867 | 3.816 | 3.748 | - | - | 2 | 1.0e-04 |
+| sky130_fd_sc_hd__mux2i_1 | S | A0=1 A1=0 | switching | 3.829 | 3.829 | 3.856 | 3.829 | 3.820 | 3.660 | 3.863 | 0.18 | 2 | 3.9e-05 |
+| sky130_fd_sc_hd__mux2i_1 | S | A0=1 A1=1 | held | 3.857 | 3.857 | 3.857 | 3.857 | 3.848 | 3.698 | 3.874 | 0.09 | 2 | 4.9e-05 |
+| sky130_fd_sc_hd__fa_1 | A | B=0 CIN=0 | switching | 3.856 | 3.856 | 3.917 | 3.856 | 3.808 | 3.743 | 3.894 | 0.20 | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__fa_1 | A | B=0 CIN=1 | switching | 3.868 | 3.867 | 3.915 | 3.867 | 3.816 | 3.748 | 3.895 | 0.14 | 2 | 1.0e-04 |
 | sky130_fd_sc_hd__fa_1 | A | B=1 CIN=0 | switching | 3.879 | 3.879 | 3.899 | 3.879 | 3.827 | 3.756 | 3.903 | 0.12 | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__fa_1 | A | B=1 CIN=1 | switching | 3.875 | 3.875 | 3.889 | 3.875 | 3.831 | 3.750 | - | - | 2 | 9.6e-05 |
-| sky130_fd_sc_hd__fa_1 | B | A=0 CIN=0 | switching | 3.437 | 3.439 | 3.433 | 3.439 | 3.404 | 3.252 | - | - | 2 | 5.3e-05 |
-| sky130_fd_sc_hd__fa_1 | B | A=0 CIN=1 | switching | 3.700 | 3.700 | 3.705 | 3.700 | 3.780 | 3.414 | - | - | 2 | 1.8e-04 |
+| sky130_fd_sc_hd__fa_1 | A | B=1 CIN=1 | switching | 3.875 | 3.875 | 3.889 | 3.875 | 3.831 | 3.750 | 3.897 | 0.11 | 2 | 9.6e-05 |
+| sky130_fd_sc_hd__fa_1 | B | A=0 CIN=0 | switching | 3.437 | 3.439 | 3.433 | 3.439 | 3.404 | 3.252 | 3.490 | 0.30 | 2 | 5.3e-05 |
+| sky130_fd_sc_hd__fa_1 | B | A=0 CIN=1 | switching | 3.700 | 3.700 | 3.705 | 3.700 | 3.780 | 3.414 | 3.699 | 0.01 | 2 | 1.8e-04 |
 | sky130_fd_sc_hd__fa_1 | B | A=1 CIN=0 | switching | 3.711 | 3.711 | 3.710 | 3.717 | 3.549 | 3.522 | 3.741 | 0.16 | 2 | 3.1e-04 |
-| sky130_fd_sc_hd__fa_1 | B | A=1 CIN=1 | switching | 3.532 | 3.527 | 3.659 | 3.530 | 3.422 | 3.412 | - | - | 2 | 9.3e-05 |
+| sky130_fd_sc_hd__fa_1 | B | A=1 CIN=1 | switching | 3.532 | 3.527 | 3.659 | 3.530 | 3.422 | 3.412 | 3.535 | 0.01 | 2 | 9.3e-05 |
 | sky130_fd_sc_hd__fa_1 | CIN | A=0 B=0 | switching | 2.825 | 2.826 | 2.818 | 2.827 | 2.678 | 2.482 | 2.853 | 0.19 | 2 | 1.2e-04 |
-| sky130_fd_sc_hd__fa_1 | CIN | A=0 B=1 | switching | 2.433 | 2.433 | 2.376 | 2.438 | 2.662 | 2.501 | - | - | 2 | 5.4e-05 |
-| sky130_fd_sc_hd__fa_1 | CIN | A=1 B=0 | switching | 2.419 | 2.419 | 2.374 | 2.422 | 2.664 | 2.447 | - | - | 2 | 2.7e-04 |
-| sky130_fd_sc_hd__fa_1 | CIN | A=1 B=1 | switching | 2.778 | 2.778 | 2.778 | 2.778 | 2.572 | 2.409 | - | - | 2 | 1.3e-04 |
+| sky130_fd_sc_hd__fa_1 | CIN | A=0 B=1 | switching | 2.433 | 2.433 | 2.376 | 2.438 | 2.662 | 2.501 | 2.427 | 0.05 | 2 | 5.4e-05 |
+| sky130_fd_sc_hd__fa_1 | CIN | A=1 B=0 | switching | 2.419 | 2.419 | 2.374 | 2.422 | 2.664 | 2.447 | 2.418 | 0.01 | 2 | 2.7e-04 |
+| sky130_fd_sc_hd__fa_1 | CIN | A=1 B=1 | switching | 2.778 | 2.778 | 2.778 | 2.778 | 2.572 | 2.409 | 2.790 | 0.08 | 2 | 1.3e-04 |
 | sky130_fd_sc_hd__nor3_4 | A | B=0 C=0 | switching | 8.088 | 8.088 | 8.088 | 8.088 | 7.986 | 7.162 | 8.112 | 0.06 | 2 | 8.0e-05 |
-| sky130_fd_sc_hd__nor3_4 | A | B=0 C=1 | held | 7.259 | 7.259 | 7.259 | 7.259 | 7.250 | 7.201 | - | - | 2 | 1.5e-05 |
-| sky130_fd_sc_hd__nor3_4 | A | B=1 C=0 | held | 7.200 | 7.199 | 7.200 | 7.199 | 7.184 | 7.143 | - | - | 2 | 7.4e-05 |
-| sky130_fd_sc_hd__nor3_4 | A | B=1 C=1 | held | 7.197 | 7.197 | 7.197 | 7.197 | 7.185 | 7.141 | - | - | 2 | 6.2e-05 |
+| sky130_fd_sc_hd__nor3_4 | A | B=0 C=1 | held | 7.259 | 7.259 | 7.259 | 7.259 | 7.250 | 7.201 | 7.282 | 0.06 | 2 | 1.5e-05 |
+| sky130_fd_sc_hd__nor3_4 | A | B=1 C=0 | held | 7.200 | 7.199 | 7.200 | 7.199 | 7.184 | 7.143 | 7.271 | 0.20 | 2 | 7.4e-05 |
+| sky130_fd_sc_hd__nor3_4 | A | B=1 C=1 | held | 7.197 | 7.197 | 7.197 | 7.197 | 7.185 | 7.141 | 7.272 | 0.21 | 2 | 6.2e-05 |
 | sky130_fd_sc_hd__nor3_4 | B | A=0 C=0 | switching | 8.103 | 8.102 | 8.103 | 8.102 | 8.038 | 6.656 | 8.116 | 0.03 | 2 | 4.7e-05 |
-| sky130_fd_sc_hd__nor3_4 | B | A=0 C=1 | held | 7.196 | 7.195 | 7.196 | 7.195 | 7.172 | 6.965 | - | - | 2 | 8.9e-05 |
-| sky130_fd_sc_hd__nor3_4 | B | A=1 C=0 | held | 5.129 | 5.123 | 5.134 | 5.124 | 5.117 | 5.119 | - | - | 2 | 4.1e-05 |
-| sky130_fd_sc_hd__nor3_4 | B | A=1 C=1 | held | 6.073 | 6.027 | 7.094 | 6.053 | 6.046 | 6.023 | - | - | 2 | 1.6e-04 |
+| sky130_fd_sc_hd__nor3_4 | B | A=0 C=1 | held | 7.196 | 7.195 | 7.196 | 7.195 | 7.172 | 6.965 | 7.273 | 0.21 | 2 | 8.9e-05 |
+| sky130_fd_sc_hd__nor3_4 | B | A=1 C=0 | held | 5.129 | 5.123 | 5.134 | 5.124 | 5.117 | 5.119 | 5.161 | 0.13 | 2 | 4.1e-05 |
+| sky130_fd_sc_hd__nor3_4 | B | A=1 C=1 | held | 6.073 | 6.027 | 7.094 | 6.053 | 6.046 | 6.023 | 5.985 | 0.29 | 2 | 1.6e-04 |
 | sky130_fd_sc_hd__nor3_4 | C | A=0 B=0 | switching | 8.226 | 8.225 | 8.226 | 8.225 | 8.209 | 6.393 | 8.224 | 0.01 | 2 | 1.5e-05 |
-| sky130_fd_sc_hd__nor3_4 | C | A=0 B=1 | held | 5.162 | 5.161 | 5.162 | 5.161 | 5.153 | 5.156 | - | - | 2 | 1.3e-05 |
-| sky130_fd_sc_hd__nor3_4 | C | A=1 B=0 | held | 5.169 | 5.163 | 5.172 | 5.164 | 5.156 | 5.159 | - | - | 2 | 3.2e-05 |
-| sky130_fd_sc_hd__nor3_4 | C | A=1 B=1 | held | 5.162 | 5.161 | 5.162 | 5.161 | 5.154 | 5.157 | - | - | 2 | 1.4e-05 |
-| sky130_fd_sc_hd__ebufn_4 | A | TE_B=0 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.974 | 1.770 | - | - | 2 | 3.8e-05 |
+| sky130_fd_sc_hd__nor3_4 | C | A=0 B=1 | held | 5.162 | 5.161 | 5.162 | 5.161 | 5.153 | 5.156 | 5.203 | 0.16 | 2 | 1.3e-05 |
+| sky130_fd_sc_hd__nor3_4 | C | A=1 B=0 | held | 5.169 | 5.163 | 5.172 | 5.164 | 5.156 | 5.159 | 5.249 | 0.31 | 2 | 3.2e-05 |
+| sky130_fd_sc_hd__nor3_4 | C | A=1 B=1 | held | 5.162 | 5.161 | 5.162 | 5.161 | 5.154 | 5.157 | 5.203 | 0.16 | 2 | 1.4e-05 |
+| sky130_fd_sc_hd__ebufn_4 | A | TE_B=0 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.974 | 1.770 | 2.056 | 0.00 | 2 | 3.8e-05 |
 | sky130_fd_sc_hd__ebufn_4 | A | TE_B=1 | held | 2.056 | 2.056 | 2.056 | 2.056 | 2.042 | 1.818 | 2.056 | 0.00 | 2 | 1.9e-05 |
-| sky130_fd_sc_hd__ebufn_4 | TE_B | A=0 | held | 5.757 | 5.757 | 5.757 | 5.757 | 5.745 | 5.497 | - | - | 2 | 9.4e-05 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A=0 | held | 5.757 | 5.757 | 5.757 | 5.757 | 5.745 | 5.497 | 5.821 | 0.22 | 2 | 9.4e-05 |
 | sky130_fd_sc_hd__ebufn_4 | TE_B | A=1 | held | 5.819 | 5.819 | 5.819 | 5.819 | 5.811 | 5.566 | 5.830 | 0.04 | 2 | 3.3e-05 |
-| sky130_fd_sc_hd__ebufn_4 | Z | A=0 TE_B=1 | held | 5.125 | 5.126 | 5.125 | 5.126 | 4.909 | 4.637 | - | - | 2 | 5.3e-04 |
+| sky130_fd_sc_hd__ebufn_4 | Z | A=0 TE_B=1 | held | 5.125 | 5.126 | 5.125 | 5.126 | 4.909 | 4.637 | 5.254 | 0.50 | 2 | 5.3e-04 |
 | sky130_fd_sc_hd__ebufn_4 | Z | A=1 TE_B=1 | held | 6.021 | 6.020 | 6.351 | 6.020 | 5.406 | 5.629 | 6.221 | 0.66 | 2 | 6.8e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=0 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 3.7e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.319 | 1.171 | - | - | 2 | 1.6e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=1 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 4.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=1 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.320 | 1.171 | - | - | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=0 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 4.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.319 | 1.171 | - | - | 2 | 1.0e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=1 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=1 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 7.4e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=0 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 7.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=1 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 4.1e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=0 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 3.7e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.319 | 1.171 | 1.330 | 0.01 | 2 | 1.6e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=1 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 4.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=0 SCE=1 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.320 | 1.171 | 1.330 | 0.01 | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=0 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 4.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.319 | 1.171 | 1.330 | 0.01 | 2 | 1.0e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=1 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | 1.330 | 0.01 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=0 SCD=1 SCE=1 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 7.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | 1.330 | 0.01 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=0 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 7.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=1 IQ=0 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 4.1e-05 |
 | sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=0 SCE=1 IQ=1 | switching | 1.331 | 1.331 | - | - | 1.319 | 1.171 | 1.330 | 0.01 | 2 | 1.6e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=0 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=0 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 7.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=1 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | - | - | 2 | 8.4e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=1 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | - | - | 2 | 8.7e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | - | - | 2 | 7.9e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=1 IQ=0 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.876 | - | - | 2 | 6.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=1 IQ=1 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.876 | - | - | 2 | 6.7e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | - | - | 2 | 8.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=1 IQ=0 | held | 0.815 | 0.813 | 0.836 | 0.814 | 0.801 | 0.814 | - | - | 2 | 8.3e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=1 IQ=1 | held | 0.809 | 0.809 | 0.827 | 0.809 | 0.795 | 0.807 | - | - | 2 | 3.1e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | - | - | 2 | 5.8e-06 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | - | - | 2 | 5.9e-06 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=1 IQ=0 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.863 | - | - | 2 | 8.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=1 IQ=1 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.863 | - | - | 2 | 8.6e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=0 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | 1.330 | 0.01 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=0 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 7.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=1 IQ=0 | switching | 1.331 | 1.331 | - | - | 1.317 | 1.170 | 1.330 | 0.01 | 2 | 8.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | D=1 SCD=1 SCE=1 IQ=1 | held | 1.331 | 1.331 | - | - | 1.318 | 1.171 | 1.330 | 0.01 | 2 | 8.7e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | 1.331 | 0.01 | 2 | 7.9e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | 1.331 | 0.01 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=1 IQ=0 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.876 | 0.949 | 0.16 | 2 | 6.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=0 SCE=1 IQ=1 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.876 | 0.949 | 0.16 | 2 | 6.7e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | 1.331 | 0.01 | 2 | 8.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.217 | 1.038 | 1.331 | 0.01 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=1 IQ=0 | held | 0.815 | 0.813 | 0.836 | 0.814 | 0.801 | 0.814 | 0.829 | 0.14 | 2 | 8.3e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=0 SCD=1 SCE=1 IQ=1 | held | 0.809 | 0.809 | 0.827 | 0.809 | 0.795 | 0.807 | 0.829 | 0.20 | 2 | 3.1e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | 1.331 | 0.01 | 2 | 5.8e-06 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | 1.331 | 0.01 | 2 | 5.9e-06 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=1 IQ=0 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.863 | 0.949 | 0.16 | 2 | 8.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=0 SCE=1 IQ=1 | held | 0.931 | 0.933 | 0.901 | 0.933 | 0.925 | 0.863 | 0.949 | 0.16 | 2 | 8.6e-05 |
 | sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=0 IQ=0 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | 1.331 | 0.01 | 2 | 5.8e-06 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | - | - | 2 | 6.0e-06 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=1 IQ=0 | held | 0.815 | 0.813 | 0.836 | 0.814 | 0.801 | 0.814 | - | - | 2 | 8.1e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=1 IQ=1 | held | 0.809 | 0.809 | 0.827 | 0.809 | 0.795 | 0.807 | - | - | 2 | 3.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=0 IQ=0 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | - | - | 2 | 9.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=0 IQ=1 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | - | - | 2 | 9.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.222 | 1.150 | - | - | 2 | 1.5e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.222 | 1.150 | - | - | 2 | 1.5e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=0 IQ=0 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | - | - | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=0 IQ=1 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | - | - | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.226 | 1.147 | - | - | 2 | 1.6e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.226 | 1.147 | - | - | 2 | 1.6e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=0 IQ=0 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | - | - | 2 | 9.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=0 IQ=1 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | - | - | 2 | 9.8e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.253 | 1.165 | - | - | 2 | 1.2e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.253 | 1.165 | - | - | 2 | 1.2e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=0 IQ=0 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | - | - | 2 | 1.1e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=0 IQ=1 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | - | - | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=0 IQ=1 | switching | 1.331 | 1.331 | 1.331 | 1.331 | 1.322 | 1.135 | 1.331 | 0.01 | 2 | 6.0e-06 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=1 IQ=0 | held | 0.815 | 0.813 | 0.836 | 0.814 | 0.801 | 0.814 | 0.829 | 0.14 | 2 | 8.1e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | CLK=1 SCD=1 SCE=1 IQ=1 | held | 0.809 | 0.809 | 0.827 | 0.809 | 0.795 | 0.807 | 0.829 | 0.20 | 2 | 3.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=0 IQ=0 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | 1.171 | 0.23 | 2 | 9.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=0 IQ=1 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | 1.171 | 0.23 | 2 | 9.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.222 | 1.150 | 1.280 | 0.06 | 2 | 1.5e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=0 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.222 | 1.150 | 1.280 | 0.06 | 2 | 1.5e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=0 IQ=0 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | 1.171 | 0.22 | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=0 IQ=1 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | 1.171 | 0.22 | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.226 | 1.147 | 1.280 | 0.06 | 2 | 1.6e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=0 D=1 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.226 | 1.147 | 1.280 | 0.06 | 2 | 1.6e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=0 IQ=0 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | 1.171 | 0.23 | 2 | 9.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=0 IQ=1 | held | 1.148 | 1.148 | 1.165 | 1.148 | 1.145 | 1.139 | 1.171 | 0.23 | 2 | 9.8e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.253 | 1.165 | 1.280 | 0.06 | 2 | 1.2e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=0 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.253 | 1.165 | 1.280 | 0.06 | 2 | 1.2e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=0 IQ=0 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | 1.171 | 0.22 | 2 | 1.1e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=0 IQ=1 | held | 1.149 | 1.149 | 1.166 | 1.149 | 1.145 | 1.139 | 1.171 | 0.22 | 2 | 1.1e-04 |
 | sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=1 IQ=0 | switching | 1.274 | 1.274 | 1.287 | 1.274 | 1.253 | 1.156 | 1.280 | 0.06 | 2 | 1.3e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.253 | 1.156 | - | - | 2 | 1.3e-04 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=0 IQ=0 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.279 | 2.183 | - | - | 2 | 1.9e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=0 IQ=1 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.279 | 2.183 | - | - | 2 | 1.9e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=1 IQ=0 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.521 | 2.429 | - | - | 2 | 5.7e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=1 IQ=1 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.521 | 2.429 | - | - | 2 | 6.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=0 IQ=0 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.408 | 2.149 | - | - | 2 | 3.4e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=0 IQ=1 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.408 | 2.149 | - | - | 2 | 3.4e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=1 IQ=0 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.488 | 2.427 | - | - | 2 | 8.1e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=1 IQ=1 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.488 | 2.427 | - | - | 2 | 8.2e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=0 IQ=0 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.281 | 2.188 | - | - | 2 | 1.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=0 IQ=1 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.281 | 2.188 | - | - | 2 | 1.0e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=1 IQ=0 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.618 | 2.477 | - | - | 2 | 8.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | CLK=1 D=1 SCE=1 IQ=1 | switching | 1.274 | 1.274 | 1.274 | 1.274 | 1.253 | 1.156 | 1.280 | 0.06 | 2 | 1.3e-04 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=0 IQ=0 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.279 | 2.183 | 2.281 | 0.00 | 2 | 1.9e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=0 IQ=1 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.279 | 2.183 | 2.281 | 0.00 | 2 | 1.9e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=1 IQ=0 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.521 | 2.429 | 2.647 | 0.03 | 2 | 5.7e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=0 SCD=1 IQ=1 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.521 | 2.429 | 2.647 | 0.03 | 2 | 6.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=0 IQ=0 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.408 | 2.149 | 2.165 | 0.02 | 2 | 3.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=0 IQ=1 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.408 | 2.149 | 2.165 | 0.02 | 2 | 3.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=1 IQ=0 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.488 | 2.427 | 2.507 | 0.09 | 2 | 8.1e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=0 D=1 SCD=1 IQ=1 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.488 | 2.427 | 2.507 | 0.09 | 2 | 8.2e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=0 IQ=0 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.281 | 2.188 | 2.281 | 0.00 | 2 | 1.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=0 IQ=1 | held | 2.279 | 2.281 | 2.249 | 2.281 | 2.281 | 2.188 | 2.281 | 0.00 | 2 | 1.0e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=1 IQ=0 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.618 | 2.477 | 2.647 | 0.03 | 2 | 8.4e-05 |
 | sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=0 SCD=1 IQ=1 | switching | 2.643 | 2.643 | 2.643 | 2.643 | 2.618 | 2.477 | 2.647 | 0.03 | 2 | 8.2e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=0 IQ=0 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.328 | 2.148 | - | - | 2 | 3.5e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=0 IQ=1 | switching | 2.163 | 2.163 | 2.130 | 2.163 | 2.328 | 2.148 | - | - | 2 | 3.5e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=1 IQ=0 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.486 | 2.428 | - | - | 2 | 8.4e-05 |
-| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=1 IQ=1 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.486 | 2.428 | - | - | 2 | 8.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=0 IQ=0 | switching | 2.163 | 2.163 | 2.131 | 2.163 | 2.328 | 2.148 | 2.165 | 0.02 | 2 | 3.5e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=0 IQ=1 | switching | 2.163 | 2.163 | 2.130 | 2.163 | 2.328 | 2.148 | 2.165 | 0.02 | 2 | 3.5e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=1 IQ=0 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.486 | 2.428 | 2.507 | 0.09 | 2 | 8.4e-05 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | CLK=1 D=1 SCD=1 IQ=1 | held | 2.497 | 2.497 | 2.497 | 2.497 | 2.486 | 2.428 | 2.507 | 0.09 | 2 | 8.4e-05 |
 | sky130_fd_sc_hd__inv_1 | A | - | switching | 2.056 | 2.056 | 2.056 | 2.056 | 2.021 | 1.791 | 2.056 | 0.00 | 2 | 1.5e-05 |
 | sky130_fd_sc_hd__buf_1 | A | - | switching | 1.641 | 1.641 | 1.641 | 1.641 | 1.636 | 1.521 | 1.640 | 0.01 | 2 | 4.2e-05 |
-| sky130_fd_sc_hd__nand2_1 | A | B=0 | held | 1.460 | 1.463 | 1.413 | 1.464 | 1.461 | 1.451 | - | - | 2 | 7.5e-05 |
+| sky130_fd_sc_hd__nand2_1 | A | B=0 | held | 1.460 | 1.463 | 1.413 | 1.464 | 1.461 | 1.451 | 1.464 | 0.01 | 2 | 7.5e-05 |
 | sky130_fd_sc_hd__nand2_1 | A | B=1 | switching | 2.056 | 2.056 | 2.056 | 2.056 | 1.827 | 1.786 | 2.055 | 0.01 | 2 | 2.4e-06 |
-| sky130_fd_sc_hd__nand2_1 | B | A=0 | held | 1.795 | 1.795 | 1.823 | 1.795 | 1.792 | 1.787 | - | - | 2 | 2.5e-05 |
+| sky130_fd_sc_hd__nand2_1 | B | A=0 | held | 1.795 | 1.795 | 1.823 | 1.795 | 1.792 | 1.787 | 1.812 | 0.17 | 2 | 2.5e-05 |
 | sky130_fd_sc_hd__nand2_1 | B | A=1 | switching | 2.000 | 2.000 | 2.022 | 2.000 | 1.913 | 1.769 | 2.005 | 0.05 | 2 | 1.3e-04 |
 ## Hand model
 
@@ -283,13 +283,14 @@ Each output's `max_capacitance` is given below. It is the load at which the tran
 | cell | output | max_capacitance (fF) | set by | slew (ns) | direct run (ns) | note |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a21oi_2 | Y | 128.184 | sky130_fd_sc_hd__a21oi_2 A1 to Y rise | - | - | limit beyond the grid, largest grid load written |
-| sky130_fd_sc_hd__mux2i_1 | Y | 68.674 | sky130_fd_sc_hd__mux2i_1 S to Y when !A0&A1 rise | - | - | limit beyond the grid, largest grid load written |
-| sky130_fd_sc_hd__fa_1 | COUT | 142.077 | sky130_fd_sc_hd__fa_1 CIN to COUT when A&!B rise | 1.5 | 1.5 | interpolated |
+| sky130_fd_sc_hd__mux2i_1 | Y | 68.674 | sky130_fd_sc_hd__mux2i_1 A0 to Y when !A1&!S rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__fa_1 | COUT | 141.980 | sky130_fd_sc_hd__fa_1 B to COUT when !A&CIN rise | 1.5 | 1.5 | interpolated |
+| sky130_fd_sc_hd__fa_1 | SUM | 141.903 | sky130_fd_sc_hd__fa_1 CIN to SUM when A&B rise | 1.5 | 1.5 | interpolated |
 | sky130_fd_sc_hd__nor3_4 | Y | 153.819 | sky130_fd_sc_hd__nor3_4 A to Y rise | - | - | limit beyond the grid, largest grid load written |
 | sky130_fd_sc_hd__ebufn_4 | Z | 224.940 | sky130_fd_sc_hd__ebufn_4 A to Z rise | - | - | limit beyond the grid, largest grid load written |
 | sky130_fd_sc_hd__inv_1 | Y | 138.747 | sky130_fd_sc_hd__inv_1 A to Y rise | 1.5 | 1.476 | interpolated |
 | sky130_fd_sc_hd__buf_1 | X | 113.039 | sky130_fd_sc_hd__buf_1 A to X rise | 1.5 | 1.5 | interpolated |
-| sky130_fd_sc_hd__nand2_1 | Y | 139.118 | sky130_fd_sc_hd__nand2_1 A to Y rise | 1.5 | 1.482 | interpolated |
+| sky130_fd_sc_hd__nand2_1 | Y | 138.428 | sky130_fd_sc_hd__nand2_1 B to Y rise | 1.5 | 1.482 | interpolated |
 
 ## Error histograms
 
