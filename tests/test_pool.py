@@ -496,6 +496,14 @@ def test_cache_part_that_is_a_file(tmp_path):
 # Orphans
 # ----------------------------------------------------------------------------
 
+def end_all(python, runs):
+    python.kill()
+    python.wait()
+    for pid in runs:
+        if alive(pid):
+            os.kill(pid, signal.SIGKILL)
+
+
 def test_ngspice_ends_with_its_python(tmp_path):
     deck = tmp_path / "endless.sp"
     deck.write_text(endless_job().deck)
@@ -512,11 +520,7 @@ def test_ngspice_ends_with_its_python(tmp_path):
         python.wait(timeout=10)
         assert wait_for(lambda: not alive(runs[0]), 10)
     finally:
-        python.kill()
-        python.wait()
-        for pid in runs:
-            if alive(pid):
-                os.kill(pid, signal.SIGKILL)
+        end_all(python, runs)
 
 
 INTERRUPTED = """
@@ -566,11 +570,7 @@ def test_interrupt_ends_the_round_in_one_line(tmp_path):
         os.killpg(python.pid, signal.SIGINT)
         printed, error = python.communicate(timeout=60)
     finally:
-        python.kill()
-        python.wait()
-        for pid in runs:
-            if alive(pid):
-                os.kill(pid, signal.SIGKILL)
+        end_all(python, runs)
     assert python.returncode == 130, error
     assert error.splitlines()[-1] == ("weighpins pincap: interrupted while 2 ngspice runs were going "
                                       "(rc endless 1, rc endless 2)")
