@@ -183,32 +183,15 @@ class Run:
             if library in TIMED and self.args.command in TIMING_COMMANDS:
                 timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool,
                                            chosen=SAMPLE_ARCS if self.args.sample else None, start=GRID_START[library])
-            matched, swept = {}, None
-            if self.args.command in MATCHING_COMMANDS:
-                matched = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
-                swept = self.swept.get(corner.name)
-                if swept is None:
-                    swept = self.swept[corner.name] = devices.characterise(corner, header, kit, self.pool)
-        except (nldm.TimingError, matching.MatchError, kits.KitError) as error:
+        except (nldm.TimingError, kits.KitError) as error:
             raise Stop(str(error), 2) from None
         except SpiceError as error:
             raise Stop(str(error), 2) from None
         shipped = {name: kits.shipped_pins(kit_library, name, header.capacitance_unit)
                    for name in (names if library == "kit" else counterparts)}
-        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, matching=matched,
-                               devices=swept, refused=refused)
-        if swept is not None and not swept.failure:
-            # the output parts are the hand model's, which covers the own cells only
-            if library == "own":
-                try:
-                    result.parts = parts.characterise(views, corner, header, kit, swept.devices, self.pool)
-                except SpiceError as error:
-                    raise Stop(str(error), 2) from None
-            for view in views:
-                try:
-                    result.predictions[view.name] = predict.predict(view, swept.devices)
-                except predict.PredictError as error:
-                    result.unpredicted[view.name] = str(error)
+        result = Characterised(library, corner, header, transient, alternating, shipped, timing=timing, refused=refused)
+        if self.args.command in MATCHING_COMMANDS:
+            self.hand_model(result, views)
         for name, outcome in timing.items():
             if outcome.failure:
                 result.untimed[name] = f"timing failed: {outcome.failure}"
@@ -232,6 +215,31 @@ class Run:
                     f"{item.pin} with {item.state.label()} ratio {item.ratio:.2f} (AC {item.ac_value * 1e15:.3f} fF, "
                     f"capacitance {item.settled * 1e15:.3f} fF)" for item in misses)
         return result
+
+    def hand_model(self, result, views):
+        """The delay-matching runs, the device sweeps of the corner (once a run), the hand model's predictions and
+        the measured output parts of the own cells, into RESULT."""
+        corner, header = result.corner, result.header
+        try:
+            kit = kits.open_kit(self.args.kit)
+            result.matching = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
+            swept = self.swept.get(corner.name)
+            if swept is None:
+                swept = self.swept[corner.name] = devices.characterise(corner, header, kit, self.pool)
+            result.devices = swept
+            if swept.failure:
+                return
+
+            # the output parts are the hand model's, which covers the own cells only
+            if result.library == "own":
+                result.parts = parts.characterise(views, corner, header, kit, swept.devices, self.pool)
+        except (matching.MatchError, kits.KitError, SpiceError) as error:
+            raise Stop(str(error), 2) from None
+        for view in views:
+            try:
+                result.predictions[view.name] = predict.predict(view, swept.devices)
+            except predict.PredictError as error:
+                result.unpredicted[view.name] = str(error)
 
     def finish(self):
         """Prints and writes the counts line. False when the file cannot be written."""
@@ -478,48 +486,12 @@ def write_findings(results, args, run, command):
 
 
 def command_findings(args, run):
-    # each() makes the device sweeps, hand model, output parts and delay-matching runs for the run command
-    # alone, so they are made here for the written cells
+    # characterise makes the hand model's runs for the run command, so they are made here for the written cells
     results = list(each(run))
     for result in results:
         views = [outcome.cell for outcome in result.written().values()]
-        if not views:
-            continue
-        corner, header = result.corner, result.header
-        try:
-            kit = kits.open_kit(args.kit)
-        except kits.KitError as error:
-            raise Stop(str(error), 2) from None
-
-        # delay-matching
-        try:
-            result.matching = matching.characterise(views, corner, header, kit, DEFAULT, run.pool, args.cells)
-        except (matching.MatchError, SpiceError) as error:
-            result.matching = {view.name: matching.MatchOutcome(view, failure=str(error)) for view in views}
-
-        # device sweeps, once a corner
-        swept = run.swept.get(corner.name)
-        if swept is None:
-            try:
-                swept = devices.characterise(corner, header, kit, run.pool)
-            except SpiceError as error:
-                swept = devices.DeviceOutcome(failure=str(error))
-            run.swept[corner.name] = swept
-        result.devices = swept
-        if swept.failure:
-            continue
-
-        # hand model
-        if result.library == "own":
-            try:
-                result.parts = parts.characterise(views, corner, header, kit, swept.devices, run.pool)
-            except SpiceError as error:
-                result.parts = {view.name: parts.PartsOutcome(failure=str(error)) for view in views}
-        for view in views:
-            try:
-                result.predictions[view.name] = predict.predict(view, swept.devices)
-            except predict.PredictError as error:
-                result.unpredicted[view.name] = str(error)
+        if views:
+            run.hand_model(result, views)
 
     problems = write_findings(results, args, run, f"weighpins findings --miller-share {args.miller_share:g}")
     for text in problems:
