@@ -2,6 +2,7 @@
 # test_kit_timing.py : kit timing report against hand counts
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -21,6 +22,7 @@ HEADER    = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 INV_ROW   = "sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,{own},{kit}\n"
 SLEWS     = [0.01e-9, 0.05e-9, 0.2e-9]
 LOADS     = [0.5e-15, 2e-15]
+INV_EDGES = "inv,A-Y,negative_unate,rise,7,7,1,85,0.4,yes\ninv,A-Y,negative_unate,fall,7,7,1,85,0.4,yes\n"
 
 
 def near(value):
@@ -35,6 +37,38 @@ def entry(own, kit, table="cell_rise"):
 def write(path, text):
     path.write_text(text)
     return path
+
+
+def report_tables(text):
+    """{first column name: rows as {column: cell}} of each Markdown table of a report."""
+    found, header = {}, None
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            header = None
+            continue
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if header is None:
+            header = cells
+            found[header[0]] = []
+        elif set(line) - set("|-"):
+            found[header[0]].append(dict(zip(header, cells, strict=True)))
+    return found
+
+
+def inv_report(tmp_path, entries):
+    """Report tables of the inverter's two edges against (table, index, own_ps, kit_ps) entries."""
+    tables = write(tmp_path / "tables.csv", ",".join(kit_timing.TABLE_COLUMNS) + "\n" + INV_EDGES)
+    reference = write(tmp_path / "reference.csv", HEADER + "".join(
+        f"inv,A-Y,combinational,{table},{index},{own},{kit}\n" for table, index, own, kit in entries))
+    text = kit_timing.markdown(kit_timing.read_tables(tables), kit_timing.read_reference(reference), CORNER,
+                               "test", "0" * 12)
+    return report_tables(text)
+
+
+def below_shares(found):
+    overall = {row["entries"]: row["below kit (%)"] for row in found["entries"]}
+    per_table = {row["edge"]: (row["delay below kit (%)"], row["transition below kit (%)"]) for row in found["cell"]}
+    return overall, per_table
 
 
 # ----------------------------------------------------------------------------
@@ -204,18 +238,45 @@ def test_main_writes_report_and_histograms(tmp_path, capsys):
 
     text = out.read_text()
     assert text.startswith(f"# Kit cell timing at {CORNER}\n\nMade by `make kit-timing` at commit ")
-    assert "| delays and transitions | 9 | 10.0 |" in text
-    assert "| delays | 5 | 10.0 |" in text
-    assert "| transitions | 4 | 10.0 |" in text
-    assert ("| sky130_fd_sc_hd__inv_1 | `A-Y` | rise | negative_unate | 7 x 7 | 1 | 85 | 0.42 | yes | 3 | 5.0 | 10.0 | "
-            "12.5 | 25.0 |") in text
+    assert "| delays and transitions | 9 | 10.0 | 33.3 |" in text
+    assert "| delays | 5 | 10.0 | 60.0 |" in text
+    assert "| transitions | 4 | 10.0 | 0.0 |" in text
+    assert ("| sky130_fd_sc_hd__inv_1 | `A-Y` | rise | negative_unate | 7 x 7 | 1 | 85 | 0.42 | yes | 3 | 5.0 | 33.3 | "
+            "10.0 | 12.5 | 0.0 | 25.0 |") in text
     assert ("| sky130_fd_sc_hd__mux2i_1 | `S-Y@!A0&A1` | fall | negative_unate | 7 x 9 | 3 | 110 | 0.70 | yes | 1 | 20.0 | "
-            "20.0 | 20.0 | 20.0 |") in text
-    assert "| 9 x 9 | 3 | 160 | 1.31 | no | not compared |" in text
+            "100.0 | 20.0 | 20.0 | 0.0 | 20.0 |") in text
+    assert "| 9 x 9 | 3 | 160 | 1.31 | no | not compared | - | - | - | - | - | - |" in text
 
     assert sorted(path.name for path in images.iterdir()) == [f"kit_timing_{CORNER}_combinational_delay.png",
                                                               f"kit_timing_{CORNER}_combinational_transition.png"]
     assert str(out) in capsys.readouterr().out
+
+
+# 3 of 4 delays and 1 of 4 transitions below, with the rise transition's 40 ps equal to the kit's
+HAND = [("cell_rise", "0 0", 90, 100), ("cell_rise", "0 1", 95, 100),
+        ("cell_fall", "0 0", 80, 100), ("cell_fall", "0 1", 120, 100),
+        ("rise_transition", "0 0", 40, 40), ("rise_transition", "0 1", 50, 40),
+        ("fall_transition", "0 0", 20, 30), ("fall_transition", "0 1", 33, 30)]
+
+
+@pytest.mark.parametrize("swapped, overall, per_table", [
+    (False, {"delays and transitions": "50.0", "delays": "75.0", "transitions": "25.0"},
+     {"rise": ("100.0", "0.0"), "fall": ("50.0", "50.0")}),
+    (True, {"delays and transitions": "37.5", "delays": "25.0", "transitions": "50.0"},
+     {"rise": ("0.0", "50.0"), "fall": ("50.0", "50.0")}),
+])
+def test_share_below_the_kit_by_hand(tmp_path, swapped, overall, per_table):
+    entries = [(table, index, kit, own) if swapped else (table, index, own, kit) for table, index, own, kit in HAND]
+    assert below_shares(inv_report(tmp_path, entries)) == (overall, per_table)
+
+
+def test_negative_kit_delay_is_compared_by_sign(tmp_path):
+    # own -20 ps lies below the kit's -10 ps though its magnitude is larger
+    entries = [("cell_rise", "0 0", -20, -10), ("cell_fall", "0 0", -10, -20),
+               ("rise_transition", "0 0", 30, 30), ("fall_transition", "0 0", 30, 30)]
+    overall, per_table = below_shares(inv_report(tmp_path, entries))
+    assert per_table == {"rise": ("100.0", "0.0"), "fall": ("0.0", "0.0")}
+    assert overall == {"delays and transitions": "25.0", "delays": "50.0", "transitions": "0.0"}
 
 
 @pytest.mark.parametrize("written, reference, missing", [

@@ -68,6 +68,14 @@ def summary(rows):
     return len(errors), float(np.median(errors)), max(errors)
 
 
+# Below is taken by sign, unlike the error, so an own delay of -20 ps lies below the kit's -10 ps.
+def below_share(rows):
+    """Share of reference rows whose own value is strictly below the kit's, or None when there are none."""
+    if not rows:
+        return None
+    return sum(row["own_ps"] < row["kit_ps"] for row in rows) / len(rows)
+
+
 # ----------------------------------------------------------------------------
 # Tables file
 # ----------------------------------------------------------------------------
@@ -234,8 +242,8 @@ def grouped(tables, reference):
 def figure_row(name, rows):
     found = summary(rows)
     if found is None:
-        return f"| {name} | 0 | - |"
-    return f"| {name} | {found[0]} | {percent(found[1])} |"
+        return f"| {name} | 0 | - | - |"
+    return f"| {name} | {found[0]} | {percent(found[1])} | {percent(below_share(rows))} |"
 
 
 def markdown(tables, reference, corner, command, commit):
@@ -248,34 +256,42 @@ def markdown(tables, reference, corner, command, commit):
              "edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped "
              "value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays "
              "lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| "
-             "at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss.",
+             "at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss. "
+             "Beside each median error is the share of the same entries whose own value is below the kit's (own < kit, "
+             "by sign), and an entry equal to the kit's is not counted as below.",
              ""]
 
     # overall figures
     lines += ["## 1. Overall error", "",
-              "The median errors over all compared entries are given below. The first row is the figure that "
-              "signoff's `reference` check holds to 25 %.", "",
-              "| entries | count | median error (%) |", "|---|---|---|",
+              "The median errors over all compared entries are given below, each with the share of its entries "
+              "whose own value is below the kit's. The first row's median is the figure that signoff's `reference` "
+              "check holds to 25 %.", "",
+              "| entries | count | median error (%) | below kit (%) |", "|---|---|---|---|",
               figure_row("delays and transitions", reference),
               figure_row("delays", delays),
               figure_row("transitions", transitions), ""]
 
     # one row a table
     lines += ["## 2. Tables", "",
-              "Each table of the run is listed below with the errors of its delay and transition entries.", "",
+              "Each table of the run is listed below with the errors of its delay and transition entries and the "
+              "share of each whose own value is below the kit's.", "",
               "| cell | arc | edge | sense | grid (slews x loads) | rounds | transients | centre error | written | "
-              "delay entries | delay median (%) | delay worst (%) | transition median (%) | transition worst (%) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "delay entries | delay median (%) | delay below kit (%) | delay worst (%) | transition median (%) | "
+              "transition below kit (%) | transition worst (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in tables:
         rows = groups[(row["cell"], row["arc"], row["edge"])]
-        delay = summary([item for item in rows if item["table"] == f"cell_{row['edge']}"])
-        transition = summary([item for item in rows if item["table"] == f"{row['edge']}_transition"])
+        delay_rows = [item for item in rows if item["table"] == f"cell_{row['edge']}"]
+        transition_rows = [item for item in rows if item["table"] == f"{row['edge']}_transition"]
+        delay, transition = summary(delay_rows), summary(transition_rows)
         if not rows:
-            compared = ["not compared", "-", "-", "-", "-"]
+            compared = ["not compared", "-", "-", "-", "-", "-", "-"]
         else:
             compared = [str(delay[0]) if delay else "0",
-                        percent(delay[1] if delay else None), percent(delay[2] if delay else None),
-                        percent(transition[1] if transition else None), percent(transition[2] if transition else None)]
+                        percent(delay[1] if delay else None), percent(below_share(delay_rows)),
+                        percent(delay[2] if delay else None),
+                        percent(transition[1] if transition else None), percent(below_share(transition_rows)),
+                        percent(transition[2] if transition else None)]
         # a pipe of an or-ed condition would end the Markdown cell
         arc = row["arc"].replace("|", "\\|")
         cells = [row["cell"], f"`{arc}`", row["edge"], row["sense"], f"{row['slews']} x {row['loads']}",
