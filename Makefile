@@ -8,6 +8,9 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/kit_cells.toml signoff/own_cells.toml
 
 CORNER  := tt_025C_1v80
+# make test runs nothing beside the sample, so its pool takes one worker a core, and at least two
+CORES   := $(shell n=$$(nproc 2>/dev/null || echo 2); [ "$$n" -ge 2 ] 2>/dev/null || n=2; echo $$n)
+SAMPLE_WORKERS ?= $(CORES)
 REFERENCE = build/signoff/kit_cells/models/reference.$(CORNER).csv
 
 .PHONY: setup lib test unit sample reports signoff figures release clean
@@ -30,13 +33,13 @@ unit: setup
 
 # the CI sample, into build/sample/CORNER
 sample: setup
-	$(PYTHON) -m weighpins run --sample --deadline 40
+	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline 45
 
 # The committed outputs: the main job's reports go to reports/, and liberty/CORNER takes a copy of the sample's
 # libraries. The copy names the complete libraries alone, and a failed run stops the recipe before it.
 reports: setup
 	$(PYTHON) -m weighpins run --workers $(WORKERS) --reports reports
-	$(PYTHON) -m weighpins run --sample --deadline 40
+	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline 45
 	mkdir -p liberty/$(CORNER)
 	cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/
 

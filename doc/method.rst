@@ -83,7 +83,7 @@ The figures were made at commit 1b44995 from one set of cached results. The medi
 3.5 Delay-matching capacitance
 ------------------------------
 
-A wp_inv_1 reference driver, driven by the 0.1 ns ramp, drives the pin in each side state (after one preconditioning pulse), and its 50 % delay is measured. The pin is then replaced by an ideal capacitor, and the capacitance that gives the same delay is found by lumped runs at 1.5 fF and 5 fF, linear interpolation and one refinement (``weighpins/matching.py``). An ideal 2 fF capacitor as the pin returns itself within 0.5 %. Below the 1.5 fF bracket the interpolation error grows (about 2 % at 1 fF), which touches sdfxtp_1's pins of about 1.1 fF. The value is reported, never written.
+A wp_inv_1 reference driver, driven by the 0.1 ns ramp, drives the pin in each side state (after one preconditioning pulse), and its 50 % delay is measured. The pin is then replaced by an ideal capacitor, and the capacitance that gives the same delay is found by lumped runs at 1.5 fF and 5 fF, linear interpolation and one refinement (``weighpins/matching.py``). An ideal 2 fF capacitor as the pin returns itself within 0.5 %. Below the 1.5 fF bracket the interpolation error grows (about 2 % at 1 fF), which touches sdfxtp_1's pins of about 1.1 fF. The value is reported, never written, and is made by the main job (``make lib``) only. The CI sample leaves it out, and its pin capacitance and findings reports say so for every cell.
 
 4 AC admittance
 ===============
@@ -118,7 +118,7 @@ A point's transient runs for the ramp plus twenty times the reach of an earlier 
 
 An own cell's table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), and a kit cell's table from the index of the kit's own table of the same arc, sense and edge, so that the comparison with the kit covers the same range. Both are read at run time, and only the index values are read. A round simulates every grid point not yet known and the centre of every cell not yet checked. Where bilinear interpolation (``weighpins/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the two edge centres of that cell are simulated in a second deck of the round, and the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with the other edge of its arc, and the arc stands on the pending list as ``miss:arc/CELL/ARC`` with its worst centre error, which ``python -m weighpins.gates`` holds against the tables file of the run. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
 
-Every run writes a tables file beside each library (``kit_cells.tables.csv``), with the grid, rounds, transients and last centre error of every table. ``python -m weighpins.kit_timing`` joins it with the comparison that signoff's ``reference`` check writes (``models/reference.CORNER.csv``), and reports each kit table's median and worst error against the kit's table with a histogram a class.
+Every run writes a tables file beside each library (``kit_cells.tables.csv``), with the grid, rounds, transients and last centre error of every table. ``python -m weighpins.kit_timing`` joins it with the comparison that signoff's ``reference`` check writes (``models/reference.CORNER.csv``), and reports each kit table's median and worst error against the kit's table with a histogram a class. Beside each median it gives the share of the same entries whose own value lies below the kit's, because the plain netlists carry no wiring parasitics and make the cells faster than the kit's extracted tables, and a run on extracted netlists must show the change.
 
 6.3 Limits
 ----------
@@ -138,7 +138,7 @@ The libraries are written with liberty-parser's group types to ``build/lib/CORNE
 7.1 Runs
 --------
 
-Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s, and ``make test`` gives the pool one deadline of 40 minutes, after which it names every deck still running. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
+Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s. ``make test`` runs nothing beside the sample while the sample runs, so it gives the pool one worker a core of the machine (at least two) and one deadline of 45 minutes, after which the pool names every deck still running. Every run ends with its counts line, which gives the decks, ngspice starts, transient and AC points, the ngspice time summed over the workers (worker-s) and the wall time. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
 
 7.2 Cells by name
 -----------------
@@ -149,6 +149,13 @@ The cells of a run with no cell option are those of ``weighpins/default_cells.tx
 ----------------------
 
 The CI sample (``--sample``, ``make sample``) is written to ``build/sample/CORNER/`` and the complete libraries of ``make lib`` to ``build/lib/CORNER/``. Each signoff configuration judges the sample by default and the complete library with ``-D scope=lib``, under the same locked limits, and its ``[[rebuilt]]`` holds the committed ``liberty/CORNER/`` equal to the sample just built. ``make release`` builds both, runs ``signoff run --release -D scope=lib`` on each configuration, writes ``reports/release_CORNER.md`` and ``reports/kit_timing_CORNER.md`` from those runs, and fails while any verdict is short of SIGNOFF PASS or ``signoff/pending`` holds a row.
+
+7.4 Model library
+-----------------
+
+Every deck reads a model library of the run's own, ``build/models/CORNER.spice``, in place of the kit's full library ``libs.tech/combined/sky130.lib.spice``, because ngspice spends several seconds loading the full library at every start and a small cell's transient takes a tenth of a second. The copy is written by ``weighpins/models.py`` from the corner's section of the full library. It holds the section's ``.option`` lines and the subcircuits and models of the devices that the netlists instantiate, copied as they stand, with every ``.param`` line that they use, followed name by name through every file that the section includes. A parameter defined twice keeps both lines in their order. The netlists are those of the device sweeps, the default cells, the own cells and any cell named for the run, so a run of fewer cells reads the same copy and finds its decks cached, while a named cell that instantiates another device adds it. At every corner the copy holds nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The slope parameters of special_nfet_01v8 are bare ``.param`` lines of its mismatch file, outside the corner's parameter files, and are followed there (design review DR-31). The file's header names the corner, the full library with one digest of every file that its section opens, and the digest of each file that a copied line came from. A deck names the copy by its path from the run folder (``../../models/CORNER.spice``) and carries its digest on its ``models`` line, so runs of other build folders share the cached results.
+
+Before the first deck that reads a copy runs, the pool writes the copy and runs an identity deck twice, once on the full library and once on the copy. The deck holds every device instance of the netlists at the sizes they use (19 at tt, special_nfet_01v8 at 0.36 um among them), at three biases (gate and drain at VDD and VDD, VDD and 0.1 VDD, 0.4 VDD and 0.6 VDD) and in one transient (100 ps ramps of gate and drain over 400 ps), and writes each device's drain current. Every current of the copy must agree with the full library's within a relative 1e-12, or the run fails with the device, its size and the analysis named. A copy that lacks a parameter or device that a kept line uses fails in ngspice, and the failure names it. The identity runs are cached like any deck, so a second run starts no ngspice. signoff simulates against the full library, so every entry that its arcs check simulates again is a second check of the copy.
 
 8 Figures and findings
 ======================
@@ -176,4 +183,4 @@ The formulas of the hand model are in ``weighpins/hand.py`` (Performance Charact
 10 Verification
 ===============
 
-``make test`` runs the unit tests, characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/cli.py``), runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+``make test`` characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the device sweeps, the own cells' output parts and their playback, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/cli.py``), runs the unit tests, runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The unit tests read the sample's cache where they run a deck that the sample makes, and a test that starts ngspice on a deck whose result the sample's cache holds fails (``tests/conftest.py``). The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

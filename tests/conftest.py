@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# conftest.py : shared kit Liberty and hand-built cells
+# conftest.py : shared kit Liberty, hand-built cells and the sample's cache
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -7,12 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cells, cli, kit, logic
+from weighpins import cells, cli, kit, logic, models, pool
 
 KIT = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
 NAMED_CELLS = {f"{KIT}__a21oi_2", f"{KIT}__mux2i_1", f"{KIT}__ebufn_4", f"{KIT}__sdfxtp_1"}
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+SAMPLE_CACHE = Path(__file__).resolve().parents[1] / "build" / "cache"
 
 
 # ----------------------------------------------------------------------------
@@ -39,6 +41,7 @@ def kit_view():
     corner = kit.parse_corner(CORNER)
     path = opened.liberty_path(corner)
     library = kit.read_liberty(path, sorted(set(cli.KIT_CELLS) | NAMED_CELLS))
+    models.attach(opened, models.library(opened, corner, models.run_netlists(opened, CELLS)))
     return KitView(opened, corner, path, library, kit.read_header(library, path))
 
 
@@ -61,3 +64,35 @@ def build_cell(name, inputs, outputs, three_state=None, subckt="", attributes=No
 @pytest.fixture(scope="session")
 def hand_cell():
     return build_cell
+
+
+# ----------------------------------------------------------------------------
+# Sample's cache
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def sample_cache():
+    """The cache of the CI sample, which make test runs before the unit tests. A test that runs decks the sample
+    also makes passes it to its pool."""
+    return SAMPLE_CACHE
+
+
+def refusing_held(simulate, cache):
+    """SIMULATE, failing on a deck whose result CACHE already holds."""
+    held = pool.Cache(cache)
+
+    def guarded(job, folder, *arguments, **options):
+        if held.path(job.key()).exists():
+            raise AssertionError(f"{job.label}: the sample's cache {cache} holds this deck's result, so the test "
+                                 "must read it from there (fixture sample_cache)")
+        return simulate(job, folder, *arguments, **options)
+    return guarded
+
+
+@pytest.fixture(autouse=True, scope="session")
+def no_sample_deck_again():
+    """Fails a test that starts ngspice on a deck whose result the sample's cache already holds."""
+    simulate = pool.simulate
+    pool.simulate = refusing_held(simulate, SAMPLE_CACHE)
+    yield
+    pool.simulate = simulate

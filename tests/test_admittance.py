@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import os
 
 import pytest
 
@@ -12,6 +13,8 @@ from weighpins.logic import SideState
 from weighpins.pincap import CellOutcome, Entry, PinValue, StateValue
 from weighpins.pool import Pool, Result
 from weighpins.settings import DEFAULT
+
+from conftest import SAMPLE_CACHE
 
 VDD   = 1.8
 HOLD  = 2e-9
@@ -257,10 +260,10 @@ R1 Y VGND 1k
 
 def test_ideal_capacitor_is_positive(kit_view, hand_cell, tmp_path):
     cell = hand_cell("capcell", ["A"], {"Y": "A"}, subckt=CAPACITOR)
-    pool = Pool(tmp_path / "build", workers=1, say=quiet)
+    pool = Pool(tmp_path / "build", workers=1, say=quiet, cache=SAMPLE_CACHE)
     outcomes = admittance.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)
     outcome = outcomes["capcell"]
-    assert pool.counts.starts == 1
+    assert pool.counts.decks == 1 + 2          # and the model library's two identity decks
     assert outcome.failure == ""
     assert [sweep.pin for sweep in outcome.sweeps] == ["A"]
     assert outcome.sweeps[0].capacitance == femto(1.0, rel=0.01)
@@ -273,18 +276,25 @@ def test_ideal_capacitor_is_positive(kit_view, hand_cell, tmp_path):
 
 @pytest.fixture(scope="module")
 def clock_runs(kit_view, tmp_path_factory):
-    # The AC and transient decks of CLK run side by side, about 40 s in all.
+    # The 16 side states of CLK run as four AC decks of four states beside the transient deck, one worker a core,
+    # as no deck of the sample holds them.
     cell = kit_view.cell(SDF)
     chosen = [entry for entry in pincap.entries(cell, DEFAULT) if entry.pin == "CLK"]
+    parts = [chosen[start:start + 4] for start in range(0, len(chosen), 4)]
     header = kit_view.header
-    jobs = [admittance.deck(cell, kit_view.corner, header, kit_view.kit, DEFAULT, chosen),
-            pincap.deck(cell, kit_view.corner, header, kit_view.kit, DEFAULT, chosen)]
-    pool = Pool(tmp_path_factory.mktemp("build"), workers=2, say=quiet)
-    alternating, transient = pool.run(jobs)
-    assert pool.counts.starts == 2
-    for result in (alternating, transient):
+    jobs = [admittance.deck(cell, kit_view.corner, header, kit_view.kit, DEFAULT, part, f"pincap ac part {number}")
+            for number, part in enumerate(parts)]
+    jobs.append(pincap.deck(cell, kit_view.corner, header, kit_view.kit, DEFAULT, chosen))
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=max(2, os.cpu_count() or 2), say=quiet, cache=SAMPLE_CACHE)
+    *alternating, transient = pool.run(jobs)
+    assert pool.counts.decks == len(jobs) + 2     # and the model library's two identity decks
+    for result in (*alternating, transient):
         assert isinstance(result, Result), result.reason
-    return cell, chosen, alternating, transient
+    return cell, chosen, list(zip(parts, alternating)), transient
+
+
+def clock_sweeps(cell, alternating, vdd):
+    return [sweep for part, result in alternating for sweep in admittance.measure(cell, part, result.log, vdd)]
 
 
 def operating_points(log):
@@ -305,7 +315,7 @@ def test_clock_has_sixteen_side_states(clock_runs):
 
 def test_clock_sweeps_measure_without_failure(kit_view, clock_runs):
     cell, chosen, alternating, _ = clock_runs
-    sweeps = admittance.measure(cell, chosen, alternating.log, kit_view.header.voltage)
+    sweeps = clock_sweeps(cell, alternating, kit_view.header.voltage)
     assert [(sweep.pin, sweep.state) for sweep in sweeps] == [(entry.pin, entry.state) for entry in chosen]
 
 
@@ -313,11 +323,12 @@ def test_clock_state_checked_at_both_ends(kit_view, clock_runs):
     # Q must show the loaded state at 0 V and next_state = (D & !SCE) | (SCD & SCE) at VDD.
     cell, chosen, alternating, _ = clock_runs
     vdd = kit_view.header.voltage
-    found = operating_points(alternating.log)
-    for number, entry in enumerate(chosen):
+    checked = [(entry, operating_points(result.log)[entry.tag(number)])
+               for part, result in alternating for number, entry in enumerate(part)]
+    assert [entry for entry, _ in checked] == chosen
+    for entry, points in checked:
         levels = entry.state.level_map()
         after = (levels["D"] and not levels["SCE"]) or (levels["SCD"] and levels["SCE"])
-        points = found[entry.tag(number)]
         assert {0, SLOTS} <= set(points), entry.state.label()
         assert points[0] == [pytest.approx(vdd * levels["IQ"], abs=0.1 * vdd)], entry.state.label()
         assert points[SLOTS] == [pytest.approx(vdd * after, abs=0.1 * vdd)], entry.state.label()
@@ -327,7 +338,8 @@ def test_clock_ac_near_settled(kit_view, clock_runs):
     cell, chosen, alternating, transient = clock_runs
     header = kit_view.header
     ramp = pincap.ramp_time(DEFAULT, header)
-    sweeps = admittance.measure(cell, chosen, alternating.log, header.voltage)
+    sweeps = clock_sweeps(cell, alternating, header.voltage)
+    assert len(sweeps) == len(chosen)
     for number, (entry, sweep) in enumerate(zip(chosen, sweeps)):
         schedule = pincap.schedule_of(cell, entry, DEFAULT, ramp)
         value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, schedule,
@@ -345,7 +357,7 @@ def loaded_and_bare(kit_view, tmp_path_factory):
     for load in (DEFAULT.output_load, 0.0):
         settings = dataclasses.replace(DEFAULT, output_load=load)
         names = [EBUFN, "sky130_fd_sc_hd__inv_1"]
-        pool = Pool(tmp_path_factory.mktemp("build"), workers=2, say=quiet)
+        pool = Pool(tmp_path_factory.mktemp("build"), workers=2, say=quiet, cache=SAMPLE_CACHE)
         outcomes = pincap.characterise([kit_view.cell(name) for name in names], kit_view.corner,
                                        kit_view.header, kit_view.kit, settings, pool)
         for name in names:

@@ -14,10 +14,17 @@ GENERATOR = CASES / "make_cases.py"
 WORKERS   = 2
 
 sys.path.insert(0, str(CASES))
-from make_cases import FIXTURES
+from make_cases import FIXTURES, HALF_POINTS, devices_job, markers, parts_job
 
-# remade together in about 20 s with two workers
-COMPARED = ["devices", "matching", "parts", "fo4", "paths"]
+from weighpins import pool, spice
+
+from conftest import SAMPLE_CACHE
+
+# remade together in a few seconds with two workers
+COMPARED = ["matching", "fo4", "paths"]
+
+# The CI sample runs the decks of these two, so they are held to the sample's cached result in place of a run
+FROM_SAMPLE = ["devices", "parts"]
 
 NOT_COMPARED = {}
 
@@ -50,8 +57,8 @@ def comparable(path, data):
 # ----------------------------------------------------------------------------
 
 def test_every_fixture_compared_or_named():
-    assert not set(COMPARED) & set(NOT_COMPARED)
-    assert sorted(COMPARED + list(NOT_COMPARED)) == sorted(FIXTURES)
+    assert not set(COMPARED) & set(NOT_COMPARED) and not set(COMPARED) & set(FROM_SAMPLE)
+    assert sorted(COMPARED + FROM_SAMPLE + list(NOT_COMPARED)) == sorted(FIXTURES)
 
 
 @pytest.mark.parametrize("name", FIXTURES)
@@ -127,3 +134,23 @@ def test_remade_fixture_matches(remade, name):
     assert fresh.is_file(), f"make_cases.py wrote no {FIXTURES[name]}"
     assert comparable(fresh, fresh.read_bytes()) == comparable(committed, committed.read_bytes()), \
         f"{FIXTURES[name]} as remade differs from the committed file"
+
+
+def sample_result(job):
+    stored = pool.Cache(SAMPLE_CACHE).load(job.key())
+    assert stored is not None, f"the sample's cache {SAMPLE_CACHE} holds no result of {job.label}; make sample runs it"
+    return stored
+
+
+def test_devices_fixture_is_the_sample_sweep(kit_view):
+    vectors, _ = sample_result(devices_job(kit_view.kit, kit_view.corner, kit_view.header))
+    committed = spice.read_raw(CASES / FIXTURES["devices"])
+    swept = vectors["nfet_drain.raw"]
+    assert sorted(committed) == sorted(swept)
+    for name, values in committed.items():
+        assert len(values) == HALF_POINTS and list(values) == list(swept[name][:HALF_POINTS]), name
+
+
+def test_parts_fixture_is_the_sample_log(kit_view):
+    _, log = sample_result(parts_job(kit_view.kit, kit_view.corner, kit_view.header))
+    assert markers(log, keep_circuit=True) == (CASES / FIXTURES["parts"]).read_bytes()

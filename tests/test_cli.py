@@ -26,15 +26,16 @@ def counts(build):
     return {name: int(value) for value, name in re.findall(r"(\d+) (decks|ngspice starts|cached)", line)}
 
 
-def test_second_run_starts_no_ngspice(tmp_path, capsys):
+def test_second_run_starts_no_ngspice(tmp_path, capsys, sample_cache):
+    # The sample's cache serves the model library's identity decks and the cell's own decks, if it holds them
     build = tmp_path / "build"
-    arguments = ["pincap", "--library", "kit", "--cell", CELL, "--build", str(build)]
+    arguments = ["pincap", "--library", "kit", "--cell", CELL, "--build", str(build), "--cache", str(sample_cache)]
     assert cli.main(arguments) == 0
     first = counts(build)
-    assert first["ngspice starts"] == first["decks"] == 2
+    assert first["decks"] == 4 and first["ngspice starts"] + first["cached"] == 4
     assert cli.main(arguments) == 0
     second = counts(build)
-    assert second["ngspice starts"] == 0 and second["cached"] == 2
+    assert second["ngspice starts"] == 0 and second["cached"] == 4
     printed = capsys.readouterr().out
     assert printed.count(f"{CELL} A data: capacitance") == 2
 
@@ -86,6 +87,20 @@ def test_one_worker_a_core_is_taken(tmp_path, monkeypatch, capsys):
     assert cli.main(["figures", "--kit", "nokit", "--workers", "8", "--build", str(tmp_path / "build")]) == 2
     error = capsys.readouterr().err
     assert "nokit" in error and "--workers" not in error
+
+
+@pytest.mark.parametrize("value, refused", [("2", False), ("3", True)])
+def test_two_workers_on_one_core(tmp_path, monkeypatch, capsys, value, refused):
+    # make test gives the pool one worker a core, and at least two
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: 1)
+    arguments = ["figures", "--kit", "nokit", "--workers", value, "--build", str(tmp_path / "build")]
+    if refused:
+        with pytest.raises(SystemExit):
+            cli.main(arguments)
+        assert "3 workers are more than the 1 cores" in capsys.readouterr().err
+    else:
+        assert cli.main(arguments) == 2
+        assert "--workers" not in capsys.readouterr().err
 
 
 def test_bad_signoff_corner_is_named(tmp_path, monkeypatch, capsys):

@@ -12,6 +12,8 @@ from weighpins import devices, spice
 from weighpins.devices import DeviceError, charge_over_swing, saturation_line, threshold
 from weighpins.pool import Pool, Result
 
+from conftest import SAMPLE_CACHE
+
 VDD     = 1.8
 EPSILON = 1e-4                      # V, past each window end
 EPS_OX  = 3.9 * 8.854e-12           # F/m
@@ -94,7 +96,7 @@ def test_short_swing_fails():
 
 @pytest.fixture(scope="module")
 def swept(kit_view, tmp_path_factory):
-    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         outcome = pool.run([devices.deck(kit_view.corner, kit_view.header, kit_view.kit)])[0]
         assert isinstance(outcome, Result), outcome.reason
         found = devices.extract(outcome.vectors, kit_view.header.voltage)

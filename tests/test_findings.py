@@ -225,6 +225,24 @@ def test_findings_command_runs_the_hand_model(command_line, outcome_set, monkeyp
     assert "| a21oi | A2 | settled | model 1.000 fF, measured 3.800 fF, shipped 4.000 fF" in text
 
 
+@pytest.mark.parametrize("sample", [False, True])
+def test_sample_makes_no_delay_matching_runs(outcome_set, monkeypatch, tmp_path, sample):
+    made = []
+    monkeypatch.setattr(matching, "characterise", lambda views, *rest: made.append(views) or {})
+    monkeypatch.setattr(devices, "characterise", lambda *arguments: devices.DeviceOutcome({}, failure="not swept"))
+    monkeypatch.setattr(cli.Run, "attach_models", lambda self, kit, corner: None)
+    run = SimpleNamespace(args=SimpleNamespace(sample=sample, kit="sky130_fd_sc_hd", cells="cells"), swept={},
+                          pool=None, attach_models=lambda kit, corner: None)
+    result = kit_result(outcome_set)
+    cli.Run.hand_model(run, result, [outcome.cell for outcome in result.written().values()])
+    assert len(made) == (0 if sample else 1)
+    assert result.matching_note == (cli.SAMPLE_MATCHING if sample else "")
+    missing = findings.unmeasured(result)
+    spread = [why for kind, name, why in missing if kind == "definition spread"]
+    assert spread and all(why == (cli.SAMPLE_MATCHING if sample else "the delay-matching runs were not made")
+                          for why in spread)
+
+
 # ----------------------------------------------------------------------------
 # Spread of the definitions
 # ----------------------------------------------------------------------------

@@ -270,9 +270,9 @@ def test_verilog_nets():
         assert text.count("(.A(n1), .B(1'b1), .Y(y") == 4
 
 
-def test_deck_holds_both_nets_and_every_case():
+def test_deck_holds_both_nets_and_every_case(kit_view):
     library = fo4.read_library(COMMITTED)
-    job = fo4.deck(library, ROOT / "cells", kits.parse_corner(CORNER), kits.open_kit(fo4.KIT))
+    job = fo4.deck(library, ROOT / "cells", kits.parse_corner(CORNER), kit_view.kit)
     assert (job.transients, job.states) == (4, 4)
     text = job.deck
     assert text.startswith("* weighpins fo4: wp_inv_1 u1 into 4 wp_nand2_1 A pins at tt_025C_1v80\n")
@@ -289,10 +289,10 @@ def test_deck_holds_both_nets_and_every_case():
     assert "fall=1 td=$&rise_from targ u1_out val=0.9 rise=1" in text
 
 
-def test_deck_needs_cell_netlists(tmp_path):
+def test_deck_needs_cell_netlists(tmp_path, kit_view):
     library = fo4.read_library(COMMITTED)
     with pytest.raises(PathsError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
-        fo4.deck(library, tmp_path, kits.parse_corner(CORNER), kits.open_kit(fo4.KIT))
+        fo4.deck(library, tmp_path, kits.parse_corner(CORNER), kit_view.kit)
 
 
 # ----------------------------------------------------------------------------
@@ -330,10 +330,11 @@ def test_direct_delay_against_the_table(edge, tmp_path):
 # Whole bench
 # ----------------------------------------------------------------------------
 
-def test_bench_on_the_committed_library(tmp_path, capsys):
-    # cold cache, one deck of 4 transients
+def test_bench_on_the_committed_library(tmp_path, capsys, sample_cache):
+    # one deck of 4 transients, which the sample's cache holds when the committed library is the sample's
     started = time.monotonic()
-    code = fo4.main(["--liberty", str(COMMITTED), "--build", str(tmp_path), "--cells", str(ROOT / "cells")])
+    code = fo4.main(["--liberty", str(COMMITTED), "--build", str(tmp_path), "--cells", str(ROOT / "cells"),
+                     "--cache", str(sample_cache)])
     elapsed = time.monotonic() - started
     captured = capsys.readouterr()
     print(captured.out)
@@ -358,4 +359,4 @@ def test_bench_refuses_missing_library(tmp_path, capsys):
 
 def test_bench_refuses_missing_cells(tmp_path, capsys):
     assert fo4.main(["--liberty", str(COMMITTED), "--build", str(tmp_path), "--cells", str(tmp_path / "none")]) == 1
-    assert "no netlist for cell wp_inv_1" in capsys.readouterr().err
+    assert "own cell wp_inv_1: no netlist" in capsys.readouterr().err

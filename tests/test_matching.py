@@ -13,6 +13,8 @@ from weighpins.matching import HIGH, LOW, MatchError
 from weighpins.pool import Failure, Pool
 from weighpins.settings import DEFAULT
 
+from conftest import SAMPLE_CACHE
+
 FEMTO   = 1e-15
 PICO    = 1e-12
 CASES   = Path(__file__).parent / "cases" / "matching"
@@ -232,10 +234,10 @@ def test_storage_driver_inverts_the_pincap_waveform(kit_view, pin, state):
 @pytest.fixture(scope="module")
 def simulated(kit_view, hand_cell, tmp_path_factory):
     made = [hand_cell(path.stem, ["A"], {"Y": "A"}, subckt=path.read_text()) for path in sorted(CASES.glob("*.spice"))]
-    pool = Pool(tmp_path_factory.mktemp("build"), workers=2, say=quiet)
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=2, say=quiet, cache=SAMPLE_CACHE)
     outcomes = matching.characterise(made, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool,
                                      sizing.CELLS_FOLDER)
-    assert pool.counts.starts == len(made)
+    assert pool.counts.decks == len(made) + 2  # and the model library's two identity decks
     return {cell.name: cell for cell in made}, outcomes, pool
 
 
@@ -294,7 +296,7 @@ def pincap_edges(cell, entry, kit_view, pool):
 
 
 def test_nand2_every_side_state(kit_view, nand2, tmp_path):
-    pool = Pool(tmp_path, workers=1, say=quiet)
+    pool = Pool(tmp_path, workers=1, say=quiet, cache=SAMPLE_CACHE)
     outcome = matching.characterise([nand2], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool,
                                     sizing.CELLS_FOLDER)["wp_nand2_1"]
     assert not outcome.failure, outcome.failure
@@ -309,7 +311,7 @@ def test_nand2_every_side_state(kit_view, nand2, tmp_path):
 def test_storage_state_loads_through_the_driver(kit_view, tmp_path):
     cell = kit_view.cell(SDF)
     [entry] = [item for item in chosen(cell) if (item.pin, item.state.label()) == ("D", "CLK=0 SCD=0 SCE=0 IQ=1")]
-    pool = Pool(tmp_path, workers=1, say=quiet)
+    pool = Pool(tmp_path, workers=1, say=quiet, cache=SAMPLE_CACHE)
     driver = matching.reference_driver(sizing.CELLS_FOLDER)
     [result] = pool.run([matching.deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, [entry], driver)])
     assert not isinstance(result, Failure), result.reason

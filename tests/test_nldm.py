@@ -14,6 +14,8 @@ from weighpins.logic import SideState
 from weighpins.pool import Pool
 from weighpins.table import Table
 
+from conftest import SAMPLE_CACHE
+
 PS = 1e-12
 FF = 1e-15
 VDD = 1.8
@@ -121,7 +123,7 @@ def test_bare_ramp_transition_is_the_index_slew(kit_view, hand_cell, tmp_path):
     chosen = [nldm.Point(0, found[0].states[0], edge, 100 * PS, 5 * FF) for edge in ("rise", "fall")]
     limits = nldm.Thresholds.of(kit_view.header)
     job = nldm.deck(cell, found, chosen, kit_view.corner, kit_view.header, kit_view.kit, limits, "timing")
-    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         result = pool.run([job])[0]
     values = nldm.measure(cell, found, chosen, result.log, VDD, limits)
     for item in chosen:
@@ -156,7 +158,7 @@ def test_step_follows_the_output_transition(kit_view, a31o, tmp_path):
     chosen = [nldm.Point(arc, state, "fall", 282.3 * PS, load * FF) for load in (0.5, 0.6)]
     limits = nldm.Thresholds.of(kit_view.header)
     job = nldm.deck(a31o, found, chosen, kit_view.corner, kit_view.header, kit_view.kit, limits, "timing")
-    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         result = pool.run([job])[0]
     values = nldm.measure(a31o, found, chosen, result.log, VDD, limits)
     first, second = (values[item] for item in chosen)
@@ -345,7 +347,7 @@ R1 Y VGND 1k
 
 def test_output_that_never_crosses_fails_the_cell(kit_view, hand_cell, tmp_path):
     cell = hand_cell("stuck", ["A"], {"Y": "!A"}, subckt=STUCK)
-    with Pool(tmp_path, workers=2, say=lambda text: None) as pool:
+    with Pool(tmp_path, workers=2, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         outcome = nldm.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library, pool)["stuck"]
     # the rising output comes first, from the falling input
     assert "stuck A, A fall, slew 0.01 ns, load 0.5 fF: the output did not cross its thresholds" in outcome.failure
@@ -411,7 +413,7 @@ def test_sample_arc_is_chosen_by_pin_and_output(kit_view):
 
 def test_cell_with_storage_gets_no_tables_and_no_failure(kit_view, tmp_path):
     view = kit_view.cell("sky130_fd_sc_hd__sdfxtp_1")
-    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         outcome = nldm.characterise([view], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library,
                                     pool)[view.name]
     assert outcome.tables == [] and outcome.failure == ""
@@ -420,6 +422,6 @@ def test_cell_with_storage_gets_no_tables_and_no_failure(kit_view, tmp_path):
 
 
 def test_unknown_grid_start_fails(kit_view, tmp_path):
-    with Pool(tmp_path, workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         with pytest.raises(nldm.TimingError, match="grid start 'kitt'"):
             nldm.characterise([], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library, pool, start="kitt")

@@ -566,11 +566,16 @@ def test_deadline_missed_ends_with_counts(tmp_path, stages, monkeypatch, capsys)
     assert (tmp_path / "build" / "counts_run.txt").read_text().startswith("counts: ")
 
 
-def test_sample_target_has_deadline():
+@pytest.mark.parametrize("cores, workers", [("1", 2), ("2", 2), ("3", 3), ("8", 8)])
+def test_sample_target_has_deadline_and_a_worker_a_core(tmp_path, cores, workers):
+    # nproc is replaced by a script that prints the number of cores
+    (tmp_path / "nproc").write_text(f"#!/bin/sh\necho {cores}\n")
+    (tmp_path / "nproc").chmod(0o755)
+    environment = {**os.environ, "PATH": f"{tmp_path}:{os.environ['PATH']}"}
     done = subprocess.run(["make", "-n", "-s", "sample", "PYTHON=python"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=60)
+                          timeout=60, env=environment)
     assert done.returncode == 0, done.stderr
-    assert "-m weighpins run --sample --deadline 40" in done.stdout
+    assert f"-m weighpins run --sample --workers {workers} --deadline 45" in done.stdout
 
 
 def recipe(target):
@@ -595,7 +600,7 @@ def recipe(target):
     ("release", ["--release -D scope=lib", "weighpins.kit_timing", "weighpins.release --pending signoff/pending",
                  "run --workers $(WORKERS) --reports build/release/lib_reports",
                  "--out reports/kit_timing_$(CORNER).md", "--out reports/release_$(CORNER).md"]),
-    ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --deadline 40",
+    ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --workers $(SAMPLE_WORKERS) --deadline 45",
                  "cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/"]),
 ])
 def test_targets_hold_their_steps(target, steps):

@@ -13,6 +13,8 @@ from weighpins.logic import SideState
 from weighpins.parts import PartsError, Point
 from weighpins.pool import Pool
 
+from conftest import SAMPLE_CACHE
+
 CASES = Path(__file__).parent / "cases" / "parts"
 PS    = 1e-12
 FF    = 1e-15
@@ -207,7 +209,7 @@ def test_errors_take_model_against_measured():
 
 @pytest.fixture(scope="module")
 def inverter(kit_view, tmp_path_factory):
-    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None) as pool:
+    with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         swept = devices.characterise(kit_view.corner, kit_view.header, kit_view.kit, pool)
         assert swept.failure == ""
         outcomes = parts.characterise([own("wp_inv_1")], kit_view.corner, kit_view.header, kit_view.kit,

@@ -247,9 +247,9 @@ def test_markdown_table():
 # Decks and their output
 # ----------------------------------------------------------------------------
 
-def test_deck_holds_netlist_and_vectors(library, tiny):
+def test_deck_holds_netlist_and_vectors(library, tiny, kit_view):
     corner = kits.parse_corner(CORNER)
-    kit = kits.open_kit(paths.KIT)
+    kit = kit_view.kit
     job = paths.deck(1, ONE, [5, 7], tiny, library, ROOT / "cells", corner, kit)
     assert (job.transients, job.states) == (2, 2)
     text = job.deck
@@ -267,10 +267,10 @@ def test_deck_holds_netlist_and_vectors(library, tiny):
     assert text.count("echo WP_TRAN path1 ") == 1 and text.count("echo WP_STATE path1 ") == 1
 
 
-def test_deck_needs_cell_netlists(library, tiny, tmp_path):
+def test_deck_needs_cell_netlists(library, tiny, tmp_path, kit_view):
     corner = kits.parse_corner(CORNER)
     with pytest.raises(PathsError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
-        paths.deck(1, ONE, [5], tiny, library, tmp_path, corner, kits.open_kit(paths.KIT))
+        paths.deck(1, ONE, [5], tiny, library, tmp_path, corner, kit_view.kit)
 
 
 def outcome(log):
@@ -364,10 +364,11 @@ def test_first_stage_against_table(timed):
 # Whole bench
 # ----------------------------------------------------------------------------
 
-def test_bench_runs_on_case_library(tmp_path, capsys):
-    # cold cache, 3 decks of at most 8 transients on 2 workers
+def test_bench_runs_on_case_library(tmp_path, capsys, sample_cache):
+    # 3 decks of at most 8 transients on 2 workers, and the identity deck of the model library from the sample
     started = time.monotonic()
-    code = paths.main(["--liberty", str(LIBRARY), "--build", str(tmp_path), "--cells", str(ROOT / "cells")])
+    code = paths.main(["--liberty", str(LIBRARY), "--build", str(tmp_path), "--cells", str(ROOT / "cells"),
+                       "--cache", str(sample_cache)])
     elapsed = time.monotonic() - started
     captured = capsys.readouterr()
     print(captured.out)

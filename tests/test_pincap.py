@@ -16,6 +16,8 @@ from weighpins.pincap import Entry, MeasureError, StateValue
 from weighpins.pool import Pool
 from weighpins.settings import DEFAULT
 
+from conftest import SAMPLE_CACHE
+
 VDD     = 1.8
 LEAD    = 0.1e-9
 RAMP    = 0.1e-9 / 0.6
@@ -321,9 +323,9 @@ LEAKS = {"capcell": "", "leak20meg": "R2 A VPWR 20meg\n", "leak1meg": "R2 A VPWR
 def simulated(kit_view, hand_cell, tmp_path_factory):
     cells = [hand_cell(name, ["A"], {"Y": "A"}, subckt=CAPACITOR.format(name=name, leak=leak))
              for name, leak in LEAKS.items()]
-    pool = Pool(tmp_path_factory.mktemp("build"), workers=len(cells), say=lambda text: None)
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=len(cells), say=lambda text: None, cache=SAMPLE_CACHE)
     outcomes = pincap.characterise(cells, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)
-    assert pool.counts.starts == len(cells)
+    assert pool.counts.decks == len(cells) + 2     # and the model library's two identity decks
     failures = [outcome.failure for outcome in outcomes.values() if outcome.failure]
     assert not failures, failures
     return outcomes
@@ -362,7 +364,7 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture(scope="module")
 def floating(kit_view, hand_cell, tmp_path_factory):
     cell = hand_cell("floating_node", ["A"], {"Y": "A"}, subckt=(CASES / "floating_node.spice").read_text())
-    pool = Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None)
+    pool = Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None, cache=SAMPLE_CACHE)
     outcome = pincap.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)["floating_node"]
     assert not outcome.failure, outcome.failure
     return outcome.pins["A"]
@@ -406,7 +408,7 @@ def test_clock_of_a_storage_cell_has_no_pulse(kit_view):
 
 def test_missing_nmos_fails_the_switching_state(kit_view, tmp_path):
     cell = cells.own_cell(sizing.own_cell("wp_nand2_1"), CASES / "nand2_without_nmos")
-    pool = Pool(tmp_path, workers=1, say=lambda text: None)
+    pool = Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE)
     outcome = pincap.characterise([cell], kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, pool)["wp_nand2_1"]
     assert re.search(r"wp_nand2_1 A with B=1 \(switching\): Y is 1\.\d+ V after the rise, but the function gives 0",
                      outcome.failure), outcome.failure
@@ -562,7 +564,7 @@ def test_rise_and_fall_slew_thresholds_must_agree(kit_view, hand_cell, changed, 
     # the windows take one pair of thresholds for both edges, so a header that gives two pairs is refused
     header = replace(kit_view.header, thresholds={**kit_view.header.thresholds, **changed})
     cell = hand_cell("capcell", ["A"], {"Y": "A"}, subckt=CAPACITOR.format(name="capcell", leak=""))
-    pool = Pool(tmp_path, workers=1, say=lambda text: None)
+    pool = Pool(tmp_path, workers=1, say=lambda text: None, cache=SAMPLE_CACHE)
     with pytest.raises(KitError, match=f"{re.escape(str(kit_view.header.source))}: rise and fall slew thresholds differ"):
         pincap.characterise([cell], kit_view.corner, header, kit_view.kit, DEFAULT, pool)
     assert pool.counts.starts == 0

@@ -17,7 +17,7 @@ import numpy as np
 import pytest
 
 from weighpins import kit as kits
-from weighpins import pincap, pool, spice
+from weighpins import models, pincap, pool, spice
 from weighpins.pool import BuildBusy, BuildError, Cache, DeadlineMissed, Failure, Job, Pool, Result
 from weighpins.settings import DEFAULT
 
@@ -123,21 +123,30 @@ def test_digest_changes_two_levels_down(model_tree):
 
 
 def tree_kit(kit_view, root):
-    """The kit with its models file moved to the small tree."""
-    return kits.Kit(kit_view.kit.name, root, dict(kit_view.kit.paths, models="top.lib"))
+    """The kit with its models file moved to the small tree, and a model library of the cell's one device."""
+    tree = kits.Kit(kit_view.kit.name, root, dict(kit_view.kit.paths, models="top.lib"))
+    spice.models_digest.cache_clear()
+    netlists = {"cell": "X0 Y A VGND VNB sky130_fd_pr__wp_dev w=1 l=1\n"}
+    models.attach(tree, models.library(tree, kit_view.corner, netlists))
+    return tree
 
 
-def test_key_changes_with_a_model_file(model_tree, kit_view):
-    tree = tree_kit(kit_view, model_tree)
+@pytest.mark.parametrize("changed, text", [
+    ("sub/b.spice", "* level two\n.model wp_res r (tc1=2e-3)\n"),
+    ("a.spice", "* level one\n.include sub/b.spice\n.include dev.spice\n.param wp_value = 2k\n"),
+])
+def test_key_changes_with_a_model_file(model_tree, kit_view, changed, text):
+    # The copy holds only the device and wp_value, but its header holds a digest of every file opened
+    (model_tree / "dev.spice").write_text(".subckt sky130_fd_pr__wp_dev d g s b\nR1 d s {wp_value}\n.ends\n")
+    (model_tree / "a.spice").write_text("* level one\n.include sub/b.spice\n.include dev.spice\n"
+                                        ".param wp_value = 1k\n")
     cell = kit_view.cell(CELL)
     chosen = pincap.entries(cell, DEFAULT)
-
-    spice.models_digest.cache_clear()
-    before = pincap.deck(cell, kit_view.corner, kit_view.header, tree, DEFAULT, chosen).key()
-    (model_tree / "sub" / "b.spice").write_text("* level two\n.model wp_res r (tc1=2e-3)\n")
-    spice.models_digest.cache_clear()
-    after = pincap.deck(cell, kit_view.corner, kit_view.header, tree, DEFAULT, chosen).key()
-    assert before != after
+    before = pincap.deck(cell, kit_view.corner, kit_view.header, tree_kit(kit_view, model_tree), DEFAULT, chosen)
+    assert "wp_value = 1k" in before.models.text and "wp_res" not in before.models.text
+    (model_tree / changed).write_text(text)
+    after = pincap.deck(cell, kit_view.corner, kit_view.header, tree_kit(kit_view, model_tree), DEFAULT, chosen)
+    assert before.key() != after.key()
 
 
 def test_key_changes_with_spiceinit(monkeypatch):
@@ -611,3 +620,18 @@ def test_cache_shared_by_two_build_folders(tmp_path):
             assert isinstance(first.run([rc_job()])[0], Result)
             assert second.run([rc_job()])[0].cached
     assert not (tmp_path / "one" / "cache").exists() and (tmp_path / "two" / "runs").is_dir()
+
+
+# ----------------------------------------------------------------------------
+# Sample's cache in the unit tests
+# ----------------------------------------------------------------------------
+
+def test_deck_held_by_the_sample_is_refused(tmp_path):
+    from conftest import refusing_held
+    held, fresh = rc_job(label="rc held"), rc_job(["tran 1n 2n", "echo WP_DONE"], "rc fresh")
+    Cache(tmp_path / "cache").store(held.key(), {}, "")
+    ran = []
+    guarded = refusing_held(lambda job, folder, *rest: ran.append(job.label) or ({}, ""), tmp_path / "cache")
+    with pytest.raises(AssertionError, match="rc held: the sample's cache .* holds this deck's result"):
+        guarded(held, tmp_path / "run")
+    assert guarded(fresh, tmp_path / "run") == ({}, "") and ran == ["rc fresh"]

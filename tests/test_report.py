@@ -259,3 +259,11 @@ def test_limit_lines_say_how_each_limit_was_found():
     assert "| inv | Y | 150.250 | inv A to Y rise | 1.5 | 1.512 | interpolated |" in lines
     assert "| buf | X | 181.300 | inv A to Y rise | - | - | limit beyond the grid, largest grid load written |" in lines
     assert any(line.startswith("| nand | Y |") and "not written: nand Y: max_capacitance" in line for line in lines)
+
+
+@pytest.mark.parametrize("note", ["", "it is not run in the CI sample"])
+def test_definition_table_says_why_delay_matching_is_missing(note):
+    found = {("c", "A"): {"edge": (1e-15, 2e-15), "half": (1.5e-15, 2.5e-15)}}
+    text = "\n".join(report.definition_table(found, {}, {}, "edge", note))
+    assert ("The delay-matching definition (`match`) is not given, as it is not run in the CI sample." in text) == bool(note)
+    assert "| c | A | 1.000 | 2.000 | 1.500 | 2.500 |" in text

@@ -7,7 +7,7 @@ import pytest
 from weighpins import budget
 
 LINE = ("counts: 90 decks, {starts} ngspice starts, 0 cached, {failed} failed, {transients} transient points and "
-        "3175 AC points simulated, {wall} s wall")
+        "3175 AC points simulated, 2950 worker-s, {wall} s wall")
 
 
 def counts(starts=150, transients=16000, failed=0, wall=1800):
@@ -16,7 +16,7 @@ def counts(starts=150, transients=16000, failed=0, wall=1800):
 
 def test_line_of_the_pool_is_read():
     assert counts() == {"decks": 90, "starts": 150, "cached": 0, "failed": 0, "transients": 16000,
-                        "ac_points": 3175, "wall": 1800}
+                        "ac_points": 3175, "worker_seconds": 2950, "wall": 1800}
 
 
 @pytest.mark.parametrize("changes, message", [

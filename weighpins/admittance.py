@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import logic, pincap, spice
+from . import logic, models, pincap, spice
 from .pool import Failure, Job
 
 FREQUENCY = 1e6
@@ -140,12 +140,12 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap ac"):
     states = [state_block(cell, entry, entry.tag(number), vdd, settings, header, nodes) for number, entry in enumerate(chosen)]
     text = spice.render(
         "pincap_ac.sp", cell=cell.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
         loads="\n".join(loads), ports=" ".join(cell.ports), nodesets="\n".join(nodesets), states="\n".join(states))
     transients = len(chosen) if cell.logic.storage is not None else 0
-    return Job(f"{cell.name} {label}", text, [], transients, ac_points=BASE_POINTS * len(chosen), states=len(chosen))
+    return Job(f"{cell.name} {label}", text, [], transients, ac_points=BASE_POINTS * len(chosen), states=len(chosen),
+               models=models.of(kit, corner))
 
 
 # ----------------------------------------------------------------------------

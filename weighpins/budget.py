@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^counts: (\d+) decks, (\d+) ngspice starts, (\d+) cached, (\d+) failed, (\d+) transient points "
-                  r"and (\d+) AC points simulated, (\d+) s wall$")
-FIELDS = ("decks", "starts", "cached", "failed", "transients", "ac_points", "wall")
+                  r"and (\d+) AC points simulated, (\d+) worker-s, (\d+) s wall$")
+FIELDS = ("decks", "starts", "cached", "failed", "transients", "ac_points", "worker_seconds", "wall")
 
 
 class BudgetError(ValueError):

@@ -14,7 +14,7 @@ from pathlib import Path
 from . import cells as cell_views
 from . import kit as kits
 from . import admittance, cell_list, devices, files, findings, fo4, kit_timing, liberty_writer, matching, nldm, parts, paths
-from . import pincap, pool, predict, report, sizing
+from . import models, pincap, pool, predict, report, sizing
 from .mapping import MappingError
 from .logic import LogicError
 from .settings import DEFAULT
@@ -55,6 +55,8 @@ TIMED = {"own", "kit"}
 GRID_START = {"own": "base", "kit": "kit"}
 TIMING_COMMANDS = {"run", "liberty"}
 MATCHING_COMMANDS = {"run"}         # the delay-matching capacitance is reported, never written
+SAMPLE_MATCHING = ("the delay-matching capacitance is a report of the main job (make lib) and is not run in the "
+                   "CI sample")
 SCOPE_LENGTH = 100
 INTERRUPTED = 130                   # exit code of a run stopped by Ctrl-C, as a shell gives it
 
@@ -91,6 +93,7 @@ class Characterised:
     missed: dict = field(default_factory=dict)      # cell -> arcs left out because a table missed after refinement
     refused: dict = field(default_factory=dict)     # cell -> why the tool cannot characterise it
     matching: dict = field(default_factory=dict)    # cell -> matching.MatchOutcome, for the report
+    matching_note: str = ""                         # why the delay-matching runs were not made
     predictions: dict = field(default_factory=dict) # cell -> predict.Prediction of the hand model
     devices: object = None                          # devices.DeviceOutcome of the corner
     unpredicted: dict = field(default_factory=dict) # cell -> why the hand model gives nothing
@@ -139,6 +142,19 @@ class Run:
         self.pool = pool.Pool(self.build, args.workers, say, deadline=deadline, cache=args.cache)
         self.started = time.monotonic()
         self.swept = {}                     # corner -> devices.DeviceOutcome, swept once a run
+        self.libraries = {}                 # corner -> models.ModelLibrary, one a corner for the whole run
+
+    def attach_models(self, kit, corner):
+        """The run's model library of CORNER on KIT, made once for the default, own and named cells."""
+        library = self.libraries.get(corner.name)
+        if library is None:
+            named = [name for names in self.plan.values() for name in names]
+            try:
+                netlists = models.run_netlists(kit, self.args.cells, named)
+                library = self.libraries[corner.name] = models.library(kit, corner, netlists)
+            except (models.ModelError, kits.KitError) as error:
+                raise Stop(str(error), 2) from None
+        return models.attach(kit, library)
 
     def characterise(self, library, corner_name, names):
         refused = {}
@@ -146,6 +162,7 @@ class Run:
             kit = kits.open_kit(self.args.kit)
             corner = kits.parse_corner(corner_name)
             path = kit.liberty_path(corner)
+            self.attach_models(kit, corner)
             counterparts = [COUNTERPARTS[name] for name in names if name in COUNTERPARTS] if library == "own" else []
             # one parse of the kit Liberty serves both libraries, so it holds the run's kit cells either way
             kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())
@@ -222,7 +239,11 @@ class Run:
         corner, header = result.corner, result.header
         try:
             kit = kits.open_kit(self.args.kit)
-            result.matching = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
+            self.attach_models(kit, corner)
+            if self.args.sample:
+                result.matching_note = SAMPLE_MATCHING
+            else:
+                result.matching = matching.characterise(views, corner, header, kit, DEFAULT, self.pool, self.args.cells)
             swept = self.swept.get(corner.name)
             if swept is None:
                 swept = self.swept[corner.name] = devices.characterise(corner, header, kit, self.pool)
@@ -648,8 +669,9 @@ def workers(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of workers") from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} workers run nothing, it must be at least 1")
+    # Two workers are allowed on a single core, as they are the default
     cores = os.cpu_count()
-    if cores is not None and value > cores:
+    if cores is not None and value > max(cores, DEFAULT.workers):
         raise argparse.ArgumentTypeError(f"{value} workers are more than the {cores} cores of this machine, "
                                          f"and each ngspice run takes a core")
     return value

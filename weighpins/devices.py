@@ -6,10 +6,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import sizing, spice
+from . import models, sizing, spice
 from .pool import Failure, Job
 
-WIDTH        = 1.0                  # um
+WIDTH        = models.SWEEP_WIDTH   # um
 LENGTH       = sizing.LENGTH        # um
 FREQUENCY    = 1e6
 LINEAR_DRAIN = 0.05                 # V_DS of the transfer sweep
@@ -18,11 +18,7 @@ DRAIN_POINTS = 37                   # AC points of the drain junction sweep
 SLACK        = 1e-6                 # V, window ends against ngspice's stepped sweep values
 
 # model, tag, sign of the terminal voltages
-DEVICES = [
-    ("sky130_fd_pr__nfet_01v8",     "nfet",     1),
-    ("sky130_fd_pr__pfet_01v8",     "pfet",     -1),
-    ("sky130_fd_pr__pfet_01v8_hvt", "pfet_hvt", -1),
-]
+DEVICES = list(zip(models.SWEEP_DEVICES, ("nfet", "pfet", "pfet_hvt"), (1, -1, -1)))
 TERMINALS = ("d", "g", "s", "b")
 
 
@@ -148,10 +144,10 @@ def deck(corner, header, kit):
         outputs += [f"{tag}_{name}.raw" for name in RAW_FILES]
     text = spice.render(
         "devices.sp", corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         instances="\n".join(instances), sources="\n".join(sources), runs="\n".join(runs))
-    return Job(f"devices {corner.name}", text, outputs, ac_points=len(DEVICES) * (DRAIN_POINTS + 2), states=len(DEVICES))
+    return Job(f"devices {corner.name}", text, outputs, ac_points=len(DEVICES) * (DRAIN_POINTS + 2), states=len(DEVICES),
+               models=models.of(kit, corner))
 
 
 # ----------------------------------------------------------------------------

@@ -124,7 +124,8 @@ def unmeasured(result):
                 found.append(("hand model error", name, f"output parts failed: {outcome.failure}"))
         matched = result.matching.get(name)
         if matched is None:
-            found.append(("definition spread", name, "the delay-matching runs were not made"))
+            found.append(("definition spread", name, getattr(result, "matching_note", "")
+                          or "the delay-matching runs were not made"))
         elif matched.failure:
             found.append(("definition spread", name, f"delay-matching failed: {matched.failure}"))
     return found

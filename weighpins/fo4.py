@@ -13,7 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import kit as kits
-from . import spice
+from . import models, spice
 from .paths import THRESHOLDS, PathsError, bench_arguments, cell_netlists, say
 from .paths import read_library as read_timed_library
 from .pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
@@ -328,8 +328,7 @@ def deck(library, cells_folder, corner, kit):
 
     text = spice.render(
         "fo4_tran.sp", title=f"{DRIVER} u1 into {FANOUT} {RECEIVER} A pins", corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process), cells_digest=cells_digest,
-        models=kit.path("models"), section=corner.process, temp=spice.number(corner.temp),
+        **models.of(kit, corner).fields(), cells_digest=cells_digest, temp=spice.number(corner.temp),
         includes="\n".join(f'.include "{file}"' for file, _ in used.values()), vdd=spice.number(vdd),
         direct_in=NODES["direct"]["in"], direct_out=NODES["direct"]["out"], shaped_source=NODES["shaped"]["source"],
         shaped_in=NODES["shaped"]["in"], shaped_out=NODES["shaped"]["out"],
@@ -338,7 +337,7 @@ def deck(library, cells_folder, corner, kit):
         drives=" ".join("1" if case.drive == "direct" else "0" for case in CASES), count=len(CASES),
         lead=spice.number(LEAD), hold=spice.number(HOLD), step=spice.number(STEP), half=spice.number(vdd / 2),
         tag=TAG)
-    return Job(f"fo4 ({len(CASES)} cases)", text, [], transients=len(CASES), states=len(CASES))
+    return Job(f"fo4 ({len(CASES)} cases)", text, [], transients=len(CASES), states=len(CASES), models=models.of(kit, corner))
 
 
 def gather(outcome):
@@ -441,6 +440,7 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
         return results
     corner = kits.parse_corner(corner_name)
     kit = kits.open_kit(KIT)
+    models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
     library = read_library(liberty)
     folder = Path(build) / "fo4" / corner.name
 

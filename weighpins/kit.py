@@ -66,6 +66,7 @@ class Kit:
     name: str
     root: Path
     paths: dict
+    models: dict = field(default_factory=dict)     # corner name -> the run's model library
 
     def path(self, key, corner=None):
         text = self.paths[key].format(corner=corner.name if corner else "")

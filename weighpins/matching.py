@@ -7,7 +7,7 @@ import re
 import textwrap
 from dataclasses import dataclass, field
 
-from . import logic, pincap, sizing, spice
+from . import logic, models, pincap, sizing, spice
 from .cells import own_cell
 from .pincap import MeasureError, source_name, supply_lines
 from .pool import Failure, Job
@@ -213,13 +213,12 @@ def deck(cell, corner, header, kit, settings, chosen, driver, label="matching"):
     runs = [run_text(cell, entry, tag_of(number), header, settings, ramp) for number, entry in enumerate(chosen)]
     text = spice.render(
         "matching_tran.sp", cell=cell.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), driver_subckt=driver_text(driver), supplies="\n".join(supplies),
         vdd=spice.number(vdd), sources="\n".join(sources), links="\n".join(links), loads="\n".join(loads),
         driver_ports=driver_ports(driver), ports=" ".join(cell.ports), runs="\n".join(runs))
     outputs = [f"{tag_of(number)}_tran.raw" for number in range(len(chosen))]
-    return Job(f"{cell.name} {label}", text, outputs, RUNS * len(chosen), states=len(chosen))
+    return Job(f"{cell.name} {label}", text, outputs, RUNS * len(chosen), states=len(chosen), models=models.of(kit, corner))
 
 
 # ----------------------------------------------------------------------------

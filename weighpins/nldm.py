@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from . import arcs as arc_rules
 from . import kit as kits
-from . import refine, spice
+from . import models, refine, spice
 from .pincap import source_name, supply_lines
 from .pool import Failure, Job
 from .table import Table, TableError, line
@@ -136,12 +136,11 @@ def deck(cell, arcs, points, corner, header, kit, thresholds, label):
             for number, (point, origin) in enumerate(zip(points, origins(points)))]
     text = spice.render(
         "timing_tran.sp", cell=cell.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
         loads="\n".join(loads), ports=" ".join(cell.ports), count=len(points), estimate=spice.number(FIRST_STOP / 20),
         runs="\n".join(runs))
-    return Job(f"{cell.name} {label}", text, [], len(points), states=len(points))
+    return Job(f"{cell.name} {label}", text, [], len(points), states=len(points), models=models.of(kit, corner))
 
 
 def origins(points):

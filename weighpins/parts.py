@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import arcs as arc_rules
-from . import hand, netlist, predict, spice
+from . import hand, models, netlist, predict, spice
 from .pincap import source_name, supply_lines
 from .pool import Failure, Job
 
@@ -246,13 +246,12 @@ def deck(cell, points, corner, header, kit):
     supplies = supply_lines(cell, vdd)
     text = spice.render(
         "parts_tran.sp", cell=cell.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), supplies="\n".join(supplies),
         sources="\n".join(f"{source_name(pin)} {pin} 0 pwl(0 0 1 0)" for pin in cell.inputs),
         loads="\n".join(f"CL{pin} {pin} 0 0" for pin in cell.outputs), ports=" ".join(cell.ports),
         runs="\n".join(run_text(cell, point, number, vdd, ramp) for number, point in enumerate(points)))
-    return Job(f"{cell.name} parts", text, [], len(points), states=len(points))
+    return Job(f"{cell.name} parts", text, [], len(points), states=len(points), models=models.of(kit, corner))
 
 
 _PART = re.compile(r"^WP_PART (p\d+) (.*?)\s*$", re.M)

@@ -15,7 +15,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import kit as kits
-from . import logic, mapping, spice
+from . import logic, mapping, models, spice
 from .pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -617,8 +617,7 @@ def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
     stop = LEAD + full + max(WINDOW, WINDOW_FACTOR * path.delay)
     text = spice.render(
         "paths_tran.sp", title=path.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process), cells_digest=cells_digest,
-        models=kit.path("models"), section=corner.process, temp=spice.number(corner.temp),
+        **models.of(kit, corner).fields(), cells_digest=cells_digest, temp=spice.number(corner.temp),
         includes="\n".join(f'.include "{file}"' for file, _ in used.values()), vdd=spice.number(vdd),
         sources="\n".join(sources), loads="\n".join(loads), instances="\n".join(lines),
         vectors=" ".join(str(vector) for vector in vectors), levels="\n".join(compose), count=len(vectors),
@@ -626,7 +625,8 @@ def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
         start=start, end=end, half=spice.number(THRESHOLD * vdd),
         direction="1" if path.end_edge == "rise" else "-1",
         start_edge=path.start_edge, end_edge=path.end_edge)
-    return Job(f"path {number} ({path.name})", text, [], transients=len(vectors), states=len(vectors))
+    return Job(f"path {number} ({path.name})", text, [], transients=len(vectors), states=len(vectors),
+               models=models.of(kit, corner))
 
 
 def delays_of(log, tag):
@@ -772,6 +772,7 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
         return results
     corner = kits.parse_corner(corner_name)
     kit = kits.open_kit(KIT)
+    models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
     library = read_library(liberty)
     folder = Path(build) / "paths" / corner.name
 

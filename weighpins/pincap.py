@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import logic, spice
+from . import logic, models, spice
 from .pool import Failure, Job
 
 
@@ -222,11 +222,10 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap"):
         transients += 1
     text = spice.render(
         "pincap_tran.sp", cell=cell.name, corner=corner.name,
-        models_digest=spice.models_digest(str(kit.path("models")), corner.process),
-        models=kit.path("models"), section=corner.process, temp=spice.number(header.temperature),
+        **models.of(kit, corner).fields(), temp=spice.number(header.temperature),
         subckt=cell.subckt.strip(), supplies="\n".join(supplies), sources="\n".join(sources),
         loads="\n".join(loads), ports=" ".join(cell.ports), runs="\n".join(runs))
-    return Job(f"{cell.name} {label}", text, outputs, transients, states=len(chosen))
+    return Job(f"{cell.name} {label}", text, outputs, transients, states=len(chosen), models=models.of(kit, corner))
 
 
 # ----------------------------------------------------------------------------

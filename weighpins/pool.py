@@ -42,7 +42,8 @@ COMMAND = ["setpriv", "--pdeathsig", "KILL", "stdbuf", "-oL", "-eL", "ngspice", 
 
 # ngspice often goes on after these, so they are read from its output
 FAILURE = re.compile(r"(?im)^(?:stderr\s+)?(?:error\b.*|.*\berror:.*|.*(?:timestep too small|no convergence|"
-                     r"simulation\(s\) aborted|singular matrix|measure.*failed|failed to converge|gmin stepping failed).*)$")
+                     r"simulation\(s\) aborted|singular matrix|measure.*failed|failed to converge|gmin stepping failed|"
+                     r"undefined parameter).*)$")
 ANY_ERROR = re.compile(r"(?im)^.*error.*$")
 
 
@@ -109,6 +110,7 @@ class Job:
     transients: int = 0
     ac_points: int = 0
     states: int = 0                 # pin and side-state runs, for progress lines
+    models: object = None           # models.ModelLibrary that the deck reads, written and checked by the pool
 
     def key(self):
         digest = hashlib.sha256()
@@ -143,11 +145,13 @@ class Counts:
     failed: int = 0
     transients: int = 0
     ac_points: int = 0
+    seconds: float = 0.0            # wall time of the ngspice runs, summed over the workers
     messages: list = field(default_factory=list)
 
     def line(self):
         return (f"counts: {self.decks} decks, {self.starts} ngspice starts, {self.cached} cached, "
-                f"{self.failed} failed, {self.transients} transient points and {self.ac_points} AC points simulated")
+                f"{self.failed} failed, {self.transients} transient points and {self.ac_points} AC points simulated, "
+                f"{self.seconds:.0f} worker-s")
 
 
 class Runs:
@@ -276,6 +280,7 @@ class Pool:
         self.seconds_allowed = deadline
         self.done = 0
         self.lock = None
+        self.checked = set()            # digests of the model libraries whose identity deck passed
 
         for folder in (self.build, self.build / "runs", self.cache.folder):
             make_folder(folder)
@@ -320,8 +325,28 @@ class Pool:
     def expired(self):
         return self.deadline is not None and time.monotonic() >= self.deadline
 
+    def check_models(self, jobs):
+        """Writes each model library that the jobs read into the build folder, and runs its identity deck against
+        the full library once a pool, before any job reads it."""
+        libraries = {job.models.digest: job.models for job in jobs if job.models is not None}.values()
+        names = [library.name for library in libraries]
+        if twice := sorted({name for name in names if names.count(name) > 1}):
+            raise BuildError(f"decks of one round read two model libraries of the same name {', '.join(twice)}")
+
+        # A bench of another cell set may have written its own copy since, so the file is written again
+        # whenever its text differs.
+        for library in libraries:
+            try:
+                library.write(self.build)
+            except OSError as error:
+                raise build_error(error.filename or self.build, error) from None
+            if library.digest not in self.checked:
+                library.compare(*self.run(list(library.identity_jobs())))
+                self.checked.add(library.digest)
+
     def run(self, jobs):
         """A Result or a Failure for each job, in order."""
+        self.check_models(jobs)
         free = queue.Queue()
         for number in range(self.workers):
             free.put(number)
@@ -396,11 +421,14 @@ class Pool:
             self.counts.cached += 1
             return Result(job, stored[0], stored[1], True)
         self.counts.starts += 1
+        started = time.monotonic()
         try:
             vectors, log = simulate(job, self.build / "runs" / f"worker-{worker}", self.deadline, self.say, runs)
         except JobFailed as error:
             self.counts.failed += 1
             return Failure(job, f"{job.label} (deck {key[:12]}): {error}")
+        finally:
+            self.counts.seconds += time.monotonic() - started
         self.counts.transients += log.count("WP_TRAN ")
         self.counts.ac_points += log.count("WP_AC ")
         self.cache.store(key, vectors, log)

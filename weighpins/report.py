@@ -189,7 +189,7 @@ def markdown(result, figures, found, corner, command, commit, written_window):
         lines += model_table(result, result.predictions, measured_input)
     found_definitions = definitions_of(result.measured(), getattr(result, "matching", None))
     lines += definition_table(found_definitions, result.shipped, definition_medians(found_definitions, result.shipped),
-                              written_window)
+                              written_window, getattr(result, "matching_note", ""))
     if getattr(result, "timing", None):
         lines += limit_lines(result.timing)
     lines += ["", "## Error histograms", "",
@@ -255,7 +255,8 @@ def own_markdown(result, figures, counterparts, corner, command, commit, written
     if notes:
         lines += ["", "The Miller part is missing for the pins below.", "", *notes]
     lines += ["", *state_table(result, agreement)]
-    lines += ["", *definition_table(definitions_of(result.written(), getattr(result, "matching", None)), {}, {}, written_window)]
+    lines += ["", *definition_table(definitions_of(result.written(), getattr(result, "matching", None)), {}, {}, written_window,
+                                    getattr(result, "matching_note", ""))]
     if getattr(result, "predictions", None):
         lines += ["", *model_table(result, result.predictions, measured_input)]
     if getattr(result, "parts", None):
@@ -356,13 +357,16 @@ def definition_medians(found, shipped):
             for definition, pairs in errors.items()}
 
 
-def definition_table(found, shipped, medians, written):
+def definition_table(found, shipped, medians, written, note=""):
+    """note: why the delay-matching definition was not measured, if it was not."""
     names = [name for name in DEFINITIONS if any(name in entry for entry in found.values())]
     lines = ["## Definitions of the edge capacitance", "",
              "Each input pin's rise and fall capacitance by every definition measured is given below in fF, each the "
              f"largest over the side states. The definitions are listed in the table below, and `{written}` is the one "
              "written.", "", "| definition | measured as |", "|---|---|"]
     lines += [f"| {name} | {DEFINITIONS[name]} |" for name in names]
+    if note:
+        lines += ["", f"The delay-matching definition (`match`) is not given, as {note}."]
     if medians:
         lines += ["", "The medians of |measured - shipped| / shipped over the kit's input pins are given below (bound 25 %).", "",
                   "| definition | rise median (%) | fall median (%) | pins |", "|---|---|---|---|"]

@@ -19,7 +19,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
 from conftest import CORNER, KIT, build_cell
 
-from weighpins import cells, devices, fo4, mapping, matching, parts, paths, pool, sizing, spice
+from weighpins import cells, devices, fo4, mapping, matching, models, parts, paths, pool, sizing, spice
 from weighpins import kit as kits
 from weighpins.settings import DEFAULT
 
@@ -59,6 +59,7 @@ def kit_view():
             opened = kits.open_kit(KIT)
             corner = kits.parse_corner(CORNER)
             path = opened.liberty_path(corner)
+            models.attach(opened, models.library(opened, corner, models.run_netlists(opened, sizing.CELLS_FOLDER)))
             _KIT_VIEW.append((opened, corner, kits.read_header(kits.read_liberty(path, []), path)))
         return _KIT_VIEW[0]
 
@@ -95,10 +96,21 @@ def cut_raw(data, points):
     return "".join(lines).encode("latin-1") + mark + body[:width * points]
 
 
+def run_deck(job, work):
+    """(run folder, (vectors, log)) of JOB, run in WORK/runs/deck beside the model library in WORK/models, where
+    the deck looks for it."""
+    job.models.write(work)
+    folder = work / "runs" / "deck"
+    return folder, pool.simulate(job, folder)
+
+
+def devices_job(opened, corner, header):
+    return devices.deck(corner, header, opened)
+
+
 def make_devices(work):
-    opened, corner, header = kit_view()
-    pool.simulate(devices.deck(corner, header, opened), work)
-    return cut_raw((work / "nfet_drain.raw").read_bytes(), HALF_POINTS)
+    folder, _ = run_deck(devices_job(*kit_view()), work)
+    return cut_raw((folder / "nfet_drain.raw").read_bytes(), HALF_POINTS)
 
 
 def make_matching(work):
@@ -106,14 +118,16 @@ def make_matching(work):
     cell = build_cell(MATCHED_CELL.stem, ["A"], {"Y": "A"}, subckt=MATCHED_CELL.read_text())
     driver = matching.reference_driver(sizing.CELLS_FOLDER)
     job = matching.deck(cell, corner, header, opened, DEFAULT, matching.input_entries(cell, DEFAULT), driver)
-    return markers(pool.simulate(job, work)[1])
+    return markers(run_deck(job, work)[1][1])
+
+
+def parts_job(opened, corner, header):
+    cell = cells.own_cell(sizing.own_cell("wp_inv_1"), sizing.CELLS_FOLDER)
+    return parts.deck(cell, parts.points_of(cell), corner, header, opened)
 
 
 def make_parts(work):
-    opened, corner, header = kit_view()
-    cell = cells.own_cell(sizing.own_cell("wp_inv_1"), sizing.CELLS_FOLDER)
-    job = parts.deck(cell, parts.points_of(cell), corner, header, opened)
-    return markers(pool.simulate(job, work)[1], keep_circuit=True)
+    return markers(run_deck(parts_job(*kit_view()), work)[1][1], keep_circuit=True)
 
 
 # ----------------------------------------------------------------------------
