@@ -272,7 +272,7 @@ Each case that the probes of the review showed is listed below with the test tha
 7 Findings of the review after step 6
 =====================================
 
-The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-35 to DR-37 are repairs to what was built, and each is covered as listed. The others belong to parts not built yet, and each names the step of the architecture's delivery order that it waits for and the row of ``signoff/pending`` that stands for that part.
+The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-31 and DR-35 to DR-37 are repairs to what was built, and each is covered as listed, as is the part of DR-33 that is built. The others belong to parts not built yet, and each names the step of the architecture's delivery order that it waits for and the row of ``signoff/pending`` that stands for that part.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-35 t
      - a model library trimmed to the corner section's parameter files lacks special_nfet_01v8's slope parameters and stops at ss
      - serious
      - follow every parameter of a kept line to its definition, and hold the copy to the full library with an identity deck
-     - waits for the run's model library, the next repair of step 7 (architecture section 8.3); no copy is made yet, and every deck loads the full library
+     - ``weighpins/models.py`` writes the copy and the pool runs its identity deck before any deck reads it (the method, section 7.4). ``tests/test_models.py``: ``test_special_nfet_slope_parameters_are_copied``; ``test_identity_passes_at_tt`` and ``test_identity_passes_at_ss``, with every device instance of the netlists (special_nfet_01v8 at 0.36 um among them); ``test_identity_fails_on_a_copy_without_a_used_parameter`` (the copy without ``sky130_fd_pr__special_nfet_01v8__toxe_slope`` stops in ngspice, which names it), ``test_identity_fails_on_a_copy_without_a_device`` and ``test_identity_fails_on_a_changed_value_naming_the_device``; the copying rules on a small library (a parameter followed through an include and a ``.lib`` section, one defined twice, binned models, inline comments, a garbled file). The identity deck passed at tt in the CI sample (``weighpins run --sample`` at commit e56a5bb), and at ss and ff in ``weighpins pincap --library kit --cell sky130_fd_sc_hd__inv_1 --corner ss_100C_1v60`` (and ``ff_n40C_1v95``) at the same commit. At all three corners the copy's 80 current vectors of its 19 device instances were equal bit for bit to the full library's, as read from the cached results
    * - DR-32
      - a pull resistor to the other rail times another event than ebufn_4's disable, and three of four cases miss a 20 % agreement
      - serious
@@ -302,7 +302,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-35 t
      - counts a corner past the time budget, and a pool deadline above the specification's 60 minutes
      - serious
      - AC at tt only, counts a corner, a deadline of 45 minutes
-     - waits for the model library and CI budget of step 7 and the corners of step 8 (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
+     - ``make test`` runs the sample with one worker a core (at least two) and ``--deadline 45`` (``tests/test_outputs.py`` ``test_sample_target_has_deadline_and_a_worker_a_core``), prints its counts line with the ngspice time summed over the workers, and fails through ``python -m weighpins.budget`` when the sample passes 150 starts or 16,000 transients or its second run starts ngspice (``tests/test_sample.py``). The model library and the delay-matching runs' leaving the sample cut the cold sample's ngspice time from 2,052 worker-s (commit c0fab1b, with the summed ngspice time added to a copy's counts line, 138 decks, 11,222 transients) to 874 worker-s (commit e56a5bb, 122 decks, 10,444 transients), both on four workers side by side on one machine. The ss and ff samples with no AC point wait for the corners of step 8 (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
    * - DR-34
      - a 2 mm wire drives wp_inv_1 past its limit and a 5 mm wire past its grid
      - serious
@@ -392,3 +392,25 @@ The review after step 6 also read the tests and checks against the specification
      - a run writes its reports to ``build/reports/`` and ``make reports`` alone writes the committed ones; ``tests/test_outputs.py`` ``test_full_run_writes_reports_beside_its_histograms``, ``test_targets_leave_committed_reports_alone`` and ``test_targets_hold_their_steps``; ``tests/test_release.py`` ``test_release_report_digests_match_the_tree`` holds every tracked file that the committed release report names to its digest, a new check that passed before as the committed files agreed
    * - the README's cold ``make lib`` figure was out of date
      - the README gives the cold run of ``make lib`` on a clean clone of the commit before this repair, with its counts
+
+10 Cases of the model library and the CI budget
+===============================================
+
+The other parts of the same repair are listed below with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - the delay-matching capacitance, a report that is never written, ran in the CI sample
+     - it is made by the main job only, and the sample's pin capacitance and findings reports say why it is missing for every cell; ``tests/test_findings.py`` ``test_sample_makes_no_delay_matching_runs`` (both ways) and ``tests/test_report.py`` ``test_definition_table_says_why_delay_matching_is_missing``
+   * - the unit tests ran decks that the sample had already run, in caches of their own
+     - the tests that run decks take the sample's cache, and ``tests/conftest.py`` fails a test that starts ngspice on a deck whose result that cache holds (``tests/test_pool.py`` ``test_deck_held_by_the_sample_is_refused``); the devices and parts fixtures are held to the sample's cached sweep and log in place of a run of their own (``tests/test_cases.py``), and the flip-flop clock's sixteen AC states run as four decks on one worker a core
+   * - ``make test`` refused two workers on a machine of one core
+     - ``--workers`` takes up to the cores or two, whichever is more; ``tests/test_cli.py`` ``test_two_workers_on_one_core``
+   * - an undefined parameter was reported as ngspice's closing "fatal error"
+     - the first error line names the parameter; ``tests/test_models.py`` ``test_identity_fails_on_a_copy_without_a_used_parameter``
+   * - the kit timing report gave no sign of the plain netlists' bias
+     - beside each median error, the share of the same entries whose own value lies below the kit's; ``tests/test_kit_timing.py`` ``test_share_below_the_kit_by_hand`` (both orders, an equal entry counted as not below) and ``test_negative_kit_delay_is_compared_by_sign``
