@@ -1,6 +1,6 @@
 # Release sign-off
 
-Made by `make release` at commit 55b6ad7e04a2. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+Made by `make release` at commit be133aa145af. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
 
 ## 1. Verdicts
 
@@ -32,9 +32,7 @@ Every item whose status is not pass is listed below.
 
 | configuration | check | item | status | text |
 |---|---|---|---|---|
-| kit_cells | lock |  | n/a | there is no ../shared/lock, so nothing was compared |
 | kit_cells | goals |  | n/a | no [[goal]] has a bound |
-| own_cells | lock |  | n/a | there is no ../shared/lock, so nothing was compared |
 | own_cells | reference |  | n/a | corner tt_025C_1v80 was not compared: the kit ships none of its cells at tt, 1.8 V, 25 C; no table was compared with the kit's |
 | own_cells | goals |  | n/a | no [[goal]] has a bound |
 
