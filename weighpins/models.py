@@ -53,22 +53,6 @@ def _comment(text):
     return not stripped or stripped.startswith("*")
 
 
-def _balanced(text):
-    depth, quote = 0, None
-    for character in text:
-        if quote:
-            quote = None if character == quote else quote
-        elif character in "'\"":
-            quote = character
-        elif character in "({":
-            depth += 1
-        elif character in ")}":
-            depth -= 1
-            if depth < 0:
-                return False
-    return depth == 0 and quote is None
-
-
 def _names(text):
     return set(_IDENTIFIER.findall(text.lower()))
 
@@ -81,14 +65,15 @@ def _param_units(statement, source, line):
         body = body[1:] if body.startswith("+") else re.sub(r"(?i)^\.param\b", "", body)
         if not body.strip() and at == 0:
             continue
-        defined = set(_DEFINED.findall(_outside(body.lower())))
-        if not defined or not _balanced(body):
+        outside, closed = _outside(body.lower())
+        defined = set(_DEFINED.findall(outside))
+        if not defined or not closed:
             parts = None
             break
         parts.append((body.strip(), defined))
     if parts is None:
         body = "\n".join(_uncommented(text) for text in statement)
-        defined = set(_DEFINED.findall(_outside(body.lower())))
+        defined = set(_DEFINED.findall(_outside(body.lower())[0]))
         return [Unit("param", list(statement), source, line, defined, _names(body) - defined)]
     return [Unit("param", [f".param {body}"], source, line, defined, _names(body) - defined) for body, defined in parts]
 
@@ -107,8 +92,9 @@ def _uncommented(text):
 
 
 def _outside(text):
-    """TEXT with whatever stands inside quotes, braces or parentheses blanked, so that only assignments remain."""
-    kept, depth, quote = [], 0, None
+    """(TEXT with whatever stands inside quotes, braces or parentheses blanked, whether every quote and bracket
+    closes), so that only the assignments of a line remain."""
+    kept, depth, quote, closed = [], 0, None, True
     for character in text:
         if quote:
             quote = None if character == quote else quote
@@ -121,10 +107,11 @@ def _outside(text):
             kept.append(" ")
         elif character in ")}":
             depth -= 1
+            closed = closed and depth >= 0
             kept.append(" ")
         else:
             kept.append(character if depth == 0 else " ")
-    return "".join(kept)
+    return "".join(kept), closed and depth == 0 and quote is None
 
 
 def units(path, section=None, depth=0):
