@@ -281,6 +281,7 @@ class Pool:
         self.done = 0
         self.lock = None
         self.checked = set()            # digests of the model libraries whose identity deck passed
+        self.timing = threading.Lock()  # the workers add their ngspice time to one sum
 
         for folder in (self.build, self.build / "runs", self.cache.folder):
             make_folder(folder)
@@ -428,7 +429,8 @@ class Pool:
             self.counts.failed += 1
             return Failure(job, f"{job.label} (deck {key[:12]}): {error}")
         finally:
-            self.counts.seconds += time.monotonic() - started
+            with self.timing:
+                self.counts.seconds += time.monotonic() - started
         self.counts.transients += log.count("WP_TRAN ")
         self.counts.ac_points += log.count("WP_AC ")
         self.cache.store(key, vectors, log)
