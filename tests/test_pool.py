@@ -635,3 +635,15 @@ def test_deck_held_by_the_sample_is_refused(tmp_path):
     with pytest.raises(AssertionError, match="rc held: the sample's cache .* holds this deck's result"):
         guarded(held, tmp_path / "run")
     assert guarded(fresh, tmp_path / "run") == ({}, "") and ran == ["rc fresh"]
+
+
+def test_worker_time_is_summed_over_the_workers(tmp_path):
+    # two decks of one second each, side by side: about 2 worker-s in about 1 s of wall time
+    jobs = [rc_job(["shell sleep 1", *GOOD], f"rc sleep {number}") for number in range(2)]
+    workers = Pool(tmp_path, workers=2, say=lambda text: None)
+    started = time.monotonic()
+    assert all(isinstance(outcome, Result) for outcome in workers.run(jobs))
+    wall = time.monotonic() - started
+    assert 2.0 <= workers.counts.seconds < 2.0 + 2 * (wall - 1.0) + 0.5
+    assert wall < 1.9
+    assert workers.counts.line().endswith(f", {workers.counts.seconds:.0f} worker-s")
