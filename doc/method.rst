@@ -153,7 +153,7 @@ The CI sample (``--sample``, ``make sample``) is written to ``build/sample/CORNE
 7.4 Model library
 -----------------
 
-Every deck reads a model library of the run's own, ``build/models/CORNER.spice``, in place of the kit's full library ``libs.tech/combined/sky130.lib.spice``, because ngspice spends seconds loading the full library at every start and a small cell's transient takes a tenth of a second. A deck of one nfet_01v8 at one operating point took 6.8 s with the full library and 0.06 s with the tt copy of commit e56a5bb (the mean of five runs each), and the cold CI sample took 874 worker-s of ngspice time at that commit, against 2,052 worker-s at commit c0fab1b, which loaded the full library and ran the delay-matching decks (both on four workers, run side by side). The copy is written by ``weighpins/models.py`` from the corner's section of the full library. It holds the section's ``.option`` lines and the subcircuits and models of the devices that the netlists instantiate, copied as they stand, with every ``.param`` line that they use, followed name by name through every file that the section includes. A parameter defined twice keeps both lines in their order. The netlists are those of the device sweeps, the default cells, the own cells and any cell named for the run, so a run of fewer cells reads the same copy and finds its decks cached, while a named cell that instantiates another device adds it. At every corner the copy holds nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The slope parameters of special_nfet_01v8 are bare ``.param`` lines of its mismatch file, outside the corner's parameter files, and are followed there (design review DR-31). The file's header names the corner, the full library with one digest of every file that its section opens, and the digest of each file that a copied line came from. A deck names the copy by its path from the run folder (``../../models/CORNER.spice``) and carries its digest on its ``models`` line, so runs of other build folders share the cached results.
+Every deck reads a model library of the run's own, ``build/models/CORNER.spice``, in place of the kit's full library ``libs.tech/combined/sky130.lib.spice``, because ngspice spends seconds loading the full library at every start and a small cell's transient takes a tenth of a second. A deck of one nfet_01v8 at one operating point took 6.8 s with the full library and 0.06 s with the tt copy of commit e56a5bb (the mean of five runs each). Eight decks of the CI sample at commit d3a9055 (three paths, three output parts and two timing decks) each took 2.4 s to 5.4 s longer with the full library, 4.1 s on average. The cold CI sample took 874 worker-s of ngspice time at commit e56a5bb, against 2,052 worker-s at commit c0fab1b, which loaded the full library and ran the delay-matching decks (both on four workers, run side by side). The copy is written by ``weighpins/models.py`` from the corner's section of the full library. It holds the section's ``.option`` lines and the subcircuits and models of the devices that the netlists instantiate, copied as they stand, with every ``.param`` line that they use, followed name by name through every file that the section includes. A parameter defined twice keeps both lines in their order. The netlists are those of the device sweeps, the default cells, the own cells and any cell named for the run, so a run of fewer cells reads the same copy and finds its decks cached, while a named cell that instantiates another device adds it. At every corner the copy holds nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The slope parameters of special_nfet_01v8 are bare ``.param`` lines of its mismatch file, outside the corner's parameter files, and are followed there (design review DR-31). The file's header names the corner, the full library with one digest of every file that its section opens, and the digest of each file that a copied line came from. A deck names the copy by its path from the run folder (``../../models/CORNER.spice``) and carries its digest on its ``models`` line, so runs of other build folders share the cached results.
 
 Before the first deck that reads a copy runs, the pool writes the copy and runs an identity deck twice, once on the full library and once on the copy. The deck holds every device instance of the netlists at the sizes they use (19 at tt, special_nfet_01v8 at 0.36 um among them), at three biases (gate and drain at VDD and VDD, VDD and 0.1 VDD, 0.4 VDD and 0.6 VDD) and in one transient (100 ps ramps of gate and drain over 400 ps), and writes each device's drain current. Every current of the copy must agree with the full library's within a relative 1e-12, or the run fails with the device, its size and the analysis named. A copy that lacks a parameter or device that a kept line uses fails in ngspice, and the failure names it. The identity runs are cached like any deck, so a second run starts no ngspice. signoff simulates against the full library, so every entry that its arcs check simulates again is a second check of the copy.
 
