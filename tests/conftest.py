@@ -7,13 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cells, cli, kit, logic, models, pool
+from weighpins import cells, cli, kit, logic, models, pool, sizing
 
 KIT = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
 NAMED_CELLS = {f"{KIT}__a21oi_2", f"{KIT}__mux2i_1", f"{KIT}__ebufn_4", f"{KIT}__sdfxtp_1"}
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
-CELLS = Path(__file__).resolve().parents[1] / "cells"
 SAMPLE_CACHE = Path(__file__).resolve().parents[1] / "build" / "cache"
 
 
@@ -41,7 +40,7 @@ def kit_view():
     corner = kit.parse_corner(CORNER)
     path = opened.liberty_path(corner)
     library = kit.read_liberty(path, sorted(set(cli.KIT_CELLS) | NAMED_CELLS))
-    models.attach(opened, models.library(opened, corner, models.run_netlists(opened, CELLS)))
+    models.attach(opened, models.library(opened, corner, models.run_netlists(opened, sizing.CELLS_FOLDER)))
     return KitView(opened, corner, path, library, kit.read_header(library, path))
 
 

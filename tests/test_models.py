@@ -192,7 +192,7 @@ def test_header_names_the_corner_and_every_source(library, kit_view):
 def test_decks_read_the_copy_from_their_run_folder(library, kit_view):
     fields = library.fields()
     assert fields == {"models": "../../models/tt_025C_1v80.spice", "section": "tt", "models_digest": library.digest}
-    job = models.identity_jobs(library, 25.0, 1.8)[1]
+    job = library.identity_jobs()[1]
     assert '.lib "../../models/tt_025C_1v80.spice" tt' in job.deck and f"* models {library.digest}" in job.deck
     assert str(kit_view.kit.root) not in job.deck
 

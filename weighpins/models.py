@@ -43,7 +43,6 @@ class Unit:
     kind: str                       # param, model, subckt or option
     lines: list                     # text as it is written into the copy
     source: Path
-    line: int
     defines: set = field(default_factory=set)
     uses: set = field(default_factory=set)
 
@@ -57,7 +56,7 @@ def _names(text):
     return set(_IDENTIFIER.findall(text.lower()))
 
 
-def _param_units(statement, source, line):
+def _param_units(statement, source):
     """A .param statement as one unit a physical line, when each line holds whole assignments; else one unit."""
     parts = []
     for at, text in enumerate(statement):
@@ -74,8 +73,8 @@ def _param_units(statement, source, line):
     if parts is None:
         body = "\n".join(_uncommented(text) for text in statement)
         defined = set(_DEFINED.findall(_outside(body.lower())[0]))
-        return [Unit("param", list(statement), source, line, defined, _names(body) - defined)]
-    return [Unit("param", [f".param {body}"], source, line, defined, _names(body) - defined) for body, defined in parts]
+        return [Unit("param", list(statement), source, defined, _names(body) - defined)]
+    return [Unit("param", [f".param {body}"], source, defined, _names(body) - defined) for body, defined in parts]
 
 
 def _uncommented(text):
@@ -159,13 +158,13 @@ def units(path, section=None, depth=0):
             target = Path(name) if Path(name).is_absolute() else path.parent / name
             found += units(target, part if word == ".lib" and part else None, depth + 1)
         elif word == ".param":
-            found += _param_units(statement, path, at + 1)
+            found += _param_units(statement, path)
         elif word == ".model":
             name = _BIN.match(text.split()[1].lower())[1]
             body = "\n".join(statement)
-            found.append(Unit("model", statement, path, at + 1, {name}, _names(body) - {name}))
+            found.append(Unit("model", statement, path, {name}, _names(body) - {name}))
         elif word in (".option", ".options"):
-            found.append(Unit("option", statement, path, at + 1))
+            found.append(Unit("option", statement, path))
         elif word == ".subckt":
             block, level, following = [], 0, at
             while following < end:
@@ -183,7 +182,7 @@ def units(path, section=None, depth=0):
             following += 1
             name = text.split()[1].lower()
             uses = set().union(*(_names(line) for line in block[1:])) - {name}
-            found.append(Unit("subckt", block, path, at + 1, {name}, uses))
+            found.append(Unit("subckt", block, path, {name}, uses))
         else:
             raise ModelError(f"{where}: {word} is not a statement that the model library copies")
         at = following
@@ -331,7 +330,7 @@ class ModelLibrary:
                 "models_digest": spice.models_digest(str(self.full), self.section)}
 
     def identity_jobs(self):
-        return identity_jobs(self, self.corner.temp, self.corner.vdd)
+        return identity_jobs(self)
 
     def compare(self, full, copy):
         return compare(self, full, copy)
@@ -376,8 +375,9 @@ def of(kit, corner):
 # Identity deck
 # ----------------------------------------------------------------------------
 
-def identity_deck(library, fields, temp, vdd):
+def identity_deck(library, fields):
     """Every instance at three biases and in one transient. Each device's terminal current is written."""
+    temp, vdd = library.corner.temp, library.corner.vdd
     lines, sources, probes = [], [], []
     sources += [f"Vvdd vdd 0 dc {spice.number(vdd)}",
                 f"Vgn gn 0 dc 0 pwl(0 0 {spice.number(EDGE)} {spice.number(vdd)})",
@@ -411,13 +411,13 @@ def identity_deck(library, fields, temp, vdd):
                         runs="\n".join(runs))
 
 
-def identity_jobs(library, temp, vdd):
+def identity_jobs(library):
     """(full library job, copy job), with the same instances and stimulus."""
     outputs = [f"identity_op{bias}.raw" for bias in range(len(BIASES))] + ["identity_tran.raw"]
     full = Job(f"model identity {library.corner.name} full library",
-               identity_deck(library, library.full_fields(), temp, vdd), outputs, transients=1, states=4)
+               identity_deck(library, library.full_fields()), outputs, transients=1, states=4)
     copy = Job(f"model identity {library.corner.name} copy",
-               identity_deck(library, library.fields(), temp, vdd), outputs, transients=1, states=4)
+               identity_deck(library, library.fields()), outputs, transients=1, states=4)
     return full, copy
 
 
