@@ -23,7 +23,7 @@ setup: .venv/installed
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# main job: every cell of weighpins/default_cells.txt at every corner built so far, into build/lib/CORNER, with
+# main job: every cell of weighpins/common/default_cells.txt at every corner built so far, into build/lib/CORNER, with
 # its reports in build/reports
 lib: setup
 	$(PYTHON) -m weighpins run --workers $(WORKERS)
@@ -56,12 +56,12 @@ test: setup
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	cp build/counts_run.txt build/counts_rerun.txt || status=1; \
-	$(PYTHON) -m weighpins.kit_timing --tables build/sample/$(CORNER)/kit_cells.tables.csv --reference $(REFERENCE) \
+	$(PYTHON) -m weighpins.write.kit_timing --tables build/sample/$(CORNER)/kit_cells.tables.csv --reference $(REFERENCE) \
 	    --corner $(CORNER) --out build/reports/kit_timing_$(CORNER).md --images build/reports || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	echo "---- counts of the CI sample, then of its second run"; cat build/counts_sample.txt build/counts_rerun.txt || status=1; \
-	$(PYTHON) -m weighpins.budget build/counts_sample.txt --starts 150 --transients 16000 || status=1; \
-	$(PYTHON) -m weighpins.budget build/counts_rerun.txt --starts 0 || status=1; \
+	$(PYTHON) -m weighpins.common.budget build/counts_sample.txt --starts 150 --transients 16000 || status=1; \
+	$(PYTHON) -m weighpins.common.budget build/counts_rerun.txt --starts 0 || status=1; \
 	$(PYTHON) -m weighpins.gates signoff/pending $(CONFIGS) --tables build/sample/$(CORNER)/kit_cells.tables.csv \
 	    build/sample/$(CORNER)/own_cells.tables.csv || status=1; \
 	exit $$status
@@ -70,7 +70,7 @@ test: setup
 # release report is written whatever the verdicts, and the target fails while signoff/pending holds a row.
 release: setup
 	@status=0; \
-	state="$$($(PYTHON) -c 'from pathlib import Path; from weighpins.report import commit_of; print(commit_of(Path.cwd()))')"; \
+	state="$$($(PYTHON) -c 'from pathlib import Path; from weighpins.write.report import commit_of; print(commit_of(Path.cwd()))')"; \
 	$(PYTHON) -m weighpins run --workers $(WORKERS) --reports build/release/lib_reports || status=1; \
 	$(PYTHON) -m weighpins run --sample --reports build/release/sample_reports || status=1; \
 	for config in $(CONFIGS); do \
@@ -80,7 +80,7 @@ release: setup
 	    if [ -f build/signoff/$$name/models/reference.$(CORNER).csv ]; then \
 	        cp build/signoff/$$name/models/reference.$(CORNER).csv build/release/$$name/; fi; \
 	done; \
-	$(PYTHON) -m weighpins.kit_timing --tables build/lib/$(CORNER)/kit_cells.tables.csv \
+	$(PYTHON) -m weighpins.write.kit_timing --tables build/lib/$(CORNER)/kit_cells.tables.csv \
 	    --reference build/release/kit_cells/reference.$(CORNER).csv --corner $(CORNER) --command "make release" \
 	    --commit "$$state" --out reports/kit_timing_$(CORNER).md --images build/reports || status=1; \
 	$(PYTHON) -m weighpins.release --pending signoff/pending --out reports/release_$(CORNER).md --commit "$$state" \

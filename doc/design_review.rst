@@ -25,7 +25,7 @@ Each finding of the first design review (DR-1 to DR-14) is listed below with its
      - one ngspice start for each pin, state and table point would spend 20 minutes on model loading alone
      - serious
      - one deck a cell and method, whose ``.control`` loop visits every pin and side state; the pool prints decks, starts, transient and AC points
-     - ``tests/test_sample.py`` (the budget of at most 150 ngspice starts and 16,000 transient points, each limit one past, every method that the command line runs counted); the counts of the CI sample, which ``make test`` prints and holds to that budget with ``python -m weighpins.budget``, the timing decks and their refinement rounds included
+     - ``tests/test_sample.py`` (the budget of at most 150 ngspice starts and 16,000 transient points, each limit one past, every method that the command line runs counted); the counts of the CI sample, which ``make test`` prints and holds to that budget with ``python -m weighpins.common.budget``, the timing decks and their refinement rounds included
    * - DR-2
      - ABC cannot map without an inverter and a buffer
      - serious
@@ -40,7 +40,7 @@ Each finding of the first design review (DR-1 to DR-14) is listed below with its
      - the AC gate compared a value that was never written
      - serious
      - ``capacitance`` is the settled value, and ``ac_worst_ratio`` compares C_ac of the state that gives it
-     - ``weighpins/admittance.py`` ``agreements`` and ``worst``; ``tests/test_admittance.py``; the ``ac_agreement`` rows of both configurations
+     - ``weighpins/measure/admittance.py`` ``agreements`` and ``worst``; ``tests/test_admittance.py``; the ``ac_agreement`` rows of both configurations
    * - DR-5
      - ebufn_4 Z was measured with its 5 fF load
      - serious
@@ -175,12 +175,12 @@ The findings DR-19 to DR-24 of the review of the timing step are listed below. D
      - the edge-window capacitance misses fo4 at the fastest slew on the rising output
      - serious
      - the fo4 step measures the edge window, the half window and the delay-matching capacitance on every pin before one definition is written; the slew window (20 % to 80 %) is written, with the trade and figures of the method, section 3.4
-     - the locked ``fo4_delay_error`` row of ``signoff/own_cells.limits.toml`` on the bench ``python -m weighpins.fo4``; ``tests/test_fo4.py`` (the ratio just past 1 in both directions, and OpenSTA's 0.1 ns delay against ``table.py`` within 1 %); ``tests/test_matching.py`` (an ideal capacitor returns itself within 0.5 %); ``tests/test_pincap.py`` ``test_windows_of_a_current_that_grows_over_the_ramp`` and ``test_windows_of_unequal_edges`` (DR-37); the definitions table of ``reports/pincap_tt_025C_1v80.md``
+     - the locked ``fo4_delay_error`` row of ``signoff/own_cells.limits.toml`` on the bench ``python -m weighpins.bench.fo4``; ``tests/test_fo4.py`` (the ratio just past 1 in both directions, and OpenSTA's 0.1 ns delay against ``table.py`` within 1 %); ``tests/test_matching.py`` (an ideal capacitor returns itself within 0.5 %); ``tests/test_pincap.py`` ``test_windows_of_a_current_that_grows_over_the_ramp`` and ``test_windows_of_unequal_edges`` (DR-37); the definitions table of ``reports/pincap_tt_025C_1v80.md``
    * - DR-21
      - refinement costs about four times its planned transients
      - serious
      - budgets set from the replay; the maximum step follows the slew, and the refinement's counts are printed with every run
-     - ``tests/test_refine.py`` (the rule, with a centre just past and just inside half the bound); the counts of the CI sample in ``make test`` (``weighpins.budget``: at most 150 starts and 16,000 transients); DR-25 to DR-27 below for what the replay did not show
+     - ``tests/test_refine.py`` (the rule, with a centre just past and just inside half the bound); the counts of the CI sample in ``make test`` (``weighpins.common.budget``: at most 150 starts and 16,000 transients); DR-25 to DR-27 below for what the replay did not show
    * - DR-22
      - an AC point priced like a transient gave sdfxtp_1's AC deck a ceiling near four hours, and a hang would end only at CI's own time-out
      - serious
@@ -231,13 +231,13 @@ The findings below were found while the own cells' tables, and then the kit cell
    * - DR-28
      - a table that holds the slowest of several side states takes the transition of that state, so the transition jumps where the slowest state changes, and refinement cannot converge on a jump: fa_1 CIN to COUT rise (states A=0 B=1 and A=1 B=0) still missed after three rounds at 9 x 10 points, centre error 1.51 of half the bound, where the transition went from 91.4 ps to 103.6 ps between 6.80 fF and 7.48 fF at 1.075 ns while the delay stayed smooth
      - serious
-     - an arc with several sensitising states is written as one timing group a state, with ``when`` and ``sdf_cond`` naming it (``weighpins.arcs.timing_arcs``); both states of fa_1 CIN to COUT then passed within one round (centre errors 0.67 to 0.88). This departs from section 6.1 of the architecture, which wrote the slowest state into one table
+     - an arc with several sensitising states is written as one timing group a state, with ``when`` and ``sdf_cond`` naming it (``weighpins.cells.arcs.timing_arcs``); both states of fa_1 CIN to COUT then passed within one round (centre errors 0.67 to 0.88). This departs from section 6.1 of the architecture, which wrote the slowest state into one table
      - ``tests/test_arcs.py`` ``test_data_pin_of_the_mux_is_split_by_state``, ``test_full_adder_has_both_outputs`` and ``test_select_written_once_a_sense``; ``tests/test_liberty_writer.py`` ``test_non_unate_arc_written_once_a_sense`` and ``test_opensta_reads_the_conditions``; the arcs check of ``signoff run signoff/kit_cells.toml``, which re-simulates the state that each ``when`` allows. The figures come from ``weighpins run --sample`` before and after the change, in one session
    * - DR-29
      - the edge centres of every cell were simulated with its centre, although only a centre that misses needs them: with the kit sample added, the CI sample's timing came to 5,868 transients of kit tables and 10,089 of own tables, about 17,000 in all with the pin capacitance runs, past the 16,000 of its budget (a run of ``weighpins run --sample`` on the tree of this step before the change, which was never committed)
      - serious
      - as section 6.2 of the architecture says, a round simulates the grid points and centres, and a second deck of the round simulates the edge centres of the cells whose centre missed; every table passed, at the price of one more ngspice start a round where a table missed. The cold CI sample of ``.ci/run`` on a clean clone at commit b3dd7bf took 138 decks and 11,222 transient points in all (pin capacitance and timing), within the budget of 16,000
-     - ``tests/test_refine.py`` ``test_first_round_is_grid_and_centre``, ``test_edge_centres_only_where_the_centre_misses`` and ``test_curvature_along_slew_adds_slews_only``; the counts of the CI sample in ``make test`` (``weighpins.budget``)
+     - ``tests/test_refine.py`` ``test_first_round_is_grid_and_centre``, ``test_edge_centres_only_where_the_centre_misses`` and ``test_curvature_along_slew_adds_slews_only``; the counts of the CI sample in ``make test`` (``weighpins.common.budget``)
 
 6 Cases of the repairs after the review
 =======================================
@@ -292,7 +292,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-31 a
      - a model library trimmed to the corner section's parameter files lacks special_nfet_01v8's slope parameters and stops at ss
      - serious
      - follow every parameter of a kept line to its definition, and hold the copy to the full library with an identity deck
-     - ``weighpins/models.py`` writes the copy and the pool runs its identity deck before any deck reads it (the method, section 7.4). ``tests/test_models.py``: ``test_special_nfet_slope_parameters_are_copied``; ``test_identity_passes_at_tt`` and ``test_identity_passes_at_ss``, with every device instance of the netlists (special_nfet_01v8 at 0.36 um among them); ``test_identity_fails_on_a_copy_without_a_used_parameter`` (the copy without ``sky130_fd_pr__special_nfet_01v8__toxe_slope`` stops in ngspice, which names it), ``test_identity_fails_on_a_copy_without_a_device`` and ``test_identity_fails_on_a_changed_value_naming_the_device``; the copying rules on a small library (a parameter followed through an include and a ``.lib`` section, one defined twice, binned models, inline comments, a garbled file). The identity deck passed at tt in the CI sample (``weighpins run --sample`` at commit e56a5bb), and at ss and ff in ``weighpins pincap --library kit --cell sky130_fd_sc_hd__inv_1 --corner ss_100C_1v60`` (and ``ff_n40C_1v95``) at the same commit. At all three corners the copy's 80 current vectors of its 19 device instances were equal bit for bit to the full library's, as read from the cached results
+     - ``weighpins/spice/models.py`` writes the copy and the pool runs its identity deck before any deck reads it (the method, section 7.4). ``tests/test_models.py``: ``test_special_nfet_slope_parameters_are_copied``; ``test_identity_passes_at_tt`` and ``test_identity_passes_at_ss``, with every device instance of the netlists (special_nfet_01v8 at 0.36 um among them); ``test_identity_fails_on_a_copy_without_a_used_parameter`` (the copy without ``sky130_fd_pr__special_nfet_01v8__toxe_slope`` stops in ngspice, which names it), ``test_identity_fails_on_a_copy_without_a_device`` and ``test_identity_fails_on_a_changed_value_naming_the_device``; the copying rules on a small library (a parameter followed through an include and a ``.lib`` section, one defined twice, binned models, inline comments, a garbled file). The identity deck passed at tt in the CI sample (``weighpins run --sample`` at commit e56a5bb), and at ss and ff in ``weighpins pincap --library kit --cell sky130_fd_sc_hd__inv_1 --corner ss_100C_1v60`` (and ``ff_n40C_1v95``) at the same commit. At all three corners the copy's 80 current vectors of its 19 device instances were equal bit for bit to the full library's, as read from the cached results
    * - DR-32
      - a pull resistor to the other rail times another event than ebufn_4's disable, and three of four cases miss a 20 % agreement
      - serious
@@ -302,7 +302,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-31 a
      - counts a corner past the time budget, and a pool deadline above the specification's 60 minutes
      - serious
      - AC at tt only, counts a corner, a deadline of 45 minutes
-     - ``make test`` runs the sample with one worker a core (at least two) and ``--deadline 45`` (``tests/test_outputs.py`` ``test_sample_target_has_deadline_and_a_worker_a_core``), prints its counts line with the ngspice time summed over the workers, and fails through ``python -m weighpins.budget`` when the sample passes 150 starts or 16,000 transients or its second run starts ngspice (``tests/test_sample.py``). The model library and the delay-matching runs' leaving the sample cut the cold sample's ngspice time from 2,052 worker-s (commit c0fab1b, with the summed ngspice time added to a copy's counts line, 138 decks, 11,222 transients) to 874 worker-s (commit e56a5bb, 122 decks, 10,444 transients), both on four workers side by side on one machine. The ss and ff samples with no AC point wait for the corners of step 8 (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
+     - ``make test`` runs the sample with one worker a core (at least two) and ``--deadline 45`` (``tests/test_outputs.py`` ``test_sample_target_has_deadline_and_a_worker_a_core``), prints its counts line with the ngspice time summed over the workers, and fails through ``python -m weighpins.common.budget`` when the sample passes 150 starts or 16,000 transients or its second run starts ngspice (``tests/test_sample.py``). The model library and the delay-matching runs' leaving the sample cut the cold sample's ngspice time from 2,052 worker-s (commit c0fab1b, with the summed ngspice time added to a copy's counts line, 138 decks, 11,222 transients) to 874 worker-s (commit e56a5bb, 122 decks, 10,444 transients), both on four workers side by side on one machine. The ss and ff samples with no AC point wait for the corners of step 8 (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
    * - DR-34
      - a 2 mm wire drives wp_inv_1 past its limit and a 5 mm wire past its grid
      - serious
@@ -322,7 +322,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-31 a
      - with the slew window's shares set to (0, 1), or rise and fall swapped in the measurement, all 122 tests of the pin capacitance, findings and report modules passed
      - serious
      - a test current that differs between the edges and across the ramp, with a hand value of every window on each edge; one pair of slew thresholds for both edges, read from the header
-     - ``tests/test_pincap.py`` ``test_windows_of_unequal_edges`` (rise 2 fF late in the ramp, fall 3 fF early: edge 2 and 3 fF, half 0.5 and 5.25 fF, slew 1.68 and 2.52 fF, settled 2.5 and 3.25 fF). It was run against three changed copies of ``weighpins/pincap.py`` (the slew window's shares set to (0, 1), the window values of the edges swapped, the settled values of the edges swapped), and failed on each. ``test_rise_and_fall_slew_thresholds_must_agree`` (three headers, one whose rising pair has the same span as the falling one)
+     - ``tests/test_pincap.py`` ``test_windows_of_unequal_edges`` (rise 2 fF late in the ramp, fall 3 fF early: edge 2 and 3 fF, half 0.5 and 5.25 fF, slew 1.68 and 2.52 fF, settled 2.5 and 3.25 fF). It was run against three changed copies of ``weighpins/measure/pincap.py`` (the slew window's shares set to (0, 1), the window values of the edges swapped, the settled values of the edges swapped), and failed on each. ``test_rise_and_fall_slew_thresholds_must_agree`` (three headers, one whose rising pair has the same span as the falling one)
    * - DR-38
      - a transient of a setup bisection stopped by "timestep too small" was read as the cell failing to store, and moved the setup value by 8.4 ps
      - serious
@@ -364,7 +364,7 @@ The review after step 6 also read the tests and checks against the specification
      - the command now makes the device sweeps, hand model, output parts and delay-matching runs of the written cells, a section whose inputs were not computed says so with each cell and its reason, and a cell left out or an input not computed ends the command with exit code 1; ``tests/test_findings.py`` ``test_report_without_device_sweeps_says_so``, ``test_findings_command_fails_on_a_cell_left_out`` and ``test_findings_command_runs_the_hand_model``
    * - ``weighpins.release`` read a report without ``not_run`` as "none", and a check with no status and no items as a pass
      - both fail with the file and key named, and so does a report without ``inputs``; ``tests/test_release.py`` ``test_bad_report_fails`` (``tests/cases/release/``)
-   * - ``weighpins.kit_timing`` showed a written table with no comparison rows as "not compared" and exited 0
+   * - ``weighpins.write.kit_timing`` showed a written table with no comparison rows as "not compared" and exited 0
      - a written table whose delay or transition has no entry in the reference fails with the cell, arc and table named; ``tests/test_kit_timing.py`` ``test_written_table_not_compared_fails``
    * - the worst-of rule of the hand model error was tested in one order only
      - ``tests/test_findings.py`` ``test_model_error_takes_the_worse_when_the_measurement_is_further`` (model 1.5 fF, measured 1.0 fF, shipped 1.45 fF), which passed before as the rule was right, and fails on a copy that always takes the shipped value

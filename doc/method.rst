@@ -17,13 +17,13 @@ The stages run in the order given in the table below.
 =======  ===================================================  =========================================
 stage    module                                               writes
 =======  ===================================================  =========================================
-kit      ``weighpins/kit.py``                                 header, thresholds, shipped pin values
-cells    ``weighpins/cells.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
-decks    ``weighpins/decks/``                                 one deck a cell and method
-pool     ``weighpins/pool.py``                                vectors and logs, cached by digest
-measure  ``weighpins/pincap.py``, ``admittance.py``           charge, capacitance, AC sweeps
-liberty  ``weighpins/liberty_writer.py``                      ``build/lib/CORNER/*_cells.lib``
-report   ``weighpins/report.py``, ``findings.py``             ``build/reports/*.md``, ``*.png``
+kit      ``weighpins/kit/pdk.py``                                 header, thresholds, shipped pin values
+cells    ``weighpins/cells/views.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
+decks    ``weighpins/spice/decks/``                                 one deck a cell and method
+pool     ``weighpins/spice/pool.py``                                vectors and logs, cached by digest
+measure  ``weighpins/measure/pincap.py``, ``admittance.py``           charge, capacitance, AC sweeps
+liberty  ``weighpins/write/liberty_writer.py``                      ``build/lib/CORNER/*_cells.lib``
+report   ``weighpins/write/report.py``, ``findings.py``             ``build/reports/*.md``, ``*.png``
 =======  ===================================================  =========================================
 
 2 Side states
@@ -78,12 +78,12 @@ half        22.28 %          28.17 %          0.426                0.395 (0.5 ns
 match       23.17 %          28.54 %          not written          not written
 ==========  ===============  ===============  ===================  =====================
 
-The figures were made at commit 1b44995 from one set of cached results. The medians are those of the definitions table of the pin capacitance report that ``weighpins run --sample`` made, and the slew row's fo4 ratios those of its own timing report. The committed pin capacitance report, made by ``make reports`` at commit 0ddeb0f, gives the same medians. The edge and half rows' ratios come from ``python -m weighpins.fo4`` on the own libraries that ``weighpins liberty --library own --window edge`` (and ``half``) wrote under ``build/scoped/``. The delay-matching capacitance (``match``, section 3.5) is reported and never written, so it has no fo4 ratio.
+The figures were made at commit 1b44995 from one set of cached results. The medians are those of the definitions table of the pin capacitance report that ``weighpins run --sample`` made, and the slew row's fo4 ratios those of its own timing report. The committed pin capacitance report, made by ``make reports`` at commit 0ddeb0f, gives the same medians. The edge and half rows' ratios come from ``python -m weighpins.bench.fo4`` on the own libraries that ``weighpins liberty --library own --window edge`` (and ``half``) wrote under ``build/scoped/``. The delay-matching capacitance (``match``, section 3.5) is reported and never written, so it has no fo4 ratio.
 
 3.5 Delay-matching capacitance
 ------------------------------
 
-A wp_inv_1 reference driver, driven by the 0.1 ns ramp, drives the pin in each side state (after one preconditioning pulse), and its 50 % delay is measured. The pin is then replaced by an ideal capacitor, and the capacitance that gives the same delay is found by lumped runs at 1.5 fF and 5 fF, linear interpolation and one refinement (``weighpins/matching.py``). An ideal 2 fF capacitor as the pin returns itself within 0.5 %. Below the 1.5 fF bracket the interpolation error grows (about 2 % at 1 fF), which touches sdfxtp_1's pins of about 1.1 fF. The value is reported, never written, and is made by the main job (``make lib``) only. The CI sample leaves it out, and its pin capacitance and findings reports say so for every cell.
+A wp_inv_1 reference driver, driven by the 0.1 ns ramp, drives the pin in each side state (after one preconditioning pulse), and its 50 % delay is measured. The pin is then replaced by an ideal capacitor, and the capacitance that gives the same delay is found by lumped runs at 1.5 fF and 5 fF, linear interpolation and one refinement (``weighpins/measure/matching.py``). An ideal 2 fF capacitor as the pin returns itself within 0.5 %. Below the 1.5 fF bracket the interpolation error grows (about 2 % at 1 fF), which touches sdfxtp_1's pins of about 1.1 fF. The value is reported, never written, and is made by the main job (``make lib``) only. The CI sample leaves it out, and its pin capacitance and findings reports say so for every cell.
 
 4 AC admittance
 ===============
@@ -99,7 +99,7 @@ The agreement of a pin is \|C_ac - capacitance\| / max(0.05 x capacitance, 0.1 f
 5 Own cells
 ===========
 
-The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and pfet_01v8 with L = 0.15 um. The unit NMOS is 0.42 um, a PMOS is twice the NMOS, and every device in a series stack is widened by the stack depth. Every diffusion is taken as contacted (Delay Definitions and RC Delay Models, section RC Delay Models), so AD = AS = W x 0.29 um and PD = PS = 2 (W + 0.29 um). The area estimate is 0.46 um a gate column plus one, times the 2.72 um row height.
+The own cells are written by ``python -m weighpins.cells.sizing`` from nfet_01v8 and pfet_01v8 with L = 0.15 um. The unit NMOS is 0.42 um, a PMOS is twice the NMOS, and every device in a series stack is widened by the stack depth. Every diffusion is taken as contacted (Delay Definitions and RC Delay Models, section RC Delay Models), so AD = AS = W x 0.29 um and PD = PS = 2 (W + 0.29 um). The area estimate is 0.46 um a gate column plus one, times the 2.72 um row height.
 
 6 Timing tables
 ===============
@@ -107,7 +107,7 @@ The own cells are written by ``python -m weighpins.sizing`` from nfet_01v8 and p
 6.1 Arcs and points
 -------------------
 
-Each cell's combinational arcs follow its function (``weighpins/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
+Each cell's combinational arcs follow its function (``weighpins/cells/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
 
 A table of several states would hold the slowest state's delay with that state's transition, and where the slowest state changes inside the grid the transition jumps, so no refinement converges there (design review DR-28). With one state a table, every table is smooth, and a timer that knows no side state takes the slowest of the conditional arcs itself.
 
@@ -116,9 +116,9 @@ A point's transient runs for the ramp plus twenty times the reach of an earlier 
 6.2 Grids and refinement
 ------------------------
 
-An own cell's table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), and a kit cell's table from the index of the kit's own table of the same arc, sense and edge, so that the comparison with the kit covers the same range. Both are read at run time, and only the index values are read. A round simulates every grid point not yet known and the centre of every cell not yet checked. Where bilinear interpolation (``weighpins/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the two edge centres of that cell are simulated in a second deck of the round, and the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with the other edge of its arc, and the arc stands on the pending list as ``miss:arc/CELL/ARC`` with its worst centre error, which ``python -m weighpins.gates`` holds against the tables file of the run. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
+An own cell's table starts from the index of the kit inverter's ``cell_rise`` table (seven slews from 0.01 ns to 1.5 ns and seven loads from 0.5 fF to 181 fF), and a kit cell's table from the index of the kit's own table of the same arc, sense and edge, so that the comparison with the kit covers the same range. Both are read at run time, and only the index values are read. A round simulates every grid point not yet known and the centre of every cell not yet checked. Where bilinear interpolation (``weighpins/measure/table.py``, which refuses to extrapolate) misses a cell centre by more than half the sign-off bound (2.5 % or 1 ps) in the delay or the transition, the two edge centres of that cell are simulated in a second deck of the round, and the midpoint is added to the axis whose edge centre misses, or to both. Where neither edge centre misses, it is added to the axis whose edge centre has the larger error, because a centre error made of load curvature just inside the bound at both edges never shrinks by cutting the slew axis. At most three rounds add points, and the grid after them is checked once more. A table that still misses is left out of the library with the other edge of its arc, and the arc stands on the pending list as ``miss:arc/CELL/ARC`` with its worst centre error, which ``python -m weighpins.gates`` holds against the tables file of the run. A deck holds at most 500 transients, so a cell's round can take several decks, each cached on its own.
 
-Every run writes a tables file beside each library (``kit_cells.tables.csv``), with the grid, rounds, transients and last centre error of every table. ``python -m weighpins.kit_timing`` joins it with the comparison that signoff's ``reference`` check writes (``models/reference.CORNER.csv``), and reports each kit table's median and worst error against the kit's table with a histogram a class. Beside each median it gives the share of the same entries whose own value lies below the kit's, because the plain netlists carry no wiring parasitics and make the cells faster than the kit's extracted tables, and a run on extracted netlists must show the change.
+Every run writes a tables file beside each library (``kit_cells.tables.csv``), with the grid, rounds, transients and last centre error of every table. ``python -m weighpins.write.kit_timing`` joins it with the comparison that signoff's ``reference`` check writes (``models/reference.CORNER.csv``), and reports each kit table's median and worst error against the kit's table with a histogram a class. Beside each median it gives the share of the same entries whose own value lies below the kit's, because the plain netlists carry no wiring parasitics and make the cells faster than the kit's extracted tables, and a run on extracted netlists must show the change.
 
 6.3 Limits
 ----------
@@ -128,7 +128,7 @@ Every timed output carries ``max_capacitance``, the load at which its transition
 6.4 Timed paths
 ---------------
 
-The bench ``paths`` (``python -m weighpins.paths``) maps the design in ``synth/`` with the own library, takes the three longest paths that OpenSTA reports with a 0.1 ns input transition and 5 fF on every output, and simulates the whole mapped netlist in ngspice from the own netlists. The input vectors that sensitise each path are found by evaluating the mapped netlist with the cells' functions, at most eight a path are simulated, and the largest ngspice delay is compared with OpenSTA's. The figure ``paths.worst_error_pct`` is the largest relative error over the three paths and must be at most 10 %.
+The bench ``paths`` (``python -m weighpins.bench.paths``) maps the design in ``synth/`` with the own library, takes the three longest paths that OpenSTA reports with a 0.1 ns input transition and 5 fF on every output, and simulates the whole mapped netlist in ngspice from the own netlists. The input vectors that sensitise each path are found by evaluating the mapped netlist with the cells' functions, at most eight a path are simulated, and the largest ngspice delay is compared with OpenSTA's. The figure ``paths.worst_error_pct`` is the largest relative error over the three paths and must be at most 10 %.
 
 7 Liberty
 =========
@@ -143,7 +143,7 @@ Every deck runs in ngspice with one thread, on two workers by default, and every
 7.2 Cells by name
 -----------------
 
-The cells of a run with no cell option are those of ``weighpins/default_cells.txt``, one name a line: the nine kit cells and six own cells. The ``[library] cells`` lists of the two signoff configurations hold the same names, and a unit test holds them equal. ``--cell NAME``, given once or more, and ``--cell-list FILE``, in the same format, take any cell of the kit's Liberty or an own cell, and a name found in neither fails the run before it starts, with the file and line named. Each cell is then characterised by the method above. A cell that the side-state logic cannot model is refused with the reason, and the rest of the run goes on. The refused cells are latches and state tables, flip-flops with an asynchronous clear or preset, and cells with no input pin.
+The cells of a run with no cell option are those of ``weighpins/common/default_cells.txt``, one name a line: the nine kit cells and six own cells. The ``[library] cells`` lists of the two signoff configurations hold the same names, and a unit test holds them equal. ``--cell NAME``, given once or more, and ``--cell-list FILE``, in the same format, take any cell of the kit's Liberty or an own cell, and a name found in neither fails the run before it starts, with the file and line named. Each cell is then characterised by the method above. A cell that the side-state logic cannot model is refused with the reason, and the rest of the run goes on. The refused cells are latches and state tables, flip-flops with an asynchronous clear or preset, and cells with no input pin.
 
 7.3 Sample and release
 ----------------------
@@ -153,7 +153,7 @@ The CI sample (``--sample``, ``make sample``) is written to ``build/sample/CORNE
 7.4 Model library
 -----------------
 
-Every deck reads a model library of the run's own, ``build/models/CORNER.spice``, in place of the kit's full library ``libs.tech/combined/sky130.lib.spice``, because ngspice spends seconds loading the full library at every start and a small cell's transient takes a tenth of a second. A deck of one nfet_01v8 at one operating point took 6.8 s with the full library and 0.06 s with the tt copy of commit e56a5bb (the mean of five runs each). Eight decks of the CI sample at commit d3a9055 (three paths, three output parts and two timing decks) each took 2.4 s to 5.4 s longer with the full library, 4.1 s on average. The cold CI sample took 874 worker-s of ngspice time at commit e56a5bb, against 2,052 worker-s at commit c0fab1b, which loaded the full library and ran the delay-matching decks (both on four workers, run side by side). The copy is written by ``weighpins/models.py`` from the corner's section of the full library. It holds the section's ``.option`` lines and the subcircuits and models of the devices that the netlists instantiate, copied as they stand, with every ``.param`` line that they use, followed name by name through every file that the section includes. A parameter defined twice keeps both lines in their order. The netlists are those of the device sweeps, the default cells, the own cells and any cell named for the run, so a run of fewer cells reads the same copy and finds its decks cached, while a named cell that instantiates another device adds it. At every corner the copy holds nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The slope parameters of special_nfet_01v8 are bare ``.param`` lines of its mismatch file, outside the corner's parameter files, and are followed there (design review DR-31). The file's header names the corner, the full library with one digest of every file that its section opens, and the digest of each file that a copied line came from. A deck names the copy by its path from the run folder (``../../models/CORNER.spice``) and carries its digest on its ``models`` line, so runs of other build folders share the cached results.
+Every deck reads a model library of the run's own, ``build/models/CORNER.spice``, in place of the kit's full library ``libs.tech/combined/sky130.lib.spice``, because ngspice spends seconds loading the full library at every start and a small cell's transient takes a tenth of a second. A deck of one nfet_01v8 at one operating point took 6.8 s with the full library and 0.06 s with the tt copy of commit e56a5bb (the mean of five runs each). Eight decks of the CI sample at commit d3a9055 (three paths, three output parts and two timing decks) each took 2.4 s to 5.4 s longer with the full library, 4.1 s on average. The cold CI sample took 874 worker-s of ngspice time at commit e56a5bb, against 2,052 worker-s at commit c0fab1b, which loaded the full library and ran the delay-matching decks (both on four workers, run side by side). The copy is written by ``weighpins/spice/models.py`` from the corner's section of the full library. It holds the section's ``.option`` lines and the subcircuits and models of the devices that the netlists instantiate, copied as they stand, with every ``.param`` line that they use, followed name by name through every file that the section includes. A parameter defined twice keeps both lines in their order. The netlists are those of the device sweeps, the default cells, the own cells and any cell named for the run, so a run of fewer cells reads the same copy and finds its decks cached, while a named cell that instantiates another device adds it. At every corner the copy holds nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The slope parameters of special_nfet_01v8 are bare ``.param`` lines of its mismatch file, outside the corner's parameter files, and are followed there (design review DR-31). The file's header names the corner, the full library with one digest of every file that its section opens, and the digest of each file that a copied line came from. A deck names the copy by its path from the run folder (``../../models/CORNER.spice``) and carries its digest on its ``models`` line, so runs of other build folders share the cached results.
 
 Before the first deck that reads a copy runs, the pool writes the copy and runs an identity deck twice, once on the full library and once on the copy. The deck holds every device instance of the netlists at the sizes they use (19 at tt, special_nfet_01v8 at 0.36 um among them), at three biases (gate and drain at VDD and VDD, VDD and 0.1 VDD, 0.4 VDD and 0.6 VDD) and in one transient (100 ps ramps of gate and drain over 400 ps), and writes each device's drain current. Every current of the copy must agree with the full library's within a relative 1e-12, or the run fails with the device, its size and the analysis named. A copy that lacks a parameter or device that a kept line uses fails in ngspice, and the failure names it. The identity runs are cached like any deck, so a second run starts no ngspice. signoff simulates against the full library, so every entry that its arcs check simulates again is a second check of the copy.
 
@@ -176,9 +176,9 @@ The medians run over every input pin and three-state output of the kit cells who
 9 Devices and the hand model
 ============================
 
-One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/devices.py``), and the devices report of each run gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold the parameters of nfet_01v8 and pfet_01v8 to hand values from the model card of the bin that the device uses, each at one point. C_ox must lie between eps_ox / toxe over the capacitance model's channel length L - 2 dlc and 10 % below it, because capmod 2 places the inversion charge below the oxide (the device sweep of ``weighpins run --sample`` at commit 1b44995 gave 6.765 fF/um^2 against 7.229 fF/um^2 for the NMOS, 6.4 % low, and 8.011 fF/um^2 against 8.490 fF/um^2 for the PMOS, 5.6 % low). C_GDO and C_GSO must lie within 15 % above the zero-bias overlap of the card (cgdo plus cf and the depleted part of cgdl), and C_DB within 3 % of the card's junction charge over the swing. I_DSAT is held to a direct operating point.
+One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/measure/devices.py``), and the devices report of each run gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold the parameters of nfet_01v8 and pfet_01v8 to hand values from the model card of the bin that the device uses, each at one point. C_ox must lie between eps_ox / toxe over the capacitance model's channel length L - 2 dlc and 10 % below it, because capmod 2 places the inversion charge below the oxide (the device sweep of ``weighpins run --sample`` at commit 1b44995 gave 6.765 fF/um^2 against 7.229 fF/um^2 for the NMOS, 6.4 % low, and 8.011 fF/um^2 against 8.490 fF/um^2 for the PMOS, 5.6 % low). C_GDO and C_GSO must lie within 15 % above the zero-bias overlap of the card (cgdo plus cf and the depleted part of cgdl), and C_DB within 3 % of the card's junction charge over the swing. I_DSAT is held to a direct operating point.
 
-The formulas of the hand model are in ``weighpins/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output (``weighpins/parts.py``), the first arc in its first sensitising state is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF. The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
+The formulas of the hand model are in ``weighpins/model/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/model/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output (``weighpins/measure/parts.py``), the first arc in its first sensitising state is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF. The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
 
 10 Verification
 ===============

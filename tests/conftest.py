@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cells, cli, kit, logic, models, pool, sizing
+from weighpins.kit import pdk as kit
+from weighpins.cells import logic, sizing, views as cells
+from weighpins.spice import models, pool
+from weighpins import cli
 
 KIT = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"

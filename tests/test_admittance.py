@@ -7,12 +7,14 @@ import os
 
 import pytest
 
-from weighpins import admittance, logic, pincap, spice
-from weighpins.admittance import SLOTS, STRIDE, AcOutcome, AdmittanceError, Agreement, Sweep
-from weighpins.logic import SideState
-from weighpins.pincap import CellOutcome, Entry, PinValue, StateValue
-from weighpins.pool import Pool, Result
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.cells import logic
+from weighpins.cells.logic import SideState
+from weighpins.spice import ngspice as spice
+from weighpins.spice.pool import Pool, Result
+from weighpins.measure import admittance, pincap
+from weighpins.measure.admittance import AcOutcome, AdmittanceError, Agreement, SLOTS, STRIDE, Sweep
+from weighpins.measure.pincap import CellOutcome, Entry, PinValue, StateValue
 
 from conftest import SAMPLE_CACHE
 

@@ -6,9 +6,9 @@ import math
 
 import pytest
 
-from weighpins import arcs, logic
-from weighpins.arcs import ArcError
-from weighpins.logic import SideState
+from weighpins.cells import arcs, logic
+from weighpins.cells.arcs import ArcError
+from weighpins.cells.logic import SideState
 
 AOI21 = "!((A1&A2) | B1)"
 MUX2  = "(A0&!S) | (A1&S)"

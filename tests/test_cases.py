@@ -16,7 +16,7 @@ WORKERS   = 2
 sys.path.insert(0, str(CASES))
 from make_cases import FIXTURES, HALF_POINTS, devices_job, markers, parts_job
 
-from weighpins import pool, spice
+from weighpins.spice import ngspice as spice, pool
 
 from conftest import SAMPLE_CACHE
 

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cell_list, kit, sizing
+from weighpins.common import cell_list
+from weighpins.kit import pdk as kit
+from weighpins.cells import sizing
 
 CASES     = Path(__file__).parent / "cases" / "cell_lists"
 SIGNOFF   = Path(__file__).parent.parent / "signoff"

@@ -128,7 +128,10 @@ def test_decks_are_declared_package_data(tmp_path):
     done = subprocess.run([sys.executable, "-c", "import setuptools; setuptools.setup()", "build_py", "-d", "out"],
                           cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
-    assert "weighpins.decks" not in done.stdout + done.stderr
-    decks = sorted(path.name for path in (ROOT / "weighpins" / "decks").glob("*.sp"))
-    assert decks and sorted(path.name for path in (tmp_path / "out" / "weighpins" / "decks").glob("*.sp")) == decks
-    assert (tmp_path / "out" / "weighpins" / "default_cells.txt").is_file()
+    assert "weighpins.spice.decks" not in done.stdout + done.stderr
+    decks = sorted(path.name for path in (ROOT / "weighpins" / "spice" / "decks").glob("*.sp"))
+    built = tmp_path / "out" / "weighpins"
+    assert decks and sorted(path.name for path in (built / "spice" / "decks").glob("*.sp")) == decks
+    assert (built / "common" / "default_cells.txt").is_file()
+    modules = sorted(path.relative_to(ROOT).as_posix() for path in (ROOT / "weighpins").rglob("*.py"))
+    assert sorted(path.relative_to(tmp_path / "out").as_posix() for path in built.rglob("*.py")) == modules

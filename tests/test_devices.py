@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weighpins import devices, spice
-from weighpins.devices import DeviceError, charge_over_swing, saturation_line, threshold
-from weighpins.pool import Pool, Result
+from weighpins.spice import ngspice as spice
+from weighpins.spice.pool import Pool, Result
+from weighpins.measure import devices
+from weighpins.measure.devices import charge_over_swing, DeviceError, saturation_line, threshold
 
 from conftest import SAMPLE_CACHE
 

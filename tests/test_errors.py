@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import kit as kits
-from weighpins import spice
-from weighpins.pool import Job, JobFailed, simulate
+from weighpins.kit import pdk as kits
+from weighpins.spice import ngspice as spice
+from weighpins.spice.pool import Job, JobFailed, simulate
 
 from decks import rc_deck
 

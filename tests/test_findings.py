@@ -6,9 +6,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins import cli, devices, findings, kit, matching, predict
-from weighpins.logic import SideState
-from weighpins.pincap import CellOutcome, PinValue, StateValue
+from weighpins.kit import pdk as kit
+from weighpins.cells.logic import SideState
+from weighpins.model import predict
+from weighpins.measure import devices, matching
+from weighpins.measure.pincap import CellOutcome, PinValue, StateValue
+from weighpins.write import findings
+from weighpins import cli
 
 FEMTO  = 1e-15
 MILLER = 0.30

@@ -9,12 +9,12 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from weighpins import fo4
-from weighpins import kit as kits
-from weighpins.fo4 import CASES, BenchLibrary, CaseResult, Fo4Error
-from weighpins.paths import PathsError
-from weighpins.pool import Failure, Job, Result
-from weighpins.table import Table
+from weighpins.kit import pdk as kits
+from weighpins.spice.pool import Failure, Job, Result
+from weighpins.measure.table import Table
+from weighpins.bench import fo4
+from weighpins.bench.fo4 import BenchLibrary, CaseResult, CASES, Fo4Error
+from weighpins.bench.paths import PathsError
 
 ROOT      = Path(__file__).resolve().parent.parent
 FOLDER    = Path(__file__).parent / "cases" / "fo4"

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins import hand
+from weighpins.model import hand
 
 FF   = 1e-15
 PS   = 1e-12

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import arcs, kit_timing
-from weighpins.kit_timing import KitTimingError
-from weighpins.logic import SideState
-from weighpins.nldm import CellTiming, EdgeTable
-from weighpins.refine import Grid
+from weighpins.cells import arcs
+from weighpins.cells.logic import SideState
+from weighpins.measure.nldm import CellTiming, EdgeTable
+from weighpins.measure.refine import Grid
+from weighpins.write import kit_timing
+from weighpins.write.kit_timing import KitTimingError
 
 CASES     = Path(__file__).parent / "cases" / "kit_timing"
 TABLES    = CASES / "tables.csv"

@@ -10,11 +10,13 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, Group
 
-from weighpins import cells, kit, liberty_writer, sizing
-from weighpins.kit import text_of
-from weighpins.liberty_writer import LibertyWriteError
-from weighpins.pincap import PinValue
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.kit import pdk as kit
+from weighpins.kit.pdk import text_of
+from weighpins.cells import sizing, views as cells
+from weighpins.measure.pincap import PinValue
+from weighpins.write import liberty_writer
+from weighpins.write.liberty_writer import LibertyWriteError
 
 FEMTO   = 1e-15
 LIBRARY = "weighpins_test"
@@ -606,7 +608,7 @@ MUX = "sky130_fd_sc_hd__mux2i_1"
 @pytest.fixture(scope="module")
 def conditioned(kit_view, tmp_path_factory):
     """mux2i_1 with its S to Y arc written once a sense, the tables of the negative arc 1 ps slower."""
-    from weighpins import arcs as arc_rules
+    from weighpins.cells import arcs as arc_rules
     view = kit_view.cell(MUX)
     select = [arc for arc in arc_rules.timing_arcs(view) if arc.pin == "S"]
     entries = [Entry(arc, edge, stand_in(f"cell_{edge}", offset=float(arc.sense == "negative_unate")),
@@ -648,7 +650,7 @@ def test_yosys_reads_the_conditions(conditioned):
 
 
 def test_unconditioned_arc_beside_conditioned_fails(kit_view, tmp_path):
-    from weighpins import arcs as arc_rules
+    from weighpins.cells import arcs as arc_rules
     view = kit_view.cell(MUX)
     positive = [arc for arc in arc_rules.timing_arcs(view) if arc.pin == "S" and arc.sense == "positive_unate"][0]
     bare = dataclasses.replace(positive, sense="negative_unate", when=())

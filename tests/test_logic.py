@@ -6,8 +6,8 @@ import itertools
 
 import pytest
 
-from weighpins import logic
-from weighpins.logic import CellLogic, LogicError, parse
+from weighpins.cells import logic
+from weighpins.cells.logic import CellLogic, LogicError, parse
 
 A21OI = "(!A1&!B1) | (!A2&!B1)"
 MUX2I = "(!A0&!S) | (!A1&S)"

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from weighpins.bench.mapping import check_netlist, map_design, MappingError, prove
 from weighpins import cli
-from weighpins.mapping import MappingError, check_netlist, map_design, prove
 
 ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build"
@@ -214,7 +214,7 @@ def test_timeout(tmp_path):
 
 def test_command_line_exit_code(tmp_path):
     path = CASES / "no_buffer.lib"
-    done = subprocess.run([sys.executable, "-m", "weighpins.mapping", str(path), str(tmp_path)],
+    done = subprocess.run([sys.executable, "-m", "weighpins.bench.mapping", str(path), str(tmp_path)],
                           capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert done.returncode == 1
     assert str(path) in done.stderr and "no buffer" in done.stderr

@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cells, matching, pincap, sizing
-from weighpins.kit import KitError
-from weighpins.matching import HIGH, LOW, MatchError
-from weighpins.pool import Failure, Pool
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.kit.pdk import KitError
+from weighpins.cells import sizing, views as cells
+from weighpins.spice.pool import Failure, Pool
+from weighpins.measure import matching, pincap
+from weighpins.measure.matching import HIGH, LOW, MatchError
 
 from conftest import SAMPLE_CACHE
 

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weighpins import models, pool, sizing
-from weighpins import kit as kits
-from weighpins.pool import Failure, Job, Pool, Result
+from weighpins.kit import pdk as kits
+from weighpins.cells import sizing
+from weighpins.spice import models, pool
+from weighpins.spice.pool import Failure, Job, Pool, Result
 
 from decks import rc_deck
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from weighpins import netlist, sizing
+from weighpins.cells import netlist, sizing
 
 KIT_NAND2 = """\
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y

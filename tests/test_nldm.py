@@ -8,11 +8,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins import arcs, nldm, refine
-from weighpins.kit import subcircuit
-from weighpins.logic import SideState
-from weighpins.pool import Pool
-from weighpins.table import Table
+from weighpins.kit.pdk import subcircuit
+from weighpins.cells import arcs
+from weighpins.cells.logic import SideState
+from weighpins.spice.pool import Pool
+from weighpins.measure import nldm, refine
+from weighpins.measure.table import Table
 
 from conftest import SAMPLE_CACHE
 
@@ -363,7 +364,7 @@ EBUFN = "sky130_fd_sc_hd__ebufn_4"
 
 def kit_index(kit_view, cell, output, related, sense, table):
     """The kit's index of one timing group, read here with a plain search of the parsed groups."""
-    from weighpins.kit import cell_group, text_of
+    from weighpins.kit.pdk import cell_group, text_of
     for pin in cell_group(kit_view.library, cell).get_groups("pin"):
         if text_of(pin.args[0]) != output:
             continue

@@ -11,12 +11,16 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from weighpins import cli, files, fo4, kit_timing, liberty_writer, paths, pool, report
-from weighpins import kit as kits
-from weighpins.kit import text_of
-from weighpins.liberty_writer import LibertyWriteError
-from weighpins.report import Comparison
-from weighpins.settings import DEFAULT, Settings
+from weighpins.common import files
+from weighpins.common.settings import DEFAULT, Settings
+from weighpins.kit import pdk as kits
+from weighpins.kit.pdk import text_of
+from weighpins.spice import pool
+from weighpins.write import kit_timing, liberty_writer, report
+from weighpins.write.liberty_writer import LibertyWriteError
+from weighpins.write.report import Comparison
+from weighpins.bench import fo4, paths
+from weighpins import cli
 
 ROOT     = Path(__file__).resolve().parent.parent
 CORNER   = "tt_025C_1v80"
@@ -593,11 +597,11 @@ def recipe(target):
 
 @pytest.mark.parametrize("target, steps", [
     ("test", ["$(MAKE) --no-print-directory sample", "$(MAKE) --no-print-directory unit",
-              "$(MAKE) --no-print-directory signoff", "weighpins.kit_timing",
-              "weighpins.budget build/counts_sample.txt --starts 150 --transients 16000",
-              "weighpins.budget build/counts_rerun.txt --starts 0", "weighpins.gates signoff/pending $(CONFIGS)",
+              "$(MAKE) --no-print-directory signoff", "weighpins.write.kit_timing",
+              "weighpins.common.budget build/counts_sample.txt --starts 150 --transients 16000",
+              "weighpins.common.budget build/counts_rerun.txt --starts 0", "weighpins.gates signoff/pending $(CONFIGS)",
               "--tables build/sample/$(CORNER)/kit_cells.tables.csv"]),
-    ("release", ["--release -D scope=lib", "weighpins.kit_timing", "weighpins.release --pending signoff/pending",
+    ("release", ["--release -D scope=lib", "weighpins.write.kit_timing", "weighpins.release --pending signoff/pending",
                  "run --workers $(WORKERS) --reports build/release/lib_reports",
                  "--out reports/kit_timing_$(CORNER).md", "--out reports/release_$(CORNER).md"]),
     ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --workers $(SAMPLE_WORKERS) --deadline 45",

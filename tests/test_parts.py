@@ -8,10 +8,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from weighpins import cells, devices, hand, netlist, parts, sizing
-from weighpins.logic import SideState
-from weighpins.parts import PartsError, Point
-from weighpins.pool import Pool
+from weighpins.cells import netlist, sizing, views as cells
+from weighpins.cells.logic import SideState
+from weighpins.spice.pool import Pool
+from weighpins.model import hand
+from weighpins.measure import devices, parts
+from weighpins.measure.parts import PartsError, Point
 
 from conftest import SAMPLE_CACHE
 

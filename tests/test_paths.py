@@ -9,12 +9,12 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from weighpins import kit as kits
-from weighpins import paths
-from weighpins.mapping import map_design
-from weighpins.paths import PathResult, PathsError, Stage, TimedPath
-from weighpins.pool import Failure, Job, Result
-from weighpins.table import Table
+from weighpins.kit import pdk as kits
+from weighpins.spice.pool import Failure, Job, Result
+from weighpins.measure.table import Table
+from weighpins.bench import paths
+from weighpins.bench.mapping import map_design
+from weighpins.bench.paths import PathResult, PathsError, Stage, TimedPath
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).parent / "cases" / "paths"

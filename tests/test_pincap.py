@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weighpins import cells, pincap, sizing
-from weighpins.kit import KitError
-from weighpins.logic import SideState
-from weighpins.pincap import Entry, MeasureError, StateValue
-from weighpins.pool import Pool
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.kit.pdk import KitError
+from weighpins.cells import sizing, views as cells
+from weighpins.cells.logic import SideState
+from weighpins.spice.pool import Pool
+from weighpins.measure import pincap
+from weighpins.measure.pincap import Entry, MeasureError, StateValue
 
 from conftest import SAMPLE_CACHE
 

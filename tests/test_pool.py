@@ -16,10 +16,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weighpins import kit as kits
-from weighpins import models, pincap, pool, spice
-from weighpins.pool import BuildBusy, BuildError, Cache, DeadlineMissed, Failure, Job, Pool, Result
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.kit import pdk as kits
+from weighpins.spice import models, ngspice as spice, pool
+from weighpins.spice.pool import BuildBusy, BuildError, Cache, DeadlineMissed, Failure, Job, Pool, Result
+from weighpins.measure import pincap
 
 from decks import rc_deck
 
@@ -455,7 +456,7 @@ def test_second_pool_on_a_folder_is_refused(tmp_path):
 
 def test_pool_of_another_process_is_refused(tmp_path):
     script = ("import sys\n"
-              "from weighpins.pool import BuildBusy, Pool\n"
+              "from weighpins.spice.pool import BuildBusy, Pool\n"
               "try:\n"
               "    Pool(sys.argv[1]).close()\n"
               "except BuildBusy as error:\n"
@@ -517,7 +518,7 @@ def test_ngspice_ends_with_its_python(tmp_path):
     deck = tmp_path / "endless.sp"
     deck.write_text(endless_job().deck)
     script = ("import sys\n"
-              "from weighpins.pool import Job, Pool\n"
+              "from weighpins.spice.pool import Job, Pool\n"
               "Pool(sys.argv[1], workers=1).run([Job('rc endless', open(sys.argv[2]).read(), [])])\n")
     python = subprocess.Popen([sys.executable, "-c", script, str(tmp_path / "build"), str(deck)],
                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
@@ -535,8 +536,9 @@ def test_ngspice_ends_with_its_python(tmp_path):
 INTERRUPTED = """
 import os, sys
 from pathlib import Path
-from weighpins import cli, pool
-from weighpins.pool import Job
+from weighpins import cli
+from weighpins.spice import pool
+from weighpins.spice.pool import Job
 
 def characterise(self, library, corner_name, names):
     deck = Path(sys.argv[2]).read_text()
@@ -591,7 +593,7 @@ def test_interrupt_ends_the_round_in_one_line(tmp_path):
 
 def test_follow_parent_ends_with_the_shell():
     script = ("import time\n"
-              "from weighpins.pool import follow_parent\n"
+              "from weighpins.spice.pool import follow_parent\n"
               "follow_parent()\n"
               "print('ready', flush=True)\n"
               "time.sleep(120)\n")

@@ -6,7 +6,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins import cells, predict, sizing
+from weighpins.cells import sizing, views as cells
+from weighpins.model import predict
 
 FF = 1e-15
 

@@ -6,9 +6,9 @@ import math
 
 import pytest
 
-from weighpins import refine
-from weighpins.refine import Grid, RefineError, decide, edges_wanted, error_of, half_bound_miss, mid, wanted
-from weighpins.table import TableError
+from weighpins.measure import refine
+from weighpins.measure.refine import decide, edges_wanted, error_of, Grid, half_bound_miss, mid, RefineError, wanted
+from weighpins.measure.table import TableError
 
 PS = 1e-12
 NS = 1e-9

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from weighpins import cells
-from weighpins.kit import KitError, text_of
+from weighpins.kit.pdk import KitError, text_of
+from weighpins.cells import views as cells
 
 CASE = Path(__file__).resolve().parent / "cases" / "refused" / "refused.lib"
 

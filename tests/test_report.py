@@ -7,10 +7,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins import report
-from weighpins.nldm import Limit
-from weighpins.pincap import CellOutcome, PinValue
-from weighpins.report import Comparison, ReportError
+from weighpins.measure.nldm import Limit
+from weighpins.measure.pincap import CellOutcome, PinValue
+from weighpins.write import report
+from weighpins.write.report import Comparison, ReportError
 
 FEMTO = 1e-15
 
@@ -192,8 +192,8 @@ def test_histogram_by_class_and_attribute():
 
 def test_first_edge_values_beside_the_written_ones(a21oi):
     from types import SimpleNamespace
-    from weighpins.logic import SideState
-    from weighpins.pincap import StateValue
+    from weighpins.cells.logic import SideState
+    from weighpins.measure.pincap import StateValue
 
     state = SideState("A1", (("A2", 1), ("B1", 0)), "switching")
     first = {"rise_settled": 7.094 * FEMTO, "fall_settled": 6.053 * FEMTO, "rise_edge": 0.0, "fall_edge": 0.0}

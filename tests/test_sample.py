@@ -4,7 +4,7 @@
 
 import pytest
 
-from weighpins import budget
+from weighpins.common import budget
 
 LINE = ("counts: 90 decks, {starts} ngspice starts, 0 cached, {failed} failed, {transients} transient points and "
         "3175 AC points simulated, 2950 worker-s, {wall} s wall")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from weighpins import cells, logic, sizing
+from weighpins.cells import logic, sizing, views as cells
 
 
 def widths(cell):

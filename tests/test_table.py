@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from weighpins.table import SLACK, Table, TableError, line
+from weighpins.measure.table import line, SLACK, Table, TableError
 
 PS = 1e-12
 FF = 1e-15

@@ -11,21 +11,25 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells as cell_views
-from . import kit as kits
-from . import admittance, cell_list, devices, files, findings, fo4, kit_timing, liberty_writer, matching, nldm, parts, paths
-from . import models, pincap, pool, predict, report, sizing
-from .mapping import MappingError
-from .logic import LogicError
-from .settings import DEFAULT
-from .spice import SpiceError
+from .common import cell_list, files
+from .common.settings import DEFAULT
+from .kit import pdk as kits
+from .cells import sizing, views as cell_views
+from .cells.logic import LogicError
+from .spice import models, pool
+from .spice.ngspice import SpiceError
+from .model import predict
+from .measure import admittance, devices, matching, nldm, parts, pincap
+from .write import findings, kit_timing, liberty_writer, report
+from .bench import fo4, paths
+from .bench.mapping import MappingError
 
 KIT = "sky130_fd_sc_hd"
 OWN_CELLS = [cell.name for cell in sizing.OWN_CELLS]
 DEFAULT_CELLS = cell_list.split(cell_list.read(cell_list.DEFAULT, None, OWN_CELLS), OWN_CELLS)
 KIT_CELLS = DEFAULT_CELLS["kit"]
 if DEFAULT_CELLS["own"] != OWN_CELLS:
-    raise cell_list.CellListError(f"{cell_list.DEFAULT}: the own cells differ from those of weighpins.sizing")
+    raise cell_list.CellListError(f"{cell_list.DEFAULT}: the own cells differ from those of weighpins.cells.sizing")
 # kit cells of the same function as each own cell, for the comparison of the own cells' report
 COUNTERPARTS = {
     "wp_inv_1": "sky130_fd_sc_hd__inv_1",
@@ -625,7 +629,7 @@ def parser():
         sub.add_argument("--library", action="append", help="kit or own (default: both; figures: kit)")
         sub.add_argument("--cell", action="append",
                          help="a cell of the kit's Liberty or an own cell to run, and may be given more than once "
-                              "(default: the cells of weighpins/default_cells.txt)")
+                              "(default: the cells of weighpins/common/default_cells.txt)")
         sub.add_argument("--cell-list", metavar="FILE",
                          help="a file of cells to run, one name a line, # for comments")
         sub.add_argument("--kit", default=KIT, help=f"cell kit (default {KIT})")

@@ -100,7 +100,7 @@ def main(argv=None):
     parser.add_argument("--tables", nargs="+", default=[], metavar="CSV",
                         help="tables files of runs, whose arcs left out must each stand on the pending list")
     args = parser.parse_args(argv)
-    from .kit_timing import KitTimingError, read_tables
+    from .write.kit_timing import KitTimingError, read_tables
     try:
         text = Path(args.pending).read_text()
         rows = pending_rows(text, args.pending)

@@ -7,9 +7,9 @@ import json
 import sys
 from pathlib import Path
 
-from .files import reason, write_text
+from .common.files import reason, write_text
+from .write.report import commit_of
 from .gates import GateError, pending_rows
-from .report import commit_of
 
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 

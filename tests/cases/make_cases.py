@@ -19,9 +19,12 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
 from conftest import CORNER, KIT, build_cell
 
-from weighpins import cells, devices, fo4, mapping, matching, models, parts, paths, pool, sizing, spice
-from weighpins import kit as kits
-from weighpins.settings import DEFAULT
+from weighpins.common.settings import DEFAULT
+from weighpins.kit import pdk as kits
+from weighpins.cells import sizing, views as cells
+from weighpins.spice import models, ngspice as spice, pool
+from weighpins.measure import devices, matching, parts
+from weighpins.bench import fo4, mapping, paths
 
 FIXTURES = {
     "devices":  "devices/nfet_drain_half.raw",

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .arcs import when_text
-from .files import save_figure
-from .parts import markdown as parts_lines
-from .predict import measured_input
+from ..common.files import save_figure
+from ..cells.arcs import when_text
+from ..model.predict import measured_input
+from ..measure.parts import markdown as parts_lines
 
 ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 FIGURES = {key: f"{key}_median_error_pct" for key in ATTRIBUTES}

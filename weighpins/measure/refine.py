@@ -6,7 +6,7 @@ import math
 import numbers
 from dataclasses import dataclass, field
 
-from .table import Table, TableError, checked_axis, line, number
+from .table import checked_axis, line, number, Table, TableError
 
 # half of the sign-off bound of 5 % or 2 ps
 SHARE = 0.025

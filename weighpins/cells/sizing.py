@@ -15,7 +15,7 @@ GATE_PITCH = 0.46                   # um a gate column, for the area estimate
 ROW_HEIGHT = 2.72                   # um
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-CELLS_FOLDER = Path(__file__).resolve().parent.parent / "cells"
+CELLS_FOLDER = Path(__file__).resolve().parents[2] / "cells"
 
 
 # ----------------------------------------------------------------------------
@@ -153,7 +153,7 @@ def netlist(cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weighpins.sizing", description="Write the own cells' netlists.")
+    parser = argparse.ArgumentParser(prog="python -m weighpins.cells.sizing", description="Write the own cells' netlists.")
     parser.add_argument("--out", default=str(CELLS_FOLDER), help="folder (default cells/)")
     args = parser.parse_args(argv)
     folder = Path(args.out)

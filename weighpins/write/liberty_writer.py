@@ -7,9 +7,9 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from . import arcs as arc_rules
-from .files import write_text
-from .kit import text_of
+from ..common.files import write_text
+from ..kit.pdk import text_of
+from ..cells import arcs as arc_rules
 
 HEADER_ATTRIBUTES = [
     "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",

@@ -7,8 +7,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import logic, models, pincap, spice
-from .pool import Failure, Job
+from ..cells import logic
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
+from . import pincap
 
 FREQUENCY = 1e6
 BASE_POINTS = 73

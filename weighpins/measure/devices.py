@@ -6,8 +6,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import models, sizing, spice
-from .pool import Failure, Job
+from ..cells import sizing
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
 
 WIDTH        = models.SWEEP_WIDTH   # um
 LENGTH       = sizing.LENGTH        # um

@@ -4,7 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from . import hand, netlist
+from ..cells import netlist
+from . import hand
 
 # Device sweeps cover three models. The kit's special_nfet_01v8 (sdfxtp_1's pass gates) takes the nfet_01v8
 # parameters, which the report says.

@@ -12,13 +12,12 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import kit as kits
-from . import models, spice
-from .paths import THRESHOLDS, PathsError, bench_arguments, cell_netlists, say
-from .paths import read_library as read_timed_library
-from .pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
+from ..kit import pdk as kits
+from ..spice import models, ngspice as spice
+from ..spice.pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
+from .paths import bench_arguments, cell_netlists, PathsError, read_library as read_timed_library, say, THRESHOLDS
 
-ROOT       = Path(__file__).resolve().parent.parent
+ROOT       = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "fo4.tcl"
 KIT        = "sky130_fd_sc_hd"
 TAG        = "fo4"
@@ -450,7 +449,7 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
 
 
 def main(argv=None):
-    args = bench_arguments("python -m weighpins.fo4",
+    args = bench_arguments("python -m weighpins.bench.fo4",
                            "Time an inverter driving four NAND2 pins in OpenSTA and ngspice.", argv)
 
     try:
@@ -458,7 +457,7 @@ def main(argv=None):
         lines = table(results) + scored_misses(results) + [f"error_ratio = {figure(results):.3f}"]
     except (Fo4Error, PathsError, kits.KitError, spice.SpiceError,
             BuildError, BuildBusy, DeadlineMissed, OSError) as error:
-        print(f"weighpins.fo4: {error}", file=sys.stderr)
+        print(f"weighpins.bench.fo4: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)

@@ -26,7 +26,7 @@ _FIELD = re.compile(r"\{\{\s*(\w+)\s*\}\}")
 
 
 def render(name, **values):
-    """Fill a template of weighpins/decks. Every field must be given, and every value used."""
+    """Fill a template of weighpins/spice/decks. Every field must be given, and every value used."""
     text = (DECKS / name).read_text()
     if text.startswith(RULE):
         # a fragment's banner stays in the template, not in every copy of it

@@ -5,12 +5,13 @@
 import re
 from dataclasses import dataclass, field
 
-from . import arcs as arc_rules
-from . import kit as kits
-from . import models, refine, spice
+from ..kit import pdk as kits
+from ..cells import arcs as arc_rules
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
+from . import refine
 from .pincap import source_name, supply_lines
-from .pool import Failure, Job
-from .table import Table, TableError, line
+from .table import line, Table, TableError
 
 PART_TRANSIENTS = 500               # transients a deck, so that no deck nears its kill ceiling
 ROUNDS = 3                          # rounds of refinement after the base grid

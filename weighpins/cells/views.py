@@ -5,9 +5,9 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit as kits
+from ..kit import pdk as kits
+from ..kit.pdk import KitError, text_of
 from . import logic
-from .kit import KitError, text_of
 
 
 @dataclass
@@ -114,7 +114,7 @@ def own_cell(definition, folder):
     """A Cell of an own cell, from its committed netlist."""
     path = Path(folder) / f"{definition.name}.spice"
     if not path.is_file():
-        raise KitError(f"own cell {definition.name}: no netlist {path} (python -m weighpins.sizing writes it)")
+        raise KitError(f"own cell {definition.name}: no netlist {path} (python -m weighpins.cells.sizing writes it)")
     ports, text = kits.subcircuit(path, definition.name)
     outputs = {definition.output: logic.parse(definition.function)}
     cell_logic_model = logic.CellLogic(definition.name, list(definition.inputs), outputs)

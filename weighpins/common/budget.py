@@ -41,7 +41,7 @@ def over(counts, starts=None, transients=None, minutes=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weighpins.budget",
+    parser = argparse.ArgumentParser(prog="python -m weighpins.common.budget",
                                      description="Fail when a run's counts pass the sample's budget.")
     parser.add_argument("counts", help="counts file that a run wrote")
     parser.add_argument("--starts", type=int, help="most ngspice starts")

@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import arcs as arc_rules
-from . import hand, models, netlist, predict, spice
+from ..cells import arcs as arc_rules, netlist
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
+from ..model import hand, predict
 from .pincap import source_name, supply_lines
-from .pool import Failure, Job
 
 LOADS           = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)     # F, C_ext of the delay line
 SLEW            = 10e-12                                    # s, input 20 % to 80 %

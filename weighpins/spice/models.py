@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cell_list, files, sizing, spice
-from . import kit as kits
+from ..common import cell_list, files
+from ..kit import pdk as kits
+from ..cells import sizing
+from . import ngspice as spice
 from .pool import Failure, Job
 
 SWEEP_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
@@ -290,7 +292,7 @@ def run_netlists(kit, own_folder, named=()):
             if name in own_names:
                 path = Path(own_folder) / f"{name}.spice"
                 if not path.is_file():
-                    raise kits.KitError(f"own cell {name}: no netlist {path} (python -m weighpins.sizing writes it)")
+                    raise kits.KitError(f"own cell {name}: no netlist {path} (python -m weighpins.cells.sizing writes it)")
                 netlists[name] = kits.subcircuit(path, name)[1]
             else:
                 netlists[name] = kits.subcircuit(kit.path("spice"), name)[1]

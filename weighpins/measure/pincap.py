@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import logic, models, spice
-from .pool import Failure, Job
+from ..cells import logic
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
 
 
 class MeasureError(RuntimeError):

@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .arcs import when_text
-from .files import reason, save_figure, write_text
+from ..common.files import reason, save_figure, write_text
+from ..cells.arcs import when_text
 from .report import BINS, commit_of
 
 TABLE_COLUMNS     = ("cell", "arc", "sense", "edge", "slews", "loads", "rounds", "transients", "centre_error", "written")
@@ -22,7 +22,7 @@ REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "
 DELAYS            = ("cell_rise", "cell_fall")
 TRANSITIONS       = ("rise_transition", "fall_transition")
 EDGES             = ("rise", "fall")
-PROGRAM           = "python -m weighpins.kit_timing"
+PROGRAM           = "python -m weighpins.write.kit_timing"
 
 
 class KitTimingError(ValueError):

@@ -7,10 +7,12 @@ import re
 import textwrap
 from dataclasses import dataclass, field
 
-from . import logic, models, pincap, sizing, spice
-from .cells import own_cell
+from ..cells import logic, sizing
+from ..cells.views import own_cell
+from ..spice import models, ngspice as spice
+from ..spice.pool import Failure, Job
+from . import pincap
 from .pincap import MeasureError, source_name, supply_lines
-from .pool import Failure, Job
 
 DRIVER          = "wp_inv_1"
 DRIVER_SUBCKT   = "match_driver"    # renamed in the deck, so that wp_inv_1 can also be the cell under test

@@ -14,11 +14,13 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import kit as kits
-from . import logic, mapping, models, spice
-from .pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
+from ..kit import pdk as kits
+from ..cells import logic
+from ..spice import models, ngspice as spice
+from ..spice.pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
+from . import mapping
 
-ROOT       = Path(__file__).resolve().parent.parent
+ROOT       = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
 KIT        = "sky130_fd_sc_hd"
 
@@ -806,14 +808,14 @@ def say(text):
 
 
 def main(argv=None):
-    args = bench_arguments("python -m weighpins.paths",
+    args = bench_arguments("python -m weighpins.bench.paths",
                            "Time the longest paths of the mapped design in OpenSTA and ngspice.", argv)
 
     try:
         results = bench(args.liberty, args.corner, args.build, args.cells, say, cache=args.cache)
     except (PathsError, mapping.MappingError, kits.KitError, spice.SpiceError,
             BuildError, BuildBusy, DeadlineMissed, OSError) as error:
-        print(f"weighpins.paths: {error}", file=sys.stderr)
+        print(f"weighpins.bench.paths: {error}", file=sys.stderr)
         return 1
     for row in table(results):
         print(row)

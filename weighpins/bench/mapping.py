@@ -16,10 +16,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import logic
-from .kit import text_of
+from ..kit.pdk import text_of
+from ..cells import logic
 
-SYNTH   = Path(__file__).resolve().parent.parent / "synth"
+SYNTH   = Path(__file__).resolve().parents[2] / "synth"
 TOP     = "adder_compare"
 TIMEOUT = 240                       # seconds a Yosys run
 
@@ -271,7 +271,7 @@ def map_design(liberty_path, out_folder, timeout=TIMEOUT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m weighpins.mapping",
+    parser = argparse.ArgumentParser(prog="python -m weighpins.bench.mapping",
                                      description=f"Map {TOP} with one Liberty library and prove it equal to the RTL.")
     parser.add_argument("liberty", help="Liberty file")
     parser.add_argument("out", help="folder for the netlist and the Yosys logs")
@@ -280,7 +280,7 @@ def main(argv=None):
     try:
         result = map_design(args.liberty, args.out, args.timeout)
     except MappingError as error:
-        print(f"weighpins.mapping: {error}", file=sys.stderr)
+        print(f"weighpins.bench.mapping: {error}", file=sys.stderr)
         return 1
     print(f"{result.liberty}: {TOP} mapped to {sum(result.cells.values())} cells, proved equal to the RTL")
     for name, count in result.cells.items():

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import ngspice as spice
 
 SECONDS_PER_TRANSIENT = 3
 SECONDS_PER_AC_POINT  = 0.5
