@@ -14,7 +14,9 @@ from weighpins.spice import ngspice as spice
 from weighpins.spice.pool import Pool, Result
 from weighpins.measure import admittance, pincap
 from weighpins.measure.admittance import AcOutcome, AdmittanceError, Agreement, SLOTS, STRIDE, Sweep
-from weighpins.measure.pincap import CellOutcome, Entry, PinValue, StateValue
+from weighpins.measure.pincap import CellOutcome, PinValue, StateValue
+from weighpins.spice import stimulus
+from weighpins.spice.stimulus import Entry
 
 from conftest import SAMPLE_CACHE
 
@@ -144,7 +146,7 @@ def ac_lines(slots, value="1e-15", tag=TAG):
 @pytest.fixture
 def capacitor(hand_cell):
     cell = hand_cell("capcell", ["A"], {"Y": "A"})
-    return cell, pincap.entries(cell, DEFAULT)
+    return cell, stimulus.entries(cell, DEFAULT)
 
 
 def test_measure_flat_sweep(capacitor):
@@ -281,7 +283,7 @@ def clock_runs(kit_view, tmp_path_factory):
     # The 16 side states of CLK run as four AC decks of four states beside the transient deck, one worker a core,
     # as no deck of the sample holds them.
     cell = kit_view.cell(SDF)
-    chosen = [entry for entry in pincap.entries(cell, DEFAULT) if entry.pin == "CLK"]
+    chosen = [entry for entry in stimulus.entries(cell, DEFAULT) if entry.pin == "CLK"]
     parts = [chosen[start:start + 4] for start in range(0, len(chosen), 4)]
     header = kit_view.header
     jobs = [admittance.deck(cell, kit_view.corner, header, kit_view.kit, DEFAULT, part, f"pincap ac part {number}")
@@ -339,11 +341,11 @@ def test_clock_state_checked_at_both_ends(kit_view, clock_runs):
 def test_clock_ac_near_settled(kit_view, clock_runs):
     cell, chosen, alternating, transient = clock_runs
     header = kit_view.header
-    ramp = pincap.ramp_time(DEFAULT, header)
+    ramp = stimulus.ramp_time(DEFAULT, header)
     sweeps = clock_sweeps(cell, alternating, header.voltage)
     assert len(sweeps) == len(chosen)
     for number, (entry, sweep) in enumerate(zip(chosen, sweeps)):
-        schedule = pincap.schedule_of(cell, entry, DEFAULT, ramp)
+        schedule = stimulus.schedule_of(cell, entry, DEFAULT, ramp)
         value = pincap.measure_entry(entry, transient.vectors, entry.tag(number), header.voltage, schedule,
                                      pincap.window_shares(*header.slew_thresholds))
         assert sweep.capacitance == near(value.settled, rel=0.05), entry.state.label()
@@ -394,7 +396,7 @@ def test_ebufn_inputs_barely_see_load(loaded_and_bare):
 def test_decks_load_other_pins_only(kit_view, load):
     cell = kit_view.cell(EBUFN)
     settings = dataclasses.replace(DEFAULT, output_load=load)
-    chosen = pincap.entries(cell, settings)
+    chosen = stimulus.entries(cell, settings)
     for entry in chosen:
         wanted = f"alter CLZ {spice.number(0 if entry.pin == 'Z' else load)}"
         tran = pincap.deck(cell, kit_view.corner, kit_view.header, kit_view.kit, settings, [entry]).deck

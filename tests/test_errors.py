@@ -10,7 +10,7 @@ import pytest
 
 from weighpins.kit import pdk as kits
 from weighpins.spice import ngspice as spice
-from weighpins.spice.pool import Job, JobFailed, simulate
+from weighpins.spice.pool import Failure, Job, JobFailed, Result, finished, simulate
 
 from decks import rc_deck
 
@@ -68,6 +68,43 @@ def test_raw_garbled_header(raw_bytes, tmp_path, old, new):
 def test_raw_missing(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"absent\.raw was not written"):
         spice.read_raw(tmp_path / "absent.raw")
+
+
+# ----------------------------------------------------------------------------
+# Log markers and results
+# ----------------------------------------------------------------------------
+
+def test_markers_in_order_and_only_at_line_start():
+    log = ("WP_T t001 1 2\n"
+           "note: WP_T t009 written by a comment\n"
+           "WP_T\n"
+           "WP_TRAN t001\n"
+           "  WP_T t000 3\n"
+           "WP_T t001 4\n")
+    assert spice.markers(log, "WP_T") == [("t001", ["1", "2"]), ("t000", ["3"]), ("t001", ["4"])]
+    assert spice.markers(log, "WP_MISS") == []
+    assert spice.markers("", "WP_T") == []
+
+
+class Owner:
+    def __init__(self, failure=""):
+        self.failure = failure
+
+
+def test_finished_passes_over_failed_owners_and_decks():
+    jobs = [Job(f"rc {number}", f"* deck {number}\n", []) for number in range(3)]
+    owners = [Owner(), Owner("refused earlier"), Owner()]
+    results = [Result(jobs[0], {}, "", False), Result(jobs[1], {}, "", False), Failure(jobs[2], "rc 2: no convergence")]
+    found = list(finished(range(3), results, lambda at: owners[at]))
+    assert [(owner, result.job.label) for owner, _, result in found] == [(0, "rc 0")]
+    assert owners[1].failure == "refused earlier" and owners[2].failure == "rc 2: no convergence"
+    with pytest.raises(ValueError):
+        list(finished(range(2), results, lambda at: Owner()))
+
+
+def test_tagged_names_the_deck():
+    job = Job("rc", "* deck\n", [])
+    assert Result(job, {}, "", False).tagged("inv_1 A: no crossing") == f"inv_1 A: no crossing (deck {job.key()[:12]})"
 
 
 # ----------------------------------------------------------------------------

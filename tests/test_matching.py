@@ -13,6 +13,7 @@ from weighpins.cells import sizing, views as cells
 from weighpins.spice.pool import Failure, Pool
 from weighpins.measure import matching, pincap
 from weighpins.measure.matching import HIGH, LOW, MatchError
+from weighpins.spice import stimulus
 
 from conftest import SAMPLE_CACHE
 
@@ -142,7 +143,7 @@ def test_out_of_range_marker(follower):
 @pytest.mark.parametrize("farads, passes", [(1e-20, True), (-1e-20, False)])
 def test_value_must_be_positive(follower, farads, passes):
     # the third run on the target returns its own capacitance, so the sign can be set exactly
-    words = f"5E-11 4E-11 7E-11 {farads:g} 5E-11"
+    words = f"5E-11 4E-11 7E-11 {farads:g} 5E-11".split()
     if passes:
         assert matching.edge_value("follower A with -", "rise", words) == farads
     else:
@@ -287,11 +288,11 @@ def test_resistor_pin_fails_with_the_pin_named(simulated):
 
 def pincap_edges(cell, entry, kit_view, pool):
     """pincap's edge values of one side state, from its own deck."""
-    vdd, ramp = kit_view.header.voltage, pincap.ramp_time(DEFAULT, kit_view.header)
+    vdd, ramp = kit_view.header.voltage, stimulus.ramp_time(DEFAULT, kit_view.header)
     job = pincap.deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, [entry])
     [result] = pool.run([job])
     assert not isinstance(result, Failure), result.reason
-    value = pincap.measure_entry(entry, result.vectors, entry.tag(0), vdd, pincap.schedule_of(cell, entry, DEFAULT, ramp),
+    value = pincap.measure_entry(entry, result.vectors, entry.tag(0), vdd, stimulus.schedule_of(cell, entry, DEFAULT, ramp),
                                  pincap.window_shares(*kit_view.header.slew_thresholds))
     return value.rise_edge, value.fall_edge
 
@@ -316,8 +317,8 @@ def test_storage_state_loads_through_the_driver(kit_view, tmp_path):
     driver = matching.reference_driver(sizing.CELLS_FOLDER)
     [result] = pool.run([matching.deck(cell, kit_view.corner, kit_view.header, kit_view.kit, DEFAULT, [entry], driver)])
     assert not isinstance(result, Failure), result.reason
-    ramp = pincap.ramp_time(DEFAULT, kit_view.header)
-    schedule = pincap.schedule_of(cell, entry, DEFAULT, ramp)
+    ramp = stimulus.ramp_time(DEFAULT, kit_view.header)
+    schedule = stimulus.schedule_of(cell, entry, DEFAULT, ramp)
     matching.check_levels(cell, entry, result.vectors, matching.tag_of(0), kit_view.header.voltage, schedule)
     matched = matching.measure(cell, [entry], result.log)[(entry.pin, entry.state)]
     for found, charge in zip(matched, pincap_edges(cell, entry, kit_view, pool)):

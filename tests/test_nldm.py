@@ -11,7 +11,7 @@ import pytest
 from weighpins.kit.pdk import subcircuit
 from weighpins.cells import arcs
 from weighpins.cells.logic import SideState
-from weighpins.spice.pool import Pool
+from weighpins.spice.pool import Pool, Result
 from weighpins.measure import nldm, refine
 from weighpins.measure.table import Table
 
@@ -101,7 +101,8 @@ def test_transition_is_divided_by_the_derate(inverter):
 @pytest.mark.parametrize("log, message", [
     ("", "inverter A, A rise, slew 0.1 ns, load 5 fF: no crossing times were written"),
     ("WP_MISS t0000 1.8 1.7\n", "inverter A, A rise, slew 0.1 ns, load 5 fF: the output did not cross"),
-    ("WP_T t0000 1e-10 1.5e-10 1e-10\n", "no crossing times were written"),
+    ("WP_T t0000 1e-10 1.5e-10 1e-10\n", "cannot read the crossing times"),
+    ("WP_MISS t0000 1.8\n", "cannot read the missed crossing"),
     ("WP_T t0000 1e-10 nan(x) 1e-10 1e-12\n", "cannot read the crossing times"),
     ("WP_T t0000 1e-10 1.5e-10 1e-10 step\n", "cannot read the crossing times"),
     ("WP_T t0000 1e-10 1e-10 1.5e-10 1e-12\n", "out of order"),
@@ -263,7 +264,7 @@ class LogPool:
         for job in jobs:
             load = float(re.search(r"alter CLY (\S+)", job.deck)[1])
             transition = self.given(load)
-            found.append(SimpleNamespace(job=job, log=f"WP_T t0000 2e-9 {1e-9 + transition:.12e} 1e-9 1e-12\n"))
+            found.append(Result(job, {}, f"WP_T t0000 2e-9 {1e-9 + transition:.12e} 1e-9 1e-12\n", cached=False))
         return found
 
 

@@ -15,7 +15,9 @@ from weighpins.cells import sizing, views as cells
 from weighpins.cells.logic import SideState
 from weighpins.spice.pool import Pool
 from weighpins.measure import pincap
-from weighpins.measure.pincap import Entry, MeasureError, StateValue
+from weighpins.measure.pincap import MeasureError, StateValue
+from weighpins.spice import stimulus
+from weighpins.spice.stimulus import Entry, StimulusError
 
 from conftest import SAMPLE_CACHE
 
@@ -73,7 +75,7 @@ def run_vectors(low=0.0, high=0.0, **shape):
 
 
 def measure(vectors, pin="A1"):
-    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, pincap.Schedule(LEAD, RAMP, HOLD, pulse=False),
+    return pincap.measure_entry(entry(pin), vectors, TAG, VDD, stimulus.Schedule(LEAD, RAMP, HOLD, pulse=False),
                                 pincap.window_shares(0.2, 0.8))
 
 
@@ -350,7 +352,7 @@ def test_leaky_capacitor_settles_on_dc_current(simulated):
 def test_leak_during_ramp_second_simulation(kit_view, simulated):
     # A linear leak conducts during the ramp as well, and only the end level's i_DC is
     # taken off, so 1 Mohm reads C - T / (2 R), 8 % low.
-    ramp = pincap.ramp_time(DEFAULT, kit_view.header)
+    ramp = stimulus.ramp_time(DEFAULT, kit_view.header)
     value = simulated["leak1meg"].pins["A"]
     assert value.capacitance == near(1 * FEMTO - ramp / (2 * 1e6), rel=0.001)
 
@@ -385,22 +387,22 @@ def test_written_value_follows_the_pulse(floating):
 
 
 def test_schedule_places_the_pulse_first():
-    schedule = pincap.Schedule(LEAD, RAMP, HOLD)
+    schedule = stimulus.Schedule(LEAD, RAMP, HOLD)
     assert schedule.start == near(LEAD + 2 * RAMP + 2 * HOLD)
     assert schedule.first().rise == (LEAD, LEAD + RAMP)
     assert schedule.first().stop == near(schedule.start)
     points = schedule.edges(VDD)
     assert [level for _, level in points] == [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0]
     assert points[-1][0] == near(schedule.stop)
-    assert pincap.Schedule(LEAD, RAMP, HOLD, pulse=False).start == LEAD
-    with pytest.raises(MeasureError, match="no preconditioning pulse"):
-        pincap.Schedule(LEAD, RAMP, HOLD, pulse=False).first()
+    assert stimulus.Schedule(LEAD, RAMP, HOLD, pulse=False).start == LEAD
+    with pytest.raises(StimulusError, match="no preconditioning pulse"):
+        stimulus.Schedule(LEAD, RAMP, HOLD, pulse=False).first()
 
 
 def test_clock_of_a_storage_cell_has_no_pulse(kit_view):
     cell = kit_view.cell("sky130_fd_sc_hd__sdfxtp_1")
-    assert not pincap.preconditioned(cell, "CLK")
-    assert pincap.preconditioned(cell, "D")
+    assert not stimulus.preconditioned(cell, "CLK")
+    assert stimulus.preconditioned(cell, "D")
 
 
 # ----------------------------------------------------------------------------
@@ -417,7 +419,7 @@ def test_missing_nmos_fails_the_switching_state(kit_view, tmp_path):
 
 def class_vectors(levels, pin="Y"):
     """A run whose output sits at the given levels before the rise, after the rise and after the fall."""
-    schedule = pincap.Schedule(LEAD, RAMP, HOLD)
+    schedule = stimulus.Schedule(LEAD, RAMP, HOLD)
     moments = [0, schedule.start, schedule.rise[1], schedule.rise_hold_end, schedule.fall[1], schedule.stop]
     volts = [levels[0], levels[0], levels[1], levels[1], levels[2], levels[2]]
     time = np.unique(np.concatenate((np.linspace(0, schedule.stop, 4001), moments)))
@@ -442,17 +444,17 @@ def test_class_check_at_half_supply(hand_cell, kind, levels, message):
     schedule, vectors = class_vectors(levels)
     entry = Entry("A", state, HOLD)
     if message is None:
-        pincap.check_class(cell, entry, vectors, TAG, VDD, schedule)
+        stimulus.check_class(cell, entry, vectors, TAG, VDD, schedule)
     else:
-        with pytest.raises(MeasureError, match=message):
-            pincap.check_class(cell, entry, vectors, TAG, VDD, schedule)
+        with pytest.raises(StimulusError, match=message):
+            stimulus.check_class(cell, entry, vectors, TAG, VDD, schedule)
 
 
 def test_class_check_needs_the_output(hand_cell):
     cell = hand_cell("inverter", ["A"], {"Y": "!A"})
     schedule, vectors = class_vectors((1.8, 0.0, 1.8), pin="Z")
-    with pytest.raises(MeasureError, match=r"A with - \(switching\): no vector"):
-        pincap.check_class(cell, Entry("A", SideState("A", (), "switching"), HOLD), vectors, TAG, VDD, schedule)
+    with pytest.raises(StimulusError, match=r"A with - \(switching\): no vector"):
+        stimulus.check_class(cell, Entry("A", SideState("A", (), "switching"), HOLD), vectors, TAG, VDD, schedule)
 
 
 # ----------------------------------------------------------------------------
@@ -461,7 +463,7 @@ def test_class_check_needs_the_output(hand_cell):
 
 def ramped_vectors(total, points=8001):
     """A run whose pin current grows linearly over each ramp, carrying `total` coulombs an edge, and is zero elsewhere."""
-    schedule = pincap.Schedule(LEAD, RAMP, HOLD, pulse=False)
+    schedule = stimulus.Schedule(LEAD, RAMP, HOLD, pulse=False)
     time = np.linspace(0, schedule.stop, points)
     current = np.zeros_like(time)
     for start, sign in ((schedule.rise[0], -1), (schedule.fall[0], 1)):
@@ -498,7 +500,7 @@ def shaped_vectors(rise=2 * FEMTO, fall=3 * FEMTO, rise_tail=0.5 * FEMTO, fall_t
     """A run whose rising edge draws a current that grows as x^2 over the ramp (x from 0 to 1) and whose falling
     edge draws one that dies away as (1 - x)^2, each carrying its capacitance times VDD, with a triangular tail
     after each ramp that carries the rest of the settled charge."""
-    schedule = pincap.Schedule(LEAD, RAMP, HOLD, pulse=False)
+    schedule = stimulus.Schedule(LEAD, RAMP, HOLD, pulse=False)
     edges = [*schedule.rise, *schedule.fall]
     time = np.unique(np.concatenate((np.linspace(0, schedule.stop, points), edges,
                                      [moment + side * NUDGE for moment in edges for side in (-1, 1)])))

@@ -18,7 +18,7 @@ import pytest
 
 from weighpins.common.settings import DEFAULT
 from weighpins.kit import pdk as kits
-from weighpins.spice import models, ngspice as spice, pool
+from weighpins.spice import models, ngspice as spice, pool, stimulus
 from weighpins.spice.pool import BuildBusy, BuildError, Cache, DeadlineMissed, Failure, Job, Pool, Result
 from weighpins.measure import pincap
 
@@ -142,7 +142,7 @@ def test_key_changes_with_a_model_file(model_tree, kit_view, changed, text):
     (model_tree / "a.spice").write_text("* level one\n.include sub/b.spice\n.include dev.spice\n"
                                         ".param wp_value = 1k\n")
     cell = kit_view.cell(CELL)
-    chosen = pincap.entries(cell, DEFAULT)
+    chosen = stimulus.entries(cell, DEFAULT)
     before = pincap.deck(cell, kit_view.corner, kit_view.header, tree_kit(kit_view, model_tree), DEFAULT, chosen)
     assert "wp_value = 1k" in before.models.text and "wp_res" not in before.models.text
     (model_tree / changed).write_text(text)

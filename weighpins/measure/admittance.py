@@ -2,15 +2,14 @@
 # admittance.py : pin capacitance by AC admittance over the bias
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from ..cells import logic
 from ..spice import models, ngspice as spice
-from ..spice.pool import Failure, Job
-from . import pincap
+from ..spice.pool import Job, finished
+from ..spice.stimulus import StimulusError, entries, ramp_time, schedule_of, source_name, supply_lines, waveforms
 
 FREQUENCY = 1e6
 BASE_POINTS = 73
@@ -53,15 +52,15 @@ def setup_lines(cell, entry, levels, vdd, settings):
     lines = []
     for pin in cell.inputs:
         if pin != entry.pin:
-            lines.append(f"alter @{pincap.source_name(pin)}[dc] = {spice.number(vdd * levels[pin])}")
-        lines.append(f"alter @{pincap.source_name(pin)}[acmag] = {1 if pin == entry.pin else 0}")
+            lines.append(f"alter @{source_name(pin)}[dc] = {spice.number(vdd * levels[pin])}")
+        lines.append(f"alter @{source_name(pin)}[acmag] = {1 if pin == entry.pin else 0}")
     for pin in cell.outputs:
         lines.append(f"alter CL{pin} {spice.number(0 if pin == entry.pin else settings.output_load)}")
     for pin in cell.logic.three_state:
         lines.append(f"alter R{pin} {'1e-3' if pin == entry.pin else '1e12'}")
-        lines.append(f"alter @{pincap.source_name(pin)}[acmag] = {1 if pin == entry.pin else 0}")
+        lines.append(f"alter @{source_name(pin)}[acmag] = {1 if pin == entry.pin else 0}")
         if pin != entry.pin:
-            lines.append(f"alter @{pincap.source_name(pin)}[dc] = 0")
+            lines.append(f"alter @{source_name(pin)}[dc] = 0")
     return lines
 
 
@@ -74,15 +73,15 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
     setup = setup_lines(cell, entry, levels, vdd, settings)
     load, check = [], []
     if cell.logic.storage is not None:
-        ramp = pincap.ramp_time(settings, header)
-        schedule = pincap.schedule_of(cell, entry, settings, ramp)
+        ramp = ramp_time(settings, header)
+        schedule = schedule_of(cell, entry, settings, ramp)
         lead = schedule.start
-        others, lead_in = pincap.waveforms(cell, entry, settings, ramp, vdd)
+        others, lead_in = waveforms(cell, entry, settings, ramp, vdd)
         # the loaded state, after the pin's preconditioning pulse, seeds the point at 0 V
         shapes = {**others, entry.pin: lead_in + schedule.pulse_points(vdd)}
         for pin, points in shapes.items():
-            load.append(f"alter @{pincap.source_name(pin)}[pwl] = {spice.pwl(points)}")
-            load.append(f"alter @{pincap.source_name(pin)}[dc] = {spice.number(points[0][1])}")
+            load.append(f"alter @{source_name(pin)}[pwl] = {spice.pwl(points)}")
+            load.append(f"alter @{source_name(pin)}[dc] = {spice.number(points[0][1])}")
         load.append(f"tran {spice.number(settings.step)} {spice.number(lead)}")
         load.append(f"echo WP_TRAN {tag} load")
         for number, node in enumerate(nodes):
@@ -91,7 +90,7 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
         load += ["setplot const", "destroy all"]
         load += [f"let held_{number} = vector({SLOTS + 1}) * 0" for number in range(len(nodes))]
         load += [f"let shown_{number} = vector({SLOTS + 1}) * 0" for number in range(len(cell.outputs))]
-        source = pincap.source_name(entry.pin)
+        source = source_name(entry.pin)
         reseed = [f"alterparam seed_{number} = $seed_{number}" for number in range(len(nodes))]
         reseed += ["reset", "setplot const", *setup, f"alter @{source}[dc] = $&bias"]
         from_below = [f"let seed_{number} = held_{number}[below]" for number in range(len(nodes))]
@@ -106,7 +105,7 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
         for number in range(len(cell.outputs)):
             check += [f"  if abs($shown_{number} - shown_{number}[below]) > {spice.number(vdd / 2)}", "    let moved = 1", "  end"]
         check += ["end", "if moved > 0.5", *["  " + line for line in from_below + reseed]]
-        held_levels = [f"  alter @{pincap.source_name(pin)}[pwl] = {spice.pwl([(0, vdd * levels[pin]), (1, vdd * levels[pin])])}"
+        held_levels = [f"  alter @{source_name(pin)}[pwl] = {spice.pwl([(0, vdd * levels[pin]), (1, vdd * levels[pin])])}"
                        for pin in cell.inputs if pin != entry.pin]
         check += [*held_levels, f"  let start = below * {spice.number(vdd)} / {SLOTS}",
                   f"  alter @{source}[pwl] = [ 0 $&start {spice.number(STEP_EDGE)} $&start {spice.number(2 * STEP_EDGE)} $&bias ]",
@@ -120,7 +119,7 @@ def state_block(cell, entry, tag, vdd, settings, header, nodes):
     return spice.render(
         "pincap_ac_state.sp", tag=tag, pin=entry.pin, state=entry.state.label(), load="\n".join(load),
         setup="\n".join(setup), slots=SLOTS, stride=STRIDE, rounds=HALVINGS, vdd=spice.number(vdd),
-        source=pincap.source_name(entry.pin), check=indent(check, 6),
+        source=source_name(entry.pin), check=indent(check, 6),
         frequency=spice.number(FREQUENCY), bend=spice.number(BEND))
 
 
@@ -129,13 +128,13 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap ac"):
     tristate = [pin for pin in cell.outputs if pin in cell.logic.three_state]
     sources, loads, nodesets = [], [], []
     for pin in cell.inputs:
-        sources.append(f"{pincap.source_name(pin)} {pin} 0 dc 0 ac 0 pwl(0 0 1 0)")
+        sources.append(f"{source_name(pin)} {pin} 0 dc 0 ac 0 pwl(0 0 1 0)")
     for pin in tristate:
-        sources.append(f"{pincap.source_name(pin)} {pin}_drive 0 dc 0 ac 0 pwl(0 0 1 0)")
+        sources.append(f"{source_name(pin)} {pin}_drive 0 dc 0 ac 0 pwl(0 0 1 0)")
         sources.append(f"R{pin} {pin}_drive {pin} 1e12")
     for pin in cell.outputs:
         loads.append(f"CL{pin} {pin} 0 {spice.number(settings.output_load)}")
-    supplies = pincap.supply_lines(cell, vdd)
+    supplies = supply_lines(cell, vdd)
     nodes = internal_nodes(cell) if cell.logic.storage is not None else []
     for number, node in enumerate(nodes):
         nodesets += [f".param seed_{number}=0", f".nodeset v(xcell.{node})={{seed_{number}}}"]
@@ -154,8 +153,6 @@ def deck(cell, corner, header, kit, settings, chosen, label="pincap ac"):
 # Measurement
 # ----------------------------------------------------------------------------
 
-_AC = re.compile(r"^WP_AC (r\d+) (\S+) (\S+) (\S+)\s*$", re.M)
-_OP = re.compile(r"^WP_OP (r\d+) (\S+) (\S+)((?: \S+)*)\s*$", re.M)
 
 
 def integrate(bias, values, vdd):
@@ -225,12 +222,16 @@ def parse_float(text, what):
 def measure(cell, chosen, log, vdd):
     """A Sweep for each entry. Fails on a missing point or a stored state that left its expectation."""
     points, states = {}, {}
-    for match in _AC.finditer(log):
-        points.setdefault(match[1], []).append((parse_float(match[3], f"{cell.name} {match[1]}"),
-                                                parse_float(match[4], f"{cell.name} {match[1]}")))
-    for match in _OP.finditer(log):
-        slot = int(round(parse_float(match[2], f"{cell.name} {match[1]}")))
-        states.setdefault(match[1], []).append((slot, [parse_float(word, cell.name) for word in match[4].split()]))
+    for tag, words in spice.markers(log, "WP_AC"):
+        if len(words) != 3:
+            raise AdmittanceError(f"{cell.name} {tag}: cannot read the AC point {' '.join(words)!r}")
+        points.setdefault(tag, []).append((parse_float(words[1], f"{cell.name} {tag}"),
+                                           parse_float(words[2], f"{cell.name} {tag}")))
+    for tag, words in spice.markers(log, "WP_OP"):
+        if len(words) < 2:
+            raise AdmittanceError(f"{cell.name} {tag}: cannot read the stored state {' '.join(words)!r}")
+        slot = int(round(parse_float(words[0], f"{cell.name} {tag}")))
+        states.setdefault(tag, []).append((slot, [parse_float(word, cell.name) for word in words[2:]]))
     sweeps = []
     for number, entry in enumerate(chosen):
         tag = entry.tag(number)
@@ -277,7 +278,7 @@ def characterise(cells, corner, header, kit, settings, pool, only=None):
     for cell in cells:
         outcomes[cell.name] = AcOutcome(cell, partial=only is not None)
         try:
-            chosen = pincap.entries(cell, settings)
+            chosen = entries(cell, settings)
             if only is not None:
                 wanted = set(only.get(cell.name, ()))
                 chosen = [entry for entry in chosen if (entry.pin, entry.state) in wanted]
@@ -286,19 +287,13 @@ def characterise(cells, corner, header, kit, settings, pool, only=None):
                 label = "pincap ac" + (f" part {number + 1} of {len(cut)}" if len(cut) > 1 else "")
                 jobs.append(deck(cell, corner, header, kit, settings, part, label))
                 owners.append((cell, part))
-        except (logic.LogicError, pincap.MeasureError) as error:
+        except (logic.LogicError, StimulusError) as error:
             outcomes[cell.name].failure = str(error)
-    for (cell, part), result in zip(owners, pool.run(jobs)):
-        outcome = outcomes[cell.name]
-        if outcome.failure:
-            continue
-        if isinstance(result, Failure):
-            outcome.failure = result.reason
-            continue
+    for (cell, part), outcome, result in finished(owners, pool.run(jobs), lambda owner: outcomes[owner[0].name]):
         try:
             outcome.sweeps += measure(cell, part, result.log, header.voltage)
         except AdmittanceError as error:
-            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+            outcome.failure = result.tagged(error)
     return outcomes
 
 

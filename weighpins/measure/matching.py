@@ -10,9 +10,9 @@ from dataclasses import dataclass, field
 from ..cells import logic, sizing
 from ..cells.views import own_cell
 from ..spice import models, ngspice as spice
-from ..spice.pool import Failure, Job
-from . import pincap
-from .pincap import MeasureError, source_name, supply_lines
+from ..spice.pool import Job, finished
+from ..spice.stimulus import (StimulusError, check_class, check_loaded, entries, ramp_time, schedule_of, source_name,
+                              supply_lines, waveforms)
 
 DRIVER          = "wp_inv_1"
 DRIVER_SUBCKT   = "match_driver"    # renamed in the deck, so that wp_inv_1 can also be the cell under test
@@ -160,7 +160,7 @@ def driver_ports(driver):
 
 def run_text(cell, entry, tag, header, settings, ramp):
     vdd = header.voltage
-    schedule = pincap.schedule_of(cell, entry, settings, ramp)
+    schedule = schedule_of(cell, entry, settings, ramp)
     levels = entry.state.level_map()
     setup = []
     for pin in cell.inputs:
@@ -172,7 +172,7 @@ def run_text(cell, entry, tag, header, settings, ramp):
         setup.append(f"alter Rlink_{pin} {OPEN}")
 
     # storage cells load their state first
-    others, lead_in = pincap.waveforms(cell, entry, settings, ramp, vdd)
+    others, lead_in = waveforms(cell, entry, settings, ramp, vdd)
     setup += [f"alter @{source_name(pin)}[pwl] = {spice.pwl(points)}" for pin, points in others.items()]
     edges = lead_in + schedule.edges(vdd)[1:] if lead_in else schedule.edges(vdd)
     rise, fall = edges_of(schedule, header, ramp, vdd)
@@ -200,7 +200,7 @@ def run_text(cell, entry, tag, header, settings, ramp):
 
 def deck(cell, corner, header, kit, settings, chosen, driver, label="matching"):
     vdd = header.voltage
-    ramp = pincap.ramp_time(settings, header)
+    ramp = ramp_time(settings, header)
     sources, links, loads = [], [], []
     for pin in cell.inputs:
         sources.append(f"{source_name(pin)} {pin}_source 0 pwl(0 0 1 0)")
@@ -227,28 +227,26 @@ def deck(cell, corner, header, kit, settings, chosen, driver, label="matching"):
 # Measurement
 # ----------------------------------------------------------------------------
 
-_FOUND   = re.compile(r"^WP_M (m\d+) (rise|fall)\b(.*)$", re.M)
-_MISSED  = re.compile(r"^WP_MISS (m\d+) (rise|fall) (\w+)\b(.*)$", re.M)
-_OUTSIDE = re.compile(r"^WP_OUT (m\d+) (rise|fall)\b(.*)$", re.M)
-
 RUN_NAMES = {"pin": "with the pin on the driver",
              "low": f"with the lumped {LOW * 1e15:g} fF",
              "high": f"with the lumped {HIGH * 1e15:g} fF",
              "third": "with the interpolated lumped capacitance"}
 
 
-def markers(cell, pattern, log):
+def markers(cell, name, log):
+    """{(tag, edge): words} of the marker NAME, whose first word is the edge. An edge written twice fails."""
     found = {}
-    for match in pattern.finditer(log):
-        key = (match[1], match[2])
-        if key in found:
-            raise MatchError(f"{cell.name}: the {match[2]} edge of {match[1]} was written twice")
-        found[key] = match.groups()[2:]
+    for tag, words in spice.markers(log, name):
+        if not words or words[0] not in ("rise", "fall"):
+            continue
+        if (tag, words[0]) in found:
+            raise MatchError(f"{cell.name}: the {words[0]} edge of {tag} was written twice")
+        found[(tag, words[0])] = words[1:]
     return found
 
 
 def numbers(words, count):
-    values = [float(word) for word in words.split()]
+    values = [float(word) for word in words]
     if len(values) != count or not all(math.isfinite(value) for value in values):
         raise ValueError(words)
     return values
@@ -258,7 +256,7 @@ def edge_value(what, edge, words):
     try:
         target, low, high, third_farads, third = numbers(words, 5)
     except ValueError:
-        raise MatchError(f"{what}, {edge} edge: cannot read the values '{words.strip()}'") from None
+        raise MatchError(f"{what}, {edge} edge: cannot read the values '{' '.join(words)}'") from None
     try:
         value = refined((LOW, low), (HIGH, high), (third_farads, third), target)
     except MatchError as error:
@@ -270,28 +268,29 @@ def edge_value(what, edge, words):
 
 def measure(cell, chosen, log):
     """{(pin, side state): (rise farads, fall farads)} of one deck. A side state without both values fails, named."""
-    found = markers(cell, _FOUND, log)
-    missed = markers(cell, _MISSED, log)
-    outside = markers(cell, _OUTSIDE, log)
+    found = markers(cell, "WP_M", log)
+    missed = markers(cell, "WP_MISS", log)
+    outside = markers(cell, "WP_OUT", log)
     values = {}
     for number, entry in enumerate(chosen):
         tag = tag_of(number)
         what = f"{cell.name} {entry.pin} with {entry.state.label()}"
         for edge in ("rise", "fall"):
             if (tag, edge) in missed:
-                run, words = missed[(tag, edge)]
-                volts = " to ".join(f"{word} V" for word in words.split())
+                words = missed[(tag, edge)]
+                run = words[0] if words else "in an unnamed run"
+                volts = " to ".join(f"{word} V" for word in words[1:])
                 raise MatchError(f"{what}, {edge} edge: the driver output did not cross its delay threshold "
                                  f"{RUN_NAMES.get(run, run)} ({volts})")
         for edge in ("rise", "fall"):
             if (tag, edge) in outside:
                 raise MatchError(f"{what}, {edge} edge: the lumped delays do not reach a positive capacitance "
-                                 f"(delays with the pin, {LOW * 1e15:g} fF and {HIGH * 1e15:g} fF:{outside[(tag, edge)][0]} s)")
+                                 f"(delays with the pin, {LOW * 1e15:g} fF and {HIGH * 1e15:g} fF: {' '.join(outside[(tag, edge)])} s)")
         pair = []
         for edge in ("rise", "fall"):
             if (tag, edge) not in found:
                 raise MatchError(f"{what}, {edge} edge: no matching values were written")
-            pair.append(edge_value(what, edge, found[(tag, edge)][0]))
+            pair.append(edge_value(what, edge, found[(tag, edge)]))
         values[(entry.pin, entry.state)] = tuple(pair)
     return values
 
@@ -308,7 +307,7 @@ class MatchOutcome:
 
 
 def input_entries(cell, settings):
-    chosen = [entry for entry in pincap.entries(cell, settings) if entry.pin in cell.inputs]
+    chosen = [entry for entry in entries(cell, settings) if entry.pin in cell.inputs]
     if not chosen:
         raise MatchError(f"{cell.name}: no input pin to match")
     return chosen
@@ -316,15 +315,15 @@ def input_entries(cell, settings):
 
 def check_levels(cell, entry, vectors, tag, vdd, schedule):
     if cell.logic.storage is not None:
-        pincap.check_loaded(cell, entry, vectors, tag, vdd, schedule.start)
+        check_loaded(cell, entry, vectors, tag, vdd, schedule.start)
     else:
-        pincap.check_class(cell, entry, vectors, tag, vdd, schedule)
+        check_class(cell, entry, vectors, tag, vdd, schedule)
 
 
 def characterise(cells, corner, header, kit, settings, pool, driver_folder):
     """Delay-matching capacitance of every input pin and side state, one ngspice start for each deck."""
     driver = reference_driver(driver_folder)
-    vdd, ramp = header.voltage, pincap.ramp_time(settings, header)
+    vdd, ramp = header.voltage, ramp_time(settings, header)
     outcomes = {cell.name: MatchOutcome(cell) for cell in cells}
     jobs, owners = [], []
     for cell in cells:
@@ -335,7 +334,7 @@ def characterise(cells, corner, header, kit, settings, pool, driver_folder):
             for number, part in enumerate(parts):
                 label = "matching" + (f" part {number + 1} of {len(parts)}" if len(parts) > 1 else "")
                 built.append((deck(cell, corner, header, kit, settings, part, driver, label), part))
-        except (logic.LogicError, MeasureError, MatchError) as error:
+        except (logic.LogicError, StimulusError, MatchError) as error:
             outcomes[cell.name].failure = str(error)
             continue
         for job, part in built:
@@ -343,24 +342,17 @@ def characterise(cells, corner, header, kit, settings, pool, driver_folder):
             owners.append((cell, part))
 
     results = pool.run(jobs) if jobs else []
-    for (cell, part), result in zip(owners, results):
-        outcome = outcomes[cell.name]
-        if outcome.failure:
-            continue
-        if isinstance(result, Failure):
-            outcome.failure = result.reason
-            continue
-        deck_key = result.job.key()[:12]
+    for (cell, part), outcome, result in finished(owners, results, lambda owner: outcomes[owner[0].name]):
         try:
             found = measure(cell, part, result.log)
             for number, entry in enumerate(part):
-                schedule = pincap.schedule_of(cell, entry, settings, ramp)
+                schedule = schedule_of(cell, entry, settings, ramp)
                 check_levels(cell, entry, result.vectors, tag_of(number), vdd, schedule)
         except MatchError as error:
-            outcome.failure = f"{error} (deck {deck_key})"
+            outcome.failure = result.tagged(error)
             continue
-        except MeasureError as error:
-            outcome.failure = f"{cell.name} {error} (deck {deck_key})"
+        except StimulusError as error:
+            outcome.failure = result.tagged(f"{cell.name} {error}")
             continue
         outcome.values.update(found)
     return outcomes

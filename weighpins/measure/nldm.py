@@ -2,15 +2,14 @@
 # nldm.py : combinational delay and transition tables
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass, field
 
 from ..kit import pdk as kits
 from ..cells import arcs as arc_rules
 from ..spice import models, ngspice as spice
-from ..spice.pool import Failure, Job
+from ..spice.pool import Job, finished
+from ..spice.stimulus import source_name, supply_lines
 from . import refine
-from .pincap import source_name, supply_lines
 from .table import line, Table, TableError
 
 PART_TRANSIENTS = 500               # transients a deck, so that no deck nears its kill ceiling
@@ -172,10 +171,6 @@ def tag_of(number):
 # Measurement
 # ----------------------------------------------------------------------------
 
-_TIMES = re.compile(r"^WP_T (t\d+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
-_MISSED = re.compile(r"^WP_MISS (t\d+) (\S+) (\S+)\s*$", re.M)
-
-
 @dataclass(frozen=True)
 class Measured:
     delay: float
@@ -185,14 +180,16 @@ class Measured:
 
 def measure(cell, arcs, points, log, vdd, thresholds):
     """{point: Measured} of one deck. A point without its crossings fails, named."""
-    times = {match[1]: match.groups()[1:] for match in _TIMES.finditer(log)}
-    missed = {match[1]: match.groups()[1:] for match in _MISSED.finditer(log)}
+    times = dict(spice.markers(log, "WP_T"))
+    missed = dict(spice.markers(log, "WP_MISS"))
     found = {}
     for number, point in enumerate(points):
         tag = tag_of(number)
         arc = arcs[point.arc]
         what = label_of(cell, arc, point)
         if tag in missed:
+            if len(missed[tag]) != 2:
+                raise TimingError(f"{what}: cannot read the missed crossing {' '.join(missed[tag])!r}")
             first, last = missed[tag]
             raise TimingError(f"{what}: the output did not cross its thresholds after the stop time was extended "
                               f"(from {first} V to {last} V)")
@@ -368,18 +365,12 @@ def run_phase(cells, outcomes, arcs, chosen, label, corner, header, kit, thresho
         return False
 
     measured = {}
-    for (cell, chosen_points), result in zip(owners, pool.run(jobs)):
-        outcome = outcomes[cell.name]
-        if outcome.failure:
-            continue
-        if isinstance(result, Failure):
-            outcome.failure = result.reason
-            continue
+    for (cell, chosen_points), outcome, result in finished(owners, pool.run(jobs), lambda owner: outcomes[owner[0].name]):
         try:
             measured.setdefault(cell.name, {}).update(
                 measure(cell, arcs[cell.name], chosen_points, result.log, header.voltage, thresholds))
         except TimingError as error:
-            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+            outcome.failure = result.tagged(error)
     for cell in cells:
         outcome = outcomes[cell.name]
         if outcome.failure or cell.name not in measured:
@@ -514,11 +505,7 @@ def confirm_limits(cells, outcomes, arcs, corner, header, kit, thresholds, pool,
             owners.append((cell, points, chosen))
     if not jobs:
         return
-    for (cell, points, chosen), result in zip(owners, pool.run(jobs)):
-        outcome = outcomes[cell.name]
-        if isinstance(result, Failure):
-            outcome.failure = result.reason
-            continue
+    for (cell, points, chosen), outcome, result in finished(owners, pool.run(jobs), lambda owner: outcomes[owner[0].name]):
         try:
             measured = measure(cell, arcs[cell.name], points, result.log, header.voltage, thresholds)
             for output, runs in chosen.items():
@@ -527,7 +514,7 @@ def confirm_limits(cells, outcomes, arcs, corner, header, kit, thresholds, pool,
                                                          for point in runs])
                 check_limit(cell.name, output, found, limit)
         except (TimingError, arc_rules.ArcError) as error:
-            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+            outcome.failure = result.tagged(error)
 
 
 def check_limit(name, output, found, limit):

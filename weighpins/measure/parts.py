@@ -2,16 +2,15 @@
 # parts.py : measured R_eq, intrinsic load and RC playback
 # ----------------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from ..cells import arcs as arc_rules, netlist
 from ..spice import models, ngspice as spice
-from ..spice.pool import Failure, Job
+from ..spice.pool import Failure, Job, finished
+from ..spice.stimulus import source_name, supply_lines
 from ..model import hand, predict
-from .pincap import source_name, supply_lines
 
 LOADS           = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)     # F, C_ext of the delay line
 SLEW            = 10e-12                                    # s, input 20 % to 80 %
@@ -255,14 +254,10 @@ def deck(cell, points, corner, header, kit):
     return Job(f"{cell.name} parts", text, [], len(points), states=len(points), models=models.of(kit, corner))
 
 
-_PART = re.compile(r"^WP_PART (p\d+) (.*?)\s*$", re.M)
-_MISS = re.compile(r"^WP_MISS (p\d+) (.*?)\s*$", re.M)
-
-
 def measure(cell, points, log, header):
     """[(delay, transition)] of each point. A point without its marker, or with a garbled one, fails, named."""
-    written = {match[1]: match[2].split() for match in _PART.finditer(log)}
-    missed = {match[1]: match[2] for match in _MISS.finditer(log)}
+    written = dict(spice.markers(log, "WP_PART"))
+    missed = {tag: " ".join(words) for tag, words in spice.markers(log, "WP_MISS")}
     middle = ramp_time(header) / 2
     found = []
     for number, point in enumerate(points):
@@ -316,11 +311,8 @@ def playback_deck(entries, corner, vdd):
     return Job(f"parts playback {corner.name}", text, [], 1, states=1)
 
 
-_PLAY = re.compile(r"^WP_PLAY (q\d+) (.*?)\s*$", re.M)
-
-
 def playback_delays(entries, log):
-    written = {match[1]: match[2] for match in _PLAY.finditer(log)}
+    written = {tag: " ".join(words) for tag, words in spice.markers(log, "WP_PLAY")}
     found = []
     for number, (label, *_) in enumerate(entries):
         tag = f"q{number:03d}"
@@ -374,16 +366,12 @@ def characterise(cells, corner, header, kit, swept, pool):
         planned.append((cell, points, deck(cell, points, corner, header, kit)))
     results = pool.run([job for *_, job in planned])
 
-    for (cell, points, _), result in zip(planned, results):
-        outcome = outcomes[cell.name]
-        if isinstance(result, Failure):
-            outcome.failure = result.reason
-            continue
+    for (cell, points, _), outcome, result in finished(planned, results, lambda owner: outcomes[owner[0].name]):
         try:
             measured = measure(cell.name, points, result.log, header)
             outcome.rows = rows_of(cell, points, measured, swept, header.voltage)
         except (PartsError, predict.PredictError, netlist.NetlistError) as error:
-            outcome.failure = f"{error} (deck {result.job.key()[:12]})"
+            outcome.failure = result.tagged(error)
 
     # RC playback of every row that has a model
     entries, owners = [], []

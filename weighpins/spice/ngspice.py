@@ -48,6 +48,21 @@ def pwl(points):
 
 
 # ----------------------------------------------------------------------------
+# Log markers
+# ----------------------------------------------------------------------------
+
+def markers(log, name):
+    """(tag, words) of every log line that starts with the marker NAME, in the order written. The deck's own
+    echo lines carry the markers, so a line that only contains the name elsewhere is not one."""
+    found = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == name:
+            found.append((words[1], words[2:]))
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Model files
 # ----------------------------------------------------------------------------
 

@@ -130,11 +130,28 @@ class Result:
     log: str
     cached: bool
 
+    def tagged(self, text):
+        """TEXT with the deck's key, so that a failed measurement can be found in the cache."""
+        return f"{text} (deck {self.job.key()[:12]})"
+
 
 @dataclass
 class Failure:
     job: Job
     reason: str
+
+
+def finished(owners, results, outcome_of):
+    """(owner, outcome, result) of every deck whose owner has not failed yet, in order. A deck that failed
+    gives its reason to its owner's outcome, which is then passed over."""
+    for owner, result in zip(owners, results, strict=True):
+        outcome = outcome_of(owner)
+        if outcome.failure:
+            continue
+        if isinstance(result, Failure):
+            outcome.failure = result.reason
+            continue
+        yield owner, outcome, result
 
 
 @dataclass
