@@ -12,9 +12,7 @@ from weighpins.cells import logic, sizing, views as cells
 from weighpins.spice import models, pool
 from weighpins import cli
 
-KIT = "sky130_fd_sc_hd"
-CORNER = "tt_025C_1v80"
-NAMED_CELLS = {f"{KIT}__a21oi_2", f"{KIT}__mux2i_1", f"{KIT}__ebufn_4", f"{KIT}__sdfxtp_1"}
+NAMED_CELLS = {f"{kit.KIT}__a21oi_2", f"{kit.KIT}__mux2i_1", f"{kit.KIT}__ebufn_4", f"{kit.KIT}__sdfxtp_1"}
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
 SAMPLE_CACHE = Path(__file__).resolve().parents[1] / "build" / "cache"
 
@@ -39,10 +37,10 @@ class KitView:
 def kit_view():
     # The kit Liberty is 12 MB. It is parsed once a session, with the command line's
     # own cell set, so that read_liberty's cache serves the in-process runs as well.
-    opened = kit.open_kit(KIT)
-    corner = kit.parse_corner(CORNER)
+    opened = kit.open_kit(kit.KIT)
+    corner = kit.parse_corner(kit.CORNERS[0])
     path = opened.liberty_path(corner)
-    library = kit.read_liberty(path, sorted(set(cli.KIT_CELLS) | NAMED_CELLS))
+    library = kit.read_liberty(path, sorted(set(cli.LIBERTY_CELLS) | NAMED_CELLS))
     models.attach(opened, models.library(opened, corner, models.run_netlists(opened, sizing.CELLS_FOLDER)))
     return KitView(opened, corner, path, library, kit.read_header(library, path))
 
@@ -60,7 +58,7 @@ def build_cell(name, inputs, outputs, three_state=None, subckt="", attributes=No
                                  {pin: logic.parse(text) for pin, text in three_state.items()})
     classes = {pin: logic.pin_class(cell_logic, pin, attributes.get(pin, {})) for pin in [*inputs, *outputs]}
     ports = [*inputs, *outputs, *SUPPLIES]
-    return cells.Cell(name, KIT, ports, subckt, cell_logic, classes, dict(SUPPLIES), 0.0)
+    return cells.Cell(name, kit.KIT, ports, subckt, cell_logic, classes, dict(SUPPLIES), 0.0)
 
 
 @pytest.fixture(scope="session")

@@ -19,8 +19,8 @@ KIT_CELLS = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_h
 
 @pytest.fixture(scope="module")
 def kit_liberty():
-    opened = kit.open_kit("sky130_fd_sc_hd")
-    return opened.liberty_path(kit.parse_corner("tt_025C_1v80"))
+    opened = kit.open_kit(kit.KIT)
+    return opened.liberty_path(kit.parse_corner(kit.CORNERS[0]))
 
 
 def failure(path, kit_cells=KIT_CELLS, own_cells=OWN_CELLS):
@@ -109,6 +109,19 @@ def test_default_list_matches_signoff(kit_liberty, part, config):
     with open(SIGNOFF / config, "rb") as stream:
         listed = tomllib.load(stream)["library"]["cells"]
     assert cell_list.split(names, OWN_CELLS)[part] == listed
+
+
+# ----------------------------------------------------------------------------
+# CI sample
+# ----------------------------------------------------------------------------
+
+def test_sample_arcs_are_timed_arcs_of_sample_kit_cells(kit_view):
+    kit_cells = cell_list.split(cell_list.SAMPLE_CELLS, OWN_CELLS)["kit"]
+    for name, (related, output) in cell_list.SAMPLE_ARCS.items():
+        assert name in kit_cells
+        pin = next(group for group in kit.cell_group(kit_view.library, name).get_groups("pin")
+                   if kit.text_of(group.args[0]) == output)
+        assert any(kit.text_of(timing.get("related_pin")) == related for timing in pin.get_groups("timing")), name
 
 
 # ----------------------------------------------------------------------------

@@ -11,6 +11,9 @@ from pathlib import Path
 import pytest
 
 from weighpins import cli
+from weighpins.common import options
+from weighpins.kit import pdk as kits
+from weighpins.bench import timed
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -60,6 +63,59 @@ def test_help_of_cell_and_deadline(command, capsys):
     text = " ".join(capsys.readouterr().out.split())
     assert "may be given more than once" in text
     assert "--deadline MINUTES" in text
+
+
+# ----------------------------------------------------------------------------
+# Shared options and defaults
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("command", list(cli.COMMANDS))
+def test_benches_share_the_run_options(command):
+    ran = cli.parser().parse_args([command])
+    benched = timed.bench_arguments("bench", "", [])
+    for key in ("build", "cache", "cells"):
+        assert getattr(benched, key) == getattr(ran, key), key
+
+
+def test_bench_corner_follows_the_built_corners(monkeypatch):
+    monkeypatch.setattr(kits, "CORNERS", ["ff_n40C_1v95", *kits.CORNERS])
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    benched = timed.bench_arguments("bench", "", [])
+    assert (benched.corner, benched.liberty) == ("ff_n40C_1v95", "build/lib/ff_n40C_1v95/own_cells.lib")
+    assert cli.corners_of(cli.parser().parse_args(["run"])) == ["ff_n40C_1v95"]
+
+
+def test_default_kit_holds_every_built_corner():
+    kit = kits.open_kit(kits.KIT)
+    for name in kits.CORNERS:
+        assert kit.liberty_path(kits.parse_corner(name)).is_file()
+
+
+def test_say_writes_a_line_to_stderr(capsys):
+    options.say("wrote build/reports")
+    assert capsys.readouterr() == ("", "wrote build/reports\n")
+
+
+SAID_SIDE_BY_SIDE = """
+import sys, threading
+from weighpins.common.options import say
+sys.setswitchinterval(1e-6)
+def report():
+    for line in range(2000):
+        say(f"[{line}/2000] deck: cached")
+threads = [threading.Thread(target=report) for _ in range(4)]
+[thread.start() for thread in threads]
+[thread.join() for thread in threads]
+"""
+
+
+def test_lines_said_side_by_side_stay_whole(tmp_path):
+    # the pool's threads report progress through say, into a file under make
+    with open(tmp_path / "stderr.txt", "w") as stream:
+        subprocess.run([sys.executable, "-c", SAID_SIDE_BY_SIDE], stderr=stream, timeout=60, check=True, cwd=ROOT)
+    lines = (tmp_path / "stderr.txt").read_text().splitlines()
+    assert len(lines) == 8000
+    assert all(re.fullmatch(r"\[\d+/2000\] deck: cached", line) for line in lines)
 
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from weighpins.spice.pool import Failure, Job, JobFailed, Result, finished, simu
 
 from decks import rc_deck
 
-KIT      = "sky130_fd_sc_hd"
+KIT      = kits.KIT
 ONE_CELL = Path(__file__).parent / "cases" / "one_cell.lib"
 
 

@@ -235,7 +235,7 @@ def test_sample_makes_no_delay_matching_runs(outcome_set, monkeypatch, tmp_path,
     monkeypatch.setattr(matching, "characterise", lambda views, *rest: made.append(views) or {})
     monkeypatch.setattr(devices, "characterise", lambda *arguments: devices.DeviceOutcome({}, failure="not swept"))
     monkeypatch.setattr(cli.Run, "attach_models", lambda self, kit, corner: None)
-    run = SimpleNamespace(args=SimpleNamespace(sample=sample, kit="sky130_fd_sc_hd", cells="cells"), swept={},
+    run = SimpleNamespace(args=SimpleNamespace(sample=sample, kit=kit.KIT, cells="cells"), swept={},
                           pool=None, attach_models=lambda kit, corner: None)
     result = kit_result(outcome_set)
     cli.Run.hand_model(run, result, [outcome.cell for outcome in result.written().values()])

@@ -12,15 +12,15 @@ from liberty.parser import parse_liberty
 from weighpins.kit import pdk as kits
 from weighpins.spice.pool import Failure, Job, Result
 from weighpins.measure.table import Table
-from weighpins.bench import fo4
+from weighpins.bench import fo4, timed
 from weighpins.bench.fo4 import BenchLibrary, CaseResult, CASES, Fo4Error
-from weighpins.bench.paths import PathsError
+from weighpins.bench.timed import TimedError
 
 ROOT      = Path(__file__).resolve().parent.parent
 FOLDER    = Path(__file__).parent / "cases" / "fo4"
 REPORT    = FOLDER / "sta_report.txt"
-COMMITTED = ROOT / "liberty" / "tt_025C_1v80" / "own_cells.lib"
-CORNER    = "tt_025C_1v80"
+CORNER    = "tt_025C_1v80"              # of the hand values below
+COMMITTED = ROOT / "liberty" / CORNER / "own_cells.lib"
 NS        = 1e-9
 PS        = 1e-12
 PF        = 1e-12
@@ -134,6 +134,10 @@ def test_gathered_delays():
     (log_of(skip={(2, "fall")}),             r"^case 0\.02 ns direct, Y fall: ngspice gave no delay$"),
     (log_of(replace=((1, "fall"), "6.1E-1x")), r"case 0\.1 ns shaped, Y fall: cannot read the ngspice line"),
     (log_of(replace=((3, "rise"), "none")),  r"^case 0\.5 ns direct, Y rise: u1/A or u1/Y does not cross 50% of VDD$"),
+    (log_of() + "WP_DELAY fo4 -1 rise 5E-11\n",  r"^cannot read the ngspice line 'WP_DELAY fo4 -1 rise 5E-11'$"),
+    (log_of() + "WP_DELAY fo4 4 rise 5E-11\n",   r"^cannot read the ngspice line 'WP_DELAY fo4 4 rise 5E-11'$"),
+    (log_of() + "WP_DELAY fo4 inf rise 5E-11\n", r"^cannot read the ngspice line 'WP_DELAY fo4 inf rise 5E-11'$"),
+    (log_of() + "WP_DELAY fo4 0 rise\n",         r"^case 0\.1 ns direct: cannot read the ngspice line"),
 ])
 def test_short_or_garbled_log_fails(log, message):
     with pytest.raises(Fo4Error, match=message):
@@ -291,8 +295,14 @@ def test_deck_holds_both_nets_and_every_case(kit_view):
 
 def test_deck_needs_cell_netlists(tmp_path, kit_view):
     library = fo4.read_library(COMMITTED)
-    with pytest.raises(PathsError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
+    with pytest.raises(TimedError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
         fo4.deck(library, tmp_path, kits.parse_corner(CORNER), kit_view.kit)
+
+
+def test_garbled_cell_netlist_is_refused(tmp_path):
+    (tmp_path / "wp_inv_1.spice").write_text(".subckt wp_nand2_1 A B Y VPWR VGND\n.ends\n")
+    with pytest.raises(TimedError, match=re.escape(str(tmp_path / "wp_inv_1.spice"))):
+        timed.cell_netlists({"wp_inv_1"}, tmp_path)
 
 
 # ----------------------------------------------------------------------------

@@ -8,14 +8,14 @@ from pathlib import Path
 
 import pytest
 
+from weighpins.kit import pdk as kits
 from weighpins.bench.mapping import check_netlist, map_design, MappingError, prove
 from weighpins import cli
 
 ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build"
 CASES     = Path(__file__).parent / "cases"
-CORNER    = "tt_025C_1v80"
-OWN_CELLS = {"wp_inv_1", "wp_nand2_1", "wp_nand3_1", "wp_nor2_1", "wp_aoi21_1", "wp_buf_1"}
+CORNER    = kits.CORNERS[0]
 FOUR      = {"wp_inv_1", "wp_buf_1", "wp_nand2_1", "wp_nor2_1"}
 
 
@@ -53,7 +53,7 @@ def test_kit_library_maps(tmp_path):
 
 def test_own_library_maps(tmp_path):
     path = written_library("own_cells.lib", ["--sample", "--library", "own"])
-    assert_mapped(map_design(path, tmp_path), OWN_CELLS)
+    assert_mapped(map_design(path, tmp_path), set(cli.OWN_CELLS))
 
 
 # ----------------------------------------------------------------------------

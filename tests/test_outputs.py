@@ -20,10 +20,11 @@ from weighpins.write import kit_timing, liberty_writer, report
 from weighpins.write.liberty_writer import LibertyWriteError
 from weighpins.write.report import Comparison
 from weighpins.bench import fo4, paths
+from weighpins.bench.timed import TimedError
 from weighpins import cli
 
 ROOT     = Path(__file__).resolve().parent.parent
-CORNER   = "tt_025C_1v80"
+CORNER   = kits.CORNERS[0]
 UNBUILT  = "ss_100C_1v60"
 INVERTER = "sky130_fd_sc_hd__inv_1"
 NAND     = "sky130_fd_sc_hd__nand2_1"
@@ -282,7 +283,7 @@ def test_incomplete_library_without_a_complete_one(tmp_path, stages, benches, mo
 def test_bench_that_cannot_run_on_a_narrowed_run_is_a_note(tmp_path, stages, benches, monkeypatch, capsys):
     monkeypatch.setattr(cli.Run, "characterise", timed())
     benches.errors["fo4"] = fo4.Fo4Error("Liberty own_cells.lib has no timed cell wp_nand2_1")
-    benches.errors["paths"] = paths.PathsError("Liberty own_cells.lib has no combinational cell with one output")
+    benches.errors["paths"] = TimedError("Liberty own_cells.lib has no combinational cell with one output")
     listed = tmp_path / "cells.txt"
     listed.write_text(f"wp_inv_1\n{INVERTER}\n")
     assert run(tmp_path, "--cell-list", str(listed)) == 0
@@ -294,11 +295,13 @@ def test_bench_that_cannot_run_on_a_narrowed_run_is_a_note(tmp_path, stages, ben
     assert "The fo4 bench cannot run on this narrowed run" in timing.read_text()
 
 
-@pytest.mark.parametrize("bench", ["fo4", "paths"])
+@pytest.mark.parametrize("bench, fault", [("fo4", fo4.Fo4Error), ("fo4", TimedError), ("paths", paths.PathsError),
+                                          ("paths", TimedError)])
 @pytest.mark.parametrize("options", [[], ["--library", "own"]], ids=["full", "every own cell"])
-def test_bench_failure_fails_a_run_of_every_own_cell(tmp_path, stages, benches, monkeypatch, capsys, bench, options):
+def test_bench_failure_fails_a_run_of_every_own_cell(tmp_path, stages, benches, monkeypatch, capsys, bench, fault,
+                                                     options):
     monkeypatch.setattr(cli.Run, "characterise", timed())
-    benches.errors[bench] = paths.PathsError("OpenSTA exited with 1")
+    benches.errors[bench] = fault("OpenSTA exited with 1")
     assert run(tmp_path, *options) == 1
     error = capsys.readouterr().err
     assert f"benches failed: {bench}: OpenSTA exited with 1" in error

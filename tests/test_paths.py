@@ -15,13 +15,14 @@ from weighpins.measure.table import Table
 from weighpins.bench import paths
 from weighpins.bench.mapping import map_design
 from weighpins.bench.paths import PathResult, PathsError, Stage, TimedPath
+from weighpins.bench.timed import read_library, TimedError
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).parent / "cases" / "paths"
 LIBRARY = CASES / "own_timing.lib"
 REPORT  = CASES / "sta_report.txt"
 TINY    = CASES / "tiny.v"
-CORNER  = "tt_025C_1v80"
+CORNER  = "tt_025C_1v80"                # of the hand values below
 NS      = 1e-9
 PS      = 1e-12
 PF      = 1e-12
@@ -29,7 +30,7 @@ PF      = 1e-12
 
 @pytest.fixture(scope="module")
 def library():
-    return paths.read_library(LIBRARY)
+    return read_library(LIBRARY)
 
 
 @pytest.fixture(scope="module")
@@ -130,13 +131,21 @@ def test_untimed_cell_is_refused(tmp_path):
     end = text.index('cell ("wp_aoi21_1")')
     untimed = tmp_path / "untimed.lib"
     untimed.write_text(text[:start] + text[start:end].replace("cell_fall (", "fall_power (") + text[end:])
-    with pytest.raises(PathsError, match=r"no timing for cell wp_nor2_1: pin Y has no cell_rise and cell_fall from A, B"):
-        paths.read_library(untimed)
+    message = "no timing for cell wp_nor2_1: pin Y has no cell_rise and cell_fall from A, B"
+    with pytest.raises(TimedError, match=message):
+        read_library(untimed)
 
 
 def test_missing_library_is_refused(tmp_path):
-    with pytest.raises(PathsError, match=r"cannot read Liberty .*none\.lib"):
-        paths.read_library(tmp_path / "none.lib")
+    with pytest.raises(TimedError, match=r"cannot read Liberty .*none\.lib"):
+        read_library(tmp_path / "none.lib")
+
+
+def test_garbled_library_is_refused(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(LIBRARY.read_text().replace("{", "", 1))
+    with pytest.raises(TimedError, match=f"cannot parse Liberty {re.escape(str(garbled))}"):
+        read_library(garbled)
 
 
 def test_library_units(library):
@@ -269,7 +278,7 @@ def test_deck_holds_netlist_and_vectors(library, tiny, kit_view):
 
 def test_deck_needs_cell_netlists(library, tiny, tmp_path, kit_view):
     corner = kits.parse_corner(CORNER)
-    with pytest.raises(PathsError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
+    with pytest.raises(TimedError, match=r"no netlist for cell wp_inv_1: cannot read .*wp_inv_1\.spice"):
         paths.deck(1, ONE, [5], tiny, library, tmp_path, corner, kit_view.kit)
 
 
@@ -295,6 +304,8 @@ def test_gathered_delays(library, tiny, capsys):
 @pytest.mark.parametrize("log, message", [
     ("WP_DELAY path1 0 4.1E-11\n", "no delay for vector a=x b=0 c=0 d=0 e=1"),
     ("WP_DELAY path1 0 4.1E-1x\n", "cannot read the ngspice line"),
+    ("WP_DELAY path1 0 4.1E-11 1\n", "^path1: cannot read the ngspice line 'WP_DELAY path1 0 4.1E-11 1'$"),
+    ("WP_DELAY path1 inf 4.1E-11\n", "^path1: cannot read the ngspice line 'WP_DELAY path1 inf 4.1E-11'$"),
 ])
 def test_short_or_garbled_log_fails(library, tiny, capsys, log, message):
     results = paths.choose_vectors([EVERY], tiny, library)
@@ -391,7 +402,7 @@ def test_bench_refuses_missing_library(tmp_path, capsys):
     assert f"cannot read Liberty {tmp_path / 'own_cells.lib'}" in capsys.readouterr().err
 
 
-COMMITTED = ROOT / "liberty" / "tt_025C_1v80" / "own_cells.lib"
+COMMITTED = ROOT / "liberty" / CORNER / "own_cells.lib"
 
 
 def written_table(parsed, cell, related, output, kind):
@@ -407,7 +418,7 @@ def written_table(parsed, cell, related, output, kind):
 def test_first_stage_on_the_committed_library(tmp_path):
     # A second calculation of one reported figure: OpenSTA's first stage against table.py at the
     # input slew and the sum of the written rise or fall capacitances on the stage's net.
-    library = paths.read_library(COMMITTED)
+    library = read_library(COMMITTED)
     mapped = map_design(COMMITTED, tmp_path)
     netlist = paths.read_netlist(mapped.netlist, library)
     first = paths.read_report(paths.run_sta(library, mapped.netlist, tmp_path), library.time_unit)[0].stages[0]

@@ -187,6 +187,20 @@ def test_histogram_by_class_and_attribute():
 
 
 # ----------------------------------------------------------------------------
+# Own cells
+# ----------------------------------------------------------------------------
+
+def test_own_pins_beside_their_kit_counterpart(hand_cell):
+    cell = hand_cell("wp_nor2_1", ["A", "B"], {"Y": "!(A|B)"})
+    written = {cell.name: CellOutcome(cell, {"A": pin(cell, "A", 2.4), "B": pin(cell, "B", 2.2)})}
+    result = SimpleNamespace(written=lambda: written, left_out=lambda: {}, agreements=[],
+                             shipped={"sky130_fd_sc_hd__nor2_1": {"A": shipped_pin(2.0)}})
+    text = report.own_markdown(result, {}, "tt_025C_1v80", "weighpins run", "abc123", "default")
+    rows = [line.split(" | ")[-3:] for line in text.splitlines() if line.startswith("| wp_nor2_1 | ")]
+    assert rows[:2] == [["sky130_fd_sc_hd__nor2_1", "2.000", "1.20 |"], ["sky130_fd_sc_hd__nor2_1", "-", "- |"]]
+
+
+# ----------------------------------------------------------------------------
 # Side-state table
 # ----------------------------------------------------------------------------
 

@@ -2,10 +2,12 @@
 # test_sizing.py : own cells against the unit-resistance rule
 # ----------------------------------------------------------------------------
 
+import itertools
 import re
 
 import pytest
 
+from weighpins.kit import pdk as kits
 from weighpins.cells import logic, sizing, views as cells
 
 
@@ -80,3 +82,25 @@ def test_missing_netlist_is_refused(tmp_path):
 def test_unknown_own_cell():
     with pytest.raises(KeyError, match="wp_xor9"):
         sizing.own_cell("wp_xor9")
+
+
+# ----------------------------------------------------------------------------
+# Kit counterparts
+# ----------------------------------------------------------------------------
+
+def test_own_cell_needs_a_counterpart():
+    with pytest.raises(TypeError, match="counterpart"):
+        sizing.OwnCell("wp_xor9_1", ("A", "B"), "Y", "A^B", (), "two-input XOR")
+
+
+@pytest.mark.parametrize("cell", sizing.OWN_CELLS, ids=lambda cell: cell.name)
+def test_counterpart_has_the_same_pins_and_function(cell, kit_view):
+    group = kits.cell_group(kit_view.library, cell.counterpart)
+    pins = {kits.text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
+    inputs = [name for name, pin in pins.items() if kits.text_of(pin.get("direction")) == "input"]
+    assert sorted(inputs) == sorted(cell.inputs)
+    own = logic.parse(cell.function)
+    kit = logic.parse(kits.text_of(pins[cell.output].get("function")))
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        level_map = dict(zip(cell.inputs, levels))
+        assert own.value(level_map) == kit.value(level_map), f"{cell.counterpart} at {level_map}"

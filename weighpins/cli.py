@@ -11,7 +11,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .common import cell_list, files
+from .common import cell_list, files, options
+from .common.options import say
 from .common.settings import DEFAULT
 from .kit import pdk as kits
 from .cells import sizing, views as cell_views
@@ -21,40 +22,18 @@ from .spice.ngspice import SpiceError
 from .model import predict
 from .measure import admittance, devices, matching, nldm, parts, pincap
 from .write import findings, kit_timing, liberty_writer, report
-from .bench import fo4, paths
+from .bench import fo4, paths, timed
 from .bench.mapping import MappingError
 
-KIT = "sky130_fd_sc_hd"
 OWN_CELLS = [cell.name for cell in sizing.OWN_CELLS]
 DEFAULT_CELLS = cell_list.split(cell_list.read(cell_list.DEFAULT, None, OWN_CELLS), OWN_CELLS)
 KIT_CELLS = DEFAULT_CELLS["kit"]
 if DEFAULT_CELLS["own"] != OWN_CELLS:
     raise cell_list.CellListError(f"{cell_list.DEFAULT}: the own cells differ from those of weighpins.cells.sizing")
-# kit cells of the same function as each own cell, for the comparison of the own cells' report
-COUNTERPARTS = {
-    "wp_inv_1": "sky130_fd_sc_hd__inv_1",
-    "wp_nand2_1": "sky130_fd_sc_hd__nand2_1",
-    "wp_nand3_1": "sky130_fd_sc_hd__nand3_1",
-    "wp_nor2_1": "sky130_fd_sc_hd__nor2_1",
-    "wp_aoi21_1": "sky130_fd_sc_hd__a21oi_1",
-    "wp_buf_1": "sky130_fd_sc_hd__buf_1",
-}
-# The CI sample, a fixed list: the pin capacitance of every kit and own cell, every own timing table and one
-# arc of each combinational kit cell
-SAMPLE_CELLS = {"kit": list(KIT_CELLS), "own": list(OWN_CELLS)}
-SAMPLE_ARCS = {
-    "sky130_fd_sc_hd__a21oi_2": ("A1", "Y"),
-    "sky130_fd_sc_hd__mux2i_1": ("S", "Y"),
-    "sky130_fd_sc_hd__fa_1":    ("CIN", "COUT"),
-    "sky130_fd_sc_hd__nor3_4":  ("A", "Y"),
-    "sky130_fd_sc_hd__ebufn_4": ("A", "Z"),
-    "sky130_fd_sc_hd__inv_1":   ("A", "Y"),
-    "sky130_fd_sc_hd__buf_1":   ("A", "X"),
-    "sky130_fd_sc_hd__nand2_1": ("A", "Y"),
-}
 LIBRARIES = {"kit": KIT_CELLS, "own": OWN_CELLS}
+# every parse of the kit Liberty holds these, the own cells' counterparts among them
+LIBERTY_CELLS = sorted({*KIT_CELLS, *(cell.counterpart for cell in sizing.OWN_CELLS)})
 DEFAULT_LIBRARIES = {"figures": ["kit"]}
-CORNERS = ["tt_025C_1v80"]
 TIMED = {"own", "kit"}
 GRID_START = {"own": "base", "kit": "kit"}
 TIMING_COMMANDS = {"run", "liberty"}
@@ -71,10 +50,6 @@ class Stop(Exception):
     def __init__(self, text, code=1):
         super().__init__(text)
         self.code = code
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -121,7 +96,7 @@ class Run:
         say(f"weighpins {args.command}: {kit_line(args.kit)}")
         self.corners = corners_of(args)
         for name in self.corners:
-            if name not in CORNERS:
+            if name not in kits.CORNERS:
                 say(f"note: corner {name} is not built yet; its pin capacitance runs, but no signoff configuration "
                     "or committed library covers it")
 
@@ -167,10 +142,9 @@ class Run:
             corner = kits.parse_corner(corner_name)
             path = kit.liberty_path(corner)
             self.attach_models(kit, corner)
-            counterparts = [COUNTERPARTS[name] for name in names if name in COUNTERPARTS] if library == "own" else []
+            counterparts = [sizing.own_cell(name).counterpart for name in names] if library == "own" else []
             # one parse of the kit Liberty serves both libraries, so it holds the run's kit cells either way
-            kit_library = kits.read_liberty(path, sorted(set(KIT_CELLS) | set(COUNTERPARTS.values())
-                                                         | set(self.plan.get("kit", []))))
+            kit_library = kits.read_liberty(path, sorted(set(LIBERTY_CELLS) | set(self.plan.get("kit", []))))
             header = kits.read_header(kit_library, path)
         except (kits.KitError, LogicError) as error:
             raise Stop(str(error), 2) from None
@@ -202,8 +176,9 @@ class Run:
             alternating = admittance.characterise(views, corner, header, kit, DEFAULT, self.pool, only)
             timing = {}
             if library in TIMED and self.args.command in TIMING_COMMANDS:
-                timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool,
-                                           chosen=SAMPLE_ARCS if self.args.sample else None, start=GRID_START[library])
+                chosen = cell_list.SAMPLE_ARCS if self.args.sample else None
+                timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool, chosen=chosen,
+                                           start=GRID_START[library])
         except (nldm.TimingError, kits.KitError) as error:
             raise Stop(str(error), 2) from None
         except SpiceError as error:
@@ -371,7 +346,7 @@ def named_cells(args):
 def cells_of(args, library, named):
     """Cells of one library: the default list's in its order, then any other kit cells by name, so that the
     order of the options does not matter."""
-    known = SAMPLE_CELLS[library] if args.sample else LIBRARIES[library]
+    known = cell_list.split(cell_list.SAMPLE_CELLS, OWN_CELLS)[library] if args.sample else LIBRARIES[library]
     if named is None:
         return list(known)
     chosen = cell_list.split(named, OWN_CELLS)[library]
@@ -383,7 +358,7 @@ def cells_of(args, library, named):
 
 def corners_of(args):
     given = os.environ.get("SIGNOFF_CORNER")
-    names = args.corner or [given or CORNERS[0]]
+    names = args.corner or [given or kits.CORNERS[0]]
     for name in names:
         try:
             kits.parse_corner(name)
@@ -546,7 +521,7 @@ def command_run(args, run):
             text = report.markdown(result, figures, found, corner, command, run.commit, run.settings.capacitance_window)
             target = run.reports / f"pincap_{corner}.md"
         else:
-            text = report.own_markdown(result, figures, COUNTERPARTS, corner, command, run.commit, run.settings.capacitance_window)
+            text = report.own_markdown(result, figures, corner, command, run.commit, run.settings.capacitance_window)
             target = run.reports / f"own_cells_{corner}.md"
         files.write_text(target, text)
         say(f"wrote {target}")
@@ -590,14 +565,14 @@ def timed_paths(args, run, liberty, corner, failed):
         for text in fo4.scored_misses(results):
             say(f"{corner} own fo4 {text}")
         lines += fo4.markdown(results)
-    except (fo4.Fo4Error, paths.PathsError) as error:
+    except (fo4.Fo4Error, timed.TimedError) as error:
         lines.append(bench_failed("fo4", error, narrowed, failed))
     lines += ["", "### Longest paths of the mapped design", ""]
     try:
         results = paths.bench(liberty, corner, run.build, args.cells, say, run.pool)
         say(f"{corner} own paths.worst_error_pct = {paths.worst_error(results):.4g}")
         lines += paths.markdown(results)
-    except (paths.PathsError, MappingError) as error:
+    except (paths.PathsError, timed.TimedError, MappingError) as error:
         lines.append(bench_failed("paths", error, narrowed, failed))
     return lines
 
@@ -625,19 +600,18 @@ def parser():
              "findings": "write build/reports/findings_CORNER.md (or under --reports)"}
     for name, text in helps.items():
         sub = commands.add_parser(name, help=text)
-        sub.add_argument("--corner", action="append", help="corner, as the kit's Liberty files end (default: SIGNOFF_CORNER or tt_025C_1v80)")
+        sub.add_argument("--corner", action="append",
+                         help=f"corner, as the kit's Liberty files end (default: SIGNOFF_CORNER or {kits.CORNERS[0]})")
         sub.add_argument("--library", action="append", help="kit or own (default: both; figures: kit)")
         sub.add_argument("--cell", action="append",
                          help="a cell of the kit's Liberty or an own cell to run, and may be given more than once "
                               "(default: the cells of weighpins/common/default_cells.txt)")
         sub.add_argument("--cell-list", metavar="FILE",
                          help="a file of cells to run, one name a line, # for comments")
-        sub.add_argument("--kit", default=KIT, help=f"cell kit (default {KIT})")
-        sub.add_argument("--cells", default=str(sizing.CELLS_FOLDER), help="folder of the own cells' netlists (default cells/)")
+        sub.add_argument("--kit", default=kits.KIT, help=f"cell kit (default {kits.KIT})")
+        options.add_run_options(sub, sizing.CELLS_FOLDER)
         sub.add_argument("--workers", type=workers, default=DEFAULT.workers,
                          help=f"ngspice runs side by side, one a core at most (default {DEFAULT.workers})")
-        sub.add_argument("--build", default="build", help="build folder (default build)")
-        sub.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
         sub.add_argument("--deadline", type=minutes, metavar="MINUTES",
                          help="end the run when its ngspice runs take longer than this (default none)")
         if name == "liberty":

@@ -17,14 +17,14 @@ ROOT  = CASES.parent.parent
 # the tree's own package, and the tests' builder of hand cells
 sys.path[:0] = [str(ROOT), str(ROOT / "tests")]
 
-from conftest import CORNER, KIT, build_cell
+from conftest import build_cell
 
 from weighpins.common.settings import DEFAULT
 from weighpins.kit import pdk as kits
-from weighpins.cells import sizing, views as cells
+from weighpins.cells import arcs, sizing, views as cells
 from weighpins.spice import models, ngspice as spice, pool
 from weighpins.measure import devices, matching, parts
-from weighpins.bench import fo4, mapping, paths
+from weighpins.bench import fo4, mapping, paths, timed
 
 FIXTURES = {
     "devices":  "devices/nfet_drain_half.raw",
@@ -59,8 +59,8 @@ def kit_view():
     """(kit, corner, header). The 12 MB kit Liberty is parsed once, for its header only."""
     with _KIT_LOCK:
         if not _KIT_VIEW:
-            opened = kits.open_kit(KIT)
-            corner = kits.parse_corner(CORNER)
+            opened = kits.open_kit(kits.KIT)
+            corner = kits.parse_corner(kits.CORNERS[0])
             path = opened.liberty_path(corner)
             models.attach(opened, models.library(opened, corner, models.run_netlists(opened, sizing.CELLS_FOLDER)))
             _KIT_VIEW.append((opened, corner, kits.read_header(kits.read_liberty(path, []), path)))
@@ -150,13 +150,14 @@ def make_fo4(work):
 
 def make_paths(work):
     mapped = mapping.map_design(PATHS_LIB, work)
-    return paths.run_sta(paths.read_library(PATHS_LIB), mapped.netlist, work).read_bytes()
+    return paths.run_sta(timed.read_library(PATHS_LIB), mapped.netlist, work).read_bytes()
 
 
 MAKERS = {"devices": make_devices, "matching": make_matching, "parts": make_parts, "fo4": make_fo4,
           "paths": make_paths}
 FAULTS = (CaseError, pool.JobFailed, pool.BuildError, spice.SpiceError, kits.KitError, matching.MatchError,
-          parts.PartsError, fo4.Fo4Error, paths.PathsError, mapping.MappingError, OSError, subprocess.TimeoutExpired)
+          parts.PartsError, fo4.Fo4Error, paths.PathsError, timed.TimedError, mapping.MappingError, OSError,
+          subprocess.TimeoutExpired)
 
 
 # ----------------------------------------------------------------------------

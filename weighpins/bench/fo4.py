@@ -12,14 +12,14 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from ..common.options import say
 from ..kit import pdk as kits
 from ..spice import models, ngspice as spice
 from ..spice.pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
-from .paths import bench_arguments, cell_netlists, PathsError, read_library as read_timed_library, say, THRESHOLDS
+from . import timed
 
 ROOT       = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "fo4.tcl"
-KIT        = "sky130_fd_sc_hd"
 TAG        = "fo4"
 
 DRIVER      = "wp_inv_1"
@@ -97,13 +97,13 @@ def read_library(path):
     """The own library, refused unless it times both cells with the thresholds the bench drives at."""
     path = Path(path)
     try:
-        timed = read_timed_library(path)
-    except PathsError as error:
+        own = timed.read_library(path)
+    except timed.TimedError as error:
         raise Fo4Error(str(error)) from None
     parsed = parse_liberty(path.read_text())
 
     # thresholds, which must be stated
-    if missing := [key for key in THRESHOLDS if parsed.get(key) is None]:
+    if missing := [key for key in timed.THRESHOLDS if parsed.get(key) is None]:
         raise Fo4Error(f"Liberty {path} states no {', '.join(missing)}, and the bench drives ramps by the "
                        f"library's own thresholds")
     derate = parsed.get("slew_derate_from_library")
@@ -119,7 +119,7 @@ def read_library(path):
 
     # the two cells and their logic
     for name, inputs, levels in ((DRIVER, ["A"], {}), (RECEIVER, ["A", "B"], {"B": 1})):
-        cell = timed.cells.get(name)
+        cell = own.cells.get(name)
         if cell is None:
             raise Fo4Error(f"Liberty {path} has no timed cell {name}")
         if cell.inputs != inputs or cell.output != "Y":
@@ -128,7 +128,7 @@ def read_library(path):
         if [cell.function.value({**levels, "A": level}) for level in (0, 1)] != [1, 0]:
             raise Fo4Error(f"Liberty {path}: cell {name} does not invert A"
                            + (" with B high" if levels else ""))
-    return BenchLibrary(path, timed.time_unit, timed.capacitance_unit, (upper - lower) / 100)
+    return BenchLibrary(path, own.time_unit, own.capacitance_unit, (upper - lower) / 100)
 
 
 # ----------------------------------------------------------------------------
@@ -318,7 +318,7 @@ def net_lines(drive, used):
 def deck(library, cells_folder, corner, kit):
     """One deck for every case, run in turn by a .control loop."""
     vdd = corner.vdd
-    used, cells_digest = cell_netlists({DRIVER, RECEIVER}, cells_folder)
+    used, cells_digest = timed.cell_netlists({DRIVER, RECEIVER}, cells_folder)
     lines, loads = [], []
     for drive in ("direct", "shaped"):
         placed_lines, load_lines = net_lines(drive, used)
@@ -344,24 +344,26 @@ def gather(outcome):
     if isinstance(outcome, Failure):
         raise Fo4Error(outcome.reason)
     found = {}
-    for line in outcome.log.splitlines():
-        words = line.split()
-        if len(words) < 2 or words[:2] != ["WP_DELAY", TAG]:
+    for tag, words in spice.markers(outcome.log, "WP_DELAY"):
+        if tag != TAG:
             continue
+        line = " ".join(["WP_DELAY", tag, *words])
         try:
-            index = int(round(float(words[2])))
-            case, edge = CASES[index], words[3]
-        except (ValueError, IndexError):
-            raise Fo4Error(f"cannot read the ngspice line {line.strip()!r}") from None
-        if len(words) != 5 or edge not in EDGES:
-            raise Fo4Error(f"case {case.name}: cannot read the ngspice line {line.strip()!r}")
-        if words[4] == "none":
+            index, edge = int(round(float(words[0]))), words[1]
+        except (ValueError, OverflowError, IndexError):
+            index = None
+        if index not in range(len(CASES)):
+            raise Fo4Error(f"cannot read the ngspice line {line!r}")
+        case = CASES[index]
+        if len(words) != 3 or edge not in EDGES:
+            raise Fo4Error(f"case {case.name}: cannot read the ngspice line {line!r}")
+        if words[2] == "none":
             found[case, edge] = None
             continue
         try:
-            found[case, edge] = float(words[4])
+            found[case, edge] = float(words[2])
         except ValueError:
-            raise Fo4Error(f"case {case.name}, Y {edge}: cannot read the ngspice line {line.strip()!r}") from None
+            raise Fo4Error(f"case {case.name}, Y {edge}: cannot read the ngspice line {line!r}") from None
 
     delays, problems = {}, []
     for case in CASES:
@@ -438,7 +440,7 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
             say(own.counts.line())
         return results
     corner = kits.parse_corner(corner_name)
-    kit = kits.open_kit(KIT)
+    kit = kits.open_kit(kits.KIT)
     models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
     library = read_library(liberty)
     folder = Path(build) / "fo4" / corner.name
@@ -449,13 +451,13 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
 
 
 def main(argv=None):
-    args = bench_arguments("python -m weighpins.bench.fo4",
-                           "Time an inverter driving four NAND2 pins in OpenSTA and ngspice.", argv)
+    args = timed.bench_arguments("python -m weighpins.bench.fo4",
+                                 "Time an inverter driving four NAND2 pins in OpenSTA and ngspice.", argv)
 
     try:
         results = bench(args.liberty, args.corner, args.build, args.cells, say, cache=args.cache)
         lines = table(results) + scored_misses(results) + [f"error_ratio = {figure(results):.3f}"]
-    except (Fo4Error, PathsError, kits.KitError, spice.SpiceError,
+    except (Fo4Error, timed.TimedError, kits.KitError, spice.SpiceError,
             BuildError, BuildBusy, DeadlineMissed, OSError) as error:
         print(f"weighpins.bench.fo4: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,6 @@
 # paths.py : whole timed paths, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
-import argparse
-import hashlib
 import os
 import re
 import shutil
@@ -12,17 +10,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from ..common.options import say
 from ..kit import pdk as kits
-from ..cells import logic
 from ..spice import models, ngspice as spice
 from ..spice.pool import BuildBusy, BuildError, DeadlineMissed, Failure, Job, Pool
-from . import mapping
+from . import mapping, timed
 
 ROOT       = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
-KIT        = "sky130_fd_sc_hd"
 
 PATH_COUNT    = 3
 INPUT_SLEW    = 0.1e-9              # s, 20 % to 80 %
@@ -41,117 +36,9 @@ STA_TIMEOUT   = 120                 # s
 CONST0 = "1'b0"
 CONST1 = "1'b1"
 
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
-}
-TIMING_TABLES = ("cell_rise", "cell_fall")
-
 
 class PathsError(Exception):
     pass
-
-
-# ----------------------------------------------------------------------------
-# Library
-# ----------------------------------------------------------------------------
-
-@dataclass
-class LibraryCell:
-    name: str
-    inputs: list
-    output: str
-    function: object                # logic.Expr over the inputs
-
-
-@dataclass
-class Library:
-    path: Path
-    cells: dict
-    time_unit: float                # s
-    capacitance_unit: float         # F
-
-
-def read_library(path):
-    """Cells, functions and units of a timed Liberty file, refused if the bench cannot use it."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PathsError(f"cannot read Liberty {path}: {error.strerror}") from None
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise PathsError(f"cannot parse Liberty {path}: {error}") from None
-
-    # units and thresholds
-    try:
-        time_unit = kits.scaled_unit(library.get("time_unit", ""), f"time_unit of Liberty {path}")
-    except kits.KitError as error:
-        raise PathsError(str(error)) from None
-    load_unit = library.get("capacitive_load_unit")
-    try:
-        capacitance_unit = float(kits.text_of(load_unit[0])) * kits.UNIT[kits.text_of(load_unit[1]).lower()[0]]
-    except (TypeError, IndexError, KeyError, ValueError):
-        raise PathsError(f"Liberty {path} has no readable capacitive_load_unit") from None
-    for key, wanted in THRESHOLDS.items():
-        value = library.get(key)
-        if value is None:
-            continue
-        try:
-            differs = abs(float(kits.text_of(value)) - wanted) > 1e-9
-        except ValueError:
-            raise PathsError(f"Liberty {path}: {key} is {kits.text_of(value)}, not a number") from None
-        if differs:
-            raise PathsError(f"Liberty {path}: {key} is {kits.text_of(value)}, and the bench drives and measures "
-                             f"at {wanted:g} %")
-    if library.get("default_wire_load") is not None:
-        raise PathsError(f"Liberty {path} sets default_wire_load {kits.text_of(library.get('default_wire_load'))}, "
-                         f"and the bench times nets with pin and port load only")
-
-    cells = {}
-    for group in library.get_groups("cell"):
-        cell = library_cell(group, path)
-        if cell is not None:
-            cells[cell.name] = cell
-    if not cells:
-        raise PathsError(f"Liberty {path} has no combinational cell with one output")
-    return Library(path, cells, time_unit, capacitance_unit)
-
-
-def library_cell(group, path):
-    name = kits.text_of(group.args[0])
-    inputs, outputs = [], []
-    for pin in group.get_groups("pin"):
-        pin_name = kits.text_of(pin.args[0])
-        direction = kits.text_of(pin.get("direction", ""))
-        if direction == "input":
-            inputs.append(pin_name)
-        elif direction == "output" and pin.get("function") is not None:
-            outputs.append((pin_name, pin))
-    if len(outputs) != 1:
-        return None
-
-    output, pin = outputs[0]
-    try:
-        function = logic.parse(kits.text_of(pin.get("function")))
-    except logic.LogicError as error:
-        raise PathsError(f"Liberty {path}: cell {name} pin {output}: {error}") from None
-    if unknown := sorted(function.names() - set(inputs)):
-        raise PathsError(f"Liberty {path}: cell {name} pin {output} function names {', '.join(unknown)}, "
-                         f"which are not its inputs")
-
-    # delay tables from every input
-    timed = set()
-    for timing in pin.get_groups("timing"):
-        if all(timing.get_groups(table) for table in TIMING_TABLES):
-            timed |= set(kits.text_of(timing.get("related_pin", "")).split())
-    if missing := [pin_name for pin_name in inputs if pin_name not in timed]:
-        raise PathsError(f"Liberty {path} has no timing for cell {name}: pin {output} has no "
-                         f"{' and '.join(TIMING_TABLES)} from {', '.join(missing)}")
-    return LibraryCell(name, inputs, output, function)
 
 
 # ----------------------------------------------------------------------------
@@ -560,29 +447,13 @@ def spice_names(netlist):
     return SpiceNames(nodes, elements, loads)
 
 
-def cell_netlists(cells, folder):
-    """(path, subcircuit ports) of each cell's own netlist, and a digest of their text."""
-    found, digest = {}, hashlib.sha256()
-    for cell in sorted(cells):
-        path = Path(folder).resolve() / f"{cell}.spice"
-        try:
-            ports, _ = kits.subcircuit(path, cell)
-            digest.update(path.read_bytes())
-        except OSError as error:
-            raise PathsError(f"no netlist for cell {cell}: cannot read {path} ({error.strerror})") from None
-        except kits.KitError as error:
-            raise PathsError(str(error)) from None
-        found[cell] = (path, ports)
-    return found, digest.hexdigest()
-
-
 def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
     """One deck a path, its vectors run in turn by a .control loop."""
     tag = f"path{number}"
     vdd = corner.vdd
     names = spice_names(netlist)
     nodes = names.nodes
-    used, cells_digest = cell_netlists({instance.cell for instance in netlist.instances.values()}, cells_folder)
+    used, cells_digest = timed.cell_netlists({instance.cell for instance in netlist.instances.values()}, cells_folder)
     start, end = nodes[netlist.net(path.start)], nodes[netlist.net(path.end)]
 
     # placed cells
@@ -634,15 +505,17 @@ def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
 def delays_of(log, tag):
     """{vector: seconds} from the deck's WP_DELAY lines, None where the end output did not cross."""
     found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) != 4 or words[:2] != ["WP_DELAY", tag]:
+    for marked, words in spice.markers(log, "WP_DELAY"):
+        if marked != tag:
             continue
+        line = " ".join(["WP_DELAY", tag, *words])
+        if len(words) != 2:
+            raise PathsError(f"{tag}: cannot read the ngspice line {line!r}")
         try:
-            vector = int(round(float(words[2])))
-            found[vector] = None if words[3] == "none" else float(words[3])
-        except ValueError:
-            raise PathsError(f"{tag}: cannot read the ngspice line {line.strip()!r}") from None
+            vector = int(round(float(words[0])))
+            found[vector] = None if words[1] == "none" else float(words[1])
+        except (ValueError, OverflowError):
+            raise PathsError(f"{tag}: cannot read the ngspice line {line!r}") from None
     return found
 
 
@@ -773,9 +646,9 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
             say(own.counts.line())
         return results
     corner = kits.parse_corner(corner_name)
-    kit = kits.open_kit(KIT)
+    kit = kits.open_kit(kits.KIT)
     models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
-    library = read_library(liberty)
+    library = timed.read_library(liberty)
     folder = Path(build) / "paths" / corner.name
 
     # mapping and OpenSTA
@@ -791,29 +664,13 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
     return results
 
 
-def bench_arguments(prog, description, argv):
-    """The options that the timing benches share."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("--liberty", default="build/lib/tt_025C_1v80/own_cells.lib",
-                        help="own library with timing (default build/lib/tt_025C_1v80/own_cells.lib)")
-    parser.add_argument("--corner", default="tt_025C_1v80", help="corner (default tt_025C_1v80)")
-    parser.add_argument("--build", default="build", help="build folder (default build)")
-    parser.add_argument("--cache", help="result cache, which runs of other build folders may share (default BUILD/cache)")
-    parser.add_argument("--cells", default="cells", help="folder of the own cells' netlists (default cells/)")
-    return parser.parse_args(argv)
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
-
-
 def main(argv=None):
-    args = bench_arguments("python -m weighpins.bench.paths",
-                           "Time the longest paths of the mapped design in OpenSTA and ngspice.", argv)
+    args = timed.bench_arguments("python -m weighpins.bench.paths",
+                                 "Time the longest paths of the mapped design in OpenSTA and ngspice.", argv)
 
     try:
         results = bench(args.liberty, args.corner, args.build, args.cells, say, cache=args.cache)
-    except (PathsError, mapping.MappingError, kits.KitError, spice.SpiceError,
+    except (PathsError, timed.TimedError, mapping.MappingError, kits.KitError, spice.SpiceError,
             BuildError, BuildBusy, DeadlineMissed, OSError) as error:
         print(f"weighpins.bench.paths: {error}", file=sys.stderr)
         return 1

@@ -57,6 +57,7 @@ class OwnCell:
     function: str
     stages: tuple
     about: str
+    counterpart: str                # kit cell of the same function and pins, for the own cells' report
 
     @property
     def gates(self):
@@ -68,17 +69,19 @@ class OwnCell:
 
 
 OWN_CELLS = [
-    OwnCell("wp_inv_1", ("A",), "Y", "!A", (Stage("Y", "A", "A"),), "inverter"),
+    OwnCell("wp_inv_1", ("A",), "Y", "!A", (Stage("Y", "A", "A"),), "inverter", "sky130_fd_sc_hd__inv_1"),
     OwnCell("wp_nand2_1", ("A", "B"), "Y", "!(A&B)",
-            (Stage("Y", Series(("A", "B")), Parallel(("A", "B"))),), "two-input NAND"),
+            (Stage("Y", Series(("A", "B")), Parallel(("A", "B"))),), "two-input NAND", "sky130_fd_sc_hd__nand2_1"),
     OwnCell("wp_nand3_1", ("A", "B", "C"), "Y", "!(A&B&C)",
-            (Stage("Y", Series(("A", "B", "C")), Parallel(("A", "B", "C"))),), "three-input NAND"),
+            (Stage("Y", Series(("A", "B", "C")), Parallel(("A", "B", "C"))),), "three-input NAND",
+            "sky130_fd_sc_hd__nand3_1"),
     OwnCell("wp_nor2_1", ("A", "B"), "Y", "!(A|B)",
-            (Stage("Y", Parallel(("A", "B")), Series(("A", "B"))),), "two-input NOR"),
+            (Stage("Y", Parallel(("A", "B")), Series(("A", "B"))),), "two-input NOR", "sky130_fd_sc_hd__nor2_1"),
     OwnCell("wp_aoi21_1", ("A1", "A2", "B1"), "Y", "!((A1&A2)|B1)",
             (Stage("Y", Parallel((Series(("A1", "A2")), "B1")), Series((Parallel(("A1", "A2")), "B1"))),),
-            "AND-OR-invert, two and one"),
-    OwnCell("wp_buf_1", ("A",), "X", "A", (Stage("net_a_n", "A", "A"), Stage("X", "net_a_n", "net_a_n")), "buffer of two inverters"),
+            "AND-OR-invert, two and one", "sky130_fd_sc_hd__a21oi_1"),
+    OwnCell("wp_buf_1", ("A",), "X", "A", (Stage("net_a_n", "A", "A"), Stage("X", "net_a_n", "net_a_n")),
+            "buffer of two inverters", "sky130_fd_sc_hd__buf_1"),
 ]
 
 

@@ -79,3 +79,22 @@ def split(names, own_cells):
     for name in names:
         parts["own" if name in own_cells else "kit"].append(name)
     return parts
+
+
+# ----------------------------------------------------------------------------
+# CI sample
+# ----------------------------------------------------------------------------
+
+# The sample takes the pin capacitance of every cell of the default list and every own timing table, but
+# only the arc below of each combinational kit cell.
+SAMPLE_CELLS = read(DEFAULT, None, ())
+SAMPLE_ARCS = {
+    "sky130_fd_sc_hd__a21oi_2": ("A1", "Y"),
+    "sky130_fd_sc_hd__mux2i_1": ("S", "Y"),
+    "sky130_fd_sc_hd__fa_1":    ("CIN", "COUT"),
+    "sky130_fd_sc_hd__nor3_4":  ("A", "Y"),
+    "sky130_fd_sc_hd__ebufn_4": ("A", "Z"),
+    "sky130_fd_sc_hd__inv_1":   ("A", "Y"),
+    "sky130_fd_sc_hd__buf_1":   ("A", "X"),
+    "sky130_fd_sc_hd__nand2_1": ("A", "Y"),
+}

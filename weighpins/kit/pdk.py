@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kit.py : process kit files, Liberty header and shipped pin values
+# pdk.py : process kit files, Liberty header and shipped pin values
 # ----------------------------------------------------------------------------
 
 import os
@@ -28,6 +28,7 @@ KITS = {
         "spiceinit": "libs.tech/combined/spinit",
     },
 }
+KIT = "sky130_fd_sc_hd"                # default kit
 
 CORNER_NAME      = re.compile(r"^(tt|ss|ff|sf|fs)_(n?\d+)C_(\d)v(\d+)$")
 DEFAULT_PDK_ROOT = Path("/opt/pdk")
@@ -59,6 +60,10 @@ def parse_corner(name):
     process, temp, whole, fraction = match.groups()
     temp = -float(temp[1:]) if temp.startswith("n") else float(temp)
     return Corner(name, process, temp, float(f"{whole}.{fraction}"))
+
+
+# corners with a signoff configuration and committed libraries, the first the default
+CORNERS = ["tt_025C_1v80"]
 
 
 @dataclass

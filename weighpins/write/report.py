@@ -10,6 +10,7 @@ import numpy as np
 
 from ..common.files import save_figure
 from ..cells.arcs import when_text
+from ..cells.sizing import own_cell
 from ..model.predict import measured_input
 from ..measure.parts import markdown as parts_lines
 
@@ -226,7 +227,7 @@ def state_table(result, agreement):
     return lines
 
 
-def own_markdown(result, figures, counterparts, corner, command, commit, written_window):
+def own_markdown(result, figures, corner, command, commit, written_window):
     """The own cells' pins, with their held, switching and Miller values beside the kit cell of the same function."""
     lines = heading(f"Own cells at {corner}",
                     f"Made by `{command}` at commit {commit}. Values are in fF, from the project's own ngspice runs on the own "
@@ -242,7 +243,7 @@ def own_markdown(result, figures, counterparts, corner, command, commit, written
             held = [state.settled for state in value.states if state.state.kind == "held"]
             switching = [state.settled for state in value.states if state.state.kind == "switching"]
             item = agreement.get((name, pin, value.capacitance_state))
-            other = counterparts.get(name, "")
+            other = own_cell(name).counterpart
             kit_value = result.shipped.get(other, {}).get(pin, {}).get("capacitance")
             share = f"{value.capacitance / kit_value:.2f}" if kit_value else "-"
             lines.append(f"| {name} | {pin} | {femto(value.capacitance)} | {femto(value.rise_capacitance)} | "

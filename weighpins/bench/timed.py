@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# timed.py : timed own library and netlists shared by the benches
+# ----------------------------------------------------------------------------
+
+import argparse
+import hashlib
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from ..common import options
+from ..kit import pdk as kits
+from ..cells import logic, sizing
+
+# thresholds the benches drive and measure at, in %
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+}
+TIMING_TABLES = ("cell_rise", "cell_fall")
+
+
+class TimedError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LibraryCell:
+    name: str
+    inputs: list
+    output: str
+    function: object                # logic.Expr over the inputs
+
+
+@dataclass
+class Library:
+    path: Path
+    cells: dict
+    time_unit: float                # s
+    capacitance_unit: float         # F
+
+
+def read_library(path):
+    """Cells, functions and units of a timed Liberty file, refused if the bench cannot use it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TimedError(f"cannot read Liberty {path}: {error.strerror}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise TimedError(f"cannot parse Liberty {path}: {error}") from None
+
+    # units and thresholds
+    try:
+        time_unit = kits.scaled_unit(library.get("time_unit", ""), f"time_unit of Liberty {path}")
+    except kits.KitError as error:
+        raise TimedError(str(error)) from None
+    load_unit = library.get("capacitive_load_unit")
+    try:
+        capacitance_unit = float(kits.text_of(load_unit[0])) * kits.UNIT[kits.text_of(load_unit[1]).lower()[0]]
+    except (TypeError, IndexError, KeyError, ValueError):
+        raise TimedError(f"Liberty {path} has no readable capacitive_load_unit") from None
+    for key, wanted in THRESHOLDS.items():
+        value = library.get(key)
+        if value is None:
+            continue
+        try:
+            differs = abs(float(kits.text_of(value)) - wanted) > 1e-9
+        except ValueError:
+            raise TimedError(f"Liberty {path}: {key} is {kits.text_of(value)}, not a number") from None
+        if differs:
+            raise TimedError(f"Liberty {path}: {key} is {kits.text_of(value)}, and the bench drives and measures "
+                             f"at {wanted:g} %")
+    if library.get("default_wire_load") is not None:
+        raise TimedError(f"Liberty {path} sets default_wire_load {kits.text_of(library.get('default_wire_load'))}, "
+                         f"and the bench times nets with pin and port load only")
+
+    cells = {}
+    for group in library.get_groups("cell"):
+        cell = library_cell(group, path)
+        if cell is not None:
+            cells[cell.name] = cell
+    if not cells:
+        raise TimedError(f"Liberty {path} has no combinational cell with one output")
+    return Library(path, cells, time_unit, capacitance_unit)
+
+
+def library_cell(group, path):
+    name = kits.text_of(group.args[0])
+    inputs, outputs = [], []
+    for pin in group.get_groups("pin"):
+        pin_name = kits.text_of(pin.args[0])
+        direction = kits.text_of(pin.get("direction", ""))
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output" and pin.get("function") is not None:
+            outputs.append((pin_name, pin))
+    if len(outputs) != 1:
+        return None
+
+    output, pin = outputs[0]
+    try:
+        function = logic.parse(kits.text_of(pin.get("function")))
+    except logic.LogicError as error:
+        raise TimedError(f"Liberty {path}: cell {name} pin {output}: {error}") from None
+    if unknown := sorted(function.names() - set(inputs)):
+        raise TimedError(f"Liberty {path}: cell {name} pin {output} function names {', '.join(unknown)}, "
+                         f"which are not its inputs")
+
+    # delay tables from every input
+    timed = set()
+    for timing in pin.get_groups("timing"):
+        if all(timing.get_groups(table) for table in TIMING_TABLES):
+            timed |= set(kits.text_of(timing.get("related_pin", "")).split())
+    if missing := [pin_name for pin_name in inputs if pin_name not in timed]:
+        raise TimedError(f"Liberty {path} has no timing for cell {name}: pin {output} has no "
+                         f"{' and '.join(TIMING_TABLES)} from {', '.join(missing)}")
+    return LibraryCell(name, inputs, output, function)
+
+
+# ----------------------------------------------------------------------------
+# Own cell netlists
+# ----------------------------------------------------------------------------
+
+def cell_netlists(cells, folder):
+    """(path, subcircuit ports) of each cell's own netlist, and a digest of their text."""
+    found, digest = {}, hashlib.sha256()
+    for cell in sorted(cells):
+        path = Path(folder).resolve() / f"{cell}.spice"
+        try:
+            ports, _ = kits.subcircuit(path, cell)
+            digest.update(path.read_bytes())
+        except OSError as error:
+            raise TimedError(f"no netlist for cell {cell}: cannot read {path} ({error.strerror})") from None
+        except kits.KitError as error:
+            raise TimedError(str(error)) from None
+        found[cell] = (path, ports)
+    return found, digest.hexdigest()
+
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+def bench_arguments(prog, description, argv):
+    """The options that the timing benches share."""
+    corner = kits.CORNERS[0]
+    liberty = f"build/lib/{corner}/own_cells.lib"
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--liberty", default=liberty, help=f"own library with timing (default {liberty})")
+    parser.add_argument("--corner", default=corner, help=f"corner (default {corner})")
+    options.add_run_options(parser, sizing.CELLS_FOLDER)
+    return parser.parse_args(argv)
