@@ -97,6 +97,21 @@ def test_two_outputs_keep_logic_kinds(hand_cell):
     assert (found[0].sense, found[1].sense, found[2].sense) == ("positive_unate", "positive_unate", "negative_unate")
 
 
+def test_drives_of_each_output_edge(hand_cell):
+    inverting = arcs.drives(hand_cell("inv", ["A"], {"Y": "!A"}))
+    assert [(drive.output, drive.pin, drive.input_edge, drive.edge) for drive in inverting] == [
+        ("Y", "A", "rise", "fall"), ("Y", "A", "fall", "rise")]
+    following = arcs.drives(hand_cell("pair", ["A", "B"], {"X": "A&B", "Y": "!B"}))
+    assert [(drive.output, drive.pin, drive.input_edge, drive.edge) for drive in following] == [
+        ("X", "A", "fall", "fall"), ("X", "A", "rise", "rise"), ("Y", "B", "rise", "fall"), ("Y", "B", "fall", "rise")]
+    assert following[0].state == SideState("A", (("B", 1),), "switching")
+
+
+def test_drives_need_an_arc_to_every_output(hand_cell):
+    with pytest.raises(ArcError, match="stuck Y: no arc reaches the output"):
+        arcs.drives(hand_cell("stuck", ["A"], {"X": "A", "Y": "A&!A"}))
+
+
 def test_port_order(hand_cell):
     cell = hand_cell("nor2", ["A", "B"], {"Y": "!(A|B)"})
     cell.ports = ["B", "Y", "A", *cell.supplies]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_parts.py : delay line, conducting network and RC playback
+# test_parts.py : delay line, markers and RC playback
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -8,12 +8,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from weighpins.cells import netlist, sizing, views as cells
-from weighpins.cells.logic import SideState
+from weighpins.cells import arcs, sizing, views as cells
 from weighpins.spice.pool import Pool
-from weighpins.model import hand
+from weighpins.model import predict
 from weighpins.measure import devices, parts
-from weighpins.measure.parts import PartsError, Point
+from weighpins.measure.parts import PartsError
 
 from conftest import SAMPLE_CACHE
 
@@ -26,9 +25,6 @@ UA    = 1e-6
 NFET  = "sky130_fd_pr__nfet_01v8"
 PFET  = "sky130_fd_pr__pfet_01v8"
 
-NMOS = SimpleNamespace(i_dsat=500 * UA, lam=0.1, vt=0.45, k_prime=300 * UA, c_gdo=0.25 * FF, c_db=0.8 * FF)
-PMOS = SimpleNamespace(i_dsat=250 * UA, lam=0.2, vt=0.45, k_prime=120 * UA, c_gdo=0.3 * FF, c_db=0.9 * FF)
-SWEPT = {NFET: NMOS, PFET: PMOS}
 
 
 def line(a=10 * PS, b=2 * PS / FF):
@@ -96,59 +92,8 @@ def test_garbled_delays_fail(delays, text):
         parts.fit_line(parts.LOADS, delays, "wp_inv_1 Y fall")
 
 
-# ----------------------------------------------------------------------------
-# Nodal resistance
-# ----------------------------------------------------------------------------
-
-def test_series_sum():
-    assert parts.resistance([("Y", "n1", 3e3), ("n1", "VGND", 5e3)], "Y", "VGND", "c Y") == pytest.approx(8e3)
-
-
-def test_parallel_half():
-    assert parts.resistance([("Y", "VGND", 4e3), ("VGND", "Y", 4e3)], "Y", "VGND", "c Y") == pytest.approx(2e3)
-
-
-def test_no_path_names_cell_and_output():
-    with pytest.raises(PartsError, match="wp_open Y: no conducting path from Y to VGND"):
-        parts.resistance([("Y", "n1", 1e3)], "Y", "VGND", "wp_open Y")
-
-
 def own(name):
     return cells.own_cell(sizing.own_cell(name), sizing.CELLS_FOLDER)
-
-
-def model(cell, point):
-    devices_of = netlist.transistors(cell.subckt, cell.name)
-    return parts.model_of(cell, devices_of, point, SWEPT, VDD, 1 * FF)
-
-
-def test_aoi21_rising_network():
-    cell = own("wp_aoi21_1")
-    state = SideState("B1", (("A1", 0), ("A2", 0)), "switching")
-    found = model(cell, Point("Y", "B1", state, "fall", "rise", 1 * FF))
-    r = hand.r_eq(PMOS, VDD, 1.68)
-    assert found.r == pytest.approx(r / 2 + r, rel=1e-12)
-
-
-def test_nand2_stack_doubles():
-    cell = own("wp_nand2_1")
-    state = SideState("A", (("B", 1),), "switching")
-    found = model(cell, Point("Y", "A", state, "rise", "fall", 1 * FF))
-    assert found.r == pytest.approx(2 * hand.r_eq(NMOS, VDD, 0.84), rel=1e-12)
-    # two devices of 0.84 um in series act as one of 0.42 um
-    assert found.gain == pytest.approx(NMOS.k_prime * 0.42, rel=1e-12)
-
-
-def test_buffer_second_stage_follows_its_gate_net():
-    cell = own("wp_buf_1")
-    found = model(cell, Point("X", "A", SideState("A", (), "switching"), "fall", "fall", 1 * FF))
-    assert found.r == pytest.approx(hand.r_eq(NMOS, VDD, 0.42), rel=1e-12)
-
-
-def test_open_pulldown_names_cell_and_output(hand_cell):
-    cell = hand_cell("wp_open", ["A"], {"Y": "!A"}, subckt=(CASES / "open_pulldown.spice").read_text())
-    with pytest.raises(PartsError, match="wp_open Y: no conducting path from Y to VGND"):
-        model(cell, Point("Y", "A", SideState("A", (), "switching"), "rise", "fall", 1 * FF))
 
 
 # ----------------------------------------------------------------------------
@@ -156,7 +101,7 @@ def test_open_pulldown_names_cell_and_output(hand_cell):
 # ----------------------------------------------------------------------------
 
 def inverter_points():
-    return parts.points_of(own("wp_inv_1"))
+    return parts.points_of(arcs.drives(own("wp_inv_1")))
 
 
 HEADER = SimpleNamespace(slew_span=0.6)
@@ -189,6 +134,28 @@ def test_missing_playback_marker_names_the_point():
 
 
 # ----------------------------------------------------------------------------
+# Cells without a hand model
+# ----------------------------------------------------------------------------
+
+class RecordingPool:
+    def __init__(self):
+        self.jobs = []
+
+    def run(self, jobs):
+        self.jobs += jobs
+        return []
+
+
+def test_cell_without_hand_model_runs_no_deck(kit_view):
+    inverter = own("wp_inv_1")
+    hands = {inverter.name: predict.Outputs(failure="wp_inv_1 Y: no conducting path from Y to VGND")}
+    pool = RecordingPool()
+    outcomes = parts.characterise([inverter], kit_view.corner, kit_view.header, kit_view.kit, hands, pool)
+    assert outcomes["wp_inv_1"].failure == "wp_inv_1 Y: no conducting path from Y to VGND"
+    assert outcomes["wp_inv_1"].rows == [] and pool.jobs == []
+
+
+# ----------------------------------------------------------------------------
 # Errors
 # ----------------------------------------------------------------------------
 
@@ -214,8 +181,9 @@ def inverter(kit_view, tmp_path_factory):
     with Pool(tmp_path_factory.mktemp("build"), workers=1, say=lambda text: None, cache=SAMPLE_CACHE) as pool:
         swept = devices.characterise(kit_view.corner, kit_view.header, kit_view.kit, pool)
         assert swept.failure == ""
-        outcomes = parts.characterise([own("wp_inv_1")], kit_view.corner, kit_view.header, kit_view.kit,
-                                      swept.devices, pool)
+        inverter = own("wp_inv_1")
+        hands = {inverter.name: predict.outputs(inverter, swept.devices, kit_view.header.voltage)}
+        outcomes = parts.characterise([inverter], kit_view.corner, kit_view.header, kit_view.kit, hands, pool)
     print("\n".join(parts.markdown(outcomes)))
     return outcomes["wp_inv_1"], swept.devices
 

@@ -2,12 +2,15 @@
 # test_predict.py : hand-model predictions from a cell's netlist
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from weighpins.cells import sizing, views as cells
-from weighpins.model import predict
+from weighpins.cells import netlist, sizing, views as cells
+from weighpins.cells.arcs import Drive
+from weighpins.cells.logic import SideState
+from weighpins.model import hand, predict
 
 FF = 1e-15
 
@@ -15,6 +18,16 @@ FF = 1e-15
 NMOS = SimpleNamespace(i_dsat=400e-6, lam=0.1, vt=0.7, k_prime=700e-6, c_gdo=0.25 * FF, c_gso=0.25 * FF, c_ox=7 * FF, c_db=0.5 * FF)
 PMOS = SimpleNamespace(i_dsat=100e-6, lam=0.4, vt=0.8, k_prime=200e-6, c_gdo=0.08 * FF, c_gso=0.08 * FF, c_ox=8 * FF, c_db=0.45 * FF)
 SWEPT = {"sky130_fd_pr__nfet_01v8": NMOS, "sky130_fd_pr__pfet_01v8": PMOS, "sky130_fd_pr__pfet_01v8_hvt": PMOS}
+
+
+# drive parameters, per um
+DRIVE_NMOS  = SimpleNamespace(i_dsat=500e-6, lam=0.1, vt=0.45, k_prime=300e-6, c_gdo=0.25 * FF, c_db=0.8 * FF,
+                              c_gso=0.25 * FF, c_ox=7 * FF)
+DRIVE_PMOS  = SimpleNamespace(i_dsat=250e-6, lam=0.2, vt=0.45, k_prime=120e-6, c_gdo=0.3 * FF, c_db=0.9 * FF,
+                              c_gso=0.3 * FF, c_ox=8 * FF)
+DRIVE_SWEPT = {"sky130_fd_pr__nfet_01v8": DRIVE_NMOS, "sky130_fd_pr__pfet_01v8": DRIVE_PMOS}
+VDD         = 1.8
+PARTS_CASES = Path(__file__).parent / "cases" / "parts"
 
 
 def own(name):
@@ -56,3 +69,79 @@ def test_measured_input_takes_the_largest_held_state(order):
     states = (held if order == 0 else held[::-1]) + switching
     assert predict.measured_input(SimpleNamespace(states=states)) == 3 * FF
     assert predict.measured_input(SimpleNamespace(states=switching)) == 4 * FF
+
+
+# ----------------------------------------------------------------------------
+# Conducting network of an output edge
+# ----------------------------------------------------------------------------
+
+def test_series_sum():
+    assert predict.resistance([("Y", "n1", 3e3), ("n1", "VGND", 5e3)], "Y", "VGND", "c Y") == pytest.approx(8e3)
+
+
+def test_parallel_half():
+    assert predict.resistance([("Y", "VGND", 4e3), ("VGND", "Y", 4e3)], "Y", "VGND", "c Y") == pytest.approx(2e3)
+
+
+def test_no_path_names_cell_and_output():
+    with pytest.raises(predict.PredictError, match="wp_open Y: no conducting path from Y to VGND"):
+        predict.resistance([("Y", "n1", 1e3)], "Y", "VGND", "wp_open Y")
+
+
+def model(cell, drive):
+    devices_of = netlist.transistors(cell.subckt, cell.name)
+    return predict.output_model(cell, devices_of, drive, DRIVE_SWEPT, VDD, 1 * FF)
+
+
+def test_aoi21_rising_network():
+    cell = own("wp_aoi21_1")
+    state = SideState("B1", (("A1", 0), ("A2", 0)), "switching")
+    found = model(cell, Drive("Y", "B1", state, "fall", "rise"))
+    r = hand.r_eq(DRIVE_PMOS, VDD, 1.68)
+    assert found.r == pytest.approx(r / 2 + r, rel=1e-12)
+
+
+def test_nand2_stack_doubles():
+    cell = own("wp_nand2_1")
+    state = SideState("A", (("B", 1),), "switching")
+    found = model(cell, Drive("Y", "A", state, "rise", "fall"))
+    assert found.r == pytest.approx(2 * hand.r_eq(DRIVE_NMOS, VDD, 0.84), rel=1e-12)
+    # two devices of 0.84 um in series act as one of 0.42 um
+    assert found.gain == pytest.approx(DRIVE_NMOS.k_prime * 0.42, rel=1e-12)
+
+
+def test_buffer_second_stage_follows_its_gate_net():
+    cell = own("wp_buf_1")
+    found = model(cell, Drive("X", "A", SideState("A", (), "switching"), "fall", "fall"))
+    assert found.r == pytest.approx(hand.r_eq(DRIVE_NMOS, VDD, 0.42), rel=1e-12)
+
+
+def test_open_pulldown_names_cell_and_output(hand_cell):
+    cell = hand_cell("wp_open", ["A"], {"Y": "!A"}, subckt=(PARTS_CASES / "open_pulldown.spice").read_text())
+    with pytest.raises(predict.PredictError, match="wp_open Y: no conducting path from Y to VGND"):
+        model(cell, Drive("Y", "A", SideState("A", (), "switching"), "rise", "fall"))
+
+
+def test_transition_takes_the_edge_of_its_drive():
+    # unequal gains and thresholds, so swapped models or a dropped intrinsic load show
+    state = SideState("A", (), "switching")
+    fall = predict.OutputModel(Drive("Y", "A", state, "rise", "fall"), 7e3, 1 * FF, 3e-4, 0.45)
+    rise = predict.OutputModel(Drive("Y", "A", state, "fall", "rise"), 9e3, 1.5 * FF, 1e-4, 0.6)
+    assert fall.transition(2 * FF, VDD) == pytest.approx(hand.t_fall(3 * FF, 3e-4, 0.45, VDD), rel=1e-12)
+    assert rise.transition(2 * FF, VDD) == pytest.approx(hand.t_rise(3.5 * FF, 1e-4, 0.6, VDD), rel=1e-12)
+
+
+def test_outputs_of_the_inverter_in_drive_order():
+    found = predict.outputs(own("wp_inv_1"), DRIVE_SWEPT, VDD)
+    assert found.failure == ""
+    assert [(model.drive.output, model.drive.input_edge, model.drive.edge) for model in found.models] == [
+        ("Y", "rise", "fall"), ("Y", "fall", "rise")]
+    assert found.models[0].r == pytest.approx(hand.r_eq(DRIVE_NMOS, VDD, 0.42), rel=1e-12)
+    assert found.models[1].r == pytest.approx(hand.r_eq(DRIVE_PMOS, VDD, 0.84), rel=1e-12)
+
+
+def test_outputs_give_the_reason_and_never_raise(hand_cell):
+    opened = hand_cell("wp_open", ["A"], {"Y": "!A"}, subckt=(PARTS_CASES / "open_pulldown.spice").read_text())
+    assert "wp_open Y: no conducting path from Y to VGND" in predict.outputs(opened, DRIVE_SWEPT, VDD).failure
+    unswept = predict.outputs(own("wp_inv_1"), {}, VDD)
+    assert "no device sweep gives parameters" in unswept.failure

@@ -230,9 +230,10 @@ class Run:
             if swept.failure:
                 return
 
-            # the output parts are the hand model's, which covers the own cells only
+            # the output parts are measured against the hand model's drive, which covers the own cells only
             if result.library == "own":
-                result.parts = parts.characterise(views, corner, header, kit, swept.devices, self.pool)
+                hands = {view.name: predict.outputs(view, swept.devices, header.voltage) for view in views}
+                result.parts = parts.characterise(views, corner, header, kit, hands, self.pool)
         except (matching.MatchError, kits.KitError, SpiceError) as error:
             raise Stop(str(error), 2) from None
         for view in views:

@@ -126,7 +126,7 @@ def make_matching(work):
 
 def parts_job(opened, corner, header):
     cell = cells.own_cell(sizing.own_cell("wp_inv_1"), sizing.CELLS_FOLDER)
-    return parts.deck(cell, parts.points_of(cell), corner, header, opened)
+    return parts.deck(cell, parts.points_of(arcs.drives(cell)), corner, header, opened)
 
 
 def make_parts(work):

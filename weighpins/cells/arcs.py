@@ -97,6 +97,34 @@ def arcs_of(cell):
 
 
 # ----------------------------------------------------------------------------
+# Drive of each output edge
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drive:
+    output: str
+    pin: str
+    state: object                   # logic.SideState
+    input_edge: str
+    edge: str                       # the output's edge
+
+
+def drives(cell):
+    """Each output's fall and rise, driven through the first arc to it in the arc's first side state."""
+    found = []
+    arcs = arcs_of(cell)
+    for output in cell.outputs:
+        arc = next((arc for arc in arcs if arc.output == output), None)
+        if arc is None:
+            raise ArcError(f"{cell.name} {output}: no arc reaches the output")
+        state = arc.states[0]
+        for edge in ("fall", "rise"):
+            input_edge = next(item for item in EDGES if arc.output_edge(item, state) == edge)
+            found.append(Drive(output, arc.pin, state, input_edge, edge))
+    return found
+
+
+# ----------------------------------------------------------------------------
 # One arc a side state
 # ----------------------------------------------------------------------------
 

@@ -6,11 +6,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..cells import arcs as arc_rules, netlist
 from ..spice import models, ngspice as spice
 from ..spice.pool import Failure, Job, finished
 from ..spice.stimulus import source_name, supply_lines
-from ..model import hand, predict
+from ..model import hand
 
 LOADS           = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15)     # F, C_ext of the delay line
 SLEW            = 10e-12                                    # s, input 20 % to 80 %
@@ -99,115 +98,13 @@ def line_parts(intercept, slope):
 
 
 # ----------------------------------------------------------------------------
-# Conducting network
-# ----------------------------------------------------------------------------
-
-def conducting(devices, levels):
-    return [device for device in devices if levels.get(device.gate) == (1 if device.kind == "n" else 0)]
-
-
-def reached(pairs, start):
-    found, waiting = {start}, [start]
-    while waiting:
-        net = waiting.pop()
-        for one, other in pairs:
-            for near, far in ((one, other), (other, one)):
-                if near == net and far not in found:
-                    found.add(far)
-                    waiting.append(far)
-    return found
-
-
-def net_levels(cell, devices, levels):
-    """Levels of the inputs, the supplies and every internal net that a supply reaches through conducting
-    devices, so that a second stage sees the level of its own gate net."""
-    known = {**levels, **{port: 1 if level == "vdd" else 0 for port, level in cell.supplies.items()}}
-    for _ in range(len(devices) + 1):
-        pairs = [(device.drain, device.source) for device in conducting(devices, known)]
-        found = dict(known)
-        for port, level in cell.supplies.items():
-            for net in reached(pairs, port):
-                found.setdefault(net, 1 if level == "vdd" else 0)
-        if found == known:
-            break
-        known = found
-    return known
-
-
-def resistance(resistors, output, rail, where):
-    """Resistance (ohm) between output and rail of a network of (net, net, ohm), by nodal analysis."""
-    nets = reached([(one, other) for one, other, _ in resistors], output)
-    if rail not in nets:
-        raise PartsError(f"{where}: no conducting path from {output} to {rail}")
-    inner = sorted(nets - {rail})
-    index = {net: at for at, net in enumerate(inner)}
-    conductance = np.zeros((len(inner), len(inner)))
-    for one, other, ohms in resistors:
-        if one not in nets or one == other:
-            continue
-        for near, far in ((one, other), (other, one)):
-            if near in index:
-                conductance[index[near], index[near]] += 1 / ohms
-                if far in index:
-                    conductance[index[near], index[far]] -= 1 / ohms
-    current = np.zeros(len(inner))
-    current[index[output]] = 1.0
-    return float(np.linalg.solve(conductance, current)[index[output]])
-
-
-@dataclass
-class Model:
-    r: float                        # ohm
-    load: float                     # F, intrinsic
-    gain: float                     # A/V^2
-    vt: float                       # V
-
-
-def model_of(cell, devices, point, swept, vdd, intrinsic):
-    where = f"{cell.name} {point.output}"
-    levels = {**point.state.level_map(), point.pin: 1 if point.input_edge == "rise" else 0}
-    known = net_levels(cell, devices, levels)
-    kind, rail = ("n", "VGND") if point.edge == "fall" else ("p", "VPWR")
-    chosen = [device for device in conducting(devices, known) if device.kind == kind]
-    try:
-        resistors = [(device.drain, device.source,
-                      hand.r_eq(predict.parameters(device, swept, cell.name), vdd, device.w)) for device in chosen]
-    except ValueError as error:
-        raise PartsError(f"{where}: {error}") from None
-    r = resistance(resistors, point.output, rail, where)
-
-    # The network is taken as one device whose gain gives its R_eq, scaled from the conducting device on the
-    # output, so n equal series devices count as one of 1/n the width.
-    first = netlist.on_drain(chosen, point.output)[0]
-    params = predict.parameters(first, swept, cell.name)
-    gain = hand.gain(params, first) * hand.r_eq(params, vdd, first.w) / r
-    return Model(r, intrinsic, gain, abs(params.vt))
-
-
-def hand_transition(model, load, edge, vdd):
-    total = load + model.load
-    if edge == "fall":
-        return hand.t_fall(total, model.gain, model.vt, vdd)
-    return hand.t_rise(total, model.gain, model.vt, vdd)
-
-
-# ----------------------------------------------------------------------------
 # Transistor deck
 # ----------------------------------------------------------------------------
 
-def points_of(cell):
-    """The first arc to each output in its first side state, both output edges, every load."""
-    arcs = arc_rules.arcs_of(cell)
-    found = []
-    for output in cell.outputs:
-        arc = next((arc for arc in arcs if arc.output == output), None)
-        if arc is None:
-            raise PartsError(f"{cell.name} {output}: no arc reaches the output")
-        state = arc.states[0]
-        for edge in ("fall", "rise"):
-            input_edge = next(item for item in arc_rules.EDGES if arc.output_edge(item, state) == edge)
-            found += [Point(output, arc.pin, state, input_edge, edge, load) for load in LOADS]
-    return found
+def points_of(drives):
+    """Every load of each output edge's drive."""
+    return [Point(drive.output, drive.pin, drive.state, drive.input_edge, drive.edge, load)
+            for drive in drives for load in LOADS]
 
 
 def ramp_time(header):
@@ -331,21 +228,17 @@ def playback_delays(entries, log):
 # Run
 # ----------------------------------------------------------------------------
 
-def rows_of(cell, points, measured, swept, vdd):
-    predicted = predict.predict(cell, swept)
-    devices = netlist.transistors(cell.subckt, cell.name)
+def rows_of(cell, points, measured, models, vdd):
+    """A Row of each output edge, the measured line against MODELS, the hand model of each edge in order."""
     rows = []
-    for start in range(0, len(points), len(LOADS)):
+    for start, model in zip(range(0, len(points), len(LOADS)), models, strict=True):
         group = points[start:start + len(LOADS)]
         point = group[0]
         delays = tuple(delay for delay, _ in measured[start:start + len(LOADS)])
         transitions = tuple(transition for _, transition in measured[start:start + len(LOADS)])
         fit_r, fit_load = line_parts(*fit_line(LOADS, delays, f"{cell.name} {point.output} {point.edge}"))
         try:
-            model = model_of(cell, devices, point, swept, vdd, predicted.outputs[point.output])
-            hands = tuple(hand_transition(model, load, point.edge, vdd) for load in LOADS)
-        except predict.PredictError:
-            raise
+            hands = tuple(model.transition(load, vdd) for load in LOADS)
         except ValueError as error:
             raise PartsError(f"{cell.name} {point.output} {point.edge}: {error}") from None
         rows.append(Row(cell.name, point.output, point.pin, point.state.label(), point.edge, LOADS, delays,
@@ -353,24 +246,24 @@ def rows_of(cell, points, measured, swept, vdd):
     return rows
 
 
-def characterise(cells, corner, header, kit, swept, pool):
-    """{cell: PartsOutcome}. swept holds the device parameters by model, as predict takes them."""
+def characterise(cells, corner, header, kit, hands, pool):
+    """{cell: PartsOutcome}. HANDS holds the hand model of each cell's output edges (predict.Outputs)."""
     outcomes, planned = {}, []
     for cell in cells:
         outcomes[cell.name] = PartsOutcome()
-        try:
-            points = points_of(cell)
-        except (PartsError, arc_rules.ArcError) as error:
-            outcomes[cell.name].failure = str(error)
+        hand_model = hands[cell.name]
+        if hand_model.failure:
+            outcomes[cell.name].failure = hand_model.failure
             continue
+        points = points_of([model.drive for model in hand_model.models])
         planned.append((cell, points, deck(cell, points, corner, header, kit)))
     results = pool.run([job for *_, job in planned])
 
     for (cell, points, _), outcome, result in finished(planned, results, lambda owner: outcomes[owner[0].name]):
         try:
             measured = measure(cell.name, points, result.log, header)
-            outcome.rows = rows_of(cell, points, measured, swept, header.voltage)
-        except (PartsError, predict.PredictError, netlist.NetlistError) as error:
+            outcome.rows = rows_of(cell, points, measured, hands[cell.name].models, header.voltage)
+        except PartsError as error:
             outcome.failure = result.tagged(error)
 
     # RC playback of every row that has a model

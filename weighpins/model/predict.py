@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
-# predict.py : hand-model pin and output capacitance of a cell
+# predict.py : hand-model capacitance and output drive of a cell
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
 
-from ..cells import netlist
+import numpy as np
+
+from ..cells import arcs, netlist
 from . import hand
 
 # Device sweeps cover three models. The kit's special_nfet_01v8 (sdfxtp_1's pass gates) takes the nfet_01v8
@@ -65,6 +67,131 @@ def predict(cell, swept):
         raise PredictError(f"{cell.name}: {error}") from None
     return found
 
+
+# ----------------------------------------------------------------------------
+# Conducting network of an output edge
+# ----------------------------------------------------------------------------
+
+def conducting(devices, levels):
+    return [device for device in devices if levels.get(device.gate) == (1 if device.kind == "n" else 0)]
+
+
+def reached(pairs, start):
+    found, waiting = {start}, [start]
+    while waiting:
+        net = waiting.pop()
+        for one, other in pairs:
+            for near, far in ((one, other), (other, one)):
+                if near == net and far not in found:
+                    found.add(far)
+                    waiting.append(far)
+    return found
+
+
+def net_levels(cell, devices, levels):
+    """Levels of the inputs, the supplies and every internal net that a supply reaches through conducting
+    devices, so that a second stage sees the level of its own gate net."""
+    known = {**levels, **{port: 1 if level == "vdd" else 0 for port, level in cell.supplies.items()}}
+    for _ in range(len(devices) + 1):
+        pairs = [(device.drain, device.source) for device in conducting(devices, known)]
+        found = dict(known)
+        for port, level in cell.supplies.items():
+            for net in reached(pairs, port):
+                found.setdefault(net, 1 if level == "vdd" else 0)
+        if found == known:
+            break
+        known = found
+    return known
+
+
+def resistance(resistors, output, rail, where):
+    """Resistance (ohm) between output and rail of a network of (net, net, ohm), by nodal analysis."""
+    nets = reached([(one, other) for one, other, _ in resistors], output)
+    if rail not in nets:
+        raise PredictError(f"{where}: no conducting path from {output} to {rail}")
+    inner = sorted(nets - {rail})
+    index = {net: at for at, net in enumerate(inner)}
+    conductance = np.zeros((len(inner), len(inner)))
+    for one, other, ohms in resistors:
+        if one not in nets or one == other:
+            continue
+        for near, far in ((one, other), (other, one)):
+            if near in index:
+                conductance[index[near], index[near]] += 1 / ohms
+                if far in index:
+                    conductance[index[near], index[far]] -= 1 / ohms
+    current = np.zeros(len(inner))
+    current[index[output]] = 1.0
+    return float(np.linalg.solve(conductance, current)[index[output]])
+
+
+# ----------------------------------------------------------------------------
+# Output drive
+# ----------------------------------------------------------------------------
+
+@dataclass
+class OutputModel:
+    drive: arcs.Drive
+    r: float                        # ohm
+    load: float                     # F, intrinsic
+    gain: float                     # A/V^2
+    vt: float                       # V
+
+    def transition(self, c_ext, vdd):
+        total = c_ext + self.load
+        if self.drive.edge == "fall":
+            return hand.t_fall(total, self.gain, self.vt, vdd)
+        return hand.t_rise(total, self.gain, self.vt, vdd)
+
+
+@dataclass
+class Outputs:
+    models: list = field(default_factory=list)      # OutputModel of each output edge
+    failure: str = ""
+
+
+def output_model(cell, devices, drive, swept, vdd, intrinsic):
+    where = f"{cell.name} {drive.output}"
+    levels = {**drive.state.level_map(), drive.pin: 1 if drive.input_edge == "rise" else 0}
+    known = net_levels(cell, devices, levels)
+    kind, rail = ("n", "VGND") if drive.edge == "fall" else ("p", "VPWR")
+    chosen = [device for device in conducting(devices, known) if device.kind == kind]
+    try:
+        resistors = [(device.drain, device.source,
+                      hand.r_eq(parameters(device, swept, cell.name), vdd, device.w)) for device in chosen]
+    except ValueError as error:
+        raise PredictError(f"{where}: {error}") from None
+    r = resistance(resistors, drive.output, rail, where)
+
+    # The network is taken as one device whose gain gives its R_eq, scaled from the conducting device on the
+    # output, so n equal series devices count as one of 1/n the width.
+    first = netlist.on_drain(chosen, drive.output)[0]
+    params = parameters(first, swept, cell.name)
+    gain = hand.gain(params, first) * hand.r_eq(params, vdd, first.w) / r
+    return OutputModel(drive, r, intrinsic, gain, abs(params.vt))
+
+
+def outputs(cell, swept, vdd):
+    """The hand model of each output's fall and rise (arcs.drives), or why the model cannot cover the cell."""
+    try:
+        intrinsic = predict(cell, swept).outputs
+        devices = netlist.transistors(cell.subckt, cell.name)
+        found = []
+        for drive in arcs.drives(cell):
+            try:
+                found.append(output_model(cell, devices, drive, swept, vdd, intrinsic[drive.output]))
+            except PredictError:
+                raise
+            except ValueError as error:
+                raise PredictError(f"{cell.name} {drive.output} {drive.edge}: {error}") from None
+    except (PredictError, arcs.ArcError, netlist.NetlistError) as error:
+        return Outputs(failure=str(error))
+    return Outputs(found)
+
+
+# ----------------------------------------------------------------------------
+# Measured counterpart
+# ----------------------------------------------------------------------------
 
 def measured_input(value):
     """The measured counterpart of the model's input capacitance, which ignores the Miller effect: the largest
