@@ -414,3 +414,25 @@ The other parts of the same repair are listed below with what covers them.
      - the first error line names the parameter; ``tests/test_models.py`` ``test_identity_fails_on_a_copy_without_a_used_parameter``
    * - the kit timing report gave no sign of the plain netlists' bias
      - beside each median error, the share of the same entries whose own value lies below the kit's; ``tests/test_kit_timing.py`` ``test_share_below_the_kit_by_hand`` (both orders, an equal entry counted as not below) and ``test_negative_kit_delay_is_compared_by_sign``
+
+11 Cases of the package layout
+==============================
+
+The package was laid out by stage (the architecture, section 11) before the clocked arcs. The cases of that repair are listed below with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - nothing held the imports to the stage order, and the output parts, AC admittance, delay-matching and timing modules took their deck helpers from the pin capacitance module
+     - the shared schedule, sources and state checks are in ``weighpins/spice/stimulus.py``; ``tests/test_layout.py`` reads every import of the package and fails on one that runs up the stages or between two methods of ``measure`` or two benches, naming both modules (``test_adjacent_stages_in_both_orders``, ``test_import_forms_resolve``, ``test_real_tree_imports_run_down_the_stages``)
+   * - each method parsed its log markers and looped over the pool's results in its own way
+     - ``ngspice.markers`` and ``pool.finished`` serve every method; ``tests/test_errors.py`` ``test_markers_in_order_and_only_at_line_start``, ``test_finished_passes_over_failed_owners_and_decks`` and ``test_tagged_names_the_deck``, and the garbled-marker cases of ``tests/test_nldm.py``, ``tests/test_fo4.py`` and ``tests/test_paths.py``
+   * - the output parts formed the hand model's R_eq after their decks had run, going back to the netlist and the formulas
+     - ``predict.outputs`` forms every output edge's drive before the decks run (``tests/test_predict.py`` ``test_outputs_of_the_inverter_in_drive_order``, ``test_outputs_give_the_reason_and_never_raise``, ``test_transition_takes_the_edge_of_its_drive``), and a cell without it runs no deck (``tests/test_parts.py`` ``test_cell_without_hand_model_runs_no_deck``)
+   * - the CI sample's arcs, the own cells' counterparts, the default kit and the built corners were fixed lists of the command line, with copies in the benches and tests
+     - one source each; ``tests/test_sizing.py`` ``test_own_cell_needs_a_counterpart`` and ``test_counterpart_has_the_same_pins_and_function``, ``tests/test_cell_list.py`` ``test_sample_arcs_are_timed_arcs_of_sample_kit_cells``, ``tests/test_cli.py`` ``test_bench_corner_follows_the_built_corners`` and ``test_benches_share_the_run_options``
+   * - a stage folder left out of the package's build would be missed by an installed copy
+     - ``tests/test_cli.py`` ``test_decks_are_declared_package_data`` builds the package and compares every module and deck with the tree

@@ -12,19 +12,23 @@ Weigh-Pins pin capacitance datasheet
 
 Weigh-Pins drives each input pin of a cell with an ideal ramp in ngspice, through every side state, and integrates the charge that flows into the pin. The charge over a full swing, divided by VDD, is the pin's capacitance. A second, independent method sweeps the pin's DC bias and takes the capacitance from the AC admittance at each bias. Both methods run on the kit's plain SPICE netlists (or the own netlists in ``cells/``) with the models of ``libs.tech/combined``. Every value that is written comes from the project's own runs.
 
-The stages run in the order given in the table below.
+The package is laid out by stage, in the order in which data flows through it, and a stage imports only the stages above it in the table below and ``common``. A module of ``measure`` or ``bench`` imports from its own folder only the shared modules (``refine`` and ``table``, ``mapping`` and ``timed``), so that no method borrows another's deck helpers. ``tests/test_layout.py`` reads every import of the package and fails on one that runs the other way.
 
-=======  ===================================================  =========================================
-stage    module                                               writes
-=======  ===================================================  =========================================
-kit      ``weighpins/kit/pdk.py``                                 header, thresholds, shipped pin values
-cells    ``weighpins/cells/views.py``, ``logic.py``, ``sizing.py``  pins, classes, side states, own netlists
-decks    ``weighpins/spice/decks/``                                 one deck a cell and method
-pool     ``weighpins/spice/pool.py``                                vectors and logs, cached by digest
-measure  ``weighpins/measure/pincap.py``, ``admittance.py``           charge, capacitance, AC sweeps
-liberty  ``weighpins/write/liberty_writer.py``                      ``build/lib/CORNER/*_cells.lib``
-report   ``weighpins/write/report.py``, ``findings.py``             ``build/reports/*.md``, ``*.png``
-=======  ===================================================  =========================================
+=========  ===============================================================  ==============================================
+folder     modules                                                          contents
+=========  ===============================================================  ==============================================
+common     ``settings``, ``files``, ``cell_list``, ``budget``, ``options``  settings, whole-file writes, cell lists, counts
+kit        ``pdk``                                                          kit files, corners, Liberty header, shipped values
+cells      ``views``, ``logic``, ``arcs``, ``sizing``, ``netlist``          pins, side states, arcs, own netlists
+spice      ``ngspice``, ``stimulus``, ``pool``, ``models``, ``decks/``      deck templates and sources, pool, cache, model library
+model      ``hand``, ``predict``                                            hand-model formulas and predictions
+measure    ``pincap``, ``admittance``, ``matching``, ``devices``,           one module a method, refinement and lookup
+           ``parts``, ``nldm``, ``refine``, ``table``
+write      ``liberty_writer``, ``report``, ``findings``, ``kit_timing``     ``build/lib/CORNER/*_cells.lib``, reports
+bench      ``fo4``, ``paths``, ``mapping``, ``timed``                       signoff benches
+=========  ===============================================================  ==============================================
+
+The command line (``weighpins/cli.py``), the release report (``release.py``) and the pending-list gate (``gates.py``) stand below every stage.
 
 2 Side states
 =============
@@ -178,9 +182,9 @@ The medians run over every input pin and three-state output of the kit cells who
 
 One deck a corner sweeps sky130_fd_pr nfet_01v8, pfet_01v8 and pfet_01v8_hvt, each 1 um by 0.15 um with the own diffusion rule (``weighpins/measure/devices.py``), and the devices report of each run gives the parameters. I_DSAT and lambda come from a line over V_DS from VDD/2 to VDD at V_GS = VDD, V_t from the tangent at the largest gm at V_DS = 50 mV, the overlaps from AC in cutoff, C_ox from C_gg at V_GS = VDD less the overlaps, and C_DB from the drain's charge over the swing less the gate-drain part of the same sweep (DR-13). The unit tests hold the parameters of nfet_01v8 and pfet_01v8 to hand values from the model card of the bin that the device uses, each at one point. C_ox must lie between eps_ox / toxe over the capacitance model's channel length L - 2 dlc and 10 % below it, because capmod 2 places the inversion charge below the oxide (the device sweep of ``weighpins run --sample`` at commit 1b44995 gave 6.765 fF/um^2 against 7.229 fF/um^2 for the NMOS, 6.4 % low, and 8.011 fF/um^2 against 8.490 fF/um^2 for the PMOS, 5.6 % low). C_GDO and C_GSO must lie within 15 % above the zero-bias overlap of the card (cgdo plus cf and the depleted part of cgdl), and C_DB within 3 % of the card's junction charge over the swing. I_DSAT is held to a direct operating point.
 
-The formulas of the hand model are in ``weighpins/model/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/model/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output (``weighpins/measure/parts.py``), the first arc in its first sensitising state is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF. The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
+The formulas of the hand model are in ``weighpins/model/hand.py`` (Performance Characterization, sections Propagation Delay, Fall time analysis and Interconnect Delay), each held by a unit test to a hand calculation. ``weighpins/model/predict.py`` reads every transistor of a cell's own netlist and predicts each input pin's capacitance (overlap plus channel, Miller ignored) and each output's intrinsic load (2 C_GDO W + C_DB W). The kit's special_nfet_01v8 takes the nfet_01v8 parameters, and the report says so. The prediction is compared with the largest settled value of a held side state and with the shipped ``capacitance``, and a pin more than 25 % from either is a finding. For each own cell output, the first arc in its first sensitising state (``weighpins/cells/arcs.py``) is driven by a 10 ps ramp at 1, 2, 5, 10 and 20 fF (``weighpins/measure/parts.py``). The slope of the delay against C_ext over 0.69 is the measured R_eq and the intercept over the slope the measured intrinsic load, and a line with a point more than 3 % off is refused. The predicted R_eq, which the hand model forms for every output edge before any deck runs, solves the network of the devices that conduct in that state by nodal analysis, so series and parallel devices count alike (DR-12). The 90 % to 10 % and 10 % to 90 % times are compared with t_f and t_r of the hand model, and the predicted R_eq and intrinsic load are played back behind an ideal switch in ngspice against the transistor delay. Every part's error is a finding at 25 %. Note that the intercept includes the 10 ps input ramp (and a buffer's first stage), so the measured intrinsic load stands above the junction and overlap charge alone. The kit cells' outputs have predictions but no measured parts. The planted fault ``tests/faults/miller_factor.patch`` drops the factor of two on C_GDO in the intrinsic load, and the ``[[fault]]`` of ``signoff/own_cells.toml`` must see the intrinsic-load test fail, naming wp_inv_1 Y.
 
 10 Verification
 ===============
 
-``make test`` characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the device sweeps, the own cells' output parts and their playback, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/cli.py``), runs the unit tests, runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The unit tests read the sample's cache where they run a deck that the sample makes, and a test that starts ngspice on a deck whose result the sample's cache holds fails (``tests/conftest.py``). The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+``make test`` characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the device sweeps, the own cells' output parts and their playback, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/common/cell_list.py``), runs the unit tests, runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The unit tests read the sample's cache where they run a deck that the sample makes, and a test that starts ngspice on a deck whose result the sample's cache holds fails (``tests/conftest.py``). The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.

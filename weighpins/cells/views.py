@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cells.py : cell descriptions from Liberty, SPICE and LEF
+# views.py : cell descriptions from Liberty, SPICE and LEF
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spice.py : deck templates, model digests and ngspice raw files
+# ngspice.py : deck templates, log markers, model digests and raw files
 # ----------------------------------------------------------------------------
 
 import hashlib
