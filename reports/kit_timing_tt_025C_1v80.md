@@ -1,6 +1,6 @@
 # Kit cell timing at tt_025C_1v80
 
-Made by `make release` at commit be133aa145af. Each kit cell table of the run is one arc and output edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss. Beside each median error is the share of the same entries whose own value is below the kit's (own < kit, by sign), and an entry equal to the kit's is not counted as below.
+Made by `make release` at commit 2674bbc6de84. Each kit cell table of the run is one arc and output edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss. Beside each median error is the share of the same entries whose own value is below the kit's (own < kit, by sign), and an entry equal to the kit's is not counted as below.
 
 ## 1. Overall error
 

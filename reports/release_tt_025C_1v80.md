@@ -1,6 +1,6 @@
 # Release sign-off
 
-Made by `make release` at commit be133aa145af. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+Made by `make release` at commit 2674bbc6de84. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
 
 ## 1. Verdicts
 
@@ -66,15 +66,15 @@ The libraries read by each run are listed below with their SHA-256.
 | kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | e7d73ed3e2ae28a9 |
 | kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
 | kit_cells | liberty/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
-| kit_cells | tests/faults/supply_current.patch | 4a4bcf17845744df |
+| kit_cells | tests/faults/supply_current.patch | 7fedf55abfefd815 |
 | own_cells | build/lib/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
 | own_cells | build/sample/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
-| own_cells | cells/wp_aoi21_1.spice | 69d2e7a742fca249 |
-| own_cells | cells/wp_buf_1.spice | 396ff81862b4697b |
-| own_cells | cells/wp_inv_1.spice | 939258af15e5f004 |
-| own_cells | cells/wp_nand2_1.spice | 4bfae0bd39f640a6 |
-| own_cells | cells/wp_nand3_1.spice | 86516a2e5e860132 |
-| own_cells | cells/wp_nor2_1.spice | b9a273bfbb2c1d31 |
+| own_cells | cells/wp_aoi21_1.spice | 9030dd6f9cfd9398 |
+| own_cells | cells/wp_buf_1.spice | 720b2346ed0c2231 |
+| own_cells | cells/wp_inv_1.spice | 73c43715e512ffaf |
+| own_cells | cells/wp_nand2_1.spice | efdfe01ab2a9f20a |
+| own_cells | cells/wp_nand3_1.spice | 53ef918577f018ae |
+| own_cells | cells/wp_nor2_1.spice | db23870baf011047 |
 | own_cells | liberty/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
-| own_cells | tests/faults/miller_factor.patch | facfca040219a7c4 |
-| own_cells | tests/faults/supply_current.patch | 4a4bcf17845744df |
+| own_cells | tests/faults/miller_factor.patch | d3d089611d735141 |
+| own_cells | tests/faults/supply_current.patch | 7fedf55abfefd815 |
