@@ -15,7 +15,7 @@ from weighpins.measure.table import Table
 from weighpins.bench import paths
 from weighpins.bench.mapping import map_design
 from weighpins.bench.paths import PathResult, PathsError, Stage, TimedPath
-from weighpins.bench.timed import read_library, TimedError
+from weighpins.bench.timed import opensta, read_library, TimedError
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).parent / "cases" / "paths"
@@ -441,3 +441,33 @@ def test_first_stage_on_the_committed_library(tmp_path):
     print(f"{first.instance} {first.cell} {first.input_pin} to {first.output_pin} {first.edge}: load {load / 1e-15:.3f} fF, "
           f"OpenSTA {first.delay / PS:.3f} ps, table {expected / PS:.3f} ps")
     assert first.delay == pytest.approx(expected, rel=0.01, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA runs of both benches
+# ----------------------------------------------------------------------------
+
+def opensta_in(folder, script_text, what="the test script"):
+    script = folder / "script.tcl"
+    script.write_text(script_text)
+    report = folder / "report.txt"
+    return opensta(script, {"REPORT": str(report)}, report, folder / "sta.log", what)
+
+
+def test_opensta_warning_in_the_report_fails(tmp_path):
+    text = 'set out [open $::env(REPORT) w]\nputs $out "Warning: written by the test script"\nclose $out\n'
+    with pytest.raises(TimedError, match="OpenSTA on the test script said: Warning: written by the test script"):
+        opensta_in(tmp_path, text)
+
+
+def test_opensta_clean_report_is_returned(tmp_path):
+    text = 'set out [open $::env(REPORT) w]\nputs $out "slack 0.1"\nclose $out\n'
+    assert opensta_in(tmp_path, text).read_text() == "slack 0.1\n"
+
+
+def test_opensta_missing_tool_or_script_is_named(tmp_path, monkeypatch):
+    with pytest.raises(TimedError, match=r"OpenSTA script .*absent\.tcl is missing"):
+        opensta(tmp_path / "absent.tcl", {}, tmp_path / "report.txt", tmp_path / "sta.log", "nothing")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(TimedError, match=r"sta \(OpenSTA\) is not on PATH"):
+        opensta_in(tmp_path, "exit\n")

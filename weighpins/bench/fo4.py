@@ -2,10 +2,7 @@
 # fo4.py : inverter into four NAND2 pins, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,7 +29,6 @@ STEP        = 1e-12                 # s, also the largest internal step
 RELATIVE    = 0.05                  # share of the ngspice delay allowed
 FLOOR       = 2e-12                 # s, least allowance
 DIGITS      = 1e-6                  # last digit of report_dcalc -digits 6, in library time units
-STA_TIMEOUT = 120                   # s
 
 EDGES = ("rise", "fall")            # of u1's output
 ARROW = {"^": "rise", "v": "fall"}
@@ -164,42 +160,19 @@ def instances_of(case):
 
 def run_sta(library, folder):
     """Run sta/fo4.tcl on every case and return the path of its report, failing on any error or warning."""
-    executable = shutil.which("sta")
-    if executable is None:
-        raise Fo4Error("sta (OpenSTA) is not on PATH")
-    if not STA_SCRIPT.is_file():
-        raise Fo4Error(f"OpenSTA script {STA_SCRIPT} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for drive in sorted({case.drive for case in CASES}):
         (folder / f"{top_of(drive)}.v").write_text(verilog(drive))
     report = folder / "sta_report.txt"
-    log = folder / "sta.log"
-    report.unlink(missing_ok=True)
-
     cases = " ".join(f"{case.key} {top_of(case.drive)} {spice.number(case.slew / library.time_unit)} "
                      f"{','.join(instances_of(case))}" for case in CASES)
-    environment = dict(os.environ, LIBERTY=str(Path(library.path).resolve()), NETLISTS=str(folder.resolve()),
-                       CASES=cases, OUTPUT_LOAD=spice.number(OUTPUT_LOAD / library.capacitance_unit),
-                       REPORT=str(report.resolve()))
-    command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
+    variables = {"LIBERTY": str(Path(library.path).resolve()), "NETLISTS": str(folder.resolve()), "CASES": cases,
+                 "OUTPUT_LOAD": spice.number(OUTPUT_LOAD / library.capacitance_unit), "REPORT": str(report.resolve())}
     try:
-        run = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             text=True, errors="replace", env=environment, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise Fo4Error(f"OpenSTA did not finish within {STA_TIMEOUT} s") from None
-    except OSError as error:
-        raise Fo4Error(f"cannot start OpenSTA: {error.strerror}") from None
-    log.write_text(run.stdout)
-
-    text = report.read_text(errors="replace") if report.is_file() else ""
-    complaints = [line.strip() for line in (run.stdout + "\n" + text).splitlines()
-                  if re.match(r"\s*(Error|Warning)\b", line)]
-    if complaints:
-        raise Fo4Error(f"OpenSTA on {library.path} said: {' | '.join(complaints[:4])}; log {log}")
-    if run.returncode != 0:
-        raise Fo4Error(f"OpenSTA exited with {run.returncode}: {run.stdout.strip()[-300:] or 'no output'}; log {log}")
-    return report
+        return timed.opensta(STA_SCRIPT, variables, report, folder / "sta.log", library.path)
+    except timed.TimedError as error:
+        raise Fo4Error(str(error)) from None
 
 
 @dataclass(frozen=True)

@@ -2,10 +2,7 @@
 # paths.py : whole timed paths, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,7 +28,6 @@ WINDOW        = 2e-9                # s after the ramp, at least
 WINDOW_FACTOR = 5                   # times the OpenSTA delay, when that is longer
 STEP          = 5e-12               # s
 WORKERS       = 2
-STA_TIMEOUT   = 120                 # s
 
 CONST0 = "1'b0"
 CONST1 = "1'b1"
@@ -244,34 +240,16 @@ _ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time\s*$")
 
 def run_sta(library, netlist_path, folder):
     """Run sta/paths.tcl and return the path of its report, failing on any error or warning."""
-    executable = shutil.which("sta")
-    if executable is None:
-        raise PathsError("sta (OpenSTA) is not on PATH")
-    if not STA_SCRIPT.is_file():
-        raise PathsError(f"OpenSTA script {STA_SCRIPT} is missing")
-    folder = Path(folder)
-    report = folder / "sta_report.txt"
-    log = folder / "sta.log"
-    report.unlink(missing_ok=True)
-    environment = dict(os.environ, LIBERTY=str(Path(library.path).resolve()), NETLIST=str(Path(netlist_path).resolve()),
-                       TOP=mapping.TOP, REPORT=str(report.resolve()), PATH_COUNT=str(PATH_COUNT),
-                       INPUT_TRANSITION=spice.number(INPUT_SLEW / library.time_unit),
-                       OUTPUT_LOAD=spice.number(OUTPUT_LOAD / library.capacitance_unit))
-    command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
+    report = Path(folder) / "sta_report.txt"
+    variables = {"LIBERTY": str(Path(library.path).resolve()), "NETLIST": str(Path(netlist_path).resolve()),
+                 "TOP": mapping.TOP, "REPORT": str(report.resolve()), "PATH_COUNT": str(PATH_COUNT),
+                 "INPUT_TRANSITION": spice.number(INPUT_SLEW / library.time_unit),
+                 "OUTPUT_LOAD": spice.number(OUTPUT_LOAD / library.capacitance_unit)}
     try:
-        run = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             text=True, errors="replace", env=environment, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise PathsError(f"OpenSTA did not finish within {STA_TIMEOUT} s") from None
-    except OSError as error:
-        raise PathsError(f"cannot start OpenSTA: {error.strerror}") from None
-    log.write_text(run.stdout)
-    complaints = [line.strip() for line in run.stdout.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
-    if complaints:
-        raise PathsError(f"OpenSTA on {library.path} and {netlist_path} said: {' | '.join(complaints[:4])}; log {log}")
-    if run.returncode != 0:
-        raise PathsError(f"OpenSTA exited with {run.returncode}: {run.stdout.strip()[-300:] or 'no output'}; log {log}")
-    return report
+        return timed.opensta(STA_SCRIPT, variables, report, Path(folder) / "sta.log",
+                             f"{library.path} and {netlist_path}")
+    except timed.TimedError as error:
+        raise PathsError(str(error)) from None
 
 
 def read_report(path, time_unit, wanted=PATH_COUNT):

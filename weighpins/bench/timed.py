@@ -4,6 +4,10 @@
 
 import argparse
 import hashlib
+import os
+import re
+import shutil
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +25,7 @@ THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
 }
 TIMING_TABLES = ("cell_rise", "cell_fall")
+STA_TIMEOUT   = 120                 # s
 
 
 class TimedError(Exception):
@@ -160,3 +165,36 @@ def bench_arguments(prog, description, argv):
     parser.add_argument("--corner", default=corner, help=f"corner (default {corner})")
     options.add_run_options(parser, sizing.CELLS_FOLDER)
     return parser.parse_args(argv)
+
+
+# ----------------------------------------------------------------------------
+# OpenSTA
+# ----------------------------------------------------------------------------
+
+def opensta(script, variables, report, log, what):
+    """Run the Tcl SCRIPT in OpenSTA with the environment VARIABLES, which name its REPORT, and keep its output
+    in LOG. An error or warning in the output or the report fails, naming WHAT was timed."""
+    executable = shutil.which("sta")
+    if executable is None:
+        raise TimedError("sta (OpenSTA) is not on PATH")
+    if not Path(script).is_file():
+        raise TimedError(f"OpenSTA script {script} is missing")
+    report.unlink(missing_ok=True)
+    command = [executable, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)]
+    try:
+        run = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, errors="replace", env={**os.environ, **variables}, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise TimedError(f"OpenSTA did not finish within {STA_TIMEOUT} s") from None
+    except OSError as error:
+        raise TimedError(f"cannot start OpenSTA: {error.strerror}") from None
+    log.write_text(run.stdout)
+
+    text = report.read_text(errors="replace") if report.is_file() else ""
+    complaints = [line.strip() for line in (run.stdout + "\n" + text).splitlines()
+                  if re.match(r"\s*(Error|Warning)\b", line)]
+    if complaints:
+        raise TimedError(f"OpenSTA on {what} said: {' | '.join(complaints[:4])}; log {log}")
+    if run.returncode != 0:
+        raise TimedError(f"OpenSTA exited with {run.returncode}: {run.stdout.strip()[-300:] or 'no output'}; log {log}")
+    return report
