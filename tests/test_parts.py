@@ -182,7 +182,8 @@ def inverter(kit_view, tmp_path_factory):
         swept = devices.characterise(kit_view.corner, kit_view.header, kit_view.kit, pool)
         assert swept.failure == ""
         inverter = own("wp_inv_1")
-        hands = {inverter.name: predict.outputs(inverter, swept.devices, kit_view.header.voltage)}
+        prediction = predict.predict(inverter, swept.devices)
+        hands = {inverter.name: predict.outputs(inverter, prediction, swept.devices, kit_view.header.voltage)}
         outcomes = parts.characterise([inverter], kit_view.corner, kit_view.header, kit_view.kit, hands, pool)
     print("\n".join(parts.markdown(outcomes)))
     return outcomes["wp_inv_1"], swept.devices

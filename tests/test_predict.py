@@ -132,7 +132,8 @@ def test_transition_takes_the_edge_of_its_drive():
 
 
 def test_outputs_of_the_inverter_in_drive_order():
-    found = predict.outputs(own("wp_inv_1"), DRIVE_SWEPT, VDD)
+    inverter = own("wp_inv_1")
+    found = predict.outputs(inverter, predict.predict(inverter, DRIVE_SWEPT), DRIVE_SWEPT, VDD)
     assert found.failure == ""
     assert [(model.drive.output, model.drive.input_edge, model.drive.edge) for model in found.models] == [
         ("Y", "rise", "fall"), ("Y", "fall", "rise")]
@@ -140,8 +141,21 @@ def test_outputs_of_the_inverter_in_drive_order():
     assert found.models[1].r == pytest.approx(hand.r_eq(DRIVE_PMOS, VDD, 0.84), rel=1e-12)
 
 
+def test_outputs_read_the_prediction_of_the_cell():
+    # a prediction with one device less and another intrinsic load is taken as it stands, not read again
+    inverter = own("wp_inv_1")
+    prediction = predict.predict(inverter, DRIVE_SWEPT)
+    prediction.outputs["Y"] = 3 * FF
+    found = predict.outputs(inverter, prediction, DRIVE_SWEPT, VDD)
+    assert [model.load for model in found.models] == [3 * FF, 3 * FF]
+    prediction.devices = [device for device in prediction.devices if device.kind == "p"]
+    assert "no conducting path from Y to VGND" in predict.outputs(inverter, prediction, DRIVE_SWEPT, VDD).failure
+
+
 def test_outputs_give_the_reason_and_never_raise(hand_cell):
     opened = hand_cell("wp_open", ["A"], {"Y": "!A"}, subckt=(PARTS_CASES / "open_pulldown.spice").read_text())
-    assert "wp_open Y: no conducting path from Y to VGND" in predict.outputs(opened, DRIVE_SWEPT, VDD).failure
-    unswept = predict.outputs(own("wp_inv_1"), {}, VDD)
+    found = predict.outputs(opened, predict.predict(opened, DRIVE_SWEPT), DRIVE_SWEPT, VDD)
+    assert "wp_open Y: no conducting path from Y to VGND" in found.failure
+    inverter = own("wp_inv_1")
+    unswept = predict.outputs(inverter, predict.predict(inverter, DRIVE_SWEPT), {}, VDD)
     assert "no device sweep gives parameters" in unswept.failure

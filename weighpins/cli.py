@@ -229,18 +229,20 @@ class Run:
             result.devices = swept
             if swept.failure:
                 return
+            for view in views:
+                try:
+                    result.predictions[view.name] = predict.predict(view, swept.devices)
+                except predict.PredictError as error:
+                    result.unpredicted[view.name] = str(error)
 
             # the output parts are measured against the hand model's drive, which covers the own cells only
             if result.library == "own":
-                hands = {view.name: predict.outputs(view, swept.devices, header.voltage) for view in views}
+                hands = {view.name: predict.outputs(view, result.predictions[view.name], swept.devices, header.voltage)
+                         if view.name in result.predictions else predict.Outputs(failure=result.unpredicted[view.name])
+                         for view in views}
                 result.parts = parts.characterise(views, corner, header, kit, hands, self.pool)
         except (matching.MatchError, kits.KitError, SpiceError) as error:
             raise Stop(str(error), 2) from None
-        for view in views:
-            try:
-                result.predictions[view.name] = predict.predict(view, swept.devices)
-            except predict.PredictError as error:
-                result.unpredicted[view.name] = str(error)
 
     def finish(self):
         """Prints and writes the counts line. False when the file cannot be written."""

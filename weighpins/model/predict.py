@@ -31,6 +31,7 @@ class Prediction:
     overlap: dict = field(default_factory=dict)     # pin -> F, overlap alone
     outputs: dict = field(default_factory=dict)     # output -> F, intrinsic load
     borrowed: list = field(default_factory=list)    # models that took another model's parameters
+    devices: list = field(default_factory=list)     # netlist.Transistor of the cell
 
 
 def parameters(device, swept, cell):
@@ -46,7 +47,7 @@ def predict(cell, swept):
         devices = netlist.transistors(cell.subckt, cell.name)
     except netlist.NetlistError as error:
         raise PredictError(str(error)) from None
-    found = Prediction(cell.name)
+    found = Prediction(cell.name, devices=devices)
     found.borrowed = sorted({device.model for device in devices if SWEPT.get(device.model) not in (None, device.model)})
     try:
         for pin in cell.inputs:
@@ -171,20 +172,19 @@ def output_model(cell, devices, drive, swept, vdd, intrinsic):
     return OutputModel(drive, r, intrinsic, gain, abs(params.vt))
 
 
-def outputs(cell, swept, vdd):
-    """The hand model of each output's fall and rise (arcs.drives), or why the model cannot cover the cell."""
+def outputs(cell, prediction, swept, vdd):
+    """The hand model of each output's fall and rise (arcs.drives) on the devices and intrinsic loads of the
+    cell's PREDICTION, or why the model cannot cover the cell."""
     try:
-        intrinsic = predict(cell, swept).outputs
-        devices = netlist.transistors(cell.subckt, cell.name)
         found = []
         for drive in arcs.drives(cell):
             try:
-                found.append(output_model(cell, devices, drive, swept, vdd, intrinsic[drive.output]))
+                found.append(output_model(cell, prediction.devices, drive, swept, vdd, prediction.outputs[drive.output]))
             except PredictError:
                 raise
             except ValueError as error:
                 raise PredictError(f"{cell.name} {drive.output} {drive.edge}: {error}") from None
-    except (PredictError, arcs.ArcError, netlist.NetlistError) as error:
+    except (PredictError, arcs.ArcError) as error:
         return Outputs(failure=str(error))
     return Outputs(found)
 
