@@ -623,9 +623,7 @@ def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None)
             results = bench(liberty, corner_name, build, cells_folder, say, own)
             say(own.counts.line())
         return results
-    corner = kits.parse_corner(corner_name)
-    kit = kits.open_kit(kits.KIT)
-    models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
+    corner, kit = timed.kit_at(corner_name, cells_folder)
     library = timed.read_library(liberty)
     folder = Path(build) / "paths" / corner.name
 

@@ -16,6 +16,7 @@ from liberty.parser import parse_liberty
 from ..common import options
 from ..kit import pdk as kits
 from ..cells import logic, sizing
+from ..spice import models
 
 # thresholds the benches drive and measure at, in %
 THRESHOLDS = {
@@ -165,6 +166,18 @@ def bench_arguments(prog, description, argv):
     parser.add_argument("--corner", default=corner, help=f"corner (default {corner})")
     options.add_run_options(parser, sizing.CELLS_FOLDER)
     return parser.parse_args(argv)
+
+
+# ----------------------------------------------------------------------------
+# Kit of a bench run
+# ----------------------------------------------------------------------------
+
+def kit_at(corner_name, cells_folder):
+    """(corner, kit) of a bench run, the kit holding the run's model library of the own cells at that corner."""
+    corner = kits.parse_corner(corner_name)
+    kit = kits.open_kit(kits.KIT)
+    models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
+    return corner, kit
 
 
 # ----------------------------------------------------------------------------
