@@ -106,6 +106,13 @@ def test_drives_of_each_output_edge(hand_cell):
         ("X", "A", "fall", "fall"), ("X", "A", "rise", "rise"), ("Y", "B", "rise", "fall"), ("Y", "B", "fall", "rise")]
     assert following[0].state == SideState("A", (("B", 1),), "switching")
 
+    # B1 first in port order, so its three side states reach the drive and the first of them is taken
+    cell = hand_cell("aoi21", ["A1", "A2", "B1"], {"Y": AOI21})
+    cell.ports = ["B1", "A1", "A2", "Y", *cell.supplies]
+    first = SideState("B1", (("A1", 0), ("A2", 0)), "switching")
+    assert arcs.drives(cell) == [arcs.Drive("Y", "B1", first, "rise", "fall"),
+                                 arcs.Drive("Y", "B1", first, "fall", "rise")]
+
 
 def test_drives_need_an_arc_to_every_output(hand_cell):
     with pytest.raises(ArcError, match="stuck Y: no arc reaches the output"):

@@ -9,7 +9,7 @@ import pytest
 
 from weighpins.common import cell_list
 from weighpins.kit import pdk as kit
-from weighpins.cells import sizing
+from weighpins.cells import arcs, sizing
 
 CASES     = Path(__file__).parent / "cases" / "cell_lists"
 SIGNOFF   = Path(__file__).parent.parent / "signoff"
@@ -117,8 +117,12 @@ def test_default_list_matches_signoff(kit_liberty, part, config):
 
 def test_sample_arcs_are_timed_arcs_of_sample_kit_cells(kit_view):
     kit_cells = cell_list.split(cell_list.SAMPLE_CELLS, OWN_CELLS)["kit"]
+    combinational = [name for name in kit_cells if kit_view.cell(name).logic.storage is None]
+    assert combinational
+    assert sorted(cell_list.SAMPLE_ARCS) == sorted(combinational)
     for name, (related, output) in cell_list.SAMPLE_ARCS.items():
         assert name in kit_cells
+        assert (related, output) in {(arc.pin, arc.output) for arc in arcs.timing_arcs(kit_view.cell(name))}, name
         pin = next(group for group in kit.cell_group(kit_view.library, name).get_groups("pin")
                    if kit.text_of(group.args[0]) == output)
         assert any(kit.text_of(timing.get("related_pin")) == related for timing in pin.get_groups("timing")), name

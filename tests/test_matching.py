@@ -140,7 +140,7 @@ def test_out_of_range_marker(follower):
         matching.measure(follower, chosen(follower), log)
 
 
-@pytest.mark.parametrize("farads, passes", [(1e-20, True), (-1e-20, False)])
+@pytest.mark.parametrize("farads, passes", [(1e-20, True), (0.0, False), (-1e-20, False)])
 def test_value_must_be_positive(follower, farads, passes):
     # the third run on the target returns its own capacitance, so the sign can be set exactly
     words = f"5E-11 4E-11 7E-11 {farads:g} 5E-11".split()

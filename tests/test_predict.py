@@ -141,6 +141,18 @@ def test_outputs_of_the_inverter_in_drive_order():
     assert found.models[1].r == pytest.approx(hand.r_eq(DRIVE_PMOS, VDD, 0.84), rel=1e-12)
 
 
+def test_outputs_drive_through_the_first_side_state():
+    # B1 first in port order; with A1 and A2 low both parallel PMOS conduct, where A1=1 A2=0 would leave one
+    cell = own("wp_aoi21_1")
+    cell.ports = ["B1", "A1", "A2", "Y", "VPWR", "VGND"]
+    found = predict.outputs(cell, predict.predict(cell, DRIVE_SWEPT), DRIVE_SWEPT, VDD)
+    assert found.failure == ""
+    assert [model.drive.state for model in found.models] == [SideState("B1", (("A1", 0), ("A2", 0)), "switching")] * 2
+    r = hand.r_eq(DRIVE_PMOS, VDD, 1.68)
+    assert found.models[0].r == pytest.approx(hand.r_eq(DRIVE_NMOS, VDD, 0.42), rel=1e-12)
+    assert found.models[1].r == pytest.approx(r / 2 + r, rel=1e-12)
+
+
 def test_outputs_read_the_prediction_of_the_cell():
     # a prediction with one device less and another intrinsic load is taken as it stands, not read again
     inverter = own("wp_inv_1")
@@ -159,3 +171,9 @@ def test_outputs_give_the_reason_and_never_raise(hand_cell):
     inverter = own("wp_inv_1")
     unswept = predict.outputs(inverter, predict.predict(inverter, DRIVE_SWEPT), {}, VDD)
     assert "no device sweep gives parameters" in unswept.failure
+
+    # the hand formulas raise a bare ValueError on a device without gain
+    flat = {**DRIVE_SWEPT, "sky130_fd_pr__nfet_01v8": SimpleNamespace(**{**vars(DRIVE_NMOS), "k_prime": 0.0})}
+    gainless = predict.outputs(inverter, predict.predict(inverter, DRIVE_SWEPT), flat, VDD)
+    assert gainless.failure == "wp_inv_1 Y fall: XMn0 k_prime must be positive, got 0.0"
+    assert gainless.models == []
