@@ -2,12 +2,19 @@
 # test_gates.py : accuracy gates against pending rows
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from weighpins import gates
 from weighpins.gates import GateError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 LIMITS = """\
+[[corner]]
+name = "tt_025C_1v80"
+
 [[spec]]
 name = "capacitance_median_error"
 figure = "pincap.capacitance_median_error_pct"
@@ -117,6 +124,91 @@ def test_main_unreadable_config(config, tmp_path, capsys, broken):
         config = tmp_path / "absent.toml"
     assert gates.main([pending(tmp_path, "unbuilt:bench/fo4  inverter chain not built yet\n"), str(config)]) == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_signoff_configurations_pass(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert gates.main(["signoff/pending", "signoff/kit_cells.toml", "signoff/own_cells.toml"]) == 0
+    assert "accuracy gates stands on signoff/pending" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Configurations missing a part or garbled
+# ----------------------------------------------------------------------------
+
+CORNER = '[[corner]]\nname = "tt_025C_1v80"\n'
+SPEC   = '[[spec]]\nname = "ac_agreement"\nfigure = "pincap.ac_worst_ratio"\nmax = 1\n'
+
+
+@pytest.mark.parametrize("config_text, limits_text, message", [
+    ("",                                 None,   "kit_cells.toml has no include, no [[spec]] row and no [[corner]]"),
+    (CORNER + SPEC,                      None,   "kit_cells.toml has no include"),
+    ('include = "{limits}"\n',           CORNER, "kit_cells.toml has no [[spec]] row"),
+    ('include = "{limits}"\n',           SPEC,   "kit_cells.toml has no [[corner]]"),
+    ('include = "{limits}"\n' + CORNER,  "",     "kit_cells.toml has no [[spec]] row"),
+    ("include = []\n" + CORNER + SPEC,   None,   "kit_cells.toml has no include"),
+], ids=["empty", "no_include", "no_spec", "no_corner", "empty_limits", "include_empty"])
+def test_config_without_part_fails(tmp_path, capsys, config_text, limits_text, message):
+    limits = tmp_path / "kit_cells.limits.toml"
+    if limits_text is not None:
+        limits.write_text(limits_text)
+    config = tmp_path / "kit_cells.toml"
+    config.write_text(config_text.format(limits=limits))
+    assert gates.main([pending(tmp_path, "unbuilt:bench/fo4  inverter chain not built yet\n"), str(config)]) == 2
+    error = capsys.readouterr().err
+    assert message in error and error.count("\n") == 1
+
+
+def test_missing_included_file_fails(tmp_path, capsys):
+    config = tmp_path / "kit_cells.toml"
+    config.write_text(f'include = "{tmp_path / "absent.limits.toml"}"\n' + CORNER + SPEC)
+    assert gates.main([pending(tmp_path, "unbuilt:bench/fo4  inverter chain not built yet\n"), str(config)]) == 2
+    error = capsys.readouterr().err
+    assert "kit_cells.toml" in error and "absent.limits.toml" in error and error.count("\n") == 1
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("pending",      "pending is not text"),
+    ("config",       "kit_cells.toml is not text"),
+    ("limits",       "kit_cells.limits.toml is not text"),
+    ("no_name",      "kit_cells.limits.toml: [[spec]] row 1 has no name"),
+    ("spec_number",  "kit_cells.toml: spec = 3 is not an array of [[spec]] tables"),
+    ("spec_values",  "kit_cells.toml: spec holds 3, not a [[spec]] table"),
+    ("limits_spec",  "kit_cells.limits.toml: spec = 3 is not an array of [[spec]] tables"),
+    ("corner",       "kit_cells.toml: corner = 'tt' is not an array of [[corner]] tables"),
+    ("include",      "kit_cells.toml: include = 3 is not a file or a list of files"),
+    ("stretch",      "kit_cells.toml: [[spec]] row ac_agreement has stretch = 'no', not true or false"),
+    ("config_name",  "kit_cells.toml: name = 3 is not text"),
+], ids=["pending", "config", "limits", "no_name", "spec_number", "spec_values", "limits_spec", "corner", "include",
+        "stretch", "config_name"])
+def test_garbled_input_fails(config, tmp_path, capsys, broken, message):
+    path = pending(tmp_path, "unbuilt:bench/fo4  inverter chain not built yet\n")
+    limits = tmp_path / "kit_cells.limits.toml"
+    if broken == "pending":
+        Path(path).write_bytes(b"\xff\xfe\x00binary\x80")
+    elif broken == "config":
+        config.write_bytes(b"\xff\xfe\x00binary\x80")
+    elif broken == "limits":
+        limits.write_bytes(b"\xff\xfe\x00binary\x80")
+    elif broken == "no_name":
+        limits.write_text(LIMITS.replace('name = "capacitance_median_error"', 'about = "capacitance"'))
+    elif broken == "spec_number":
+        config.write_text(f'include = "{limits}"\nspec = 3\n')
+    elif broken == "spec_values":
+        config.write_text(f'include = "{limits}"\nspec = [3]\n')
+    elif broken == "limits_spec":
+        limits.write_text(CORNER.replace("[[corner]]", "spec = 3\n[[corner]]"))
+    elif broken == "corner":
+        config.write_text(f'include = "{limits}"\ncorner = "tt"\n')
+    elif broken == "include":
+        config.write_text("include = 3\n" + CORNER + SPEC)
+    elif broken == "stretch":
+        config.write_text(config.read_text() + 'stretch = "no"\n')
+    else:
+        config.write_text("name = 3\n" + config.read_text())
+    assert gates.main([path, str(config)]) == 2
+    error = capsys.readouterr().err
+    assert message in error and error.count("\n") == 1
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
+import json
 import re
 from pathlib import Path
 
@@ -74,6 +75,41 @@ def test_bad_report_fails(tmp_path, capsys, name, message):
     assert code == 2
     error = capsys.readouterr().err
     assert message in error and name in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("part, value, message", [
+    ("inputs", {"build/lib/tt_025C_1v80/own_cells.lib": 5},
+     "inputs: the digest of build/lib/tt_025C_1v80/own_cells.lib is 5, not hexadecimal text"),
+    ("inputs", {"build/lib/tt_025C_1v80/own_cells.lib": "not a digest"},
+     "inputs: the digest of build/lib/tt_025C_1v80/own_cells.lib is 'not a digest', not hexadecimal text"),
+    ("notes", "bench crashed", "check spec has notes 'bench crashed', not a list of notes"),
+    ("notes", ["bench crashed", 3], "check spec has notes ['bench crashed', 3], not a list of notes"),
+], ids=["inputs_number", "inputs_text", "notes_string", "notes_number"])
+def test_garbled_part_of_report_fails(tmp_path, capsys, part, value, message):
+    report = json.loads((CASES / "pass.json").read_text())
+    if part == "notes":
+        report["verdict"] = "FAIL"
+        report["checks"]["spec"] = {"status": "fail", "items": [], "notes": value}
+    else:
+        report[part] = value
+    path = tmp_path / "garbled_part.json"
+    path.write_text(json.dumps(report))
+    code, out = run(tmp_path, [path], EMPTY)
+    assert code == 2
+    error = capsys.readouterr().err
+    assert f"{path}: {message}" in error and error.count("\n") == 1
+    assert not out.exists()
+
+
+def test_binary_pending_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    out = tmp_path / "release.md"
+    pending.write_bytes(b"\xff\xfe\x00binary\x80")
+    code = release.main([str(CASES / "pass.json"), "--pending", str(pending), "--out", str(out), "--commit", "abc"])
+    assert code == 2
+    error = capsys.readouterr().err
+    assert f"{pending} is not text" in error and error.count("\n") == 1
     assert not out.exists()
 
 

@@ -32,21 +32,73 @@ def pending_rows(text, source="signoff/pending"):
     return rows
 
 
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except UnicodeDecodeError:
+        raise GateError(f"{path} is not text") from None
+    except OSError as error:
+        raise GateError(f"cannot read {path}: {error.strerror or error}") from None
+
+
+def tables(config, key, source):
+    """The array of tables under key, which may be absent."""
+    found = config.get(key, [])
+    if not isinstance(found, list):
+        raise GateError(f"{source}: {key} = {found!r} is not an array of [[{key}]] tables")
+    for row in found:
+        if not isinstance(row, dict):
+            raise GateError(f"{source}: {key} holds {row!r}, not a [[{key}]] table")
+    return found
+
+
+def spec_rows(config, source):
+    rows = tables(config, "spec", source)
+    for number, row in enumerate(rows, 1):
+        if not isinstance(row.get("name"), str) or not row["name"]:
+            raise GateError(f"{source}: [[spec]] row {number} has no name")
+        if not isinstance(row.get("stretch", False), bool):
+            raise GateError(f"{source}: [[spec]] row {row['name']} has stretch = {row['stretch']!r}, not true or false")
+    return rows
+
+
 def gate_keys(config_path):
     """NAME:spec:ROW of every binding [[spec]] row, with the included files, and NAME:CHECK of the gate checks."""
     path = Path(config_path)
     try:
-        config = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
         raise GateError(f"cannot read {path}: {error}") from None
     name = config.get("name", path.stem)
-    rows = list(config.get("spec", []))
+    if not isinstance(name, str) or not name:
+        raise GateError(f"{path}: name = {name!r} is not text")
     included = config.get("include", [])
-    for other in [included] if isinstance(included, str) else included:
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+        raise GateError(f"{path}: include = {config['include']!r} is not a file or a list of files")
+    rows = list(spec_rows(config, path))
+    corners = list(tables(config, "corner", path))
+
+    # included limits
+    for other in included:
         try:
-            rows += tomllib.loads(Path(other).read_text()).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
+            limits = tomllib.loads(Path(other).read_text())
+        except UnicodeDecodeError:
+            raise GateError(f"{path}: the included {other} is not text") from None
+        except OSError as error:
+            raise GateError(f"{path}: cannot read the included {other}: {error.strerror or error}") from None
+        except tomllib.TOMLDecodeError as error:
             raise GateError(f"{path}: cannot read the included {other}: {error}") from None
+        rows += spec_rows(limits, other)
+        corners += tables(limits, "corner", other)
+
+    # A configuration lacking any of these would hold no spec gate, and so pass whatever is pending.
+    missing = ", ".join(f"no {part}" for part, found in (("include", included), ("[[spec]] row", rows),
+                                                         ("[[corner]]", corners)) if not found)
+    if missing:
+        raise GateError(f"{path} has " + " and ".join(missing.rsplit(", ", 1)))
+
     keys = [f"{name}:spec:{row['name']}" for row in rows if not row.get("stretch")]
     return keys + [f"{name}:{check}:" for check in GATE_CHECKS]
 
@@ -102,7 +154,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     from .write.kit_timing import KitTimingError, read_tables
     try:
-        text = Path(args.pending).read_text()
+        text = read_text(args.pending)
         rows = pending_rows(text, args.pending)
         keys = [key for config in args.configs for key in gate_keys(config)]
         found = standing(rows, keys)

@@ -4,12 +4,13 @@
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
 from .common.files import reason, write_text
 from .write.report import commit_of
-from .gates import GateError, pending_rows
+from .gates import GateError, pending_rows, read_text
 
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 
@@ -41,11 +42,17 @@ def read_report(path):
         raise ReleaseError(f"{path}: not_run holds something other than check names")
     if data["verdict"] not in VERDICTS:
         raise ReleaseError(f"{path}: verdict {data['verdict']!r} is not one of {', '.join(VERDICTS)}")
+    for name, digest in data["inputs"].items():
+        if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]+", digest):
+            raise ReleaseError(f"{path}: inputs: the digest of {name} is {digest!r}, not hexadecimal text")
 
     items = []
     for check, found in data["checks"].items():
         if not isinstance(found, dict) or not isinstance(found.get("items", []), list):
             raise ReleaseError(f"{path}: check {check} cannot be read")
+        notes = found.get("notes", [])
+        if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+            raise ReleaseError(f"{path}: check {check} has notes {notes!r}, not a list of notes")
         if found.get("status") is None and not found.get("items"):
             raise ReleaseError(f"{path}: check {check} has no status and no items")
         for item in found.get("items", []):
@@ -54,7 +61,7 @@ def read_report(path):
             if item["status"] != "pass":
                 items.append((check, item.get("name", ""), item["status"], item.get("text", "")))
         if found.get("status") not in ("pass", None) and not found.get("items"):
-            items.append((check, "", found["status"], "; ".join(found.get("notes", []))))
+            items.append((check, "", found["status"], "; ".join(notes)))
     return {"name": data["name"], "verdict": data["verdict"], "release": data["release"],
             "figures": data["figures"], "items": items, "inputs": data["inputs"], "not_run": data["not_run"]}
 
@@ -127,7 +134,7 @@ def main(argv=None):
 
     try:
         reports = [read_report(path) for path in args.reports]
-        rows = pending_rows(Path(args.pending).read_text(), args.pending)
+        rows = pending_rows(read_text(args.pending), args.pending)
         target = write_text(args.out, markdown(reports, rows, args.commit or commit_of(Path.cwd()), args.command))
     except (ReleaseError, GateError) as error:
         print(f"release: {error}", file=sys.stderr)
