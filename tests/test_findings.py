@@ -11,13 +11,14 @@ from weighpins.cells.logic import SideState
 from weighpins.model import predict
 from weighpins.measure import devices, matching
 from weighpins.measure.pincap import CellOutcome, PinValue, StateValue
-from weighpins.write import findings
+from weighpins.write import findings, report
 from weighpins import cli
 
 FEMTO  = 1e-15
 MILLER = 0.30
 CORNER = "tt_025C_1v80"
 LATCH  = "sky130_fd_sc_hd__dlxtp_1"
+ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 def near(value, rel=1e-9):
@@ -157,7 +158,8 @@ def test_all_findings_over_outcome_set(outcome_set):
 def test_markdown_counts_each_kind(outcome_set):
     outcomes, shipped = outcome_set
     found = findings.all_findings(outcomes, shipped, MILLER)
-    text = findings.markdown(found, outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {})
+    text = findings.markdown(found, outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {},
+                             skipped=[], own=False)
     assert text.startswith("# Findings at tt_025C_1v80\n")
     assert "| rise/fall asymmetry | 1 |" in text
     assert "| Miller share | 1 |" in text
@@ -168,10 +170,95 @@ def test_markdown_counts_each_kind(outcome_set):
 
 def test_markdown_without_findings(outcome_set):
     outcomes, _ = outcome_set
-    text = findings.markdown([], outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {})
+    text = findings.markdown([], outcomes, CORNER, "weighpins figures", "abc1234", MILLER, [], {}, skipped=[], own=False)
     for kind in ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error"):
         assert f"| {kind} | 0 |" in text
     assert text.count("No pin crosses this limit.") == 5
+
+
+def test_markdown_counts_pins_not_rows(outcome_set):
+    outcomes, _ = outcome_set
+    errors = [("wp_inv_1", "Y", edge, "R_eq", 2000.0, 1000.0, 1.0) for edge in ("rise", "fall")]
+    errors += [("wp_inv_1", "Y", "fall", "intrinsic load", 2e-15, 1e-15, 1.0)]
+    found = findings.part_errors(errors) + [findings.model_error("wp_inv_1", "A", 2e-15, 1e-15)]
+    found += [findings.shipped("a21oi", "A1", attribute, 2e-15, 1e-15) for attribute in ATTRIBUTES]
+    assert len(found) == 7
+    text = findings.markdown(found, outcomes, CORNER, "weighpins run", "abc1234", MILLER, [], {}, skipped=[], own=False)
+    assert "| hand model error | 2 |" in text
+    assert "| shipped disagreement | 1 |" in text
+    assert text.count("| wp_inv_1 | Y |") == 3
+
+
+# ----------------------------------------------------------------------------
+# Rules not applied
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def partial_pins(hand_cell):
+    """a21oi with a pin lacking rise, one lacking fall, one that the kit ships no capacitance for and one complete."""
+    a21oi = hand_cell("a21oi", ["A1", "A2", "B1", "B2"], {"Y": "!((A1&A2) | (B1&B2))"})
+    held = [state("A1", 1, "held", 2.0)]
+    outcomes = {"a21oi": CellOutcome(a21oi, {
+        "A1": pin_value(a21oi, "A1", 2.0, None, 2.0, None, held),
+        "A2": pin_value(a21oi, "A2", 2.0, 2.0, None, None, held),
+        "B1": pin_value(a21oi, "B1", 2.0, 2.0, 2.0, None, held),
+        "B2": pin_value(a21oi, "B2", 2.0, 2.0, 2.0, None, held),
+    })}
+    every = {attribute: 2.0 * FEMTO for attribute in ATTRIBUTES}
+    shipped = {"a21oi": {"A1": every, "A2": every, "B2": every,
+                         "B1": {"rise_capacitance": 2.0 * FEMTO, "fall_capacitance": 2.0 * FEMTO}}}
+    return outcomes, shipped
+
+
+def test_rules_not_applied_name_pin_and_reason(partial_pins):
+    assert findings.not_applied(*partial_pins) == [
+        ("rise/fall asymmetry", "a21oi", "A1", "no rise_capacitance measured"),
+        ("shipped disagreement", "a21oi", "A1", "no rise_capacitance measured"),
+        ("rise/fall asymmetry", "a21oi", "A2", "no fall_capacitance measured"),
+        ("shipped disagreement", "a21oi", "A2", "no fall_capacitance measured"),
+        ("shipped disagreement", "a21oi", "B1", "no shipped capacitance in the kit's Liberty"),
+    ]
+
+
+def test_rules_not_applied_to_a_pin_lacking_both(outcome_set):
+    outcomes, shipped = outcome_set
+    rows = [row for row in findings.not_applied(outcomes, shipped) if row[1] == "ebufn"]
+    assert rows == [("rise/fall asymmetry", "ebufn", "Z", "no rise_capacitance or fall_capacitance measured"),
+                    ("shipped disagreement", "ebufn", "Z", "no rise_capacitance or fall_capacitance measured")]
+
+
+def test_own_cells_skip_the_shipped_rule_alone(partial_pins):
+    outcomes, _ = partial_pins
+    assert findings.not_applied(outcomes, None) == [
+        ("rise/fall asymmetry", "a21oi", "A1", "no rise_capacitance measured"),
+        ("rise/fall asymmetry", "a21oi", "A2", "no fall_capacitance measured"),
+    ]
+
+
+def test_report_lists_rules_not_applied(outcome_set, partial_pins, hand_cell, tmp_path):
+    inverter = hand_cell("wp_inv_1", ["A"], {"Y": "!A"})
+    own = cli.Characterised("own", kit.parse_corner(CORNER), None, {"wp_inv_1": CellOutcome(inverter, {
+        "A": pin_value(inverter, "A", 2.0, None, 2.0, None, [state("A", 1, "held", 2.0)])})}, {}, {})
+    arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
+    cli.write_findings([kit_result(partial_pins), own], arguments, run, "weighpins findings")
+    text = (tmp_path / f"findings_{CORNER}.md").read_text().split("## Rules not applied")[1]
+    assert "| a21oi | B1 | shipped disagreement | no shipped capacitance in the kit's Liberty |" in text
+    assert "| a21oi | A1 | rise/fall asymmetry | no rise_capacitance measured |" in text
+    assert "| a21oi | A2 | rise/fall asymmetry | no fall_capacitance measured |" in text
+    assert "| wp_inv_1 | A | rise/fall asymmetry | no rise_capacitance measured |" in text
+    assert "| wp_inv_1 | A | shipped" not in text
+    assert text.count("The shipped disagreement rule does not apply to the own cells") == 1
+    assert "| a21oi | B2 |" not in text
+
+
+def test_report_says_when_every_rule_applies(partial_pins):
+    outcomes, shipped = partial_pins
+    del outcomes["a21oi"].pins["A1"], outcomes["a21oi"].pins["A2"], outcomes["a21oi"].pins["B1"]
+    skipped = findings.not_applied(outcomes, shipped)
+    text = findings.markdown([], outcomes, CORNER, "weighpins run", "abc1234", MILLER, [], {}, skipped=skipped, own=False)
+    assert skipped == []
+    assert "The rise/fall asymmetry and shipped disagreement rules apply to every pin." in text
+    assert "does not apply to the own cells" not in text
 
 
 # ----------------------------------------------------------------------------
@@ -227,6 +314,51 @@ def test_findings_command_runs_the_hand_model(command_line, outcome_set, monkeyp
     assert code == 0
     assert "| hand model error | 1 |" in text and "| definition spread | 0 |" in text
     assert "| a21oi | A2 | settled | model 1.000 fF, measured 3.800 fF, shipped 4.000 fF" in text
+
+
+def test_findings_command_names_a_predicted_pin_not_measured(command_line, outcome_set, monkeypatch, capsys):
+    model = {"A": 2.0 * FEMTO, "A1": 2.5 * FEMTO, "A2": 1.0 * FEMTO}    # ebufn's A has no measured value
+    monkeypatch.setattr(matching, "characterise", lambda views, *rest: {view.name: matching.MatchOutcome(view)
+                                                                        for view in views})
+    monkeypatch.setattr(devices, "characterise", lambda *arguments: devices.DeviceOutcome({"nfet": None}))
+    monkeypatch.setattr(predict, "predict", lambda view, swept: predict.Prediction(
+        view.name, {pin: value for pin, value in model.items() if pin in view.inputs}))
+    code, text = command_line({"kit": kit_result(outcome_set)})
+    assert code == 1
+    said = capsys.readouterr().err
+    assert "Traceback" not in said
+    assert [line for line in said.splitlines() if "ebufn" in line] == [
+        f"NOT COMPUTED {CORNER} ebufn: hand model error (the hand model gives input pin A, which was not measured)"]
+    assert "| a21oi | A2 | settled | model 1.000 fF, measured 3.800 fF, shipped 4.000 fF" in text
+    assert "- ebufn: the hand model gives input pin A, which was not measured." in text
+
+
+def test_run_command_fails_on_findings_not_computed(outcome_set, monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("MAKELEVEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(cli.Run, "characterise", lambda self, library, corner_name, names: kit_result(outcome_set))
+    monkeypatch.setattr(cli, "write_library", lambda folder, result, sample, settings: (folder / "kit_cells.lib", True))
+    monkeypatch.setattr(cli, "bench_figures", lambda result: {})
+    monkeypatch.setattr(report, "comparisons", lambda measured, shipped: [])
+    monkeypatch.setattr(report, "png_histograms", lambda *arguments: [])
+    monkeypatch.setattr(report, "markdown", lambda *arguments: "# Pin capacitance\n")
+    code = cli.main(["run", "--library", "kit", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports")])
+    said = capsys.readouterr().err
+    assert code == 1
+    assert f"NOT COMPUTED {CORNER} a21oi: hand model error (the device sweeps were not run)" in said
+    assert "weighpins run: the findings do not cover every cell, as listed above" in said
+    assert (tmp_path / "build" / "scoped" / "kit" / "reports" / f"findings_{CORNER}.md").is_file()
+
+
+def test_sample_gap_of_delay_matching_is_no_problem(outcome_set, tmp_path, capsys):
+    result = kit_result(outcome_set, matching_note=cli.SAMPLE_MATCHING, devices=devices.DeviceOutcome({"nfet": None}),
+                        predictions={name: predict.Prediction(name) for name in ("a21oi", "ebufn")})
+    arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
+    assert cli.write_findings([result], arguments, run, "weighpins run --sample") == []
+    text = (tmp_path / f"findings_{CORNER}.md").read_text()
+    assert "| definition spread | 0, incomplete (cells not computed: 2) |" in text
+    assert f"- a21oi: {cli.SAMPLE_MATCHING}." in text
+    assert f"note: {CORNER} definition spread not computed for 2 cells, as {cli.SAMPLE_MATCHING}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("sample", [False, True])

@@ -465,26 +465,50 @@ def command_figures(args, run):
 
 
 def write_findings(results, args, run, command):
-    """Writes the findings of each corner. Returns a line for each input not computed and each cell left out."""
+    """Writes the findings of each corner, and says and returns a line for each input not computed and each cell
+    left out. The delay-matching runs that the sample leaves out are a note, not a line."""
     problems = []
     for corner in dict.fromkeys(result.corner.name for result in results):
         chosen = [result for result in results if result.corner.name == corner]
-        found, written, missing, left_out = [], {}, [], {}
+        found, written, missing, left_out, skipped, excused = [], {}, [], {}, [], []
         for result in chosen:
-            models = {(name, pin): (model, predict.measured_input(result.written()[name].pins[pin]))
-                      for name, found_model in result.predictions.items() if name in result.written()
-                      for pin, model in found_model.inputs.items()}
-            found += findings.all_findings(result.written(), result.shipped if result.library == "kit" else {}, args.miller_share,
-                                           report.definitions_of(result.written(), result.matching), models)
+            cells = result.written()
+            models = {}
+            for name, prediction in result.predictions.items():
+                if name not in cells:
+                    continue
+                for pin, model in prediction.inputs.items():
+                    value = cells[name].pins.get(pin)
+                    if value is None:
+                        missing.append(("hand model error", name,
+                                        f"the hand model gives input pin {pin}, which was not measured"))
+                    else:
+                        models[(name, pin)] = (model, predict.measured_input(value))
+            shipped = result.shipped if result.library == "kit" else None
+            found += findings.all_findings(cells, shipped or {}, args.miller_share,
+                                           report.definitions_of(cells, result.matching), models)
             found += findings.part_errors(parts.errors(result.parts))
-            written |= result.written()
-            missing += findings.unmeasured(result)
+            skipped += findings.not_applied(cells, shipped)
+            written |= cells
+            for kind, name, why in findings.unmeasured(result):
+                missing.append((kind, name, why))
+                # the sample leaves the delay-matching runs out by design, so its gap is a note
+                if result.matching_note and (kind, why) == ("definition spread", result.matching_note):
+                    excused.append((kind, name, why))
             left_out |= result.left_out()
-        text = findings.markdown(found, written, corner, command, run.commit, args.miller_share, missing, left_out)
+        own = any(result.library == "own" and result.written() for result in chosen)
+        text = findings.markdown(found, written, corner, command, run.commit, args.miller_share, missing, left_out,
+                                 skipped=skipped, own=own)
         target = files.write_text(run.reports / f"findings_{corner}.md", text)
         say(f"wrote {target} ({len(found)} findings)")
-        problems += [f"NOT COMPUTED {corner} {name}: {kind} ({why})" for kind, name, why in missing]
+        for note in dict.fromkeys(why for _, _, why in excused):
+            count = sum(why == note for _, _, why in excused)
+            say(f"note: {corner} definition spread not computed for {count} cells, as {note}")
+        problems += [f"NOT COMPUTED {corner} {name}: {kind} ({why})" for kind, name, why in missing
+                     if (kind, name, why) not in excused]
         problems += [f"LEFT OUT {corner} {name}: {why}" for name, why in left_out.items()]
+    for text in problems:
+        say(text)
     return problems
 
 
@@ -496,10 +520,7 @@ def command_findings(args, run):
         if views:
             run.hand_model(result, views)
 
-    problems = write_findings(results, args, run, f"weighpins findings --miller-share {args.miller_share:g}")
-    for text in problems:
-        say(text)
-    if problems:
+    if write_findings(results, args, run, f"weighpins findings --miller-share {args.miller_share:g}"):
         raise Stop("the findings do not cover every cell, as listed above")
 
 
@@ -542,8 +563,9 @@ def command_run(args, run):
         target = files.write_text(run.reports / f"devices_{corner}.md",
                                   devices.markdown(swept.devices, corner, command, run.commit))
         say(f"wrote {target}")
-    write_findings(results, args, run, command)
     problems = []
+    if write_findings(results, args, run, command):
+        problems.append("the findings do not cover every cell, as listed above")
     if left:
         problems.append("left out of the library: " + "; ".join(left))
     if failed:

@@ -9,6 +9,7 @@ SHIPPED = 0.25                      # |measured - shipped| / shipped
 SPREAD = 0.10                       # largest over least edge capacitance of one pin's definitions, less one
 MODEL = 0.25                        # |model - measured| / measured, or against the shipped value
 KINDS = ("rise/fall asymmetry", "Miller share", "shipped disagreement", "definition spread", "hand model error")
+ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 @dataclass
@@ -96,10 +97,37 @@ def all_findings(outcomes, shipped_values, miller_limit, definitions=None, model
         for pin, value in outcome.pins.items():
             found.append(asymmetry(name, pin, value.rise_capacitance, value.fall_capacitance))
             found.append(miller_share(name, pin, value.miller, largest_switching(value), miller_limit))
-            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for attribute in ATTRIBUTES:
                 found.append(shipped(name, pin, attribute, getattr(value, attribute),
                                      shipped_values.get(name, {}).get(pin, {}).get(attribute)))
     return [item for item in found if item is not None]
+
+
+def either(names):
+    return " or ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
+def not_applied(outcomes, shipped_values):
+    """(kind, cell, pin, why) of each pin that the asymmetry or shipped rule passes over, wholly or in part.
+    shipped_values: None for the own cells, which have no shipped values."""
+    found = []
+    for name, outcome in outcomes.items():
+        for pin, value in outcome.pins.items():
+            lacking = [attribute for attribute in ATTRIBUTES if getattr(value, attribute) is None]
+            edges = [attribute for attribute in lacking if attribute != "capacitance"]
+            if edges:
+                found.append(("rise/fall asymmetry", name, pin, f"no {either(edges)} measured"))
+            if shipped_values is None:
+                continue
+
+            # shipped comparison
+            entry = shipped_values.get(name, {}).get(pin, {})
+            unshipped = [attribute for attribute in ATTRIBUTES if attribute not in lacking and entry.get(attribute) is None]
+            reasons = [f"no {either(lacking)} measured"] if lacking else []
+            reasons += [f"no shipped {either(unshipped)} in the kit's Liberty"] if unshipped else []
+            if reasons:
+                found.append(("shipped disagreement", name, pin, ", and ".join(reasons)))
+    return found
 
 
 def unmeasured(result):
@@ -131,8 +159,9 @@ def unmeasured(result):
     return found
 
 
-def markdown(found, outcomes, corner, command, commit, miller_limit, missing, left_out):
-    """missing: (kind, cell, why) of the inputs not computed, as unmeasured gives them; left_out: {cell: why}."""
+def markdown(found, outcomes, corner, command, commit, miller_limit, missing, left_out, *, skipped, own):
+    """missing: (kind, cell, why) of the inputs not computed, as unmeasured gives them; left_out: {cell: why};
+    skipped: (kind, cell, pin, why) as not_applied gives them; own: whether own cells are among the outcomes."""
     lines = [f"# Findings at {corner}", "",
              f"Made by `{command}` at commit {commit}, from the project's own ngspice runs on the kit's plain SPICE netlists.", "",
              "The rules are listed in the table below.", "",
@@ -148,7 +177,7 @@ def markdown(found, outcomes, corner, command, commit, miller_limit, missing, le
              "the RC playback) are measured on the own cells' outputs under the same limit.", "",
              "The count of each kind is given below.", "", "| finding | pins |", "|---|---|"]
     for kind in KINDS:
-        count = sum(item.kind == kind for item in found)
+        count = len({(item.cell, item.pin) for item in found if item.kind == kind})
         cells = len({cell for item_kind, cell, _ in missing if item_kind == kind})
         shown = f"{count}, incomplete (cells not computed: {cells})" if cells else str(count)
         lines.append(f"| {kind} | {shown} |")
@@ -166,6 +195,16 @@ def markdown(found, outcomes, corner, command, commit, miller_limit, missing, le
             continue
         lines += ["| cell | pin | edge | measured |", "|---|---|---|---|"]
         lines += [f"| {item.cell} | {item.pin} | {item.edge} | {item.text} |" for item in rows]
+    lines += ["", "## Rules not applied", ""]
+    if own:
+        lines += ["The shipped disagreement rule does not apply to the own cells, as the kit ships no values for them.", ""]
+    if skipped:
+        lines += ["Each pin below lacks a value that the rule compares, so the rule is not applied to that value.", "",
+                  "| cell | pin | rule | reason |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {pin} | {kind} | {why} |" for kind, cell, pin, why in skipped]
+    else:
+        lines.append(("Otherwise the" if own else "The")
+                     + " rise/fall asymmetry and shipped disagreement rules apply to every pin.")
     if notes:
         lines += ["", "## Pins without a Miller part", "", "The Miller part is not given for the pins below.", ""]
         lines += [f"- {name} {pin}: {note}." for name, pin, note in notes]
