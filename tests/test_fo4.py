@@ -220,7 +220,7 @@ def test_sta_error_fails(tmp_path):
     library = tmp_path / "no_nand2.lib"
     library.write_text(text[:start] + text[end:])
     with pytest.raises(Fo4Error, match="OpenSTA on .* said: .*wp_nand2_1"):
-        fo4.run_sta(BenchLibrary(library, NS, PF, 0.6), tmp_path / "sta")
+        fo4.run_sta(BenchLibrary(library, NS, PF, 0.6, fo4.read_library(COMMITTED).conditions), tmp_path / "sta")
 
 
 # ----------------------------------------------------------------------------
@@ -365,6 +365,18 @@ def test_bench_refuses_bad_corner(tmp_path, capsys):
 def test_bench_refuses_missing_library(tmp_path, capsys):
     assert fo4.main(["--liberty", str(tmp_path / "own_cells.lib"), "--build", str(tmp_path)]) == 1
     assert f"cannot read Liberty {tmp_path / 'own_cells.lib'}" in capsys.readouterr().err
+
+
+def test_bench_refuses_library_not_in_utf8(tmp_path, capsys):
+    library = tmp_path / "own_cells.lib"
+    text = COMMITTED.read_bytes()
+    offset = text.index(b"Weigh-Pins") + len(b"Weigh-Pins")
+    library.write_bytes(text[:offset] + b"\xb5" + text[offset:])
+    build = tmp_path / "build"
+    assert fo4.main(["--liberty", str(library), "--build", str(build)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"weighpins.bench.fo4: Liberty {library} is not UTF-8 text: byte 0xb5 at offset {offset}"]
+    assert not build.exists()
 
 
 def test_bench_refuses_missing_cells(tmp_path, capsys):

@@ -313,3 +313,78 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys):
     assert code == 1
     assert "absent.csv: cannot read" in capsys.readouterr().err
     assert not (tmp_path / "kit_timing.md").exists()
+
+
+# ----------------------------------------------------------------------------
+# Corner and output paths
+# ----------------------------------------------------------------------------
+
+def run_main(tmp_path, tables=TABLES, reference=COMPARED, corner=CORNER, out=None, images=None):
+    out = out or tmp_path / "kit_timing.md"
+    images = images or tmp_path / "images"
+    return kit_timing.main(["--tables", str(tables), "--reference", str(reference), "--corner", corner,
+                            "--out", str(out), "--images", str(images)])
+
+
+def one_error_line(capsys):
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, captured.err
+    assert "wrote" not in captured.out
+    return lines[0]
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("nokit", "corner 'nokit' is not named as the kit's Liberty files end"),
+    ("tt_099C_1v80", "corner tt_099C_1v80 is not on this machine for kit sky130_fd_sc_hd: no file "),
+])
+def test_main_refuses_a_corner_without_kit_liberty(tmp_path, capsys, corner, message):
+    assert run_main(tmp_path, corner=corner) == 1
+    assert message in one_error_line(capsys)
+    assert sorted(tmp_path.iterdir()) == []
+
+
+def test_main_refuses_a_reference_of_another_corner(tmp_path, capsys):
+    reference = write(tmp_path / "reference.tt_100C_1v80.csv", COMPARED.read_text())
+    assert run_main(tmp_path, reference=reference) == 1
+    assert one_error_line(capsys) == (f"kit_timing: {reference} is of corner tt_100C_1v80, and the report is "
+                                      f"of corner {CORNER}")
+    assert sorted(tmp_path.iterdir()) == [reference]
+
+
+def test_main_refuses_tables_of_another_corner(tmp_path, capsys):
+    (tmp_path / "tt_100C_1v80").mkdir()
+    tables = write(tmp_path / "tt_100C_1v80" / "kit_cells.tables.csv", TABLES.read_text())
+    assert run_main(tmp_path, tables=tables) == 1
+    assert one_error_line(capsys) == (f"kit_timing: {tables} is of corner tt_100C_1v80, and the report is "
+                                      f"of corner {CORNER}")
+    assert sorted(tmp_path.iterdir()) == [tmp_path / "tt_100C_1v80"]
+
+
+def test_main_takes_files_of_its_own_corner(tmp_path):
+    (tmp_path / CORNER).mkdir()
+    tables = write(tmp_path / CORNER / "kit_cells.tables.csv", TABLES.read_text())
+    reference = write(tmp_path / f"reference.{CORNER}.csv", COMPARED.read_text())
+    assert run_main(tmp_path, tables=tables, reference=reference) == 0
+
+
+@pytest.mark.parametrize("case", ["images a file", "images below a file", "out a folder", "out below a file"])
+def test_main_replaces_nothing_when_an_output_cannot_be_written(tmp_path, capsys, case):
+    out = write(tmp_path / "kit_timing.md", "the report of an earlier run\n")
+    plain = write(tmp_path / "plain.png", "not a folder\n")
+    images = tmp_path / "images"
+    if case == "images a file":
+        images, named = plain, f"--images {plain} is not a folder"
+    elif case == "images below a file":
+        images, named = plain / "images", f"--images {plain / 'images'} cannot be made, as {plain} is not a folder"
+    elif case == "out a folder":
+        out, named = tmp_path / "report", f"--out {tmp_path / 'report'} is a folder"
+        out.mkdir()
+    else:
+        out, named = plain / "kit_timing.md", f"--out {plain / 'kit_timing.md'} cannot be written, as {plain} is not a folder"
+    before = {path: path.read_bytes() for path in tmp_path.iterdir() if path.is_file()}
+
+    assert run_main(tmp_path, out=out, images=images) == 1
+    assert one_error_line(capsys) == f"kit_timing: {named}"
+    assert {path: path.read_bytes() for path in tmp_path.iterdir() if path.is_file()} == before
+    assert not images.exists() or images == plain

@@ -402,6 +402,18 @@ def test_bench_refuses_missing_library(tmp_path, capsys):
     assert f"cannot read Liberty {tmp_path / 'own_cells.lib'}" in capsys.readouterr().err
 
 
+def test_bench_refuses_library_not_in_utf8(tmp_path, capsys):
+    library = tmp_path / "own_timing.lib"
+    library.write_bytes(LIBRARY.read_bytes().replace(b"Made-up values", b"Made-up \xe9 values", 1))
+    build = tmp_path / "build"
+    assert paths.main(["--liberty", str(library), "--build", str(build)]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert re.fullmatch(rf"weighpins\.bench\.paths: Liberty {re.escape(str(library))} is not UTF-8 text: "
+                        r"byte 0xe9 at offset \d+", lines[0])
+    assert not build.exists()
+
+
 COMMITTED = ROOT / "liberty" / CORNER / "own_cells.lib"
 
 

@@ -87,6 +87,7 @@ class BenchLibrary:
     time_unit: float                # s
     capacitance_unit: float         # F
     slew_span: float                # share of the swing between the slew thresholds
+    conditions: timed.Conditions
 
 
 def read_library(path):
@@ -124,7 +125,7 @@ def read_library(path):
         if [cell.function.value({**levels, "A": level}) for level in (0, 1)] != [1, 0]:
             raise Fo4Error(f"Liberty {path}: cell {name} does not invert A"
                            + (" with B high" if levels else ""))
-    return BenchLibrary(path, own.time_unit, own.capacitance_unit, (upper - lower) / 100)
+    return BenchLibrary(path, own.time_unit, own.capacitance_unit, (upper - lower) / 100, own.conditions)
 
 
 # ----------------------------------------------------------------------------
@@ -407,15 +408,19 @@ def markdown(results):
 
 def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None):
     """Every case and edge, on the given pool or on one of the bench's own."""
+    # library and corner are checked before the bench's own pool claims the build folder
+    library = read_library(liberty)
+    corner, kit = timed.kit_at(corner_name, cells_folder, library)
     if pool is None:
         with Pool(build, workers=1, say=say, cache=cache) as own:
-            results = bench(liberty, corner_name, build, cells_folder, say, own)
+            results = measure(library, corner, kit, build, cells_folder, own)
             say(own.counts.line())
         return results
-    corner, kit = timed.kit_at(corner_name, cells_folder)
-    library = read_library(liberty)
-    folder = Path(build) / "fo4" / corner.name
+    return measure(library, corner, kit, build, cells_folder, pool)
 
+
+def measure(library, corner, kit, build, cells_folder, pool):
+    folder = Path(build) / "fo4" / corner.name
     sta = read_report(run_sta(library, folder), library.time_unit)
     found = gather(pool.run([deck(library, cells_folder, corner, kit)])[0])
     return [CaseResult(case, edge, sta[case, edge], found[case, edge]) for case in CASES for edge in EDGES]

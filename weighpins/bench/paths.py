@@ -618,13 +618,18 @@ def gather(results, outcomes):
 
 def bench(liberty, corner_name, build, cells_folder, say, pool=None, cache=None):
     """The timed paths, on the given pool or on one of the bench's own."""
+    # library and corner are checked before the bench's own pool claims the build folder
+    library = timed.read_library(liberty)
+    corner, kit = timed.kit_at(corner_name, cells_folder, library)
     if pool is None:
         with Pool(build, workers=WORKERS, say=say, cache=cache) as own:
-            results = bench(liberty, corner_name, build, cells_folder, say, own)
+            results = measure(liberty, library, corner, kit, build, cells_folder, own)
             say(own.counts.line())
         return results
-    corner, kit = timed.kit_at(corner_name, cells_folder)
-    library = timed.read_library(liberty)
+    return measure(liberty, library, corner, kit, build, cells_folder, pool)
+
+
+def measure(liberty, library, corner, kit, build, cells_folder, pool):
     folder = Path(build) / "paths" / corner.name
 
     # mapping and OpenSTA

@@ -27,6 +27,7 @@ THRESHOLDS = {
 }
 TIMING_TABLES = ("cell_rise", "cell_fall")
 STA_TIMEOUT   = 120                 # s
+TOLERANCE     = 1e-6                # relative, of the operating conditions against the corner
 
 
 class TimedError(Exception):
@@ -45,21 +46,36 @@ class LibraryCell:
     function: object                # logic.Expr over the inputs
 
 
+@dataclass(frozen=True)
+class Conditions:
+    name: str                       # of the default operating_conditions group
+    process: str                    # process corner of that name, as tt
+    nom_voltage: float              # V
+    nom_temperature: float          # C
+    voltage: float                  # V, of the group
+    temperature: float              # C, of the group
+
+
 @dataclass
 class Library:
     path: Path
     cells: dict
     time_unit: float                # s
     capacitance_unit: float         # F
+    conditions: Conditions
 
 
 def read_library(path):
-    """Cells, functions and units of a timed Liberty file, refused if the bench cannot use it."""
+    """Cells, functions, units and operating conditions of a timed Liberty file, refused if the bench cannot
+    use it."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise TimedError(f"cannot read Liberty {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise TimedError(f"Liberty {path} is not UTF-8 text: byte 0x{error.object[error.start]:02x} at offset "
+                         f"{error.start}") from None
     try:
         library = parse_liberty(text)
     except Exception as error:
@@ -97,7 +113,67 @@ def read_library(path):
             cells[cell.name] = cell
     if not cells:
         raise TimedError(f"Liberty {path} has no combinational cell with one output")
-    return Library(path, cells, time_unit, capacitance_unit)
+    return Library(path, cells, time_unit, capacitance_unit, read_conditions(library, path))
+
+
+def read_conditions(library, path):
+    """The nominal and default operating conditions of a Liberty file, each of which must be stated."""
+    what = f"Liberty {path}"
+    name = library.get("default_operating_conditions")
+    if name is None:
+        raise TimedError(f"{what} has no default_operating_conditions")
+    name = kits.text_of(name)
+    groups = [group for group in library.get_groups("operating_conditions") if kits.text_of(group.args[0]) == name]
+    if len(groups) != 1:
+        raise TimedError(f"{what} has {len(groups) or 'no'} operating_conditions group{'s' if groups else ''} {name}")
+    group = f"{what} operating_conditions {name}"
+    nominal = {key: plain_number(library, key, what) for key in ("nom_voltage", "nom_temperature", "nom_process")}
+    stated = {key: plain_number(groups[0], key, group) for key in ("voltage", "temperature", "process")}
+
+    # The kit gives one process number to every corner, so the process corner is read from the group's name
+    try:
+        process = kits.parse_corner(name).process
+    except kits.KitError:
+        raise TimedError(f"{what}: operating_conditions {name} is not named as a corner, so its process "
+                         f"is unknown") from None
+    if not close(nominal["nom_process"], stated["process"]):
+        raise TimedError(f"{what}: nom_process {nominal['nom_process']:.10g} differs from the process "
+                         f"{stated['process']:.10g} of operating_conditions {name}")
+    return Conditions(name, process, nominal["nom_voltage"], nominal["nom_temperature"], stated["voltage"],
+                      stated["temperature"])
+
+
+def plain_number(group, key, what):
+    # The parser takes 1.8mV as the number 1.8 with a unit, so the text itself must be the number
+    value = group.get(key)
+    if value is None:
+        raise TimedError(f"{what} has no {key}")
+    text = str(value).strip('"')
+    try:
+        return float(text)
+    except ValueError:
+        raise TimedError(f"{what}: {key} is {text}, not a number") from None
+
+
+def close(value, wanted):
+    return abs(value - wanted) <= TOLERANCE * max(abs(value), abs(wanted))
+
+
+def check_corner(library, corner):
+    """Refuses LIBRARY unless its operating conditions are those of CORNER, naming both."""
+    conditions = library.conditions
+    group = f"operating_conditions {conditions.name}"
+    differences = []
+    if conditions.process != corner.process:
+        differences.append(f"{group} is process {conditions.process} where the corner has {corner.process}")
+    for label, value, wanted, unit in (("nom_voltage", conditions.nom_voltage, corner.vdd, "V"),
+                                       (f"{group} voltage", conditions.voltage, corner.vdd, "V"),
+                                       ("nom_temperature", conditions.nom_temperature, corner.temp, "C"),
+                                       (f"{group} temperature", conditions.temperature, corner.temp, "C")):
+        if not close(value, wanted):
+            differences.append(f"{label} {value:.10g} {unit} where the corner has {wanted:.10g} {unit}")
+    if differences:
+        raise TimedError(f"Liberty {library.path} is not at corner {corner.name}: {'; '.join(differences)}")
 
 
 def library_cell(group, path):
@@ -172,10 +248,17 @@ def bench_arguments(prog, description, argv):
 # Kit of a bench run
 # ----------------------------------------------------------------------------
 
-def kit_at(corner_name, cells_folder):
-    """(corner, kit) of a bench run, the kit holding the run's model library of the own cells at that corner."""
-    corner = kits.parse_corner(corner_name)
-    kit = kits.open_kit(kits.KIT)
+def kit_at(corner_name, cells_folder, library):
+    """(corner, kit) of a bench run on LIBRARY, the kit holding the run's model library of the own cells at that
+    corner. As in the main run, a corner whose kit Liberty is not on this machine is refused, and so is a library
+    whose operating conditions are not the corner's."""
+    try:
+        corner = kits.parse_corner(corner_name)
+        kit = kits.open_kit(kits.KIT)
+        kit.liberty_path(corner)
+    except kits.KitError as error:
+        raise TimedError(str(error)) from None
+    check_corner(library, corner)
     models.attach(kit, models.library(kit, corner, models.run_netlists(kit, cells_folder)))
     return corner, kit
 

@@ -6,6 +6,7 @@ import argparse
 import csv
 import io
 import math
+import os
 import re
 import shlex
 import sys
@@ -15,6 +16,7 @@ import numpy as np
 
 from ..common.files import reason, save_figure, write_text
 from ..cells.arcs import when_text
+from ..kit import pdk as kits
 from .report import BINS, commit_of
 
 TABLE_COLUMNS     = ("cell", "arc", "sense", "edge", "slews", "loads", "rounds", "transients", "centre_error", "written")
@@ -304,20 +306,28 @@ def markdown(tables, reference, corner, command, commit):
 # Histograms
 # ----------------------------------------------------------------------------
 
+def classes_of(reference):
+    """{(timing_type, delay or transition): signed errors in %} of the reference rows."""
+    classes = {}
+    for row in reference:
+        key = (row["timing_type"], kind_of(row["table"]))
+        classes.setdefault(key, []).append(100 * signed_error(row["own_ps"], row["kit_ps"]))
+    return dict(sorted(classes.items()))
+
+
+def histogram_path(folder, corner, timing_type, kind):
+    label = re.sub(r"\W", "_", timing_type)
+    return Path(folder) / f"kit_timing_{corner}_{label}_{kind}.png"
+
+
 def histograms(reference, folder, corner):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     from matplotlib.ticker import MaxNLocator
 
-    classes = {}
-    for row in reference:
-        key = (row["timing_type"], kind_of(row["table"]))
-        classes.setdefault(key, []).append(100 * signed_error(row["own_ps"], row["kit_ps"]))
-
-    folder = Path(folder)
     written = []
-    for (timing_type, kind), errors in sorted(classes.items()):
+    for (timing_type, kind), errors in classes_of(reference).items():
         figure, axes = pyplot.subplots(figsize=(6, 3.5))
         axes.hist(np.clip(errors, BINS[0], BINS[-1]), bins=BINS)
         axes.set_xlabel("error (%)")
@@ -325,14 +335,63 @@ def histograms(reference, folder, corner):
         axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.set_title(f"{timing_type} {kind} at {corner} ({len(errors)} entries)")
         figure.tight_layout()
-        label = re.sub(r"\W", "_", timing_type)
-        path = folder / f"kit_timing_{corner}_{label}_{kind}.png"
+        path = histogram_path(folder, corner, timing_type, kind)
         try:
             save_figure(figure, path, dpi=100)
         finally:
             pyplot.close(figure)
         written.append(path)
     return written
+
+
+# ----------------------------------------------------------------------------
+# Corner and outputs
+# ----------------------------------------------------------------------------
+
+def check_corner(name, files):
+    """The corner NAME, refused unless the kit's Liberty of it is on this machine, as in the main run, and unless
+    each of FILES that names a corner by its folder or a dotted part of its file name names this one."""
+    try:
+        corner = kits.parse_corner(name)
+        kits.open_kit(kits.KIT).liberty_path(corner)
+    except kits.KitError as failure:
+        raise KitTimingError(str(failure)) from None
+    for path in map(Path, files):
+        for word in [path.parent.name, *path.name.split(".")]:
+            if not kits.CORNER_NAME.match(word):
+                continue
+            named = kits.parse_corner(word)
+            if (named.process, named.temp, named.vdd) != (corner.process, corner.temp, corner.vdd):
+                raise KitTimingError(f"{path} is of corner {word}, and the report is of corner {name}")
+    return corner
+
+
+def nearest_folder(path):
+    """The nearest of PATH and its parents that exists, and why no file can be made in it, or None."""
+    found = Path(path)
+    while not found.exists() and found != found.parent:
+        found = found.parent
+    if not found.is_dir():
+        return found, "is not a folder"
+    if not os.access(found, os.W_OK | os.X_OK):
+        return found, "cannot be written"
+    return found, None
+
+
+def check_outputs(out, images, image_paths):
+    """Every output path, checked before anything is written so that a refused run replaces no file."""
+    images = Path(images)
+    if images.exists() and not images.is_dir():
+        raise KitTimingError(f"--images {images} is not a folder")
+    folder, problem = nearest_folder(images)
+    if problem:
+        raise KitTimingError(f"--images {images} cannot be made, as {folder} {problem}")
+    for option, path in [("--out", Path(out)), *(("--images", path) for path in image_paths)]:
+        if path.is_dir():
+            raise KitTimingError(f"{option} {path} is a folder")
+        folder, problem = nearest_folder(path.parent)
+        if problem:
+            raise KitTimingError(f"{option} {path} cannot be written, as {folder} {problem}")
 
 
 # ----------------------------------------------------------------------------
@@ -353,10 +412,16 @@ def main(argv=None):
     command = args.command or shlex.join([*PROGRAM.split(), *argv])
 
     try:
+        check_corner(args.corner, [args.tables, args.reference])
         tables = read_tables(args.tables)
         reference = read_reference(args.reference)
         text = markdown(tables, reference, args.corner, command, args.commit or commit_of(Path.cwd()))
-        written = [write_text(args.out, text), *histograms(reference, args.images, args.corner)]
+        check_outputs(args.out, args.images, [histogram_path(args.images, args.corner, *key)
+                                              for key in classes_of(reference)])
+
+        # the report is written last, so that a failed histogram leaves the earlier report in place
+        images = histograms(reference, args.images, args.corner)
+        written = [write_text(args.out, text), *images]
     except KitTimingError as failure:
         print(f"kit_timing: {failure}", file=sys.stderr)
         return 1
