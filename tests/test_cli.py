@@ -166,11 +166,54 @@ def test_bad_signoff_corner_is_named(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("value", ["", " "], ids=["empty", "blank"])
+def test_empty_signoff_corner_is_refused(tmp_path, monkeypatch, capsys, value):
+    monkeypatch.setenv("SIGNOFF_CORNER", value)
+    monkeypatch.setitem(cli.COMMANDS, "figures", lambda args, run: pytest.fail(f"ran at {run.corners}"))
+    assert cli.main(["figures", "--build", str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err.splitlines()[-1] == (
+        f"weighpins figures: SIGNOFF_CORNER is set but empty; set it to a corner, or unset it for the default "
+        f"{kits.CORNERS[0]}")
+    assert not (tmp_path / "build").exists()
+
+
+def test_corner_option_passes_over_an_empty_signoff_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "")
+    assert cli.corners_of(cli.parser().parse_args(["run", "--corner", "ss_100C_1v60"])) == ["ss_100C_1v60"]
+
+
 def test_empty_pdk_root_is_refused(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", "")
     assert cli.main(["figures", "--build", str(tmp_path / "build")]) == 2
     assert capsys.readouterr().err.startswith("weighpins figures: PDK_ROOT is set but empty")
     assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------------
+# Model library
+# ----------------------------------------------------------------------------
+
+def test_model_include_that_points_nowhere(tmp_path, monkeypatch, capsys):
+    full = tmp_path / "kit" / "top.lib"
+    full.parent.mkdir()
+    full.write_text('* models\n.lib tt\n.include "absent.spice"\n.endl tt\n')
+    monkeypatch.setitem(kits.KITS[kits.KIT], "models", str(full))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert cli.main(["pincap", "--library", "kit", "--cell", CELL, "--build", str(tmp_path / "build")]) == 2
+    error = capsys.readouterr().err
+    assert f"weighpins pincap: model file {full.parent / 'absent.spice'} is missing, named in {full}\n" in error
+    assert "Traceback" not in error
+
+
+def test_model_library_path_that_is_a_folder(tmp_path, monkeypatch, capsys, sample_cache):
+    taken = tmp_path / "build" / "models" / f"{kits.CORNERS[0]}.spice"
+    taken.mkdir(parents=True)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    arguments = ["pincap", "--library", "kit", "--cell", CELL, "--build", str(tmp_path / "build"),
+                 "--cache", str(sample_cache)]
+    assert cli.main(arguments) == 2
+    assert f"weighpins pincap: {taken}: Is a directory\n" in capsys.readouterr().err
+    assert taken.is_dir() and not list(taken.parent.glob(".*.tmp"))
 
 
 # ----------------------------------------------------------------------------

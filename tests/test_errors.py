@@ -167,6 +167,20 @@ def test_empty_pdk_root_is_refused(monkeypatch, value):
         kits.open_kit(KIT)
 
 
+def test_relative_pdk_root_is_made_absolute(tmp_path, monkeypatch):
+    # a deck runs in its worker's folder, where a relative kit path would name nothing
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "kits")
+    assert kits.pdk_root() == tmp_path / "kits"
+
+
+def test_kit_liberty_not_utf8(tmp_path):
+    path = tmp_path / "latin.lib"
+    path.write_bytes(b"library (latin) { comment : \"caf\xe9\"; }\n")
+    with pytest.raises(kits.KitError, match=rf"kit Liberty {path} is not UTF-8 text: byte 0xe9 at offset 32"):
+        kits.read_liberty(path, ["wp_inv_1"])
+
+
 def test_kit_liberty_missing(tmp_path):
     with pytest.raises(kits.KitError, match=r"cannot read kit Liberty .*absent\.lib"):
         kits.read_liberty(tmp_path / "absent.lib", ["wp_inv_1"])

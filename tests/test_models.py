@@ -198,6 +198,15 @@ def test_decks_read_the_copy_from_their_run_folder(library, kit_view):
     assert str(kit_view.kit.root) not in job.deck
 
 
+def test_copy_onto_a_folder_names_the_copy(library, tmp_path):
+    taken = tmp_path / "models" / library.name
+    taken.mkdir(parents=True)
+    with pytest.raises(IsADirectoryError) as raised:
+        library.write(tmp_path)
+    assert raised.value.filename == str(taken)
+    assert taken.is_dir() and not list(taken.parent.glob(".*.tmp"))
+
+
 def test_deck_without_a_library_fails(kit_view):
     with pytest.raises(models.ModelError, match="no model library of corner ss_100C_1v60"):
         models.of(kit_view.kit, kits.parse_corner("ss_100C_1v60"))
@@ -255,6 +264,26 @@ def test_points_of_another_count_fail(library):
     full, copy = outcomes(library, 2e-4, 2e-4)
     copy.vectors["identity_op0.raw"]["i(vd0)"] = np.array([1e-4, 2e-4, 3e-4])
     with pytest.raises(models.ModelError, match="3 points against 2"):
+        library.compare(full, copy)
+
+
+@pytest.mark.parametrize("full_points, copy_points, which", [(0, 0, "full library"), (0, 2, "full library"),
+                                                             (2, 0, "copy")])
+def test_identity_run_without_points_fails(library, full_points, copy_points, which):
+    full, copy = outcomes(library, 2e-4, 2e-4)
+    for outcome, points in ((full, full_points), (copy, copy_points)):
+        outcome.vectors["identity_op0.raw"]["i(vd0)"] = np.array([1e-4, 2e-4][:points])
+    label = re.escape(library.instances[0].label())
+    with pytest.raises(models.ModelError, match=rf"{label} in identity_op0\.raw: the {which} wrote no point"):
+        library.compare(full, copy)
+
+
+@pytest.mark.parametrize("which", ["full library", "copy"])
+def test_current_that_is_not_a_number_fails(library, which):
+    full, copy = outcomes(library, 2e-4, 2e-4)
+    (full if which == "full library" else copy).vectors["identity_op0.raw"]["i(vd0)"] = np.array([1e-4, np.nan])
+    label = re.escape(library.instances[0].label())
+    with pytest.raises(models.ModelError, match=rf"{label} in identity_op0\.raw: the {which} wrote nan"):
         library.compare(full, copy)
 
 

@@ -352,6 +352,16 @@ def test_full_disk_names_the_file(tmp_path, stages, monkeypatch, capsys):
     assert leftovers(tmp_path) == []
 
 
+def test_output_that_is_a_folder_is_named(tmp_path):
+    # the rename fails, and the temporary file that it names is gone by then
+    target = tmp_path / "kit_cells.lib"
+    target.mkdir()
+    with pytest.raises(IsADirectoryError) as raised:
+        files.write_text(target, "library\n")
+    assert (raised.value.filename, raised.value.filename2) == (str(target), None)
+    assert leftovers(tmp_path) == []
+
+
 def test_write_text_replaces_whole(tmp_path):
     target = tmp_path / "deeper" / "counts_run.txt"
     files.write_text(target, "first\n")

@@ -168,10 +168,123 @@ def test_missing_include_names_the_file(model_tree):
         spice.opened_files(model_tree / "top.lib", "ff")
 
 
+def test_missing_include_names_the_including_file(model_tree):
+    (model_tree / "sub" / "b.spice").write_text('* level two\n.include "../absent.spice"\n')
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.opened_files(model_tree / "top.lib", "tt")
+    assert str(raised.value) == (f"model file {model_tree / 'sub' / '..' / 'absent.spice'} is missing, "
+                                 f"named in {model_tree / 'sub' / 'b.spice'}")
+
+
+@pytest.mark.parametrize("extra", [0, 1])
+def test_includes_nest_to_their_limit(tmp_path, extra):
+    count = spice.NESTING + extra
+    (tmp_path / "top.lib").write_text('* chain\n.lib tt\n.include "f1.spice"\n.endl tt\n')
+    for at in range(1, count):
+        (tmp_path / f"f{at}.spice").write_text(f'* link {at}\n.include "f{at + 1}.spice"\n')
+    (tmp_path / f"f{count}.spice").write_text(".param wp_value = 1k\n")
+    if extra:
+        with pytest.raises(spice.SpiceError, match=f"f{count}.spice: includes nest deeper than 20 files"):
+            spice.opened_files(tmp_path / "top.lib", "tt")
+        with pytest.raises(models.ModelError, match=f"f{count}.spice: includes nest deeper than 20 files"):
+            models.units(tmp_path / "top.lib", "tt")
+    else:
+        assert len(spice.opened_files(tmp_path / "top.lib", "tt")) == count + 1
+        assert [unit.lines for unit in models.units(tmp_path / "top.lib", "tt")] == [[".param wp_value = 1k"]]
+
+
 def test_kit_models_reach_sky130_fd_pr(kit_view):
     # The tt corner loads special_nfet_01v8 from libs.ref, outside libs.tech/combined
     opened = [str(path) for path, _ in spice.opened_files(kit_view.kit.path("models"), "tt")]
     assert any("libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt" in path for path in opened)
+
+
+# ----------------------------------------------------------------------------
+# Model files reached through links
+# ----------------------------------------------------------------------------
+
+# A kit tree of links into a released tree, with some files of its own. Each layout gives the released files,
+# the kit's links (to released files), the kit's own files, and the parameter file whose value ngspice reads.
+LINKED = {
+    "include through a link": (
+        {"corners/tt.spice": '* corner\n.include "../params.spice"\n', "params.spice": ".param wp_value = 1k\n"},
+        {"corners/tt.spice": "corners/tt.spice"},
+        {"top.lib": '* top\n.lib tt\n.include "corners/tt.spice"\n.endl tt\n',
+         "params.spice": ".param wp_value = 2k\n"},
+        "kit/params.spice"),
+    "library named through a link": (
+        {"top.lib": '* top\n.lib tt\n.include "params.spice"\n.endl tt\n', "params.spice": ".param wp_value = 1k\n"},
+        {"top.lib": "top.lib"},
+        {"params.spice": ".param wp_value = 2k\n"},
+        "released/params.spice"),
+    "library inside a library": (
+        {"extra.lib": '* extra\n.lib extra\n.include "params.spice"\n.endl extra\n',
+         "params.spice": ".param wp_value = 1k\n"},
+        {"sub/extra.lib": "extra.lib"},
+        {"top.lib": '* top\n.lib tt\n.lib "sub/extra.lib" extra\n.endl tt\n', "params.spice": ".param wp_value = 2k\n",
+         "sub/params.spice": ".param wp_value = 3k\n"},
+        "kit/params.spice"),
+}
+
+
+def linked_tree(root, layout):
+    """kit/top.lib of the layout, and the parameter file that ngspice reads."""
+    root = Path(os.path.realpath(root))
+    released, links, own, read = LINKED[layout]
+    for name, text in released.items():
+        (root / "released" / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / "released" / name).write_text(text)
+    for name, target in links.items():
+        (root / "kit" / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / "kit" / name).symlink_to(root / "released" / target)
+    for name, text in own.items():
+        (root / "kit" / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / "kit" / name).write_text(text)
+    return root / "kit" / "top.lib", root / read
+
+
+def value_read_by_ngspice(root, top):
+    """kohm of wp_value, as ngspice reads it through the deck's .lib line."""
+    (root / "run").mkdir()
+    deck = ["* wp_value of the model tree", f'.lib "{top}" tt', "I1 0 a 1m", "R1 a 0 {wp_value}",
+            ".control", "op", "print v(a)", ".endc", ".end", ""]
+    (root / "run" / "deck.sp").write_text("\n".join(deck))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=root / "run", capture_output=True, text=True, timeout=60)
+    found = re.search(r"^v\(a\) = (\S+)", run.stdout, re.M)
+    assert found, run.stdout + run.stderr
+    return float(found[1])
+
+
+def parameter_files(root):
+    return sorted(Path(os.path.realpath(path)) for path in root.rglob("params.spice") if not path.is_symlink())
+
+
+@pytest.mark.parametrize("layout", list(LINKED))
+def test_opened_files_are_those_that_ngspice_reads(tmp_path, layout):
+    top, read = linked_tree(tmp_path, layout)
+    assert f"{value_read_by_ngspice(tmp_path, top):g}k" in read.read_text()
+    opened = {Path(os.path.realpath(path)) for path, _ in spice.opened_files(top, "tt")}
+    assert [path for path in parameter_files(tmp_path) if path in opened] == [read]
+
+
+@pytest.mark.parametrize("layout", list(LINKED))
+def test_digest_follows_the_parameters_that_ngspice_reads(tmp_path, layout):
+    top, read = linked_tree(tmp_path, layout)
+    before = digest_now(top, "tt")
+    for path in parameter_files(tmp_path):
+        if path != read:
+            path.write_text(".param wp_value = 9k\n")
+    assert digest_now(top, "tt") == before
+    read.write_text(".param wp_value = 8k\n")
+    assert digest_now(top, "tt") != before
+
+
+@pytest.mark.parametrize("layout", list(LINKED))
+def test_copy_takes_the_parameters_that_ngspice_reads(tmp_path, layout):
+    top, read = linked_tree(tmp_path, layout)
+    found = [unit for unit in models.units(top, "tt") if unit.kind == "param"]
+    taken = [(Path(os.path.realpath(unit.source)), unit.lines) for unit in found]
+    assert taken == [(read, read.read_text().splitlines())]
 
 
 # ----------------------------------------------------------------------------

@@ -131,7 +131,7 @@ class Run:
             try:
                 netlists = models.run_netlists(kit, self.args.cells, named)
                 library = self.libraries[corner.name] = models.library(kit, corner, netlists)
-            except (models.ModelError, kits.KitError) as error:
+            except (SpiceError, kits.KitError) as error:
                 raise Stop(str(error), 2) from None
         return models.attach(kit, library)
 
@@ -361,6 +361,9 @@ def cells_of(args, library, named):
 
 def corners_of(args):
     given = os.environ.get("SIGNOFF_CORNER")
+    if not args.corner and given is not None and not given.strip():
+        raise Stop(f"SIGNOFF_CORNER is set but empty; set it to a corner, or unset it for the default "
+                   f"{kits.CORNERS[0]}", 2)
     names = args.corner or [given or kits.CORNERS[0]]
     for name in names:
         try:
@@ -711,7 +714,7 @@ def main(argv=None):
     except pool.DeadlineMissed as error:
         say(f"weighpins {args.command}: {error}")
         code = 1
-    except (pool.BuildBusy, pool.BuildError) as error:
+    except (pool.BuildBusy, pool.BuildError, SpiceError) as error:
         say(f"weighpins {args.command}: {error}")
         code = 2
     except OSError as error:

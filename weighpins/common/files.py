@@ -24,9 +24,10 @@ def replacing(path, mode):
         os.replace(temporary, path)
     except BaseException as error:
         temporary.unlink(missing_ok=True)
-        # a failed write or fsync names no file, so the output's own name is given
-        if isinstance(error, OSError) and error.filename is None:
-            error.filename = str(path)
+        # A failed write or fsync names no file, and a failed rename names the temporary file, which is gone
+        # by now, so the output's own name is given
+        if isinstance(error, OSError) and error.filename in (None, str(temporary)):
+            error.filename, error.filename2 = str(path), None
         raise
 
 

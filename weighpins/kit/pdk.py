@@ -42,7 +42,8 @@ def pdk_root():
     if not value.strip():
         raise KitError(f"PDK_ROOT is set but empty; set it to the folder that holds the kit, or unset it for the "
                        f"default {DEFAULT_PDK_ROOT}")
-    return Path(value)
+    # decks name the kit's files from their run folder, so a relative root is made absolute here
+    return Path(value).absolute()
 
 
 @dataclass(frozen=True)
@@ -114,6 +115,9 @@ def read_liberty(path, cells):
             text = Path(path).read_text()
         except OSError as error:
             raise KitError(f"cannot read kit Liberty {path}: {error.strerror}") from None
+        except UnicodeDecodeError as error:
+            raise KitError(f"kit Liberty {path} is not UTF-8 text: byte 0x{error.object[error.start]:02x} at "
+                           f"offset {error.start}") from None
         try:
             library = parser.parse_liberty(text)
         except Exception as error:

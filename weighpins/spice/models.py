@@ -115,11 +115,13 @@ def _outside(text):
     return "".join(kept), closed and depth == 0 and quote is None
 
 
-def units(path, section=None, depth=0):
-    """Every statement that ngspice reads from PATH (the section SECTION of it), in order, includes followed."""
+def units(path, section=None, depth=0, folder=None):
+    """Every statement that ngspice reads from PATH (the section SECTION of it), in order, includes followed as
+    ngspice follows them. FOLDER holds the file's own includes, by default as for a deck's .lib line."""
     path = Path(path)
-    if depth > 20:
-        raise ModelError(f"{path}: includes nest deeper than 20 files")
+    folder = spice.library_folder(path) if folder is None else folder
+    if depth > spice.NESTING:
+        raise ModelError(f"{path}: includes nest deeper than {spice.NESTING} files")
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
@@ -156,9 +158,8 @@ def units(path, section=None, depth=0):
             match = spice._INCLUDE.match(text)
             if not match:
                 raise ModelError(f"{where}: cannot read {text.strip()!r}")
-            name, part = match[2], match[3]
-            target = Path(name) if Path(name).is_absolute() else path.parent / name
-            found += units(target, part if word == ".lib" and part else None, depth + 1)
+            target, part, inner = spice.include_target(folder, match)
+            found += units(target, part, depth + 1, inner)
         elif word == ".param":
             found += _param_units(statement, path)
         elif word == ".model":
@@ -439,11 +440,16 @@ def compare(library, full, copy):
             if name not in vectors or name not in other:
                 raise ModelError(f"model library {library.corner.name}: {raw} has no {name} ({instance.label()})")
             expected, found = np.asarray(vectors[name]), np.asarray(other[name])
+            where = f"model library {library.corner.name}: {instance.label()} in {raw}"
+            for values, which in ((expected, "full library"), (found, "copy")):
+                if not values.size:
+                    raise ModelError(f"{where}: the {which} wrote no point of {name}")
+                if not np.all(np.isfinite(values)):
+                    raise ModelError(f"{where}: the {which} wrote {values[~np.isfinite(values)][0]} in {name}")
             if expected.shape != found.shape:
-                raise ModelError(f"model library {library.corner.name}: {instance.label()} in {raw}: "
-                                 f"{found.size} points against {expected.size} of the full library")
+                raise ModelError(f"{where}: {found.size} points against {expected.size} of the full library")
             scale = np.maximum(np.abs(expected), FLOOR)
-            difference = float(np.max(np.abs(found - expected) / scale)) if expected.size else 0.0
+            difference = float(np.max(np.abs(found - expected) / scale))
             if worst is None or difference > worst[0]:
                 worst = (difference, instance, raw, expected, found)
     if worst is None:

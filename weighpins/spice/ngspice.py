@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
+import os
 import re
 import subprocess
 from functools import lru_cache
@@ -67,6 +68,7 @@ def markers(log, name):
 # ----------------------------------------------------------------------------
 
 _INCLUDE = re.compile(r"""^[ \t]*\.(include|inc|lib)[ \t]+["']?([^"'\s]+)["']?[ \t]*(\S*)""", re.I | re.M)
+NESTING  = 20                   # files, the deepest chain of .include and .lib lines followed
 
 
 def _section(text, name):
@@ -76,33 +78,62 @@ def _section(text, name):
     return match[1]
 
 
-def opened_files(path, section=None, seen=None):
-    """Every file that ngspice opens through .lib and .include from path, followed recursively."""
-    path = Path(path).resolve()
-    seen = [] if seen is None else seen
-    key = (path, section)
-    if key in [(item, part) for item, part in seen]:
-        return seen
-    if not path.is_file():
-        raise SpiceError(f"model file {path} is missing")
-    seen.append(key)
-    text = path.read_text(errors="replace")
+def library_folder(path):
+    """The folder from which ngspice reads the includes of the library that a deck's .lib line names."""
+    return Path(os.path.realpath(path)).parent
+
+
+def include_target(folder, match):
+    """(path, section, folder) of an _INCLUDE match in a file read from FOLDER: the path that ngspice opens, the
+    section that it reads (None for the whole file) and the folder of that file's own includes."""
+    # ngspice joins a relative name to the folder as written and leaves links to the system. An .include reads
+    # its own includes beside the path so opened, and a .lib inside a file reads them from the folder of the
+    # file that names it. Only the deck's own .lib line goes to the real path (library_folder).
+    kind, name, section = match[1].lower(), match[2], match[3]
+    path = Path(name) if Path(name).is_absolute() else Path(folder) / name
+    if kind == "lib" and section:
+        return path, section, Path(folder)
+    return path, None, path.parent
+
+
+def opened_files(path, section=None):
+    """(path, section) of every file that ngspice opens through a deck's .lib line of PATH and SECTION, followed
+    recursively through .lib and .include as ngspice follows them."""
+    found = []
+    _follow(Path(path), section, library_folder(path), found, set(), None)
+    return found
+
+
+def _follow(path, section, folder, found, seen, parent, depth=0):
+    # A file is followed once for each real folder that its includes are read from
+    key = (os.path.realpath(path), section, os.path.realpath(folder))
+    if key in seen:
+        return
+    if depth > NESTING:
+        raise SpiceError(f"{path}: includes nest deeper than {NESTING} files")
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        named = f", named in {parent}" if parent else ""
+        raise SpiceError(f"model file {path} is missing{named}") from None
+    except OSError as error:
+        raise SpiceError(f"model file {path} cannot be read: {error.strerror or error}") from None
+    seen.add(key)
+    found.append((path, section))
     if section:
         text = _section(text, section)
         if text is None:
             raise SpiceError(f"{path} has no section {section}")
     for match in _INCLUDE.finditer(text):
-        kind, name, part = match[1].lower(), match[2], match[3]
-        target = Path(name) if Path(name).is_absolute() else path.parent / name
-        opened_files(target, part if kind == "lib" and part else None, seen)
-    return seen
+        _follow(*include_target(folder, match), found, seen, path, depth + 1)
 
 
 @lru_cache(maxsize=None)
 def models_digest(path, section):
     digest = hashlib.sha256()
     for file, part in opened_files(path, section):
-        digest.update(f"{file} {part or ''}\n".encode())
+        # the real path names the file, so two spellings of one path give one key
+        digest.update(f"{os.path.realpath(file)} {part or ''}\n".encode())
         digest.update(hashlib.sha256(file.read_bytes()).digest())
     return digest.hexdigest()
 

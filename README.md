@@ -36,4 +36,4 @@ Each output is written to a temporary file in the same folder and then renamed, 
 
 ## 3 Tools
 
-The machine must have ngspice, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool. The first line that a run prints names the kit root and whether it came from `PDK_ROOT` or the default. A `PDK_ROOT` that is set but empty is refused, and so is a `SIGNOFF_CORNER` that names no corner, with the variable named. `signoff run signoff/kit_cells.toml` and `signoff run signoff/own_cells.toml` judge the sample's Liberty against fresh ngspice runs and the kit's tables, and run the project's own benches, and `-D scope=lib` points them at the complete libraries. Only a last line of SIGNOFF PASS is signed off.
+The machine must have ngspice, OpenSTA (`sta`), Yosys, the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool. The first line that a run prints names the kit root and whether it came from `PDK_ROOT` or the default. A `PDK_ROOT` or `SIGNOFF_CORNER` that is set but empty is refused, and so is a `SIGNOFF_CORNER` that names no corner, each with the variable named. A relative `PDK_ROOT` is taken from the folder in which the run starts. `signoff run signoff/kit_cells.toml` and `signoff run signoff/own_cells.toml` judge the sample's Liberty against fresh ngspice runs and the kit's tables, and run the project's own benches, and `-D scope=lib` points them at the complete libraries. Only a last line of SIGNOFF PASS is signed off.
