@@ -436,3 +436,43 @@ The package was laid out by stage (the architecture, section 11) before the cloc
      - one source each; ``tests/test_sizing.py`` ``test_own_cell_needs_a_counterpart`` and ``test_counterpart_has_the_same_pins_and_function``, ``tests/test_cell_list.py`` ``test_sample_arcs_are_timed_arcs_of_sample_kit_cells``, ``tests/test_cli.py`` ``test_bench_corner_follows_the_built_corners`` and ``test_benches_share_the_run_options``
    * - a stage folder left out of the package's build would be missed by an installed copy
      - ``tests/test_cli.py`` ``test_decks_are_declared_package_data`` builds the package and compares every module and deck with the tree
+
+12 Cases of the repairs of the review probe
+===========================================
+
+A probe of bad inputs and faults on a clean clone of commit a6e2e19, a reading of the findings code and an audit of the tests added since commit b3dd7bf found the cases below. Each is listed with what covers it. Each test failed on the code before its repair, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - the fo4 and paths benches ran at a corner that was not the library's (``tt_099C_1v80`` against the tt library gave an fo4 error ratio of 2.302 and exit 0), and ``weighpins.write.kit_timing`` wrote a report for the corner ``nokit``
+     - ``timed.kit_at`` refuses a corner whose kit Liberty is not on the machine, as the run does, and ``timed.check_corner`` refuses a Liberty whose nominal or default operating conditions (voltage, temperature and the process corner of the group's name) are not the corner's, naming both values, before the bench claims its build folder; ``tests/test_bench_corner.py`` ``test_bench_refuses_a_corner_without_kit_liberty`` and ``test_bench_refuses_a_corner_that_is_not_the_library`` (``tt_100C_1v80``, whose kit Liberty is on the machine), for both benches, ``test_bench_refuses_a_library_without_conditions``, ``test_conditions_just_past_the_tolerance``, ``test_temperature_differs_in_either_order``, ``test_process_of_another_corner_is_refused`` and ``test_voltage_of_another_corner_is_refused``; ``tests/test_kit_timing.py`` ``test_main_refuses_a_corner_without_kit_liberty`` (``nokit``, ``tt_099C_1v80``), ``test_main_refuses_a_reference_of_another_corner`` and ``test_main_refuses_tables_of_another_corner``
+   * - with a kit's model tree made of links and one parameter file replaced by an edited real file, the digest did not cover the file that ngspice reads, so a cached identity result outlived the change
+     - ``ngspice.include_target`` gives the file that ngspice opens for each ``.include`` and ``.lib`` line, and both the digest (``opened_files``) and the copy of the run's model library (``models.units``) follow it. The rule was taken from ngspice itself: an ``.include`` opens its name joined to the folder of the including file as written, a ``.lib`` line inside a file reads from that file's folder, and only the deck's own ``.lib`` line follows its link to the real file. ``tests/test_pool.py`` ``test_opened_files_are_those_that_ngspice_reads`` runs ngspice on three linked trees under a temporary folder and compares the parameter value it reads; ``test_digest_follows_the_parameters_that_ngspice_reads``, ``test_copy_takes_the_parameters_that_ngspice_reads``, ``test_missing_include_names_the_including_file`` and ``test_includes_nest_to_their_limit``. The digests of the kit's five corners are unchanged by the repair
+   * - ``python -m weighpins.gates`` passed a configuration without ``include``, ``[[spec]]`` or ``[[corner]]``
+     - each of the three missing fails with the file named; ``tests/test_gates.py`` ``test_config_without_part_fails`` (six cases) and ``test_signoff_configurations_pass``. ``test_missing_included_file_fails`` passed before, as a missing included file already failed
+   * - ``findings.all_findings`` passed over a kit pin with no shipped value and a pin without rise or fall without a word
+     - the findings report lists each pin and rule not applied with its reason, and states once that the shipped rule does not apply to the own cells; ``tests/test_findings.py`` ``test_rules_not_applied_name_pin_and_reason``, ``test_rules_not_applied_to_a_pin_lacking_both``, ``test_own_cells_skip_the_shipped_rule_alone``, ``test_report_lists_rules_not_applied`` and ``test_report_says_when_every_rule_applies``
+   * - ``models.compare`` gave a difference of 0.0 for identity runs that wrote no point
+     - a run without points, or with a current that is not a number, fails with the device, the raw file and the library named; ``tests/test_models.py`` ``test_identity_run_without_points_fails`` (both empty, and either one) and ``test_current_that_is_not_a_number_fails``
+   * - ``weighpins run`` dropped the list of inputs not computed that ``write_findings`` returns
+     - the run prints each line and exits 1, as ``weighpins findings`` does, while the delay-matching runs that the CI sample leaves out by design are one note a corner; ``tests/test_findings.py`` ``test_run_command_fails_on_findings_not_computed`` and ``test_sample_gap_of_delay_matching_is_no_problem``
+   * - the findings report's pin count counted rows (16 hand-model rows for one output)
+     - each count is of distinct cell and pin; ``tests/test_findings.py`` ``test_markdown_counts_pins_not_rows``
+   * - tracebacks: an ``.include`` of the kit's model library that points nowhere, a Liberty that is not UTF-8 given to a bench or read as the kit's, a binary pending file or configuration, a ``[[spec]]`` row without ``name`` or ``spec = 3``, a release report whose ``inputs`` hold a number or whose ``notes`` are a string, a binary ``--pending``, a predicted input pin that was not measured, ``build/models/CORNER.spice`` that is a folder, and an empty ``SIGNOFF_CORNER``
+     - one line naming the file, key or value and a non-zero exit; ``tests/test_cli.py`` ``test_model_include_that_points_nowhere``, ``test_model_library_path_that_is_a_folder``, ``test_empty_signoff_corner_is_refused`` (empty and blank) and ``test_corner_option_passes_over_an_empty_signoff_corner``; ``tests/test_fo4.py`` and ``tests/test_paths.py`` ``test_bench_refuses_library_not_in_utf8``; ``tests/test_errors.py`` ``test_kit_liberty_not_utf8``; ``tests/test_gates.py`` ``test_garbled_input_fails``; ``tests/test_release.py`` ``test_garbled_part_of_report_fails`` and ``test_binary_pending_fails``; ``tests/test_findings.py`` ``test_findings_command_names_a_predicted_pin_not_measured``; ``tests/test_models.py`` ``test_copy_onto_a_folder_names_the_copy`` and ``tests/test_outputs.py`` ``test_output_that_is_a_folder_is_named``, as a failed rename of any output now names the output and not its temporary file
+   * - a relative ``PDK_ROOT`` put relative kit paths into decks that run in their worker's folder
+     - the root is made absolute where it is read; ``tests/test_errors.py`` ``test_relative_pdk_root_is_made_absolute``
+   * - ``test_outputs_give_the_reason_and_never_raise`` passed with the ``except ValueError`` branch of ``predict.outputs`` deleted
+     - a device with ``k_prime = 0`` must give its reason; the case fails on that copy with the bare ``ValueError``
+   * - ``test_drives_of_each_output_edge`` passed with ``arc.states[-1]`` in ``arcs.drives``, as every arc of the test had one side state
+     - an aoi21 with B1 first, whose three side states reach the drive, in ``tests/test_arcs.py``; ``tests/test_predict.py`` ``test_outputs_drive_through_the_first_side_state`` holds the rise R_eq of wp_aoi21_1 through B1 to 1.5 r of the 1.68 um PMOS, where the last state gives 2 r
+   * - ``test_value_must_be_positive`` passed with ``if value < 0``, and a matching capacitance of exactly 0 was returned
+     - a case at 0 in ``tests/test_matching.py``, which fails on that copy
+   * - ``test_sample_arcs_are_timed_arcs_of_sample_kit_cells`` passed with ``SAMPLE_ARCS`` emptied
+     - the list must name exactly the combinational kit cells of the sample, each with an arc that the cell's function gives; the test fails on an empty list and on one without fa_1
+   * - ``python -m weighpins.write.kit_timing --images FILE``, with FILE a plain file, replaced the ``--out`` report and then exited 1
+     - every output path is checked before any is written, and the report is written after the histograms; ``tests/test_kit_timing.py`` ``test_main_replaces_nothing_when_an_output_cannot_be_written`` (``--images`` a plain file or below one, ``--out`` a folder or below a plain file)
