@@ -11,6 +11,8 @@ CORNER  := tt_025C_1v80
 # make test runs nothing beside the sample, so its pool takes one worker a core, and at least two
 CORES   := $(shell n=$$(nproc 2>/dev/null || echo 2); [ "$$n" -ge 2 ] 2>/dev/null || n=2; echo $$n)
 SAMPLE_WORKERS ?= $(CORES)
+# minutes, so that set-up, unit tests and signoff fit the rest of CI's hour on two cores
+DEADLINE := 38
 REFERENCE = build/signoff/kit_cells/models/reference.$(CORNER).csv
 
 .PHONY: setup lib test unit sample reports signoff figures release clean
@@ -33,13 +35,13 @@ unit: setup
 
 # the CI sample, into build/sample/CORNER
 sample: setup
-	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline 45
+	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline $(DEADLINE)
 
 # The committed outputs: the main job's reports go to reports/, and liberty/CORNER takes a copy of the sample's
 # libraries. The copy names the complete libraries alone, and a failed run stops the recipe before it.
 reports: setup
 	$(PYTHON) -m weighpins run --workers $(WORKERS) --reports reports
-	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline 45
+	$(PYTHON) -m weighpins run --sample --workers $(SAMPLE_WORKERS) --deadline $(DEADLINE)
 	mkdir -p liberty/$(CORNER)
 	cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/
 

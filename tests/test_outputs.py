@@ -592,7 +592,7 @@ def test_sample_target_has_deadline_and_a_worker_a_core(tmp_path, cores, workers
     done = subprocess.run(["make", "-n", "-s", "sample", "PYTHON=python"], cwd=ROOT, capture_output=True, text=True,
                           timeout=60, env=environment)
     assert done.returncode == 0, done.stderr
-    assert f"-m weighpins run --sample --workers {workers} --deadline 45" in done.stdout
+    assert f"-m weighpins run --sample --workers {workers} --deadline 38" in done.stdout
 
 
 def recipe(target):
@@ -617,7 +617,7 @@ def recipe(target):
     ("release", ["--release -D scope=lib", "weighpins.write.kit_timing", "weighpins.release --pending signoff/pending",
                  "run --workers $(WORKERS) --reports build/release/lib_reports",
                  "--out reports/kit_timing_$(CORNER).md", "--out reports/release_$(CORNER).md"]),
-    ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --workers $(SAMPLE_WORKERS) --deadline 45",
+    ("reports", ["run --workers $(WORKERS) --reports reports", "run --sample --workers $(SAMPLE_WORKERS) --deadline $(DEADLINE)",
                  "cp build/sample/$(CORNER)/kit_cells.lib build/sample/$(CORNER)/own_cells.lib liberty/$(CORNER)/"]),
 ])
 def test_targets_hold_their_steps(target, steps):

@@ -15,7 +15,7 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `make reports` writes the committed outputs: the main job's reports into `reports/`, and a copy of the sample's complete libraries into `liberty/CORNER/`. No other target writes a tracked file, so a run leaves the tree clean and its reports name a clean commit. `make release` builds the complete libraries and the sample, runs `signoff run --release -D scope=lib` on both configurations, and writes `reports/release_CORNER.md` and `reports/kit_timing_CORNER.md`. It fails while a verdict is short of SIGNOFF PASS or `signoff/pending` holds a row.
 
-`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). `weighpins liberty --window edge` (or `half`) writes the libraries with another window of the edge capacitance under `build/scoped/`, from the same cached results, so that the definitions can be compared in the fo4 bench (the method, section 3.4). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.write.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.bench.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Every deck reads the run's own model library, `build/models/CORNER.spice`, a copy of the devices that the netlists use from the kit's full library, which an identity deck holds to the full library before any deck reads it (the method, section 7.4). Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and the model library, whose header holds a digest of every model file that the full library opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 45` and one worker a core of the machine (at least two). `--workers` takes 1 up to the machine's cores (one ngspice run a core), or 2 on a machine of one core, and a run is refused with both numbers named outside that range. Ctrl-C kills the running decks, caches none of them, prints one line naming what was running, and exits with code 130.
+`weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). `weighpins liberty --window edge` (or `half`) writes the libraries with another window of the edge capacitance under `build/scoped/`, from the same cached results, so that the definitions can be compared in the fo4 bench (the method, section 3.4). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.write.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.bench.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Every deck reads the run's own model library, `build/models/CORNER.spice`, a copy of the devices that the netlists use from the kit's full library, which an identity deck holds to the full library before any deck reads it (the method, section 7.4). Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and the model library, whose header holds a digest of every model file that the full library opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 38` and one worker a core of the machine (at least two). `--workers` takes 1 up to the machine's cores (one ngspice run a core), or 2 on a machine of one core, and a run is refused with both numbers named outside that range. Ctrl-C kills the running decks, caches none of them, prints one line naming what was running, and exits with code 130.
 
 A cold `make lib` on a clean clone at commit b3dd7bf took 44 min 29 s on two workers, the set-up included (158 decks, 158 ngspice starts, 20,518 transient points and 13,576 AC points), while a CI sample on four workers, unit tests and then a CI run shared the eight-core machine. The warm `make lib` after it took 24 s (158 decks, all cached, no ngspice start). The PNG histograms of a full run are written to `build/reports/`.
 
