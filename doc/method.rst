@@ -28,7 +28,7 @@ write      ``liberty_writer``, ``report``, ``findings``, ``kit_timing``     ``bu
 bench      ``fo4``, ``paths``, ``mapping``, ``timed``                       signoff benches
 =========  ===============================================================  ==============================================
 
-The command line (``weighpins/cli.py``), the release report (``release.py``) and the pending-list gate (``gates.py``) stand below every stage.
+The command line (``weighpins/cli.py``), the run of each command (``flow.py``), the release report (``release.py``) and the pending-list gate (``gates.py``) stand below every stage. The command line parses the arguments and hands them to the run.
 
 2 Side states
 =============

@@ -10,7 +10,7 @@ import pytest
 from weighpins.kit import pdk as kit
 from weighpins.cells import logic, sizing, views as cells
 from weighpins.spice import models, pool
-from weighpins import cli
+from weighpins import flow
 
 NAMED_CELLS = {f"{kit.KIT}__a21oi_2", f"{kit.KIT}__mux2i_1", f"{kit.KIT}__ebufn_4", f"{kit.KIT}__sdfxtp_1"}
 SUPPLIES = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
@@ -40,7 +40,7 @@ def kit_view():
     opened = kit.open_kit(kit.KIT)
     corner = kit.parse_corner(kit.CORNERS[0])
     path = opened.liberty_path(corner)
-    library = kit.read_liberty(path, sorted(set(cli.LIBERTY_CELLS) | NAMED_CELLS))
+    library = kit.read_liberty(path, sorted(set(flow.LIBERTY_CELLS) | NAMED_CELLS))
     models.attach(opened, models.library(opened, corner, models.run_netlists(opened, sizing.CELLS_FOLDER)))
     return KitView(opened, corner, path, library, kit.read_header(library, path))
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from weighpins import cli
+from weighpins import cli, flow
 from weighpins.common import options
 from weighpins.kit import pdk as kits
 from weighpins.bench import timed
@@ -55,7 +55,7 @@ def test_miller_share_out_of_range(tmp_path, capsys):
     assert "1.5" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("command", list(cli.COMMANDS))
+@pytest.mark.parametrize("command", list(flow.COMMANDS))
 def test_help_of_cell_and_deadline(command, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main([command, "--help"])
@@ -69,7 +69,7 @@ def test_help_of_cell_and_deadline(command, capsys):
 # Shared options and defaults
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("command", list(cli.COMMANDS))
+@pytest.mark.parametrize("command", list(flow.COMMANDS))
 def test_benches_share_the_run_options(command):
     ran = cli.parser().parse_args([command])
     benched = timed.bench_arguments("bench", "", [])
@@ -82,7 +82,7 @@ def test_bench_corner_follows_the_built_corners(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     benched = timed.bench_arguments("bench", "", [])
     assert (benched.corner, benched.liberty) == ("ff_n40C_1v95", "build/lib/ff_n40C_1v95/own_cells.lib")
-    assert cli.corners_of(cli.parser().parse_args(["run"])) == ["ff_n40C_1v95"]
+    assert flow.corners_of(cli.parser().parse_args(["run"])) == ["ff_n40C_1v95"]
 
 
 def test_default_kit_holds_every_built_corner():
@@ -169,7 +169,7 @@ def test_bad_signoff_corner_is_named(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("value", ["", " "], ids=["empty", "blank"])
 def test_empty_signoff_corner_is_refused(tmp_path, monkeypatch, capsys, value):
     monkeypatch.setenv("SIGNOFF_CORNER", value)
-    monkeypatch.setitem(cli.COMMANDS, "figures", lambda args, run: pytest.fail(f"ran at {run.corners}"))
+    monkeypatch.setitem(flow.COMMANDS, "figures", lambda args, run: pytest.fail(f"ran at {run.corners}"))
     assert cli.main(["figures", "--build", str(tmp_path / "build")]) == 2
     assert capsys.readouterr().err.splitlines()[-1] == (
         f"weighpins figures: SIGNOFF_CORNER is set but empty; set it to a corner, or unset it for the default "
@@ -179,7 +179,7 @@ def test_empty_signoff_corner_is_refused(tmp_path, monkeypatch, capsys, value):
 
 def test_corner_option_passes_over_an_empty_signoff_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "")
-    assert cli.corners_of(cli.parser().parse_args(["run", "--corner", "ss_100C_1v60"])) == ["ss_100C_1v60"]
+    assert flow.corners_of(cli.parser().parse_args(["run", "--corner", "ss_100C_1v60"])) == ["ss_100C_1v60"]
 
 
 def test_empty_pdk_root_is_refused(tmp_path, monkeypatch, capsys):

@@ -12,7 +12,7 @@ from weighpins.model import predict
 from weighpins.measure import devices, matching
 from weighpins.measure.pincap import CellOutcome, PinValue, StateValue
 from weighpins.write import findings, report
-from weighpins import cli
+from weighpins import cli, flow
 
 FEMTO  = 1e-15
 MILLER = 0.30
@@ -237,10 +237,10 @@ def test_own_cells_skip_the_shipped_rule_alone(partial_pins):
 
 def test_report_lists_rules_not_applied(outcome_set, partial_pins, hand_cell, tmp_path):
     inverter = hand_cell("wp_inv_1", ["A"], {"Y": "!A"})
-    own = cli.Characterised("own", kit.parse_corner(CORNER), None, {"wp_inv_1": CellOutcome(inverter, {
+    own = flow.Characterised("own", kit.parse_corner(CORNER), None, {"wp_inv_1": CellOutcome(inverter, {
         "A": pin_value(inverter, "A", 2.0, None, 2.0, None, [state("A", 1, "held", 2.0)])})}, {}, {})
     arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
-    cli.write_findings([kit_result(partial_pins), own], arguments, run, "weighpins findings")
+    flow.write_findings([kit_result(partial_pins), own], arguments, run, "weighpins findings")
     text = (tmp_path / f"findings_{CORNER}.md").read_text().split("## Rules not applied")[1]
     assert "| a21oi | B1 | shipped disagreement | no shipped capacitance in the kit's Liberty |" in text
     assert "| a21oi | A1 | rise/fall asymmetry | no rise_capacitance measured |" in text
@@ -272,8 +272,8 @@ def command_line(monkeypatch, tmp_path):
 
     def main(results):
         def characterise(self, library, corner_name, names):
-            return results.get(library) or cli.Characterised(library, kit.parse_corner(corner_name), None, {}, {}, {})
-        monkeypatch.setattr(cli.Run, "characterise", characterise)
+            return results.get(library) or flow.Characterised(library, kit.parse_corner(corner_name), None, {}, {}, {})
+        monkeypatch.setattr(flow.Run, "characterise", characterise)
         code = cli.main(["findings", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports")])
         return code, (tmp_path / "reports" / f"findings_{CORNER}.md").read_text()
     return main
@@ -281,12 +281,12 @@ def command_line(monkeypatch, tmp_path):
 
 def kit_result(outcome_set, **fields):
     outcomes, shipped = outcome_set
-    return cli.Characterised("kit", kit.parse_corner(CORNER), None, outcomes, {}, shipped, **fields)
+    return flow.Characterised("kit", kit.parse_corner(CORNER), None, outcomes, {}, shipped, **fields)
 
 
 def test_report_without_device_sweeps_says_so(outcome_set, tmp_path):
     arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
-    problems = cli.write_findings([kit_result(outcome_set)], arguments, run, "weighpins findings")
+    problems = flow.write_findings([kit_result(outcome_set)], arguments, run, "weighpins findings")
     text = (tmp_path / f"findings_{CORNER}.md").read_text()
     assert "| hand model error | 0, incomplete (cells not computed: 2) |" in text
     assert "| definition spread | 0, incomplete (cells not computed: 2) |" in text
@@ -296,7 +296,7 @@ def test_report_without_device_sweeps_says_so(outcome_set, tmp_path):
 
 
 def test_findings_command_fails_on_a_cell_left_out(command_line, capsys):
-    left = cli.Characterised("kit", kit.parse_corner(CORNER), None, {}, {}, {}, refused={LATCH: "refused: a latch"})
+    left = flow.Characterised("kit", kit.parse_corner(CORNER), None, {}, {}, {}, refused={LATCH: "refused: a latch"})
     code, text = command_line({"kit": left})
     assert code == 1
     assert f"LEFT OUT {CORNER} {LATCH}: refused: a latch" in capsys.readouterr().err
@@ -336,9 +336,9 @@ def test_findings_command_names_a_predicted_pin_not_measured(command_line, outco
 def test_run_command_fails_on_findings_not_computed(outcome_set, monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("MAKELEVEL", raising=False)
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    monkeypatch.setattr(cli.Run, "characterise", lambda self, library, corner_name, names: kit_result(outcome_set))
-    monkeypatch.setattr(cli, "write_library", lambda folder, result, sample, settings: (folder / "kit_cells.lib", True))
-    monkeypatch.setattr(cli, "bench_figures", lambda result: {})
+    monkeypatch.setattr(flow.Run, "characterise", lambda self, library, corner_name, names: kit_result(outcome_set))
+    monkeypatch.setattr(flow, "write_library", lambda folder, result, sample, settings: (folder / "kit_cells.lib", True))
+    monkeypatch.setattr(flow, "bench_figures", lambda result: {})
     monkeypatch.setattr(report, "comparisons", lambda measured, shipped: [])
     monkeypatch.setattr(report, "png_histograms", lambda *arguments: [])
     monkeypatch.setattr(report, "markdown", lambda *arguments: "# Pin capacitance\n")
@@ -351,14 +351,14 @@ def test_run_command_fails_on_findings_not_computed(outcome_set, monkeypatch, tm
 
 
 def test_sample_gap_of_delay_matching_is_no_problem(outcome_set, tmp_path, capsys):
-    result = kit_result(outcome_set, matching_note=cli.SAMPLE_MATCHING, devices=devices.DeviceOutcome({"nfet": None}),
+    result = kit_result(outcome_set, matching_note=flow.SAMPLE_MATCHING, devices=devices.DeviceOutcome({"nfet": None}),
                         predictions={name: predict.Prediction(name) for name in ("a21oi", "ebufn")})
     arguments, run = SimpleNamespace(miller_share=MILLER), SimpleNamespace(reports=tmp_path, commit="abc1234")
-    assert cli.write_findings([result], arguments, run, "weighpins run --sample") == []
+    assert flow.write_findings([result], arguments, run, "weighpins run --sample") == []
     text = (tmp_path / f"findings_{CORNER}.md").read_text()
     assert "| definition spread | 0, incomplete (cells not computed: 2) |" in text
-    assert f"- a21oi: {cli.SAMPLE_MATCHING}." in text
-    assert f"note: {CORNER} definition spread not computed for 2 cells, as {cli.SAMPLE_MATCHING}" in capsys.readouterr().err
+    assert f"- a21oi: {flow.SAMPLE_MATCHING}." in text
+    assert f"note: {CORNER} definition spread not computed for 2 cells, as {flow.SAMPLE_MATCHING}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("sample", [False, True])
@@ -366,16 +366,16 @@ def test_sample_makes_no_delay_matching_runs(outcome_set, monkeypatch, tmp_path,
     made = []
     monkeypatch.setattr(matching, "characterise", lambda views, *rest: made.append(views) or {})
     monkeypatch.setattr(devices, "characterise", lambda *arguments: devices.DeviceOutcome({}, failure="not swept"))
-    monkeypatch.setattr(cli.Run, "attach_models", lambda self, kit, corner: None)
+    monkeypatch.setattr(flow.Run, "attach_models", lambda self, kit, corner: None)
     run = SimpleNamespace(args=SimpleNamespace(sample=sample, kit=kit.KIT, cells="cells"), swept={},
                           pool=None, attach_models=lambda kit, corner: None)
     result = kit_result(outcome_set)
-    cli.Run.hand_model(run, result, [outcome.cell for outcome in result.written().values()])
+    flow.Run.hand_model(run, result, [outcome.cell for outcome in result.written().values()])
     assert len(made) == (0 if sample else 1)
-    assert result.matching_note == (cli.SAMPLE_MATCHING if sample else "")
+    assert result.matching_note == (flow.SAMPLE_MATCHING if sample else "")
     missing = findings.unmeasured(result)
     spread = [why for kind, name, why in missing if kind == "definition spread"]
-    assert spread and all(why == (cli.SAMPLE_MATCHING if sample else "the delay-matching runs were not made")
+    assert spread and all(why == (flow.SAMPLE_MATCHING if sample else "the delay-matching runs were not made")
                           for why in spread)
 
 

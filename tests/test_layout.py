@@ -10,7 +10,7 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "weighpins"
 
 FOLDERS = ("common", "kit", "cells", "spice", "model", "measure", "write", "bench")
-TOP     = ("cli", "release", "gates", "__main__")
+TOP     = ("cli", "flow", "release", "gates", "__main__")
 SHARED  = {"measure": ("refine", "table"), "bench": ("mapping", "timed")}
 
 
@@ -162,7 +162,7 @@ def test_adjacent_stages_in_both_orders(tmp_path, upper, lower):
 # ----------------------------------------------------------------------------
 
 TREE = {"measure/table.py": "", "measure/pincap/sources.py": "", "bench/paths.py": "", "bench/mapping.py": "",
-        "bench/timed.py": "", "cli.py": ""}
+        "bench/timed.py": "", "cli.py": "", "flow.py": ""}
 
 ARCS    = "weighpins.cells.arcs imports"
 PARTS   = "weighpins.measure.parts imports"
@@ -183,6 +183,10 @@ FORMS = [
     ("cells/arcs.py",    "from weighpins import measure",   f"{ARCS} weighpins.measure, and cells stands above measure"),
     ("cells/arcs.py",    "from .. import measure",          f"{ARCS} weighpins.measure, and cells stands above measure"),
     ("cells/arcs.py",    "from .. import cli",              f"{ARCS} weighpins.cli, and cells stands above the top modules"),
+    ("cells/arcs.py",    "from .. import flow",             f"{ARCS} weighpins.flow, and cells stands above the top modules"),
+    ("bench/fo4.py",     "from ..flow import Run",          f"{FO4} weighpins.flow, and bench stands above the top modules"),
+    ("cli.py",           "from . import flow",                        None),
+    ("flow.py",          "from .bench import paths",                  None),
     ("cells/arcs.py",    "from .. import VERSION",          f"{ARCS} weighpins, and cells stands above the top modules"),
     ("cells/arcs.py",    "import numpy",                              None),
     ("measure/parts.py", "from . import table",                       None),

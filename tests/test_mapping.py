@@ -10,7 +10,7 @@ import pytest
 
 from weighpins.kit import pdk as kits
 from weighpins.bench.mapping import check_netlist, map_design, MappingError, prove
-from weighpins import cli
+from weighpins import cli, flow
 
 ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build"
@@ -48,12 +48,12 @@ def assert_mapped(result, cells):
 
 def test_kit_library_maps(tmp_path):
     path = written_library("kit_cells.lib", ["--sample", "--library", "kit"])
-    assert_mapped(map_design(path, tmp_path), set(cli.KIT_CELLS))
+    assert_mapped(map_design(path, tmp_path), set(flow.KIT_CELLS))
 
 
 def test_own_library_maps(tmp_path):
     path = written_library("own_cells.lib", ["--sample", "--library", "own"])
-    assert_mapped(map_design(path, tmp_path), set(cli.OWN_CELLS))
+    assert_mapped(map_design(path, tmp_path), set(flow.OWN_CELLS))
 
 
 # ----------------------------------------------------------------------------

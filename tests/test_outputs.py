@@ -21,7 +21,7 @@ from weighpins.write.liberty_writer import LibertyWriteError
 from weighpins.write.report import Comparison
 from weighpins.bench import fo4, paths
 from weighpins.bench.timed import TimedError
-from weighpins import cli
+from weighpins import cli, flow
 
 ROOT     = Path(__file__).resolve().parent.parent
 CORNER   = kits.CORNERS[0]
@@ -52,17 +52,17 @@ def stages(monkeypatch):
     comments = []
 
     def characterise(self, library, corner_name, names):
-        return cli.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {})
+        return flow.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {})
 
     def write(path, name, header, cells, comment, timing=None):
         comments.append(comment)
         files.write_text(path, f"library ({name}) {{\n}}\n")
 
     found = [Comparison(INVERTER, "A", "data", attribute, 1.1e-15, 1e-15) for attribute in report.ATTRIBUTES]
-    monkeypatch.setattr(cli.Run, "characterise", characterise)
+    monkeypatch.setattr(flow.Run, "characterise", characterise)
     monkeypatch.setattr(liberty_writer, "write", write)
     monkeypatch.setattr(report, "comparisons", lambda measured, shipped: found)
-    monkeypatch.setattr(cli, "bench_figures", lambda result: {"ac_worst_ratio": 0.5})
+    monkeypatch.setattr(flow, "bench_figures", lambda result: {"ac_worst_ratio": 0.5})
     return comments
 
 
@@ -94,7 +94,7 @@ def benches(monkeypatch):
 def timed(failing=()):
     """A characterise whose own library is timed, and which leaves the FAILING cells out."""
     def characterise(self, library, corner_name, names):
-        result = cli.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {},
+        result = flow.Characterised(library, kits.parse_corner(corner_name), None, {}, {}, {},
                                    timing={name: "tables" for name in names} if library == "own" else {})
         result.failures = {name: "ngspice said: unknown model pfet_01v8x" for name in names if name in failing}
         return result
@@ -213,16 +213,16 @@ def test_unknown_window_is_refused(tmp_path, stages, capsys):
 
 
 def test_scope_name_at_and_past_its_length():
-    at_limit = cli.scope_name(["kit"], ["c" * 96])
-    assert at_limit == "kit+" + "c" * 96 and len(at_limit) == cli.SCOPE_LENGTH
+    at_limit = flow.scope_name(["kit"], ["c" * 96])
+    assert at_limit == "kit+" + "c" * 96 and len(at_limit) == flow.SCOPE_LENGTH
     whole = "kit+own+" + "c" * 93
-    past = cli.scope_name(["kit", "own"], ["c" * 93])
+    past = flow.scope_name(["kit", "own"], ["c" * 93])
     assert past == "kit+own+" + hashlib.sha256(whole.encode()).hexdigest()[:12]
 
 
 def test_long_cell_scope_is_hashed(tmp_path, stages):
-    chosen = cli.KIT_CELLS[:5]
-    assert len("+".join(["kit", *chosen])) > cli.SCOPE_LENGTH
+    chosen = flow.KIT_CELLS[:5]
+    assert len("+".join(["kit", *chosen])) > flow.SCOPE_LENGTH
     assert run(tmp_path, *[item for name in chosen for item in ("--cell", name)], command="pincap") == 0
     digest = hashlib.sha256("+".join(["kit", *chosen]).encode()).hexdigest()[:12]
     assert (tmp_path / "build" / "scoped" / f"kit+{digest}" / "counts_pincap.txt").is_file()
@@ -238,20 +238,20 @@ def test_cell_outside_the_library_fails(tmp_path, stages, capsys):
 # Incomplete libraries
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("library, failing", [("own", ["wp_nand2_1"]), ("kit", cli.KIT_CELLS)],
+@pytest.mark.parametrize("library, failing", [("own", ["wp_nand2_1"]), ("kit", flow.KIT_CELLS)],
                          ids=["one own cell", "every kit cell"])
 def test_incomplete_library_keeps_the_complete_one(tmp_path, stages, benches, monkeypatch, capsys, library, failing):
     folder = tmp_path / "build" / "lib" / CORNER
     complete, tables = folder / f"{library}_cells.lib", folder / f"{library}_cells.tables.csv"
     incomplete = folder / f"{library}_cells.incomplete.lib"
-    monkeypatch.setattr(cli.Run, "characterise", timed())
+    monkeypatch.setattr(flow.Run, "characterise", timed())
     assert run(tmp_path) == 0
     complete.write_text(SENTINEL)
     tables.write_text(SENTINEL)
     benches.given.clear()
     capsys.readouterr()
 
-    monkeypatch.setattr(cli.Run, "characterise", timed(failing))
+    monkeypatch.setattr(flow.Run, "characterise", timed(failing))
     assert run(tmp_path) == 1
     assert complete.read_text() == SENTINEL and tables.read_text() == SENTINEL
     assert incomplete.is_file() and incomplete.with_suffix(".tables.csv").is_file() == (library == "own")
@@ -259,14 +259,14 @@ def test_incomplete_library_keeps_the_complete_one(tmp_path, stages, benches, mo
     assert all(liberty.name == "own_cells.lib" for _, liberty in benches.given)
 
     # a complete run replaces the library and removes the incomplete one
-    monkeypatch.setattr(cli.Run, "characterise", timed())
+    monkeypatch.setattr(flow.Run, "characterise", timed())
     assert run(tmp_path) == 0
     assert complete.read_text() != SENTINEL
     assert not incomplete.exists() and not incomplete.with_suffix(".tables.csv").exists()
 
 
 def test_incomplete_library_without_a_complete_one(tmp_path, stages, benches, monkeypatch, capsys):
-    monkeypatch.setattr(cli.Run, "characterise", timed(["wp_nand2_1"]))
+    monkeypatch.setattr(flow.Run, "characterise", timed(["wp_nand2_1"]))
     assert run(tmp_path) == 1
     folder = tmp_path / "build" / "lib" / CORNER
     assert not (folder / "own_cells.lib").exists() and (folder / "own_cells.incomplete.lib").is_file()
@@ -281,7 +281,7 @@ def test_incomplete_library_without_a_complete_one(tmp_path, stages, benches, mo
 # ----------------------------------------------------------------------------
 
 def test_bench_that_cannot_run_on_a_narrowed_run_is_a_note(tmp_path, stages, benches, monkeypatch, capsys):
-    monkeypatch.setattr(cli.Run, "characterise", timed())
+    monkeypatch.setattr(flow.Run, "characterise", timed())
     benches.errors["fo4"] = fo4.Fo4Error("Liberty own_cells.lib has no timed cell wp_nand2_1")
     benches.errors["paths"] = TimedError("Liberty own_cells.lib has no combinational cell with one output")
     listed = tmp_path / "cells.txt"
@@ -300,7 +300,7 @@ def test_bench_that_cannot_run_on_a_narrowed_run_is_a_note(tmp_path, stages, ben
 @pytest.mark.parametrize("options", [[], ["--library", "own"]], ids=["full", "every own cell"])
 def test_bench_failure_fails_a_run_of_every_own_cell(tmp_path, stages, benches, monkeypatch, capsys, bench, fault,
                                                      options):
-    monkeypatch.setattr(cli.Run, "characterise", timed())
+    monkeypatch.setattr(flow.Run, "characterise", timed())
     benches.errors[bench] = fault("OpenSTA exited with 1")
     assert run(tmp_path, *options) == 1
     error = capsys.readouterr().err
@@ -575,7 +575,7 @@ def test_deadline_missed_ends_with_counts(tmp_path, stages, monkeypatch, capsys)
     def late(self, library, corner_name, names):
         raise pool.DeadlineMissed("deadline of 40 minutes passed with 3 decks left")
 
-    monkeypatch.setattr(cli.Run, "characterise", late)
+    monkeypatch.setattr(flow.Run, "characterise", late)
     assert run(tmp_path, "--deadline", "40") == 1
     lines = capsys.readouterr().err.splitlines()
     assert "weighpins run: deadline of 40 minutes passed with 3 decks left" in lines

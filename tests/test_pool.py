@@ -649,7 +649,7 @@ def test_ngspice_ends_with_its_python(tmp_path):
 INTERRUPTED = """
 import os, sys
 from pathlib import Path
-from weighpins import cli
+from weighpins import cli, flow
 from weighpins.spice import pool
 from weighpins.spice.pool import Job
 
@@ -670,7 +670,7 @@ def ngspice_children():
     return found
 
 pool.BASE_SECONDS = 20
-cli.Run.characterise = characterise
+flow.Run.characterise = characterise
 code = cli.main(["pincap", "--library", "kit", "--workers", "2", "--build", sys.argv[1]])
 print(f"ngspice children: {len(ngspice_children())}", flush=True)
 sys.exit(code)

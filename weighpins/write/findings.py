@@ -132,7 +132,7 @@ def not_applied(outcomes, shipped_values):
 
 def unmeasured(result):
     """(kind, cell, why) of each written cell whose hand model, output parts or delay-matching runs were not made.
-    result: a cli.Characterised."""
+    result: a flow.Characterised."""
     if result.devices is None:
         sweep = "the device sweeps were not run"
     elif result.devices.failure:
