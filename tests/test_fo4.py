@@ -2,6 +2,7 @@
 # test_fo4.py : inverter into four NAND2 pins, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
+import hashlib
 import re
 import time
 from pathlib import Path
@@ -281,9 +282,10 @@ def test_deck_holds_both_nets_and_every_case(kit_view):
     text = job.deck
     assert text.startswith("* weighpins fo4: wp_inv_1 u1 into 4 wp_nand2_1 A pins at tt_025C_1v80\n")
     assert re.search(r"(?m)^\* models [0-9a-f]{64}$", text)
-    assert re.search(r"(?m)^\* cells [0-9a-f]{64}$", text)
-    for cell in ("wp_inv_1", "wp_nand2_1"):
-        assert f'.include "{ROOT / "cells" / f"{cell}.spice"}"' in text
+    subckts = [kits.subcircuit(ROOT / "cells" / f"{cell}.spice", cell)[1] for cell in ("wp_inv_1", "wp_nand2_1")]
+    assert f"* cells {hashlib.sha256(''.join(subckts).encode()).hexdigest()}\n" in text
+    assert f"\n{subckts[0].strip()}\n\n{subckts[1].strip()}\n" in text
+    assert ".include" not in text and str(ROOT) not in text
     assert "compose fulls values 1.66666667e-10 1.66666667e-10 3.33333333e-11 8.33333333e-10" in text
     assert "compose drives values 1 0 1 1" in text
     assert "Xu0_shaped a_shaped in_shaped vpwr 0 wp_inv_1" in text

@@ -2,6 +2,7 @@
 # test_paths.py : whole timed paths, OpenSTA against ngspice
 # ----------------------------------------------------------------------------
 
+import hashlib
 import re
 import time
 from pathlib import Path
@@ -264,9 +265,12 @@ def test_deck_holds_netlist_and_vectors(library, tiny, kit_view):
     text = job.deck
     assert text.startswith("* weighpins path delay: a rise to y1 fall at tt_025C_1v80\n")
     assert re.search(r"(?m)^\* models [0-9a-f]{64}$", text)
-    assert re.search(r"(?m)^\* cells [0-9a-f]{64}$", text)
-    assert f'.include "{ROOT / "cells" / "wp_nand3_1.spice"}"' in text
-    assert "wp_buf_1.spice" not in text
+    subckts = [kits.subcircuit(ROOT / "cells" / f"{cell}.spice", cell)[1]
+               for cell in ("wp_inv_1", "wp_nand2_1", "wp_nand3_1", "wp_nor2_1")]
+    assert f"* cells {hashlib.sha256(''.join(subckts).encode()).hexdigest()}\n" in text
+    assert "\n" + "\n\n".join(subckt.strip() for subckt in subckts) + "\n" in text
+    assert ".subckt wp_buf_1" not in text
+    assert ".include" not in text and str(ROOT) not in text
     assert "Va a 0 pwl(0 0 1e-10 0 2.66666667e-10 1.8)" in text
     for output in ("y1", "y2", "y3"):
         assert f"C{output} {output} 0 5e-15" in text

@@ -264,15 +264,15 @@ NODES = {
 
 
 def placed(element, cell, pins, used):
-    file, ports = used[cell]
+    netlist = used[cell]
     connected = []
-    for port in ports:
+    for port in netlist.ports:
         if port in pins:
             connected.append(pins[port])
         elif port in ("VPWR", "VGND"):
             connected.append("vpwr" if port == "VPWR" else "0")
         else:
-            raise Fo4Error(f"{file}: port {port} of {cell} is neither VPWR, VGND nor a pin the bench connects")
+            raise Fo4Error(f"{netlist.path}: port {port} of {cell} is neither VPWR, VGND nor a pin the bench connects")
     return f"{element} {' '.join(connected)} {cell}"
 
 
@@ -302,7 +302,7 @@ def deck(library, cells_folder, corner, kit):
     text = spice.render(
         "fo4_tran.sp", title=f"{DRIVER} u1 into {FANOUT} {RECEIVER} A pins", corner=corner.name,
         **models.of(kit, corner).fields(), cells_digest=cells_digest, temp=spice.number(corner.temp),
-        includes="\n".join(f'.include "{file}"' for file, _ in used.values()), vdd=spice.number(vdd),
+        subckts=timed.subcircuits(used), vdd=spice.number(vdd),
         direct_in=NODES["direct"]["in"], direct_out=NODES["direct"]["out"], shaped_source=NODES["shaped"]["source"],
         shaped_in=NODES["shaped"]["in"], shaped_out=NODES["shaped"]["out"],
         instances="\n".join(lines), loads="\n".join(loads),

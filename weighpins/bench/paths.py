@@ -437,16 +437,16 @@ def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
     # placed cells
     lines = []
     for instance in netlist.instances.values():
-        file, ports = used[instance.cell]
+        cell = used[instance.cell]
         connected = []
-        for port in ports:
+        for port in cell.ports:
             if port in instance.pins:
                 net = instance.pins[port]
                 connected.append(nodes[(instance.name, port) if net is None else net])
             elif port in ("VPWR", "VGND"):
                 connected.append("vpwr" if port == "VPWR" else "0")
             else:
-                raise PathsError(f"{file}: port {port} of {instance.cell} is neither VPWR, VGND nor a pin "
+                raise PathsError(f"{cell.path}: port {port} of {instance.cell} is neither VPWR, VGND nor a pin "
                                  f"of instance {instance.name} in {netlist.path}")
         lines.append(f"{names.elements[instance.name]} {' '.join(connected)} {instance.cell}")
 
@@ -469,7 +469,7 @@ def deck(number, path, vectors, netlist, library, cells_folder, corner, kit):
     text = spice.render(
         "paths_tran.sp", title=path.name, corner=corner.name,
         **models.of(kit, corner).fields(), cells_digest=cells_digest, temp=spice.number(corner.temp),
-        includes="\n".join(f'.include "{file}"' for file, _ in used.values()), vdd=spice.number(vdd),
+        subckts=timed.subcircuits(used), vdd=spice.number(vdd),
         sources="\n".join(sources), loads="\n".join(loads), instances="\n".join(lines),
         vectors=" ".join(str(vector) for vector in vectors), levels="\n".join(compose), count=len(vectors),
         settings="\n".join(settings), step=spice.number(STEP), stop=spice.number(stop), tag=tag,

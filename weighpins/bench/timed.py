@@ -213,20 +213,32 @@ def library_cell(group, path):
 # Own cell netlists
 # ----------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class CellNetlist:
+    path: Path                      # named in errors only, never in a deck
+    ports: list
+    text: str                       # the .subckt to .ends, carried inline by the deck
+
+
 def cell_netlists(cells, folder):
-    """(path, subcircuit ports) of each cell's own netlist, and a digest of their text."""
+    """A CellNetlist of each cell's own netlist, and a digest of the subcircuit text that the decks carry."""
     found, digest = {}, hashlib.sha256()
     for cell in sorted(cells):
         path = Path(folder).resolve() / f"{cell}.spice"
         try:
-            ports, _ = kits.subcircuit(path, cell)
-            digest.update(path.read_bytes())
+            ports, text = kits.subcircuit(path, cell)
         except OSError as error:
             raise TimedError(f"no netlist for cell {cell}: cannot read {path} ({error.strerror})") from None
         except kits.KitError as error:
             raise TimedError(str(error)) from None
-        found[cell] = (path, ports)
+        digest.update(text.encode())
+        found[cell] = CellNetlist(path, ports, text)
     return found, digest.hexdigest()
+
+
+def subcircuits(netlists):
+    """The subcircuits of NETLISTS as one block of deck text, in cell order."""
+    return "\n\n".join(netlists[cell].text.strip() for cell in sorted(netlists))
 
 
 # ----------------------------------------------------------------------------

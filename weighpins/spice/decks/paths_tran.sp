@@ -6,7 +6,8 @@
 * cells {{cells_digest}}
 .lib "{{models}}" {{section}}
 .temp {{temp}}
-{{includes}}
+
+{{subckts}}
 
 * supply
 VVPWR vpwr 0 {{vdd}}
