@@ -181,6 +181,15 @@ def test_kit_liberty_not_utf8(tmp_path):
         kits.read_liberty(path, ["wp_inv_1"])
 
 
+@pytest.mark.parametrize("what", ["netlist", "LEF"])
+def test_netlist_and_lef_not_utf8(tmp_path, what):
+    path = tmp_path / "latin.spice"
+    path.write_bytes(b"* caf\xe9\n.subckt wp_inv_1 A Y\n.ends\n")
+    read = {"netlist": kits.subcircuit, "LEF": kits.lef_size}[what]
+    with pytest.raises(kits.KitError, match=rf"{what} {path} is not UTF-8 text: byte 0xe9 at offset 5"):
+        read(path, "wp_inv_1")
+
+
 def test_kit_liberty_missing(tmp_path):
     with pytest.raises(kits.KitError, match=r"cannot read kit Liberty .*absent\.lib"):
         kits.read_liberty(tmp_path / "absent.lib", ["wp_inv_1"])

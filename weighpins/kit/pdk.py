@@ -112,12 +112,9 @@ def read_liberty(path, cells):
         parser = LibertyParser()
         parser.set_cell_name_filter(lambda name: name in wanted)
         try:
-            text = Path(path).read_text()
+            text = read_text(path, "kit Liberty")
         except OSError as error:
             raise KitError(f"cannot read kit Liberty {path}: {error.strerror}") from None
-        except UnicodeDecodeError as error:
-            raise KitError(f"kit Liberty {path} is not UTF-8 text: byte 0x{error.object[error.start]:02x} at "
-                           f"offset {error.start}") from None
         try:
             library = parser.parse_liberty(text)
         except Exception as error:
@@ -127,6 +124,15 @@ def read_liberty(path, cells):
             raise KitError(f"kit Liberty {path} has no cell {', '.join(missing)}")
         _PARSED[key] = library
     return _PARSED[key]
+
+
+def read_text(path, what):
+    """The text of a kit or netlist file, which must be UTF-8. An OSError is left to the caller."""
+    try:
+        return Path(path).read_text()
+    except UnicodeDecodeError as error:
+        raise KitError(f"{what} {path} is not UTF-8 text: byte 0x{error.object[error.start]:02x} at "
+                       f"offset {error.start}") from None
 
 
 def text_of(value):
@@ -235,7 +241,7 @@ def shipped_pins(library, cell, unit):
 
 def subcircuit(path, name):
     """(port list, text) of one .subckt of a SPICE file."""
-    text = Path(path).read_text()
+    text = read_text(path, "netlist")
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s(.*?)^\.ends\b[^\n]*", text)
     if not match:
         raise KitError(f"{path} has no subcircuit {name}")
@@ -245,7 +251,7 @@ def subcircuit(path, name):
 
 
 def lef_size(path, name):
-    text = Path(path).read_text()
+    text = read_text(path, "LEF")
     match = re.search(rf"(?ms)^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\b", text)
     if not match:
         raise KitError(f"{path} has no MACRO {name}")
