@@ -437,7 +437,52 @@ The package was laid out by stage (the architecture, section 11) before the cloc
    * - a stage folder left out of the package's build would be missed by an installed copy
      - ``tests/test_cli.py`` ``test_decks_are_declared_package_data`` builds the package and compares every module and deck with the tree
 
-12 Cases of the repairs of the review probe
+12 Findings of the review of steps 10 to 12
+===========================================
+
+The review of the plan for the extracted netlists, the second kit and the cluster executor found the faults below. A finding whose part is not built yet names the part that it waits for, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 26 33
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-39
+     - the IHP library had no CI sample, so signoff would fail on a missing file
+     - serious
+     - an IHP row in the CI sample, with counts from a measured PSP 103 transient
+     - waits for the second kit (``unbuilt:kit/ihp-sg13g2``)
+   * - DR-40
+     - the pool deadline of 45 minutes, the unit tests, signoff and set-up added up to more than 60 minutes on two cores
+     - serious
+     - a deadline of 38 minutes and counts from a run pinned to two cores; clocked transients priced apart; a connect time-out of 2 s in the cluster tests
+     - ``make test`` gives the pool ``--deadline 38``, held by ``tests/test_outputs.py`` ``test_sample_target_has_deadline_and_a_worker_a_core``; ``.ci/run`` on a clean clone pinned to two cores, with each part's time in the method, section 10. The clocked transients wait for the clocked arcs (``unbuilt:arc/rising_edge``) and the connect time-out for the cluster executor (``unbuilt:pool/scheduler``)
+   * - DR-41
+     - cluster results could be cached from another ngspice or compiled model
+     - serious
+     - compiled models in the key and sent with the jobs, and every task checks its version and digests
+     - waits for the cluster executor (``unbuilt:pool/scheduler``)
+   * - DR-42
+     - the IHP headers lack the driver waveform and the constraint degradation
+     - serious
+     - a straight ramp between the slew thresholds, a stated push-out of 10 %, grids read a table
+     - waits for the second kit (``unbuilt:kit/ihp-sg13g2``)
+   * - DR-43
+     - Magic writes into the kit, and its default netlist breaks ngspice
+     - minor
+     - extract a copy in ``build/magic/``, in ngspice format with a top subcircuit
+     - waits for the extracted netlists (``unbuilt:netlist/extracted``)
+   * - DR-44
+     - the kit's ss and ff tables miss the kit's own netlists, so no correct library can meet the kit median there
+     - serious
+     - ``unlike_kit`` with the measured figures where the kit's own tables miss, and ``make kit-tables`` to remake them
+     - waits for the corners (``unbuilt:corner/ss_100C_1v60``, ``unbuilt:corner/ff_n40C_1v95``)
+
+13 Cases of the repairs of the review probe
 ===========================================
 
 A probe of bad inputs and faults on a clean clone of commit a6e2e19, a reading of the findings code and an audit of the tests added since commit b3dd7bf found the cases below. Each is listed with what covers it. Each test failed on the code before its repair, except where the row says otherwise.
@@ -476,3 +521,27 @@ A probe of bad inputs and faults on a clean clone of commit a6e2e19, a reading o
      - the list must name exactly the combinational kit cells of the sample, each with an arc that the cell's function gives; the test fails on an empty list and on one without fa_1
    * - ``python -m weighpins.write.kit_timing --images FILE``, with FILE a plain file, replaced the ``--out`` report and then exited 1
      - every output path is checked before any is written, and the report is written after the histograms; ``tests/test_kit_timing.py`` ``test_main_replaces_nothing_when_an_output_cannot_be_written`` (``--images`` a plain file or below one, ``--out`` a folder or below a plain file)
+
+14 Cases of the repairs for Python 3.13, portable decks and the run's module
+============================================================================
+
+The second repair after the review probe is listed below with what covers each case. Each test failed on the code before its repair, except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - ``make test`` failed where the first ``python3`` on ``PATH`` was 3.12 or later, as a test builds the package with setuptools, which such a venv does not hold
+     - setuptools is declared in the test extra; ``tests/test_requirements.py`` ``test_package_and_tests_import_only_what_is_declared`` holds every module that the package and the tests import, the text given to ``python -c`` included, to the declared distributions, with its own cases for a ``python -c`` import, a distribution named apart from its module and a source that does not parse; ``.ci/run`` on a clean clone with an empty HOME, once as CI runs it and once with Python 3.13 first on ``PATH`` (the closing note of the repair gives both runs)
+   * - the fo4 and paths decks included the own netlists by absolute path, so their digests differed between clones and no other machine could run them
+     - both carry the subcircuits inline, as the other decks do; ``tests/test_portable_decks.py`` ``test_decks_equal_from_two_copies`` renders every kind of deck of the sample (pin capacitance, AC admittance, timing tables, device sweeps, output parts with their playback, fo4 and paths) from two copies of the tree at different paths and requires equal text that names neither copy. The identity decks of the model library are left out, because they read the kit's full library and run on the local pool only (the architecture, section 8.5). The fo4 bench gave error_ratio 0.663 and the paths bench 3.41 % with both the old and the new decks at tt_025C_1v80
+   * - ``weighpins/cli.py`` held the argument parser and the whole run
+     - the run, its plan and its commands are in ``weighpins/flow.py``, moved as they stood, and ``cli.py`` parses the arguments and calls it; ``tests/test_layout.py`` holds ``flow.py`` as a top module (``test_import_forms_resolve`` refuses a stage that imports it); a warm ``weighpins run --sample`` after the move, into another build folder on the same cache, started no ngspice (122 decks, all cached) and wrote libraries and tables files byte-equal to those before it
+   * - ``tests/cases/kit_timing/`` had no notes
+     - each of its three files has a note that says it was written for the test and not made by a command, with the commit that added it and its reader; ``tests/test_cases.py`` ``test_written_cases_have_notes`` and ``test_garbled_written_notes_fail``, and ``test_every_fixture_compared_or_named`` fails on a folder of notes held by no list
+   * - the README's cold ``make lib`` figure was measured at commit b3dd7bf, before the run's model library
+     - the README gives a cold ``make lib`` on a clean clone with its commit, workers and what else ran on the machine
+   * - the pool deadline of 45 minutes, with the unit tests, signoff and set-up, added up to more than 60 minutes on two cores (DR-40)
+     - as DR-40 in section 12 gives
