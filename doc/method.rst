@@ -188,3 +188,17 @@ The formulas of the hand model are in ``weighpins/model/hand.py`` (Performance C
 ===============
 
 ``make test`` characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the device sweeps, the own cells' output parts and their playback, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/common/cell_list.py``), runs the unit tests, runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The unit tests read the sample's cache where they run a deck that the sample makes, and a test that starts ngspice on a deck whose result the sample's cache holds fails (``tests/conftest.py``). The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
+
+CI must end within 60 minutes on a machine of two cores. ``.ci/run`` was timed on a clean clone of commit be2c7ff with an empty HOME, pinned to two cores (``taskset -c 0,1``), while the other six cores ran a cold ``make lib``, ``.ci/run`` with Python 3.13 and unit tests. It passed in 19 min 48 s, and its parts are given in the table below, from the times at which each part wrote its last file.
+
+=====================================  ==========  =================================================
+part                                   time (s)    counts
+=====================================  ==========  =================================================
+set-up (venv and packages)             71
+CI sample, cold, two workers           709         122 starts, 10,444 transients, 3,292 AC points, 1,264 worker-s
+unit tests                             241         1,283 tests
+second run of the sample               25          no ngspice start
+signoff of both configurations         136         faults included
+kit timing report, budget and gates    5
+whole                                  1,188       within the 38-minute pool deadline and the 60 minutes
+=====================================  ==========  =================================================
