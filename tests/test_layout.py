@@ -11,7 +11,7 @@ PACKAGE = Path(__file__).resolve().parents[1] / "weighpins"
 
 FOLDERS = ("common", "kit", "cells", "spice", "model", "measure", "write", "bench")
 TOP     = ("cli", "flow", "release", "gates", "__main__")
-SHARED  = {"measure": ("refine", "table"), "bench": ("mapping", "timed")}
+SHARED  = {"measure": ("refine", "table", "timing"), "bench": ("mapping", "timed")}
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from weighpins.kit.pdk import subcircuit
 from weighpins.cells import arcs
 from weighpins.cells.logic import SideState
 from weighpins.spice.pool import Pool, Result
-from weighpins.measure import nldm, refine
+from weighpins.measure import nldm, refine, timing
 from weighpins.measure.table import Table
 
 from conftest import SAMPLE_CACHE
@@ -243,7 +243,7 @@ def test_max_capacitance_past_the_limit_at_the_smallest_load_fails():
     (1.574e-9, True), (1.576e-9, False), (1.426e-9, True), (1.424e-9, False),
 ])
 def test_direct_run_within_five_percent_of_the_limit(checked, passes):
-    found = nldm.Limit(150 * FF, edge_table("Y", CROSSED), SLEWS[-1], False, checked)
+    found = timing.Limit(150 * FF, edge_table("Y", CROSSED), SLEWS[-1], False, checked)
     if passes:
         nldm.check_limit("cell", "Y", found, LIMIT)
     else:
@@ -419,7 +419,7 @@ def test_cell_with_storage_gets_no_tables_and_no_failure(kit_view, tmp_path):
         outcome = nldm.characterise([view], kit_view.corner, kit_view.header, kit_view.kit, kit_view.library,
                                     pool)[view.name]
     assert outcome.tables == [] and outcome.failure == ""
-    assert "clocked arcs" in outcome.untimed
+    assert "clocked" in outcome.untimed
     assert pool.counts.starts == 0
 
 

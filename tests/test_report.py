@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from weighpins.measure.nldm import Limit
+from weighpins.measure.timing import Limit
 from weighpins.measure.pincap import CellOutcome, PinValue
 from weighpins.write import report
 from weighpins.write.report import Comparison, ReportError
