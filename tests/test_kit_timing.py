@@ -271,6 +271,30 @@ def test_share_below_the_kit_by_hand(tmp_path, swapped, overall, per_table):
     assert below_shares(inv_report(tmp_path, entries)) == (overall, per_table)
 
 
+FLOP_EDGES = "flop,CLK-Q,non_unate,rise,7,7,0,85,0.8,yes\nflop,CLK-Q,non_unate,fall,7,7,0,85,0.8,yes\n"
+
+
+@pytest.mark.parametrize("owns", [(70, 110), (110, 70)])
+def test_errors_by_arc_type(tmp_path, owns):
+    # the flop's two delays lie 30 % and 10 % off the kit, its transitions 20 % above and 5 % below
+    entries = [("combinational", "inv,A-Y", "cell_rise", 105, 100), ("combinational", "inv,A-Y", "rise_transition", 40, 40),
+               ("rising_edge", "flop,CLK-Q", "cell_rise", owns[0], 100), ("rising_edge", "flop,CLK-Q", "cell_fall", owns[1], 100),
+               ("rising_edge", "flop,CLK-Q", "rise_transition", 60, 50), ("rising_edge", "flop,CLK-Q", "fall_transition", 38, 40)]
+    inverter_rise = INV_EDGES.splitlines(keepends=True)[0]
+    tables = write(tmp_path / "tables.csv", ",".join(kit_timing.TABLE_COLUMNS) + "\n" + inverter_rise + FLOP_EDGES)
+    reference = write(tmp_path / "reference.csv", HEADER + "".join(
+        f"{arc},{kind},{table},0 0,{own},{kit}\n" for kind, arc, table, own, kit in entries))
+    text = kit_timing.markdown(kit_timing.read_tables(tables), kit_timing.read_reference(reference), CORNER,
+                               "test", "0" * 12)
+    found = {(row["timing type"], row["entries"]): (row["count"], row["median error (%)"], row["worst error (%)"],
+                                                    row["below kit (%)"])
+             for row in report_tables(text)["timing type"]}
+    assert found == {("combinational", "delays"): ("1", "5.0", "5.0", "0.0"),
+                     ("combinational", "transitions"): ("1", "0.0", "0.0", "0.0"),
+                     ("rising_edge", "delays"): ("2", "20.0", "30.0", "50.0"),
+                     ("rising_edge", "transitions"): ("2", "12.5", "20.0", "50.0")}
+
+
 def test_negative_kit_delay_is_compared_by_sign(tmp_path):
     # own -20 ps lies below the kit's -10 ps though its magnitude is larger
     entries = [("cell_rise", "0 0", -20, -10), ("cell_fall", "0 0", -10, -20),

@@ -14,6 +14,7 @@ from weighpins.common.settings import DEFAULT
 from weighpins.kit import pdk as kit
 from weighpins.kit.pdk import text_of
 from weighpins.cells import sizing, views as cells
+from weighpins.measure.clocked import ClockArc
 from weighpins.measure.pincap import PinValue
 from weighpins.write import liberty_writer
 from weighpins.write.liberty_writer import LibertyWriteError
@@ -530,7 +531,7 @@ def test_timing_for_absent_cell_fails(kit_view, tmp_path):
 def test_timing_of_storage_cell_fails(kit_view, tmp_path):
     view = kit_view.cell(SDF)
     timing = {SDF: CellTiming(arc_entries("CLK", "Q", sense="positive_unate"), {"Q": 20 * FEMTO})}
-    with pytest.raises(LibertyWriteError, match=f"{SDF}: timing of a cell with storage is not written"):
+    with pytest.raises(LibertyWriteError, match=f"{SDF} CLK to Q: a flip-flop's arc is rising_edge, not combinational"):
         liberty_writer.write(tmp_path / "kit_cells.lib", LIBRARY, kit_view.header,
                              [(view, pin_values(view, VALUES[SDF]))], "storage", timing)
 
@@ -660,3 +661,58 @@ def test_unconditioned_arc_beside_conditioned_fails(kit_view, tmp_path):
     with pytest.raises(LibertyWriteError, match=f"{MUX} S to Y: an arc without when beside arcs with one"):
         liberty_writer.write(tmp_path / "kit_cells.lib", LIBRARY, kit_view.header, [(view, pins)], "test",
                              {MUX: CellTiming(entries, {"Y": 20 * FEMTO})})
+
+
+# ----------------------------------------------------------------------------
+# Clocked arcs
+# ----------------------------------------------------------------------------
+
+def clock_entries(pin="CLK", when="", sdf_cond="", edges=("rise", "fall"), offset=0.0):
+    arc = ClockArc(SDF, pin, "Q", (), when, sdf_cond)
+    return [Entry(arc, edge, stand_in(f"cell_{edge}", offset=offset), stand_in(f"{edge}_transition", offset=offset))
+            for edge in edges]
+
+
+def write_flop(kit_view, path, tables):
+    view = kit_view.cell(SDF)
+    liberty_writer.write(path, LIBRARY, kit_view.header, [(view, pin_values(view, VALUES[SDF]))], "clocked",
+                         {SDF: CellTiming(tables, {"Q": 140 * FEMTO})})
+    return parse_liberty(path.read_text())
+
+
+def test_clock_to_q_is_written_in_q(kit_view, tmp_path):
+    library = write_flop(kit_view, tmp_path / "kit_cells.lib", clock_entries())
+    cell = library.get_groups("cell")[0]
+    pins = {text_of(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    (timing,) = pins["Q"].get_groups("timing")
+    assert [text_of(timing.get(key)) for key in ("related_pin", "timing_sense", "timing_type")] == \
+        ["CLK", "non_unate", "rising_edge"]
+    assert timing.get("when") is None
+    rise = timing.get_groups("cell_rise")[0]
+    assert [float(value) for value in text_of(rise.get("values")[2]).split(",")] == \
+        near([value / 1000 for value in STAND_IN["cell_rise"][2]])
+    assert float(pins["Q"].get("max_capacitance")) == near(0.14)
+    assert float(pins["CLK"].get("max_transition")) == near(1.5)
+    assert pins["D"].get("max_transition") is None
+
+
+def test_clock_to_q_of_each_state_carries_its_condition(kit_view, tmp_path):
+    tables = clock_entries(when="!SCE&SCD", sdf_cond="SCE == 1'b0 && SCD == 1'b1") + \
+        clock_entries(when="!SCE&!SCD", sdf_cond="SCE == 1'b0 && SCD == 1'b0", offset=3.0)
+    library = write_flop(kit_view, tmp_path / "kit_cells.lib", tables)
+    pin = next(pin for pin in library.get_groups("cell")[0].get_groups("pin") if text_of(pin.args[0]) == "Q")
+    assert [(text_of(timing.get("when")), text_of(timing.get("sdf_cond"))) for timing in pin.get_groups("timing")] == \
+        [("!SCE&!SCD", "SCE == 1'b0 && SCD == 1'b0"), ("!SCE&SCD", "SCE == 1'b0 && SCD == 1'b1")]
+
+
+@pytest.mark.parametrize("tables, message", [
+    (clock_entries(pin="D"), "D is no clock pin of the cell"),
+    (clock_entries(edges=("rise",)), "no fall tables, and half an arc is not written"),
+    (clock_entries() + clock_entries(edges=("rise",), offset=1.0), "two rise tables"),
+    (clock_entries(when="SCE") + clock_entries(offset=1.0), "an arc without when beside arcs with one"),
+], ids=["data pin", "half an arc", "twice", "when and none"])
+def test_bad_clock_to_q_fails(kit_view, tmp_path, tables, message):
+    path = tmp_path / "kit_cells.lib"
+    with pytest.raises(LibertyWriteError, match=message):
+        write_flop(kit_view, path, tables)
+    assert not path.exists()

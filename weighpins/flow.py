@@ -18,7 +18,7 @@ from .cells.logic import LogicError
 from .spice import models, pool
 from .spice.ngspice import SpiceError
 from .model import predict
-from .measure import admittance, devices, matching, nldm, parts, pincap
+from .measure import admittance, clocked, devices, matching, nldm, parts, pincap
 from .write import findings, kit_timing, liberty_writer, report
 from .bench import fo4, paths, timed
 from .bench.mapping import MappingError
@@ -64,7 +64,7 @@ class Characterised:
     agreements: list = field(default_factory=list)
     failures: dict = field(default_factory=dict)    # cell -> why a run of it failed
     misses: dict = field(default_factory=dict)      # cell -> pins that missed the AC agreement
-    timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming, for the libraries that are timed
+    timing: dict = field(default_factory=dict)      # cell -> nldm.CellTiming or clocked.ClockTiming, when timed
     untimed: dict = field(default_factory=dict)     # cell -> why its timing failed, which leaves it out
     missed: dict = field(default_factory=dict)      # cell -> arcs left out because a table missed after refinement
     refused: dict = field(default_factory=dict)     # cell -> why the tool cannot characterise it
@@ -176,6 +176,8 @@ class Run:
                 chosen = cell_list.SAMPLE_ARCS if self.args.sample else None
                 timing = nldm.characterise(views, corner, header, kit, kit_library, self.pool, chosen=chosen,
                                            start=GRID_START[library])
+                # a flip-flop's CLK to Q tables take the place of nldm's untimed outcome
+                timing |= clocked.characterise(views, corner, header, kit, kit_library, self.pool)
         except (nldm.TimingError, kits.KitError) as error:
             raise Stop(str(error), 2) from None
         except SpiceError as error:

@@ -35,10 +35,15 @@ class KitTimingError(ValueError):
 # Entries and arcs
 # ----------------------------------------------------------------------------
 
+def condition_of(arc):
+    """Liberty's when of a combinational arc's states, or the text that a clocked arc carries."""
+    return arc.when if isinstance(arc.when, str) else when_text(arc)
+
+
 def arc_label(arc):
     """PIN-OUTPUT, with @WHEN added as signoff spells it when the arc has a condition."""
     label = f"{arc.pin}-{arc.output}"
-    when = when_text(arc)
+    when = condition_of(arc)
     if when:
         label += "@" + re.sub(r"\s*([^\w\s])\s*", r"\1", when)
     return label
@@ -90,9 +95,8 @@ def write_tables(path, outcomes):
         # an arc is written whole or not at all
         missed = {table.arc for table in outcome.tables if not table.passed}
         for table in outcome.tables:
-            # every point of a table runs once a side state of its arc
             writer.writerow([name, arc_label(table.arc), table.arc.sense, table.edge, len(table.grid.slews),
-                             len(table.grid.loads), table.rounds, len(table.known) * len(table.arc.states),
+                             len(table.grid.loads), table.rounds, table.transients(),
                              f"{table.worst:.6g}", "no" if table.arc in missed else "yes"])
     return write_text(path, stream.getvalue())
 
@@ -273,8 +277,25 @@ def markdown(tables, reference, corner, command, commit):
               figure_row("delays", delays),
               figure_row("transitions", transitions), ""]
 
+    # one group a timing type
+    lines += ["## 2. Error by arc type", "",
+              "The errors of each timing type are given below, delays and transitions apart, with the worst entry "
+              "and the share of entries whose own value is below the kit's.", "",
+              "| timing type | entries | count | median error (%) | worst error (%) | below kit (%) |",
+              "|---|---|---|---|---|---|"]
+    for timing_type in dict.fromkeys(row["timing_type"] for row in reference):
+        for name, kinds in (("delays", DELAYS), ("transitions", TRANSITIONS)):
+            rows = [row for row in reference if row["timing_type"] == timing_type and row["table"] in kinds]
+            found = summary(rows)
+            if found is None:
+                lines.append(f"| {timing_type} | {name} | 0 | - | - | - |")
+                continue
+            lines.append(f"| {timing_type} | {name} | {found[0]} | {percent(found[1])} | {percent(found[2])} | "
+                         f"{percent(below_share(rows))} |")
+    lines.append("")
+
     # one row a table
-    lines += ["## 2. Tables", "",
+    lines += ["## 3. Tables", "",
               "Each table of the run is listed below with the errors of its delay and transition entries and the "
               "share of each whose own value is below the kit's.", "",
               "| cell | arc | edge | sense | grid (slews x loads) | rounds | transients | centre error | written | "

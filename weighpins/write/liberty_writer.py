@@ -187,8 +187,7 @@ def default_max_transition(header):
 def arc_items(cell, timing):
     """{(pin, output, when): {edge: item}}, outputs and then related pins in port order."""
     if timing.tables and cell.logic.storage is not None:
-        raise LibertyWriteError(f"{cell.name}: timing of a cell with storage is not written, "
-                                "because its arcs are not combinational")
+        raise LibertyWriteError(f"{cell.name}: a cell with storage takes clocked arcs, not combinational ones")
     found = {}
     for item in timing.tables:
         arc = item.arc
@@ -230,6 +229,39 @@ def arc_items(cell, timing):
         (pin, output, when), edges = entry
         return cell.ports.index(output), cell.ports.index(pin), UNATE.index(edges["rise"].arc.sense), when
     return dict(sorted(found.items(), key=order))
+
+
+def clock_items(cell, timing):
+    """{(clock, output, when): {edge: item}} of a flip-flop's CLK to Q tables, outputs in port order."""
+    if cell.logic.storage is None:
+        raise LibertyWriteError(f"{cell.name}: a cell without storage has no clocked arcs")
+    found = {}
+    for item in timing.tables:
+        arc = item.arc
+        where = f"{cell.name} {arc.pin} to {arc.output}"
+        kind = getattr(arc, "timing_type", "combinational")
+        if kind != "rising_edge":
+            raise LibertyWriteError(f"{where}: a flip-flop's arc is rising_edge, not {kind}")
+        if cell.classes.get(arc.pin) != "clock":
+            raise LibertyWriteError(f"{where}: {arc.pin} is no clock pin of the cell")
+        if arc.output not in cell.outputs:
+            raise LibertyWriteError(f"{where}: {arc.output} is no output of the cell")
+        if item.edge not in EDGE_TABLES:
+            raise LibertyWriteError(f"{where}: output edge {item.edge!r} is neither rise nor fall")
+        edges = found.setdefault((arc.pin, arc.output, arc.when), {})
+        if item.edge in edges:
+            raise LibertyWriteError(f"{where}{' when ' + arc.when if arc.when else ''}: two {item.edge} tables")
+        edges[item.edge] = item
+
+    for (pin, output, when), edges in found.items():
+        if missing := [edge for edge in EDGE_TABLES if edge not in edges]:
+            raise LibertyWriteError(f"{cell.name} {pin} to {output}: no {missing[0]} tables, and half an arc is not "
+                                    f"written")
+    for pin, output in dict.fromkeys((pin, output) for pin, output, _ in found):
+        whens = [when for key_pin, key_output, when in found if (key_pin, key_output) == (pin, output)]
+        if len(whens) > 1 and "" in whens:
+            raise LibertyWriteError(f"{cell.name} {pin} to {output}: an arc without when beside arcs with one")
+    return dict(sorted(found.items(), key=lambda entry: (cell.ports.index(entry[0][1]), entry[0][2])))
 
 
 def grid(table, what):
@@ -278,28 +310,40 @@ def table_group(kind, table, what, header, templates):
     return group
 
 
+def timing_group(pin, sense, timing_type, when, sdf_cond, edges, where, header, templates):
+    arc = Group("timing", [])
+    arc.attributes.append(Attribute("related_pin", quoted(pin)))
+    arc.attributes.append(Attribute("timing_sense", quoted(sense)))
+    arc.attributes.append(Attribute("timing_type", quoted(timing_type)))
+    if when:
+        arc.attributes.append(Attribute("when", quoted(when)))
+        arc.attributes.append(Attribute("sdf_cond", quoted(sdf_cond)))
+    for edge, (delay, transition) in EDGE_TABLES.items():
+        arc.groups.append(table_group(delay, edges[edge].delay, f"{where} {delay}", header, templates))
+        arc.groups.append(table_group(transition, edges[edge].transition, f"{where} {transition}", header, templates))
+    return arc
+
+
 def add_timing(group, cell, timing, header, templates):
-    """Timing groups and limits into the pins of a written cell group."""
-    arcs = arc_items(cell, timing)
+    """Timing groups and limits into the pins of a written cell group: combinational arcs, or a flip-flop's CLK
+    to Q."""
+    pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
+    if cell.logic.storage is None:
+        arcs = arc_items(cell, timing)
+        for (pin, output, when), edges in arcs.items():
+            where = f"{cell.name} {pin} to {output}" + (f" when {when}" if when else "")
+            sdf_cond = arc_rules.sdf_cond_text(edges["rise"].arc) if when else ""
+            pins[output].groups.append(timing_group(pin, edges["rise"].arc.sense, "combinational", when, sdf_cond,
+                                                    edges, where, header, templates))
+    else:
+        arcs = clock_items(cell, timing)
+        for (pin, output, when), edges in arcs.items():
+            where = f"{cell.name} {pin} to {output}" + (f" when {when}" if when else "")
+            pins[output].groups.append(timing_group(pin, "non_unate", "rising_edge", when,
+                                                    edges["rise"].arc.sdf_cond, edges, where, header, templates))
     if not arcs:
         return False
     max_transition = default_max_transition(header)
-    pins = {text_of(pin.args[0]): pin for pin in group.get_groups("pin")}
-
-    for (pin, output, when), edges in arcs.items():
-        where = f"{cell.name} {pin} to {output}" + (f" when {when}" if when else "")
-        arc = Group("timing", [])
-        arc.attributes.append(Attribute("related_pin", quoted(pin)))
-        arc.attributes.append(Attribute("timing_sense", quoted(edges["rise"].arc.sense)))
-        arc.attributes.append(Attribute("timing_type", quoted("combinational")))
-        if when:
-            arc.attributes.append(Attribute("when", quoted(when)))
-            arc.attributes.append(Attribute("sdf_cond", quoted(arc_rules.sdf_cond_text(edges["rise"].arc))))
-        for edge, (delay, transition) in EDGE_TABLES.items():
-            arc.groups.append(table_group(delay, edges[edge].delay, f"{where} {delay}", header, templates))
-            arc.groups.append(table_group(transition, edges[edge].transition, f"{where} {transition}", header,
-                                          templates))
-        pins[output].groups.append(arc)
 
     for output in dict.fromkeys(output for _, output, _ in arcs):
         farads = timing.max_capacitance.get(output)
