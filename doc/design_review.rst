@@ -327,7 +327,7 @@ The findings DR-30 to DR-38 of the review after step 6 are listed below. DR-31 a
      - a transient of a setup bisection stopped by "timestep too small" was read as the cell failing to store, and moved the setup value by 8.4 ps
      - serious
      - retry once at 0.7 times the largest step, and fail the point, named, if it stops again
-     - waits for the clocked arcs of step 7 (``unbuilt:arc/setup_rising``)
+     - every clocked transient of the CLK to Q tables takes the retry; ``tests/test_clocked.py`` ``test_stopped_transient_is_run_again_and_then_fails_named`` (a deck whose transient ngspice stops is run once more at 0.7 times its step and then fails the point by name while the deck finishes) and ``test_retried_point_is_read``. The bisections of setup, hold and pulse width wait for their arcs (``unbuilt:arc/setup_rising``)
 
 8 Cases of the repairs after the review after step 6
 ====================================================
@@ -545,3 +545,25 @@ The second repair after the review probe is listed below with what covers each c
      - the README gives a cold ``make lib`` on a clean clone with its commit, workers and what else ran on the machine
    * - the pool deadline of 45 minutes, with the unit tests, signoff and set-up, added up to more than 60 minutes on two cores (DR-40)
      - as DR-40 in section 12 gives
+
+15 Cases of the clocked arcs
+============================
+
+The CLK to Q tables of a flip-flop (the method, section 6.5) are covered as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - case
+     - covered by
+   * - a measured Q edge must be a real change of the stored state
+     - the state is loaded with the opposite value by an earlier clock pulse, and Q must lie within 10 % of VDD of it before the measured edge; ``tests/test_clocked.py`` ``test_data_levels_load_the_opposite_state`` and ``test_loaded_level_just_within_a_tenth_of_the_supply``
+   * - the scan states of sdfxtp_1 may give different delays
+     - the corners of the base grid in every capture state, one group a state beyond 1 %; ``test_states_just_past_one_percent_are_split`` and ``test_one_group_takes_the_slowest_state_of_each_edge`` (the slowest state in both orders); ``tests/test_capture.py`` for the capture states themselves
+   * - a CLK to Q entry needs a second simulation
+     - ``test_clock_to_q_against_a_plain_transient``: the entry at 0.01 ns and a middle load against a transient written in the test apart from the product's templates (234.827 ps against 234.820 ps when it was written); signoff's ``arcs`` check simulates the same tables again on and between grid points
+   * - a flip-flop's timing written as a combinational arc, or half an arc, or an arc from a data pin
+     - ``tests/test_liberty_writer.py`` ``test_timing_of_storage_cell_fails``, ``test_bad_clock_to_q_fails`` (a data pin, half an arc, two tables of one edge, a group without ``when`` beside groups with one) and ``test_clock_to_q_is_written_in_q``
+   * - the kit timing report gave no figure a timing type
+     - section 2 of the report gives each timing type's median and worst error and share below the kit, delays and transitions apart; ``tests/test_kit_timing.py`` ``test_errors_by_arc_type`` (the worst in both orders)

@@ -111,7 +111,7 @@ The own cells are written by ``python -m weighpins.cells.sizing`` from nfet_01v8
 6.1 Arcs and points
 -------------------
 
-Each cell's combinational arcs follow its function (``weighpins/cells/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
+Each cell's combinational arcs follow its function (``weighpins/cells/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc, and its clocked arcs are given in section 6.5. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
 
 A table of several states would hold the slowest state's delay with that state's transition, and where the slowest state changes inside the grid the transition jumps, so no refinement converges there (design review DR-28). With one state a table, every table is smooth, and a timer that knows no side state takes the slowest of the conditional arcs itself.
 
@@ -133,6 +133,15 @@ Every timed output carries ``max_capacitance``, the load at which its transition
 ---------------
 
 The bench ``paths`` (``python -m weighpins.bench.paths``) maps the design in ``synth/`` with the own library, takes the three longest paths that OpenSTA reports with a 0.1 ns input transition and 5 fF on every output, and simulates the whole mapped netlist in ngspice from the own netlists. The input vectors that sensitise each path are found by evaluating the mapped netlist with the cells' functions, at most eight a path are simulated, and the largest ngspice delay is compared with OpenSTA's. The figure ``paths.worst_error_pct`` is the largest relative error over the three paths and must be at most 10 %.
+
+6.5 Clocked arcs
+----------------
+
+A flip-flop's clock, data pins and outputs are read from its ``ff`` group (``weighpins/cells/clocked.py``). A capture state of a data pin is an assignment of the other data pins under which that pin alone sets ``next_state``, and a pin whose captures store either level (SCE, which stores SCD when high and D when low) is a select pin. The CLK to Q arc (``timing_type : rising_edge``, ``timing_sense : non_unate``) is measured in every capture state of the data pins that are no select pin, four for sdfxtp_1 (D with SCD low and high and SCE low, SCD with D low and high and SCE high).
+
+Each point is one transient. The stored state is first loaded with the opposite value by a clock pulse of 2 ns, the capturing pin then takes its new level 2 ns plus its ramp before the measured edge, and the measured clock edge is a straight ramp whose 20 % to 80 % time is the index slew, with Q at the index load and any other output at 5 fF. Q must lie within 10 % of VDD of the loaded level just before the measured edge, or the point fails. The delay runs from the clock's 50 % to Q's 50 %, and the stop time and largest step follow the rules of section 6.1. A transient that ngspice stops short of its stop time is run once more with 0.7 times its largest step, and one that stops again fails the point with the cell, state, slew and load named, because a numerical stop is no failure of the cell (design review DR-38).
+
+The four corner points of the kit's index grid are run in every state first, for both edges of Q. Where the states differ by more than 1 % of the slowest, each state is written as its own timing group with ``when`` and ``sdf_cond`` naming the other data pins. Otherwise one group without ``when`` is refined in the state that was slowest at the corners. At commit b328dd8 the largest difference of sdfxtp_1 at tt was 0.77 %, so Q carries one group, filled by SCD with SCE high. Both tables passed on the kit's seven slews and seven loads in the first round (worst centre errors 0.76 and 0.88 of half the bound), in 231 transients including the corners, the repeated runs and the run that confirms ``max_capacitance`` (142.4 fF). The plain netlist's CLK to Q lies 29 % (rise) and 38 % (fall) below the kit's at the median, further than the kit's combinational tables, and signoff's ``reference`` check of the whole sample stays at a median of 10.8 %. The setup, hold and pulse-width constraints are not built yet and stand on the pending list.
 
 7 Liberty
 =========

@@ -2,7 +2,7 @@
 
 Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each input pin is driven through every side state with a ramp, a hold, a falling ramp and a hold, and the charge into the pin is integrated in Python from the vectors that the deck writes. The settled charge over the swing gives `capacitance`, the charge while the pin crosses the 20 % and 80 % thresholds gives `rise_capacitance` and `fall_capacitance` (the load of the interval that a timer's transition measures, the method, section 3.4), and the difference between switching and held side states gives the Miller part. Every value is compared with the kit's shipped Liberty, and the report lists each pin's values, side states and errors.
 
-A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. Every cell also carries NLDM delay and transition tables, refined from the kit's own index grid of the same arc (the kit inverter's for the own cells) until bilinear interpolation holds every cell centre to half the sign-off bound, and the kit cells' tables are compared with the kit's shipped tables, the bench `python -m weighpins.bench.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.bench.fo4` on wp_inv_1 driving four wp_nand2_1 pins. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.cells.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is given in the Weigh-Pins pin capacitance datasheet (the method, in `doc/`), and the design review table of the same folder lists each finding with what covers it. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
+A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. Every combinational cell also carries NLDM delay and transition tables, refined from the kit's own index grid of the same arc (the kit inverter's for the own cells) until bilinear interpolation holds every cell centre to half the sign-off bound, and the kit cells' tables are compared with the kit's shipped tables, the bench `python -m weighpins.bench.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.bench.fo4` on wp_inv_1 driving four wp_nand2_1 pins. A flip-flop without clear or preset carries its CLK to Q tables (`rising_edge`), refined from the kit's index with the stored state loaded with the opposite value first (the method, section 6.5), and its setup, hold and pulse widths stand on `signoff/pending` until they are built. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.cells.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is given in the Weigh-Pins pin capacitance datasheet (the method, in `doc/`), and the design review table of the same folder lists each finding with what covers it. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
 
 ## 1 Commands
 
@@ -17,7 +17,7 @@ Two commands set up and run everything on a fresh machine, from the repository's
 
 `weighpins run`, `pincap`, `liberty`, `figures` and `findings` can also be called directly (`.venv/bin/weighpins --help`). `weighpins liberty --window edge` (or `half`) writes the libraries with another window of the edge capacitance under `build/scoped/`, from the same cached results, so that the definitions can be compared in the fo4 bench (the method, section 3.4). Any cell of the kit's Liberty can be named with `--cell NAME` (more than once) or `--cell-list FILE` (one name a line, `#` for comments), and a cell whose logic the tool cannot model (a latch, a state table, a flip-flop with an asynchronous clear or preset, a cell with no input) is refused with the reason while the others run. `python -m weighpins.write.kit_timing` reports the kit tables against signoff's comparison with the kit's tables, and `python -m weighpins.bench.mapping LIB OUT` maps the design in `synth/` with a written library and proves it equal to the RTL. Every deck reads the run's own model library, `build/models/CORNER.spice`, a copy of the devices that the netlists use from the kit's full library, which an identity deck holds to the full library before any deck reads it (the method, section 7.4). Results are cached under `build/cache` by the digest of the deck, its `.spiceinit`, the ngspice version and the model library, whose header holds a digest of every model file that the full library opens, so a second `make lib` starts no ngspice. The option `--deadline MINUTES` ends a run with exit code 1 when its ngspice runs are not done in that time, and `make test` runs the sample with `--deadline 38` and one worker a core of the machine (at least two). `--workers` takes 1 up to the machine's cores (one ngspice run a core), or 2 on a machine of one core, and a run is refused with both numbers named outside that range. Ctrl-C kills the running decks, caches none of them, prints one line naming what was running, and exits with code 130.
 
-A cold `make lib` on a clean clone at commit b3dd7bf took 44 min 29 s on two workers, the set-up included (158 decks, 158 ngspice starts, 20,518 transient points and 13,576 AC points), while a CI sample on four workers, unit tests and then a CI run shared the eight-core machine. The warm `make lib` after it took 24 s (158 decks, all cached, no ngspice start). The PNG histograms of a full run are written to `build/reports/`.
+A cold `make lib` on a clean clone at commit be2c7ff took 50 min 9 s on two workers pinned to two cores (`taskset -c 6,7`), the set-up included (160 decks, 160 ngspice starts, 20,520 transient points and 13,576 AC points, 5,541 worker-s), while the other six cores ran `.ci/run` pinned to two cores, `.ci/run` with Python 3.13 on four and unit tests. The warm full run after it, the first step of `make reports`, took 28 s (160 decks, all cached, no ngspice start). The PNG histograms of a full run are written to `build/reports/`.
 
 ## 2 Outputs
 
