@@ -1,6 +1,6 @@
 # Devices at tt_025C_1v80
 
-Made by `weighpins run` at commit 0ddeb0ff4ed0. Each device is W = 1 um and L = 0.15 um with contacted diffusion on both sides (AD = AS = W x 0.29 um, PD = PS = 2 (W + 0.29 um)), as the own cells use it. PMOS values are magnitudes.
+Made by `weighpins run` at commit 4639fca2b2d4. Each device is W = 1 um and L = 0.15 um with contacted diffusion on both sides (AD = AS = W x 0.29 um, PD = PS = 2 (W + 0.29 um)), as the own cells use it. PMOS values are magnitudes.
 
 ## 1. Parameters
 

@@ -1,6 +1,6 @@
 # Findings at tt_025C_1v80
 
-Made by `weighpins run` at commit 0ddeb0ff4ed0, from the project's own ngspice runs on the kit's plain SPICE netlists.
+Made by `weighpins run` at commit 4639fca2b2d4, from the project's own ngspice runs on the kit's plain SPICE netlists.
 
 The rules are listed in the table below.
 
@@ -20,9 +20,9 @@ The count of each kind is given below.
 |---|---|
 | rise/fall asymmetry | 15 |
 | Miller share | 8 |
-| shipped disagreement | 17 |
-| definition spread | 30 |
-| hand model error | 127 |
+| shipped disagreement | 7 |
+| definition spread | 23 |
+| hand model error | 27 |
 
 ## Rise/fall asymmetry
 
@@ -245,6 +245,17 @@ The count of each kind is given below.
 | wp_buf_1 | X | rise | playback delay at 10 fF: model 48.421 ps, measured 101.954 ps, -52.5 % (limit 25 %) |
 | wp_buf_1 | X | rise | transition at 20 fF: model 425.603 ps, measured 298.376 ps, +42.6 % (limit 25 %) |
 | wp_buf_1 | X | rise | playback delay at 20 fF: model 92.724 ps, measured 166.320 ps, -44.2 % (limit 25 %) |
+
+## Rules not applied
+
+The shipped disagreement rule does not apply to the own cells, as the kit ships no values for them.
+
+Each pin below lacks a value that the rule compares, so the rule is not applied to that value.
+
+| cell | pin | rule | reason |
+|---|---|---|---|
+| sky130_fd_sc_hd__ebufn_4 | Z | rise/fall asymmetry | no rise_capacitance or fall_capacitance measured |
+| sky130_fd_sc_hd__ebufn_4 | Z | shipped disagreement | no rise_capacitance or fall_capacitance measured |
 
 ## Pins without a Miller part
 

@@ -1,6 +1,6 @@
 # Own cells at tt_025C_1v80
 
-Made by `weighpins run` at commit 0ddeb0ff4ed0. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
+Made by `weighpins run` at commit 4639fca2b2d4. Values are in fF, from the project's own ngspice runs on the own netlists in cells/. Held and switching are the largest settled values of the held and switching side states. The kit column is the shipped `capacitance` of the kit cell of the same function, for comparison only.
 
 The bench figures are given below in the bench's own form.
 

@@ -1,6 +1,6 @@
 # Own cell timing at tt_025C_1v80
 
-Made by `weighpins run` at commit 0ddeb0ff4ed0. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
+Made by `weighpins run` at commit 4639fca2b2d4. Each table is one arc and output edge, refined from the kit inverter's seven slews and seven loads. The centre error is the largest |simulated - interpolated| at a cell centre of the last check, as a share of half the sign-off bound (2.5 % or 1 ps), so a value above 1 misses.
 
 ## Tables
 

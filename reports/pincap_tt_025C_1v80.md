@@ -1,6 +1,6 @@
 # Pin capacitance at tt_025C_1v80
 
-Made by `weighpins run` at commit 0ddeb0ff4ed0. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
+Made by `weighpins run` at commit 4639fca2b2d4. Values are in fF, from the project's own ngspice runs on the kit's plain SPICE netlists. Errors are (measured - shipped) / shipped, in %. The AC ratio is |C_ac - capacitance| / max(5 % of capacitance, 0.1 fF), for the side state that gives the written value.
 
 The bench figures are given below in the bench's own form.
 
@@ -288,6 +288,7 @@ Each output's `max_capacitance` is given below. It is the load at which the tran
 | sky130_fd_sc_hd__fa_1 | SUM | 141.903 | sky130_fd_sc_hd__fa_1 CIN to SUM when A&B rise | 1.5 | 1.5 | interpolated |
 | sky130_fd_sc_hd__nor3_4 | Y | 153.819 | sky130_fd_sc_hd__nor3_4 A to Y rise | - | - | limit beyond the grid, largest grid load written |
 | sky130_fd_sc_hd__ebufn_4 | Z | 224.940 | sky130_fd_sc_hd__ebufn_4 A to Z rise | - | - | limit beyond the grid, largest grid load written |
+| sky130_fd_sc_hd__sdfxtp_1 | Q | 142.385 | sky130_fd_sc_hd__sdfxtp_1 CLK to Q rise | 0.05313 | 1.5 | interpolated |
 | sky130_fd_sc_hd__inv_1 | Y | 138.747 | sky130_fd_sc_hd__inv_1 A to Y rise | 1.5 | 1.476 | interpolated |
 | sky130_fd_sc_hd__buf_1 | X | 113.039 | sky130_fd_sc_hd__buf_1 A to X rise | 1.5 | 1.5 | interpolated |
 | sky130_fd_sc_hd__nand2_1 | Y | 138.428 | sky130_fd_sc_hd__nand2_1 B to Y rise | 1.5 | 1.482 | interpolated |
