@@ -1,6 +1,6 @@
 # Kit cell timing at tt_025C_1v80
 
-Made by `make release` at commit 2674bbc6de84. Each kit cell table of the run is one arc and output edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss. Beside each median error is the share of the same entries whose own value is below the kit's (own < kit, by sign), and an entry equal to the kit's is not counted as below.
+Made by `make release` at commit cf14f5b3b4cf. Each kit cell table of the run is one arc and output edge, refined from the kit's own index grid. Every entry of a table is compared with the kit's shipped value at the same slew and load, and its error is |own - kit| / |kit|, because some of the kit's delays lie below zero at slow ramps and light loads. The centre error is the largest |simulated - interpolated| at a cell centre in the last check, as a share of half the sign-off bound, so a value above 1 is a miss. Beside each median error is the share of the same entries whose own value is below the kit's (own < kit, by sign), and an entry equal to the kit's is not counted as below.
 
 ## 1. Overall error
 
@@ -8,11 +8,22 @@ The median errors over all compared entries are given below, each with the share
 
 | entries | count | median error (%) | below kit (%) |
 |---|---|---|---|
-| delays and transitions | 11866 | 12.1 | 78.9 |
-| delays | 5933 | 14.6 | 81.6 |
-| transitions | 5933 | 10.4 | 76.3 |
+| delays and transitions | 12062 | 12.3 | 79.0 |
+| delays | 6031 | 14.8 | 81.8 |
+| transitions | 6031 | 10.4 | 76.2 |
 
-## 2. Tables
+## 2. Error by arc type
+
+The errors of each timing type are given below, delays and transitions apart, with the worst entry and the share of entries whose own value is below the kit's.
+
+| timing type | entries | count | median error (%) | worst error (%) | below kit (%) |
+|---|---|---|---|---|---|
+| combinational | delays | 5933 | 14.6 | 8895.2 | 81.6 |
+| combinational | transitions | 5933 | 10.4 | 66.8 | 76.3 |
+| rising_edge | delays | 98 | 33.7 | 49.6 | 94.9 |
+| rising_edge | transitions | 98 | 13.9 | 38.9 | 71.4 |
+
+## 3. Tables
 
 Each table of the run is listed below with the errors of its delay and transition entries and the share of each whose own value is below the kit's.
 
@@ -84,6 +95,8 @@ Each table of the run is listed below with the errors of its delay and transitio
 | sky130_fd_sc_hd__nor3_4 | `C-Y` | fall | negative_unate | 13 x 13 | 2 | 371 | 0.72 | yes | 169 | 12.8 | 85.8 | 1466.3 | 14.6 | 100.0 | 49.1 |
 | sky130_fd_sc_hd__ebufn_4 | `A-Z` | rise | positive_unate | 8 x 7 | 1 | 107 | 0.42 | yes | 56 | 14.7 | 100.0 | 20.3 | 12.8 | 57.1 | 26.6 |
 | sky130_fd_sc_hd__ebufn_4 | `A-Z` | fall | positive_unate | 7 x 7 | 0 | 85 | 0.90 | yes | 49 | 4.8 | 83.7 | 12.6 | 10.3 | 61.2 | 15.5 |
+| sky130_fd_sc_hd__sdfxtp_1 | `CLK-Q` | rise | non_unate | 7 x 7 | 0 | 85 | 0.76 | yes | 49 | 28.8 | 89.8 | 45.2 | 13.6 | 42.9 | 38.9 |
+| sky130_fd_sc_hd__sdfxtp_1 | `CLK-Q` | fall | non_unate | 7 x 7 | 0 | 85 | 0.88 | yes | 49 | 37.9 | 100.0 | 49.6 | 15.8 | 100.0 | 38.0 |
 | sky130_fd_sc_hd__inv_1 | `A-Y` | rise | negative_unate | 11 x 11 | 2 | 250 | 0.79 | yes | 121 | 19.8 | 6.6 | 35.1 | 12.9 | 26.4 | 29.9 |
 | sky130_fd_sc_hd__inv_1 | `A-Y` | fall | negative_unate | 15 x 16 | 2 | 513 | 0.80 | yes | 240 | 10.3 | 100.0 | 298.0 | 6.0 | 94.2 | 42.5 |
 | sky130_fd_sc_hd__buf_1 | `A-X` | rise | positive_unate | 9 x 7 | 1 | 128 | 0.84 | yes | 63 | 13.7 | 63.5 | 51.2 | 14.2 | 42.9 | 32.2 |

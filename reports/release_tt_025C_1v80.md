@@ -1,6 +1,6 @@
 # Release sign-off
 
-Made by `make release` at commit 2674bbc6de84. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
+Made by `make release` at commit cf14f5b3b4cf. Each configuration was run with `signoff run --release` on the complete libraries of `make lib` (`-D scope=lib`). A release needs SIGNOFF PASS on each and an empty `signoff/pending`.
 
 ## 1. Verdicts
 
@@ -17,7 +17,7 @@ The figures of each run are given below.
 
 | configuration | figure | value |
 |---|---|---|
-| kit_cells | kit_median_error_tt_025C_1v80_plain_pct | 12.15 |
+| kit_cells | kit_median_error_tt_025C_1v80_plain_pct | 12.28 |
 | kit_cells | spec.ac_agreement | 0.6642 |
 | kit_cells | spec.capacitance_median_error | 15.27 |
 | kit_cells | spec.fall_capacitance_median_error | 20.74 |
@@ -38,11 +38,10 @@ Every item whose status is not pass is listed below.
 
 ## 4. Pending rows
 
-`signoff/pending` holds 14 rows, so no release is made. They are listed below.
+`signoff/pending` holds 13 rows, so no release is made. They are listed below.
 
 | key | reason |
 |---|---|
-| `unbuilt:arc/rising_edge` | sdfxtp_1 CLK to Q tables not built yet |
 | `unbuilt:arc/setup_rising` | sdfxtp_1 setup of D, SCD and SCE not built yet |
 | `unbuilt:arc/hold_rising` | sdfxtp_1 hold of D, SCD and SCE not built yet |
 | `unbuilt:arc/min_pulse_width` | sdfxtp_1 CLK pulse widths not built yet |
@@ -63,9 +62,9 @@ The libraries read by each run are listed below with their SHA-256.
 
 | configuration | file | sha256 |
 |---|---|---|
-| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | e7d73ed3e2ae28a9 |
-| kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
-| kit_cells | liberty/tt_025C_1v80/kit_cells.lib | 9ab67beff883dffa |
+| kit_cells | build/lib/tt_025C_1v80/kit_cells.lib | 3f38060742d59727 |
+| kit_cells | build/sample/tt_025C_1v80/kit_cells.lib | 295c05f1426730e4 |
+| kit_cells | liberty/tt_025C_1v80/kit_cells.lib | 295c05f1426730e4 |
 | kit_cells | tests/faults/supply_current.patch | 7fedf55abfefd815 |
 | own_cells | build/lib/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
 | own_cells | build/sample/tt_025C_1v80/own_cells.lib | 727cd5f4b3c2dc7b |
