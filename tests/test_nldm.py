@@ -196,7 +196,7 @@ CROSSED = ((0.05e-9, 0.40e-9, 1.20e-9),
 
 def test_max_capacitance_in_the_last_interval():
     # largest slew: 0.70 ns at 10 fF, 1.80 ns at 100 fF, so 1.5 ns lies 0.8 / 1.1 of the way
-    found = nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", CROSSED)]), LIMIT)["Y"]
+    found = timing.max_capacitance(SimpleNamespace(tables=[edge_table("Y", CROSSED)]), LIMIT)["Y"]
     assert found.load == near((10 + 90 * 0.8 / 1.1) * FF)
     assert (found.slew, found.beyond) == (SLEWS[-1], False)
 
@@ -204,21 +204,21 @@ def test_max_capacitance_in_the_last_interval():
 def test_max_capacitance_in_a_middle_interval():
     # largest slew: 0.12 ns at 1 fF, 1.62 ns at 10 fF, so 1.5 ns lies 1.38 / 1.5 of the way
     values = CROSSED[:2] + ((0.12e-9, 1.62e-9, 1.9e-9),)
-    found = nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
+    found = timing.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
     assert found.load == near((1 + 9 * 1.38 / 1.5) * FF)
 
 
 def test_max_capacitance_is_the_least_over_slews():
     # the middle slew reaches the limit first: 0.5 ns at 10 fF, 2.5 ns at 100 fF, half way
     values = (CROSSED[0], (0.08e-9, 0.50e-9, 2.50e-9), CROSSED[2])
-    found = nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
+    found = timing.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
     assert found.load == near(55 * FF) and found.slew == SLEWS[1]
 
 
 @pytest.mark.parametrize("last, beyond", [(1.5e-9, True), (1.5001e-9, False)])
 def test_max_capacitance_at_the_grid_end(last, beyond):
     values = CROSSED[:2] + ((0.12e-9, 0.70e-9, last),)
-    found = nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
+    found = timing.max_capacitance(SimpleNamespace(tables=[edge_table("Y", values)]), LIMIT)["Y"]
     assert found.beyond is beyond
     assert found.load == near(100 * FF) if beyond else found.load == near((10 + 90 * 0.8 / 0.8001) * FF)
 
@@ -227,7 +227,7 @@ def test_max_capacitance_at_the_grid_end(last, beyond):
 def test_max_capacitance_is_the_least_over_tables(order):
     late = CROSSED[:2] + ((0.12e-9, 0.70e-9, 1.6e-9),)
     tables = [edge_table("Y", CROSSED), edge_table("Y", late)]
-    found = nldm.max_capacitance(SimpleNamespace(tables=tables if order == 0 else tables[::-1]), LIMIT)["Y"]
+    found = timing.max_capacitance(SimpleNamespace(tables=tables if order == 0 else tables[::-1]), LIMIT)["Y"]
     assert found.load == near((10 + 90 * 0.8 / 1.1) * FF)
     assert found.table.transition.values == CROSSED
 
@@ -236,7 +236,7 @@ def test_max_capacitance_past_the_limit_at_the_smallest_load_fails():
     too_slow = CROSSED[:2] + ((1.6e-9, 2e-9, 2.5e-9),)
     with pytest.raises(nldm.TimingError, match="cell A to Y rise: the transition at 1 ns passes 1.5 ns already at the "
                                                "smallest grid load"):
-        nldm.max_capacitance(SimpleNamespace(tables=[edge_table("Y", too_slow)]), LIMIT)
+        timing.max_capacitance(SimpleNamespace(tables=[edge_table("Y", too_slow)]), LIMIT)
 
 
 @pytest.mark.parametrize("checked, passes", [
@@ -275,7 +275,7 @@ def test_direct_run_confirms_the_written_load(kit_view, hand_cell, transition, f
     table = nldm.EdgeTable(found[0], "fall", refine.Grid(list(SLEWS), list(LOADS), set()))
     table.transition = Table(SLEWS, LOADS, CROSSED)
     outcome = nldm.CellTiming(cell, [table])
-    outcome.limits = nldm.max_capacitance(outcome, LIMIT)
+    outcome.limits = timing.max_capacitance(outcome, LIMIT)
     pool = LogPool(lambda load: transition)
     nldm.confirm_limits([cell], {"inverter": outcome}, {"inverter": found}, kit_view.corner, kit_view.header,
                         kit_view.kit, thresholds(), pool, LIMIT)
@@ -292,7 +292,7 @@ def test_no_direct_run_where_the_limit_lies_beyond_the_grid(kit_view, hand_cell)
     table = nldm.EdgeTable(found[0], "fall", refine.Grid(list(SLEWS), list(LOADS), set()))
     table.transition = Table(SLEWS, LOADS, CROSSED[:2] + ((0.12e-9, 0.70e-9, 1.4e-9),))
     outcome = nldm.CellTiming(cell, [table])
-    outcome.limits = nldm.max_capacitance(outcome, LIMIT)
+    outcome.limits = timing.max_capacitance(outcome, LIMIT)
     pool = LogPool(lambda load: 0.0)
     nldm.confirm_limits([cell], {"inverter": outcome}, {"inverter": found}, kit_view.corner, kit_view.header,
                         kit_view.kit, thresholds(), pool, LIMIT)
@@ -321,7 +321,7 @@ def test_each_entry_is_the_slowest_state_with_its_own_transition(aoi21, slow):
             transition = (30 if place == slow else 90) * PS
             measured[nldm.Point(found.index(arc), state, "rise", slew, load)] = nldm.Measured(delay, transition, 1 * PS)
     nldm.fold(table, found, measured)
-    nldm.judge(table, 0, nldm.ROUNDS)
+    timing.judge(table, 0, nldm.ROUNDS)
     assert len(arc.states) == 3
     assert set(table.known.values()) == {(50 * PS, 30 * PS)}
     assert table.passed and table.done

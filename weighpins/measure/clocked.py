@@ -438,38 +438,12 @@ def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS):
         except (TimingError, KeyError) as error:
             outcome.failure = f"{cell.name}: the corners of the side states: {error}"
 
-    for number in range(rounds + 1):
-        ran = False
-        for phase, chosen in (("", refine.wanted), (" edges", refine.edges_wanted)):
-            ran = run_phase(flops, outcomes, plans, chosen, f"clocked round {number}{phase}", corner, header, kit,
-                            thresholds, pool) or ran
-        if not ran:
-            break
-        for cell in flops:
-            outcome = outcomes[cell.name]
-            if outcome.failure:
-                continue
-            try:
-                for table in outcome.tables:
-                    if not table.done:
-                        timing.judge(table, number, rounds)
-            except (TimingError, refine.RefineError, TableError) as error:
-                outcome.failure = str(error)
-
-    for cell in flops:
-        outcome = outcomes[cell.name]
-        if outcome.failure or not outcome.tables:
-            continue
-        try:
-            for table in outcome.tables:
-                timing.finish(table)
-            outcome.limits = timing.max_capacitance(outcome, limit)
-        except (TableError, TimingError) as error:
-            outcome.failure = str(error)
+    timing.refine_rounds(flops, outcomes, rounds,
+                         lambda chosen, label: run_phase(flops, outcomes, plans, chosen, label, corner, header, kit,
+                                                         thresholds, pool), "clocked round")
+    timing.finish_tables(flops, outcomes, limit)
     confirm_limits(flops, outcomes, plans, corner, header, kit, thresholds, pool, limit)
-    for outcome in outcomes.values():
-        if not outcome.failure:
-            outcome.max_capacitance = {output: found.load for output, found in outcome.limits.items()}
+    timing.written_limits(outcomes)
     return outcomes
 
 

@@ -13,7 +13,8 @@ from . import refine
 from .table import Table, TableError
 from .timing import (CellTiming, ESTIMATE_FLOOR, FIRST_STOP, LONGEST_STEP, Measured, PART_TRANSIENTS, Point,
                      ROUNDS, SHORTEST_STEP, STEPS_A_RAMP, STEPS_A_TRANSITION, Thresholds, TimingError, check_limit,
-                     default_max_transition, finish, judge, max_capacitance, origins, rounded, span_lines, tag_of)
+                     default_max_transition, finish_tables, origins, refine_rounds, rounded, span_lines, tag_of,
+                     written_limits)
 
 BASE_CELL = "sky130_fd_sc_hd__inv_1"
 
@@ -194,38 +195,12 @@ def characterise(cells, corner, header, kit, kit_library, pool, rounds=ROUNDS, c
         except (arc_rules.ArcError, TimingError, kits.KitError) as error:
             outcome.failure = str(error)
             outcome.tables = []
-    for number in range(rounds + 1):
-        # grid points and centres first, then the edge centres of the cells whose centre missed
-        ran = False
-        for phase, chosen in (("", refine.wanted), (" edges", refine.edges_wanted)):
-            ran = run_phase(cells, outcomes, arcs, chosen, f"timing round {number}{phase}", corner, header, kit,
-                            thresholds, pool) or ran
-        if not ran:
-            break
-        for cell in cells:
-            outcome = outcomes[cell.name]
-            if outcome.failure:
-                continue
-            try:
-                for table in outcome.tables:
-                    if not table.done:
-                        judge(table, number, rounds)
-            except (TimingError, refine.RefineError, TableError) as error:
-                outcome.failure = str(error)
-    for cell in cells:
-        outcome = outcomes[cell.name]
-        if outcome.failure or not outcome.tables:
-            continue
-        try:
-            for table in outcome.tables:
-                finish(table)
-            outcome.limits = max_capacitance(outcome, limit)
-        except (TableError, TimingError) as error:
-            outcome.failure = str(error)
+    refine_rounds(cells, outcomes, rounds,
+                  lambda chosen, label: run_phase(cells, outcomes, arcs, chosen, label, corner, header, kit, thresholds,
+                                                  pool), "timing round")
+    finish_tables(cells, outcomes, limit)
     confirm_limits(cells, outcomes, arcs, corner, header, kit, thresholds, pool, limit)
-    for outcome in outcomes.values():
-        if not outcome.failure:
-            outcome.max_capacitance = {output: found.load for output, found in outcome.limits.items()}
+    written_limits(outcomes)
     return outcomes
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from ..kit import pdk as kits
 from ..spice import ngspice as spice
 from . import refine
-from .table import line, Table
+from .table import line, Table, TableError
 
 PART_TRANSIENTS = 500               # transients a deck, so that no deck nears its kill ceiling
 ROUNDS = 3                          # rounds of refinement after the base grid
@@ -150,6 +150,48 @@ def finish(table):
                         what=f"{table.name()} delay")
     table.transition = Table(tuple(grid.slews), tuple(grid.loads), tuple(tuple(item[1] for item in row) for row in values),
                              what=f"{table.name()} transition")
+
+def refine_rounds(cells, outcomes, rounds, run_round, label):
+    """Refinement of every open table of CELLS: each round runs the grid points and centres first and then the edge
+    centres of the cells whose centre missed, through run_round(chosen, label), which simulates only new points and
+    returns False when it had none."""
+    for number in range(rounds + 1):
+        ran = False
+        for phase, chosen in (("", refine.wanted), (" edges", refine.edges_wanted)):
+            ran = run_round(chosen, f"{label} {number}{phase}") or ran
+        if not ran:
+            break
+        for cell in cells:
+            outcome = outcomes[cell.name]
+            if outcome.failure:
+                continue
+            try:
+                for table in outcome.tables:
+                    if not table.done:
+                        judge(table, number, rounds)
+            except (TimingError, refine.RefineError, TableError) as error:
+                outcome.failure = str(error)
+
+
+def finish_tables(cells, outcomes, limit):
+    """The tables of every refined cell and the loads at which its outputs reach the transition limit."""
+    for cell in cells:
+        outcome = outcomes[cell.name]
+        if outcome.failure or not outcome.tables:
+            continue
+        try:
+            for table in outcome.tables:
+                finish(table)
+            outcome.limits = max_capacitance(outcome, limit)
+        except (TableError, TimingError) as error:
+            outcome.failure = str(error)
+
+
+def written_limits(outcomes):
+    for outcome in outcomes.values():
+        if not outcome.failure:
+            outcome.max_capacitance = {output: found.load for output, found in outcome.limits.items()}
+
 
 def default_max_transition(header):
     value = header.library.get("default_max_transition")
