@@ -174,6 +174,8 @@ def test_deck_is_portable_and_counts_its_transients(kit_view, sdfxtp, plan):
     points = [clocked.ClockPoint("Q", D_LOW, edge, 0.01 * NS, 9 * FF) for edge in ("rise", "fall")]
     job = clocked.deck(sdfxtp, plan, points, kit_view.corner, kit_view.header, kit_view.kit, thresholds(), "timing")
     assert job.transients == job.states == 2
+    # a clocked point is priced apart from a combinational transient
+    assert job.ceiling() == 2 * clocked.SECONDS_A_POINT + 60 > 2 * 3 + 60
     assert job.deck.startswith(f"* weighpins clocked timing: {SDFXTP} at tt_025C_1v80\n")
     assert f".subckt {SDFXTP} " in job.deck and str(kit_view.kit.root) not in job.deck
     assert job.deck.count("echo WP_STATE") == 2

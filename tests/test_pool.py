@@ -469,6 +469,7 @@ def test_first_error(log, quoted):
 def test_ceiling_is_priced_from_the_counts():
     assert Job("x", "", [], transients=2, ac_points=3).ceiling() == pytest.approx(3 * 2 + 0.5 * 3 + 60)
     assert Job("x", "", []).ceiling() == 60
+    assert Job("x", "", [], transients=2, seconds_per_transient=15).ceiling() == pytest.approx(15 * 2 + 60)
 
 
 def test_run_past_its_ceiling_is_killed(tmp_path, monkeypatch):

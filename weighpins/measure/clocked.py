@@ -25,6 +25,9 @@ RETRY_SHARE  = 0.7                  # of the largest step, for the one run after
 WHOLE        = 1 - 1e-9             # share of the stop time that a run must reach
 LOADED_SHARE = 0.1                  # of VDD, Q's distance from the loaded level before the measured edge
 OTHER_LOAD   = DEFAULT.output_load
+# A point took 3.7 worker-s in a CI run pinned to two cores, up to three runs of 10 ns at a step of a few ps,
+# against the pool's 3 s a combinational transient, so a deck of 85 points neared its ceiling.
+SECONDS_A_POINT = 15
 
 
 # ----------------------------------------------------------------------------
@@ -245,7 +248,8 @@ def deck(cell, plan, points, corner, header, kit, thresholds, label):
         temp=spice.number(header.temperature), subckt=cell.subckt.strip(), supplies="\n".join(supply_lines(cell, vdd)),
         sources="\n".join(sources), loads="\n".join(loads), ports=" ".join(cell.ports), count=len(points),
         estimate=spice.number(timing.FIRST_STOP / 20), runs="\n".join(runs))
-    return Job(f"{cell.name} {label}", text, [], len(points), states=len(points), models=models.of(kit, corner))
+    return Job(f"{cell.name} {label}", text, [], len(points), states=len(points), models=models.of(kit, corner),
+               seconds_per_transient=SECONDS_A_POINT)
 
 
 # ----------------------------------------------------------------------------

@@ -111,6 +111,7 @@ class Job:
     ac_points: int = 0
     states: int = 0                 # pin and side-state runs, for progress lines
     models: object = None           # models.ModelLibrary that the deck reads, written and checked by the pool
+    seconds_per_transient: float = SECONDS_PER_TRANSIENT
 
     def key(self):
         digest = hashlib.sha256()
@@ -120,7 +121,7 @@ class Job:
         return digest.hexdigest()
 
     def ceiling(self):
-        return SECONDS_PER_TRANSIENT * self.transients + SECONDS_PER_AC_POINT * self.ac_points + BASE_SECONDS
+        return self.seconds_per_transient * self.transients + SECONDS_PER_AC_POINT * self.ac_points + BASE_SECONDS
 
 
 @dataclass
