@@ -151,7 +151,7 @@ The libraries are written with liberty-parser's group types to ``build/lib/CORNE
 7.1 Runs
 --------
 
-Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s. ``make test`` runs nothing beside the sample while the sample runs, so it gives the pool one worker a core of the machine (at least two) and one deadline of 38 minutes, after which the pool names every deck still running. Every run ends with its counts line, which gives the decks, ngspice starts, transient and AC points, the ngspice time summed over the workers (worker-s) and the wall time. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
+Every deck runs in ngspice with one thread, on two workers by default, and every result is cached under the digest of its deck, ``.spiceinit`` and ngspice version. Each cache entry holds its own key, and an entry whose key differs from the one asked for is reported, discarded and run again. The pool starts the jobs with the largest kill ceiling first. A job is killed and fails when it runs past 3 s a transient and 0.5 s a planned AC point, plus 60 s. A point of a clocked deck is priced at 15 s, because one took 3.7 worker-s in a CI run pinned to two cores (section 10), up to three runs of about 10 ns each at a step of a few picoseconds. ``make test`` runs nothing beside the sample while the sample runs, so it gives the pool one worker a core of the machine (at least two) and one deadline of 38 minutes, after which the pool names every deck still running. Every run ends with its counts line, which gives the decks, ngspice starts, transient and AC points, the ngspice time summed over the workers (worker-s) and the wall time. A deck that has run for a minute prints a progress line each time it finishes a pin and side state. ngspice is started through ``setpriv --pdeathsig KILL``, so it ends with the run that started it, and a run started by ``make`` ends with ``make``. One run at a time may use a build folder. A run that is narrowed by ``--library`` or ``--cell`` writes its outputs under ``build/scoped/SCOPE/`` and never replaces those of a full run, and every output file is written to a temporary name and renamed.
 
 7.2 Cells by name
 -----------------
