@@ -198,16 +198,19 @@ The formulas of the hand model are in ``weighpins/model/hand.py`` (Performance C
 
 ``make test`` characterises the fixed CI sample (the pin capacitance of every kit and own cell by both methods, with AC sweeps of the side states that give the written values, the device sweeps, the own cells' output parts and their playback, the own cells' timing tables with their refinement and the timed paths, and one arc of each combinational kit cell, named in ``SAMPLE_ARCS`` of ``weighpins/common/cell_list.py``), runs the unit tests, runs ``signoff run`` on ``signoff/kit_cells.toml`` and ``signoff/own_cells.toml``, and prints ``signoff/pending`` and the counts. Signoff re-simulates every table on and between grid points, compares the kit cells' tables with the kit's (``reference``, median at most 25 % with plain netlists) and runs the benches ``pincap``, ``paths`` and ``fo4``. It fails when an accuracy gate stands on the pending list, when an arc left out of a library has no pending row, when the sample passes 150 ngspice starts or 16,000 transients, or when its second run starts ngspice. The unit tests read the sample's cache where they run a deck that the sample makes, and a test that starts ngspice on a deck whose result the sample's cache holds fails (``tests/conftest.py``). The planted fault ``tests/faults/supply_current.patch`` integrates i(VPWR) in place of the pin current and must fail both the capacitance median and the AC agreement. The rules for parts not built yet are given with their rows in ``signoff/pending``.
 
-CI must end within 60 minutes on a machine of two cores. ``.ci/run`` was timed on a clean clone of commit be2c7ff with an empty HOME, pinned to two cores (``taskset -c 0,1``), while the other six cores ran a cold ``make lib``, ``.ci/run`` with Python 3.13 and unit tests. It passed in 19 min 48 s, and its parts are given in the table below, from the times at which each part wrote its last file.
+CI must end within 60 minutes on a machine of two cores. ``.ci/run`` was timed on clean clones with an empty HOME, pinned to two cores (``taskset -c 0,1``), at commit be2c7ff, before the CLK to Q tables, and at commit 4069094, with them. Both passed. The other six cores ran other work meanwhile: a cold ``make lib``, ``.ci/run`` with Python 3.13 and unit tests beside the first, and the constraint decks of a run on four workers beside the second. The parts are given in the table below, in seconds, from the times at which each part wrote its last file.
 
-=====================================  ==========  =================================================
-part                                   time (s)    counts
-=====================================  ==========  =================================================
-set-up (venv and packages)             71
-CI sample, cold, two workers           709         122 starts, 10,444 transients, 3,292 AC points, 1,264 worker-s
-unit tests                             241         1,283 tests
-second run of the sample               25          no ngspice start
-signoff of both configurations         136         faults included
-kit timing report, budget and gates    5
-whole                                  1,188       within the 38-minute pool deadline and the 60 minutes
-=====================================  ==========  =================================================
+=====================================  =======  =======  ======================================================
+part                                   be2c7ff  4069094  counts at 4069094
+=====================================  =======  =======  ======================================================
+set-up (venv and packages)             71       74
+CI sample, cold, two workers           709      1,176    133 starts, 10,675 transients, 3,292 AC points,
+                                                         2,109 worker-s (1,264 at be2c7ff)
+unit tests                             241      305      1,356 tests (1,283 at be2c7ff)
+second run of the sample               25       23       no ngspice start
+signoff of both configurations         136      149      faults included
+kit timing report, budget and gates    5        5
+whole                                  1,188    1,731    within the 38-minute pool deadline and the 60 minutes
+=====================================  =======  =======  ======================================================
+
+The CLK to Q tables of sdfxtp_1 added 11 decks and 231 transients to the sample and 845 worker-s on two cores, 3.7 worker-s a point, against the 0.43 s a clocked transient that the budget of the clocked arcs was planned with. A point runs about 10 ns (the loading pulse, the data edge 2 ns ahead of the measured edge, and twenty times the reach after it) at the step that follows Q's own transition, a few picoseconds at light loads, and some points run twice. The unit tests passed their five minutes by 5 s in the second run.
