@@ -261,10 +261,12 @@ def lef_size(path, name):
     return float(size[1]), float(size[2])
 
 
-def table_index(library, cell, output, table, time_unit, capacitance_unit, source="", related=None, sense=None):
+def table_index(library, cell, output, table, time_unit, capacitance_unit, source="", related=None, sense=None,
+                timing_type="combinational"):
     """(slews in s, loads in F) of one of a cell's shipped tables: its index values only, never its values. With
-    related and sense, the table of the combinational timing group of that related pin and timing_sense."""
-    arc = f" {related} {sense}" if related else ""
+    related, the table of the timing group of that related pin and timing_type, and of that timing_sense where
+    sense is given."""
+    arc = f" {related} {sense or timing_type}" if related else ""
     what = f"kit Liberty {source} {cell} {output}{arc} {table}".replace("  ", " ")
     for pin in cell_group(library, cell).get_groups("pin"):
         if text_of(pin.args[0]) != output:
@@ -273,9 +275,9 @@ def table_index(library, cell, output, table, time_unit, capacitance_unit, sourc
             if related is not None:
                 if text_of(timing.get("related_pin", "")).split() != [related]:
                     continue
-                if text_of(timing.get("timing_sense", "")) != sense:
+                if sense is not None and text_of(timing.get("timing_sense", "")) != sense:
                     continue
-                if text_of(timing.get("timing_type", "combinational")) != "combinational":
+                if text_of(timing.get("timing_type", "combinational")) != timing_type:
                     continue
             for group in timing.get_groups(table):
                 try:

@@ -109,26 +109,13 @@ def label_of(cell_name, clock, point):
 
 def kit_grid(kit_library, header, cell, clock, output, edge):
     """(slews, loads) of the kit's own rising_edge table of CLOCK to OUTPUT for the output's EDGE."""
-    what = f"kit Liberty {header.source} {cell} {output} {clock} rising_edge cell_{edge}"
-    for pin in kits.cell_group(kit_library, cell).get_groups("pin"):
-        if kits.text_of(pin.args[0]) != output:
-            continue
-        for arc_group in pin.get_groups("timing"):
-            if kits.text_of(arc_group.get("related_pin", "")).split() != [clock]:
-                continue
-            if kits.text_of(arc_group.get("timing_type", "")) != "rising_edge":
-                continue
-            for group in arc_group.get_groups(f"cell_{edge}"):
-                try:
-                    slews = [float(word) * header.time_unit for word in kits.text_of(group.get("index_1")[0]).split(",")]
-                    loads = [float(word) * header.capacitance_unit
-                             for word in kits.text_of(group.get("index_2")[0]).split(",")]
-                except (TypeError, IndexError, ValueError):
-                    raise TimingError(f"{what}: index_1 or index_2 cannot be read") from None
-                if len(slews) < 2 or len(loads) < 2:
-                    raise TimingError(f"{what}: an index has fewer than two values")
-                return timing.rounded(slews), timing.rounded(loads)
-    raise TimingError(f"{what}: no such table")
+    try:
+        slews, loads = kits.table_index(kit_library, cell, output, f"cell_{edge}", header.time_unit,
+                                        header.capacitance_unit, header.source, related=clock,
+                                        timing_type="rising_edge")
+    except kits.KitError as error:
+        raise TimingError(str(error)) from None
+    return timing.rounded(slews), timing.rounded(loads)
 
 
 def plan_of(cell, kit_library, header):
