@@ -71,7 +71,7 @@ At the end of each hold, \|i - i_DC\| must be below 0.1 % of the edge's peak \|i
 
 A timer reads a receiving pin's ``rise_capacitance`` or ``fall_capacitance`` as part of the load of the driving net, and looks up both the driver's 50 % delay and its 20 % to 80 % transition with that one load. No single window of the pin's charge serves both. A 50 % delay sees only the charge that the pin takes before the net passes 50 %, which is the half window. Charge that arrives later (a NAND2's Miller charge, or the late PMOS charge of a falling kit pin) slows only the tail of the transition. The slew window, the charge while the pin crosses the library's slew thresholds over that part of the swing, is the load of the interval that the transition measures, and it lies between the two.
 
-The slew window is written, for both edges and every library, with the thresholds read from the kit header. The trade is plain in the table below. The half window fits a 50 % delay best (fo4 ratio 0.426 against 0.663), and the delay-matching capacitance follows it within about 1.5 % on wp_nand2_1, but the two put the kit's fall median at 28.17 % and 28.54 %, past the specification's 25 %, because the kit's shipped ``fall_capacitance`` includes charge that arrives late in the edge. The edge window holds both gates, with 7 % to spare on the shaped rising case, and misses the scored 0.02 ns rising case. The slew window holds both gates and every scored case, and it over-reads a 50 % delay by up to 0.81 of the fo4 bound (0.02 ns rise). The other definitions stay in the report's definitions table, so that the choice can be revisited with extracted netlists, and a pin whose definitions spread by more than 10 % is a finding.
+The slew window is written, for both edges and every library, with the thresholds read from the kit header. The trade is plain in the table below. The half window fits a 50 % delay best (fo4 ratio 0.426 against 0.663), and the delay-matching capacitance follows it within about 1.5 % on wp_nand2_1, but the two put the kit's fall median at 28.17 % and 28.54 %, past the specification's 25 %, because the kit's shipped ``fall_capacitance`` includes charge that arrives late in the edge. The edge window holds both gates, with 7 % to spare on the shaped rising case, and misses the scored 0.02 ns rising case. The slew window holds both gates and every scored case, and it over-reads a 50 % delay by up to 0.81 of the fo4 bound (0.02 ns rise). This holds on the A pins of the fo4 net. On the B pins of wp_nand2_1, with A high, the slew window over-reads the rising output's 50 % delay past the fo4 bound. The other definitions stay in the report's definitions table, so that the choice can be revisited with extracted netlists, and a pin whose definitions spread by more than 10 % is a finding.
 
 ==========  ===============  ===============  ===================  =====================
 definition  kit rise median  kit fall median  fo4 gated ratio      worst scored ratio
@@ -111,7 +111,7 @@ The own cells are written by ``python -m weighpins.cells.sizing`` from nfet_01v8
 6.1 Arcs and points
 -------------------
 
-Each cell's combinational arcs follow its function (``weighpins/cells/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc, and its clocked arcs are given in section 6.5. Each point of a table is one transient. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
+Each cell's combinational arcs follow its function (``weighpins/cells/arcs.py``). An arc runs from an input to an output that the input can toggle, and its sensitising side states are the levels of the other inputs under which it does. An arc with one sensitising state is written as one timing group with ``timing_sense`` from how the output follows the input. An arc with several is written as one timing group a state, with ``when`` and ``sdf_cond`` naming the state (mux2i_1 S to Y as ``!A0&A1`` and ``A0&!A1``, each with its own sense, and fa_1 CIN to COUT as ``!A&B`` and ``A&!B``). A cell with storage has no combinational arc, and its clocked arcs are given in section 6.5. Each point of a table is one transient. It starts from the DC operating point, so the nodes inside a series stack hold the voltages of a long idle, and shortly after an opposite edge an arc through a stack can be faster than its table by more than the sign-off bound. The input is a straight ramp whose 20 % to 80 % time is the index slew, so the full swing lasts slew / 0.6 with the kit's thresholds, and the output carries the index load. The delay runs from the input's 50 % to the output's 50 %, and the transition is the output's 20 % to 80 % time divided by ``slew_derate_from_library`` (1.0 in the kit header).
 
 A table of several states would hold the slowest state's delay with that state's transition, and where the slowest state changes inside the grid the transition jumps, so no refinement converges there (design review DR-28). With one state a table, every table is smooth, and a timer that knows no side state takes the slowest of the conditional arcs itself.
 

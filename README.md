@@ -2,7 +2,7 @@
 
 Weigh-Pins measures the pin capacitance of standard cells in ngspice and writes it as Liberty that OpenSTA and Yosys read. Each input pin is driven through every side state with a ramp, a hold, a falling ramp and a hold, and the charge into the pin is integrated in Python from the vectors that the deck writes. The settled charge over the swing gives `capacitance`, the charge while the pin crosses the 20 % and 80 % thresholds gives `rise_capacitance` and `fall_capacitance` (the load of the interval that a timer's transition measures, the method, section 3.4), and the difference between switching and held side states gives the Miller part. Every value is compared with the kit's shipped Liberty, and the report lists each pin's values, side states and errors.
 
-A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. Every combinational cell also carries NLDM delay and transition tables, refined from the kit's own index grid of the same arc (the kit inverter's for the own cells) until bilinear interpolation holds every cell centre to half the sign-off bound, and the kit cells' tables are compared with the kit's shipped tables, the bench `python -m weighpins.bench.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.bench.fo4` on wp_inv_1 driving four wp_nand2_1 pins. A flip-flop without clear or preset carries its CLK to Q tables (`rising_edge`), refined from the kit's index with the stored state loaded with the opposite value first (the method, section 6.5), and its setup, hold and pulse widths stand on `signoff/pending` until they are built. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.cells.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is given in the Weigh-Pins pin capacitance datasheet (the method, in `doc/`), and the design review table of the same folder lists each finding with what covers it. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
+A second, independent method takes each pin's capacitance from its AC admittance over a DC bias sweep, and the two must agree on every written pin. Every combinational cell also carries NLDM delay and transition tables, refined from the kit's own index grid of the same arc (the kit inverter's for the own cells) until bilinear interpolation holds every cell centre to half the sign-off bound, and the kit cells' tables are compared with the kit's shipped tables, the bench `python -m weighpins.bench.paths` holds them to ngspice on the three longest paths of the design in `synth/`, and `python -m weighpins.bench.fo4` on wp_inv_1 driving the A pins of four wp_nand2_1 (B high, 5 fF on each output). A flip-flop without clear or preset carries its CLK to Q tables (`rising_edge`), refined from the kit's index with the stored state loaded with the opposite value first (the method, section 6.5), and its setup, hold and pulse widths stand on `signoff/pending` until they are built. Device sweeps of the three sky130 transistors feed the hand-analysis model of Performance Characterization, whose input capacitance and intrinsic load of every pin are reported beside the measurement and the shipped values. The kit cells come from sky130_fd_sc_hd with their plain SPICE netlists and the models of `libs.tech/combined`. The own cells (`wp_*`) are written by `python -m weighpins.cells.sizing` into `cells/` by the unit-resistance rule. The first corner is tt_025C_1v80. The method is given in the Weigh-Pins pin capacitance datasheet (the method, in `doc/`), and the design review table of the same folder lists each finding with what covers it. What the specification asks for and is not built yet stands in `signoff/pending`, one row each.
 
 ## 1 Commands
 
